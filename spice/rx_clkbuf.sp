@@ -1,3 +1,240 @@
-* rx_clkbuf, placeholder until the block is drawn up
+* rx_clkbuf, 8 GHz clock receiver, switch-clock drivers and 2 GHz phase dividers
+
+* inverter
+.subckt rx_clkbuf_inv a y vdd vss params: nf=1 pf=1
+Np y a vdd vdd pmos_lvt l=20n nfin={pf}
+Nn y a vss vss nmos_lvt l=20n nfin={nf}
+.ends rx_clkbuf_inv
+
+* two-input nand
+.subckt rx_clkbuf_nand a b y vdd vss
+Npa y a vdd vdd pmos_lvt l=20n nfin=2
+Npb y b vdd vdd pmos_lvt l=20n nfin=2
+Nna y a mid vss nmos_lvt l=20n nfin=2
+Nnb mid b vss vss nmos_lvt l=20n nfin=2
+Cmid mid vss {0.15f*wire*cspread}
+.ends rx_clkbuf_nand
+
+* two-input nor
+.subckt rx_clkbuf_nor a b y vdd vss
+Npa mid a vdd vdd pmos_lvt l=20n nfin=2
+Npb y b mid vdd pmos_lvt l=20n nfin=2
+Nna y a vss vss nmos_lvt l=20n nfin=2
+Nnb y b vss vss nmos_lvt l=20n nfin=2
+Cmid mid vss {0.15f*wire*cspread}
+.ends rx_clkbuf_nor
+
+* static master-slave flop, rising edge, cleared while r is high (rn low)
+* Static rather than TSPC so that every node has a DC path while the clock rests.
+* The reset acts on the master's gate and on the slave keeper, so the clock-to-q
+* path (slave switch and output inverter) is the same as in the set flop.
+.subckt rx_clkbuf_dffr d ck r rn q vdd vss
+Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* master, open while ck is low
+Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2
+Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
+Xm m1 rn m2 vdd vss rx_clkbuf_nand
+Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1
+Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
+Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
+Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
+
+* slave, open while ck is high
+Nstn m2 ck qb vss nmos_lvt l=20n nfin=2
+Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
+Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* slave keeper, a clocked nand of q and rn
+Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1
+Nskpb sk1 rn vdd vdd pmos_lvt l=20n nfin=1
+Nskpc qb ck sk1 vdd pmos_lvt l=20n nfin=1
+Nskna qb ckb sk2 vss nmos_lvt l=20n nfin=1
+Nsknb sk2 q sk3 vss nmos_lvt l=20n nfin=1
+Nsknc sk3 rn vss vss nmos_lvt l=20n nfin=1
+
+Cckb ckb vss {0.15f*wire*cspread}
+Cm1 m1 vss {0.15f*wire*cspread}
+Cm2 m2 vss {0.15f*wire*cspread}
+Cmk1 mk1 vss {0.15f*wire*cspread}
+Cmk2 mk2 vss {0.15f*wire*cspread}
+Cqb qb vss {0.15f*wire*cspread}
+Csk1 sk1 vss {0.15f*wire*cspread}
+Csk2 sk2 vss {0.15f*wire*cspread}
+Csk3 sk3 vss {0.15f*wire*cspread}
+.ends rx_clkbuf_dffr
+
+* the same flop, set while r is high (rn low)
+.subckt rx_clkbuf_dffs d ck r rn q vdd vss
+Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* master, open while ck is low
+Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2
+Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
+Xm m1 r m2 vdd vss rx_clkbuf_nor
+Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1
+Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
+Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
+Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
+
+* slave, open while ck is high
+Nstn m2 ck qb vss nmos_lvt l=20n nfin=2
+Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
+Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* slave keeper, a clocked nor of q and r
+Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1
+Nskpb sk2 r sk1 vdd pmos_lvt l=20n nfin=1
+Nskpc qb ck sk2 vdd pmos_lvt l=20n nfin=1
+Nskna qb ckb sk3 vss nmos_lvt l=20n nfin=1
+Nsknb sk3 q vss vss nmos_lvt l=20n nfin=1
+Nsknc sk3 r vss vss nmos_lvt l=20n nfin=1
+
+Cckb ckb vss {0.15f*wire*cspread}
+Cm1 m1 vss {0.15f*wire*cspread}
+Cm2 m2 vss {0.15f*wire*cspread}
+Cmk1 mk1 vss {0.15f*wire*cspread}
+Cmk2 mk2 vss {0.15f*wire*cspread}
+Cqb qb vss {0.15f*wire*cspread}
+Csk1 sk1 vss {0.15f*wire*cspread}
+Csk2 sk2 vss {0.15f*wire*cspread}
+Csk3 sk3 vss {0.15f*wire*cspread}
+.ends rx_clkbuf_dffs
+
+* one bank's divide-by-four, a ring of four flops held at 0011 while r is high
+.subckt rx_clkbuf_div ck r rn ph0 ph1 ph2 ph3 tap2 vdd vss
+Xf0 q3 ck r rn q0 vdd vss rx_clkbuf_dffr
+Xf1 q0 ck r rn q1 vdd vss rx_clkbuf_dffr
+Xf2 q1 ck r rn q2 vdd vss rx_clkbuf_dffs
+Xf3 q2 ck r rn q3 vdd vss rx_clkbuf_dffs
+
+* phase drivers
+Xb0a q0 p0 vdd vss rx_clkbuf_inv nf=3 pf=3
+Xb0b p0 ph0 vdd vss rx_clkbuf_inv nf=8 pf=8
+Xb1a q1 p1 vdd vss rx_clkbuf_inv nf=3 pf=3
+Xb1b p1 ph1 vdd vss rx_clkbuf_inv nf=4 pf=4
+Xb2a q2 p2 vdd vss rx_clkbuf_inv nf=3 pf=3
+Xb2b p2 ph2 vdd vss rx_clkbuf_inv nf=4 pf=4
+Xb3a q3 p3 vdd vss rx_clkbuf_inv nf=3 pf=3
+Xb3b p3 ph3 vdd vss rx_clkbuf_inv nf=4 pf=4
+
+* tap for the logic clock
+Xt2 q2 tap2 vdd vss rx_clkbuf_inv nf=2 pf=2
+
+Cq0 q0 vss {0.15f*wire*cspread}
+Cq1 q1 vss {0.15f*wire*cspread}
+Cq2 q2 vss {0.15f*wire*cspread}
+Cq3 q3 vss {0.15f*wire*cspread}
+Cp0 p0 vss {0.15f*wire*cspread}
+Cp1 p1 vss {0.15f*wire*cspread}
+Cp2 p2 vss {0.15f*wire*cspread}
+Cp3 p3 vss {0.15f*wire*cspread}
+Ct2 tap2 vss {0.15f*wire*cspread}
+.ends rx_clkbuf_div
+
 .subckt rx_clkbuf ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibias vdd vss
+
+* input termination
+* 50 ohm per side to a decoupled centre tap, so the far die sets the common mode
+Rtp ckp tap {50*rspread}
+Rtn ckn tap {50*rspread}
+Ctap tap vss {500f*cspread}
+Ctapw tap vss {0.15f*wire*cspread}
+
+* bias
+* diode at 12.5 uA per fin, tail at the same density for a 4x mirror (200 uA)
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4
+Ntail tail ibias vss vss nmos_lvt l=20n nfin=16
+
+* CML input pair
+* slvt at 17 uA per fin so the source stays above 0.15 V at 0.45 V input common mode
+Ninp cml_n ckp tail vss nmos_slvt l=20n nfin=12
+Ninn cml_p ckn tail vss nmos_slvt l=20n nfin=12
+* 1.5 kohm x 200 uA gives 0.3 V per side at every corner, since the tail tracks 1/rspread
+Rlp cml_p vdd {1500*rspread}
+Rln cml_n vdd {1500*rspread}
+
+* AC coupling into self-biased inverters
+* The feedback resistor holds each first inverter at its own trip point, so the
+* crossing follows the differential zero of the CML stage at every corner.
+Ccp cml_p ac_p {10f*cspread}
+Ccn cml_n ac_n {10f*cspread}
+Xs1p ac_p s1_n vdd vss rx_clkbuf_inv nf=2 pf=2
+Xs1n ac_n s1_p vdd vss rx_clkbuf_inv nf=2 pf=2
+Rfp s1_n ac_p {50k*rspread}
+Rfn s1_p ac_n {50k*rspread}
+* Pull the two bias points about 2 mV apart. Without a clock the symmetric chain
+* would otherwise rest at its metastable midpoint, where the dividers see a
+* half-rail clock and the operating point fails. Costs about 0.1 ps of duty.
+Rop ac_p vdd {10meg*rspread}
+Ron ac_n vss {10meg*rspread}
+
+* CMOS gain stages, cross-coupled to hold the two phases complementary
+Xs2p s1_n s2_p vdd vss rx_clkbuf_inv nf=3 pf=4
+Xs2n s1_p s2_n vdd vss rx_clkbuf_inv nf=3 pf=4
+Xx2p s2_p s2_n vdd vss rx_clkbuf_inv nf=1 pf=1
+Xx2n s2_n s2_p vdd vss rx_clkbuf_inv nf=1 pf=1
+Xs3p s2_p s3_n vdd vss rx_clkbuf_inv nf=10 pf=12
+Xs3n s2_n s3_p vdd vss rx_clkbuf_inv nf=10 pf=12
+Xx3p s3_p s3_n vdd vss rx_clkbuf_inv nf=2 pf=2
+Xx3n s3_n s3_p vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* switch-clock drivers
+* 24 n and 28 p fins drive six 1 fF switch gates and the wire within 15 ps at ss
+Xda s3_n cka vdd vss rx_clkbuf_inv nf=30 pf=28
+Xdbb s3_n ckb_b vdd vss rx_clkbuf_inv nf=30 pf=28
+Xdab s3_p cka_b vdd vss rx_clkbuf_inv nf=30 pf=28
+Xdb s3_p ckb vdd vss rx_clkbuf_inv nf=30 pf=28
+
+* divider clocks
+* bank A's divider runs on cka falling and bank B's on ckb falling
+Xdva s3_p divck_a vdd vss rx_clkbuf_inv nf=4 pf=4
+Xdvb s3_n divck_b vdd vss rx_clkbuf_inv nf=4 pf=4
+
+* reset synchroniser
+* rst_n clears the three flops at once and is released through two flops on bank
+* A's clock, then one flop on bank B's clock half an 8 GHz cycle later.
+Xri1 rst_n rst_i vdd vss rx_clkbuf_inv nf=1 pf=1
+Xri2 rst_i rst_s vdd vss rx_clkbuf_inv nf=2 pf=2
+Xsa1 rst_s divck_a rst_i rst_s sa1 vdd vss rx_clkbuf_dffr
+Xsa2 sa1 divck_a rst_i rst_s sa2 vdd vss rx_clkbuf_dffr
+Xsb sa2 divck_b rst_i rst_s sb vdd vss rx_clkbuf_dffr
+Xra sa2 ra vdd vss rx_clkbuf_inv nf=2 pf=2
+Xran ra ra_n vdd vss rx_clkbuf_inv nf=2 pf=2
+Xrb sb rb vdd vss rx_clkbuf_inv nf=2 pf=2
+Xrbn rb rb_n vdd vss rx_clkbuf_inv nf=2 pf=2
+
+* dividers
+Xdiva divck_a ra ra_n pha0 pha1 pha2 pha3 ck2_i vdd vss rx_clkbuf_div
+Xdivb divck_b rb rb_n phb0 phb1 phb2 phb3 tapb vdd vss rx_clkbuf_div
+
+* logic clock, taken from pha2 before its driver
+Xck2 ck2_i clk2g vdd vss rx_clkbuf_inv nf=4 pf=4
+* dummy load, matches the logic clock's inverter on bank B's tap
+Xtb tapb tapb_o vdd vss rx_clkbuf_inv nf=4 pf=4
+
+* local wire
+Ctl tail vss {0.15f*wire*cspread}
+Ccmp cml_p vss {0.15f*wire*cspread}
+Ccmn cml_n vss {0.15f*wire*cspread}
+Cacp ac_p vss {0.15f*wire*cspread}
+Cacn ac_n vss {0.15f*wire*cspread}
+Cs1p s1_p vss {0.15f*wire*cspread}
+Cs1n s1_n vss {0.15f*wire*cspread}
+Cs2p s2_p vss {0.15f*wire*cspread}
+Cs2n s2_n vss {0.15f*wire*cspread}
+Cs3p s3_p vss {0.15f*wire*cspread}
+Cs3n s3_n vss {0.15f*wire*cspread}
+Cdva divck_a vss {0.15f*wire*cspread}
+Cdvb divck_b vss {0.15f*wire*cspread}
+Cri rst_i vss {0.15f*wire*cspread}
+Crs rst_s vss {0.15f*wire*cspread}
+Csa1 sa1 vss {0.15f*wire*cspread}
+Csa2 sa2 vss {0.15f*wire*cspread}
+Csb sb vss {0.15f*wire*cspread}
+Cra ra vss {0.15f*wire*cspread}
+Cran ra_n vss {0.15f*wire*cspread}
+Crb rb vss {0.15f*wire*cspread}
+Crbn rb_n vss {0.15f*wire*cspread}
+Ctb tapb_o vss {0.15f*wire*cspread}
 .ends rx_clkbuf

@@ -1,3 +1,146 @@
-* rx_idac, placeholder until the block is drawn up
-.subckt rx_idac iref code0b0 code0b1 code0b2 code0b3 code0b4 code0b5 code0b6 code0b7 code0s code1b0 code1b1 code1b2 code1b3 code1b4 code1b5 code1b6 code1b7 code1s code2b0 code2b1 code2b2 code2b3 code2b4 code2b5 code2b6 code2b7 code2s code3b0 code3b1 code3b2 code3b3 code3b4 code3b5 code3b6 code3b7 code3s code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5 ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss
+* rx_idac: bias mirrors and six signed offset DACs from one 50 uA reference
+
+* One signed 8-bit DAC. Each bit is an always-on PMOS source of 2^j unit fins (0.5 uA a fin)
+* under its own cascode, and the bit is switched by taking the cascode gate to vdd. The bits
+* join at one node that a pair of PMOS switches steers to outp or outn by the sign.
+.subckt rx_idac_dac b0 b1 b2 b3 b4 b5 b6 b7 s outp outn vbp vcas vdd vss
+
+* cascode gate switches
+* single fins: each gate is static and only has to be held at vcas or vdd
+Npass0 gate0 b0 vcas vss nmos_rvt l=20n nfin=1
+Npull0 gate0 b0 vdd vdd pmos_rvt l=20n nfin=1
+Npass1 gate1 b1 vcas vss nmos_rvt l=20n nfin=1
+Npull1 gate1 b1 vdd vdd pmos_rvt l=20n nfin=1
+Npass2 gate2 b2 vcas vss nmos_rvt l=20n nfin=1
+Npull2 gate2 b2 vdd vdd pmos_rvt l=20n nfin=1
+Npass3 gate3 b3 vcas vss nmos_rvt l=20n nfin=1
+Npull3 gate3 b3 vdd vdd pmos_rvt l=20n nfin=1
+Npass4 gate4 b4 vcas vss nmos_rvt l=20n nfin=1
+Npull4 gate4 b4 vdd vdd pmos_rvt l=20n nfin=1
+Npass5 gate5 b5 vcas vss nmos_rvt l=20n nfin=1
+Npull5 gate5 b5 vdd vdd pmos_rvt l=20n nfin=1
+Npass6 gate6 b6 vcas vss nmos_rvt l=20n nfin=1
+Npull6 gate6 b6 vdd vdd pmos_rvt l=20n nfin=1
+Npass7 gate7 b7 vcas vss nmos_rvt l=20n nfin=1
+Npull7 gate7 b7 vdd vdd pmos_rvt l=20n nfin=1
+
+* bit sources
+* one unit fin per 0.5 uA, the density of the reference source
+Nsource0 drain0 vbp vdd vdd pmos_rvt l=20n nfin=1
+Nsource1 drain1 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource2 drain2 vbp vdd vdd pmos_rvt l=20n nfin=4
+Nsource3 drain3 vbp vdd vdd pmos_rvt l=20n nfin=8
+Nsource4 drain4 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource5 drain5 vbp vdd vdd pmos_rvt l=20n nfin=32
+Nsource6 drain6 vbp vdd vdd pmos_rvt l=20n nfin=64
+Nsource7 drain7 vbp vdd vdd pmos_rvt l=20n nfin=128
+
+* bit cascodes
+* 1 uA a fin as in the reference cascode, so each source sits at the reference's drain voltage.
+* Bit 0 can't go below one fin and runs at half density, which costs it about 1% of an LSB.
+Ncasc0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
+Ncasc1 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
+Ncasc2 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
+Ncasc3 common gate3 drain3 vdd pmos_rvt l=20n nfin=4
+Ncasc4 common gate4 drain4 vdd pmos_rvt l=20n nfin=8
+Ncasc5 common gate5 drain5 vdd pmos_rvt l=20n nfin=16
+Ncasc6 common gate6 drain6 vdd pmos_rvt l=20n nfin=32
+Ncasc7 common gate7 drain7 vdd pmos_rvt l=20n nfin=64
+
+* sign switches
+* minimum inverter, the sign is static
+Nsignn signb s vss vss nmos_rvt l=20n nfin=1
+Nsignp signb s vdd vdd pmos_rvt l=20n nfin=1
+* 64 slvt fins drop 20 to 50 mV at full scale, with only the output voltage as gate drive
+Nswitchp outp s common vdd pmos_slvt l=20n nfin=64
+Nswitchn outn signb common vdd pmos_slvt l=20n nfin=64
+
+* wire load
+Cwsignb signb vss {0.15f*wire*cspread}
+Cwcommon common vss {0.15f*wire*cspread}
+Cwgate0 gate0 vss {0.15f*wire*cspread}
+Cwgate1 gate1 vss {0.15f*wire*cspread}
+Cwgate2 gate2 vss {0.15f*wire*cspread}
+Cwgate3 gate3 vss {0.15f*wire*cspread}
+Cwgate4 gate4 vss {0.15f*wire*cspread}
+Cwgate5 gate5 vss {0.15f*wire*cspread}
+Cwgate6 gate6 vss {0.15f*wire*cspread}
+Cwgate7 gate7 vss {0.15f*wire*cspread}
+Cwdrain0 drain0 vss {0.15f*wire*cspread}
+Cwdrain1 drain1 vss {0.15f*wire*cspread}
+Cwdrain2 drain2 vss {0.15f*wire*cspread}
+Cwdrain3 drain3 vss {0.15f*wire*cspread}
+Cwdrain4 drain4 vss {0.15f*wire*cspread}
+Cwdrain5 drain5 vss {0.15f*wire*cspread}
+Cwdrain6 drain6 vss {0.15f*wire*cspread}
+Cwdrain7 drain7 vss {0.15f*wire*cspread}
+.ends rx_idac_dac
+
+* 50 uA bias output, cascoded like the DAC bits
+.subckt rx_idac_bias out vbp vcas vdd vss
+* 100 unit fins for 50 uA
+Nsource drain vbp vdd vdd pmos_rvt l=20n nfin=100
+* 50 fins, the cascode density of the DACs
+Ncasc out vcas drain vdd pmos_rvt l=20n nfin=50
+Cwdrain drain vss {0.15f*wire*cspread}
+.ends rx_idac_bias
+
+.subckt rx_idac iref
++ code0b0 code0b1 code0b2 code0b3 code0b4 code0b5 code0b6 code0b7 code0s
++ code1b0 code1b1 code1b2 code1b3 code1b4 code1b5 code1b6 code1b7 code1s
++ code2b0 code2b1 code2b2 code2b3 code2b4 code2b5 code2b6 code2b7 code2s
++ code3b0 code3b1 code3b2 code3b3 code3b4 code3b5 code3b6 code3b7 code3s
++ code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
++ code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
++ ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss
+
+* reference input
+* Stacked pairs give the NMOS mirror enough output resistance for the 0.1 V between
+* the iref diode and vbp.
+Nrefdiodetop iref iref refdiodemid vss nmos_lvt l=20n nfin=8
+Nrefdiodebottom refdiodemid iref vss vss nmos_lvt l=20n nfin=8
+Nrefsinktop vbp iref refsinkmid vss nmos_lvt l=20n nfin=8
+Nrefsinkbottom refsinkmid iref vss vss nmos_lvt l=20n nfin=8
+
+* PMOS reference
+* The cascode's drain feeds the source gate, so the reference source sits at the same drain
+* voltage as every DAC bit and bias output.
+* 100 unit fins for 50 uA
+Nrefsource refdrain vbp vdd vdd pmos_rvt l=20n nfin=100
+* 50 fins, the cascode density of the DACs
+Nrefcasc vbp vcas refdrain vdd pmos_rvt l=20n nfin=50
+
+* cascode bias
+* A 2-fin stack at 6.25 uA runs well above the cascodes' density, which leaves the sources
+* about 4 kT/q of drain voltage at every temperature.
+Ncasbiassink vcas iref casbiasmid vss nmos_lvt l=20n nfin=1
+Ncasbiassinkbottom casbiasmid iref vss vss nmos_lvt l=20n nfin=1
+Ncasdiode vcas vcas vdd vdd pmos_rvt l=20n nfin=1
+
+* offset DACs
+xdac0 code0b0 code0b1 code0b2 code0b3 code0b4 code0b5 code0b6 code0b7 code0s ioffp0 ioffn0 vbp vcas vdd vss rx_idac_dac
+xdac1 code1b0 code1b1 code1b2 code1b3 code1b4 code1b5 code1b6 code1b7 code1s ioffp1 ioffn1 vbp vcas vdd vss rx_idac_dac
+xdac2 code2b0 code2b1 code2b2 code2b3 code2b4 code2b5 code2b6 code2b7 code2s ioffp2 ioffn2 vbp vcas vdd vss rx_idac_dac
+xdac3 code3b0 code3b1 code3b2 code3b3 code3b4 code3b5 code3b6 code3b7 code3s ioffp3 ioffn3 vbp vcas vdd vss rx_idac_dac
+xdac4 code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s ioffp4 ioffn4 vbp vcas vdd vss rx_idac_dac
+xdac5 code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s ioffp5 ioffn5 vbp vcas vdd vss rx_idac_dac
+
+* bias outputs
+xbiasctle ibctle vbp vcas vdd vss rx_idac_bias
+xbiasclk ibclk vbp vcas vdd vss rx_idac_bias
+xbiasc2c0 ibc2c0 vbp vcas vdd vss rx_idac_bias
+xbiasc2c1 ibc2c1 vbp vcas vdd vss rx_idac_bias
+xbiasc2c2 ibc2c2 vbp vcas vdd vss rx_idac_bias
+xbiasc2c3 ibc2c3 vbp vcas vdd vss rx_idac_bias
+xbiasc2c4 ibc2c4 vbp vcas vdd vss rx_idac_bias
+xbiasc2c5 ibc2c5 vbp vcas vdd vss rx_idac_bias
+
+* wire load
+Cwvbp vbp vss {0.15f*wire*cspread}
+Cwvcas vcas vss {0.15f*wire*cspread}
+Cwrefdiodemid refdiodemid vss {0.15f*wire*cspread}
+Cwrefsinkmid refsinkmid vss {0.15f*wire*cspread}
+Cwrefdrain refdrain vss {0.15f*wire*cspread}
+Cwcasbiasmid casbiasmid vss {0.15f*wire*cspread}
 .ends rx_idac

@@ -1,0 +1,135 @@
+clkbuf_levels: switch-clock levels, edges, duty-cycle error, delay and supply current
+.include ../clock.sp
+
+* supply and bias
+* The run starts from a supply ramp with uic. At ss_cold and ff_cold ngspice finds
+* no transient operating point for this block with the kit's DFFHQNx1 cell.
+* ibias stands in for rx_idac's mirror output: 50 uA/rspread with a 1 Meg shunt
+Vsup vdd 0 PWL(0 0 20p {vdd})
+Ibias vdd ibias {50u/rspread}
+Rbias vdd ibias 1Meg
+
+* clock and reset
+Xclk ckp ckn 0 tb_clock delay=100p
+Vrst rst_src 0 PWL(0 0 300p 0 315p {vdd})
+Rrst rst_src rst_n 1k
+
+Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibias vdd 0 rx_clkbuf
+
+* wire between blocks
+Cw1 ckp 0 {1f*wire*cspread}
+Cw2 ckn 0 {1f*wire*cspread}
+Cw3 rst_n 0 {1f*wire*cspread}
+Cw4 ibias 0 {1f*wire*cspread}
+
+* slicer switch gates
+* Estimate while rx_slicer is a placeholder: three slicers a bank, two switch gates
+* a clock each, about 1 fF a gate, plus the wire.
+Cka cka 0 {6f+1f*wire*cspread}
+Ckab cka_b 0 {6f+1f*wire*cspread}
+Ckb ckb 0 {6f+1f*wire*cspread}
+Ckbb ckb_b 0 {6f+1f*wire*cspread}
+
+* demux phase inputs
+* Estimate while rx_demux is a placeholder: each of three demuxes puts one flop clock
+* (about 0.6 fF) on ph1..ph3, and on ph0 its capture flop and four retiming flops.
+Cpa0 pha0 0 {9f+1f*wire*cspread}
+Cpa1 pha1 0 {1.8f+1f*wire*cspread}
+Cpa2 pha2 0 {1.8f+1f*wire*cspread}
+Cpa3 pha3 0 {1.8f+1f*wire*cspread}
+Cpb0 phb0 0 {9f+1f*wire*cspread}
+Cpb1 phb1 0 {1.8f+1f*wire*cspread}
+Cpb2 phb2 0 {1.8f+1f*wire*cspread}
+Cpb3 phb3 0 {1.8f+1f*wire*cspread}
+
+* logic clock pin
+.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+Xlogic 0 vdd clk2g logic_d logic_qn DFFHQNx1_ASAP7_75t_R
+Vlogic logic_d 0 0
+Cw5 clk2g 0 {1f*wire*cspread}
+
+.control
+set num_threads=1
+tran 1p 1.9n uic
+
+* levels relative to the corner's supply
+let supply = v(vdd)[length(time)-1]
+let v10 = 0.1*supply
+let v50 = 0.5*supply
+let v90 = 0.9*supply
+let start = 1.2e-9
+let worst_low = -1
+let worst_drop = -1
+let worst_edge = 0
+let worst_duty = 0
+
+* each switch clock over four cycles
+* Levels are taken over the middle half of a low or high phase, edges at 10 and
+* 90 % of vdd, and the duty error from the mean high time at vdd/2.
+foreach ck cka cka_b ckb ckb_b
+  let high_sum = 0
+  foreach k 1 2 3 4
+    meas tran up when v($ck)=$&v50 rise=$k td=$&start > /dev/null
+    meas tran down when v($ck)=$&v50 fall=1 td=$&up > /dev/null
+    let high_sum = high_sum + down - up
+  end
+  meas tran up1 when v($ck)=$&v50 rise=1 td=$&start > /dev/null
+  meas tran up5 when v($ck)=$&v50 rise=5 td=$&start > /dev/null
+  meas tran down1 when v($ck)=$&v50 fall=1 td=$&up1 > /dev/null
+  meas tran up2 when v($ck)=$&v50 rise=2 td=$&start > /dev/null
+  let period = (up5 - up1)/4
+  let skew_ps = 1e12*(high_sum/4 - period/2)
+  let duty_ps = abs(skew_ps)
+  let high_from = up1 + 0.25*(down1 - up1)
+  let high_to = up1 + 0.75*(down1 - up1)
+  let low_from = down1 + 0.25*(up2 - down1)
+  let low_to = down1 + 0.75*(up2 - down1)
+  meas tran high_v min v($ck) from=$&high_from to=$&high_to > /dev/null
+  meas tran low_v max v($ck) from=$&low_from to=$&low_to > /dev/null
+  meas tran rise_s trig v($ck) val=$&v10 rise=1 td=$&down1 targ v($ck) val=$&v90 rise=1 td=$&down1 > /dev/null
+  meas tran fall_s trig v($ck) val=$&v90 fall=1 td=$&up1 targ v($ck) val=$&v10 fall=1 td=$&up1 > /dev/null
+  let low_mv = 1e3*low_v
+  let drop_mv = 1e3*(supply - high_v)
+  let rise_ps = 1e12*rise_s
+  let fall_ps = 1e12*fall_s
+  echo "{$ck}_low_mv = $&low_mv"
+  echo "{$ck}_high_drop_mv = $&drop_mv"
+  echo "{$ck}_rise_ps = $&rise_ps"
+  echo "{$ck}_fall_ps = $&fall_ps"
+  echo "{$ck}_high_excess_ps = $&skew_ps"
+  if low_mv > worst_low
+    let worst_low = low_mv
+  end
+  if drop_mv > worst_drop
+    let worst_drop = drop_mv
+  end
+  if rise_ps > worst_edge
+    let worst_edge = rise_ps
+  end
+  if fall_ps > worst_edge
+    let worst_edge = fall_ps
+  end
+  if duty_ps > worst_duty
+    let worst_duty = duty_ps
+  end
+end
+echo "low_mv = $&worst_low"
+echo "high_drop_mv = $&worst_drop"
+echo "edge_ps = $&worst_edge"
+echo "duty_err_ps = $&worst_duty"
+
+* delay from the bench clock's differential crossing to cka at vdd/2
+let ckd = v(ckp) - v(ckn)
+meas tran ckin when ckd=0 rise=1 td=$&start > /dev/null
+meas tran ckout when v(cka)=$&v50 rise=1 td=$&ckin > /dev/null
+let delay_ps = 1e12*(ckout - ckin)
+echo "cka_delay_ps = $&delay_ps"
+
+* mean supply current over four cycles, bias included
+let stop = start + 4*125e-12
+meas tran isup avg i(vsup) from=$&start to=$&stop > /dev/null
+let supply_ma = -1e3*isup
+echo "supply_ma = $&supply_ma"
+rusage time
+.endc
+.end

@@ -1,0 +1,46 @@
+// Linear link model: static compression, then the response to the slicer inputs
+#pragma once
+
+#include <cstddef>
+#include <vector>
+
+#include "jelvar/measure.hpp"
+#include "jelvar/wave.hpp"
+
+namespace jelvar {
+
+// DC transfer table, input increasing and spanning 0
+struct Compression {
+    std::vector<double> in_v;
+    std::vector<double> out_v;
+};
+
+struct LinkTiming {
+    double ui_s = 62.5e-12;
+    double edge_s = 15e-12;
+    int steps_per_ui = 32;
+};
+
+// straight line through the origin over +-span_v
+Compression linear_compression(double span_v);
+
+// table value with its offset and small-signal slope at 0 taken out
+double compress(const Compression& table, double in_v);
+
+// Response to one symbol of unit height (0 to 100 % edges of edge_s),
+// periodic over symbols UIs, sampled steps_per_ui times a UI from the
+// start of the symbol.
+std::vector<double> pulse_response(const FrequencyResponse& response, std::size_t symbols,
+                                   const LinkTiming& timing = {});
+
+// Eye against sampling phase for the periodic pattern, one entry per
+// 1/steps_per_ui of a UI measured from the start of the sent symbol.
+// Level L of the pattern drives compress(L * volts_per_level).
+std::vector<Eye> link_eye(const FrequencyResponse& response, const Compression& compression,
+                          const std::vector<int>& pattern, double volts_per_level,
+                          const LinkTiming& timing = {});
+
+// smallest eye of each phase
+std::vector<double> eye_min_mv(const std::vector<Eye>& eyes);
+
+}  // namespace jelvar

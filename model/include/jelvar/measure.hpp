@@ -1,0 +1,59 @@
+// Eye, eye width, energy and capture timing of a transient run
+#pragma once
+
+#include <array>
+#include <cstddef>
+#include <vector>
+
+#include "jelvar/wave.hpp"
+
+namespace jelvar {
+
+// Index 0 is the pair (-3, -1), 1 is (-1, +1), 2 is (+1, +3).
+struct Eye {
+    std::array<double, 3> height_mv{};
+    std::array<double, 3> centre_mv{};
+    std::array<double, 4> mean_mv{};
+    double min_mv = 0.0;
+};
+
+// samples in volts, levels in {-3, -1, 1, 3}, every level present
+Eye eye_from_samples(const std::vector<int>& levels, const std::vector<double>& volts);
+
+// Sent level of each sample. Sample i belongs to pattern symbol
+// (i * stride + shift) mod size, with the shift of largest correlation.
+// With both banks merged in time order the stride is 1.
+std::vector<int> align_levels(const std::vector<double>& volts, const std::vector<int>& pattern,
+                              std::size_t stride = 1);
+
+// Smallest eye with the sampling times moved by k * step_s, k = -steps..steps.
+// Entry steps is the unshifted eye.
+std::vector<double> eye_scan_mv(const Wave& differential, const std::vector<double>& times,
+                                const std::vector<int>& levels, double step_s, int steps);
+
+// Width in UI around scan[centre] over which the eye stays above 0, with
+// linear interpolation of the zero crossings. Throws if the eye is still
+// open at either end of the scan.
+double eye_width_ui(const std::vector<double>& scan_mv, std::size_t centre, int steps_per_ui = 32);
+
+// Mean of i * v over [t_start, t_stop] by trapezoids, over the bit rate.
+// The current flows into the die, so a negative mean power throws.
+double energy_pj_bit(const Wave& current, const Wave& voltage, double t_start, double t_stop,
+                     double bit_rate = 32e9);
+
+struct CaptureTiming {
+    double setup_ps = 0.0;
+    double hold_ps = 0.0;
+    double margin_ps = 0.0;
+    std::size_t captures = 0;
+};
+
+// Clock edges in [t_start, t_stop]. Setup is the edge less the last data
+// crossing before it, hold the next data crossing less the edge.
+CaptureTiming capture_timing(const Wave& data, const Wave& clock, double threshold,
+                             double t_start, double t_stop, Edge clock_edge = Edge::rising);
+
+// smallest setup and hold over several flops
+CaptureTiming worst_timing(const std::vector<CaptureTiming>& flops);
+
+}  // namespace jelvar

@@ -1,0 +1,202 @@
+#include "jelvar/bench.hpp"
+
+#include <sys/resource.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace jelvar {
+
+namespace {
+
+std::string env(const char* name)
+{
+    const char* value = std::getenv(name);
+    if (!value || !*value)
+        throw std::runtime_error(std::string("bench: ") + name + " is not set");
+    return value;
+}
+
+double env_number(const char* name)
+{
+    const std::string text = env(name);
+    char* end = nullptr;
+    const double value = std::strtod(text.c_str(), &end);
+    if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+        throw std::runtime_error(std::string("bench: ") + name + " = '" + text + "' is not a number");
+    return value;
+}
+
+std::string quote(const std::string& word)
+{
+    std::string out = "'";
+    for (char c : word) {
+        if (c == '\'')
+            out += "'\\''";
+        else
+            out += c;
+    }
+    return out + "'";
+}
+
+}  // namespace
+
+Corner corner_from_env()
+{
+    Corner corner;
+    corner.name = env("SIGNOFF_CORNER");
+    corner.process = env("SIGNOFF_PROCESS");
+    corner.vdd = env_number("SIGNOFF_VDD");
+    corner.temp = env_number("SIGNOFF_TEMP");
+    corner.rspread = env_number("SIGNOFF_RSPREAD");
+    corner.cspread = env_number("SIGNOFF_CSPREAD");
+    corner.wire = env_number("SIGNOFF_WIRE");
+    corner.header = env("SIGNOFF_HEADER");
+    corner.netlist = env("SIGNOFF_NETLIST");
+    corner.dir = env("SIGNOFF_DIR");
+    // benches start in the project's root; decks include from it by absolute path
+    char root[4096];
+    if (!getcwd(root, sizeof root))
+        throw std::runtime_error("bench: cannot read the working folder");
+    corner.root = root;
+    const char* pdk = std::getenv("PDK_ROOT");
+    corner.osdi = std::string(pdk && *pdk ? pdk : "/opt/pdk") + "/asap7/models/osdi/bsimcmg.osdi";
+    return corner;
+}
+
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields)
+{
+    std::string out = text;
+    for (const auto& [name, value] : fields) {
+        const std::string token = "@" + name + "@";
+        std::size_t at = out.find(token);
+        while (at != std::string::npos) {
+            out.replace(at, token.size(), value);
+            at = out.find(token, at + value.size());
+        }
+    }
+    static const std::regex left("@[A-Z][A-Z0-9_]*@");
+    std::smatch match;
+    if (std::regex_search(out, match, left))
+        throw std::runtime_error("template: field " + match.str() + " left unfilled");
+    return out;
+}
+
+std::string read_file(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    if (!(out << text))
+        throw std::runtime_error("cannot write " + path);
+}
+
+std::vector<double> read_numbers(const std::string& path)
+{
+    std::istringstream words(read_file(path));
+    std::vector<double> numbers;
+    std::string word;
+    while (words >> word) {
+        char* end = nullptr;
+        const double value = std::strtod(word.c_str(), &end);
+        if (end == word.c_str() || *end != '\0' || !std::isfinite(value))
+            throw std::runtime_error(path + ": '" + word + "' is not a number");
+        numbers.push_back(value);
+    }
+    return numbers;
+}
+
+void run_ngspice(const std::string& deck, const std::string& log,
+                 const std::vector<std::string>& outputs)
+{
+    for (const auto& output : outputs)
+        std::remove(output.c_str());
+    const std::string command = "ngspice -b " + quote(deck) + " > " + quote(log) + " 2>&1";
+    const int status = std::system(command.c_str());
+    if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+        throw std::runtime_error("ngspice failed on " + deck + "; see " + log);
+
+    // ngspice reports most failures in its log and still exits 0
+    static const std::regex fatal(
+        "(^Error|^ERROR|[Ff]atal|[Tt]imestep too small|simulation\\(s\\) aborted|"
+        "[Cc]an't find|unknown subckt|[Uu]nknown model|no such vector|"
+        "measure .* failed)");
+    std::istringstream lines(read_file(log));
+    std::string line;
+    int number = 0;
+    while (std::getline(lines, line)) {
+        ++number;
+        if (std::regex_search(line, fatal))
+            throw std::runtime_error("ngspice: " + log + ":" + std::to_string(number) + ": " + line);
+    }
+    for (const auto& output : outputs) {
+        std::ifstream in(output, std::ios::ate);
+        if (!in || in.tellg() <= 0)
+            throw std::runtime_error("ngspice wrote no " + output + "; see " + log);
+    }
+}
+
+std::string code_sources(int boost, const std::array<int, 6>& codes)
+{
+    if (boost < 0 || boost > 7)
+        throw std::runtime_error("boost code " + std::to_string(boost) + " outside 0..7");
+    std::ostringstream out;
+    const auto level = [](bool high) { return high ? "{vdd}" : "0"; };
+    for (int j = 0; j < 3; ++j)
+        out << "vboost" << j << " boostsrc" << j << " 0 " << level((boost >> j) & 1) << "\nrboost"
+            << j << " boostsrc" << j << " boost" << j << " 1k\n";
+    for (int k = 0; k < 6; ++k) {
+        const int code = codes[k];
+        if (code < -255 || code > 255)
+            throw std::runtime_error("DAC code " + std::to_string(code) + " of slicer " +
+                                     std::to_string(k) + " outside -255..255");
+        const int magnitude = std::abs(code);
+        for (int j = 0; j < 8; ++j) {
+            const std::string name = "code" + std::to_string(k) + "b" + std::to_string(j);
+            out << "v" << name << " " << name << "src 0 " << level((magnitude >> j) & 1) << "\nr"
+                << name << " " << name << "src " << name << " 1k\n";
+        }
+        const std::string sign = "code" + std::to_string(k) + "s";
+        out << "v" << sign << " " << sign << "src 0 " << level(code < 0) << "\nr" << sign << " "
+            << sign << "src " << sign << " 1k\n";
+    }
+    return out.str();
+}
+
+double cpu_seconds()
+{
+    double total = 0.0;
+    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
+        rusage usage{};
+        getrusage(who, &usage);
+        total += usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec +
+                 1e-6 * usage.ru_stime.tv_usec;
+    }
+    return total;
+}
+
+std::string figure(const std::string& name, double value)
+{
+    if (!std::isfinite(value))
+        throw std::runtime_error("figure " + name + " is not finite");
+    char text[96];
+    std::snprintf(text, sizeof text, "%s = %.6g", name.c_str(), value);
+    return text;
+}
+
+}  // namespace jelvar

@@ -1,0 +1,228 @@
+#include "jelvar/measure.hpp"
+
+#include <gtest/gtest.h>
+
+#include <stdexcept>
+
+using namespace jelvar;
+
+namespace {
+
+// de Bruijn order 2 over the four levels, so every ordered pair of
+// neighbours occurs once per period
+const std::vector<int> every_pair{-3, -3, -1, -3, 1, -3, 3, -1, -1, 1, -1, 3, 1, 1, 3, 3};
+
+constexpr double ui = 62.5e-12;
+
+// 0.1 V per level, flat for half a UI, linear transitions of half a UI
+// centred on the symbol boundaries, three periods of the pattern
+Wave staircase(std::vector<double>& centres, std::vector<int>& levels)
+{
+    const double ramp = ui / 2;
+    Wave wave;
+    const std::size_t n = every_pair.size();
+    for (std::size_t i = 0; i < 3 * n; ++i) {
+        const double boundary = double(i) * ui;
+        const double before = i == 0 ? 0.0 : 0.1 * every_pair[(i - 1) % n];
+        wave.t.push_back(boundary - ramp / 2);
+        wave.v.push_back(before);
+        wave.t.push_back(boundary + ramp / 2);
+        wave.v.push_back(0.1 * every_pair[i % n]);
+        if (i >= n && i < 2 * n) {
+            centres.push_back(boundary + ui / 2);
+            levels.push_back(every_pair[i % n]);
+        }
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(Eye, PairsOfAdjacentLevels)
+{
+    const std::vector<int> levels{-3, -1, 1, 3, -3, -1, 1, 3};
+    const std::vector<double> volts{-0.30, -0.12, 0.10, 0.27, -0.28, -0.09, 0.13, 0.31};
+    const auto eye = eye_from_samples(levels, volts);
+    EXPECT_NEAR(eye.height_mv[0], 160.0, 1e-9);
+    EXPECT_NEAR(eye.height_mv[1], 190.0, 1e-9);
+    EXPECT_NEAR(eye.height_mv[2], 140.0, 1e-9);
+    EXPECT_NEAR(eye.min_mv, 140.0, 1e-9);
+    EXPECT_NEAR(eye.centre_mv[1], 5.0, 1e-9);
+    EXPECT_NEAR(eye.mean_mv[0], -290.0, 1e-9);
+    EXPECT_NEAR(eye.mean_mv[3], 290.0, 1e-9);
+}
+
+TEST(Eye, SmallestPairEitherEnd)
+{
+    // the same eyes mirrored, so the smallest is now the lower pair
+    const std::vector<int> levels{3, 1, -1, -3, 3, 1, -1, -3};
+    const std::vector<double> volts{0.30, 0.12, -0.10, -0.27, 0.28, 0.09, -0.13, -0.31};
+    const auto eye = eye_from_samples(levels, volts);
+    EXPECT_NEAR(eye.height_mv[0], 140.0, 1e-9);
+    EXPECT_NEAR(eye.height_mv[2], 160.0, 1e-9);
+    EXPECT_NEAR(eye.min_mv, 140.0, 1e-9);
+}
+
+TEST(Eye, ClosedEyeIsNegative)
+{
+    const auto eye = eye_from_samples({-3, -1, -1, 1, 3}, {-0.3, -0.1, 0.02, 0.01, 0.3});
+    EXPECT_NEAR(eye.height_mv[1], -10.0, 1e-9);
+    EXPECT_NEAR(eye.min_mv, -10.0, 1e-9);
+}
+
+TEST(Eye, BadSamplesFail)
+{
+    EXPECT_THROW(eye_from_samples({-3, -1, 1}, {-0.3, -0.1, 0.1}), std::runtime_error);
+    EXPECT_THROW(eye_from_samples({-3, -1, 1, 3}, {-0.3, -0.1, 0.1}), std::runtime_error);
+    EXPECT_THROW(eye_from_samples({-3, -1, 0, 3}, {-0.3, -0.1, 0.0, 0.3}), std::runtime_error);
+}
+
+TEST(Eye, AlignsLevelsToSamples)
+{
+    // samples of the pattern from symbol 5 on, with an offset and a gain
+    const std::size_t n = every_pair.size();
+    std::vector<double> volts;
+    for (std::size_t i = 0; i < 2 * n; ++i)
+        volts.push_back(0.02 + 0.07 * every_pair[(i + 5) % n]);
+    const auto levels = align_levels(volts, every_pair);
+    for (std::size_t i = 0; i < volts.size(); ++i)
+        ASSERT_EQ(levels[i], every_pair[(i + 5) % n]) << i;
+
+    std::vector<double> odd;
+    for (std::size_t i = 0; i < n; ++i)
+        odd.push_back(0.07 * every_pair[(2 * i + 3) % 15]);
+    const std::vector<int> fifteen(every_pair.begin(), every_pair.begin() + 15);
+    const auto strided = align_levels(odd, fifteen, 2);
+    for (std::size_t i = 0; i < odd.size(); ++i)
+        ASSERT_EQ(strided[i], fifteen[(2 * i + 3) % 15]) << i;
+
+    EXPECT_THROW(align_levels(std::vector<double>(volts.begin(), volts.begin() + 10), every_pair),
+                 std::runtime_error);
+    EXPECT_THROW(align_levels(volts, every_pair, 2), std::runtime_error);
+}
+
+TEST(Eye, ScanAndWidthOfStaircase)
+{
+    std::vector<double> centres;
+    std::vector<int> levels;
+    const auto wave = staircase(centres, levels);
+    const auto scan = eye_scan_mv(wave, centres, levels, ui / 32, 16);
+    ASSERT_EQ(scan.size(), 33u);
+
+    // flat to 8 steps either side, then 200 mV - 800 mV per UI of ramp fraction
+    EXPECT_NEAR(scan[16], 200.0, 1e-9);
+    EXPECT_NEAR(scan[16 + 8], 200.0, 1e-9);
+    EXPECT_NEAR(scan[16 - 8], 200.0, 1e-9);
+    EXPECT_NEAR(scan[16 + 10], 100.0, 1e-9);
+    EXPECT_NEAR(scan[16 - 11], 50.0, 1e-9);
+    EXPECT_NEAR(scan[16 + 12], 0.0, 1e-9);
+    EXPECT_NEAR(scan[0], -200.0, 1e-9);
+    EXPECT_NEAR(eye_width_ui(scan, 16), 0.75, 1e-9);
+}
+
+TEST(Eye, WidthInterpolatesBothSides)
+{
+    EXPECT_NEAR(eye_width_ui({-10, 10, 30, 20, -20}, 2), 3.0 / 32, 1e-12);
+    EXPECT_NEAR(eye_width_ui({-20, 20, 30, 10, -10}, 2), 3.0 / 32, 1e-12);
+    EXPECT_NEAR(eye_width_ui({-30, 10, 30, 20, -10}, 2), (3 + 2.0 / 3 - 0.75) / 32, 1e-12);
+    EXPECT_NEAR(eye_width_ui({-30, 10, 30, 20, -10}, 2, 16), (3 + 2.0 / 3 - 0.75) / 16, 1e-12);
+    EXPECT_EQ(eye_width_ui({10, -5, 10}, 1), 0.0);
+    EXPECT_THROW(eye_width_ui({10, 20, -10}, 1), std::runtime_error);
+    EXPECT_THROW(eye_width_ui({-10, 20, 10}, 1), std::runtime_error);
+    EXPECT_THROW(eye_width_ui({-10, 20, -10}, 3), std::runtime_error);
+}
+
+TEST(Energy, MeanPowerOverBitRate)
+{
+    // 0 to 2 mA over 1 ns at 0.7 V: the middle half averages 1 mA
+    const Wave current{{0.0, 1e-9}, {0.0, 2e-3}};
+    const Wave supply{{0.0, 0.3e-9, 1e-9}, {0.7, 0.7, 0.7}};
+    EXPECT_NEAR(energy_pj_bit(current, supply, 0.25e-9, 0.75e-9), 0.7e-3 / 32e9 * 1e12, 1e-12);
+    EXPECT_NEAR(energy_pj_bit(current, supply, 0.25e-9, 0.75e-9, 16e9), 0.7e-3 / 16e9 * 1e12,
+                1e-12);
+
+    // rising supply, flat current: mean of 0.75 V
+    const Wave flat{{0.0, 1e-9}, {1e-3, 1e-3}};
+    const Wave ramp{{0.0, 1e-9}, {0.7, 0.8}};
+    EXPECT_NEAR(energy_pj_bit(flat, ramp, 0.0, 1e-9), 0.75e-3 / 32e9 * 1e12, 1e-12);
+}
+
+TEST(Energy, WrongSignOrWindowFails)
+{
+    const Wave sourced{{0.0, 1e-9}, {-1e-3, -1e-3}};
+    const Wave supply{{0.0, 1e-9}, {0.7, 0.7}};
+    EXPECT_THROW(energy_pj_bit(sourced, supply, 0.0, 1e-9), std::runtime_error);
+    const Wave current{{0.0, 1e-9}, {1e-3, 1e-3}};
+    EXPECT_THROW(energy_pj_bit(current, supply, 0.5e-9, 0.2e-9), std::runtime_error);
+    EXPECT_THROW(energy_pj_bit(current, supply, 0.5e-9, 2e-9), std::runtime_error);
+}
+
+namespace {
+
+// 0/0.7 V wave with 4 ps edges centred on the given crossing times
+Wave toggling(const std::vector<double>& changes, bool start_high, double stop)
+{
+    Wave wave{{0.0}, {start_high ? 0.7 : 0.0}};
+    bool high = start_high;
+    for (double t : changes) {
+        wave.t.push_back(t - 2e-12);
+        wave.v.push_back(high ? 0.7 : 0.0);
+        high = !high;
+        wave.t.push_back(t + 2e-12);
+        wave.v.push_back(high ? 0.7 : 0.0);
+    }
+    wave.t.push_back(stop);
+    wave.v.push_back(high ? 0.7 : 0.0);
+    return wave;
+}
+
+}  // namespace
+
+TEST(Timing, SetupAndHoldAtRisingEdges)
+{
+    const Wave clock = toggling({100e-12, 350e-12, 600e-12, 850e-12, 1100e-12, 1350e-12}, false,
+                                1500e-12);
+    const Wave data = toggling({70e-12, 160e-12, 580e-12, 640e-12, 1050e-12, 1200e-12}, false,
+                               1500e-12);
+    const auto timing = capture_timing(data, clock, 0.35, 0.0, 1500e-12);
+    EXPECT_EQ(timing.captures, 3u);
+    EXPECT_NEAR(timing.setup_ps, 20.0, 1e-6);
+    EXPECT_NEAR(timing.hold_ps, 40.0, 1e-6);
+    EXPECT_NEAR(timing.margin_ps, 20.0, 1e-6);
+
+    // falling edges at 350, 850 and 1350 ps see other margins
+    const auto falling = capture_timing(data, clock, 0.35, 0.0, 1500e-12, Edge::falling);
+    EXPECT_NEAR(falling.setup_ps, 150.0, 1e-6);
+    EXPECT_NEAR(falling.hold_ps, 200.0, 1e-6);
+
+    // window holding the last edge only
+    const auto late = capture_timing(data, clock, 0.35, 1000e-12, 1500e-12);
+    EXPECT_EQ(late.captures, 1u);
+    EXPECT_NEAR(late.setup_ps, 50.0, 1e-6);
+    EXPECT_NEAR(late.hold_ps, 100.0, 1e-6);
+}
+
+TEST(Timing, WorstOverFlopsEitherOrder)
+{
+    const CaptureTiming early{15.0, 60.0, 15.0, 4};
+    const CaptureTiming late{45.0, 25.0, 25.0, 4};
+    for (const auto& flops : {std::vector<CaptureTiming>{early, late},
+                              std::vector<CaptureTiming>{late, early}}) {
+        const auto worst = worst_timing(flops);
+        EXPECT_EQ(worst.setup_ps, 15.0);
+        EXPECT_EQ(worst.hold_ps, 25.0);
+        EXPECT_EQ(worst.margin_ps, 15.0);
+        EXPECT_EQ(worst.captures, 8u);
+    }
+    EXPECT_THROW(worst_timing({}), std::runtime_error);
+}
+
+TEST(Timing, NoEdgeOrNoDataFails)
+{
+    const Wave clock = toggling({100e-12, 350e-12}, false, 500e-12);
+    const Wave still = toggling({}, false, 500e-12);
+    EXPECT_THROW(capture_timing(still, clock, 0.35, 0.0, 500e-12), std::runtime_error);
+    EXPECT_THROW(capture_timing(clock, clock, 0.35, 200e-12, 300e-12), std::runtime_error);
+    EXPECT_THROW(capture_timing(clock, clock, 0.35, 0.0, 500e-12, Edge::either),
+                 std::runtime_error);
+}
