@@ -15,7 +15,7 @@ TEST_OBJ := $(TEST_SRC:model/test/%.cpp=$(BUILD)/obj/test/%.o)
 APPS     := $(APP_SRC:model/app/%.cpp=$(BUILD)/bin/%)
 LIB      := $(BUILD)/lib/libjelvar.a
 
-.PHONY: all unit lane test clean
+.PHONY: all unit lane test phase-sweep clean
 
 all: $(APPS) $(BUILD)/bin/unit_tests
 
@@ -52,7 +52,15 @@ lane: all
 
 # whole sign-off; SIGNOFF FAIL and ERROR exit non-zero
 test: all unit
+	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
+
+# R6: the transistor lane at tt with the clock 0.1 UI either side of the model's phase
+phase-sweep: all
+	@for offset in -0.1 0 0.1; do \
+	  JELVAR_PHASE_OFFSET_UI=$$offset signoff sim $(CONFIG) lane --corner tt \
+	    --out $(BUILD)/phase_sweep/$$offset | sed -n 1p; \
+	done
 
 clean:
 	rm -rf build

@@ -61,6 +61,5 @@ cwsinn sinn 0 {1f*wire*cspread}
 pre_osdi @OSDI@
 set num_threads=1
 @ANALYSES@
-rusage time
 .endc
 .end

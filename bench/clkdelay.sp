@@ -11,7 +11,8 @@ rirefsh vdd iref 1meg
 @CODES@
 
 xclkgen ckp ckn 0 tb_clock delay=0
-vrst rstsrc 0 pwl(0 0 0.2n 0 0.22n {vdd})
+* reset pulsed after the operating point, which converges only with the dividers running
+vrst rstsrc 0 pwl(0 {vdd} 50p {vdd} 70p 0 0.2n 0 0.22n {vdd})
 rrst rstsrc rst_n 1k
 
 xidac iref
@@ -56,6 +57,5 @@ set num_threads=1
 tran 1p 1.5n 0 2p
 linearize
 wrdata @OUT@/clock.txt v(ckp)-v(ckn) v(cka)
-rusage time
 .endc
 .end

@@ -6,7 +6,6 @@
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/clock.sp
 .include @ROOT@/bench/supply.sp
-.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
 
 * supply and package
 vsup vdd_board 0 {vdd}
@@ -24,8 +23,9 @@ xch chip chin padp padn 0 tb_channel
 * bench clock, its phase from the model
 xclkgen ckp ckn 0 tb_clock delay=@CLKDELAY@
 
-* reset released after the supply has settled
-vrst rstsrc 0 pwl(0 0 @TRST@ 0 @TRSTE@ {vdd})
+* chip reset, asserted 50 ps into the run and released after the supply has settled; held in
+* reset at the operating point, the dividers leave ngspice no solution
+vrst rstsrc 0 pwl(0 {vdd} 50p {vdd} 70p 0 @TRST@ 0 @TRSTE@ {vdd})
 rrst rstsrc rst_n 1k
 
 * reference current: a bandgap over an on-die resistor, so it moves with 1/rspread
@@ -61,6 +61,5 @@ wrdata @OUT@/analog.txt v(xlane.sinp)-v(xlane.sinn) v(xlane.cka) v(xlane.ckb) i(
 wrdata @OUT@/demux_a.txt v(xlane.pha0) v(xlane.pha1) v(xlane.pha2) v(xlane.pha3) v(xlane.d0) v(xlane.d1) v(xlane.d2)
 wrdata @OUT@/demux_b.txt v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.d3) v(xlane.d4) v(xlane.d5)
 wrdata @OUT@/words.txt @WORDS@
-rusage time
 .endc
 .end

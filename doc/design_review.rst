@@ -91,3 +91,51 @@ Findings of the first review
        draws that never reach the devices.
      - Per-device draws scaled to a sample sigma of exactly 12 mV, read back from the netlist.
      - Offset bench, not built yet; listed as pending.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - A DAC sized for the largest threshold plus four sigma leaves only 33 mV for offset once
+       level tracking moves an outer slicer to the +3 level at 200 mV, so a slicer with 100 mV
+       of offset saturates and its threshold lands 33 mV short.
+     - The offset path was sized for the largest tracked level plus four sigma of offset, at
+       least 300 mV at the slicer input at every corner. A saturated code is to be reported as
+       a failure by the level tracking.
+     - ``idac_r10`` and ``slicer_dac`` full-scale rows (at least 300 mV) at every corner. The
+       training case with worst-case offsets of both signs and the saturation report belong to
+       the logic, not built yet.
+   * - S2
+     - high
+     - With data already present at reset, a middle slicer 28 mV off still toggles evenly, so
+       calibration keeps its code and training passes with the offset left in.
+     - After checker lock, the logic also sets each middle threshold halfway between its tracked
+       -1 and +1 levels.
+     - Logic bench case with data present from reset and a large middle-slicer offset; the
+       logic is not built yet, so the rule stands in its pending entry.
+   * - S3
+     - high
+     - The phase of clk2g and the valid windows of da and db were undefined, so the logic could
+       sample db while it changes.
+     - clk2g is a buffered copy of pha2, so da (retimed on pha0) and db (retimed on phb0) are
+       both mid-window at its rising edge.
+     - The lane prints ``clk2g_setup_ps`` and ``clk2g_hold_ps``, the worst setup and hold of
+       all 24 outputs at clk2g, on transistors at every corner. Applying them as input delays
+       in the flow waits for the flow.
+   * - S4
+     - medium
+     - Bank A's samples fall on only two phases of a 4 GHz ripple, 180 degrees apart, so a
+       ripple that crosses zero there shows no shrink at all.
+     - The 4 GHz run is repeated at eight starting phases, 45 degrees apart, and the largest
+       shrink is reported.
+     - Ripple bench, not built yet; the rule stands in its pending entry.

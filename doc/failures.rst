@@ -30,3 +30,98 @@ Input and tail margins traded over temperature
 Large-signal bench too slow
    ctle_r8 with all eight codes and six slicers took 120 s of CPU. Fix: codes 7, 4, 3 and 0 with
    shorter holds.
+
+rx_slicer
+---------
+
+Decision memory through the slave
+   After a +200 mV sample, a -3 mV sample read 1 at tt. The Miller charge of the slave's 32-fin
+   track pair kicked the master towards its last decision as ckr rose. Fix: a slave cell of its
+   own, with an 8-fin track pair and half-size cross-coupled dummies.
+
+Offset step too large
+   slvt mirror outputs against lvt diodes gave four times the gain at small codes, so one step
+   was 5.2 mV. Fix: lvt mirror outputs.
+
+Trip point in operation inside the DC one
+   The undegenerated offset device stops conducting at the clock edge before the degenerated
+   track pair does, so the trip point in operation was 20 % to 40 % below the DC balance. Fix:
+   68-fin mirror outputs, and every calibration (block bench and model bench) reads the trip
+   point from decisions, never from the DC balance.
+
+Loop gain short at ss_hot
+   A 32-fin regeneration pair gave a loop gain of 1.74 at ss_hot. Fix: 64 fins.
+
+Track pair not linear enough for the offset range
+   A plain pair steered 92 % of its current at 300 mV. Fix: 32 slvt fins with 500 ohm of
+   degeneration per side.
+
+Shared clock driver in the bench
+   One clock driver for six slicers slowed the edges and made the offset current look much
+   weaker. Fix: one driver per slicer, as the lane's buffer gives.
+
+rx_idac
+-------
+
+Floating drains of switched-off bits
+   Switching the bits at the source gates left the off bits' drains floating, and the operating
+   point went to NaN at ss_cold with three or more DACs at code 0. Fix: sources always on, bits
+   switched at the cascode gate, sign by a switch pair after the common node.
+
+Cascodes conducting backwards
+   Keepers that held the off bits' drains at vcas let the cascodes conduct backwards from the
+   pin (0.3 uA at ss_hot). Fix: the same redesign, so no drain is held.
+
+Operating points too slow for a full code sweep
+   Every operating point starts with gmin stepping, so 256 codes took 284 CPU s. Fix: only the
+   codes either side of each major carry.
+
+Latch model
+-----------
+
+Model regenerated early
+   The model regenerated 3 ps to 5 ps before the transistors, because DC sweeps can't see the
+   regeneration pair's source node, which sits at 0.48 V in track and must be pulled down first.
+   Fix: a clock-edge transient in the characterisation deck and a fitted first-order lag per
+   switch; the misfit fell from 0.93 to 0.34.
+
+Master capacitance low
+   The offset mirror outputs (0.7 fF a node) sit in rx_slicer, outside the latch sub-cell, so
+   the fitted node capacitance was 15 % low. Fix: the deck copies them from the netlist.
+
+Tails too high
+   Tail probabilities at 4 to 5 sigma were up to 50 % high, from numerical diffusion. Fix: the
+   table stops at 5 sigma and extends the tails along the quantile line.
+
+Jitter average wrong for wide jitter
+   A 7-point Gauss-Hermite average over jitter failed when the jitter spread far exceeds the
+   noise. Fix: an analytic convolution along the quantile line.
+
+Channel and benches
+-------------------
+
+PWL from a file
+   ngspice 45 rejects ``PWL file=``, so the first lane deck did not parse. Fix: the transmitter
+   writer emits whole PWL sources that the deck includes.
+
+Lane operating point did not converge
+   The first model bench ran the chain characterisation on the whole lane; its operating point
+   failed after 13 minutes of gmin and source stepping. Fix: the characterisation decks hold only
+   the blocks they need, and every deck adds 1 Gohm from each node to ground.
+
+Operating point failed at ss_cold with the dividers in reset
+   Held in reset, the dividers' dynamic nodes float, and the operating point of every deck with
+   rx_clkbuf failed at ss_cold. Fix: the benches start with rst_n high, assert it 50 ps into the
+   transient and release it later, so reset is still exercised from a solved operating point.
+
+Threshold codes from the DC balance
+   The first model bench set the threshold codes from the DC balance of the master. At ss_hot the
+   thresholds landed near 60 mV instead of about 120 mV and the lane made 48 symbol errors in 136.
+   Fix: the DAC characterisation reads the trip points from the slicers' decisions on a slow
+   ramp of the input, at six probe codes, and the codes are interpolated between them.
+
+Start from rest instead of an operating point
+   Starting the lane from rest (``uic``) avoided the operating point but left the clock buffer's
+   AC-coupled, self-biased input chain several nanoseconds from its bias point, so cka stayed at
+   vdd for the whole characterisation run. Fix: the benches keep the operating point, with rst_n
+   high at the start, as above.

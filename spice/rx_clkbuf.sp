@@ -7,18 +7,20 @@ Nn y a vss vss nmos_lvt l=20n nfin={nf}
 .ends rx_clkbuf_inv
 
 * two-input nand
+* 4-fin series pair pulls down as fast as the nor's single 2-fin device
 .subckt rx_clkbuf_nand a b y vdd vss
 Npa y a vdd vdd pmos_lvt l=20n nfin=2
 Npb y b vdd vdd pmos_lvt l=20n nfin=2
-Nna y a mid vss nmos_lvt l=20n nfin=2
-Nnb mid b vss vss nmos_lvt l=20n nfin=2
+Nna y a mid vss nmos_lvt l=20n nfin=4
+Nnb mid b vss vss nmos_lvt l=20n nfin=4
 Cmid mid vss {0.15f*wire*cspread}
 .ends rx_clkbuf_nand
 
 * two-input nor
+* 4-fin series pair pulls up as fast as the nand's single 2-fin device
 .subckt rx_clkbuf_nor a b y vdd vss
-Npa mid a vdd vdd pmos_lvt l=20n nfin=2
-Npb y b mid vdd pmos_lvt l=20n nfin=2
+Npa mid a vdd vdd pmos_lvt l=20n nfin=4
+Npb y b mid vdd pmos_lvt l=20n nfin=4
 Nna y a vss vss nmos_lvt l=20n nfin=2
 Nnb y b vss vss nmos_lvt l=20n nfin=2
 Cmid mid vss {0.15f*wire*cspread}
@@ -32,21 +34,21 @@ Cmid mid vss {0.15f*wire*cspread}
 Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * master, open while ck is low
-Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2
+Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2 ; 2-fin pass pair writes m1 within a quarter period at ss
 Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
 Xm m1 rn m2 vdd vss rx_clkbuf_nand
-Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1
+Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 ; keepers stay at 1 fin so a pass pair overrides them
 Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
 Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
-Nstn m2 ck qb vss nmos_lvt l=20n nfin=2
+Nstn m2 ck qb vss nmos_lvt l=20n nfin=2 ; clock-to-q path, matched in both flops
 Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
 Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * slave keeper, a clocked nand of q and rn
-Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1
+Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1 ; keeper, 1 fin as in the master
 Nskpb sk1 rn vdd vdd pmos_lvt l=20n nfin=1
 Nskpc qb ck sk1 vdd pmos_lvt l=20n nfin=1
 Nskna qb ckb sk2 vss nmos_lvt l=20n nfin=1
@@ -69,21 +71,21 @@ Csk3 sk3 vss {0.15f*wire*cspread}
 Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * master, open while ck is low
-Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2
+Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2 ; 2-fin pass pair writes m1 within a quarter period at ss
 Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
 Xm m1 r m2 vdd vss rx_clkbuf_nor
-Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1
+Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 ; keepers stay at 1 fin so a pass pair overrides them
 Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
 Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
 
 * slave, open while ck is high
-Nstn m2 ck qb vss nmos_lvt l=20n nfin=2
+Nstn m2 ck qb vss nmos_lvt l=20n nfin=2 ; clock-to-q path, matched in both flops
 Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
 Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * slave keeper, a clocked nor of q and r
-Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1
+Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1 ; keeper, 1 fin as in the master
 Nskpb sk2 r sk1 vdd pmos_lvt l=20n nfin=1
 Nskpc qb ck sk2 vdd pmos_lvt l=20n nfin=1
 Nskna qb ckb sk3 vss nmos_lvt l=20n nfin=1
@@ -109,17 +111,33 @@ Xf2 q1 ck r rn q2 vdd vss rx_clkbuf_dffs
 Xf3 q2 ck r rn q3 vdd vss rx_clkbuf_dffs
 
 * phase drivers
-Xb0a q0 p0 vdd vss rx_clkbuf_inv nf=3 pf=3
-Xb0b p0 ph0 vdd vss rx_clkbuf_inv nf=8 pf=8
-Xb1a q1 p1 vdd vss rx_clkbuf_inv nf=3 pf=3
-Xb1b p1 ph1 vdd vss rx_clkbuf_inv nf=4 pf=4
-Xb2a q2 p2 vdd vss rx_clkbuf_inv nf=3 pf=3
-Xb2b p2 ph2 vdd vss rx_clkbuf_inv nf=4 pf=4
-Xb3a q3 p3 vdd vss rx_clkbuf_inv nf=3 pf=3
-Xb3b p3 ph3 vdd vss rx_clkbuf_inv nf=4 pf=4
+* The four drivers are equal and see equal loads, so the phases stay 125 ps apart.
+* ph0 clocks five flops in each demux and ph1..ph3 one, so each of ph1..ph3 carries
+* gate dummies for the other twelve flop clocks, sized so that the four phases match
+* at ss_cold and ff_cold. Gates rather than capacitors, so the load tracks the demux.
+Xb0a q0 p0 vdd vss rx_clkbuf_inv nf=4 pf=4 ; fan-out of 3 into the driver
+Xb0b p0 ph0 vdd vss rx_clkbuf_inv nf=12 pf=12 ; 15 demux flop clocks and wire, about 9 fF
+Xb1a q1 p1 vdd vss rx_clkbuf_inv nf=4 pf=4
+Xb1b p1 ph1 vdd vss rx_clkbuf_inv nf=12 pf=12
+Xb2a q2 p2 vdd vss rx_clkbuf_inv nf=4 pf=4
+Xb2b p2 ph2 vdd vss rx_clkbuf_inv nf=12 pf=12
+Xb3a q3 p3 vdd vss rx_clkbuf_inv nf=4 pf=4
+Xb3b p3 ph3 vdd vss rx_clkbuf_inv nf=12 pf=12
+Ndn1 vss ph1 vss vss nmos_lvt l=20n nfin=36 ; 3 n fins a flop clock
+Ndp1 vdd ph1 vdd vdd pmos_slvt l=20n nfin=36 ; 3 slvt p fins a flop clock
+Ndq1 vdd ph1 vdd vdd pmos_lvt l=20n nfin=12 ; 1 lvt p fin a flop clock
+Ndn2 vss ph2 vss vss nmos_lvt l=20n nfin=36
+Ndp2 vdd ph2 vdd vdd pmos_slvt l=20n nfin=36
+Ndq2 vdd ph2 vdd vdd pmos_lvt l=20n nfin=12
+Ndn3 vss ph3 vss vss nmos_lvt l=20n nfin=36
+Ndp3 vdd ph3 vdd vdd pmos_slvt l=20n nfin=36
+Ndq3 vdd ph3 vdd vdd pmos_lvt l=20n nfin=12
 
-* tap for the logic clock
+* tap for the logic clock, with dummies on q0, q1 and q3
 Xt2 q2 tap2 vdd vss rx_clkbuf_inv nf=2 pf=2
+Xt0 q0 tap0 vdd vss rx_clkbuf_inv nf=2 pf=2
+Xt1 q1 tap1 vdd vss rx_clkbuf_inv nf=2 pf=2
+Xt3 q3 tap3 vdd vss rx_clkbuf_inv nf=2 pf=2
 
 Cq0 q0 vss {0.15f*wire*cspread}
 Cq1 q1 vss {0.15f*wire*cspread}
@@ -130,6 +148,9 @@ Cp1 p1 vss {0.15f*wire*cspread}
 Cp2 p2 vss {0.15f*wire*cspread}
 Cp3 p3 vss {0.15f*wire*cspread}
 Ct2 tap2 vss {0.15f*wire*cspread}
+Ct0 tap0 vss {0.15f*wire*cspread}
+Ct1 tap1 vss {0.15f*wire*cspread}
+Ct3 tap3 vss {0.15f*wire*cspread}
 .ends rx_clkbuf_div
 
 .subckt rx_clkbuf ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibias vdd vss
@@ -143,12 +164,12 @@ Ctapw tap vss {0.15f*wire*cspread}
 
 * bias
 * diode at 12.5 uA per fin, tail at the same density for a 4x mirror (200 uA)
-Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4
-Ntail tail ibias vss vss nmos_lvt l=20n nfin=16
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 ; 12.5 uA a fin keeps the diode near 0.42 V
+Ntail tail ibias vss vss nmos_lvt l=20n nfin=16 ; 4x mirror, 200 uA at the diode's density
 
 * CML input pair
 * slvt at 17 uA per fin so the source stays above 0.15 V at 0.45 V input common mode
-Ninp cml_n ckp tail vss nmos_slvt l=20n nfin=12
+Ninp cml_n ckp tail vss nmos_slvt l=20n nfin=12 ; slvt at 17 uA a fin keeps the tail above 0.15 V at 0.45 V common mode
 Ninn cml_p ckn tail vss nmos_slvt l=20n nfin=12
 * 1.5 kohm x 200 uA gives 0.3 V per side at every corner, since the tail tracks 1/rspread
 Rlp cml_p vdd {1500*rspread}
@@ -159,7 +180,7 @@ Rln cml_n vdd {1500*rspread}
 * crossing follows the differential zero of the CML stage at every corner.
 Ccp cml_p ac_p {10f*cspread}
 Ccn cml_n ac_n {10f*cspread}
-Xs1p ac_p s1_n vdd vss rx_clkbuf_inv nf=2 pf=2
+Xs1p ac_p s1_n vdd vss rx_clkbuf_inv nf=2 pf=2 ; small, so the coupling divider keeps 95 % of the swing
 Xs1n ac_n s1_p vdd vss rx_clkbuf_inv nf=2 pf=2
 Rfp s1_n ac_p {50k*rspread}
 Rfn s1_p ac_n {50k*rspread}
@@ -170,35 +191,38 @@ Rop ac_p vdd {10meg*rspread}
 Ron ac_n vss {10meg*rspread}
 
 * CMOS gain stages, cross-coupled to hold the two phases complementary
-Xs2p s1_n s2_p vdd vss rx_clkbuf_inv nf=3 pf=4
-Xs2n s1_p s2_n vdd vss rx_clkbuf_inv nf=3 pf=4
-Xx2p s2_p s2_n vdd vss rx_clkbuf_inv nf=1 pf=1
+Xs2p s1_n s2_p vdd vss rx_clkbuf_inv nf=4 pf=6 ; fan-out of about 3
+Xs2n s1_p s2_n vdd vss rx_clkbuf_inv nf=4 pf=6
+Xx2p s2_p s2_n vdd vss rx_clkbuf_inv nf=1 pf=1 ; weak, so it pulls the phases together without slowing them
 Xx2n s2_n s2_p vdd vss rx_clkbuf_inv nf=1 pf=1
-Xs3p s2_p s3_n vdd vss rx_clkbuf_inv nf=10 pf=12
-Xs3n s2_n s3_p vdd vss rx_clkbuf_inv nf=10 pf=12
-Xx3p s3_p s3_n vdd vss rx_clkbuf_inv nf=2 pf=2
-Xx3n s3_n s3_p vdd vss rx_clkbuf_inv nf=2 pf=2
+Xs3p s2_p s3_n vdd vss rx_clkbuf_inv nf=14 pf=28 ; p-heavy ratio sets the duty of the switch clocks
+Xs3n s2_n s3_p vdd vss rx_clkbuf_inv nf=14 pf=28
+Xx3p s3_p s3_n vdd vss rx_clkbuf_inv nf=3 pf=4 ; a tenth of the stage it couples
+Xx3n s3_n s3_p vdd vss rx_clkbuf_inv nf=3 pf=4
 
 * switch-clock drivers
-* 24 n and 28 p fins drive six 1 fF switch gates and the wire within 15 ps at ss
-Xda s3_n cka vdd vss rx_clkbuf_inv nf=30 pf=28
-Xdbb s3_n ckb_b vdd vss rx_clkbuf_inv nf=30 pf=28
-Xdab s3_p cka_b vdd vss rx_clkbuf_inv nf=30 pf=28
-Xdb s3_p ckb vdd vss rx_clkbuf_inv nf=30 pf=28
+* cka and ckb carry 126 switch fins (ckr of three slicers), cka_b and ckb_b 216 (ckt)
+Xda s3_n cka vdd vss rx_clkbuf_inv nf=30 pf=36 ; 12.7 ps edges at ss_hot
+Xdb s3_p ckb vdd vss rx_clkbuf_inv nf=30 pf=36
+Xdab s3_p cka_b vdd vss rx_clkbuf_inv nf=44 pf=52 ; 1.5x for the heavier ckt load
+Xdbb s3_n ckb_b vdd vss rx_clkbuf_inv nf=44 pf=52
 
 * divider clocks
-* bank A's divider runs on cka falling and bank B's on ckb falling
-Xdva s3_p divck_a vdd vss rx_clkbuf_inv nf=4 pf=4
+* bank A's divider runs on cka falling and bank B's on ckb falling. The rings and the
+* synchroniser have their own drivers, so both rings' clocks carry the same load.
+Xdva s3_p divck_a vdd vss rx_clkbuf_inv nf=4 pf=4 ; four flop clocks
 Xdvb s3_n divck_b vdd vss rx_clkbuf_inv nf=4 pf=4
+Xsca s3_p synck_a vdd vss rx_clkbuf_inv nf=2 pf=2 ; two flop clocks
+Xscb s3_n synck_b vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * reset synchroniser
 * rst_n clears the three flops at once and is released through two flops on bank
 * A's clock, then one flop on bank B's clock half an 8 GHz cycle later.
-Xri1 rst_n rst_i vdd vss rx_clkbuf_inv nf=1 pf=1
+Xri1 rst_n rst_i vdd vss rx_clkbuf_inv nf=1 pf=1 ; one gate on the bench's rst_n
 Xri2 rst_i rst_s vdd vss rx_clkbuf_inv nf=2 pf=2
-Xsa1 rst_s divck_a rst_i rst_s sa1 vdd vss rx_clkbuf_dffr
-Xsa2 sa1 divck_a rst_i rst_s sa2 vdd vss rx_clkbuf_dffr
-Xsb sa2 divck_b rst_i rst_s sb vdd vss rx_clkbuf_dffr
+Xsa1 rst_s synck_a rst_i rst_s sa1 vdd vss rx_clkbuf_dffr
+Xsa2 sa1 synck_a rst_i rst_s sa2 vdd vss rx_clkbuf_dffr
+Xsb sa2 synck_b rst_i rst_s sb vdd vss rx_clkbuf_dffr
 Xra sa2 ra vdd vss rx_clkbuf_inv nf=2 pf=2
 Xran ra ra_n vdd vss rx_clkbuf_inv nf=2 pf=2
 Xrb sb rb vdd vss rx_clkbuf_inv nf=2 pf=2
@@ -209,7 +233,7 @@ Xdiva divck_a ra ra_n pha0 pha1 pha2 pha3 ck2_i vdd vss rx_clkbuf_div
 Xdivb divck_b rb rb_n phb0 phb1 phb2 phb3 tapb vdd vss rx_clkbuf_div
 
 * logic clock, taken from pha2 before its driver
-Xck2 ck2_i clk2g vdd vss rx_clkbuf_inv nf=4 pf=4
+Xck2 ck2_i clk2g vdd vss rx_clkbuf_inv nf=4 pf=4 ; one kit flop clock and wire
 * dummy load, matches the logic clock's inverter on bank B's tap
 Xtb tapb tapb_o vdd vss rx_clkbuf_inv nf=4 pf=4
 
@@ -227,6 +251,8 @@ Cs3p s3_p vss {0.15f*wire*cspread}
 Cs3n s3_n vss {0.15f*wire*cspread}
 Cdva divck_a vss {0.15f*wire*cspread}
 Cdvb divck_b vss {0.15f*wire*cspread}
+Csca synck_a vss {0.15f*wire*cspread}
+Cscb synck_b vss {0.15f*wire*cspread}
 Cri rst_i vss {0.15f*wire*cspread}
 Crs rst_s vss {0.15f*wire*cspread}
 Csa1 sa1 vss {0.15f*wire*cspread}

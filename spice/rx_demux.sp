@@ -2,12 +2,12 @@
 
 * positive-edge TSPC flip-flop with a buffered output
 .subckt rx_demux_dff d ck q vdd vss
-Npd n1 d vdd vdd pmos_slvt l=20n nfin=3 ; slvt stack pulls x up early on a falling d, which sets the setup time
-Npck x ck n1 vdd pmos_slvt l=20n nfin=3 ; same as Npd, leakage onto x is 0.05 V over a phase at ss_hot
+Npd n1 d vdd vdd pmos_slvt l=20n nfin=4 ; slvt stack pulls x up early on a falling d, which sets the setup time
+Npck x ck n1 vdd pmos_slvt l=20n nfin=4 ; as Npd, its leakage moves x by about 0.05 V over a phase at 105 C
 Nnd x d vss vss nmos_lvt l=20n nfin=1 ; a rising d is never the critical edge
 
 Npre y ck vdd vdd pmos_lvt l=20n nfin=1 ; precharge has the whole low phase
-Nnx y x n2 vss nmos_lvt l=20n nfin=2 ; evaluation stack, 2 fins to discharge y before qb moves
+Nnx y x n2 vss nmos_slvt l=20n nfin=2 ; slvt answers a late x sooner, 2 fins discharge y before qb moves
 Nnck n2 ck vss vss nmos_lvt l=20n nfin=2
 
 Npy qb y vdd vdd pmos_lvt l=20n nfin=2

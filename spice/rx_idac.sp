@@ -37,7 +37,7 @@ Nsource7 drain7 vbp vdd vdd pmos_rvt l=20n nfin=128
 
 * bit cascodes
 * 1 uA a fin as in the reference cascode, so each source sits at the reference's drain voltage.
-* Bit 0 can't go below one fin and runs at half density, which costs it about 1% of an LSB.
+* Bit 0 can't go below one fin and runs at half density, which moves it by a few % of an LSB.
 Ncasc0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
 Ncasc1 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
 Ncasc2 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
@@ -96,8 +96,8 @@ Cwdrain drain vss {0.15f*wire*cspread}
 + ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss
 
 * reference input
-* Stacked pairs give the NMOS mirror enough output resistance for the 0.1 V between
-* the iref diode and vbp.
+* 8 lvt fins put the diode within 0.1 V of vbp, and the stacks give the mirror enough output
+* resistance for the rest.
 Nrefdiodetop iref iref refdiodemid vss nmos_lvt l=20n nfin=8
 Nrefdiodebottom refdiodemid iref vss vss nmos_lvt l=20n nfin=8
 Nrefsinktop vbp iref refsinkmid vss nmos_lvt l=20n nfin=8
@@ -112,11 +112,18 @@ Nrefsource refdrain vbp vdd vdd pmos_rvt l=20n nfin=100
 Nrefcasc vbp vcas refdrain vdd pmos_rvt l=20n nfin=50
 
 * cascode bias
-* A 2-fin stack at 6.25 uA runs well above the cascodes' density, which leaves the sources
-* about 4 kT/q of drain voltage at every temperature.
+* An eighth of the reference through one diode fin, six times the cascodes' density, leaves
+* every source 0.10 to 0.13 V of drain voltage over the corners.
 Ncasbiassink vcas iref casbiasmid vss nmos_lvt l=20n nfin=1
 Ncasbiassinkbottom casbiasmid iref vss vss nmos_lvt l=20n nfin=1
 Ncasdiode vcas vcas vdd vdd pmos_rvt l=20n nfin=1
+
+* bias decoupling
+* Each slicer's offset mirror kicks its pin at every clock edge, and the kick reaches vcas and
+* vbp through the cascode and source gates (5 mV on vcas for one slicer at tt). 200 fF to vdd
+* keeps six slicers from adding up on the shared lines.
+Cdecapvcas vcas vdd {200f*cspread}
+Cdecapvbp vbp vdd {200f*cspread}
 
 * offset DACs
 xdac0 code0b0 code0b1 code0b2 code0b3 code0b4 code0b5 code0b6 code0b7 code0s ioffp0 ioffn0 vbp vcas vdd vss rx_idac_dac

@@ -13,10 +13,10 @@ Ntrackp outn inp sourcep vss nmos_slvt l=20n nfin=32 ; 7 uA a fin, slvt keeps it
 Ntrackn outp inn sourcen vss nmos_slvt l=20n nfin=32
 Rdegenp sourcep tail {500*rspread} ; 110 mV across it, 60 to 66 % of the pair current switched at 300 mV
 Rdegenn sourcen tail {500*rspread}
-Nswitcht tail ckt vss vss nmos_lvt l=20n nfin=60 ; 0.45 mA with 45 mV across it at tt
+Nswitcht tail ckt vss vss nmos_lvt l=20n nfin=60 ; 0.44 mA with 40 mV across it at tt
 
 * regeneration pair
-Nregenp outp outn regen vss nmos_lvt l=20n nfin=64 ; gm/ID near 16 at balance, loop gain 2.5 at ss_hot
+Nregenp outp outn regen vss nmos_lvt l=20n nfin=64 ; gm/ID near 18 at balance at tt, loop gain 2.5 at ss_hot
 Nregenn outn outp regen vss nmos_lvt l=20n nfin=64
 Nswitchr regen ckr vss vss nmos_lvt l=20n nfin=12 ; limits the hold current to about 0.39 mA at tt
 

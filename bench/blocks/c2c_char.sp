@@ -1,6 +1,10 @@
 rx_cml2cmos characterisation at 8 Gb/s
 .include demux_drivers.sp
 
+* reads back the wire scale in force, so that the second pass can double it
+Vwire wire_ref 0 {wire}
+Rwire wire_ref 0 1k
+
 Vdda vdda 0 {vdd}
 Vddb vddb 0 {vdd}
 Vddl vddl 0 {vdd}
@@ -31,6 +35,15 @@ Xa ap an da iba vdda 0 rx_cml2cmos
 Xb bp bn db ibb vddb 0 rx_cml2cmos
 Cda da 0 {1f*wire*cspread}
 Cdb db 0 {1f*wire*cspread}
+
+* input capacitance probe at the common mode of case a: inp ramps 20 mV in 50 ps at 3 ns
+Vddc vddc 0 {vdd}
+Ibc 0 ibc {50u/rspread}
+Rbc ibc 0 1Meg
+Vcp cp 0 pwl(0 {vdd-0.1} 3n {vdd-0.1} 3.05n {vdd-0.08})
+Vcn cn 0 {vdd-0.1}
+Xc cp cn dc ibc vddc 0 rx_cml2cmos
+Cdc dc 0 {2f*wire*cspread}
 
 * demux phases, 50 ohm sources into kit inverters
 Vs0 s0 0 pulse(0 {vdd} 150p 15p 15p 235p 500p)
@@ -64,41 +77,68 @@ Cqb2 qb2 0 {1f*wire*cspread}
 Cqb3 qb3 0 {1f*wire*cspread}
 
 .control
-* uic: with the kit's dynamic flip-flops in the load, ngspice finds no operating point
-tran 1p 4n uic
+setplot const
+let wire0 = vector(2)
 
-* edge delays, input crossing to output at vdd/2
-let half = v(vddl)[0]/2
-let diffa = v(ap) - v(an)
-let diffb = v(bp) - v(bn)
-meas tran ar3 trig diffa val=0 rise=3 targ v(da) val=$&half rise=3
-meas tran af3 trig diffa val=0 fall=3 targ v(da) val=$&half fall=3
-meas tran ar5 trig diffa val=0 rise=5 targ v(da) val=$&half rise=5
-meas tran af5 trig diffa val=0 fall=5 targ v(da) val=$&half fall=5
-meas tran ar6 trig diffa val=0 rise=6 targ v(da) val=$&half rise=6
-meas tran af6 trig diffa val=0 fall=6 targ v(da) val=$&half fall=6
-meas tran br3 trig diffb val=0 rise=3 targ v(db) val=$&half rise=3
-meas tran bf3 trig diffb val=0 fall=3 targ v(db) val=$&half fall=3
-meas tran br5 trig diffb val=0 rise=5 targ v(db) val=$&half rise=5
-meas tran bf5 trig diffb val=0 fall=5 targ v(db) val=$&half fall=5
-meas tran br6 trig diffb val=0 rise=6 targ v(db) val=$&half rise=6
-meas tran bf6 trig diffb val=0 fall=6 targ v(db) val=$&half fall=6
+foreach wmul 1 2
+  if $wmul = 2
+    let wtwice = 2*wire0[0]
+    alterparam wire = $&wtwice
+    reset
+  end
+  * uic: the dynamic flip-flops of the demux load leave ngspice no operating point, and the
+  * outputs settle from 0 V within 100 ps, before the first edge that is timed
+  tran 1p 4n uic
+  if $wmul = 1
+    let wire0[0] = v(wire_ref)[0]
+  end
 
-* levels at the ends of the long runs, mean current over the whole pattern
-meas tran a_low_v find v(da) at=1950p
-meas tran a_high_v find v(da) at=2825p
-meas tran b_low_v find v(db) at=1950p
-meas tran b_high_v find v(db) at=2825p
-meas tran ia avg i(Vdda) from=100p to=3975p
-meas tran ib avg i(Vddb) from=100p to=3975p
+  * edge delays, input crossing to output at vdd/2
+  let half = v(vddl)[0]/2
+  let diffa = v(ap) - v(an)
+  let diffb = v(bp) - v(bn)
+  meas tran ar3 trig diffa val=0 rise=3 td=100p targ v(da) val=$&half rise=3 td=100p
+  meas tran af3 trig diffa val=0 fall=3 td=100p targ v(da) val=$&half fall=3 td=100p
+  meas tran ar5 trig diffa val=0 rise=5 td=100p targ v(da) val=$&half rise=5 td=100p
+  meas tran af5 trig diffa val=0 fall=5 td=100p targ v(da) val=$&half fall=5 td=100p
+  meas tran ar6 trig diffa val=0 rise=6 td=100p targ v(da) val=$&half rise=6 td=100p
+  meas tran af6 trig diffa val=0 fall=6 td=100p targ v(da) val=$&half fall=6 td=100p
+  meas tran br3 trig diffb val=0 rise=3 td=100p targ v(db) val=$&half rise=3 td=100p
+  meas tran bf3 trig diffb val=0 fall=3 td=100p targ v(db) val=$&half fall=3 td=100p
+  meas tran br5 trig diffb val=0 rise=5 td=100p targ v(db) val=$&half rise=5 td=100p
+  meas tran bf5 trig diffb val=0 fall=5 td=100p targ v(db) val=$&half fall=5 td=100p
+  meas tran br6 trig diffb val=0 rise=6 td=100p targ v(db) val=$&half rise=6 td=100p
+  meas tran bf6 trig diffb val=0 fall=6 td=100p targ v(db) val=$&half fall=6 td=100p
 
-* duty error: alternating bits, then the edges after seven-bit runs and the single bits after them
-compose rise values $&ar3 $&ar5 $&ar6 $&br3 $&br5 $&br6
-compose fall values $&af3 $&af5 $&af6 $&bf3 $&bf5 $&bf6
-let duty_err_ps = 1e12*vecmax(abs(rise - fall))
-let delay_ps = 1e12*vecmax(rise + fall + abs(rise - fall))/2
-let current_ua = -1e6*(ia + ib - abs(ia - ib))/2
-print duty_err_ps delay_ps current_ua
-rusage time
+  * levels at the ends of the long runs, mean current over the whole pattern
+  meas tran a_low_v find v(da) at=1950p
+  meas tran a_high_v find v(da) at=2825p
+  meas tran b_low_v find v(db) at=1950p
+  meas tran b_high_v find v(db) at=2825p
+  meas tran ia avg i(Vdda) from=100p to=3975p
+  meas tran ib avg i(Vddb) from=100p to=3975p
+
+  * input capacitance from the ramp current less the gate leakage before it
+  meas tran ileak avg i(Vcp) from=2.9n to=2.95n
+  meas tran iramp avg i(Vcp) from=3.01n to=3.04n
+  let cin_ff = 1e15*abs(iramp - ileak)/4e8
+
+  * duty error: alternating bits, then the edges after seven-bit runs and the single bits after them
+  compose rise values $&ar3 $&ar5 $&ar6 $&br3 $&br5 $&br6
+  compose fall values $&af3 $&af5 $&af6 $&bf3 $&bf5 $&bf6
+  let duty_err_ps = 1e12*vecmax(abs(rise - fall))
+  let delay_ps = 1e12*vecmax(rise + fall + abs(rise - fall))/2
+  let current_ua = -1e6*(ia + ib - abs(ia - ib))/2
+  if $wmul = 1
+    print duty_err_ps delay_ps current_ua cin_ff
+  else
+    let duty_err_w2_ps = duty_err_ps
+    let delay_w2_ps = delay_ps
+    let current_w2_ua = current_ua
+    let wire_w2 = v(wire_ref)[0]
+    print duty_err_w2_ps delay_w2_ps current_w2_ua wire_w2
+  end
+end
+rusage totalcputime
 .endc
 .end

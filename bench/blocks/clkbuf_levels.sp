@@ -16,37 +16,7 @@ Rrst rst_src rst_n 1k
 
 Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibias vdd 0 rx_clkbuf
 
-* wire between blocks
-Cw1 ckp 0 {1f*wire*cspread}
-Cw2 ckn 0 {1f*wire*cspread}
-Cw3 rst_n 0 {1f*wire*cspread}
-Cw4 ibias 0 {1f*wire*cspread}
-
-* slicer switch gates
-* Estimate while rx_slicer is a placeholder: three slicers a bank, two switch gates
-* a clock each, about 1 fF a gate, plus the wire.
-Cka cka 0 {6f+1f*wire*cspread}
-Ckab cka_b 0 {6f+1f*wire*cspread}
-Ckb ckb 0 {6f+1f*wire*cspread}
-Ckbb ckb_b 0 {6f+1f*wire*cspread}
-
-* demux phase inputs
-* Estimate while rx_demux is a placeholder: each of three demuxes puts one flop clock
-* (about 0.6 fF) on ph1..ph3, and on ph0 its capture flop and four retiming flops.
-Cpa0 pha0 0 {9f+1f*wire*cspread}
-Cpa1 pha1 0 {1.8f+1f*wire*cspread}
-Cpa2 pha2 0 {1.8f+1f*wire*cspread}
-Cpa3 pha3 0 {1.8f+1f*wire*cspread}
-Cpb0 phb0 0 {9f+1f*wire*cspread}
-Cpb1 phb1 0 {1.8f+1f*wire*cspread}
-Cpb2 phb2 0 {1.8f+1f*wire*cspread}
-Cpb3 phb3 0 {1.8f+1f*wire*cspread}
-
-* logic clock pin
-.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
-Xlogic 0 vdd clk2g logic_d logic_qn DFFHQNx1_ASAP7_75t_R
-Vlogic logic_d 0 0
-Cw5 clk2g 0 {1f*wire*cspread}
+.include clkbuf_loads.sp
 
 .control
 set num_threads=1
@@ -113,6 +83,19 @@ foreach ck cka cka_b ckb ckb_b
     let worst_duty = duty_ps
   end
 end
+* bank A to bank B sampling spacing, ckb rising against cka rising
+let spacing_sum = 0
+foreach k 1 2 3 4
+  meas tran up when v(cka)=$&v50 rise=$k td=$&start > /dev/null
+  meas tran up_b when v(ckb)=$&v50 rise=1 td=$&up > /dev/null
+  let spacing_sum = spacing_sum + up_b - up
+end
+let spacing_ps = 1e12*(spacing_sum/4) - 62.5
+echo "ab_spacing_err_ps = $&spacing_ps"
+if abs(spacing_ps) > worst_duty
+  let worst_duty = abs(spacing_ps)
+end
+
 echo "low_mv = $&worst_low"
 echo "high_drop_mv = $&worst_drop"
 echo "edge_ps = $&worst_edge"
@@ -130,6 +113,6 @@ let stop = start + 4*125e-12
 meas tran isup avg i(vsup) from=$&start to=$&stop > /dev/null
 let supply_ma = -1e3*isup
 echo "supply_ma = $&supply_ma"
-rusage time
+rusage totalcputime
 .endc
 .end

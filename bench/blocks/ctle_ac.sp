@@ -92,6 +92,6 @@ echo "peak_min_db = $&const.peakmin"
 echo "peak_max_db = $&const.peakmax"
 echo "dc_min_db = $&const.dcmin"
 echo "dc_max_db = $&const.dcmax"
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -134,6 +134,6 @@ echo "headroom_top_mv = $&const.topworst"
 echo "headroom_min_mv = $&worst"
 echo "held_headroom_mv = $&const.heldworst"
 echo "spacing_ratio = $&const.ratioworst"
-rusage time
+rusage totalcputime
 .endc
 .end

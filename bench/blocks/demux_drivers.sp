@@ -12,8 +12,8 @@ Np2 out mid vdd vdd pmos_lvt l=20n nfin=8
 .subckt demux_data_driver in out vdd vss
 Nn1 mid in vss vss nmos_rvt l=20n nfin=2
 Np1 mid in vdd vdd pmos_rvt l=20n nfin=3
-Nn2 out mid vss vss nmos_lvt l=20n nfin=4
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=6
+Nn2 out mid vss vss nmos_slvt l=20n nfin=5
+Np2 out mid vdd vdd pmos_slvt l=20n nfin=8
 .ends demux_data_driver
 
 * logic input on each q, plus the wire between blocks

@@ -2,6 +2,7 @@ rx_demux 1:4 function and q delay into the logic's flip-flops, at the corner's w
 .include demux_drivers.sp
 
 Vddl vddl 0 {vdd}
+Vddm vddm 0 {vdd}
 Vddk vddk 0 {vdd}
 Vddd vddd 0 {vdd}
 
@@ -37,7 +38,7 @@ Rsf sf gf 50
 Xdf gf d vddd 0 demux_data_driver
 Cd d 0 {1f*wire*cspread}
 
-Xdut d ph0 ph1 ph2 ph3 q0 q1 q2 q3 vddl 0 rx_demux
+Xdut d ph0 ph1 ph2 ph3 q0 q1 q2 q3 vddm 0 rx_demux
 
 * the logic's flip-flops, clocked from ph2 as clk2g is
 Xl0 q0 ph2 vddl 0 demux_q_load
@@ -79,6 +80,10 @@ foreach wmul 1 2
     end
   end
 
+  * mean power over the last three words
+  meas tran supply avg i(Vddm) from=624p to=2124p
+  let power = -supply*v(vddm)[0]
+
   * q delay after the ph0 edge that brings in the second word
   meas tran edge when v(ph0)=$&half rise=3 td=60p
   foreach j 0 1 2 3
@@ -90,14 +95,16 @@ foreach wmul 1 2
     let function_errors = fails[0]
     let q_delay_ps = 1e12*vecmax(qdelay)
     let q_skew_ps = 1e12*(vecmax(qdelay) - vecmin(qdelay))
-    print function_errors q_delay_ps q_skew_ps
+    let power_uw = 1e6*power
+    print function_errors q_delay_ps q_skew_ps power_uw
   else
     let function_errors_w2 = fails[0]
     let q_delay_w2_ps = 1e12*vecmax(qdelay)
+    let power_w2_uw = 1e6*power
     let wire_w2 = v(wire_ref)[0]
-    print function_errors_w2 q_delay_w2_ps wire_w2
+    print function_errors_w2 q_delay_w2_ps power_w2_uw wire_w2
   end
 end
-rusage time
+rusage totalcputime
 .endc
 .end

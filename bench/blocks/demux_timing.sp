@@ -155,6 +155,6 @@ foreach wmul 1 2
     print setup_w2_ps hold_w2_ps wire_w2
   end
 end
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -417,6 +417,6 @@ echo "ibias_030_ua = $&ctlelow"
 echo "ibias_045_ua = $&ctlehigh"
 echo "ibias_err_pct = $&biaspct"
 echo "supply_ma = $&supplyma"
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -3,6 +3,7 @@ idac_r10: rx_slicer trip point against rx_idac codes
 .param cm=0.45
 
 * clock driver, 50 ohm source into two kit inverters
+* 8 and 10 fins give edges of about 14 ps (10 to 90 %) into the slicer's switches at tt
 .subckt idac_r10_driver in out vdd vss
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2
 Np1 mid in vdd vdd pmos_lvt l=20n nfin=3
@@ -118,7 +119,7 @@ destroy all
 
 * Six trip points: codes 0 and 16, 128 and 144, and full scale with either sign. Each is
 * found by regula falsi (Illinois) on the master difference sampled as ckr rises for the
-* second time, 210 ps after the operating point, so the first decision has been made and
+* second time, about 200 ps after the operating point, so the first decision has been made and
 * the master has tracked once from a held state. A bracket that doesn't hold voids the run.
 set valid = 1
 foreach point 1 2 3 4 5 6
@@ -219,6 +220,7 @@ foreach point 1 2 3 4 5 6
   end
   set retained = 0
   set iteration = 0
+  set bracket = 1
   repeat 6
     if $iteration eq 0
       set input = $lower
@@ -231,7 +233,7 @@ foreach point 1 2 3 4 5 6
       set input = "$&input"
     end
     alter vdiff dc = $input
-    tran 1p 210p
+    tran 1p 240p
     let master = v(xslicer.masterp) - v(xslicer.mastern)
     let edge = (time gt 150p)*(v(ckr) gt $half)
     let after = length(edge) - mean(edge)*length(edge)
@@ -248,15 +250,18 @@ foreach point 1 2 3 4 5 6
     destroy all
     if $iteration eq 0
       set flower = $sample
-      if $sample ge 0
-        set valid = 0
-      end
     end
     if $iteration eq 1
       set fupper = $sample
-      if $sample le 0
-        set valid = 0
+      if $flower ge 0
+        set bracket = 0
       end
+      if $fupper le 0
+        set bracket = 0
+      end
+    end
+    if $bracket eq 0
+      break
     end
     if $iteration ge 2
       if $sample lt 0
@@ -280,9 +285,71 @@ foreach point 1 2 3 4 5 6
     let next = $iteration + 1
     set iteration = "$&next"
   end
-  let trip = ($lower*$fupper - $upper*$flower)/($fupper - $flower)
-  set trip$point = "$&trip"
+  * Full scale may lie beyond the 0.8 V search limit, where the track pair has run out of
+  * range; the limit then stands as a lower bound on full scale.
+  if $bracket eq 1
+    let trip = ($lower*$fupper - $upper*$flower)/($fupper - $flower)
+    set trip$point = "$&trip"
+  else
+    set bound = 0
+    if $point eq 5
+      if $flower lt 0
+        set bound = 1
+        set trip5 = $upper
+      end
+    end
+    if $point eq 6
+      if $fupper gt 0
+        set bound = 1
+        set trip6 = $lower
+      end
+    end
+    if $bound eq 0
+      set valid = 0
+    end
+  end
 end
+
+* output node under the switching load
+* Full scale towards ioffp0 for three periods with the input at 0. The pin ripple is taken
+* over the third period. The settling time runs from ckt rising
+* through vdd/2 to the last time the slicer's offset mirror current lies outside 5 % of its
+* value 10 ps before ckt falls through vdd/2, where the switch starts to turn off.
+alter vc0s dc = 0
+alter vdiff dc = 0
+save all @n.xslicer.noffsetp[ids]
+tran 1p 375p
+let window = time gt 250p
+let first = length(window) - mean(window)*length(window)
+let last = length(window) - 1
+set first = "$&first"
+set last = "$&last"
+let pin = v(ioffp0)[$first,$last]
+let pinripple = 1000*(vecmax(pin) - vecmin(pin))
+let index = vector(length(time))
+let rising = (time gt 250p)*(v(ckt) gt $half)
+let start = vecmin(index + (1 - rising)*length(time))
+set start = "$&start"
+let trackstart = time[$start]
+let falling = (time gt trackstart)*(v(ckt) lt $half)
+let stop = vecmin(index + (1 - falling)*length(time))
+if stop ge length(falling)
+  set valid = 0
+  let stop = length(falling) - 1
+end
+set stop = "$&stop"
+let lateend = time gt (time[$stop] - 10p)
+let lateindex = length(lateend) - mean(lateend)*length(lateend)
+set lateindex = "$&lateindex"
+let mirror = @n.xslicer.noffsetp[ids]
+let final = mirror[$lateindex]
+let outside = (time ge trackstart)*(time le (time[$stop] - 10p))*(abs(mirror - final) gt 0.05*abs(final))
+let lastout = vecmax(outside*index)
+set lastout = "$&lastout"
+let settle = 1e12*(time[$lastout] - trackstart)
+set pinripple = "$&pinripple"
+set settle = "$&settle"
+destroy all
 
 * figures
 let offset = 1000*$trip1
@@ -308,9 +375,11 @@ if $valid eq 1
   echo "step_low_mv = $&steplow"
   echo "step_mid_mv = $&stepmid"
   echo "step_mv = $&step"
+  echo "pin_ripple_mv = $pinripple"
+  echo "mirror_settle_ps = $settle"
 else
   echo "idac_r10: a search lost its bracket, no figures"
 end
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -18,7 +18,7 @@ Rckr ckrs ckri 50
 xdrivet ckti ckt vddck vss slicer_char_driver
 xdriver ckri ckr vddck vss slicer_char_driver
 xdut inp inn ckt ckr ioffp ioffn outp outn vdd vss rx_slicer
-* bias reference until rx_idac is in place
+* rx_cml2cmos bias from a current source, rx_idac is not in this testbench
 Ibias vss ibias {50u/rspread}
 Rbias ibias vss 1Meg
 xloadp outp outn qp ibias vddload vss rx_cml2cmos
@@ -86,8 +86,8 @@ xoff linp linn llow llow offp offn offtail vddd 0 rx_slicer_latch
 Rtlow llow 0 1k
 Ion onn onp dc 0 ac 1u
 Ioff offn offp dc 0 ac 1u
-xslon onp onn llow lhigh sonp sonn sontail vddd 0 rx_slicer_slave
-xsloff offp offn llow llow soffp soffn sofftail vddd 0 rx_slicer_slave
+xslon linp linn llow lhigh sonp sonn sontail vddd 0 rx_slicer_slave
+xsloff linp linn llow llow soffp soffn sofftail vddd 0 rx_slicer_slave
 Ison sonn sonp dc 0 ac 1u
 Isoff soffn soffp dc 0 ac 1u
 
@@ -212,6 +212,6 @@ if t90 < 1
   end
 end
 
-rusage time
+rusage totalcputime
 .endc
 .end

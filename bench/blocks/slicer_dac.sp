@@ -144,7 +144,7 @@ alter vsd dc=0
 
 * first run, 32 periods from 0.2 ns, 125 ps each
 * 1, 5 and 6: +133 mV, ioffp ramped over 0.6 to 1.0, 1.0 to 1.4 and 1.4 to 1.8 times the static guess
-* 2: full scale on ioffp, input ramped from 250 to 370 mV
+* 2: full scale on ioffp, input ramped from 250 to 490 mV
 * 3: full scale on ioffp, input +400 mV and 0 in turn
 * 4: four codes on ioffp, input ramped from 0 to 8 mV
 let istart = 0.6*$istatic
@@ -165,8 +165,8 @@ alter @vn5[pwl] = [ 0 0.0665 1n 0.0665 ]
 alter @vp6[pwl] = [ 0 -0.0665 1n -0.0665 ]
 alter @vn6[pwl] = [ 0 0.0665 1n 0.0665 ]
 alter ip2 dc=$fullscale
-alter @vp2[pwl] = [ 0 -0.125 200p -0.125 4.2n -0.185 ]
-alter @vn2[pwl] = [ 0 0.125 200p 0.125 4.2n 0.185 ]
+alter @vp2[pwl] = [ 0 -0.125 200p -0.125 4.2n -0.245 ]
+alter @vn2[pwl] = [ 0 0.125 200p 0.125 4.2n 0.245 ]
 alter ip3 dc=$fullscale
 alter @vp3[pulse] = [ 0 -0.2 115p 12.5p 12.5p 112.5p 250p ]
 alter @vn3[pulse] = [ 0 0.2 115p 12.5p 12.5p 112.5p 250p ]
@@ -224,6 +224,7 @@ end
 echo "hold_min_v = $&holdmin"
 
 * first period that reads 0 on slicers 1, 5 or 6, and 1 on slicers 2 and 4
+* Full scale is the last input read as 0, 8 mV steps, so it errs low.
 let iflip = 0
 let tripfull = 0
 let tripfour = 0
@@ -249,7 +250,7 @@ while k < 32
   if tripfull eq 0
     if decide2[k] > 0
       if decide2[k-1] < 0
-        let tripfull = (input2[k-1] + input2[k])/2
+        let tripfull = input2[k-1]
       end
     end
   end
@@ -338,6 +339,6 @@ let stepminus = (trips[4]-trips[6])/2*1000
 let stepmv = max($stepzero, max(stepplus, stepminus))
 echo "step_mv = $&stepmv"
 
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -34,7 +34,7 @@ Rn sn inn 50
 
 xdut inp inn ckt ckr ioffp ioffn outp outn vdd 0 rx_slicer
 
-* rx_cml2cmos loads, bias reference until rx_idac is in place
+* rx_cml2cmos loads, biased from a current source as rx_idac is not in this testbench
 Ibias 0 ibias {50u/rspread}
 Rbias ibias 0 1Meg
 xloadp outp outn qp ibias vddload 0 rx_cml2cmos
@@ -113,6 +113,6 @@ end
 let worstpct = worst*100
 echo "offphase_pct = $&worstpct"
 
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -52,6 +52,6 @@ echo "rl_8g_db = $&rl8"
 
 op
 echo "vcm_v = $&v(vcm)"
-rusage time
+rusage totalcputime
 .endc
 .end

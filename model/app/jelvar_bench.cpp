@@ -3,6 +3,7 @@
 #include <array>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <iostream>
 #include <map>
@@ -30,8 +31,6 @@ constexpr double clock_period = 2 * ui;
 constexpr double word_period = 8 * ui;
 constexpr int boost_codes = 8;
 constexpr int dac_full_scale = 255;
-// largest code whose trip point the DAC sweep of +-450 mV still holds at every corner
-constexpr int dac_probe = 160;
 
 // open-circuit differential volts of one PAM4 step at the transmitter
 constexpr double volts_per_level = 0.8 / 3;
@@ -50,9 +49,14 @@ struct Chain {
     std::array<Compression, boost_codes> compression;
 };
 
+// probe codes of the six slicers, in rising order of trip point
+const std::array<int, 6> dac_probes{-144, -96, 0, 48, 96, 144};
+
 struct Dac {
-    double step_mv = 0.0;
-    double probe_mv = 0.0;
+    std::array<double, 6> trip_mv{};
+
+    // mean step about code 0
+    double step_mv() const { return (trip_mv[3] - trip_mv[2]) / (dac_probes[3] - dac_probes[2]); }
 };
 
 struct Choice {
@@ -125,35 +129,67 @@ Chain characterise_chain(const Corner& corner)
     return chain;
 }
 
-// trip point of each slicer's master against its DAC code, held in track
+// Trip point of each slicer against its DAC code, read from its decisions on a slow ramp
+// of the input. The master's DC balance is no substitute: the offset device stops
+// conducting at the clock edge before the degenerated track pair does, so the trip point
+// in operation lies well inside the DC one.
 Dac characterise_dac(const Corner& corner, double common_mode)
 {
-    const std::array<int, 6> codes{0, 16, 64, dac_probe, -64, -dac_probe};
+    const double ramp = 0.26, start = 1e-9, stop = 21e-9;
     auto fields = common_fields(corner);
-    fields["CODES"] = code_sources(0, codes);
-    fields["VCM"] = number(common_mode);
+    fields["CODES"] = code_sources(0, dac_probes);
+    fields["VLOWP"] = number(common_mode - ramp / 2);
+    fields["VHIGHP"] = number(common_mode + ramp / 2);
+    fields["VLOWN"] = number(common_mode + ramp / 2);
+    fields["VHIGHN"] = number(common_mode - ramp / 2);
+    fields["TSTART"] = number(start);
+    fields["TSTOP"] = number(stop);
     const std::string deck = path(corner, "dac.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/dac.sp"), fields));
     run_ngspice(deck, path(corner, "dac.log"), {path(corner, "dac.txt")});
 
-    const auto masters = read_wrdata(path(corner, "dac.txt"), 6);
-    std::array<double, 6> trip_mv{};
-    for (std::size_t k = 0; k < 6; ++k) {
-        const auto up = crossings(masters[k], 0.0, Edge::rising);
-        if (up.size() != 1)
-            throw std::runtime_error("dac: slicer " + std::to_string(k) + " with code " +
-                                     std::to_string(codes[k]) + " has " +
-                                     std::to_string(up.size()) + " trip points in +-450 mV");
-        trip_mv[k] = 1e3 * up.front();
-    }
-    // step from the codes around zero; the probe codes show the range of either sign
+    const auto waves = read_wrdata(path(corner, "dac.txt"), 9);
     Dac dac;
-    dac.step_mv = (trip_mv[2] - trip_mv[4]) / 128.0;
-    dac.probe_mv = std::min(trip_mv[3] - trip_mv[0], trip_mv[0] - trip_mv[5]);
-    if (!(dac.step_mv > 0.0))
-        throw std::runtime_error("dac: the trip point does not rise with the code (step " +
-                                 number(dac.step_mv) + " mV)");
+    for (std::size_t k = 0; k < 6; ++k) {
+        const Wave& clock = waves[k < 3 ? 1 : 2];
+        const Wave& output = waves[3 + k];
+        // decision of each edge, read once the slave holds it
+        double last_low = NAN, first_high = NAN;
+        for (double edge : crossings(clock, 0.5 * corner.vdd, Edge::rising)) {
+            if (edge < start || edge + 100e-12 > stop)
+                continue;
+            const bool high = value_at(output, edge + 100e-12) > 0.0;
+            const double input = value_at(waves[0], edge);
+            if (!high) {
+                last_low = input;
+                first_high = NAN;
+            } else if (std::isnan(first_high)) {
+                first_high = input;
+            }
+        }
+        if (std::isnan(last_low) || std::isnan(first_high))
+            throw std::runtime_error("dac: slicer " + std::to_string(k) + " with code " +
+                                     std::to_string(dac_probes[k]) +
+                                     " does not change its decision on the ramp");
+        dac.trip_mv[k] = 1e3 * 0.5 * (last_low + first_high);
+    }
+    for (std::size_t k = 1; k < 6; ++k)
+        if (!(dac.trip_mv[k] > dac.trip_mv[k - 1]))
+            throw std::runtime_error("dac: the trip point does not rise with the code between " +
+                                     std::to_string(dac_probes[k - 1]) + " and " +
+                                     std::to_string(dac_probes[k]));
     return dac;
+}
+
+// code whose trip point is nearest the target, on the line through the probes
+int dac_code(const Dac& dac, double target_mv)
+{
+    std::size_t k = 1;
+    while (k + 1 < dac_probes.size() && target_mv > dac.trip_mv[k])
+        ++k;
+    const double slope = (dac.trip_mv[k] - dac.trip_mv[k - 1]) / (dac_probes[k] - dac_probes[k - 1]);
+    const double code = dac_probes[k - 1] + (target_mv - dac.trip_mv[k - 1]) / slope;
+    return std::clamp(int(std::lround(code)), -dac_full_scale, dac_full_scale);
 }
 
 struct ClockTiming {
@@ -176,7 +212,7 @@ ClockTiming characterise_clock(const Corner& corner, double common_mode)
     const auto slicer_edges = crossings(waves[1], 0.5 * corner.vdd, Edge::rising);
     // the last edges, after the dividers and bias have settled
     if (bench_edges.size() < 4 || slicer_edges.size() < 2)
-        throw std::runtime_error("clock: too few clock edges in 1.5 ns");
+        throw std::runtime_error("clock: too few clock edges in the run");
     const double slicer_edge = slicer_edges.back();
     double delay = -1.0;
     for (double edge : bench_edges)
@@ -231,9 +267,7 @@ Choice scan(const Chain& chain, const Dac& dac, double clock_delay, const std::v
     const auto& means = best_eyes[best.phase_index].mean_mv;
     for (int bank = 0; bank < 2; ++bank)
         for (int k = 0; k < 3; ++k) {
-            const double threshold_mv = 0.5 * (means[k] + means[k + 1]);
-            const int code = int(std::lround(threshold_mv / dac.step_mv));
-            best.codes[3 * bank + k] = std::clamp(code, -dac_full_scale, dac_full_scale);
+            best.codes[3 * bank + k] = dac_code(dac, 0.5 * (means[k] + means[k + 1]));
         }
     return best;
 }
@@ -311,8 +345,7 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode);
     model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock_slew);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC step "
-              << model.dac.step_mv << " mV, code " << dac_probe << " at " << model.dac.probe_mv
-              << " mV, clock delay " << model.clock_delay * 1e12 << " ps\n";
+              << model.dac.step_mv() << " mV, clock delay " << model.clock_delay * 1e12 << " ps\n";
     return model;
 }
 
@@ -321,8 +354,9 @@ void print_model(const Model& model)
     std::cout << figure("boost", model.choice.boost) << "\n"
               << figure("phase_ps", model.choice.clock_delay_s * 1e12) << "\n"
               << figure("model_eye_min_mv", model.choice.eye_min_mv) << "\n"
-              << figure("dac_step_mv", model.dac.step_mv) << "\n"
-              << figure("dac_trip_" + std::to_string(dac_probe) + "_mv", model.dac.probe_mv) << "\n"
+              << figure("dac_step_mv", model.dac.step_mv()) << "\n"
+              << figure("dac_trip_low_mv", model.dac.trip_mv.front()) << "\n"
+              << figure("dac_trip_high_mv", model.dac.trip_mv.back()) << "\n"
               << figure("clock_delay_ps", model.clock_delay * 1e12) << "\n"
               << figure("clock_slew_ps", model.clock_slew * 1e12) << "\n"
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n";
@@ -389,9 +423,25 @@ std::string lane_loads()
     return out.str();
 }
 
+// JELVAR_PHASE_OFFSET_UI moves the bench clock from the model's phase, for the sweep
+// around the chosen phase; unset, the lane runs at the model's phase.
+double phase_offset_ui()
+{
+    const char* text = std::getenv("JELVAR_PHASE_OFFSET_UI");
+    if (!text || !*text)
+        return 0.0;
+    char* end = nullptr;
+    const double offset = std::strtod(text, &end);
+    if (*end != '\0' || !std::isfinite(offset) || std::abs(offset) > 0.5)
+        throw std::runtime_error("JELVAR_PHASE_OFFSET_UI = '" + std::string(text) +
+                                 "' is not a number within +-0.5");
+    return offset;
+}
+
 void run_lane(const Corner& corner, const Model& model, const std::vector<int>& pattern)
 {
     const Choice& choice = model.choice;
+    const double offset_ui = phase_offset_ui();
     TxSpec tx;
     tx.repeat = int(std::ceil(lane_stop / (ui * double(pattern.size())))) + 1;
     write_tx_pwl(pattern, tx, path(corner, "txp.sp"), path(corner, "txn.sp"));
@@ -404,7 +454,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     auto fields = common_fields(corner);
     fields["PWLP"] = path(corner, "txp.sp");
     fields["PWLN"] = path(corner, "txn.sp");
-    fields["CLKDELAY"] = number(choice.clock_delay_s);
+    // a whole clock period added keeps the delay positive for a negative offset
+    fields["CLKDELAY"] = number(choice.clock_delay_s + offset_ui * ui + clock_period);
     fields["TRST"] = number(reset_release);
     fields["TRSTE"] = number(reset_release + 20e-12);
     fields["CODES"] = code_sources(choice.boost, choice.codes);
@@ -450,6 +501,14 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
 
     const auto word_waves = read_wrdata(path(corner, "words.txt"), 24);
 
+    // die supply over the compared symbols, to show it has settled
+    double supply_low = 1e9, supply_high = -1e9;
+    for (std::size_t i = 0; i < analog[4].t.size(); ++i)
+        if (analog[4].t[i] >= compare_start) {
+            supply_low = std::min(supply_low, analog[4].v[i]);
+            supply_high = std::max(supply_high, analog[4].v[i]);
+        }
+
     // demux capture timing at every capture flop
     const auto demux_a = read_wrdata(path(corner, "demux_a.txt"), 7);
     const auto demux_b = read_wrdata(path(corner, "demux_b.txt"), 7);
@@ -473,7 +532,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     const Comparison comparison = compare_pattern(bank_a, bank_b, pattern);
 
     const double agree = 100.0 * std::abs(choice.eye_min_mv - eye.min_mv) / std::abs(eye.min_mv);
-    std::cout << figure("symbol_errors", double(comparison.symbol_errors)) << "\n"
+    std::cout << figure("phase_offset_ui", offset_ui) << "\n"
+              << figure("symbol_errors", double(comparison.symbol_errors)) << "\n"
               << figure("symbols_compared", double(comparison.symbols_compared)) << "\n"
               << figure("eye_min_mv", eye.min_mv) << "\n"
               << figure("eye_lower_mv", eye.height_mv[0]) << "\n"
@@ -481,6 +541,7 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("eye_upper_mv", eye.height_mv[2]) << "\n"
               << figure("eye_width_ui", width_ui) << "\n"
               << figure("energy_pj_bit", energy) << "\n"
+              << figure("supply_ripple_mv", 1e3 * (supply_high - supply_low)) << "\n"
               << figure("eye_agree_pct", agree) << "\n"
               << figure("demux_margin_ps", timing.margin_ps) << "\n"
               << figure("demux_setup_ps", timing.setup_ps) << "\n"

@@ -1,0 +1,88 @@
+rx_idac
+=======
+
+rx_idac turns the 50 uA reference into every bias current of the slice and into the six signed offset currents of the slicers. Everything is a PMOS mirror of one unit, a single rvt fin carrying 0.5 uA, which is also the DAC's LSB. Each unit source sits under a cascode, and the cascodes run at 1 uA a fin everywhere, so every source in the block sees the same drain voltage as the reference source. Since the reference is a bandgap over an on-die resistor, all currents scale with 1/rspread.
+
+Reference and bias
+------------------
+
+iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
+
+Each of the eight bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode.
+
+Offset DACs
+-----------
+
+Each DAC is binary weighted from unit fins. Bit j is a source of 2^j fins that is always on, under its own cascode of 2^(j-1) fins (one fin for bits 0 and 1). A bit is switched off by taking its cascode gate from vcas to vdd, so the source itself never changes state and its drain is never left floating. The cascodes of all eight bits meet at one node, and two PMOS switches (slvt, 64 fins) steer that node to ioffp when the sign is 0 or to ioffn when it is 1. The other pin then carries only leakage, at most 6 nA at ss_hot.
+
+Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB. Note that the upper bits are built from unit fins but are binary weighted, not thermometer coded. With per-device mismatch the major carries (127 to 128 in particular) are therefore not guaranteed monotonic, and the offset bench must measure each bit's current on transistors before the model calibrates (R3). We chose binary weighting because every instance is evaluated at every time step of the lane. A thermometer upper segment with its decoder would have added well over 100 instances per DAC, while the whole block now has 241.
+
+Headroom sets the compliance. At ss the supply is 0.665 V, so an output at 0.45 V leaves 0.215 V for the source, the cascode and the sign switch. At 105 C a weak-inversion device wants about 4 kT/q (0.13 V) to saturate, so the cascode runs near its knee at the top of the range. Between 0.30 V and 0.45 V a bias output moves by 1.0 % at tt and 2.2 % at ss_hot (schematic, idac_dc below). A DAC output moves a little more, because the sign switch adds 20 mV to 50 mV at full scale.
+
+Ports
+-----
+
+=====================  =========  ==========================================================
+Port                   Direction  Use
+=====================  =========  ==========================================================
+iref                   in         50 uA/rspread sunk from the reference, NMOS diode to vss
+code{k}b0..code{k}b7   in         magnitude of DAC k (b0 the LSB), static 0/vdd, k = 0..5
+code{k}s               in         sign of DAC k, 0 sources into ioffp{k}, 1 into ioffn{k}
+ioffp{k}, ioffn{k}     out        offset current of slicer k, 0.5 uA/rspread a step
+ibctle                 out        50 uA/rspread into rx_ctle ibias
+ibclk                  out        50 uA/rspread into rx_clkbuf ibias
+ibc2c0..ibc2c5         out        50 uA/rspread into the six rx_cml2cmos ibias pins
+vdd, vss               supply
+=====================  =========  ==========================================================
+
+Slicers 0 to 2 are bank A and 3 to 5 bank B, in the order of the lane.
+
+Results
+-------
+
+The DC testbench drives iref from a 50 uA/rspread source with a 1 Meg shunt and drives the codes from sources through 1 kohm. Every offset output is loaded by an NMOS diode like the slicer's (lvt, 8 fins), and the bias outputs are held at 0.30 V and then 0.45 V by sources to read their compliance. DNL and INL are taken at the codes on either side of each major carry, where a binary array has its largest steps. The LSB error is against a hundredth of the measured iref.
+
+Schematic, ``signoff sim signoff/jelvar.toml idac_dc`` at each corner:
+
+=======  ========  =============  =======  =========  =========  =================  =================  ===========
+Corner   LSB (uA)  LSB error (%)  FS (uA)  DNL (LSB)  INL (LSB)  Bias, 0.30 V (uA)  Bias, 0.45 V (uA)  Supply (mA)
+=======  ========  =============  =======  =========  =========  =================  =================  ===========
+tt       0.497     1.1            126.8    0.04       1.05       50.35              49.84              1.22
+ss_hot   0.420     4.0            107.0    0.02       4.94       43.96              43.00              1.04
+ss_cold  0.423     3.3            107.8    0.03       1.70       43.05              42.59              1.04
+ff_cold  0.590     0.2            150.5    0.04       0.75       59.63              59.04              1.45
+=======  ========  =============  =======  =========  =========  =================  =================  ===========
+
+Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst bias output is within 2.6 % of iref. The supply current is taken with all six DACs at full scale.
+
+The R10 testbench puts DAC 0 in front of the real rx_slicer with its two rx_cml2cmos loads, which take their bias from ibc2c0 and ibc2c1. The switch clocks come from a 50 ohm source with 15 ps edges through two kit inverters, and the input is a held differential voltage around 0.45 V through 50 ohm. Each trip point is found by regula falsi on the master's differential voltage as ckr rises for the second time, so the master has tracked once from a held decision. The steps are averaged over codes 0 to 16 and 128 to 144.
+
+Schematic, ``signoff sim signoff/jelvar.toml idac_r10`` at each corner:
+
+=======  =================  ===================  ===============  ===============  ==================  ===============  =============
+Corner   Trip, code 0 (mV)  Trip, code 128 (mV)  Full scale (mV)  Step, 0-16 (mV)  Step, 128-144 (mV)  Pin ripple (mV)  Settling (ps)
+=======  =================  ===================  ===============  ===============  ==================  ===============  =============
+tt       -0.04              234.0                > 800            0.86             2.72                79               16
+ss_hot   0.19               259.5                > 800            0.97             3.45                68               17
+ss_cold  0.03               224.0                > 800            0.74             2.55                71               18
+ff_cold  -0.03              222.6                > 800            0.81             2.37                82               15
+=======  =================  ===================  ===============  ===============  ==================  ===============  =============
+
+At full scale the slicer does not trip within ±0.8 V, where the search stops, so full scale is printed as the search limit. It is a lower bound.
+
+Switching load
+--------------
+
+The slicer's offset mirror returns its current through the master's track switch, so its source node drops by about 0.3 V when the track phase starts and rises again when it ends. The mirror's gate capacitance couples that step onto the offset pin. We checked this in the last part of idac_r10, with the DAC at full scale and the clocks running for three periods. The pin moves by 68 mV to 82 mV peak to peak over a period, and it recovers through the diode's transconductance within about 20 ps. The settling figure is the time from ckt rising through vdd/2 until the slicer's offset mirror current stays within 5 % of its value 10 ps before the track phase ends. It is 15 ps to 18 ps against a track phase of about 60 ps, so the current has settled well before the sample is taken. The DAC output itself is about 12 fF at full scale (mostly the sign switch and the common node) and 6 fF at code 0 (schematic, a scratch ac run at tt with the output held at 0.45 V).
+
+Open items
+----------
+
+The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
+
+The step at the slicer input is under 1 mV near code 0 but reaches 2.4 mV to 3.5 mV around code 128, where the trip point is 220 mV to 260 mV. The step row (at most 2 mV, R10) is missed at every corner. The DAC steps themselves are linear there (DNL under 0.05 LSB). The growth comes from the slicer, whose track pair compresses at large inputs while the offset mirror multiplies each 0.5 uA step by about 8.5. A mirror ratio small enough for a 2 mV step (about 0.58 of today's) would give at full scale the current that code 150 gives today, and that trips at about 290 mV at tt, under the 300 mV row. So the slicer's linear range is what has to grow.
+
+Simulation cost
+---------------
+
+idac_dc takes 5 CPU s to 8 CPU s a corner and idac_r10 60 CPU s to 75 CPU s. The 241 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.
