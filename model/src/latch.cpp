@@ -180,7 +180,7 @@ void LatchModel::regen(double gate, double vd, double vc, double& diff, double& 
 }
 
 // instance capacitances add, less the switched-off instance counted twice
-double LatchModel::cd(double ckt, double ckr) const
+double LatchModel::capacitance(double LatchLevel::*which, double ckt, double ckr) const
 {
     int kt, kr;
     double wt, wr;
@@ -188,22 +188,19 @@ double LatchModel::cd(double ckt, double ckr) const
     bracket(gates_, ckr, kr, wr);
     const auto& t = params_.track.levels;
     const auto& r = params_.regen.levels;
-    const double ct = t[kt].cd + (wt > 0.0 ? wt * (t[kt + 1].cd - t[kt].cd) : 0.0);
-    const double cr = r[kr].cd + (wr > 0.0 ? wr * (r[kr + 1].cd - r[kr].cd) : 0.0);
-    return ct + cr - t[0].cd;
+    const double ct = t[kt].*which + (wt > 0.0 ? wt * (t[kt + 1].*which - t[kt].*which) : 0.0);
+    const double cr = r[kr].*which + (wr > 0.0 ? wr * (r[kr + 1].*which - r[kr].*which) : 0.0);
+    return ct + cr - t[0].*which;
+}
+
+double LatchModel::cd(double ckt, double ckr) const
+{
+    return capacitance(&LatchLevel::cd, ckt, ckr);
 }
 
 double LatchModel::cc(double ckt, double ckr) const
 {
-    int kt, kr;
-    double wt, wr;
-    bracket(gates_, ckt, kt, wt);
-    bracket(gates_, ckr, kr, wr);
-    const auto& t = params_.track.levels;
-    const auto& r = params_.regen.levels;
-    const double ct = t[kt].cc + (wt > 0.0 ? wt * (t[kt + 1].cc - t[kt].cc) : 0.0);
-    const double cr = r[kr].cc + (wr > 0.0 ? wr * (r[kr + 1].cc - r[kr].cc) : 0.0);
-    return ct + cr - t[0].cc;
+    return capacitance(&LatchLevel::cc, ckt, ckr);
 }
 
 void LatchModel::gates(const ClockEdge& edge, double t, double& ckt, double& ckr) const

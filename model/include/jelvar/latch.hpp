@@ -116,6 +116,7 @@ public:
     FpeResult solve_detail(double vin, double slew, double droop, const LatchGrid& grid) const;
 
 private:
+    double capacitance(double LatchLevel::*which, double ckt, double ckr) const;
     double vc_equilibrium(double vin, double vd, double ckt, double ckr, double droop) const;
 
     LatchParams params_;
