@@ -55,8 +55,10 @@ cwckab cka_b 0 {1f*wire*cspread}
 cwckb ckb 0 {1f*wire*cspread}
 cwckbb ckb_b 0 {1f*wire*cspread}
 
-* 1 Gohm from every node to ground lets the operating point of the latches and dividers converge
-.option rshunt=1e9
+* 1 Gohm from every node to ground lets the operating point of the latches and dividers
+* converge. Gear integration, because with trapezoids the reference node stalls the first
+* clock edges at ff_cold.
+.option rshunt=1e9 method=gear
 
 .control
 pre_osdi @OSDI@

@@ -49,8 +49,10 @@ xlane padp padn ckp ckn rst_n iref boost0 boost1 boost2
 * the logic's inputs: one kit flip-flop D pin per demultiplexer output, clocked by clk2g
 @LOADS@
 
-* 1 Gohm from every node to ground lets the operating point of the latches and dividers converge
-.option rshunt=1e9
+* 1 Gohm from every node to ground lets the operating point of the latches and dividers
+* converge. Gear integration, because with trapezoids the reference node stalls the first
+* clock edges at ff_cold.
+.option rshunt=1e9 method=gear
 
 .control
 pre_osdi @OSDI@

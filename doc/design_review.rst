@@ -7,7 +7,9 @@ worst corner and reported only faults they could show with a failing case. The p
 after the review, and the table below keeps each finding with the test or run that now covers it.
 
 A second reading of the plan later found four more cases, listed after the first table. Nothing
-was simulated for that reading, so each case was checked against the design as built.
+was simulated for that reading, so each case was checked against the design as built. The design's
+departures from the plan were then reviewed in their turn, by a reviewer who had no part in them,
+with short simulations at the worst corner; the third table keeps those findings.
 
 Findings of the first review
 ----------------------------
@@ -84,7 +86,8 @@ Findings of the first review
      - medium
      - DAC range and step were checked at the easy corners.
      - Full scale checked at the highest-gm corner, the step at the lowest-gm corner.
-     - ``idac_r10`` at all four corners, referred to the slicer input.
+     - ``dac_full_scale`` and ``dac_step`` rows of the model bench at all four corners, from the
+       slicers' decisions at the CTLE's common mode, referred to the slicer input.
    * - R11
      - high
      - The mismatch bench either fails for good on a sample sigma under 12 mV, or passes with
@@ -112,8 +115,8 @@ Cases of the second reading
      - The offset path was sized for the largest tracked level plus four sigma of offset, at
        least 300 mV at the slicer input at every corner. A saturated code is to be reported as
        a failure by the level tracking.
-     - ``idac_r10`` and ``slicer_dac`` full-scale rows (at least 300 mV) at every corner. The
-       training case with worst-case offsets of both signs and the saturation report belong to
+     - ``dac_full_scale`` (model bench, decisions in lane context) and ``slicer_dac`` full-scale
+       rows, at least 300 mV at every corner. The training case with worst-case offsets of both signs and the saturation report belong to
        the logic, not built yet.
    * - S2
      - high
@@ -139,3 +142,60 @@ Cases of the second reading
      - The 4 GHz run is repeated at eight starting phases, 45 degrees apart, and the largest
        shrink is reported.
      - Ripple bench, not built yet; the rule stands in its pending entry.
+
+Review of the departures from the plan
+--------------------------------------
+
+The departures reviewed were the definition of clk2g, the offset range sized for 300 mV at the cost
+of the 0.7 current ratio, the model bench's way of finding codes, boost and phase, and the CTLE's
+boost by capacitance alone. The reviewer found nothing wrong with clk2g's timing, the lane's reset
+and settling, its phase arithmetic or its alignment of samples and decisions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - At ff_cold the transient of the DAC characterisation deck stopped 22.5 ps in, with a time
+       step too small at the reference node, so the model and lane benches gave no figures there.
+       A capacitor on the node did not help.
+     - Gear integration in the model and lane decks.
+     - The model and lane benches at ff_cold in every sign-off run.
+   * - F2
+     - high
+     - The R10 block bench took the trip point as the zero of the master's difference at the
+       clock crossing. At ss_cold and code 128 it read 224 mV where the decisions flip at 149 mV,
+       and its full-scale row passed on a search bound (more than 800 mV).
+     - The bench was withdrawn. The model bench reads trip points from decisions and prints the
+       full scale and the largest step in lane context.
+     - ``dac_full_scale`` and ``dac_step`` rows of the model bench at every corner.
+   * - F3
+     - medium
+     - The block benches hold the slicer input at 0.45 V, while the CTLE delivers 0.479 V at
+       ss_cold; the trip point at code 128 falls by 14 % there, and the lane-context full scale at
+       ss_cold is 310 mV, 10 mV over the 300 mV row.
+     - The model bench's probes run at the CTLE's common mode of the corner and include both
+       full-scale codes.
+     - ``dac_full_scale`` at every corner. The margin against a common mode at the top of its
+       0.40 V to 0.50 V window is not run.
+   * - F4
+     - medium
+     - At ff_cold one of the R10 bench's transients lost its operating point, and the bench still
+       printed a step from the stale sample.
+     - The bench was withdrawn (see F2).
+     - None needed.
+   * - F5
+     - low
+     - The model bench's DAC curve carries 2 mV to 4 mV of threshold error: a decision every
+       3.5 mV on a rising ramp only, and straight lines between probe codes across a curved
+       transfer.
+     - Not fixed yet. Ramps in both directions, finer steps near each target and a probe at
+       each interpolated code would bring it to about 1 mV.
+     - Listed as pending. The lane's symbol errors and eye at every corner show whether the
+       error matters.

@@ -125,3 +125,8 @@ Start from rest instead of an operating point
    AC-coupled, self-biased input chain several nanoseconds from its bias point, so cka stayed at
    vdd for the whole characterisation run. Fix: the benches keep the operating point, with rst_n
    high at the start, as above.
+
+Transient stalled at ff_cold
+   With trapezoidal integration the transient of every deck with rx_idac and rx_clkbuf stopped
+   22.5 ps into the run at ff_cold, with a time step too small at the reference node. Fix: Gear
+   integration in the model and lane decks.

@@ -36,10 +36,12 @@ Rloadn outn vdd {1000*rspread}
 * track pair
 Ntrackp outn inp tail vss nmos_slvt l=20n nfin=8 ; the master swings fully, 8 fins pass it with little load
 Ntrackn outp inn tail vss nmos_slvt l=20n nfin=8
-* The dummies cancel the track pair's Miller charge, which otherwise kicks the master towards
-* the last decision just as it starts to regenerate.
-Nneutralp outp inp outp vss nmos_slvt l=20n nfin=4 ; half size, as two overlaps face the gate
-Nneutraln outn inn outn vss nmos_slvt l=20n nfin=4
+* The cross capacitors cancel the track pair's Miller charge, which otherwise kicks the master
+* towards the last decision just as it starts to regenerate. Each is the overlap charge of a
+* 4-fin dummy, half the pair's size as two overlaps face the gate (0.09 fF at tt). A dummy
+* transistor with drain and source tied stalls the transient at ff_cold, hence capacitors.
+Cneutralp outp inp {0.09f*cspread}
+Cneutraln outn inn {0.09f*cspread}
 Nswitcht tail ckt vss vss nmos_lvt l=20n nfin=30 ; the slave needs no linear range, half the master's
 
 * regeneration pair

@@ -55,34 +55,30 @@ ff_cold  0.590     0.2            150.5    0.04       0.75       59.63          
 
 Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst bias output is within 2.6 % of iref. The supply current is taken with all six DACs at full scale.
 
-The R10 testbench puts DAC 0 in front of the real rx_slicer with its two rx_cml2cmos loads, which take their bias from ibc2c0 and ibc2c1. The switch clocks come from a 50 ohm source with 15 ps edges through two kit inverters, and the input is a held differential voltage around 0.45 V through 50 ohm. Each trip point is found by regula falsi on the master's differential voltage as ckr rises for the second time, so the master has tracked once from a held decision. The steps are averaged over codes 0 to 16 and 128 to 144.
+The range and step referred to the slicer input (R10) are taken by the model bench, from the
+slicers' decisions on a slow input ramp at the CTLE's output common mode, with rx_idac, the
+slicers and the clock buffer all in transistors. The rows dac_full_scale (at least 300 mV) and
+dac_step (at most 2 mV, the largest mean step between neighbouring probe codes) judge it at every
+corner; the datasheet gives the figures.
 
-Schematic, ``signoff sim signoff/jelvar.toml idac_r10`` at each corner:
-
-=======  =================  ===================  ===============  ===============  ==================  ===============  =============
-Corner   Trip, code 0 (mV)  Trip, code 128 (mV)  Full scale (mV)  Step, 0-16 (mV)  Step, 128-144 (mV)  Pin ripple (mV)  Settling (ps)
-=======  =================  ===================  ===============  ===============  ==================  ===============  =============
-tt       -0.04              234.0                > 800            0.86             2.72                79               16
-ss_hot   0.19               259.5                > 800            0.97             3.45                68               17
-ss_cold  0.03               224.0                > 800            0.74             2.55                71               18
-ff_cold  -0.03              222.6                > 800            0.81             2.37                82               15
-=======  =================  ===================  ===============  ===============  ==================  ===============  =============
-
-At full scale the slicer does not trip within ±0.8 V, where the search stops, so full scale is printed as the search limit. It is a lower bound.
+An earlier R10 testbench, idac_r10, took the trip point as the zero of the master's differential
+voltage at the ckr crossing. With offset current flowing that is not where the decision flips: at
+ss_cold and code 128 it read 224 mV where the decisions flip at 149 mV, and it could only bound the
+full scale. It also held the input at 0.45 V instead of the CTLE's common mode (0.479 V at
+ss_cold), which moves the trip point at code 128 by 14 %. The bench was withdrawn, and its step
+figures of 2.4 mV to 3.5 mV near code 128 are not a property of the design.
 
 Switching load
 --------------
 
-The slicer's offset mirror returns its current through the master's track switch, so its source node drops by about 0.3 V when the track phase starts and rises again when it ends. The mirror's gate capacitance couples that step onto the offset pin. We checked this in the last part of idac_r10, with the DAC at full scale and the clocks running for three periods. The pin moves by 68 mV to 82 mV peak to peak over a period, and it recovers through the diode's transconductance within about 20 ps. The settling figure is the time from ckt rising through vdd/2 until the slicer's offset mirror current stays within 5 % of its value 10 ps before the track phase ends. It is 15 ps to 18 ps against a track phase of about 60 ps, so the current has settled well before the sample is taken. The DAC output itself is about 12 fF at full scale (mostly the sign switch and the common node) and 6 fF at code 0 (schematic, a scratch ac run at tt with the output held at 0.45 V).
+The slicer's offset mirror returns its current through the master's track switch, so its source node drops by about 0.3 V when the track phase starts and rises again when it ends. The mirror's gate capacitance couples that step onto the offset pin. We checked this in the withdrawn idac_r10 bench, whose switching-load part did not depend on the trip point, with the DAC at full scale and the clocks running for three periods. The pin moves by 68 mV to 82 mV peak to peak over a period, and it recovers through the diode's transconductance within about 20 ps. The settling figure is the time from ckt rising through vdd/2 until the slicer's offset mirror current stays within 5 % of its value 10 ps before the track phase ends. It is 15 ps to 18 ps against a track phase of about 60 ps, so the current has settled well before the sample is taken. The DAC output itself is about 12 fF at full scale (mostly the sign switch and the common node) and 6 fF at code 0 (schematic, a scratch ac run at tt with the output held at 0.45 V).
 
 Open items
 ----------
 
 The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
 
-The step at the slicer input is under 1 mV near code 0 but reaches 2.4 mV to 3.5 mV around code 128, where the trip point is 220 mV to 260 mV. The step row (at most 2 mV, R10) is missed at every corner. The DAC steps themselves are linear there (DNL under 0.05 LSB). The growth comes from the slicer, whose track pair compresses at large inputs while the offset mirror multiplies each 0.5 uA step by about 8.5. A mirror ratio small enough for a 2 mV step (about 0.58 of today's) would give at full scale the current that code 150 gives today, and that trips at about 290 mV at tt, under the 300 mV row. So the slicer's linear range is what has to grow.
-
 Simulation cost
 ---------------
 
-idac_dc takes 5 CPU s to 8 CPU s a corner and idac_r10 60 CPU s to 75 CPU s. The 241 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.
+idac_dc takes 5 CPU s to 8 CPU s a corner. The 241 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.

@@ -49,14 +49,23 @@ struct Chain {
     std::array<Compression, boost_codes> compression;
 };
 
-// probe codes of the six slicers, in rising order of trip point
-const std::array<int, 6> dac_probes{-144, -96, 0, 48, 96, 144};
+// probe codes of the six slicers, in rising order of trip point; full scale at both ends
+const std::array<int, 6> dac_probes{-255, -144, -72, 72, 144, 255};
 
 struct Dac {
     std::array<double, 6> trip_mv{};
 
-    // mean step about code 0
-    double step_mv() const { return (trip_mv[3] - trip_mv[2]) / (dac_probes[3] - dac_probes[2]); }
+    // smaller of the two full-scale trip points
+    double full_scale_mv() const { return std::min(-trip_mv.front(), trip_mv.back()); }
+
+    // largest mean step between neighbouring probes
+    double step_max_mv() const
+    {
+        double step = 0.0;
+        for (std::size_t k = 1; k < dac_probes.size(); ++k)
+            step = std::max(step, (trip_mv[k] - trip_mv[k - 1]) / (dac_probes[k] - dac_probes[k - 1]));
+        return step;
+    }
 };
 
 struct Choice {
@@ -130,12 +139,13 @@ Chain characterise_chain(const Corner& corner)
 }
 
 // Trip point of each slicer against its DAC code, read from its decisions on a slow ramp
-// of the input. The master's DC balance is no substitute: the offset device stops
-// conducting at the clock edge before the degenerated track pair does, so the trip point
-// in operation lies well inside the DC one.
+// of the input at the CTLE's output common mode. The master's DC balance is no substitute:
+// the offset device stops conducting at the clock edge before the degenerated track pair
+// does, so the trip point in operation lies well inside the DC one. The ramp gives a
+// decision every 3.5 mV per bank.
 Dac characterise_dac(const Corner& corner, double common_mode)
 {
-    const double ramp = 0.26, start = 1e-9, stop = 21e-9;
+    const double ramp = 0.68, start = 1e-9, stop = 25e-9;
     auto fields = common_fields(corner);
     fields["CODES"] = code_sources(0, dac_probes);
     fields["VLOWP"] = number(common_mode - ramp / 2);
@@ -344,8 +354,9 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     model.choice = scan(model.chain, model.dac, model.clock_delay, pattern, eyes);
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode);
     model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock_slew);
-    std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC step "
-              << model.dac.step_mv() << " mV, clock delay " << model.clock_delay * 1e12 << " ps\n";
+    std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
+              << model.dac.full_scale_mv() << " mV, clock delay " << model.clock_delay * 1e12
+              << " ps\n";
     return model;
 }
 
@@ -354,9 +365,8 @@ void print_model(const Model& model)
     std::cout << figure("boost", model.choice.boost) << "\n"
               << figure("phase_ps", model.choice.clock_delay_s * 1e12) << "\n"
               << figure("model_eye_min_mv", model.choice.eye_min_mv) << "\n"
-              << figure("dac_step_mv", model.dac.step_mv()) << "\n"
-              << figure("dac_trip_low_mv", model.dac.trip_mv.front()) << "\n"
-              << figure("dac_trip_high_mv", model.dac.trip_mv.back()) << "\n"
+              << figure("dac_full_scale_mv", model.dac.full_scale_mv()) << "\n"
+              << figure("dac_step_max_mv", model.dac.step_max_mv()) << "\n"
               << figure("clock_delay_ps", model.clock_delay * 1e12) << "\n"
               << figure("clock_slew_ps", model.clock_slew * 1e12) << "\n"
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n";
@@ -520,11 +530,18 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
                                                compare_start, lane_stop));
     const CaptureTiming timing = worst_timing(flops);
 
-    // valid window of da and db around clk2g, where the logic will capture them
+    // valid window of da and db around clk2g, where the logic will capture them; an output
+    // that holds one value over the window (a short run can miss a level on one bit) sets no
+    // setup or hold
     std::vector<CaptureTiming> logic_inputs;
-    for (std::size_t i = 0; i < 24; ++i)
+    for (std::size_t i = 0; i < 24; ++i) {
+        const auto changes = crossings(word_waves[i], 0.5 * corner.vdd, Edge::either);
+        if (std::none_of(changes.begin(), changes.end(),
+                         [](double t) { return t >= compare_start && t <= lane_stop; }))
+            continue;
         logic_inputs.push_back(capture_timing(word_waves[i], analog[5], 0.5 * corner.vdd,
                                               compare_start, lane_stop));
+    }
     const CaptureTiming logic_timing = worst_timing(logic_inputs);
 
     // decode the words and compare with the pattern
