@@ -76,7 +76,7 @@ Findings of the first review
      - On a long outer run with full boost, the CTLE's input pair and tail leave saturation at
        the slow corners.
      - The CTLE takes the termination's mid-taps and runs near 0 dB at DC.
-     - ``ctle_r8`` at ss_hot and ss_cold. The headroom row is missed; see below.
+     - ``ctle_r8`` at ss_hot and ss_cold. The headroom row is missed; see the last section.
    * - R9
      - high
      - The runs overran the CPU budget, and the undamped package rang for 20 ns.
@@ -165,8 +165,12 @@ and settling, its phase arithmetic or its alignment of samples and decisions.
      - At ff_cold the transient of the DAC characterisation deck stopped 22.5 ps in, with a time
        step too small at the reference node, so the model and lane benches gave no figures there.
        A capacitor on the node did not help.
-     - Gear integration in the model and lane decks.
-     - The model and lane benches at ff_cold in every sign-off run.
+     - Partly fixed. Gear integration moved the stop to the first edge of the 2 GHz phases after
+       reset release; the slicer's neutralising dummies (transistors with drain and source tied)
+       were one cause and are now capacitors. With rx_idac and the slicers both in the deck the
+       transient still stops at ff_cold, and that cause is not found.
+     - The model and lane benches at ff_cold in every sign-off run; the rows stand open in
+       signoff/pending.
    * - F2
      - high
      - The R10 block bench took the trip point as the zero of the master's difference at the
@@ -199,3 +203,23 @@ and settling, its phase arithmetic or its alignment of samples and decisions.
        each interpolated code would bring it to about 1 mV.
      - Listed as pending. The lane's symbol errors and eye at every corner show whether the
        error matters.
+
+Missed after three attempts
+---------------------------
+
+The CTLE's headroom row of R8 (V_DS - V_DSAT of at least 30 mV on the input devices and tails) is
+missed at both slow corners: -72 mV at ss_hot and -66 mV at ss_cold (schematic, ``ctle_r8`` in
+the sign-off run on commit 8f6a4a4). It fails on an input device in the first symbol after a -1 to
++3 step, where the output overshoots its settled level by about 150 mV. With the levels held the
+margin is 25 mV at ss_hot and 34 mV at ss_cold. Three attempts were recorded, each at ss_hot:
+lowering vcm from 0.53 vdd to 0.47 vdd (-103 mV to -87 mV, but the tails fell to -31 mV at ss_cold),
+a supply-fed share of the bias with a larger degeneration resistor (-77 mV), and a diode in the vcm
+divider so that vcm follows V_GS over temperature (-72 mV). Meeting the row needs about 100 mV more
+output common mode than the 0.50 V limit of the slicer inputs allows, so it stands open. The outer
+to inner spacing ratio, which the headroom protects, is met (0.93).
+
+The DAC's full-scale current is 0.92 to 1.01 of the master's track current against 0.7, after
+three recorded attempts on the slicer's offset mirror: 20 slvt fins gave 0.63 but 5.2 mV steps, 38
+lvt fins 0.70 but only 256 mV of range, and 68 lvt fins the 300 mV range at 0.92 to 1.01. The hold
+that the 0.7 rule protects is met: the master keeps at least 0.30 V in both states with the full
+current flowing (``slicer_dac``).

@@ -76,6 +76,57 @@ Operating points too slow for a full code sweep
    Every operating point starts with gmin stepping, so 256 codes took 284 CPU s. Fix: only the
    codes either side of each major carry.
 
+rx_clkbuf
+---------
+
+Self-biased chain at its midpoint
+   The operating point failed with NaN because the symmetric self-biased chain rested at its
+   metastable midpoint and fed the dividers a half-rail clock. Fix: two 10 Mohm resistors pull
+   the two bias points about 2 mV apart (about 0.1 ps of duty).
+
+Floating nodes of TSPC flops
+   The TSPC flops float when the clock rests, and the operating point failed. Fix: static
+   master-slave flops, reset through the master gate and the slave keeper.
+
+Bank B's phase off by 2 ps
+   phb0 - pha0 came out at 60.5 ps because the synchroniser flops loaded bank A's ring clock more
+   than bank B's. Fix: the synchroniser has its own clock drivers.
+
+Phases off their spacing
+   The phases were up to 10.8 ps off their 125 ps spacing, because ph0 carries five times the
+   demultiplexer load. Fix: four equal phase drivers, with MOS-gate dummy loads on ph1 to ph3
+   (capacitor dummies left a 2.5 ps spread between ss_cold and ff_cold).
+
+Reset and set flops unequal
+   The reset flop and the set flop differed by about 2 ps of clock-to-q, because a nand and a nor
+   drive the slave with different strength. Fix: the nand's pull-down pair and the nor's pull-up
+   pair are 4 fins.
+
+Slow edges on the real slicer load
+   With the real slicers as load (72 switch fins on ckt and 42 on ckr per slicer) the duty error
+   reached 3.9 ps and the edges 18.4 ps. Fix: separate drivers for ckt and ckr, and a p-heavy third
+   stage.
+
+rx_cml2cmos and rx_demux
+------------------------
+
+Converter output near the trip point
+   A five-transistor amplifier front end left its low output at the tail node, near an inverter's
+   trip point. Fix: both branches mirrored onto a push-pull node.
+
+Converter slow at the slow corners
+   The output inverter was slow on the push-pull node's partial swing and added 2 ps to 3 ps at
+   ss. Fix: an slvt inverter. A trial with 1:2 mirrors and a 100 uA tail gave 58 ps of delay and
+   45 ps of duty error at ss_hot and was reverted.
+
+TSPC setup
+   A falling d must pull the first stage up through two PMOS in series. Fix: slvt, 4 fins, which
+   took the worst setup with doubled wire loads from 21 ps to 18 ps at ss_hot.
+
+Net name clash in the bench
+   q nets named s0 to s3 collided with the clock source's nodes and gave 8 function errors. Fix:
+   renamed.
+
 Latch model
 -----------
 

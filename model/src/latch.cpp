@@ -153,30 +153,29 @@ double level_sum(const LatchParams& params, const LatchBranch& branch, int k, do
     return at_vc * interpolate(branch.x_axis, level.sum_x, x) / nominal;
 }
 
-void LatchModel::track(double gate, double vin, double vd, double vc, double& diff, double& sum) const
+// a branch's currents at a gate voltage between two characterised levels; x is its input
+void LatchModel::branch(const LatchBranch& which, double gate, double x, double vd, double vc,
+                        double& diff, double& sum) const
 {
     int k;
     double w;
     bracket(gates_, gate, k, w);
-    diff = level_diff(params_, params_.track, k, vin, vd, vc);
-    sum = level_sum(params_, params_.track, k, vin, vc);
+    diff = level_diff(params_, which, k, x, vd, vc);
+    sum = level_sum(params_, which, k, x, vc);
     if (w > 0.0) {
-        diff += w * (level_diff(params_, params_.track, k + 1, vin, vd, vc) - diff);
-        sum += w * (level_sum(params_, params_.track, k + 1, vin, vc) - sum);
+        diff += w * (level_diff(params_, which, k + 1, x, vd, vc) - diff);
+        sum += w * (level_sum(params_, which, k + 1, x, vc) - sum);
     }
+}
+
+void LatchModel::track(double gate, double vin, double vd, double vc, double& diff, double& sum) const
+{
+    branch(params_.track, gate, vin, vd, vc, diff, sum);
 }
 
 void LatchModel::regen(double gate, double vd, double vc, double& diff, double& sum) const
 {
-    int k;
-    double w;
-    bracket(gates_, gate, k, w);
-    diff = level_diff(params_, params_.regen, k, vd, vd, vc);
-    sum = level_sum(params_, params_.regen, k, vd, vc);
-    if (w > 0.0) {
-        diff += w * (level_diff(params_, params_.regen, k + 1, vd, vd, vc) - diff);
-        sum += w * (level_sum(params_, params_.regen, k + 1, vd, vc) - sum);
-    }
+    branch(params_.regen, gate, vd, vd, vc, diff, sum);
 }
 
 // instance capacitances add, less the switched-off instance counted twice

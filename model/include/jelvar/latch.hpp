@@ -116,6 +116,8 @@ public:
     FpeResult solve_detail(double vin, double slew, double droop, const LatchGrid& grid) const;
 
 private:
+    void branch(const LatchBranch& which, double gate, double x, double vd, double vc, double& diff,
+                double& sum) const;
     double capacitance(double LatchLevel::*which, double ckt, double ckr) const;
     double vc_equilibrium(double vin, double vd, double ckt, double ckr, double droop) const;
 

@@ -1,0 +1,69 @@
+#include "jelvar/bench.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <stdexcept>
+#include <string>
+
+using namespace jelvar;
+
+TEST(Bench, TemplateFillsEveryToken)
+{
+    EXPECT_EQ(fill_template("a @X@ b @X@ @Y@", {{"X", "1"}, {"Y", "two"}, {"Z", "unused"}}),
+              "a 1 b 1 two");
+}
+
+TEST(Bench, TemplateWithATokenLeftFails)
+{
+    EXPECT_THROW(fill_template("a @X@ b @LEFT@", {{"X", "1"}}), std::runtime_error);
+}
+
+TEST(Bench, CodeSourcesCarrySignAndMagnitude)
+{
+    const std::string text = code_sources(5, {-5, 0, 0, 0, 0, 255});
+    // boost 5 is bits 0 and 2
+    EXPECT_NE(text.find("vboost0 boostsrc0 0 {vdd}"), std::string::npos);
+    EXPECT_NE(text.find("vboost1 boostsrc1 0 0\n"), std::string::npos);
+    EXPECT_NE(text.find("vboost2 boostsrc2 0 {vdd}"), std::string::npos);
+    // -5: magnitude 101 with the sign set
+    EXPECT_NE(text.find("vcode0b0 code0b0src 0 {vdd}"), std::string::npos);
+    EXPECT_NE(text.find("vcode0b1 code0b1src 0 0\n"), std::string::npos);
+    EXPECT_NE(text.find("vcode0b2 code0b2src 0 {vdd}"), std::string::npos);
+    EXPECT_NE(text.find("vcode0s code0ssrc 0 {vdd}"), std::string::npos);
+    // +255: every bit set, sign clear
+    EXPECT_NE(text.find("vcode5b7 code5b7src 0 {vdd}"), std::string::npos);
+    EXPECT_NE(text.find("vcode5s code5ssrc 0 0\n"), std::string::npos);
+    EXPECT_NE(text.find("rcode5s code5ssrc code5s 1k"), std::string::npos);
+}
+
+TEST(Bench, CodesOutOfRangeFail)
+{
+    EXPECT_THROW(code_sources(8, {}), std::runtime_error);
+    EXPECT_THROW(code_sources(-1, {}), std::runtime_error);
+    EXPECT_THROW(code_sources(0, {256, 0, 0, 0, 0, 0}), std::runtime_error);
+    EXPECT_THROW(code_sources(0, {0, 0, 0, 0, 0, -256}), std::runtime_error);
+}
+
+TEST(Bench, NumbersAreReadAndGarbageFails)
+{
+    const std::string good = "build/bench_test_numbers.txt";
+    write_file(good, " 1.0e+00  4.5e-01\n 1.0e+00 -2.5e-01 \n");
+    const auto numbers = read_numbers(good);
+    ASSERT_EQ(numbers.size(), 4u);
+    EXPECT_DOUBLE_EQ(numbers[1], 0.45);
+    EXPECT_DOUBLE_EQ(numbers[3], -0.25);
+
+    write_file(good, "1.0 0.45V\n");
+    EXPECT_THROW(read_numbers(good), std::runtime_error);
+    std::remove(good.c_str());
+    EXPECT_THROW(read_numbers(good), std::runtime_error);
+}
+
+TEST(Bench, FigureIsPrintedAsSignoffReadsIt)
+{
+    EXPECT_EQ(figure("eye_min_mv", 76.98471), "eye_min_mv = 76.9847");
+    EXPECT_EQ(figure("symbol_errors", 0), "symbol_errors = 0");
+    EXPECT_THROW(figure("eye_min_mv", std::nan("")), std::runtime_error);
+}

@@ -17,7 +17,27 @@ Bank A samples on the rising edge of the 8 GHz clock and bank B on the falling e
 
 ## Results
 
-RESULTS_TABLE
+The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 8f6a4a4 (the run that `.ci/run` makes), on the schematic at every corner unless the row says model. The lane simulates 136 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates that assume 1 mV rms of input-referred noise and 300 fs rms of clock jitter.
+
+| Specification | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| PRBS7-based PAM4, symbol errors (symbols compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) | not run | transistor lane |
+| Smallest eye at the slicer inputs | at least 45 mV | 77.0 mV | 75.0 mV | 67.1 mV | not run | transistor lane |
+| Width of the smallest eye (stretch) | at least 0.35 UI | 0.71 UI | 0.72 UI | 0.67 UI | not run | transistor lane |
+| Model against transistors on the smallest eye | at most 20 % | 14.7 % | 13.4 % | 4.5 % | not run | model and transistor lane |
+| Energy, clock buffers included | at most 1.0 pJ/bit at tt | 0.199 pJ/bit | 0.149 | 0.148 | not run | transistor lane |
+| Vertical margin at 1e-12 (stretch) | at least 15 mV | 20.3 mV | 25.3 mV | 27.8 mV | not run | model estimate |
+| Slicer offset after calibration | at most 10 mV | | | | | not built |
+| Eye shrink under 20 mVpp supply ripple | at most 20 % | | | | | not built |
+| Training from reset | at most 50 us | | | | | not built |
+
+At ff_cold the model bench stops in its DAC characterisation: the transient fails with a time step too small at the first or second edge of the 2 GHz phases after reset release, so neither the model nor the lane gives figures there. The cause is not found yet, and the rows stand open in signoff/pending with that reason. The model bench's choices at the other corners are boost code 2, 1 and 0 at tt, ss_hot and ss_cold, with the outer thresholds at codes of about +-120 to +-133.
+
+Each block has its own benches and rows, listed with their figures in the datasheet. All of them are met at every corner except three, which stand open: the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (1.01 against 0.7) and the DAC's INL at ss_hot (4.9 LSB against 2, caused by the slicer's offset diode). CPU time per corner is about 23 minutes for the lane, which includes the model bench's 12, and the whole sign-off run took 27 minutes on eight cores.
+
+![Slicer input eye at tt](doc/plots/eye_tt.png)
+
+The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks (145 samples). The channel's loss is plotted in doc/plots/channel_loss.png.
 
 ## Running it
 
@@ -25,7 +45,8 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 16 CPU minutes) |
+| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 23 CPU minutes) |
+| `make phase-sweep` | runs the transistor lane at tt with the clock 0.1 UI either side of the model's phase |
 | `make test` | builds everything from source, runs the unit tests, then `signoff run signoff/jelvar.toml`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
 
 `signoff sim signoff/jelvar.toml BENCH --corner CORNER` runs one bench at one corner. The tools used are ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, g++ with GoogleTest, and Python 3 with matplotlib for the plots. `.ci/run` installs the Debian packages that the build uses.
