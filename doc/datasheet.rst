@@ -275,7 +275,31 @@ The block benches' rows, with the range of each figure over the corners that the
 Sampling phase (R6)
 ~~~~~~~~~~~~~~~~~~~
 
-PHASE_SWEEP
+``make phase-sweep`` runs the transistor lane at tt with the bench clock moved 0.1 UI (6.25 ps)
+either side of the model's phase. It was run on commit 8f6a4a4, and its results are recorded
+here, the miss included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset from the model's phase
+     - Symbol errors (symbols compared)
+     - Smallest eye at the slicer inputs
+   * - -0.1 UI
+     - 26 (136)
+     - 18.0 mV
+   * - 0
+     - 0 (136)
+     - 77.0 mV
+   * - +0.1 UI
+     - 0 (136)
+     - 54.6 mV
+
+The early side has less than 0.1 UI of margin on transistors, while the late side has more. The
+eye at tt (doc/plots/eye_tt.png) shows why: its centre lies about 12 ps after the switch-clock
+edge, where the model places the sampling instant. The model takes the decision at the clock edge
+and does not yet include the latch's aperture, so its phase sits early. Moving the phase by the
+aperture's offset is open, and the miss stands in signoff/pending.
 
 Not built yet
 ~~~~~~~~~~~~~

@@ -63,8 +63,8 @@ Findings of the first review
      - Nothing set the sampling phase or the boost code.
      - The model bench scans boost and phase in 1/32 UI steps, with the measured clock delay.
      - Unit tests of the phase picker on a known eye and on its mirror image; the lane uses the
-       model's boost and phase at every corner. The sweep of the transistor lane around the
-       chosen phase is not built yet.
+       model's boost and phase at every corner. ``make phase-sweep`` at tt: no errors at +0.1 UI,
+       26 in 136 at -0.1 UI, because the model leaves out the latch's aperture (open).
    * - R7
      - medium
      - Each divider ran on the launching edge, so the demultiplexer sampled near the data edge.

@@ -35,6 +35,8 @@ At ff_cold the model bench stops in its DAC characterisation: the transient fail
 
 Each block has its own benches and rows, listed with their figures in the datasheet. All of them are met at every corner except three, which stand open: the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (1.01 against 0.7) and the DAC's INL at ss_hot (4.9 LSB against 2, caused by the slicer's offset diode). CPU time per corner is about 23 minutes for the lane, which includes the model bench's 12, and the whole sign-off run took 27 minutes on eight cores.
 
+The sampling phase has less than 0.1 UI of margin on the early side at tt: `make phase-sweep` on the same commit gives 26 symbol errors in 136 with the clock 0.1 UI early and none 0.1 UI late. The model places the decision at the switch-clock edge and leaves out the latch's aperture, so its phase sits about 12 ps early. This is open.
+
 ![Slicer input eye at tt](doc/plots/eye_tt.png)
 
 The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks (145 samples). The channel's loss is plotted in doc/plots/channel_loss.png.
