@@ -26,9 +26,10 @@ fights a held decision. The slicer outputs go through CML-to-CMOS converters to 
 demultiplexers, whose four phases run on the edge opposite to the slicers, so they sample
 mid-bit. clk2g, a buffered copy of bank A's third phase, clocks the logic.
 
-Example: at tt the model bench picks boost code 2 and sets the bench clock so that the slicers
-decide about a quarter of a UI after the start of each received symbol; the outer thresholds land
-near +-115 mV, between the +-67 mV and +-200 mV levels at the slicer inputs.
+For example, at tt the model bench picks boost code 2 and sets the bench clock so that the
+slicers decide 4/32 of a UI after the start of each received symbol (modulo the channel's delay).
+It puts the outer thresholds between the +-67 mV and +-200 mV levels at the slicer inputs, at
+DAC codes -133 and +126 (the sign-off run on commit 8f6a4a4).
 
 Interfaces
 ----------

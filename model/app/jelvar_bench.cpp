@@ -71,7 +71,6 @@ struct Dac {
 struct Choice {
     int boost = 0;
     std::size_t phase_index = 0;
-    double sample_s = 0.0;
     double clock_delay_s = 0.0;
     double eye_min_mv = 0.0;
     std::array<int, 6> codes{};
@@ -95,7 +94,7 @@ std::string number(double value)
     return text;
 }
 
-// chain with the clock parked high: operating point, ac and dc transfer per boost code
+// chain into the six slicers held in track: operating point, ac and dc transfer per boost code
 Chain characterise_chain(const Corner& corner)
 {
     std::ostringstream analyses;
@@ -270,8 +269,8 @@ Choice scan(const Chain& chain, const Dac& dac, double clock_delay, const std::v
     if (best_eyes.empty())
         throw std::runtime_error("scan: the model's eye is closed at every boost code");
 
-    best.sample_s = ui * double(best.phase_index) / 32.0;
-    best.clock_delay_s = std::fmod(best.sample_s - clock_delay + 4 * ui, ui);
+    const double sample_s = ui * double(best.phase_index) / 32.0;
+    best.clock_delay_s = std::fmod(sample_s - clock_delay + 4 * ui, ui);
 
     // thresholds halfway between adjacent level means, the middle one included
     const auto& means = best_eyes[best.phase_index].mean_mv;
@@ -336,8 +335,7 @@ double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const Lat
 struct Model {
     Chain chain;
     Dac dac;
-    double clock_delay = 0.0;
-    double clock_slew = 0.0;
+    ClockTiming clock;
     Choice choice;
     double margin_1e12_mv = 0.0;
 };
@@ -347,15 +345,13 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     Model model;
     model.chain = characterise_chain(corner);
     model.dac = characterise_dac(corner, model.chain.common_mode);
-    const ClockTiming clock = characterise_clock(corner, model.chain.common_mode);
-    model.clock_delay = clock.delay;
-    model.clock_slew = clock.slew;
+    model.clock = characterise_clock(corner, model.chain.common_mode);
     std::vector<Eye> eyes;
-    model.choice = scan(model.chain, model.dac, model.clock_delay, pattern, eyes);
+    model.choice = scan(model.chain, model.dac, model.clock.delay, pattern, eyes);
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode);
-    model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock_slew);
+    model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
-              << model.dac.full_scale_mv() << " mV, clock delay " << model.clock_delay * 1e12
+              << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
     return model;
 }
@@ -367,8 +363,8 @@ void print_model(const Model& model)
               << figure("model_eye_min_mv", model.choice.eye_min_mv) << "\n"
               << figure("dac_full_scale_mv", model.dac.full_scale_mv()) << "\n"
               << figure("dac_step_max_mv", model.dac.step_max_mv()) << "\n"
-              << figure("clock_delay_ps", model.clock_delay * 1e12) << "\n"
-              << figure("clock_slew_ps", model.clock_slew * 1e12) << "\n"
+              << figure("clock_delay_ps", model.clock.delay * 1e12) << "\n"
+              << figure("clock_slew_ps", model.clock.slew * 1e12) << "\n"
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n";
     for (std::size_t k = 0; k < 6; ++k)
         std::cout << figure("code" + std::to_string(k), model.choice.codes[k]) << "\n";
