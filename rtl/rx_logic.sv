@@ -1,8 +1,10 @@
 // Receiver logic of the Jelvar slice.
-// Divides clk2g down to clk1g, decodes and aligns the two demux banks, and trains the six slicer
-// codes after reset. Training runs offset calibration, checker synchronisation, level tracking and
-// a whole-symbol check in that order. The internal blocks are not connected yet in this revision.
-module rx_logic (
+// We divide clk2g down to clk1g, put both demux banks in time order and decode them, and train
+// the six slicer codes after reset: offset calibration, checker synchronisation, level tracking
+// and a whole-symbol check. Registers can override the codes and the boost and restart training.
+module rx_logic #(
+    parameter logic [2:0] BOOST_RESET = 3'd2
+) (
     input  logic        clk2g,
     input  logic        rst_n,
     input  logic [11:0] da,
@@ -39,16 +41,102 @@ module rx_logic (
         if (!rst_n) {rst1_n, rst1_meta} <= 2'b00;
         else        {rst1_n, rst1_meta} <= {rst1_meta, 1'b1};
 
-    logic unused;
-    assign unused = ^{da, db, reg_sel, reg_write, reg_addr, reg_wdata, rst1_n};
+    // decode
+    logic slip;
+    logic [2:0] align;
+    logic [31:0] sym_word;
+    logic [15:0] low_word, mid_word, up_word;
 
-    assign reg_rdata    = 16'd0;
-    assign ctle_boost   = 3'd0;
-    assign dac_code     = 54'd0;
-    assign cal_idle     = 1'b0;
-    assign rx_word      = 32'd0;
-    assign rx_valid     = 1'b0;
-    assign train_done   = 1'b0;
-    assign train_status = 4'd0;
+    rx_decode u_decode (
+        .clk2g, .clk1g, .rst2_n, .rst1_n, .da, .db, .slip,
+        .align, .sym_word, .low_word, .mid_word, .up_word
+    );
+
+    assign rx_word = sym_word;
+
+    // registers
+    logic restart, loopback, count_clear;
+    logic [5:0] override_enable;
+    logic [53:0] override_codes, offset_codes;
+    logic [15:0] cal_timeout, sync_timeout, track_timeout, check_words, check_limit;
+    logic [15:0] train_cycles;
+    logic [2:0] step;
+    logic locked;
+    logic [31:0] err_count;
+
+    rx_regs #(.BOOST_RESET(BOOST_RESET)) u_regs (
+        .clk(clk1g), .rst_n(rst1_n),
+        .reg_sel, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
+        .restart, .loopback, .count_clear, .boost(ctle_boost),
+        .override_enable, .override_codes,
+        .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
+        .train_status, .train_done, .locked, .rx_valid, .align, .step,
+        .dac_code, .offset_codes, .err_count, .train_cycles
+    );
+
+    // checker, fed by its own generator in loopback
+    logic hunt, checker_restart;
+    logic [31:0] gen_word, pred_word, check_word;
+    logic [15:0] check_msb;
+    logic [4:0] sym_errors;
+
+    always_comb
+        for (int i = 0; i < 16; i++)
+            check_msb[i] = loopback ? gen_word[2*i + 1] : mid_word[i];
+    assign check_word = loopback ? gen_word : sym_word;
+
+    prbs13q u_prbs (
+        .clk(clk1g), .rst_n(rst1_n),
+        .rx_word(check_word), .rx_msb(check_msb),
+        .hunt, .restart(checker_restart), .count_clear,
+        .gen_word, .locked, .pred_word, .sym_errors, .err_count
+    );
+
+    assign rx_valid = locked && !loopback;
+
+    // calibration and tracking
+    logic cal_start, cal_run, cal_done, use_cal_codes;
+    logic [5:0] cal_saturated;
+    logic track_load, track_start, track_done, track_saturated;
+    logic [2:0] track_slicer;
+    logic [53:0] track_codes, trained_codes, trained_codes_cal;
+
+    offset_cal u_cal (
+        .clk(clk1g), .rst_n(rst1_n), .start(cal_start), .run(cal_run),
+        .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .codes(trained_codes_cal), .done(cal_done), .saturated(cal_saturated)
+    );
+
+    thr_adapt u_track (
+        .clk(clk1g), .rst_n(rst1_n), .load(track_load), .offsets(trained_codes_cal),
+        .start(track_start), .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .pred_word, .codes(track_codes), .done(track_done),
+        .saturated(track_saturated), .slicer(track_slicer)
+    );
+
+    // sequence
+    train_seq u_seq (
+        .clk(clk1g), .rst_n(rst1_n), .restart,
+        .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
+        .cal_done, .cal_saturated, .locked,
+        .track_done, .track_saturated, .track_slicer, .sym_errors,
+        .cal_idle, .cal_start, .cal_run, .use_cal_codes, .hunt, .slip, .checker_restart,
+        .track_load, .track_start, .train_done, .train_status, .step, .train_cycles
+    );
+
+    // codes to the DAC, sign and magnitude
+    function automatic logic [8:0] sign_magnitude(input logic [8:0] code);
+        logic [7:0] magnitude;
+        magnitude = code[8] ? 8'(-code) : code[7:0];
+        return {code[8], magnitude};
+    endfunction
+
+    assign trained_codes = use_cal_codes ? trained_codes_cal : track_codes;
+
+    for (genvar s = 0; s < 6; s++) begin : g_dac
+        assign offset_codes[9*s +: 9] = sign_magnitude(trained_codes_cal[9*s +: 9]);
+        assign dac_code[9*s +: 9] = override_enable[s] ? override_codes[9*s +: 9]
+                                                       : sign_magnitude(trained_codes[9*s +: 9]);
+    end
 
 endmodule

@@ -1,0 +1,120 @@
+// Offset calibration of the six slicers with the line idle.
+// Every slicer has its own loop: its decisions vote up (read 1) or down (read 0), and once the
+// votes pass a majority the code steps that way. The step halves at each reversal, and the slicer
+// is done after a few reversals at one code step, when its output toggles evenly. A slicer that
+// wants to go past full scale is reported as saturated instead of being left to time out.
+module offset_cal #(
+    parameter int VOTE = 16,
+    parameter int SETTLE = 8,
+    parameter int DITHER = 4,
+    parameter int FIRST_STEP = 32
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        run,
+    input  logic [15:0] low_word,
+    input  logic [15:0] mid_word,
+    input  logic [15:0] up_word,
+    input  logic        b_first,
+    output logic [53:0] codes,
+    output logic        done,
+    output logic [5:0]  saturated
+);
+
+    function automatic logic signed [4:0] votes(input logic [15:0] bits, input logic [15:0] mask);
+        logic signed [4:0] sum;
+        sum = -5'sd8;
+        for (int i = 0; i < 16; i++)
+            if (mask[i]) sum = sum + (bits[i] ? 5'sd2 : 5'sd0);
+        return sum;
+    endfunction
+
+    logic [5:0] slicer_done;
+
+    for (genvar s = 0; s < 6; s++) begin : g_slicer
+        localparam int BANK = s / 3;
+        localparam int K = s % 3;
+
+        logic [15:0] bits, mask;
+        logic signed [4:0] vote;
+        assign bits = K == 0 ? low_word : (K == 1 ? mid_word : up_word);
+        assign mask = (BANK != 0) ^ b_first ? 16'haaaa : 16'h5555;
+        assign vote = votes(bits, mask);
+
+        logic signed [9:0] code;
+        logic [5:0] step;
+        logic signed [7:0] tally;
+        logic [3:0] settle;
+        logic [2:0] reversals;
+        logic last_up, moved, finished, sat;
+
+        // next tally, step decision
+        logic signed [7:0] tally_next;
+        logic decide, up, reverse;
+        logic [5:0] step_next;
+        logic signed [9:0] target;
+        assign tally_next = tally + 8'(vote);
+        assign decide = tally_next >= 8'(VOTE) || tally_next <= -8'(VOTE);
+        assign up = tally_next > 0;
+        assign reverse = moved && up != last_up;
+        assign step_next = reverse && step > 6'd1 ? step >> 1 : step;
+        assign target = up ? code + 10'(step_next) : code - 10'(step_next);
+
+        always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n) begin
+                code      <= '0;
+                step      <= 6'(FIRST_STEP);
+                tally     <= '0;
+                settle    <= '0;
+                reversals <= '0;
+                last_up   <= 1'b0;
+                moved     <= 1'b0;
+                finished  <= 1'b0;
+                sat       <= 1'b0;
+            end else if (start) begin
+                code      <= '0;
+                step      <= 6'(FIRST_STEP);
+                tally     <= '0;
+                settle    <= 4'(SETTLE);
+                reversals <= '0;
+                last_up   <= 1'b0;
+                moved     <= 1'b0;
+                finished  <= 1'b0;
+                sat       <= 1'b0;
+            end else if (run && !finished && !sat) begin
+                if (settle != 0) begin
+                    settle <= settle - 4'd1;
+                end else if (!decide) begin
+                    tally <= tally_next;
+                end else begin
+                    tally   <= '0;
+                    settle  <= 4'(SETTLE);
+                    last_up <= up;
+                    moved   <= 1'b1;
+                    step    <= step_next;
+                    if (reverse && step == 6'd1) begin
+                        reversals <= reversals + 3'd1;
+                        if (reversals == 3'(DITHER - 1)) finished <= 1'b1;
+                    end
+
+                    // full scale
+                    if (target > 10'sd255)
+                        if (code == 10'sd255) sat <= 1'b1;
+                        else                  code <= 10'sd255;
+                    else if (target < -10'sd255)
+                        if (code == -10'sd255) sat <= 1'b1;
+                        else                   code <= -10'sd255;
+                    else
+                        code <= target;
+                end
+            end
+
+        assign codes[9*s +: 9] = code[8:0];
+        assign slicer_done[s] = finished;
+        assign saturated[s] = sat;
+    end
+
+    assign done = &slicer_done;
+
+endmodule

@@ -1,0 +1,194 @@
+// Training sequencer: offset calibration, checker synchronisation, level tracking, symbol check.
+// Each step has its own time-out in clk1g cycles and ends training with a status code when it
+// fails; a saturated code names its slicer. During synchronisation the alignment slips to the
+// next of the eight every SYNC_WINDOW cycles until the checker locks.
+module train_seq #(
+    parameter int LINE_SETTLE = 32,
+    parameter int SYNC_WINDOW = 48
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic [15:0] cal_timeout,
+    input  logic [15:0] sync_timeout,
+    input  logic [15:0] track_timeout,
+    input  logic [15:0] check_words,
+    input  logic [15:0] check_limit,
+    input  logic        cal_done,
+    input  logic [5:0]  cal_saturated,
+    input  logic        locked,
+    input  logic        track_done,
+    input  logic        track_saturated,
+    input  logic [2:0]  track_slicer,
+    input  logic [4:0]  sym_errors,
+    output logic        cal_idle,
+    output logic        cal_start,
+    output logic        cal_run,
+    output logic        use_cal_codes,
+    output logic        hunt,
+    output logic        slip,
+    output logic        checker_restart,
+    output logic        track_load,
+    output logic        track_start,
+    output logic        train_done,
+    output logic [3:0]  train_status,
+    output logic [2:0]  step,
+    output logic [15:0] train_cycles
+);
+
+    localparam logic [3:0] RUNNING        = 4'd0;
+    localparam logic [3:0] PASSED         = 4'd1;
+    localparam logic [3:0] CAL_TIMEOUT    = 4'd2;
+    localparam logic [3:0] SYNC_TIMEOUT   = 4'd3;
+    localparam logic [3:0] TRACK_TIMEOUT  = 4'd4;
+    localparam logic [3:0] CHECK_FAILED   = 4'd5;
+    localparam logic [3:0] SATURATED_BASE = 4'd10;
+
+    typedef enum logic [2:0] {
+        S_IDLE_LINE,
+        S_CAL,
+        S_DATA_LINE,
+        S_SYNC,
+        S_TRACK,
+        S_CHECK,
+        S_DONE
+    } state_t;
+
+    state_t state;
+    logic [15:0] timer, window, words, errors;
+    logic [16:0] errors_sum;
+    logic first_cycle;
+
+    function automatic logic [2:0] first_set(input logic [5:0] bits);
+        for (int s = 0; s < 6; s++)
+            if (bits[s]) return 3'(s);
+        return 3'd0;
+    endfunction
+
+    assign errors_sum = {1'b0, errors} + {12'd0, sym_errors};
+
+    // step outputs
+    assign cal_idle        = state == S_IDLE_LINE || state == S_CAL;
+    assign cal_run         = state == S_CAL;
+    assign use_cal_codes   = state == S_IDLE_LINE || state == S_CAL;
+    assign hunt            = state == S_SYNC;
+    assign train_done      = state == S_DONE;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            state           <= S_IDLE_LINE;
+            step            <= 3'd1;
+            train_status    <= RUNNING;
+            timer           <= '0;
+            window          <= '0;
+            words           <= '0;
+            errors          <= '0;
+            train_cycles    <= '0;
+            first_cycle     <= 1'b1;
+            cal_start       <= 1'b0;
+            slip            <= 1'b0;
+            checker_restart <= 1'b0;
+            track_load      <= 1'b0;
+            track_start     <= 1'b0;
+        end else begin
+            cal_start       <= 1'b0;
+            slip            <= 1'b0;
+            checker_restart <= 1'b0;
+            track_load      <= 1'b0;
+            track_start     <= 1'b0;
+            first_cycle     <= 1'b0;
+            timer           <= timer + 16'd1;
+
+            if (state != S_DONE && train_cycles != '1)
+                train_cycles <= train_cycles + 16'd1;
+
+            if (restart) begin
+                state           <= S_IDLE_LINE;
+                step            <= 3'd1;
+                train_status    <= RUNNING;
+                timer           <= '0;
+                train_cycles    <= '0;
+                first_cycle     <= 1'b1;
+                checker_restart <= 1'b1;
+            end else begin
+                case (state)
+                    // line to idle, calibration cleared
+                    S_IDLE_LINE: begin
+                        if (first_cycle) begin
+                            cal_start       <= 1'b1;
+                            checker_restart <= 1'b1;
+                        end
+                        if (timer == 16'(LINE_SETTLE - 1)) state <= S_CAL;
+                    end
+
+                    S_CAL: begin
+                        if (cal_saturated != '0) begin
+                            state        <= S_DONE;
+                            train_status <= SATURATED_BASE + {1'b0, first_set(cal_saturated)};
+                        end else if (cal_done) begin
+                            state      <= S_DATA_LINE;
+                            step       <= 3'd2;
+                            timer      <= '0;
+                            track_load <= 1'b1;
+                        end else if (timer >= cal_timeout) begin
+                            state        <= S_DONE;
+                            train_status <= CAL_TIMEOUT;
+                        end
+                    end
+
+                    // data back on the line
+                    S_DATA_LINE: begin
+                        if (timer == 16'(LINE_SETTLE - 1)) begin
+                            state  <= S_SYNC;
+                            window <= '0;
+                        end
+                    end
+
+                    S_SYNC: begin
+                        window <= window + 16'd1;
+                        if (locked) begin
+                            state       <= S_TRACK;
+                            step        <= 3'd3;
+                            timer       <= '0;
+                            track_start <= 1'b1;
+                        end else if (timer >= sync_timeout) begin
+                            state        <= S_DONE;
+                            train_status <= SYNC_TIMEOUT;
+                        end else if (window == 16'(SYNC_WINDOW - 1)) begin
+                            window <= '0;
+                            slip   <= 1'b1;
+                        end
+                    end
+
+                    S_TRACK: begin
+                        if (track_saturated) begin
+                            state        <= S_DONE;
+                            train_status <= SATURATED_BASE + {1'b0, track_slicer};
+                        end else if (track_done && !track_start) begin
+                            state  <= S_CHECK;
+                            step   <= 3'd4;
+                            timer  <= '0;
+                            words  <= '0;
+                            errors <= '0;
+                        end else if (timer >= track_timeout) begin
+                            state        <= S_DONE;
+                            train_status <= TRACK_TIMEOUT;
+                        end
+                    end
+
+                    // whole-symbol check over a fixed count of words
+                    S_CHECK: begin
+                        words  <= words + 16'd1;
+                        errors <= errors_sum[16] ? '1 : errors_sum[15:0];
+                        if (words == check_words - 16'd1) begin
+                            state        <= S_DONE;
+                            train_status <= errors_sum > {1'b0, check_limit} ? CHECK_FAILED : PASSED;
+                        end
+                    end
+
+                    default: ;
+                endcase
+            end
+        end
+
+endmodule
