@@ -4,7 +4,8 @@
 // next of the eight every SYNC_WINDOW cycles until the checker locks.
 module train_seq #(
     parameter int LINE_SETTLE = 32,
-    parameter int SYNC_WINDOW = 48
+    parameter int SYNC_WINDOW = 48,
+    parameter int CHECK_SETTLE = 16
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -176,13 +177,15 @@ module train_seq #(
                         end
                     end
 
-                    // whole-symbol check over a fixed count of words
+                    // whole-symbol check over a fixed count of words, once the last code has settled
                     S_CHECK: begin
-                        words  <= words + 16'd1;
-                        errors <= errors_sum[16] ? '1 : errors_sum[15:0];
-                        if (words == check_words - 16'd1) begin
-                            state        <= S_DONE;
-                            train_status <= errors_sum > {1'b0, check_limit} ? CHECK_FAILED : PASSED;
+                        if (timer >= 16'(CHECK_SETTLE)) begin
+                            words  <= words + 16'd1;
+                            errors <= errors_sum[16] ? '1 : errors_sum[15:0];
+                            if (words == check_words - 16'd1) begin
+                                state        <= S_DONE;
+                                train_status <= errors_sum > {1'b0, check_limit} ? CHECK_FAILED : PASSED;
+                            end
                         end
                     end
 
