@@ -13,6 +13,7 @@ module prbs13q #(
     input  logic [15:0] rx_msb,
     input  logic        hunt,
     input  logic        restart,
+    input  logic        count_enable,
     input  logic        count_clear,
     output logic [31:0] gen_word,
     output logic        locked,
@@ -166,7 +167,7 @@ module prbs13q #(
             err_count <= '0;
         else if (count_clear || restart)
             err_count <= '0;
-        else if (locked)
+        else if (locked && count_enable)
             err_count <= err_sum[32] ? '1 : err_sum[31:0];
 
 endmodule

@@ -75,7 +75,7 @@ module rx_logic #(
     );
 
     // checker, fed by its own generator in loopback
-    logic hunt, checker_restart;
+    logic hunt, checker_restart, counting;
     logic [31:0] gen_word, pred_word, check_word;
     logic [15:0] check_msb;
     logic [4:0] sym_errors;
@@ -88,7 +88,7 @@ module rx_logic #(
     prbs13q u_prbs (
         .clk(clk1g), .rst_n(rst1_n),
         .rx_word(check_word), .rx_msb(check_msb),
-        .hunt, .restart(checker_restart), .count_clear,
+        .hunt, .restart(checker_restart), .count_enable(counting), .count_clear,
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
 
@@ -121,7 +121,7 @@ module rx_logic #(
         .cal_done, .cal_saturated, .locked,
         .track_done, .track_saturated, .track_slicer, .sym_errors,
         .cal_idle, .cal_start, .cal_run, .use_cal_codes, .hunt, .slip, .checker_restart,
-        .track_load, .track_start, .train_done, .train_status, .step, .train_cycles
+        .track_load, .track_start, .counting, .train_done, .train_status, .step, .train_cycles
     );
 
     // codes to the DAC, sign and magnitude

@@ -31,6 +31,7 @@ module train_seq #(
     output logic        checker_restart,
     output logic        track_load,
     output logic        track_start,
+    output logic        counting,
     output logic        train_done,
     output logic [3:0]  train_status,
     output logic [2:0]  step,
@@ -74,6 +75,7 @@ module train_seq #(
     assign use_cal_codes   = state == S_IDLE_LINE || state == S_CAL;
     assign hunt            = state == S_SYNC;
     assign train_done      = state == S_DONE;
+    assign counting        = (state == S_CHECK && timer >= 16'(CHECK_SETTLE)) || state == S_DONE;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -6,7 +6,7 @@ module tb_prbs13q;
     logic rst_n = 1'b0;
     logic [31:0] rx_word = '0;
     logic [15:0] rx_msb = '0;
-    logic hunt = 1'b0, restart = 1'b0, count_clear = 1'b0;
+    logic hunt = 1'b0, restart = 1'b0, count_clear = 1'b0, count_enable = 1'b1;
     logic [31:0] gen_word, pred_word, err_count;
     logic locked;
     logic [4:0] sym_errors;

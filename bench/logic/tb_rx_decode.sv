@@ -22,7 +22,7 @@ module tb_rx_decode;
     logic [4:0] sym_errors;
     prbs13q u_checker (
         .clk(clk1g), .rst_n(rst1_n), .rx_word(sym_word), .rx_msb(mid_word),
-        .hunt, .restart, .count_clear(1'b0),
+        .hunt, .restart, .count_enable(1'b1), .count_clear(1'b0),
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
 

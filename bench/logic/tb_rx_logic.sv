@@ -168,6 +168,8 @@ module tb_rx_logic;
         reg_read_word(6'h01, value);
         check("status register", value[3:0] == 4'd1 && value[4] && value[5] && value[6]);
         check("alignment found", value[9:7] == {b_first, 2'(word_phase)});
+        reg_read_word(6'h04, value);
+        check("no symbol errors counted after training", value == 16'd0);
 
         // DAC scales 0.7 and 1.4, other alignments
         lsb_mv = 0.7 * nominal_lsb_mv;
@@ -209,6 +211,15 @@ module tb_rx_logic;
         check("saturation reported in the tracking step", value[12:10] == 3'd3);
         lsb_mv = nominal_lsb_mv;
 
+        // a noisy line fails the whole-symbol check
+        noise_mv = 20.0;
+        train(50000);
+        reg_read_word(6'h04, value);
+        $display("  20 mV rms noise: %0d cycles, status %0d, %0d symbol errors counted", cycles,
+                 train_status, value);
+        check("noisy line fails the symbol check", train_done && train_status == 4'd5 && value > 0);
+        noise_mv = 2.0;
+
         // no data: synchronisation times out
         set_offsets(0.0, 0.0, 0.0, 0.0, 0.0, 0.0);
         line_on = 0;
@@ -244,6 +255,29 @@ module tb_rx_logic;
             cycles++;
         end
         check("loopback passes with rx_valid low", train_done && train_status == 4'd1 && !rx_valid);
+
+        // forced time-outs through the registers
+        reg_write_word(6'h22, 16'd100);
+        reg_write_word(6'h00, 16'h0001);
+        repeat (4) @(posedge clk1g);
+        cycles = 0;
+        while (!train_done && cycles < 50000) begin
+            @(posedge clk1g);
+            cycles++;
+        end
+        $display("  tracking time-out of 100 cycles: %0d cycles, status %0d", cycles, train_status);
+        check("forced tracking time-out", train_done && train_status == 4'd4);
+        reg_write_word(6'h22, 16'd16384);
+        reg_write_word(6'h20, 16'd50);
+        reg_write_word(6'h00, 16'h0001);
+        repeat (4) @(posedge clk1g);
+        cycles = 0;
+        while (!train_done && cycles < 50000) begin
+            @(posedge clk1g);
+            cycles++;
+        end
+        $display("  calibration time-out of 50 cycles: %0d cycles, status %0d", cycles, train_status);
+        check("forced calibration time-out", train_done && train_status == 4'd2);
 
         $display("rx_logic: %0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "rx_logic bench failed");
