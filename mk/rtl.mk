@@ -10,7 +10,7 @@ RTL_TB    := tb_prbs13q:rtl/prbs13q.sv \
              tb_thr_adapt:rtl/thr_adapt.sv \
              tb_rx_logic:rtl/*.sv
 
-.PHONY: rtl-lint reset-test rtl-bench
+.PHONY: rtl-lint reset-test rtl-bench rtl-bench-verilator
 
 # abc hangs where TERM is unset and TMPDIR is long, so TMPDIR is set to /tmp
 rtl-lint:
@@ -41,3 +41,12 @@ rtl-bench:
 	  grep -q ' 0 failed$$' $(RTL_BUILD)/$$bench.log || status=1; \
 	  [ $$run -eq 0 ] || { echo "$$bench: exit $$run"; status=1; }; \
 	done; exit $$status
+
+# the whole-logic testbench again under Verilator, the simulator of the link model
+rtl-bench-verilator:
+	@mkdir -p $(RTL_BUILD)/verilator
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module tb_rx_logic \
+	  -Mdir $(RTL_BUILD)/verilator -o tb_rx_logic bench/logic/tb_rx_logic.sv $(RTL_SRC) > $(RTL_BUILD)/verilator/build.log
+	@$(RTL_BUILD)/verilator/tb_rx_logic > $(RTL_BUILD)/tb_rx_logic_verilator.log 2>&1; run=$$?; \
+	  cat $(RTL_BUILD)/tb_rx_logic_verilator.log; \
+	  grep -Eq '^rx_logic: [0-9]+ passed, 0 failed$$' $(RTL_BUILD)/tb_rx_logic_verilator.log && [ $$run -eq 0 ]

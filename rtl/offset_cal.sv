@@ -1,8 +1,8 @@
 // Offset calibration of the six slicers with the line idle.
-// Every slicer has its own loop: its decisions vote up (read 1) or down (read 0), and once the
-// votes pass a majority the code steps that way. The step halves at each reversal, and the slicer
-// is done after a few reversals at one code step, when its output toggles evenly. A slicer that
-// wants to go past full scale is reported as saturated instead of being left to time out.
+// Each slicer has its own loop, in which a 1 votes the code up and a 0 votes it down, and the code
+// steps once the votes pass a majority. The step halves at each reversal, and the slicer is done
+// after a few reversals at one code step, when its output toggles evenly. A slicer that wants to
+// go past full scale is reported as saturated at once rather than left to time out.
 module offset_cal #(
     parameter int VOTE = 16,
     parameter int SETTLE = 8,

@@ -1,8 +1,8 @@
 // PRBS13Q generator and checker, 16 PAM4 symbols a clk1g cycle.
 // Both use PRBS13 (x^13 + x^12 + x^2 + x + 1), two bits a symbol with the first as MSB, Gray coded.
-// The checker hunts on the middle slicers' bits alone, because the MSB stream is itself a PRBS13;
-// after a run of clean words it seeds the full two-bit state from the MSB state and then runs free,
-// predicting every symbol, so an error on the line is counted once.
+// The checker hunts on the middle slicers' bits alone, because the MSB stream is itself a PRBS13.
+// After a run of clean words it seeds the full state from the MSB state and then runs free, so an
+// error on the line is counted once.
 module prbs13q #(
     parameter logic [12:0] SEED = 13'h1fff,
     parameter int unsigned SYNC_WORDS = 8

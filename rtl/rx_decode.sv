@@ -1,8 +1,8 @@
 // Bank interleave, thermometer decode and 2:1 word assembly.
 // Each clk2g cycle both banks deliver four symbols, which we put in time order for one of eight
-// alignments (bank order and word phase); a slip request moves to the next alignment. Two clk2g
-// cycles make one clk1g word. The word is assembled on the clk2g edge where clk1g falls, so it is
-// stable for a whole clk2g period around the clk1g rising edge that samples it.
+// alignments (bank order and word phase), and a slip request moves to the next alignment. Two
+// clk2g cycles make one clk1g word. The word is assembled on the clk2g edge where clk1g falls, so
+// it is stable for a whole clk2g period around the clk1g rising edge that samples it.
 module rx_decode (
     input  logic        clk2g,
     input  logic        clk1g,
@@ -18,7 +18,7 @@ module rx_decode (
     output logic [15:0] up_word
 );
 
-    // demux outputs of one clk2g cycle in time order; slicer k of bank output q is bit 4k+q
+    // one clk2g cycle in time order
     function automatic logic [23:0] order_bits(input logic [11:0] a, input logic [11:0] b,
                                                input logic [2:0] alignment);
         logic [11:0] first, second;
@@ -48,7 +48,7 @@ module rx_decode (
             b_q <= db;
         end
 
-    // two cycles to one word; per slicer the older eight positions sit low
+    // two cycles to one word, older half low
     logic [23:0] current, older;
     logic [47:0] pair;
     assign current = order_bits(a_q, b_q, align);

@@ -1,7 +1,7 @@
 // Training sequencer: offset calibration, checker synchronisation, level tracking, symbol check.
 // Each step has its own time-out in clk1g cycles and ends training with a status code when it
-// fails; a saturated code names its slicer. During synchronisation the alignment slips to the
-// next of the eight every SYNC_WINDOW cycles until the checker locks.
+// fails, and a saturated code names its slicer. During synchronisation the alignment slips to
+// the next of the eight every SYNC_WINDOW cycles until the checker locks.
 module train_seq #(
     parameter int LINE_SETTLE = 32,
     parameter int SYNC_WINDOW = 48,
@@ -179,7 +179,8 @@ module train_seq #(
                         end
                     end
 
-                    // whole-symbol check over a fixed count of words, once the last code has settled
+                    // The last threshold moves from the far level to the midpoint at the end of
+                    // tracking, so words still in the decoder are skipped before counting.
                     S_CHECK: begin
                         if (timer >= 16'(CHECK_SETTLE)) begin
                             words  <= words + 16'd1;

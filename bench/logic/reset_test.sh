@@ -1,5 +1,5 @@
 #!/bin/sh
-# Icarus reset test of rx_logic; prints reset_unknowns and fails when it can't run or finds unknowns.
+# Icarus reset test of rx_logic, failing when it cannot run or finds unknown outputs
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=${1:-$root/build/logic}

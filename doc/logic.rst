@@ -1,0 +1,302 @@
+Receiver logic
+==============
+
+The logic turns the 24 demultiplexer outputs of the two slicer banks into 32-bit words of PAM4
+symbols at 1 GHz, and it trains the six slicer codes after every reset. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, under the top ``rx_logic``:
+
+============  ============  ==============================================================
+Module        Clock         Function
+============  ============  ==============================================================
+rx_decode     clk2g, clk1g  capture, bank interleave, thermometer decode, alignment slip,
+                            two clk2g cycles to one word
+prbs13q       clk1g         PRBS13Q generator, checker with MSB hunt, error counter
+offset_cal    clk1g         offset calibration of all six slicers at once, line idle
+thr_adapt     clk1g         level tracking and threshold placement, one slicer at a time
+train_seq     clk1g         training steps, time-outs and status codes
+rx_regs       clk1g         control, status, boost, code overrides, read-back, time-outs
+============  ============  ==============================================================
+
+Clocks and reset
+----------------
+
+clk2g is a buffered copy of bank A's pha2, so da and db are both in the middle of their valid
+windows at its rising edge, where we capture them. clk1g is clk2g divided by two by a flop inside
+the logic. rst_n is synchronised into the clk2g domain to reset that divider (clk1g is low while
+reset is asserted) and into the clk1g domain for everything else. Both synchronisers assert
+asynchronously and release on their own clock, and the clk1g domain is released two clk1g cycles
+after the divider starts. The logic drives no reset or control into the analog dividers, and
+training starts by itself once reset is released.
+
+The decoder assembles a word on the clk2g edge where clk1g falls, and the clk1g domain samples it
+one clk2g period later. The only clk2g to clk1g path therefore has a full clk2g period, in
+simulation and in silicon, and the flow must declare clk1g as a generated clock of clk2g divided
+by two. Note for simulation that the resets are edge triggered in the model, so a testbench must
+show rst_n falling (from 1 or from X) for the clk1g domain to reset, since clk1g is stopped while
+reset is asserted.
+
+Ports
+-----
+
+============  ====  =====  ==================================================================
+Port          Dir   Width  Function
+============  ====  =====  ==================================================================
+clk2g         in    1      2 GHz clock from rx_clkbuf, da and db captured on its rising edge
+rst_n         in    1      chip reset, asserted low, asynchronous
+da            in    12     bank A demux word, bit 4k+j is slicer k (0 lower, 1 middle,
+                           2 upper) at demux output q_j
+db            in    12     bank B, same packing
+reg_sel       in    1      register access this clk1g cycle
+reg_write     in    1      write (1) or read (0)
+reg_addr      in    6      word address
+reg_wdata     in    16     write data
+reg_rdata     out   16     read data, registered, valid the cycle after the read
+clk1g         out   1      clk2g divided by two
+ctle_boost    out   3      CTLE boost code from the boost register
+dac_code      out   54     six 9-bit codes, slicer s = 3 bank + k (bank A = 0) at [9s+8:9s],
+                           bit 9s+8 the sign (1 negative), [9s+7:9s] the magnitude 0 to 255,
+                           a positive code raises the slicer's trip point
+cal_idle      out   1      high while the line must be idle for offset calibration
+rx_word       out   32     16 symbols, symbol i in [2i+1:2i], oldest in [1:0], each 0 to 3
+                           (the count of slicers reading 1)
+rx_valid      out   1      checker locked, so rx_word holds aligned data
+train_done    out   1      training has ended, passed or failed
+train_status  out   4      0 while running, 1 passed, failure codes below
+============  ====  =====  ==================================================================
+
+``rx_logic`` has one parameter, ``BOOST_RESET`` (default 2), the reset value of the boost
+register.
+
+Decoding and alignment
+----------------------
+
+In one clk2g cycle each bank delivers four of its own symbols q0 to q3. For word phase p and
+bank order A first, the eight symbols of the cycle in time order are A.q_p, B.q_p,
+A.q_(p+1 mod 4), B.q_(p+1 mod 4), and so on, which is exactly how the model's interleave
+reads them. With p = 1, for example, the order is A.q1, B.q1, A.q2, B.q2, A.q3, B.q3, A.q0, B.q0.
+The logic cannot know p or the bank order, so ``rx_decode`` keeps a 3-bit alignment (bit 2 set
+for bank B first, bits 1 and 0 the word phase) and moves to the next of the eight on each slip
+request from the sequencer.
+
+A symbol is the count of slicers reading 1, as in the model's thermometer decode. A single
+bubble (101) decodes as 2 rather than as an invalid code. Two clk2g cycles make one word, the
+older one in the low half.
+
+PRBS13Q pattern
+---------------
+
+The pattern is PRBS13 with the polynomial x^13 + x^12 + x^2 + x + 1, taken two bits at a time
+with the first bit as the MSB and Gray coded into a level, as in the PRBS13Q of IEEE 802.3
+clause 120. The pairs run on without a break, so the symbol pattern repeats after 8191 symbols
+(two passes of the PRBS13). In the shift register, bit 0 is the newest bit and the next bit is
+the XOR of bits 12, 11, 1 and 0.
+
+===========  =====  ======  ================
+MSB, LSB     Level  Symbol  Slicers reading 1
+===========  =====  ======  ================
+0, 0         -3     0       none
+0, 1         -1     1       lower
+1, 1         +1     2       lower, middle
+1, 0         +3     3       all three
+===========  =====  ======  ================
+
+The MSB is 1 exactly when the level is positive, so the middle slicers alone deliver the MSB
+stream. Taking every second bit of a binary m-sequence gives the same sequence shifted, so the
+MSB stream is itself a PRBS13 with the same polynomial. The checker hunts on that stream while
+its shift register follows the received MSBs, and it declares lock after 8 consecutive words
+(128 MSBs) without a miss and with a nonzero state, since the all-zero stream of a stuck slicer
+also obeys the recurrence. At lock it loads the full PRBS13 state from the last 13 MSBs by a
+fixed 13 by 13 matrix over GF(2). The matrix rows are printed by ``rtl/prbs13q_seed.py`` and
+``make rtl-lint`` checks that the rows in ``rtl/prbs13q.sv`` match. From then on the checker
+runs free and predicts every symbol, so one wrong symbol on the line counts as one error. The
+predicted symbols also tell level tracking which symbols to learn from.
+
+The generator in ``prbs13q`` produces the same pattern from the seed 0x1fff, 16 symbols a cycle
+in the ``rx_word`` packing. It feeds the checker in the loopback test mode, and a testbench can
+instantiate ``prbs13q`` on its own to drive a transmitter. The checker locks on any phase of
+the pattern, so a transmitter may start anywhere in it.
+
+Training
+--------
+
+Training runs the four steps below in order after reset release and after every restart
+through the control register. The time-out of each step is counted in clk1g cycles from the
+start of the step.
+
+====  ====================  =================================================  ============  ==========
+Step  Name                  Done when                                          Time-out      On time-out
+====  ====================  =================================================  ============  ==========
+1     offset calibration    every slicer's output toggles evenly with the      4096 cycles   status 2
+                            line idle (cal_idle high)
+2     checker sync          checker locked on the middle slicers' MSB stream   2048 cycles   status 3
+3     level tracking        all six thresholds placed between their levels     16384 cycles  status 4
+4     symbol check          512 words (8192 symbols) compared                  none          status 5
+                            with at most 0 symbol errors                                       on errors
+====  ====================  =================================================  ============  ==========
+
+The time-outs, the word count and the error limit are registers with these reset values. With
+the defaults every failure ends training within about 23 000 cycles (23 us), inside the
+model's 50 us cap.
+
+1. Offset calibration. cal_idle is raised and the first 32 cycles are left for the line to go
+   idle. Each slicer has its own loop, which counts its decisions as votes (a 1 votes the code
+   up, a 0 votes it down) and steps the code once the tally reaches 16. The first step is 32
+   codes, and the step halves at every change of direction. A slicer is done after 4 changes of
+   direction at a step of one code, and 8 cycles are left after each step for the code to reach
+   the slicer and the decoder. Thresholds start at 0, so the codes found here are the offset
+   codes, and they are kept as the starting point of level tracking.
+
+2. Checker synchronisation. cal_idle falls, and the first 32 cycles are left for data to
+   return. The checker hunts on the MSB stream as described above. If it has not locked within
+   48 cycles, the decoder slips to the next alignment. Eight alignments take 384 cycles, so the
+   default time-out allows five passes through all of them.
+
+3. Level tracking. The slicers are taken one at a time, bank A lower, middle, upper, then bank
+   B. Each first follows its nearer level and then its farther one (lower: -1 then -3, middle:
+   -1 then +1, upper: +1 then +3) with the same loop as calibration, but it votes only on the
+   symbols that the checker predicts at that level in its own bank, and the tally limit is 4.
+   The tracked codes include the slicer's offset, so the threshold, set halfway between the two
+   tracked codes, is correct even when calibration ran with data on the line (a middle slicer
+   28 mV off still toggles evenly on data). The checker keeps running free meanwhile, so the
+   wrong decisions of the slicer being tracked do not lose lock.
+
+4. Symbol check. After 16 cycles for the last threshold to settle, the checker compares whole
+   symbols over the set number of words. Training passes if the errors are within the limit.
+
+A code that would go past +-255 (offset and threshold together) ends training with status 10
++ s, naming slicer s, in calibration or in tracking. The step field of the status register
+tells which of the two it was. An offset past full scale is caught within a few steps of its
+loop, well before the calibration time-out.
+
+======  ==============================================================
+Status  Meaning
+======  ==============================================================
+0       training running
+1       passed
+2       offset calibration timed out
+3       checker did not lock in any alignment before its time-out
+4       level tracking timed out
+5       symbol check found more errors than the limit
+10..15  code saturated on slicer 0..5 (step field says where)
+======  ==============================================================
+
+The model's train_time_us is the count of clk1g cycles from reset release to train_done with
+status 1, times 1 ns. The same count is readable as the cycles register.
+
+Registers
+---------
+
+Registers are 16 bits wide on clk1g, one access a cycle. Unlisted addresses read 0 and ignore
+writes. Codes in the registers use the dac_code format (sign and magnitude).
+
+=========  ==============  ====  ==================================================================
+Address    Name            Type  Contents
+=========  ==============  ====  ==================================================================
+0x00       control         W     bit 0 restart training (self-clearing), bit 1 loopback, bit 2
+                                 clear the error counter (self-clearing), reads back bit 1
+0x01       status          R     [3:0] train_status, [4] train_done, [5] checker locked,
+                                 [6] rx_valid, [9:7] alignment, [12:10] step (1 to 4, the step
+                                 that ended training once done)
+0x02       boost           RW    [2:0] ctle_boost, reset BOOST_RESET
+0x03       override        RW    [5:0] one bit a slicer, 1 drives dac_code from its code register
+0x04       errors low      R     symbol error counter [15:0]
+0x05       errors high     R     symbol error counter [31:16]
+0x06       cycles          R     clk1g cycles from reset release or restart to train_done,
+                                 saturating at 65535
+0x08-0x0D  code set s      RW    [8:0] override code of slicer s
+0x10-0x15  code s          R     [8:0] code on dac_code for slicer s, overrides included
+0x18-0x1D  offset s        R     [8:0] offset code found by calibration for slicer s
+0x20       cal time-out    RW    cycles, reset 4096
+0x21       sync time-out   RW    cycles, reset 2048
+0x22       track time-out  RW    cycles, reset 16384
+0x23       check words     RW    words in the symbol check, reset 512, at least 1
+0x24       check limit     RW    largest passing count of symbol errors, reset 0
+=========  ==============  ====  ==================================================================
+
+The error counter counts whole-symbol errors from the start of the symbol check on, including
+after training has ended, and saturates. It is cleared by a restart or by control bit 2.
+Overrides act on the dac_code output only. Training keeps running on its own codes underneath,
+so an override on a slicer that is being tracked will drive its loop to full scale.
+
+In loopback (control bit 1) the checker is fed by the generator instead of the decoder, which
+tests the checker and the sequencer without a line. rx_valid stays low in loopback, and the
+trained codes mean nothing, because tracking then votes on data that is not the pattern
+predicted.
+
+Verification
+------------
+
+All of the following were run on this machine with Verilator 5.046, Icarus Verilog 13.0 and
+Yosys 0.69. The slicers in the testbenches are behavioural comparators (a trip point of offset
+plus code times the DAC step, 2 mV rms Gaussian noise per decision, ideal levels of +-66.7 and
++-200 mV, no intersymbol interference). No analog block and no model of the link is involved,
+so the training times below come from those comparators and not from the model.
+
+========================  =================================================================
+Command                   What it does
+========================  =================================================================
+make rtl-lint             checks the PRBS13Q seed rows against their generator, runs
+                          ``verilator --lint-only -Wall`` on rx_logic, compiles all
+                          modules with ``iverilog -g2012``, and runs Yosys ``read_slang``
+                          and ``synth -top rx_logic`` with ``check -assert``
+make reset-test           the Icarus reset test, printing ``reset_unknowns = N``
+make rtl-bench            the five Icarus testbenches below, each ending with its pass and
+                          fail counts
+make rtl-bench-verilator  the whole-logic testbench again, built with Verilator
+                          (``--binary --timing``)
+========================  =================================================================
+
+The lint is clean with no waivers, and Yosys maps the logic to 6830 generic cells including 797
+flops (no cell library yet). The reset test holds rst_n low for 10 clk2g cycles with clk2g
+running and random da and db, releases it between clock edges, and counts the output bits that
+are X or Z four clk1g cycles later. It exits non-zero if it cannot run, if clk1g does not start
+or if any bit is unknown. It gave ``reset_unknowns = 0``. On a copy with the reset of reg_rdata
+removed it gave 16, and on a copy that never asserts reset it failed on clk1g.
+
+==============  =======  =============================================================================
+Testbench       Checks   Cases
+==============  =======  =============================================================================
+tb_prbs13q      13       MSB stream and bit stream obey the PRBS13 recurrence over 17 600 symbols,
+                         the symbol pattern repeats after exactly 8191 symbols, lock on the generator,
+                         prediction equal to the received word, 1 and then 2 injected symbol errors
+                         counted once each, no lock on 2000 random words or an all-zero stream,
+                         lock again afterwards
+tb_rx_decode    24       all 8 alignments found by slipping and decoded without errors, all 8
+                         thermometer codes (bubbles included) decoded as the count of ones
+tb_offset_cal   8        offsets from -80 to +150 mV in both bank orders with 3 cycles of loop
+                         latency, residual within 2 codes, offsets of +-400 mV reported as
+                         saturated on their own slicers within 90 cycles
+tb_thr_adapt    6        thresholds within 2 codes of the level midpoints after a clean calibration
+                         and with middle offsets of 28 mV left in, +3 level out of reach of slicer 5
+                         and -3 level out of reach of slicer 0 reported on those slicers
+tb_rx_logic     30       whole training from reset, failure codes and registers (below)
+==============  =======  =============================================================================
+
+The whole-logic testbench packs the symbols into da and db for a chosen alignment, idles the
+line while cal_idle is high (except where noted), and reads the trip points back through the
+comparators. The DAC step is 1.37 mV (350 mV full scale) unless noted.
+
+==========================================  ========  ============  ========================
+Case                                        Status    clk1g cycles  Worst trip point error
+==========================================  ========  ============  ========================
+offsets -45 to +35 mV, B first, phase 1     1         3419          1.36 mV
+DAC step 0.7 times, A first, phase 3        1         3748          0.96 mV
+DAC step 1.4 times, B first, phase 0        1         3254          2.69 mV
+data during calibration, middles +-28 mV    1         3928          1.16 mV
+offset 400 mV on slicer 4                   14        126           (calibration step)
++3 level out of reach of slicer 2           12        1699          (tracking step)
+20 mV rms noise                             5         4894          8 symbol errors counted
+no data after calibration                   3         2634
+tracking time-out set to 100                4         665
+calibration time-out set to 50              2         49
+==========================================  ========  ============  ========================
+
+The same testbench also checks the cycles, status and error registers, the boost register,
+a code override and its read-back, a restart, and a passing loopback run. Under Verilator all
+30 checks pass as well. Its cycle counts differ somewhat from these, because the noise draws
+differ between the simulators.
+
+Not yet run: the logic closed around the link model (the logic bench of the sign-off, with its
+own cases), the flow at the kit's corners, and any timing analysis. The 1 GHz paths with the
+most logic are the PRBS prediction and error count in ``prbs13q`` and the vote tally in
+``thr_adapt``.
