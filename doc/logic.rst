@@ -29,9 +29,9 @@ after the divider starts. The logic drives no reset or control into the analog d
 training starts by itself once reset is released.
 
 The decoder assembles a word on the clk2g edge where clk1g falls, and the clk1g domain samples it
-one clk2g period later. The only clk2g to clk1g path therefore has a full clk2g period, in
-simulation and in silicon, and the flow must declare clk1g as a generated clock of clk2g divided
-by two. Note for simulation that the resets are edge triggered in the model, so a testbench must
+one clk2g period later. The alignment goes the other way, from a clk1g flop to the word
+assembly, and it too has one clk2g period. Neither crossing races in simulation, and the flow
+must declare clk1g as a generated clock of clk2g divided by two. Note for simulation that the resets are edge triggered in the model, so a testbench must
 show rst_n falling (from 1 or from X) for the clk1g domain to reset, since clk1g is stopped while
 reset is asserted.
 
@@ -246,7 +246,7 @@ make rtl-bench-verilator  the whole-logic testbench again, built with Verilator
                           (``--binary --timing``)
 ========================  =================================================================
 
-The lint is clean with no waivers, and Yosys maps the logic to 6830 generic cells including 797
+The lint is clean with no waivers, and Yosys maps the logic to 6799 generic cells including 797
 flops (no cell library yet). The reset test holds rst_n low for 10 clk2g cycles with clk2g
 running and random da and db, releases it between clock edges, and counts the output bits that
 are X or Z four clk1g cycles later. It exits non-zero if it cannot run, if clk1g does not start
