@@ -269,12 +269,14 @@ tb_offset_cal   8        offsets from -80 to +150 mV in both bank orders with 3 
 tb_thr_adapt    6        thresholds within 2 codes of the level midpoints after a clean calibration
                          and with middle offsets of 28 mV left in, +3 level out of reach of slicer 5
                          and -3 level out of reach of slicer 0 reported on those slicers
-tb_rx_logic     30       whole training from reset, failure codes and registers (below)
+tb_rx_logic     33       whole training from reset, failure codes and registers (below)
 ==============  =======  =============================================================================
 
 The whole-logic testbench packs the symbols into da and db for a chosen alignment, idles the
 line while cal_idle is high (except where noted), and reads the trip points back through the
-comparators. The DAC step is 1.37 mV (350 mV full scale) unless noted.
+comparators. The DAC step is 1.37 mV (350 mV full scale) unless noted. In the case of 100 mV
+offsets each offset has the sign that takes the most range from its slicer's outer level (for
+example +100 mV on a lower slicer, which must then reach -300 mV).
 
 ==========================================  ========  ============  ========================
 Case                                        Status    clk1g cycles  Worst trip point error
@@ -282,18 +284,19 @@ Case                                        Status    clk1g cycles  Worst trip p
 offsets -45 to +35 mV, B first, phase 1     1         3419          1.36 mV
 DAC step 0.7 times, A first, phase 3        1         3748          0.96 mV
 DAC step 1.4 times, B first, phase 0        1         3254          2.69 mV
-data during calibration, middles +-28 mV    1         3928          1.16 mV
+offsets of +-100 mV against the range       1         3328          1.36 mV
+data during calibration, middles +-28 mV    1         3877          1.16 mV
 offset 400 mV on slicer 4                   14        126           (calibration step)
-+3 level out of reach of slicer 2           12        1699          (tracking step)
-20 mV rms noise                             5         4894          8 symbol errors counted
-no data after calibration                   3         2634
-tracking time-out set to 100                4         665
++3 level out of reach of slicer 2           12        1866          (tracking step)
+20 mV rms noise                             5         5061          6 symbol errors counted
+no data after calibration                   3         2706
+tracking time-out set to 100                4         621
 calibration time-out set to 50              2         49
 ==========================================  ========  ============  ========================
 
 The same testbench also checks the cycles, status and error registers, the boost register,
 a code override and its read-back, a restart, and a passing loopback run. Under Verilator all
-30 checks pass as well. Its cycle counts differ somewhat from these, because the noise draws
+33 checks pass as well. Its cycle counts differ somewhat from these, because the noise draws
 differ between the simulators.
 
 Not yet run: the logic closed around the link model (the logic bench of the sign-off, with its

@@ -185,6 +185,12 @@ module tb_rx_logic;
         train(50000);
         check_trips("DAC scale 1.4", 3.0 * lsb_mv + 1.0);
 
+        // four sigma of offset, each sign where it costs the most range
+        lsb_mv = nominal_lsb_mv;
+        set_offsets(100.0, 100.0, -100.0, 100.0, -100.0, -100.0);
+        train(50000);
+        check_trips("offsets of 100 mV", 3.0 * lsb_mv + 1.0);
+
         // data on the line through calibration, middle slicer 28 mV off
         lsb_mv = nominal_lsb_mv;
         honour_idle = 0;
