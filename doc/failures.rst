@@ -181,3 +181,17 @@ Transient stalled at ff_cold
    With trapezoidal integration the transient of every deck with rx_idac and rx_clkbuf stopped
    22.5 ps into the run at ff_cold, with a time step too small at the reference node. Fix: Gear
    integration in the model and lane decks.
+
+Logic
+-----
+
+Symbol check counted stale words
+   The first whole-logic run failed its symbol check (status 5) with every trip point right. At
+   the end of level tracking the last threshold jumps from the +3 level to the midpoint, and words
+   decided with the old code were still in the decoder. Fix: the check waits 16 clk1g cycles after
+   the last code moves before it counts.
+
+Reset never reached the clk1g side in Icarus
+   clk1g is stopped while rst_n is low, and Icarus only acts on an asynchronous reset at its edge,
+   so a testbench whose rst_n started at 0 left the clk1g flops unknown. This is a simulation
+   effect only. Fix: the testbenches drive a falling edge of rst_n after time zero.
