@@ -52,7 +52,8 @@ of change at the sampling instant in V/s. Every function throws
 ``std::runtime_error`` on input it cannot use, naming the file and line.
 
 The tool ``build/bin/latch_tables`` runs the same chain for debugging:
-``latch_tables deck HEADER NETLIST SWEEP`` prints the deck,
+``latch_tables deck HEADER NETLIST SWEEP`` prints the deck (without the
+OSDI line, see below),
 ``latch_tables SWEEP TABLE`` fits, solves and saves the table and prints a
 summary, and ``latch_tables decide TABLE VIN SLEW DROOP`` looks one decision
 up.
@@ -61,8 +62,11 @@ Sweeps
 ------
 
 The deck includes the corner header (models, ``.temp`` and the corner
-parameters) and the cells netlist, loads the OSDI model at the start of its
-``.control`` block and runs single-threaded. Before writing anything it checks
+parameters) and the cells netlist, and runs single-threaded. It loads no
+device models itself. The caller loads the corner's OSDI once, ahead of the
+deck: the model bench writes a ``pre_osdi`` line with the path it builds from
+``$PDK_ROOT``, and a deck printed by ``latch_tables`` needs the same line put
+in front of it by hand. Before writing anything it checks
 that ``rx_slicer_latch`` still has the ports ``inp inn ckt ckr outp outn tail
 vdd vss``, because a changed order would silently swap the clocks, and that
 ``rx_slicer_slave`` has the same ports.
@@ -252,8 +256,12 @@ gates creep towards their end values for the rest of the window.
 
 The decision levels are absorbing: the density is odd about the face, only
 outward drift carries probability out, and the diffusive flux there is
-D p/h. Forward Euler steps advance the cell averages, each step no longer
-than
+D p/h. The reconstructed value at that face is clamped at zero. Without the
+clamp, the odd mirror lets the MC slope take it below zero where the density
+rises steeply inwards, and outward drift then moves probability back from the
+decided side, so P(1) or P(0) could end slightly below zero.
+
+Forward Euler steps advance the cell averages, each step no longer than
 
 .. math::
 
@@ -262,8 +270,11 @@ than
    \qquad k = \frac{1}{w}\left(\frac{1}{h_-} + \frac{1}{h_+}\right), \quad \mathrm{cfl} = 0.5
 
 This keeps every step inside the CFL limit :math:`\mathrm{cfl}\,\Delta x/|a|` and the diffusion
-limit dx^2/(2D) of each direction, and inside their sum as well. A tt
-solution takes about 1600 steps and 0.1 s.
+limit dx^2/(2D) of each direction, and inside their sum as well. The
+reconstructed face values can reach twice the cell average, so a forward
+Euler step keeps every cell average positive only up to cfl = 0.5, and the
+solver refuses a larger value. A tt solution takes about 1600 steps and
+0.1 s.
 
 Accuracy
 --------
@@ -378,28 +389,92 @@ to 11 % (ss_cold) and raises the unresolved probability at ss_hot from
 Tests
 -----
 
-``model/test/fpe_test.cpp`` holds the solver's tests, on a synthetic latch
-(``synthetic_latch``) so that they do not depend on the circuit:
+``model/test/fpe_test.cpp`` holds the solver's tests. Most of them build a
+small latch in the test itself from a handful of numbers (two gate levels,
+one node capacitance, branch sums that fall linearly with the common mode),
+so that every expected value has a closed form and nothing is taken from the
+code under test:
 
 * pure diffusion grows the variance by 2Dt in each direction, to 1 %, and
   the vd marginal matches the normal cell masses;
-* a linear latch, drift (g_m - 1/R) v_d / C, grows its mean with the time
-  constant C/(g_m - 1/R) to 1 %, which tells it from C/g_m;
-* P(1) + P(0) + unresolved is one within 1e-6 at five inputs, two slews and
-  two droops;
-* a sweep whose switches conduct with their clock low, and a sweep with a
-  bad number, a short row, a missing block or a missing column, fail;
-* an Euler-Maruyama run of the same equation (2000 paths, fixed seed,
-  40 fs steps) agrees with the solver on P(1) within three standard errors
-  plus 0.005.
+* between absorbing levels, pure diffusion keeps the mass that the image
+  series gives, to 0.2 %, and splits what leaves evenly;
+* a steep density driven onto an absorbing level leaves no negative absorbed
+  total, and a cfl above 0.5 is refused with its message;
+* a linear latch (regeneration knee far beyond the decision level), through
+  ``LatchModel::drift``, grows its mean with C/(g_m - 1/R) to 1 % (5 ps,
+  against 0.83 ps for C/g_m), and its track phase has tau = CR and gain
+  g_m R;
+* the same latch, solved through a 10 fs clock edge, gives P(1) and P(0) of
+  the closed form below within 1e-3 at 62.5 ps, where it has decided, and
+  within 3e-3 at 22 ps, where about a third is still unresolved;
+* its held swing and decision level match the closed form to 1 uV;
+* a latch whose branch currents fall with the common mode (to 0.625 of their
+  nominal value at the track common mode) holds the stationary track variance
+  at (gain x 1 mV)^2 to 2 % and the track mean at gain x vin to 0.5 %;
+* P(1) + P(0) + unresolved is one within 1e-6 on ``synthetic_latch``, at five
+  inputs, two slews and two droops;
+* a sweep whose switches conduct with their clock low fails with the fit's own
+  message, and a sweep with a bad number, a short row, a missing block or a
+  missing column fails;
+* an Euler-Maruyama run (4000 paths, fixed seed, 25 fs steps) of the latch
+  equations, written out again in the test with saturating regeneration,
+  common-mode dependent currents and lagged switches, agrees with the solver
+  on P(1) within three standard errors plus 0.005 (0.667 +- 0.007 against
+  0.673).
+
+For the linear latch, vd is a linear function of its start and of the noise,
+so it stays normal. After the switch it grows as e^{t/tau}:
+
+.. math::
+
+   m(t) = A v_{in}\, e^{t/\tau}, \qquad
+   \sigma^2(t) = e^{2t/\tau} \left( \sigma_0^2 + D_d \tau \left(1 - e^{-2t/\tau}\right) \right), \qquad
+   P(1) = \Phi\!\left(\frac{m - v_{dec}}{\sigma}\right)
+
+with sigma_0 = A x 1 mV from the track phase. A path that reaches a decision
+level does not come back, because the drift there exceeds the noise by many
+orders, and once the latch has decided P(1) reduces to Phi(m/sigma). At 22 ps
+the solver on its default grid is off by up to 1.7e-3, which is why that case
+has the looser bound.
+
+Each test was run against a deliberate error, applied as a patch to a copy
+of the code and reverted afterwards. These are the tests that failed:
+
+==============================================  =====================================================
+Deliberate error                                Tests that failed
+==============================================  =====================================================
+C_d doubled in ``LatchModel::cd``               LinearLatchGrowsWithTimeConstantCOverGm,
+                                                LinearLatchDecidesAsItsClosedForm,
+                                                TrackVarianceIsGainTimesInputNoise, and two latch fit
+                                                and table tests
+q off by sqrt(2) in the noise calibration       LinearLatchDecidesAsItsClosedForm,
+                                                TrackVarianceIsGainTimesInputNoise,
+                                                MonteCarloOfTheLatchEquationsAgreesOnP1, and one
+                                                table test
+diffusive flux at the decision levels doubled   AbsorbingLevelsKeepTheImageSeries
+decision level halved                           LatchHoldsItsClosedFormSwing,
+                                                LinearLatchDecidesAsItsClosedForm
+common-mode scale dropped from the branch       TrackVarianceIsGainTimesInputNoise,
+currents                                        LinearLatchGrowsWithTimeConstantCOverGm,
+                                                LinearLatchDecidesAsItsClosedForm,
+                                                LatchHoldsItsClosedFormSwing,
+                                                MonteCarloOfTheLatchEquationsAgreesOnP1
+swapped-clock message reworded                  SwappedClockSenseFailsTheFit
+boundary face value no longer clamped           AbsorbedMassIsNeverNegative
+cfl up to 1 accepted                            CflAboveHalfIsRefused
+==============================================  =====================================================
+
+Without an error the same copy passed all 93 unit tests. The solver's tests
+together take about 12 s of CPU on a busy machine.
 
 ``latch_fit_test.cpp`` checks that the fit reproduces the synthetic sweep in
 ``tests/cases/latch/synthetic_sweep.txt`` (written by ``latch_tables
 synthetic``) to 0.5 % of the top current and finds its lags of 2 ps and 3 ps
-to 0.1 ps, and that the deck refuses a latch with ``ckt`` and ``ckr``
-swapped. ``latch_table_test.cpp`` covers lookup at
-and between the points, the tail extension, the jitter average, the file
-round trip and garbled files.
+to 0.1 ps, that the deck runs single-threaded and names no OSDI file or kit
+folder, and that it refuses a latch with ``ckt`` and ``ckr`` swapped.
+``latch_table_test.cpp`` covers lookup at and between the points, the tail
+extension, the jitter average, the file round trip and garbled files.
 
 Not modelled
 ------------

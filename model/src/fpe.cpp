@@ -91,7 +91,8 @@ Fpe2::Fpe2(Axis vd, Axis vc, FpeOptions options)
 {
     const int n = nd(), m = nc();
     if (n < 3 || m < 1) fail(__LINE__, "grid needs at least 3 vd cells and 1 vc cell");
-    if (!(options_.cfl > 0.0 && options_.cfl <= 1.0)) fail(__LINE__, "cfl must be in (0, 1]");
+    if (!(options_.cfl > 0.0 && options_.cfl <= 0.5))
+        fail(__LINE__, "cfl must be in (0, 0.5] to keep the density positive");
     p_.assign(static_cast<std::size_t>(n) * m, 0.0);
     sd_ = sc_ = p_;
     flux_d_.assign(static_cast<std::size_t>(n + 1) * m, 0.0);
@@ -266,7 +267,7 @@ void Fpe2::step(const FpeCoefficients& k, double dt)
             double f = 0.0;
             if (options_.absorbing_vd) {
                 const double h = vd_.centres[0] - vd_.faces[0];
-                const double inside = p_[j] - sd_[j] * h;
+                const double inside = std::max(p_[j] - sd_[j] * h, 0.0);
                 f = std::min(a, 0.0) * inside - k.dd * p_[j] / h;
             }
             flux_d_[j] = f;
@@ -284,7 +285,7 @@ void Fpe2::step(const FpeCoefficients& k, double dt)
             double f = 0.0;
             if (options_.absorbing_vd) {
                 const double h = vd_.faces[n] - vd_.centres[n - 1];
-                const double inside = p_[(n - 1) * m + j] + sd_[(n - 1) * m + j] * h;
+                const double inside = std::max(p_[(n - 1) * m + j] + sd_[(n - 1) * m + j] * h, 0.0);
                 f = std::max(a, 0.0) * inside + k.dd * p_[(n - 1) * m + j] / h;
             }
             flux_d_[n * m + j] = f;

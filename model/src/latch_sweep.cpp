@@ -468,8 +468,8 @@ std::string latch_sweep_deck(const std::string& header, const std::string& netli
         ac_columns += " i(vr" + std::to_string(k) + "p) i(vr" + std::to_string(k) + "n)";
     }
 
+    // The caller loads the corner's OSDI once, ahead of this deck.
     deck << "\n.control\n";
-    deck << "pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\n";
     deck << "set num_threads=1\n";
     deck << "set wr_singlescale\n";
     deck << "set wr_vecnames\n";

@@ -80,13 +80,17 @@ TEST(LatchFit, MissingSweepFileFails)
     EXPECT_THROW(read_sweep("tests/cases/latch/no_such_sweep.txt"), std::runtime_error);
 }
 
-TEST(LatchSweep, DeckLoadsOsdiFirstAndWritesEveryBlock)
+TEST(LatchSweep, DeckRunsSingleThreadedAndWritesEveryBlock)
 {
     const std::string netlist = write_netlist("latch_sweep_good.sp", "inp inn ckt ckr outp outn tail vdd vss");
     const std::string deck = latch_sweep_deck("corner.sp", netlist, "sweep.txt");
     const std::size_t control = deck.find(".control\n");
     ASSERT_NE(control, std::string::npos);
-    EXPECT_EQ(deck.find("pre_osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi\nset num_threads=1\n", control), control + 9);
+    EXPECT_EQ(deck.find("set num_threads=1\n", control), control + 9);
+
+    // the OSDI comes from the caller, once, so the deck names neither a model file nor a kit folder
+    EXPECT_EQ(deck.find("osdi"), std::string::npos);
+    EXPECT_EQ(deck.find("asap7"), std::string::npos);
     EXPECT_EQ(deck.find(".include corner.sp\n"), deck.find('\n') + 1);
     EXPECT_NE(deck.find(".include " + netlist + "\n"), std::string::npos);
     for (const char* text : {"echo block tran >> sweep.txt", "echo block diff >> sweep.txt",

@@ -24,7 +24,7 @@ struct Axis {
 enum class Limiter { minmod, mc };
 
 struct FpeOptions {
-    double cfl = 0.5;
+    double cfl = 0.5;           // at most 0.5, which keeps the density positive
     Limiter limiter = Limiter::mc;
     bool absorbing_vd = true;   // reflecting when false
     double mass_floor = 0.0;    // stop once the mass left in the domain falls below this

@@ -35,7 +35,8 @@ struct SweepPlan {
 // port order of the master and slave latch sub-cells
 extern const std::vector<std::string> latch_ports;
 
-// The sweep deck. header and netlist are included as given, and the rows go to output.
+// The sweep deck. header and netlist are included as given, and the rows go to output. The
+// deck loads no OSDI, so its caller loads the corner's once, ahead of it.
 // Throws when the netlist's rx_slicer_latch or rx_slicer_slave ports differ from latch_ports.
 std::string latch_sweep_deck(const std::string& header, const std::string& netlist, const std::string& output,
                              const SweepPlan& plan = {});
