@@ -4,6 +4,7 @@
 #include <exception>
 #include <fstream>
 #include <iostream>
+#include <stdexcept>
 #include <string>
 
 #include "jelvar/latch_sweep.hpp"
@@ -71,7 +72,13 @@ int main(int argc, char** argv)
     try {
         const std::string mode = argc > 1 ? argv[1] : "";
         if (mode == "deck" && argc == 5) {
-            std::cout << latch_sweep_deck(argv[2], argv[3], argv[4]);
+            // the sweep deck leaves the models to its caller
+            const char* pdk = std::getenv("PDK_ROOT");
+            if (!pdk || !*pdk)
+                throw std::runtime_error("PDK_ROOT is not set, so the deck can't load the models");
+            std::cout << "* Jelvar latch sweeps\n.control\npre_osdi " << pdk
+                      << "/asap7/models/osdi/bsimcmg.osdi\n.endc\n"
+                      << latch_sweep_deck(argv[2], argv[3], argv[4]);
             return 0;
         }
         if (mode == "synthetic" && (argc == 3 || argc == 6)) {
