@@ -64,3 +64,4 @@ phase-sweep: all
 
 clean:
 	rm -rf build
+-include mk/linksim.mk
