@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <exception>
+#include <filesystem>
 #include <functional>
 #include <iostream>
 #include <sstream>
@@ -62,7 +63,7 @@ Reference reference()
     ref.setup.compression = {compression};
     ref.setup.link.phase_index = pick.index;
     ref.setup.link.timing = tx_timing;
-    ref.setup.link.dac = DacCurve::linear(nominal_full_scale_mv);
+    ref.setup.link.dac = same_dac(DacCurve::linear(nominal_full_scale_mv));
     std::cerr << "logic bench: phase " << pick.index << "/32, eye " << eyes[pick.index].min_mv
               << " mV, thresholds " << ref.threshold_mv[0] << " " << ref.threshold_mv[1] << " "
               << ref.threshold_mv[2] << " mV\n";
@@ -112,7 +113,7 @@ std::vector<Case> cases(const Reference& ref)
     // DAC scale
     for (double scale : {0.7, 1.4}) {
         TrainingSetup setup = ref.setup;
-        setup.link.dac = DacCurve::linear(scale * nominal_full_scale_mv);
+        setup.link.dac = same_dac(DacCurve::linear(scale * nominal_full_scale_mv));
         setup.link.offset_mv = spread_mv;
         add("dac_scale_" + std::to_string(scale).substr(0, 3), setup, need_pass);
     }
@@ -215,6 +216,9 @@ int main()
     try {
         const Reference ref = reference();
         const LatchTable latch = closed_form_latch(noise_in, unresolved_peak);
+        const char* signoff_dir = std::getenv("SIGNOFF_DIR");
+        const std::string out_dir = signoff_dir ? signoff_dir : "build/logic_bench";
+        std::filesystem::create_directories(out_dir);
         int failures = 0, count = 0;
         for (const Case& item : cases(ref)) {
             ++count;
@@ -226,6 +230,8 @@ int main()
             } catch (const std::exception& error) {
                 miss = error.what();
             }
+            if (!result.trace.empty())
+                write_trace_csv(out_dir + "/trace_" + item.name + ".csv", result.trace);
             failures += !miss.empty();
             std::cerr << "case " << item.name << ": " << (miss.empty() ? "pass" : "MISS, " + miss)
                       << "; " << status_text(result) << ", codes";

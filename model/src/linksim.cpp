@@ -252,6 +252,19 @@ double Random::uniform()
     return double(next() >> 11) * 0x1.0p-53;
 }
 
+double Random::normal()
+{
+    if (has_spare_) {
+        has_spare_ = false;
+        return spare_;
+    }
+    const double radius = std::sqrt(-2.0 * std::log(1.0 - uniform()));
+    const double angle = 2.0 * 3.14159265358979323846 * uniform();
+    spare_ = radius * std::sin(angle);
+    has_spare_ = true;
+    return radius * std::cos(angle);
+}
+
 int draw(const Decision& decision, double u, bool& unresolved)
 {
     unresolved = false;
@@ -319,7 +332,7 @@ LinkSim::LinkSim(const LinkConfig& config, const LatchTable& table)
 void LinkSim::set_codes(const std::array<int, 6>& codes)
 {
     for (int s = 0; s < 6; ++s)
-        trip_v_[s] = 1e-3 * (config_.dac.trip_at(codes[s]) + config_.offset_mv[s]);
+        trip_v_[s] = 1e-3 * (config_.dac[s].trip_at(codes[s]) + config_.offset_mv[s]);
     codes_ = codes;
 }
 
@@ -330,6 +343,8 @@ DemuxWords LinkSim::cycle()
         double volts = 0.0, slope = 0.0;
         while (!channel_.push(transmitter_.next(), volts, slope)) {
         }
+        if (config_.front_noise > 0.0)
+            volts += config_.front_noise * random_.normal();
         ++symbols_;
 
         int bank = 0, q = 0;

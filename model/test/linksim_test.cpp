@@ -94,7 +94,7 @@ std::array<double, 6> ones_fraction(const std::array<double, 6>& offset_mv, cons
     config.compression = linear_compression(1.0);
     config.phase_index = 16;
     config.source = Source::none;
-    config.dac = DacCurve::linear(255.0);
+    config.dac = same_dac(DacCurve::linear(255.0));
     config.offset_mv = offset_mv;
     config.seed = seed;
     LinkSim link(config, table);
@@ -278,6 +278,7 @@ TEST(LinkSim, FlatChannelGivesTheLevelAtMidSymbol)
     EXPECT_NEAR(volts, -0.05, 0.003);
     EXPECT_THROW(stream.push(4, volts, slope), std::runtime_error);
     EXPECT_THROW(channel_taps(flat_response(0.5), 32), std::runtime_error);
+    EXPECT_THROW(ChannelStream(taps, linear_compression(1.0), 0.0), std::runtime_error);
 }
 
 TEST(LinkSim, StreamAgreesWithTheLinkEye)
@@ -369,6 +370,38 @@ TEST(LinkSim, DecisionStatisticsFollowTheTable)
     EXPECT_NEAR(ones[0], (1.0 - pu) * normal_cdf(1.0) + 0.5 * pu, 0.006);
 }
 
+TEST(LinkSim, FrontNoiseIsCommonToABank)
+{
+    const LatchTable quiet = closed_form_latch(1e-4, 0.0);
+    LinkConfig config;
+    config.response = flat_response(0.25);
+    config.compression = linear_compression(1.0);
+    config.phase_index = 16;
+    config.source = Source::none;
+    config.front_noise = 2e-3;
+    config.offset_mv = {-1.0, -1.0, 0.0, 0.0, 0.0, 0.0};
+    LinkSim link(config, quiet);
+    const int cycles = 20000;
+    double ones = 0, same_bank = 0, across = 0;
+    for (int n = 0; n < cycles; ++n) {
+        const DemuxWords words = link.cycle();
+        for (int q = 0; q < 4; ++q) {
+            const int lower = (words.da >> q) & 1, middle = (words.da >> (4 + q)) & 1;
+            const int other = (words.db >> q) & 1;
+            ones += lower;
+            same_bank += lower == middle;
+            across += lower == other;
+        }
+    }
+    const double draws = 4.0 * cycles;
+    // +1 mV against 2 mV of front noise and 0.1 mV of latch noise
+    const double expected = normal_cdf(1.0 / std::hypot(2.0, 0.1));
+    EXPECT_NEAR(ones / draws, expected, 5.0 * std::sqrt(expected * (1 - expected) / draws));
+    EXPECT_GT(same_bank / draws, 0.97);
+    // bank B's lower slicer sits at its trip point, so it agrees half the time if its noise is its own
+    EXPECT_NEAR(across / draws, 0.5, 0.01);
+}
+
 TEST(LinkSim, PositiveCodeRaisesTheTripPoint)
 {
     const auto ones = ones_fraction({}, {10, -10, 0, 3, -3, 0}, 2000, 3);
@@ -386,6 +419,9 @@ TEST(LinkSim, ClosedFormLatchRejectsBadParameters)
     const LatchTable table = closed_form_latch(1e-3, 0.0);
     EXPECT_NEAR(table.decide(1e-3, 15e-12, 0.0).p1, normal_cdf(1.0), 1e-6);
     EXPECT_NEAR(table.decide(-2e-3, 15e-12, 0.0).p1, normal_cdf(-2.0), 1e-6);
+    const LatchTable blurred = closed_form_latch(1e-3, 0.05);
+    EXPECT_NEAR(blurred.decide(1e-3, 15e-12, 0.0).pu, 0.05 * std::exp(-0.5), 1e-6);
+    EXPECT_NEAR(blurred.decide(-2e-3, 15e-12, 0.0).pu, 0.05 * std::exp(-2.0), 1e-6);
 }
 
 // Trace

@@ -28,6 +28,11 @@ struct DacCurve {
     static DacCurve linear(double full_scale_mv);
 };
 
+inline std::array<DacCurve, 6> same_dac(const DacCurve& curve)
+{
+    return {curve, curve, curve, curve, curve, curve};
+}
+
 // six signed codes (slicer s = 3 * bank + k) from the logic's dac_code word:
 // bit 9s+8 the sign (1 negative), [9s+7:9s] the magnitude
 std::array<int, 6> unpack_dac_codes(std::uint64_t word);
@@ -123,9 +128,12 @@ public:
     explicit Random(std::uint64_t seed);
     std::uint64_t next();
     double uniform();  // [0, 1)
+    double normal();   // standard normal, Box-Muller
 
 private:
     std::uint64_t s_[4];
+    double spare_ = 0.0;
+    bool has_spare_ = false;
 };
 
 // One draw against a decision: u below p1 gives 1, u from 1 - p0 up gives 0, and the
@@ -157,7 +165,8 @@ struct LinkConfig {
     double volts_per_level = 0.8 / 3;  // open-circuit volts of one PAM4 step
     double clock_slew = 15e-12;        // s, ckr 10-90 %
     double droop = 0.0;                // V, supply below nominal
-    DacCurve dac = DacCurve::linear(300.0);
+    double front_noise = 0.0;          // V rms ahead of the slicers, common to a bank's three
+    std::array<DacCurve, 6> dac = same_dac(DacCurve::linear(300.0));
     std::array<double, 6> offset_mv{}; // added to each slicer's trip point
     Packing packing;
     Source source = Source::prbs13q;
