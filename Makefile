@@ -64,4 +64,5 @@ phase-sweep: all
 
 clean:
 	rm -rf build
+-include mk/rtl.mk
 -include mk/linksim.mk

@@ -1,7 +1,7 @@
 // Training sequencer: offset calibration, checker synchronisation, level tracking, symbol check.
 // Each step has its own time-out in clk1g cycles and ends training with a status code when it
-// fails; a saturated code names its slicer. During synchronisation the alignment slips to the
-// next of the eight every SYNC_WINDOW cycles until the checker locks.
+// fails, and a saturated code names its slicer. During synchronisation the alignment slips to
+// the next of the eight every SYNC_WINDOW cycles until the checker locks.
 module train_seq #(
     parameter int LINE_SETTLE = 32,
     parameter int SYNC_WINDOW = 48,
@@ -31,6 +31,7 @@ module train_seq #(
     output logic        checker_restart,
     output logic        track_load,
     output logic        track_start,
+    output logic        counting,
     output logic        train_done,
     output logic [3:0]  train_status,
     output logic [2:0]  step,
@@ -74,6 +75,7 @@ module train_seq #(
     assign use_cal_codes   = state == S_IDLE_LINE || state == S_CAL;
     assign hunt            = state == S_SYNC;
     assign train_done      = state == S_DONE;
+    assign counting        = (state == S_CHECK && timer >= 16'(CHECK_SETTLE)) || state == S_DONE;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -177,7 +179,8 @@ module train_seq #(
                         end
                     end
 
-                    // whole-symbol check over a fixed count of words, once the last code has settled
+                    // The last threshold moves from the far level to the midpoint at the end of
+                    // tracking, so words still in the decoder are skipped before counting.
                     S_CHECK: begin
                         if (timer >= 16'(CHECK_SETTLE)) begin
                             words  <= words + 16'd1;
