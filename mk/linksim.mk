@@ -2,7 +2,7 @@
 
 VERILATOR      ?= verilator
 VERILATOR_ROOT ?= $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
-RTL_SRC        := $(wildcard rtl/*.sv)
+LINKSIM_RTL    := $(wildcard rtl/*.sv)
 VERILATED      := $(BUILD)/verilated
 VL_LIBS        := $(VERILATED)/libVrx_logic.a $(VERILATED)/libverilated.a
 LINKSIM_FLAGS  := $(CPPFLAGS) -Imodel/linksim -I$(VERILATED) -isystem $(VERILATOR_ROOT)/include \
@@ -16,10 +16,10 @@ LINKSIM_APPS   := $(BUILD)/bin/logic_bench $(BUILD)/bin/linksim_speed
 all: $(LINKSIM_APPS)
 
 # one verilator run makes both libraries; the stamp keeps make from running it twice
-$(VERILATED)/stamp: $(RTL_SRC)
+$(VERILATED)/stamp: $(LINKSIM_RTL)
 	@mkdir -p $(@D)
 	$(VERILATOR) --cc --build -j 1 -O3 --top-module rx_logic -Mdir $(VERILATED) \
-	  -CFLAGS "-std=c++17 -O2" $(RTL_SRC)
+	  -CFLAGS "-std=c++17 -O2" $(LINKSIM_RTL)
 	touch $@
 
 $(VL_LIBS): $(VERILATED)/stamp

@@ -191,7 +191,8 @@ std::vector<Case> cases(const Reference& ref)
     return list;
 }
 
-// runs the logic's Icarus reset test; -1 when it gives no count
+// Runs the logic's Icarus reset test; -1 when it gives no count. The test exits non-zero on
+// unknowns too, so a count it printed is kept, and only a failure with none printed is -1.
 int reset_unknowns()
 {
     FILE* pipe = popen("make -s reset-test 2>&1", "r");
@@ -206,7 +207,7 @@ int reset_unknowns()
             count = value;
     }
     const int status = pclose(pipe);
-    return status == 0 ? count : -1;
+    return status == 0 || count > 0 ? count : -1;
 }
 
 }  // namespace
@@ -237,6 +238,9 @@ int main()
                       << "; " << status_text(result) << ", codes";
             for (int code : result.codes)
                 std::cerr << " " << code;
+            std::cerr << ", trips (mV)";
+            for (double trip : result.trip_mv)
+                std::cerr << " " << std::lround(trip);
             std::cerr << ", " << result.symbols << " symbols\n";
         }
 
