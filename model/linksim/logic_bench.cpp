@@ -32,6 +32,8 @@ constexpr int saturated_base = 10;
 constexpr double nominal_full_scale_mv = 360.0;
 constexpr double noise_in = 1e-3;
 constexpr double unresolved_peak = 1e-3;
+// front-end noise against 37 mV from the smallest eye's centre to its edges
+constexpr double noisy_line_v = 20e-3;
 // middle threshold after training, from the middle of the -1 and +1 levels
 constexpr double middle_residual_mv = 10.0;
 
@@ -175,6 +177,18 @@ std::vector<Case> cases(const Reference& ref)
         setup.link.source = Source::none;
         add("no_data", setup, [](const TrainingResult& result) -> std::string {
             return result.done && result.status == sync_timeout ? "" : "no checker time-out status";
+        });
+    }
+
+    // symbol errors on the line, which the check must not pass
+    {
+        TrainingSetup setup = ref.setup;
+        setup.link.offset_mv = spread_mv;
+        setup.link.front_noise = noisy_line_v;
+        add("noisy_line", setup, [](const TrainingResult& result) -> std::string {
+            if (!result.done)
+                return "no status within the cap";
+            return result.status == passed ? "passed with symbol errors on the line" : "";
         });
     }
 
