@@ -17,8 +17,8 @@ One symbol
 ----------
 
 Transmitter
-   The default source is PRBS13Q: PRBS13 (x^13 + x^12 + x^2 + x + 1) taken two bits a symbol,
-   the first as the MSB, Gray coded as in ``pam4_gray``. This is the same register and seed
+   The default source is PRBS13Q, which takes PRBS13 (x^13 + x^12 + x^2 + x + 1) two bits a
+   symbol, the first as the MSB, and Gray codes them as ``pam4_gray`` does. This is the same register and seed
    (all ones) as the logic's generator, so the logic's checker locks on it. The bench's
    PRBS7-based pattern and a silent line are the other sources. While the logic holds
    ``cal_idle`` the transmitter sends 0, unless a case asks for data from reset.
@@ -76,9 +76,9 @@ without the lookup. The outcome is the same as the lookup's, decision for decisi
 test checks over 200 000 random inputs, slopes and values of u near 0 and 1.
 
 ``make linksim-speed`` runs 2 million symbols on the reference chain below, first the link alone
-with fixed codes and then with the logic from reset. On commit 32229ec it printed 2.9 million
-symbols per CPU second for the link alone and 2.3 million with the logic (Verilator 5.046). The
-build with Debian's Verilator 5.032 gave 2.6 and 1.7 million.
+with fixed codes and then with the logic from reset. On commit a375672 it printed 2.6 million
+symbols per CPU second for the link alone and 2.1 million with the logic (Verilator 5.046). A
+build with Debian's Verilator 5.032 on commit 32229ec gave 2.6 and 1.7 million.
 
 Training on the model
 ---------------------
@@ -152,6 +152,9 @@ their own offsets use 12, -18, 25, -9, 15 and -22 mV on slicers 0 to 5.
    * - ``no_data``
      - silent line
      - checker time-out status
+   * - ``noisy_line``
+     - 20 mV rms of front-end noise, against 37 mV from the smallest eye's centre to its edges
+     - a status other than passed, before the cap
    * - ``alignment_a0`` to ``alignment_b3``
      - each bank order and word phase
      - passed
@@ -159,9 +162,16 @@ their own offsets use 12, -18, 25, -9, 15 and -22 mV on slicers 0 to 5.
 The 10 mV bound on the middle residual is the specification's limit on the slicer offset after
 calibration. A case that misses stays in the list and counts as a failure.
 
-On commit 32229ec with the logic of branch h-logic at 0ef28ad, all 15 cases passed in 1.1 CPU
-seconds, each training in 4.0 to 5.7 us of simulated time (60 000 to 92 000 symbols). The logic's
-reset test was not there yet, so the bench exited with an error, as it must.
+The bench was run by ``signoff sim signoff/jelvar.toml logic --corner tt`` on commit a375672,
+which holds the logic of commit e2027a4. All 16 cases passed and the reset test found no unknown
+outputs, in 1.2 CPU seconds. Each passing training took 4.1 to 5.7 us of simulated time (64 000
+to 92 000 symbols), and every trained trip point lay within 6 mV of its target (-141, 0 and
+141 mV). The saturated slicer of ``offset_beyond_full_scale`` was reported as status 14 after
+2008 symbols, the silent line ended in the checker time-out (status 3) and the noisy line in a
+failed symbol check (status 5). We also ran the bench on a copy of the logic with two faults
+planted, one at a time. With the calibration's vote reversed, 15 of the 16 cases failed, and
+with the symbol check always passing, ``noisy_line`` failed.
+
 ``doc/plots/training_logic.png`` shows the codes of the ``dac_scale_1.4`` case against time,
 plotted by ``scripts/plot_training.py`` from the bench's trace.
 
