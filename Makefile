@@ -65,3 +65,4 @@ phase-sweep: all
 clean:
 	rm -rf build
 -include mk/rtl.mk
+-include mk/linksim.mk
