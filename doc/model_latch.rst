@@ -340,7 +340,9 @@ held at the nearest end. Beyond +-5 mV the quantiles of P(1) and P(0)
 continue on the line through the last two points. We do this rather than
 solve further out, because the solver's tails would be set by its numerical
 diffusion there, while the decision of a latch whose noise is normal keeps a
-normal tail. A lookup takes about 0.2 us, or 1.2 us with jitter.
+normal tail. The unresolved probability beyond the axis falls geometrically by
+the ratio of its last two points. Held at its end value, it left a floor of
+about 2e-9 coin-flip decisions at any input in the link simulator. A lookup takes about 0.2 us, or 1.2 us with jitter.
 
 The table file is plain text: a version line, the assumptions (noise,
 jitter, time available, decision fraction and level), the three axes, then

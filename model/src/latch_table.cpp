@@ -1,6 +1,7 @@
 #include "jelvar/latch_table.hpp"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <ctime>
 #include <fstream>
@@ -132,9 +133,8 @@ Decision LatchTable::decide(double vin, double slew, double droop) const
     locate(axes_.vin, vin, kv, wv, true);
     locate(axes_.slew, slew, ks, ws);
     locate(axes_.droop, droop, kd, wd);
-    const double held = std::clamp(wv, 0.0, 1.0);
-
-    double z1 = 0.0, z0 = 0.0, pu = 0.0;
+    double z1 = 0.0, z0 = 0.0;
+    std::array<double, 2> pu_node{};
     for (int cv = 0; cv < 2; ++cv)
         for (int cs = 0; cs < 2; ++cs)
             for (int cd = 0; cd < 2; ++cd) {
@@ -143,9 +143,21 @@ Decision LatchTable::decide(double vin, double slew, double droop) const
                 const std::size_t at = ((kd + cd) * axes_.slew.size() + ks + cs) * axes_.vin.size() + kv + cv;
                 z1 += w * (cv ? wv : 1.0 - wv) * z1_[at];
                 z0 += w * (cv ? wv : 1.0 - wv) * z0_[at];
-                pu += w * (cv ? held : 1.0 - held) * values_[at].pu;
+                pu_node[cv] += w * std::max(values_[at].pu, 0.0);
             }
-    Decision result{normal_cdf(z1), normal_cdf(z0), std::max(pu, 0.0)};
+
+    // unresolved share between the nodes, and beyond the axis falling geometrically
+    // by the ratio of the last two nodes, because a held end value would leave a floor
+    // of unresolved decisions at any input
+    double pu = (1.0 - std::clamp(wv, 0.0, 1.0)) * pu_node[0] + std::clamp(wv, 0.0, 1.0) * pu_node[1];
+    const auto decay = [](double outer, double inner, double steps) {
+        return inner > outer && outer > 0.0 ? outer * std::pow(outer / inner, steps) : outer;
+    };
+    if (wv > 1.0)
+        pu = decay(pu_node[1], pu_node[0], wv - 1.0);
+    else if (wv < 0.0)
+        pu = decay(pu_node[0], pu_node[1], -wv);
+    Decision result{normal_cdf(z1), normal_cdf(z0), pu};
     const double sum = result.p1 + result.p0 + result.pu;
     result.p1 /= sum;
     result.p0 /= sum;

@@ -76,6 +76,21 @@ TEST(LatchTable, TailsContinueAlongTheQuantileLine)
     EXPECT_NEAR(held.p1, end.p1, 1e-12);
 }
 
+TEST(LatchTable, UnresolvedKeepsFallingBeyondTheAxis)
+{
+    const LatchTable& table = small_table();
+    const double inner = table.at(3, 0, 0).pu, outer = table.at(4, 0, 0).pu;
+    ASSERT_GT(inner, outer);
+    ASSERT_GT(outer, 0.0);
+    // two steps past the last node fall by the ratio of the last two nodes, squared
+    const double far = table.decide(4e-3, 10e-12, 0.0).pu;
+    EXPECT_NEAR(far / outer, std::pow(outer / inner, 2.0), 1e-6 * std::pow(outer / inner, 2.0));
+    const double far_low = table.decide(-4e-3, 10e-12, 0.0).pu;
+    EXPECT_NEAR(far_low / table.at(0, 0, 0).pu, std::pow(table.at(0, 0, 0).pu / table.at(1, 0, 0).pu, 2.0),
+                1e-3);
+    EXPECT_LT(table.decide(8e-3, 10e-12, 0.0).pu, far);
+}
+
 TEST(LatchTable, JitterSpreadsTheDecisionByTheInputSlope)
 {
     const LatchTable& table = small_table();
