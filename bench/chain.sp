@@ -58,7 +58,7 @@ cwsinn sinn 0 {1f*wire*cspread}
 .option rshunt=1e9
 
 .control
-pre_osdi @OSDI@
+@OSDI@
 set num_threads=1
 @ANALYSES@
 .endc

@@ -50,14 +50,16 @@ cwckbb ckb_b 0 {1f*wire*cspread}
 
 * 1 Gohm from every node to ground lets the operating point of the latches and dividers
 * converge. Gear integration, because with trapezoids the reference node stalls the first
-* clock edges at ff_cold.
-.option rshunt=1e9 method=gear
+* clock edges at ff_cold. The dividers leave Newton and gmin stepping without a solution,
+* so the operating point goes straight to source stepping (a second or two, not half a minute).
+.option rshunt=1e9 method=gear gminsteps=0 noopiter
 
+* by 1 ns the delay of the last cka edge is within 0.1 ps of its settled value
 .control
-pre_osdi @OSDI@
+@OSDI@
 set num_threads=1
-tran 1p 1.5n 0 2p
+tran 1p 1n 0 2p
 linearize
-wrdata @OUT@/clock.txt v(ckp)-v(ckn) v(cka)
+wrdata @OUT@/clock.txt v(ckp)-v(ckn) v(cka) v(cka_b) v(ckb) v(ckb_b)
 .endc
 .end

@@ -1,9 +1,8 @@
 * Jelvar offset DAC against the slicer trip point, read from the slicers' decisions
 * Template: the model bench fills in the fields between at-signs. Slicer k takes code k of the
-* list below, and all six decide on one slow ramp of the input, so each output flips at its own trip point.
+* list below and its own input ramp, so each output flips at its own trip point.
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/bench/clock.sp
 
 vsup vdd 0 {vdd}
 iref vdd iref {50u/rspread}
@@ -21,25 +20,18 @@ xidac iref
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
 + ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd 0 rx_idac
 
-* switch clocks from the clock buffer, bank A to slicers 0 to 2 and bank B to 3 to 5
-xclkgen ckp ckn 0 tb_clock delay=0
-* reset pulsed after the operating point, which converges only with the dividers running
-vrst rstsrc 0 pwl(0 {vdd} 50p {vdd} 70p 0 0.2n 0 0.22n {vdd})
-rrst rstsrc rst_n 1k
-xclk ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibclk vdd 0 rx_clkbuf
+* switch clocks with the edges measured at the slicer pins in the clock run
+@CLOCKS@
 
-* input ramp about the CTLE's output common mode, through the CTLE's output resistance
-vinp inps 0 pwl(0 @VLOWP@ @TSTART@ @VLOWP@ @TSTOP@ @VHIGHP@)
-vinn inns 0 pwl(0 @VLOWN@ @TSTART@ @VLOWN@ @TSTOP@ @VHIGHN@)
-rinp inps inp 250
-rinn inns inn 250
+* input ramps about the CTLE's output common mode, through the CTLE's output resistance
+@RAMPS@
 
-xsl0 inp inn cka_b cka ioffp0 ioffn0 so0p so0n vdd 0 rx_slicer
-xsl1 inp inn cka_b cka ioffp1 ioffn1 so1p so1n vdd 0 rx_slicer
-xsl2 inp inn cka_b cka ioffp2 ioffn2 so2p so2n vdd 0 rx_slicer
-xsl3 inp inn ckb_b ckb ioffp3 ioffn3 so3p so3n vdd 0 rx_slicer
-xsl4 inp inn ckb_b ckb ioffp4 ioffn4 so4p so4n vdd 0 rx_slicer
-xsl5 inp inn ckb_b ckb ioffp5 ioffn5 so5p so5n vdd 0 rx_slicer
+xsl0 inp0 inn0 cka_b cka ioffp0 ioffn0 so0p so0n vdd 0 rx_slicer
+xsl1 inp1 inn1 cka_b cka ioffp1 ioffn1 so1p so1n vdd 0 rx_slicer
+xsl2 inp2 inn2 cka_b cka ioffp2 ioffn2 so2p so2n vdd 0 rx_slicer
+xsl3 inp3 inn3 ckb_b ckb ioffp3 ioffn3 so3p so3n vdd 0 rx_slicer
+xsl4 inp4 inn4 ckb_b ckb ioffp4 ioffn4 so4p so4n vdd 0 rx_slicer
+xsl5 inp5 inn5 ckb_b ckb ioffp5 ioffn5 so5p so5n vdd 0 rx_slicer
 xc2c0 so0p so0n d0 ibc2c0 vdd 0 rx_cml2cmos
 xc2c1 so1p so1n d1 ibc2c1 vdd 0 rx_cml2cmos
 xc2c2 so2p so2n d2 ibc2c2 vdd 0 rx_cml2cmos
@@ -48,23 +40,19 @@ xc2c4 so4p so4n d4 ibc2c4 vdd 0 rx_cml2cmos
 xc2c5 so5p so5n d5 ibc2c5 vdd 0 rx_cml2cmos
 
 * wire load between blocks
-cwinp inp 0 {1f*wire*cspread}
-cwinn inn 0 {1f*wire*cspread}
 cwcka cka 0 {1f*wire*cspread}
 cwckab cka_b 0 {1f*wire*cspread}
 cwckb ckb 0 {1f*wire*cspread}
 cwckbb ckb_b 0 {1f*wire*cspread}
 
-* 1 Gohm from every node to ground lets the operating point of the latches and dividers
-* converge. Gear integration, because with trapezoids the reference node stalls the first
-* clock edges at ff_cold.
+* 1 Gohm from every node to ground lets the operating point of the latches converge
 .option rshunt=1e9 method=gear
 
 .control
-pre_osdi @OSDI@
+@OSDI@
 set num_threads=1
 tran 1p @TSTOP@ 0 2p
 linearize
-wrdata @OUT@/dac.txt v(inp)-v(inn) v(cka) v(ckb) v(so0p)-v(so0n) v(so1p)-v(so1n) v(so2p)-v(so2n) v(so3p)-v(so3n) v(so4p)-v(so4n) v(so5p)-v(so5n)
+wrdata @DATA@ v(cka) v(ckb) @OUTPUTS@
 .endc
 .end

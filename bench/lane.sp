@@ -51,11 +51,12 @@ xlane padp padn ckp ckn rst_n iref boost0 boost1 boost2
 
 * 1 Gohm from every node to ground lets the operating point of the latches and dividers
 * converge. Gear integration, because with trapezoids the reference node stalls the first
-* clock edges at ff_cold.
-.option rshunt=1e9 method=gear
+* clock edges at ff_cold. The dividers leave Newton and gmin stepping without a solution,
+* so the operating point goes straight to source stepping (a second or two, not half a minute).
+.option rshunt=1e9 method=gear gminsteps=0 noopiter
 
 .control
-pre_osdi @OSDI@
+@OSDI@
 set num_threads=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 linearize
@@ -63,5 +64,6 @@ wrdata @OUT@/analog.txt v(xlane.sinp)-v(xlane.sinn) v(xlane.cka) v(xlane.ckb) i(
 wrdata @OUT@/demux_a.txt v(xlane.pha0) v(xlane.pha1) v(xlane.pha2) v(xlane.pha3) v(xlane.d0) v(xlane.d1) v(xlane.d2)
 wrdata @OUT@/demux_b.txt v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.d3) v(xlane.d4) v(xlane.d5)
 wrdata @OUT@/words.txt @WORDS@
+wrdata @OUT@/clock_in.txt v(ckp) v(ckn) v(xclkgen.srcp) v(xclkgen.srcn)
 .endc
 .end

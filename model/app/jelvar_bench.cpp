@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "jelvar/bench.hpp"
+#include "jelvar/dac.hpp"
 #include "jelvar/decode.hpp"
 #include "jelvar/latch_sweep.hpp"
 #include "jelvar/latch_table.hpp"
@@ -30,13 +31,20 @@ constexpr double ui = 62.5e-12;
 constexpr double clock_period = 2 * ui;
 constexpr double word_period = 8 * ui;
 constexpr int boost_codes = 8;
-constexpr int dac_full_scale = 255;
+constexpr int phase_steps = 32;
 
 // open-circuit differential volts of one PAM4 step at the transmitter
 constexpr double volts_per_level = 0.8 / 3;
 
 // the transmitter's 15 ps 10-90 % edges are 18.75 ps ramps
-const LinkTiming tx_timing{ui, 15e-12 / 0.8, 32};
+const LinkTiming tx_timing{ui, 15e-12 / 0.8, phase_steps};
+
+// sampling phase: centre of the region where the smallest eye keeps half of its best height
+constexpr double phase_fraction = 0.5;
+
+// phase margins are measured to where the model's smallest eye falls below the
+// specification's smallest eye on transistors
+constexpr double margin_level_mv = 45.0;
 
 // lane timing: reset release, start of the compared window, end of the run
 constexpr double reset_release = 0.5e-9;
@@ -46,33 +54,16 @@ constexpr double lane_stop = 12.6e-9;
 struct Chain {
     double common_mode = 0.0;
     std::array<FrequencyResponse, boost_codes> response;
-    std::array<Compression, boost_codes> compression;
-};
-
-// probe codes of the six slicers, in rising order of trip point; full scale at both ends
-const std::array<int, 6> dac_probes{-255, -144, -72, 72, 144, 255};
-
-struct Dac {
-    std::array<double, 6> trip_mv{};
-
-    // smaller of the two full-scale trip points
-    double full_scale_mv() const { return std::min(-trip_mv.front(), trip_mv.back()); }
-
-    // largest mean step between neighbouring probes
-    double step_max_mv() const
-    {
-        double step = 0.0;
-        for (std::size_t k = 1; k < dac_probes.size(); ++k)
-            step = std::max(step, (trip_mv[k] - trip_mv[k - 1]) / (dac_probes[k] - dac_probes[k - 1]));
-        return step;
-    }
+    Compression compression;
 };
 
 struct Choice {
     int boost = 0;
-    std::size_t phase_index = 0;
+    double phase = 0.0;            // steps of 1/32 UI from the start of the sent symbol
+    std::size_t phase_index = 0;   // grid step nearest the phase
     double clock_delay_s = 0.0;
     double eye_min_mv = 0.0;
+    PhaseMargins margins_ui;
     std::array<int, 6> codes{};
 };
 
@@ -84,7 +75,7 @@ std::string path(const Corner& corner, const std::string& name)
 std::map<std::string, std::string> common_fields(const Corner& corner)
 {
     return {{"HEADER", corner.header}, {"NETLIST", corner.netlist}, {"ROOT", corner.root},
-            {"OSDI", corner.osdi},     {"OUT", corner.dir}};
+            {"OSDI", corner.osdi_load}, {"OUT", corner.dir}};
 }
 
 std::string number(double value)
@@ -94,31 +85,35 @@ std::string number(double value)
     return text;
 }
 
-// chain into the six slicers held in track: operating point, ac and dc transfer per boost code
+std::string boost_alters(const Corner& corner, int boost)
+{
+    std::ostringstream out;
+    for (int bit = 0; bit < 3; ++bit)
+        out << "alter vboost" << bit << " dc=" << ((boost >> bit) & 1 ? number(corner.vdd) : "0")
+            << "\n";
+    return out.str();
+}
+
+// Chain into the six slicers held in track: operating point, ac transfer per boost code
+// and one dc transfer. The boost switches capacitors only, so the dc transfer holds for
+// every code.
 Chain characterise_chain(const Corner& corner)
 {
     std::ostringstream analyses;
-    analyses << "op\nwrdata " << corner.dir << "/op.txt v(sinp) v(sinn)\n";
-    for (int boost = 0; boost < boost_codes; ++boost) {
-        for (int bit = 0; bit < 3; ++bit)
-            analyses << "alter vboost" << bit << " dc=" << ((boost >> bit) & 1 ? number(corner.vdd) : "0")
-                     << "\n";
-        analyses << "ac lin 1024 62.5meg 64g\nwrdata " << corner.dir << "/ac" << boost
-                 << ".txt v(sinp)-v(sinn)\n";
-        analyses << "dc vtx -1.2 1.2 0.04\nwrdata " << corner.dir << "/dc" << boost
-                 << ".txt v(sinp)-v(sinn)\n";
-    }
+    analyses << "op\nwrdata " << corner.dir << "/op.txt v(sinp) v(sinn)\n"
+             << "dc vtx -0.9 0.9 0.05\nwrdata " << corner.dir << "/dc.txt v(sinp)-v(sinn)\n";
+    for (int boost = 0; boost < boost_codes; ++boost)
+        analyses << boost_alters(corner, boost) << "ac lin 1024 62.5meg 64g\nwrdata " << corner.dir
+                 << "/ac" << boost << ".txt v(sinp)-v(sinn)\n";
     auto fields = common_fields(corner);
     fields["CODES"] = code_sources(0, {});
     fields["ANALYSES"] = analyses.str();
     const std::string deck = path(corner, "chain.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/chain.sp"), fields));
 
-    std::vector<std::string> outputs{path(corner, "op.txt")};
-    for (int boost = 0; boost < boost_codes; ++boost) {
+    std::vector<std::string> outputs{path(corner, "op.txt"), path(corner, "dc.txt")};
+    for (int boost = 0; boost < boost_codes; ++boost)
         outputs.push_back(path(corner, "ac" + std::to_string(boost) + ".txt"));
-        outputs.push_back(path(corner, "dc" + std::to_string(boost) + ".txt"));
-    }
     run_ngspice(deck, path(corner, "chain.log"), outputs);
 
     Chain chain;
@@ -128,85 +123,50 @@ Chain characterise_chain(const Corner& corner)
         throw std::runtime_error("chain: op.txt holds " + std::to_string(op.size()) +
                                  " numbers, not 4");
     chain.common_mode = 0.5 * (op[1] + op[3]);
-    for (int boost = 0; boost < boost_codes; ++boost) {
+    const auto dc = read_wrdata(path(corner, "dc.txt"), 1).at(0);
+    chain.compression = Compression{dc.t, dc.v};
+    for (int boost = 0; boost < boost_codes; ++boost)
         chain.response[boost] =
             read_wrdata_ac(path(corner, "ac" + std::to_string(boost) + ".txt"), 1).at(0);
-        const auto dc = read_wrdata(path(corner, "dc" + std::to_string(boost) + ".txt"), 1).at(0);
-        chain.compression[boost] = Compression{dc.t, dc.v};
-    }
     return chain;
 }
 
-// Trip point of each slicer against its DAC code, read from its decisions on a slow ramp
-// of the input at the CTLE's output common mode. The master's DC balance is no substitute:
-// the offset device stops conducting at the clock edge before the degenerated track pair
-// does, so the trip point in operation lies well inside the DC one. The ramp gives a
-// decision every 3.5 mV per bank.
-Dac characterise_dac(const Corner& corner, double common_mode)
+// Input-referred noise of slicer 0 in track behind the CTLE: the noise integrated at its
+// master's output from 10 MHz to 200 GHz, over the master's gain from the slicer input at
+// 62.5 MHz. The other five slicers load the CTLE as in the lane.
+double characterise_noise(const Corner& corner, int boost)
 {
-    const double ramp = 0.68, start = 1e-9, stop = 25e-9;
+    std::ostringstream analyses;
+    analyses << "noise v(xsl0.masterp,xsl0.mastern) vtx dec 10 10meg 200g\n"
+             << "wrdata " << corner.dir << "/noise.txt onoise_total\n"
+             << "ac lin 4 62.5meg 250meg\nwrdata " << corner.dir
+             << "/gain.txt v(sinp)-v(sinn) v(xsl0.masterp)-v(xsl0.mastern)\n";
     auto fields = common_fields(corner);
-    fields["CODES"] = code_sources(0, dac_probes);
-    fields["VLOWP"] = number(common_mode - ramp / 2);
-    fields["VHIGHP"] = number(common_mode + ramp / 2);
-    fields["VLOWN"] = number(common_mode + ramp / 2);
-    fields["VHIGHN"] = number(common_mode - ramp / 2);
-    fields["TSTART"] = number(start);
-    fields["TSTOP"] = number(stop);
-    const std::string deck = path(corner, "dac.sp");
-    write_file(deck, fill_template(read_file(corner.root + "/bench/dac.sp"), fields));
-    run_ngspice(deck, path(corner, "dac.log"), {path(corner, "dac.txt")});
+    fields["CODES"] = code_sources(boost, {});
+    fields["ANALYSES"] = analyses.str();
+    const std::string deck = path(corner, "noise.sp");
+    write_file(deck, fill_template(read_file(corner.root + "/bench/chain.sp"), fields));
+    run_ngspice(deck, path(corner, "noise.log"), {path(corner, "noise.txt"), path(corner, "gain.txt")});
 
-    const auto waves = read_wrdata(path(corner, "dac.txt"), 9);
-    Dac dac;
-    for (std::size_t k = 0; k < 6; ++k) {
-        const Wave& clock = waves[k < 3 ? 1 : 2];
-        const Wave& output = waves[3 + k];
-        // decision of each edge, read once the slave holds it
-        double last_low = NAN, first_high = NAN;
-        for (double edge : crossings(clock, 0.5 * corner.vdd, Edge::rising)) {
-            if (edge < start || edge + 100e-12 > stop)
-                continue;
-            const bool high = value_at(output, edge + 100e-12) > 0.0;
-            const double input = value_at(waves[0], edge);
-            if (!high) {
-                last_low = input;
-                first_high = NAN;
-            } else if (std::isnan(first_high)) {
-                first_high = input;
-            }
-        }
-        if (std::isnan(last_low) || std::isnan(first_high))
-            throw std::runtime_error("dac: slicer " + std::to_string(k) + " with code " +
-                                     std::to_string(dac_probes[k]) +
-                                     " does not change its decision on the ramp");
-        dac.trip_mv[k] = 1e3 * 0.5 * (last_low + first_high);
-    }
-    for (std::size_t k = 1; k < 6; ++k)
-        if (!(dac.trip_mv[k] > dac.trip_mv[k - 1]))
-            throw std::runtime_error("dac: the trip point does not rise with the code between " +
-                                     std::to_string(dac_probes[k - 1]) + " and " +
-                                     std::to_string(dac_probes[k]));
-    return dac;
-}
-
-// code whose trip point is nearest the target, on the line through the probes
-int dac_code(const Dac& dac, double target_mv)
-{
-    std::size_t k = 1;
-    while (k + 1 < dac_probes.size() && target_mv > dac.trip_mv[k])
-        ++k;
-    const double slope = (dac.trip_mv[k] - dac.trip_mv[k - 1]) / (dac_probes[k] - dac_probes[k - 1]);
-    const double code = dac_probes[k - 1] + (target_mv - dac.trip_mv[k - 1]) / slope;
-    return std::clamp(int(std::lround(code)), -dac_full_scale, dac_full_scale);
+    // the integrated plot's scale is the vector itself, so the row repeats the total
+    const auto total = read_numbers(path(corner, "noise.txt"));
+    if (total.size() != 2 || total[0] != total[1] || !(total[1] > 0.0))
+        throw std::runtime_error("noise: noise.txt does not hold one positive total");
+    const auto gain = read_wrdata_ac(path(corner, "gain.txt"), 2);
+    const double track_gain = std::abs(gain[1].h.at(0) / gain[0].h.at(0));
+    if (!(track_gain > 0.1 && track_gain < 100.0))
+        throw std::runtime_error("noise: master gain " + number(track_gain) + " is not plausible");
+    return total[1] / track_gain;
 }
 
 struct ClockTiming {
     double delay = 0.0;
     double slew = 0.0;
+    std::array<Pulse, 4> switches;   // cka, cka_b, ckb, ckb_b at the slicer pins
 };
 
-// delay from the bench clock's rising crossing to cka rising at the slicer pins, and its edge
+// Delay from the bench clock's rising crossing to cka rising at the slicer pins, its edge,
+// and the edges of the four switch clocks for the DAC runs
 ClockTiming characterise_clock(const Corner& corner, double common_mode)
 {
     auto fields = common_fields(corner);
@@ -216,7 +176,7 @@ ClockTiming characterise_clock(const Corner& corner, double common_mode)
     write_file(deck, fill_template(read_file(corner.root + "/bench/clkdelay.sp"), fields));
     run_ngspice(deck, path(corner, "clkdelay.log"), {path(corner, "clock.txt")});
 
-    const auto waves = read_wrdata(path(corner, "clock.txt"), 2);
+    const auto waves = read_wrdata(path(corner, "clock.txt"), 5);
     const auto bench_edges = crossings(waves[0], 0.0, Edge::rising);
     const auto slicer_edges = crossings(waves[1], 0.5 * corner.vdd, Edge::rising);
     // the last edges, after the dividers and bias have settled
@@ -237,99 +197,186 @@ ClockTiming characterise_clock(const Corner& corner, double common_mode)
     const auto after = std::upper_bound(high.begin(), high.end(), slicer_edge);
     if (before == low.begin() || after == high.end())
         throw std::runtime_error("clock: the last cka edge has no 10 % or 90 % crossing");
-    return {delay, *after - *(before - 1)};
+
+    ClockTiming timing{delay, *after - *(before - 1), {}};
+    for (std::size_t k = 0; k < 4; ++k)
+        timing.switches[k] = fit_pulse(waves[1 + k], 0.0, corner.vdd, clock_period);
+    return timing;
 }
 
-// boost and phase by the largest smallest eye, codes from the level means
-Choice scan(const Chain& chain, const Dac& dac, double clock_delay, const std::vector<int>& pattern,
-            std::vector<Eye>& best_eyes)
+// The four switch clocks with the edges of the clock buffer's, each behind 10 ohm. Against
+// the clock buffer itself in the same deck, the trip points move by up to 8 mV at full
+// scale and 3 mV elsewhere (tt), and the run costs a third.
+std::string switch_clocks(const ClockTiming& clock, double vdd)
 {
-    Choice best;
-    best.eye_min_mv = -1e9;
-    best_eyes.clear();
-    for (int boost = 0; boost < boost_codes; ++boost) {
-        const auto eyes = link_eye(chain.response[boost], chain.compression[boost], pattern,
-                                   volts_per_level, tx_timing);
-        const auto heights = eye_min_mv(eyes);
-        PhasePick pick;
-        try {
-            pick = pick_phase(heights);
-        } catch (const std::exception&) {
-            continue;
+    const char* names[] = {"cka", "cka_b", "ckb", "ckb_b"};
+    std::ostringstream out;
+    for (std::size_t k = 0; k < 4; ++k) {
+        const Pulse& pulse = clock.switches[k];
+        out << "v" << names[k] << " " << names[k] << "src 0 pulse(0 " << number(vdd) << " "
+            << number(pulse.delay) << " " << number(pulse.rise) << " " << number(pulse.fall) << " "
+            << number(pulse.width) << " " << number(clock_period) << ")\nr" << names[k] << " "
+            << names[k] << "src " << names[k] << " 10\n";
+    }
+    return out.str();
+}
+
+// differential input ramp of one slicer, mV
+struct Ramp {
+    double low_mv = 0.0;
+    double high_mv = 0.0;
+};
+
+// One DAC run: slicer k decides on its own ramp with code dac_probes[k], one decision
+// per 125 ps, and its trip point is read from the decisions.
+std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const ClockTiming& clock,
+                                const std::array<Ramp, 6>& ramps, int decisions,
+                                const std::string& name)
+{
+    const double start = 0.25e-9, stop = start + decisions * clock_period, hold = 100e-12;
+
+    // Each side follows the common mode until it would pass 20 mV below vdd, and is held
+    // there while the other side goes on, as the CTLE's own outputs saturate.
+    const double top = corner.vdd - 0.02;
+    const auto sides = [&](double mv) {
+        const double x = 1e-3 * mv;
+        const double high = std::min(common_mode + 0.5 * std::abs(x), top);
+        const std::pair<double, double> pn = x >= 0 ? std::pair{high, high - x} : std::pair{high + x, high};
+        if (pn.first < 0.0 || pn.second < 0.0)
+            throw std::runtime_error(name + ": a ramp to " + number(mv) + " mV leaves the rails");
+        return pn;
+    };
+
+    std::ostringstream sources, outputs;
+    for (std::size_t k = 0; k < 6; ++k) {
+        // ramp corners in time: its ends and where a side starts to be held
+        std::vector<std::pair<double, double>> corners{{start, ramps[k].low_mv}};
+        for (double held : {-2e3 * (top - common_mode), 2e3 * (top - common_mode)})
+            if (held > ramps[k].low_mv && held < ramps[k].high_mv)
+                corners.emplace_back(start + (stop - start) * (held - ramps[k].low_mv) /
+                                                 (ramps[k].high_mv - ramps[k].low_mv),
+                                     held);
+        corners.emplace_back(stop, ramps[k].high_mv);
+        std::sort(corners.begin(), corners.end());
+
+        const std::string id = std::to_string(k);
+        for (const bool positive : {true, false}) {
+            const std::string pin = positive ? "p" : "n";
+            const auto level = [&](double mv) {
+                const auto pn = sides(mv);
+                return number(positive ? pn.first : pn.second);
+            };
+            sources << "vin" << pin << id << " ins" << pin << id << " 0 pwl(0 " << level(ramps[k].low_mv);
+            for (const auto& [t, mv] : corners)
+                sources << " " << number(t) << " " << level(mv);
+            sources << ")\nrin" << pin << id << " ins" << pin << id << " in" << pin << id
+                    << " 250\ncwin" << pin << id << " in" << pin << id << " 0 {1f*wire*cspread}\n";
         }
-        std::cerr << "scan: boost " << boost << " eye " << heights[pick.index] << " mV at phase "
-                  << pick.index << "/32\n";
-        if (heights[pick.index] > best.eye_min_mv) {
-            best.boost = boost;
-            best.phase_index = pick.index;
-            best.eye_min_mv = heights[pick.index];
-            best_eyes = eyes;
+        outputs << " v(inp" << id << ")-v(inn" << id << ") v(so" << id << "p)-v(so" << id << "n)";
+    }
+
+    auto fields = common_fields(corner);
+    fields["CODES"] = code_sources(0, dac_probes);
+    fields["CLOCKS"] = switch_clocks(clock, corner.vdd);
+    fields["RAMPS"] = sources.str();
+    fields["TSTOP"] = number(stop);
+    fields["OUTPUTS"] = outputs.str();
+    fields["DATA"] = path(corner, name + ".txt");
+    const std::string deck = path(corner, name + ".sp");
+    write_file(deck, fill_template(read_file(corner.root + "/bench/dac.sp"), fields));
+    run_ngspice(deck, path(corner, name + ".log"), {path(corner, name + ".txt")});
+
+    const auto waves = read_wrdata(path(corner, name + ".txt"), 14);
+    std::array<double, 6> trips{};
+    for (std::size_t k = 0; k < 6; ++k) {
+        try {
+            trips[k] = 1e3 * trip_point(waves[2 + 2 * k], waves[k < 3 ? 0 : 1], waves[3 + 2 * k],
+                                        0.5 * corner.vdd, start, stop, hold);
+        } catch (const std::exception& error) {
+            throw std::runtime_error(name + ": slicer " + std::to_string(k) + " with code " +
+                                     std::to_string(dac_probes[k]) + ": " + error.what());
         }
     }
-    if (best_eyes.empty())
-        throw std::runtime_error("scan: the model's eye is closed at every boost code");
+    return trips;
+}
 
-    const double sample_s = ui * double(best.phase_index) / 32.0;
-    best.clock_delay_s = std::fmod(sample_s - clock_delay + 4 * ui, ui);
+// Trip point of each slicer against its DAC code, read from its decisions on slow ramps of
+// the input at the CTLE's output common mode. The master's DC balance is no substitute:
+// the offset device stops conducting at the clock edge before the degenerated track pair
+// does, so the trip point in operation lies well inside the DC one. A coarse ramp over
+// +-420 mV, 40 mV a decision, finds each trip point, and a fine ramp of 1.5 mV a decision
+// over 48 mV about it measures it.
+Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming& clock)
+{
+    const double span_mv = 420.0;
+    std::array<Ramp, 6> coarse;
+    coarse.fill({-span_mv, span_mv});
+    const auto found = dac_trips(corner, common_mode, clock, coarse,
+                                 int(std::ceil(2 * span_mv / 40.0)), "dac_coarse");
+
+    std::array<Ramp, 6> fine;
+    for (std::size_t k = 0; k < 6; ++k)
+        fine[k] = {found[k] - 24.0, found[k] + 24.0};
+    Dac dac;
+    dac.trip_mv = dac_trips(corner, common_mode, clock, fine, 32, "dac_fine");
+    dac.check();
+    return dac;
+}
+
+// boost and phase from the smallest eye against phase, codes from the level means
+Choice scan(const Chain& chain, const Dac& dac, double clock_delay, const std::vector<int>& pattern,
+            std::vector<Eye>& chosen_eyes)
+{
+    std::vector<std::vector<Eye>> eyes;
+    std::vector<std::vector<double>> heights;
+    for (int boost = 0; boost < boost_codes; ++boost) {
+        eyes.push_back(link_eye(chain.response[boost], chain.compression, pattern, volts_per_level,
+                                tx_timing));
+        heights.push_back(eye_min_mv(eyes.back()));
+        const auto top = std::max_element(heights.back().begin(), heights.back().end());
+        std::cerr << "scan: boost " << boost << " largest eye " << *top << " mV at phase "
+                  << top - heights.back().begin() << "/" << phase_steps << "\n";
+    }
+    const BoostPhase pick = pick_boost_phase(heights, phase_fraction);
+    std::cerr << "scan: boost " << pick.boost << ", eye " << pick.region.height_mv
+              << " mV at phase " << pick.region.centre << "/" << phase_steps << ", width "
+              << pick.region.width << " steps at " << phase_fraction << " of the largest eye\n";
+
+    Choice choice;
+    choice.boost = int(pick.boost);
+    choice.phase = pick.region.centre;
+    choice.phase_index = pick.region.index;
+    choice.eye_min_mv = pick.region.height_mv;
+    const PhaseMargins margins = phase_margins(heights[pick.boost], choice.phase, margin_level_mv);
+    choice.margins_ui = {margins.early / phase_steps, margins.late / phase_steps};
+    chosen_eyes = eyes[pick.boost];
+
+    const double sample_s = ui * choice.phase / phase_steps;
+    choice.clock_delay_s = std::fmod(sample_s - clock_delay + 4 * ui, ui);
 
     // thresholds halfway between adjacent level means, the middle one included
-    const auto& means = best_eyes[best.phase_index].mean_mv;
+    const auto& means = chosen_eyes[choice.phase_index].mean_mv;
     for (int bank = 0; bank < 2; ++bank)
-        for (int k = 0; k < 3; ++k) {
-            best.codes[3 * bank + k] = dac_code(dac, 0.5 * (means[k] + means[k + 1]));
-        }
-    return best;
+        for (int k = 0; k < 3; ++k)
+            choice.codes[3 * bank + k] = dac_code(dac, 0.5 * (means[k] + means[k + 1]));
+    return choice;
 }
 
 // latch tables from sweeps of the slicer's master at this corner
-LatchTable characterise_latch(const Corner& corner, double common_mode)
+LatchTable characterise_latch(const Corner& corner, double common_mode, double noise_in)
 {
     SweepPlan plan;
     plan.vcm_in = common_mode;
     const std::string deck = path(corner, "latch.sp");
     const std::string sweep = path(corner, "latch_sweep.txt");
-    write_file(deck, "* Jelvar latch sweeps\n.control\npre_osdi " + corner.osdi + "\n.endc\n" +
+    write_file(deck, "* Jelvar latch sweeps\n.control\n" + corner.osdi_load + "\n.endc\n" +
                          latch_sweep_deck(corner.header, corner.netlist, sweep, plan));
     run_ngspice(deck, path(corner, "latch.log"), {sweep});
-    const LatchTable table = build_latch_tables(read_sweep(sweep));
+    LatchAssumptions assumptions;
+    assumptions.noise_in = noise_in;
+    const LatchTable table = build_latch_tables(read_sweep(sweep), assumptions);
     table.save(path(corner, "latch_table.txt"));
     return table;
-}
-
-// Input at which the latch reads the wrong side with probability 1e-12,
-// for a signal crossing the sampling instant with the given slope.
-double input_at_1e12(const LatchTable& table, double slope, double slew)
-{
-    double low = 0.0, high = 0.1;
-    if (table.decide(high, slope, slew, 0.0).p0 > 1e-12)
-        throw std::runtime_error("latch: error rate above 1e-12 even at 100 mV");
-    for (int step = 0; step < 60; ++step) {
-        const double mid = 0.5 * (low + high);
-        (table.decide(mid, slope, slew, 0.0).p0 > 1e-12 ? low : high) = mid;
-    }
-    return high;
-}
-
-// Smallest vertical margin at 1e-12: half of each eye less the latch's input
-// for 1e-12, with the slope of the eye's edges at the sampling phase.
-double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
-                      double slew)
-{
-    const std::size_t n = eyes.size();
-    const Eye& before = eyes[(phase + n - 1) % n];
-    const Eye& after = eyes[(phase + 1) % n];
-    const double dt = 2 * ui / double(n);
-    double margin = 1e9;
-    for (std::size_t p = 0; p < 3; ++p) {
-        const auto edge = [&](const Eye& eye, double side) {
-            return eye.centre_mv[p] + side * 0.5 * eye.height_mv[p];
-        };
-        const double slope = 1e-3 * std::max(std::abs(edge(after, 1) - edge(before, 1)),
-                                             std::abs(edge(after, -1) - edge(before, -1))) / dt;
-        const double half = 0.5 * eyes[phase].height_mv[p];
-        margin = std::min(margin, half - 1e3 * input_at_1e12(table, slope, slew));
-    }
-    return margin;
 }
 
 struct Model {
@@ -337,6 +384,7 @@ struct Model {
     Dac dac;
     ClockTiming clock;
     Choice choice;
+    double noise_in = 0.0;
     double margin_1e12_mv = 0.0;
 };
 
@@ -344,12 +392,14 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
 {
     Model model;
     model.chain = characterise_chain(corner);
-    model.dac = characterise_dac(corner, model.chain.common_mode);
     model.clock = characterise_clock(corner, model.chain.common_mode);
+    model.dac = characterise_dac(corner, model.chain.common_mode, model.clock);
     std::vector<Eye> eyes;
     model.choice = scan(model.chain, model.dac, model.clock.delay, pattern, eyes);
-    const LatchTable latch = characterise_latch(corner, model.chain.common_mode);
-    model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew);
+    model.noise_in = characterise_noise(corner, model.choice.boost);
+    const LatchTable latch = characterise_latch(corner, model.chain.common_mode, model.noise_in);
+    model.margin_1e12_mv =
+        margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
@@ -360,41 +410,17 @@ void print_model(const Model& model)
 {
     std::cout << figure("boost", model.choice.boost) << "\n"
               << figure("phase_ps", model.choice.clock_delay_s * 1e12) << "\n"
+              << figure("phase_early_ui", model.choice.margins_ui.early) << "\n"
+              << figure("phase_late_ui", model.choice.margins_ui.late) << "\n"
               << figure("model_eye_min_mv", model.choice.eye_min_mv) << "\n"
               << figure("dac_full_scale_mv", model.dac.full_scale_mv()) << "\n"
               << figure("dac_step_max_mv", model.dac.step_max_mv()) << "\n"
               << figure("clock_delay_ps", model.clock.delay * 1e12) << "\n"
               << figure("clock_slew_ps", model.clock.slew * 1e12) << "\n"
+              << figure("input_noise_uv", model.noise_in * 1e6) << "\n"
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n";
     for (std::size_t k = 0; k < 6; ++k)
         std::cout << figure("code" + std::to_string(k), model.choice.codes[k]) << "\n";
-}
-
-// Demux word bits of both banks, read mid-window after each pha0 rising edge and
-// the first phb0 rising edge after it, so bank B's word holds the symbols that
-// follow bank A's.
-std::pair<BankBits, BankBits> bank_bits(const std::vector<Wave>& words, const Wave& pha0,
-                                        const Wave& phb0, double vdd)
-{
-    const auto b_edges = crossings(phb0, 0.5 * vdd, Edge::rising);
-    BankBits bank_a, bank_b;
-    const auto read = [&](BankBits& bits, std::size_t first, double at) {
-        for (std::size_t k = 0; k < 3; ++k) {
-            std::array<int, 4> q{};
-            for (std::size_t j = 0; j < 4; ++j)
-                q[j] = value_at(words.at(first + 4 * k + j), at) > 0.5 * vdd ? 1 : 0;
-            bits[k].push_back(q);
-        }
-    };
-    for (double a_edge : crossings(pha0, 0.5 * vdd, Edge::rising)) {
-        const auto b_edge = std::upper_bound(b_edges.begin(), b_edges.end(), a_edge);
-        if (a_edge < compare_start || b_edge == b_edges.end() ||
-            *b_edge + 0.5 * word_period > lane_stop - 10e-12)
-            continue;
-        read(bank_a, 0, a_edge + 0.5 * word_period);
-        read(bank_b, 12, *b_edge + 0.5 * word_period);
-    }
-    return {bank_a, bank_b};
 }
 
 // slicer input folded at every sampling edge, +-1 UI, for the eye plot
@@ -474,7 +500,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
     run_ngspice(deck, path(corner, "lane.log"),
                 {path(corner, "analog.txt"), path(corner, "demux_a.txt"),
-                 path(corner, "demux_b.txt"), path(corner, "words.txt")});
+                 path(corner, "demux_b.txt"), path(corner, "words.txt"),
+                 path(corner, "clock_in.txt")});
 
     const auto analog = read_wrdata(path(corner, "analog.txt"), 6);
     const Wave& input = analog[0];
@@ -503,7 +530,21 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     for (double& i : current.v)
         i = -i;
     Wave supply{current.t, std::vector<double>(current.t.size(), corner.vdd)};
-    const double energy = energy_pj_bit(current, supply, compare_start, lane_stop);
+    const double supply_energy = energy_pj_bit(current, supply, compare_start, lane_stop);
+
+    // Clock power into the die's pins, from the drop across the bench clock's 50 ohm per
+    // side. Almost all of it heats the on-die termination. What the clock source burns in
+    // its own 50 ohm is left out.
+    const auto clock_in = read_wrdata(path(corner, "clock_in.txt"), 4);
+    double clock_energy = 0.0;
+    for (std::size_t pin = 0; pin < 2; ++pin) {
+        const Wave& at_pin = clock_in[pin];
+        Wave pin_current = difference(clock_in[2 + pin], at_pin);
+        for (double& i : pin_current.v)
+            i /= 50.0;
+        clock_energy += energy_pj_bit(pin_current, at_pin, compare_start, lane_stop);
+    }
+    const double energy = supply_energy + clock_energy;
 
     const auto word_waves = read_wrdata(path(corner, "words.txt"), 24);
 
@@ -541,7 +582,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     const CaptureTiming logic_timing = worst_timing(logic_inputs);
 
     // decode the words and compare with the pattern
-    const auto [bank_a, bank_b] = bank_bits(word_waves, demux_a[0], demux_b[0], corner.vdd);
+    const auto [bank_a, bank_b] = bank_bits(word_waves, demux_a[0], demux_b[0], 0.5 * corner.vdd,
+                                            {compare_start, lane_stop, word_period});
     const Comparison comparison = compare_pattern(bank_a, bank_b, pattern);
 
     const double agree = 100.0 * std::abs(choice.eye_min_mv - eye.min_mv) / std::abs(eye.min_mv);
@@ -554,6 +596,7 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("eye_upper_mv", eye.height_mv[2]) << "\n"
               << figure("eye_width_ui", width_ui) << "\n"
               << figure("energy_pj_bit", energy) << "\n"
+              << figure("clock_input_pj_bit", clock_energy) << "\n"
               << figure("supply_ripple_mv", 1e3 * (supply_high - supply_low)) << "\n"
               << figure("eye_agree_pct", agree) << "\n"
               << figure("demux_margin_ps", timing.margin_ps) << "\n"

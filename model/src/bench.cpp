@@ -46,6 +46,14 @@ std::string quote(const std::string& word)
     return out + "'";
 }
 
+double children_cpu_seconds()
+{
+    rusage usage{};
+    getrusage(RUSAGE_CHILDREN, &usage);
+    return usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec +
+           1e-6 * usage.ru_stime.tv_usec;
+}
+
 }  // namespace
 
 Corner corner_from_env()
@@ -66,9 +74,29 @@ Corner corner_from_env()
     if (!getcwd(root, sizeof root))
         throw std::runtime_error("bench: cannot read the working folder");
     corner.root = root;
-    const char* pdk = std::getenv("PDK_ROOT");
-    corner.osdi = std::string(pdk && *pdk ? pdk : "/opt/pdk") + "/asap7/models/osdi/bsimcmg.osdi";
+    corner.osdi = env("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi";
+    if (!std::ifstream(corner.osdi))
+        throw std::runtime_error("bench: no " + corner.osdi);
+    const char* init_dir = std::getenv("SPICE_USERINIT_DIR");
+    corner.osdi_load = osdi_load_line(corner.osdi, init_dir ? init_dir : "");
     return corner;
+}
+
+std::string osdi_load_line(const std::string& osdi, const std::string& init_dir)
+{
+    // signoff's own init file may load the models already, and a second load is wasted
+    std::ifstream init(init_dir.empty() ? std::string() : init_dir + "/.spiceinit");
+    std::string line;
+    while (init && std::getline(init, line)) {
+        std::istringstream words(line);
+        std::string command, file;
+        words >> command >> file;
+        if (file.size() >= 2 && file.front() == '\'' && file.back() == '\'')
+            file = file.substr(1, file.size() - 2);
+        if (command == "osdi" && file == osdi)
+            return "";
+    }
+    return "pre_osdi " + osdi;
 }
 
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields)
@@ -127,7 +155,9 @@ void run_ngspice(const std::string& deck, const std::string& log,
     for (const auto& output : outputs)
         std::remove(output.c_str());
     const std::string command = "ngspice -b " + quote(deck) + " > " + quote(log) + " 2>&1";
+    const double cpu_before = children_cpu_seconds();
     const int status = std::system(command.c_str());
+    std::fprintf(stderr, "ngspice: %s %.1f s CPU\n", deck.c_str(), children_cpu_seconds() - cpu_before);
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice failed on " + deck + "; see " + log);
 

@@ -1,5 +1,6 @@
 #include "jelvar/decode.hpp"
 
+#include <algorithm>
 #include <stdexcept>
 #include <string>
 
@@ -102,6 +103,36 @@ Comparison compare_pattern(const BankBits& bank_a, const BankBits& bank_b,
             }
         }
     return best;
+}
+
+std::pair<BankBits, BankBits> bank_bits(const std::vector<Wave>& words, const Wave& pha0,
+                                        const Wave& phb0, double threshold,
+                                        const WordWindow& window)
+{
+    if (words.size() != 24)
+        throw std::runtime_error("bank_bits: " + std::to_string(words.size()) +
+                                 " word waves, not 24");
+    const auto b_edges = crossings(phb0, threshold, Edge::rising);
+    BankBits bank_a, bank_b;
+    const auto read = [&](BankBits& bits, std::size_t first, double at) {
+        for (std::size_t k = 0; k < 3; ++k) {
+            std::array<int, 4> q{};
+            for (std::size_t j = 0; j < 4; ++j)
+                q[j] = value_at(words[first + 4 * k + j], at) > threshold ? 1 : 0;
+            bits[k].push_back(q);
+        }
+    };
+    for (double a_edge : crossings(pha0, threshold, Edge::rising)) {
+        const auto b_edge = std::upper_bound(b_edges.begin(), b_edges.end(), a_edge);
+        if (a_edge < window.start || b_edge == b_edges.end() ||
+            *b_edge + 0.5 * window.word_period > window.stop - 10e-12)
+            continue;
+        read(bank_a, 0, a_edge + 0.5 * window.word_period);
+        read(bank_b, 12, *b_edge + 0.5 * window.word_period);
+    }
+    if (bank_a[0].empty())
+        throw std::runtime_error("bank_bits: no word read in the window");
+    return {bank_a, bank_b};
 }
 
 }  // namespace jelvar

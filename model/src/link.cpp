@@ -233,4 +233,41 @@ std::vector<double> eye_min_mv(const std::vector<Eye>& eyes)
     return heights;
 }
 
+double input_at_1e12(const LatchTable& table, double slope, double slew)
+{
+    if (!std::isfinite(slope) || !(slew > 0.0))
+        throw std::runtime_error("input_at_1e12: bad slope or slew");
+    double low = 0.0, high = 0.1;
+    if (table.decide(high, slope, slew, 0.0).p0 > 1e-12)
+        throw std::runtime_error("input_at_1e12: error rate above 1e-12 even at 100 mV");
+    for (int step = 0; step < 60; ++step) {
+        const double mid = 0.5 * (low + high);
+        (table.decide(mid, slope, slew, 0.0).p0 > 1e-12 ? low : high) = mid;
+    }
+    return high;
+}
+
+double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
+                      double slew, double ui_s)
+{
+    const std::size_t n = eyes.size();
+    if (n < 3 || phase >= n || !(ui_s > 0.0))
+        throw std::runtime_error("margin_1e12_mv: phase " + std::to_string(phase) + " outside " +
+                                 std::to_string(n) + " eyes, or bad UI");
+    const Eye& before = eyes[(phase + n - 1) % n];
+    const Eye& after = eyes[(phase + 1) % n];
+    const double dt = 2 * ui_s / double(n);
+    double margin = 1e9;
+    for (std::size_t p = 0; p < 3; ++p) {
+        const auto edge = [&](const Eye& eye, double side) {
+            return eye.centre_mv[p] + side * 0.5 * eye.height_mv[p];
+        };
+        const double slope = 1e-3 * std::max(std::abs(edge(after, 1) - edge(before, 1)),
+                                             std::abs(edge(after, -1) - edge(before, -1))) / dt;
+        const double half = 0.5 * eyes[phase].height_mv[p];
+        margin = std::min(margin, half - 1e3 * input_at_1e12(table, slope, slew));
+    }
+    return margin;
+}
+
 }  // namespace jelvar

@@ -209,4 +209,46 @@ CaptureTiming worst_timing(const std::vector<CaptureTiming>& flops)
     return worst;
 }
 
+Pulse fit_pulse(const Wave& clock, double low, double high, double period)
+{
+    if (!(high > low) || !(period > 0.0))
+        throw std::runtime_error("fit_pulse: bad levels or period");
+    const auto at = [&](double fraction, Edge edge) {
+        return crossings(clock, low + fraction * (high - low), edge);
+    };
+    const auto rise_mid = at(0.5, Edge::rising), fall_mid = at(0.5, Edge::falling);
+    const auto rise_low = at(0.1, Edge::rising), rise_high = at(0.9, Edge::rising);
+    const auto fall_high = at(0.9, Edge::falling), fall_low = at(0.1, Edge::falling);
+    const auto last_before = [](const std::vector<double>& times, double t) {
+        const auto it = std::lower_bound(times.begin(), times.end(), t);
+        return it == times.begin() ? NAN : *(it - 1);
+    };
+    const auto first_after = [](const std::vector<double>& times, double t) {
+        const auto it = std::upper_bound(times.begin(), times.end(), t);
+        return it == times.end() ? NAN : *it;
+    };
+
+    for (auto edge = rise_mid.rbegin(); edge != rise_mid.rend(); ++edge) {
+        const double rise = *edge, fall = first_after(fall_mid, rise);
+        const double spans[] = {last_before(rise_low, rise), first_after(rise_high, rise),
+                                last_before(fall_high, fall), first_after(fall_low, fall)};
+        if (std::isnan(fall) || std::isnan(spans[0]) || std::isnan(spans[1]) ||
+            std::isnan(spans[2]) || std::isnan(spans[3]))
+            continue;
+
+        // 10-90 % is 0.8 of a linear ramp
+        Pulse pulse;
+        pulse.rise = (spans[1] - spans[0]) / 0.8;
+        pulse.fall = (spans[3] - spans[2]) / 0.8;
+        pulse.width = (fall - 0.5 * pulse.fall) - (rise + 0.5 * pulse.rise);
+        pulse.delay = std::fmod(rise - 0.5 * pulse.rise, period);
+        if (pulse.delay < 0.0)
+            pulse.delay += period;
+        if (!(pulse.width > 0.0 && pulse.rise + pulse.fall + pulse.width < period))
+            throw std::runtime_error("fit_pulse: edges do not fit in one period");
+        return pulse;
+    }
+    throw std::runtime_error("fit_pulse: no whole clock pulse in the wave");
+}
+
 }  // namespace jelvar

@@ -4,8 +4,11 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <stdexcept>
 #include <string>
+#include <utility>
 
 using namespace jelvar;
 
@@ -66,4 +69,70 @@ TEST(Bench, FigureIsPrintedAsSignoffReadsIt)
     EXPECT_EQ(figure("eye_min_mv", 76.98471), "eye_min_mv = 76.9847");
     EXPECT_EQ(figure("symbol_errors", 0), "symbol_errors = 0");
     EXPECT_THROW(figure("eye_min_mv", std::nan("")), std::runtime_error);
+}
+
+namespace {
+
+void set_corner_env(const char* pdk_root)
+{
+    for (const auto& [name, value] :
+         {std::pair<const char*, const char*>{"SIGNOFF_CORNER", "tt"}, {"SIGNOFF_PROCESS", "tt"},
+          {"SIGNOFF_VDD", "0.7"}, {"SIGNOFF_TEMP", "25"}, {"SIGNOFF_RSPREAD", "1.0"},
+          {"SIGNOFF_CSPREAD", "1.0"}, {"SIGNOFF_WIRE", "1.0"}, {"SIGNOFF_HEADER", "h.spice"},
+          {"SIGNOFF_NETLIST", "n.spice"}, {"SIGNOFF_DIR", "build"}})
+        setenv(name, value, 1);
+    if (pdk_root)
+        setenv("PDK_ROOT", pdk_root, 1);
+    else
+        unsetenv("PDK_ROOT");
+}
+
+}  // namespace
+
+TEST(Bench, KitComesFromPdkRootOnly)
+{
+    const char* saved = std::getenv("PDK_ROOT");
+    const std::string kit = saved ? saved : "";
+
+    set_corner_env(nullptr);
+    EXPECT_THROW(corner_from_env(), std::runtime_error);
+    set_corner_env("");
+    EXPECT_THROW(corner_from_env(), std::runtime_error);
+    set_corner_env("/nokit");
+    EXPECT_THROW(corner_from_env(), std::runtime_error);
+
+    // a kit folder of our own with the file where the kit keeps it
+    const std::string root = "build/bench_test_kit";
+    std::filesystem::create_directories(root + "/asap7/models/osdi");
+    write_file(root + "/asap7/models/osdi/bsimcmg.osdi", "osdi");
+    set_corner_env(root.c_str());
+    const Corner corner = corner_from_env();
+    EXPECT_EQ(corner.osdi, root + "/asap7/models/osdi/bsimcmg.osdi");
+    EXPECT_DOUBLE_EQ(corner.vdd, 0.7);
+
+    setenv("SIGNOFF_VDD", "0.7V", 1);
+    EXPECT_THROW(corner_from_env(), std::runtime_error);
+
+    if (saved)
+        setenv("PDK_ROOT", kit.c_str(), 1);
+    else
+        unsetenv("PDK_ROOT");
+}
+
+TEST(Bench, OsdiLoadedOnce)
+{
+    const std::string dir = "build/bench_test_init";
+    std::filesystem::create_directories(dir);
+    const std::string osdi = "/kit/asap7/models/osdi/bsimcmg.osdi";
+
+    write_file(dir + "/.spiceinit", "set num_threads=1\nosdi '" + osdi + "'\n");
+    EXPECT_EQ(osdi_load_line(osdi, dir), "");
+    write_file(dir + "/.spiceinit", "osdi " + osdi + "\n");
+    EXPECT_EQ(osdi_load_line(osdi, dir), "");
+
+    // another file, or none at all, leaves the deck to load it
+    write_file(dir + "/.spiceinit", "osdi /kit/other.osdi\n* osdi " + osdi + "\n");
+    EXPECT_EQ(osdi_load_line(osdi, dir), "pre_osdi " + osdi);
+    EXPECT_EQ(osdi_load_line(osdi, ""), "pre_osdi " + osdi);
+    EXPECT_EQ(osdi_load_line(osdi, dir + "/missing"), "pre_osdi " + osdi);
 }

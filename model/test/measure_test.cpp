@@ -2,6 +2,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <stdexcept>
 
 using namespace jelvar;
@@ -224,5 +225,58 @@ TEST(Timing, NoEdgeOrNoDataFails)
     EXPECT_THROW(capture_timing(still, clock, 0.35, 0.0, 500e-12), std::runtime_error);
     EXPECT_THROW(capture_timing(clock, clock, 0.35, 200e-12, 300e-12), std::runtime_error);
     EXPECT_THROW(capture_timing(clock, clock, 0.35, 0.0, 500e-12, Edge::either),
+                 std::runtime_error);
+}
+
+namespace {
+
+// PULSE(0 0.7 delay rise fall width 125p) over three periods, sampled every 0.25 ps
+Wave pulse_wave(double delay, double rise, double fall, double width)
+{
+    const double period = 125e-12;
+    Wave wave;
+    for (int i = 0; i <= 1500; ++i) {
+        const double t = i * 0.25e-12;
+        double x = std::fmod(t - delay + 10 * period, period), v = 0.0;
+        if (x < rise)
+            v = x / rise;
+        else if (x < rise + width)
+            v = 1.0;
+        else if (x < rise + width + fall)
+            v = 1.0 - (x - rise - width) / fall;
+        wave.t.push_back(t);
+        wave.v.push_back(0.7 * v);
+    }
+    return wave;
+}
+
+}  // namespace
+
+TEST(Pulse, EdgesOfASettledClock)
+{
+    const Pulse pulse = fit_pulse(pulse_wave(26e-12, 12e-12, 8.7e-12, 52e-12), 0.0, 0.7, 125e-12);
+    EXPECT_NEAR(pulse.delay, 26e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.rise, 12e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.fall, 8.7e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.width, 52e-12, 0.05e-12);
+}
+
+TEST(Pulse, SlowFallAndLateDelay)
+{
+    // the edges swapped, and the delay beyond one period comes back into it
+    const Pulse pulse = fit_pulse(pulse_wave(150e-12, 8.7e-12, 12e-12, 40e-12), 0.0, 0.7, 125e-12);
+    EXPECT_NEAR(pulse.delay, 25e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.rise, 8.7e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.fall, 12e-12, 0.05e-12);
+    EXPECT_NEAR(pulse.width, 40e-12, 0.05e-12);
+}
+
+TEST(Pulse, NoWholePulseFails)
+{
+    EXPECT_THROW(fit_pulse(Wave{{0.0, 1e-9}, {0.0, 0.0}}, 0.0, 0.7, 125e-12), std::runtime_error);
+    // one rising edge that never falls
+    EXPECT_THROW(fit_pulse(Wave{{0.0, 10e-12, 20e-12, 1e-9}, {0.0, 0.0, 0.7, 0.7}}, 0.0, 0.7, 125e-12),
+                 std::runtime_error);
+    EXPECT_THROW(fit_pulse(pulse_wave(26e-12, 12e-12, 8.7e-12, 52e-12), 0.7, 0.0, 125e-12),
                  std::runtime_error);
 }

@@ -20,11 +20,16 @@ struct Corner {
     std::string netlist;
     std::string dir;
     std::string root;
-    std::string osdi;
+    std::string osdi;        // the kit's BSIM-CMG model, under $PDK_ROOT
+    std::string osdi_load;   // control line that loads it, empty when ngspice's init file does
 };
 
-// From the SIGNOFF_* variables; throws when one is missing or not a number.
+// From the SIGNOFF_* variables and PDK_ROOT; throws when one is missing or not a number,
+// or when the kit's OSDI file is not there.
 Corner corner_from_env();
+
+// "pre_osdi <osdi>", or empty when the init file in init_dir already loads that file
+std::string osdi_load_line(const std::string& osdi, const std::string& init_dir);
 
 // Replaces every @NAME@ by fields[NAME]. Throws on a token left unfilled.
 std::string fill_template(const std::string& text, const std::map<std::string, std::string>& fields);

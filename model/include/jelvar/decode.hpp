@@ -3,7 +3,10 @@
 
 #include <array>
 #include <cstddef>
+#include <utility>
 #include <vector>
+
+#include "jelvar/wave.hpp"
 
 namespace jelvar {
 
@@ -42,5 +45,20 @@ std::vector<int> interleave(const BankBits& bank_a, const BankBits& bank_b, Bank
 // Throws below 127 compared symbols.
 Comparison compare_pattern(const BankBits& bank_a, const BankBits& bank_b,
                            const std::vector<int>& pattern);
+
+struct WordWindow {
+    double start = 0.0;        // s, first pha0 edge read
+    double stop = 0.0;         // s, end of the run
+    double word_period = 0.0;  // s, one demux word
+};
+
+// Demux word bits of both banks. words holds 24 waves: bank A's q_j of slicer k at 4k + j,
+// then bank B's at 12 + 4k + j. Each pha0 rising edge at or after start, and the first
+// phb0 rising edge after it, are read half a word later, so bank B's word holds the
+// symbols that follow bank A's; a pair whose read falls within 10 ps of stop is dropped.
+// Throws on a wrong number of words or when no pair is read.
+std::pair<BankBits, BankBits> bank_bits(const std::vector<Wave>& words, const Wave& pha0,
+                                        const Wave& phb0, double threshold,
+                                        const WordWindow& window);
 
 }  // namespace jelvar

@@ -4,6 +4,7 @@
 #include <cstddef>
 #include <vector>
 
+#include "jelvar/latch_table.hpp"
 #include "jelvar/measure.hpp"
 #include "jelvar/wave.hpp"
 
@@ -42,5 +43,15 @@ std::vector<Eye> link_eye(const FrequencyResponse& response, const Compression& 
 
 // smallest eye of each phase
 std::vector<double> eye_min_mv(const std::vector<Eye>& eyes);
+
+// Input at which the latch reads the wrong side with probability 1e-12, for a signal
+// crossing the sampling instant with the given slope (V/s). Throws when even 100 mV is short.
+double input_at_1e12(const LatchTable& table, double slope, double slew);
+
+// Smallest vertical margin at 1e-12 at one phase of eyes that cover one UI: half of each
+// eye less the latch's input for 1e-12, with the slope of the eye's edges taken between the
+// neighbouring phases.
+double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
+                      double slew, double ui_s);
 
 }  // namespace jelvar

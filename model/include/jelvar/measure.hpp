@@ -56,4 +56,18 @@ CaptureTiming capture_timing(const Wave& data, const Wave& clock, double thresho
 // smallest setup and hold over several flops
 CaptureTiming worst_timing(const std::vector<CaptureTiming>& flops);
 
+// Linear edges that match a settled clock, in the terms of ngspice's
+// PULSE(low high delay rise fall width period): ramps of 0 to 100 % with the clock's
+// 10-90 % times, placed on its 50 % crossings, and the delay reduced into one period.
+struct Pulse {
+    double delay = 0.0;
+    double rise = 0.0;
+    double fall = 0.0;
+    double width = 0.0;
+};
+
+// From the last rising edge of the clock whose falling edge and both 10-90 % spans lie
+// in the wave. Throws when there is none.
+Pulse fit_pulse(const Wave& clock, double low, double high, double period);
+
 }  // namespace jelvar

@@ -1,0 +1,89 @@
+#include "jelvar/link.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iomanip>
+#include <sstream>
+#include <stdexcept>
+
+using namespace jelvar;
+
+namespace {
+
+constexpr double ui = 62.5e-12;
+constexpr double z_1e12 = 7.034484;  // normal quantile of 1 - 1e-12
+
+// a latch that is a comparator with Gaussian input noise of sigma volts
+LatchTable gaussian_latch(double sigma, double jitter = 300e-15)
+{
+    std::ostringstream text;
+    text << std::setprecision(17) << "latch_tables 1\nnoise_in " << sigma << "\njitter " << jitter
+         << "\nt_avail 6.25e-11\ndecision_fraction 0.5\ndecision_level 0.1\nvin 21";
+    for (int i = -10; i <= 10; ++i)
+        text << ' ' << 0.5 * i * sigma;
+    text << "\nslew 2 1e-11 2e-11\ndroop 2 0 0.05\nrows droop slew vin p1 p0 pu\n";
+    for (double droop : {0.0, 0.05})
+        for (double slew : {1e-11, 2e-11})
+            for (int i = -10; i <= 10; ++i) {
+                const double p1 = normal_cdf(0.5 * i);
+                text << droop << ' ' << slew << ' ' << 0.5 * i * sigma << ' ' << p1 << ' '
+                     << 1 - p1 << " 0\n";
+            }
+    std::istringstream in(text.str());
+    return LatchTable::read(in, "gaussian latch");
+}
+
+std::vector<Eye> flat_eyes(std::array<double, 3> heights)
+{
+    Eye eye;
+    for (std::size_t p = 0; p < 3; ++p) {
+        eye.height_mv[p] = heights[p];
+        eye.centre_mv[p] = 100.0 * (double(p) - 1);
+    }
+    return std::vector<Eye>(32, eye);
+}
+
+}  // namespace
+
+TEST(Margin, InputAt1e12OfAGaussianLatch)
+{
+    const auto latch = gaussian_latch(1e-3);
+    EXPECT_NEAR(input_at_1e12(latch, 0.0, 15e-12), z_1e12 * 1e-3, 2e-6);
+    // a slope that turns the jitter into as much noise again
+    EXPECT_NEAR(input_at_1e12(latch, 1e-3 / 300e-15, 15e-12), z_1e12 * std::sqrt(2.0) * 1e-3, 3e-6);
+}
+
+TEST(Margin, SmallestEyeSetsTheMarginInEitherPlace)
+{
+    const auto latch = gaussian_latch(1e-3);
+    const double expected = 20.0 - z_1e12;
+    EXPECT_NEAR(margin_1e12_mv(flat_eyes({60, 40, 50}), 10, latch, 15e-12, ui), expected, 2e-3);
+    EXPECT_NEAR(margin_1e12_mv(flat_eyes({40, 60, 50}), 10, latch, 15e-12, ui), expected, 2e-3);
+    EXPECT_NEAR(margin_1e12_mv(flat_eyes({60, 50, 40}), 10, latch, 15e-12, ui), expected, 2e-3);
+}
+
+TEST(Margin, SlopeOfTheEdgesWidensTheLatchInput)
+{
+    const auto latch = gaussian_latch(1e-3);
+    auto eyes = flat_eyes({50, 50, 50});
+    // the upper pair moves 2 * delta over two phase steps, a slope of 1 mV / 300 fs
+    const double delta = 0.5 * 1e3 * (1e-3 / 300e-15) * (2 * ui / 32);
+    eyes[11].centre_mv[2] += delta;
+    eyes[9].centre_mv[2] -= delta;
+    EXPECT_NEAR(margin_1e12_mv(eyes, 10, latch, 15e-12, ui), 25.0 - z_1e12 * std::sqrt(2.0), 3e-3);
+    // the same slope on the lower pair, falling
+    eyes = flat_eyes({50, 50, 50});
+    eyes[11].centre_mv[0] -= delta;
+    eyes[9].centre_mv[0] += delta;
+    EXPECT_NEAR(margin_1e12_mv(eyes, 10, latch, 15e-12, ui), 25.0 - z_1e12 * std::sqrt(2.0), 3e-3);
+}
+
+TEST(Margin, NoisyLatchOrBadPhaseFails)
+{
+    EXPECT_THROW(input_at_1e12(gaussian_latch(20e-3), 0.0, 15e-12), std::runtime_error);
+    const auto latch = gaussian_latch(1e-3);
+    EXPECT_THROW(margin_1e12_mv(flat_eyes({50, 50, 50}), 32, latch, 15e-12, ui), std::runtime_error);
+    EXPECT_THROW(margin_1e12_mv({}, 0, latch, 15e-12, ui), std::runtime_error);
+    EXPECT_THROW(input_at_1e12(latch, std::nan(""), 15e-12), std::runtime_error);
+}
