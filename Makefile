@@ -55,12 +55,29 @@ test: all unit
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
-# R6: the transistor lane at tt with the clock 0.1 UI either side of the model's phase
+# The transistor lane with the bench clock 0.1 UI either side of the model's phase, at each
+# corner of PHASE_CORNERS. Each run stays in build/phase_sweep/CORNER/OFFSET with its log
+# beside it. A run that prints no symbol count (the bench failed) or has a symbol error fails
+# the target. signoff's exit status is not used, because a row missed elsewhere sets it too.
+PHASE_CORNERS ?= tt ss_hot ss_cold ff_cold
 phase-sweep: all
-	@for offset in -0.1 0 0.1; do \
-	  JELVAR_PHASE_OFFSET_UI=$$offset signoff sim $(CONFIG) lane --corner tt \
-	    --out $(BUILD)/phase_sweep/$$offset | sed -n 1p; \
-	done
+	@failed=0; \
+	for corner in $(PHASE_CORNERS); do \
+	  for offset in -0.1 0.1; do \
+	    out=$(BUILD)/phase_sweep/$$corner/$$offset; mkdir -p $(BUILD)/phase_sweep/$$corner; \
+	    JELVAR_PHASE_OFFSET_UI=$$offset signoff sim $(CONFIG) lane --corner $$corner --out $$out \
+	      > $$out.log 2>&1; \
+	    errors=$$(sed -n 's/.*symbol_errors *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
+	    compared=$$(sed -n 's/.*symbols_compared *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
+	    if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ]; then \
+	      echo "phase-sweep $$corner $$offset UI: $$errors errors in $$compared symbols"; \
+	    else \
+	      echo "phase-sweep $$corner $$offset UI: FAILED ('$$errors' errors in '$$compared' symbols), see $$out.log"; \
+	      failed=1; \
+	    fi; \
+	  done; \
+	done; \
+	exit $$failed
 
 clean:
 	rm -rf build

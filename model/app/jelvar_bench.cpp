@@ -304,7 +304,7 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
 // the input at the CTLE's output common mode. The master's DC balance is no substitute:
 // the offset device stops conducting at the clock edge before the degenerated track pair
 // does, so the trip point in operation lies well inside the DC one. A coarse ramp over
-// +-420 mV, 40 mV a decision, finds each trip point, and a fine ramp of 1.5 mV a decision
+// +-420 mV, 40 mV a decision, finds each trip point, and a fine ramp of 2 mV a decision
 // over 48 mV about it measures it.
 Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming& clock)
 {
@@ -318,7 +318,7 @@ Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming
     for (std::size_t k = 0; k < 6; ++k)
         fine[k] = {found[k] - 24.0, found[k] + 24.0};
     Dac dac;
-    dac.trip_mv = dac_trips(corner, common_mode, clock, fine, 32, "dac_fine");
+    dac.trip_mv = dac_trips(corner, common_mode, clock, fine, 24, "dac_fine");
     dac.check();
     return dac;
 }

@@ -171,31 +171,4 @@ std::vector<double> crossings(const Wave& wave, double level, Edge edge)
     return times;
 }
 
-Wave simplify(const Wave& wave, double tolerance)
-{
-    const std::size_t n = wave.t.size();
-    if (n < 2 || wave.v.size() != n || !(tolerance >= 0.0))
-        throw std::runtime_error("simplify: ragged or short wave, or negative tolerance");
-
-    // greedy: stretch each segment from its anchor as far as every point in between allows
-    const auto fits = [&](std::size_t from, std::size_t to) {
-        const double slope = (wave.v[to] - wave.v[from]) / (wave.t[to] - wave.t[from]);
-        for (std::size_t i = from + 1; i < to; ++i)
-            if (std::abs(wave.v[from] + slope * (wave.t[i] - wave.t[from]) - wave.v[i]) > tolerance)
-                return false;
-        return true;
-    };
-    Wave result{{wave.t.front()}, {wave.v.front()}};
-    std::size_t anchor = 0;
-    for (std::size_t next = 2; next < n; ++next)
-        if (!fits(anchor, next)) {
-            anchor = next - 1;
-            result.t.push_back(wave.t[anchor]);
-            result.v.push_back(wave.v[anchor]);
-        }
-    result.t.push_back(wave.t.back());
-    result.v.push_back(wave.v.back());
-    return result;
-}
-
 }  // namespace jelvar

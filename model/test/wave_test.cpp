@@ -108,32 +108,3 @@ TEST(Wave, TouchingTheLevelIsNoCrossing)
     EXPECT_TRUE(crossings(wave, 0.0, Edge::either).empty());
     EXPECT_EQ(crossings(wave, 0.25, Edge::either).size(), 3u);
 }
-
-TEST(Wave, SimplifyKeepsTheCorners)
-{
-    // a trapezoid sampled every 1 ps: low to 10 ps, ramp to 20 ps, high to 40 ps
-    Wave wave;
-    for (int i = 0; i <= 40; ++i) {
-        wave.t.push_back(i * 1e-12);
-        wave.v.push_back(i < 10 ? 0.0 : (i < 20 ? 0.07 * (i - 10) : 0.7));
-    }
-    const Wave corners = simplify(wave, 1e-3);
-    ASSERT_EQ(corners.t.size(), 4u);
-    EXPECT_DOUBLE_EQ(corners.t[1], 10e-12);
-    EXPECT_DOUBLE_EQ(corners.t[2], 20e-12);
-    EXPECT_DOUBLE_EQ(corners.v[3], 0.7);
-    for (int i = 0; i <= 40; ++i)
-        EXPECT_NEAR(value_at(corners, wave.t[i]), wave.v[i], 1e-3) << i;
-
-    // a bend of 5 mV survives a 1 mV tolerance and goes at 10 mV
-    wave.v[30] += 5e-3;
-    EXPECT_EQ(simplify(wave, 1e-3).t.size(), 7u);
-    EXPECT_EQ(simplify(wave, 10e-3).t.size(), 4u);
-}
-
-TEST(Wave, SimplifyRefusesABadWave)
-{
-    EXPECT_THROW(simplify(Wave{{0.0}, {1.0}}, 1e-3), std::runtime_error);
-    EXPECT_THROW(simplify(Wave{{0.0, 1.0}, {1.0}}, 1e-3), std::runtime_error);
-    EXPECT_THROW(simplify(Wave{{0.0, 1.0}, {1.0, 2.0}}, -1.0), std::runtime_error);
-}

@@ -35,10 +35,6 @@ std::vector<double> values_at(const Wave& wave, const std::vector<double>& times
 // p - n on the time points of p
 Wave difference(const Wave& p, const Wave& n);
 
-// The fewest points, first and last kept, whose straight lines stay within tolerance
-// of every point of the wave. Throws on a ragged or too short wave.
-Wave simplify(const Wave& wave, double tolerance);
-
 // interpolated times where the wave passes level
 std::vector<double> crossings(const Wave& wave, double level, Edge edge);
 
