@@ -46,10 +46,12 @@ constexpr double phase_fraction = 0.5;
 // specification's smallest eye on transistors
 constexpr double margin_level_mv = 45.0;
 
-// lane timing: reset release, start of the compared window, end of the run
+// Lane timing: reset release, start of the compared window, end of the run. The die supply
+// stays within 0.7 mV from 2.5 ns on (tt), and 8.5 ns holds at least 16 words of both banks,
+// 128 symbols, whatever the phase of the 2 GHz clocks.
 constexpr double reset_release = 0.5e-9;
-constexpr double compare_start = 3.5e-9;
-constexpr double lane_stop = 12.6e-9;
+constexpr double compare_start = 2.5e-9;
+constexpr double lane_stop = 11.0e-9;
 
 struct Chain {
     double common_mode = 0.0;
