@@ -235,7 +235,7 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
                                 const std::array<Ramp, 6>& ramps, int decisions,
                                 const std::string& name)
 {
-    const double start = 0.25e-9, stop = start + decisions * clock_period, hold = 100e-12;
+    const double start = 0.15e-9, stop = start + decisions * clock_period, hold = 100e-12;
 
     // Each side follows the common mode until it would pass 20 mV below vdd, and is held
     // there while the other side goes on, as the CTLE's own outputs saturate.
