@@ -55,7 +55,7 @@ Reference reference()
     const Compression compression = linear_compression(1.0);
     const auto eyes = link_eye(response, compression, prbs7_pam4(), ref.setup.link.volts_per_level,
                                tx_timing);
-    const PhasePick pick = pick_phase(eye_min_mv(eyes));
+    const EyeRegion pick = pick_phase(eye_min_mv(eyes));
     const auto& means = eyes[pick.index].mean_mv;
     ref.mean_mv = means;
     for (int k = 0; k < 3; ++k)
