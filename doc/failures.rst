@@ -148,6 +148,24 @@ Jitter average wrong for wide jitter
    A 7-point Gauss-Hermite average over jitter failed when the jitter spread far exceeds the
    noise. Fix: an analytic convolution along the quantile line.
 
+Absorbed mass went negative
+   The mirrored ghost cell at an absorbing level let the limited slope push the face value below
+   zero, and outward drift then returned probability, so absorbed totals reached -4.5e-31. Fix:
+   the face value at each absorbing level is clamped at zero.
+
+Swapped-clock test could never fail
+   The test's sweep was named "swapped", so every error message contained the word it looked for.
+   Fix: a neutral name, and the test checks the fit's exact message.
+
+Courant number up to 1 accepted
+   Positivity of the forward Euler step needs a Courant number of at most 0.5, but up to 1 was
+   accepted. Fix: the solver refuses more than 0.5.
+
+Unresolved floor beyond the table
+   Beyond the table's input axis the unresolved probability was held at its end value, which left
+   about 2e-9 coin-flip decisions at any input in the link simulator. Fix: beyond the axis it falls
+   geometrically by the ratio of the last two points.
+
 Channel and benches
 -------------------
 
@@ -181,6 +199,23 @@ Transient stalled at ff_cold
    With trapezoidal integration the transient of every deck with rx_idac and rx_clkbuf stopped
    22.5 ps into the run at ff_cold, with a time step too small at the reference node. Fix: Gear
    integration in the model and lane decks.
+
+Operating point of the clock decks
+   gmin stepping fails on the dividers, and each clock deck spent 35 s of CPU on it before source
+   stepping found the point. Fix: ``gminsteps=0 noopiter``, so the operating point goes straight to
+   source stepping, 1 s to 4 s at every corner.
+
+Symmetric switch clocks moved the DAC trip points
+   Switch clocks with symmetric ideal edges in the DAC characterisation moved the full-scale trip
+   points by 20 mV, because the trip depends on the clock buffer's edge shape (rise 9.6 ps, fall
+   7.0 ps at tt). Replaying the measured waveforms as a 1 ps PWL made the run four times slower,
+   because every PWL point is a breakpoint. Fix: a pulse source per switch clock fitted to the
+   clock run's own edges at the slicer pins, within 8 mV of the clock buffer at full scale and 3 mV
+   elsewhere (tt).
+
+Longer time step aborts
+   A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
+   Fix: the decks keep a 2 ps maximum step.
 
 Logic
 -----

@@ -17,11 +17,13 @@
 #include "jelvar/latch_sweep.hpp"
 #include "jelvar/latch_table.hpp"
 #include "jelvar/link.hpp"
+#include "jelvar/linksim.hpp"
 #include "jelvar/measure.hpp"
 #include "jelvar/phase.hpp"
 #include "jelvar/prbs.hpp"
 #include "jelvar/pwl.hpp"
 #include "jelvar/wave.hpp"
+#include "logic_link.hpp"
 
 using namespace jelvar;
 
@@ -66,7 +68,7 @@ struct Choice {
     double clock_delay_s = 0.0;
     double eye_min_mv = 0.0;
     PhaseMargins margins_ui;
-    std::array<int, 6> codes{};
+    std::array<int, 6> codes{};  // halfway between the model's level means
 };
 
 std::string path(const Corner& corner, const std::string& name)
@@ -388,7 +390,34 @@ struct Model {
     Choice choice;
     double noise_in = 0.0;
     double margin_1e12_mv = 0.0;
+    TrainingResult training;
 };
+
+// The logic trains the slice from reset on the link model: PRBS13Q from the transmitter,
+// the corner's chain at the chosen boost and phase, and every decision drawn from the
+// corner's latch tables with the measured noise. The noise is all in the tables, so none
+// is added ahead of the slicers.
+TrainingResult train(const Corner& corner, const Model& model, const LatchTable& latch)
+{
+    TrainingSetup setup;
+    setup.response.assign(model.chain.response.begin(), model.chain.response.end());
+    setup.compression.assign(boost_codes, model.chain.compression);
+    setup.boost = model.choice.boost;
+    setup.link.phase_index = model.choice.phase_index;
+    setup.link.timing = tx_timing;
+    setup.link.volts_per_level = volts_per_level;
+    setup.link.clock_slew = model.clock.slew;
+    const DacCurve curve{std::vector<int>(dac_probes.begin(), dac_probes.end()),
+                         std::vector<double>(model.dac.trip_mv.begin(), model.dac.trip_mv.end())};
+    setup.link.dac = same_dac(curve);
+    setup.link.seed = 1;
+
+    const TrainingResult result = train_logic(setup, latch);
+    write_trace_csv(path(corner, "training_trace.csv"), result.trace);
+    std::cerr << "training: status " << result.status << " after " << result.symbols
+              << " symbols, " << result.train_time_us << " us\n";
+    return result;
+}
 
 Model run_model(const Corner& corner, const std::vector<int>& pattern)
 {
@@ -402,6 +431,7 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode, model.noise_in);
     model.margin_1e12_mv =
         margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
+    model.training = train(corner, model, latch);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
@@ -420,9 +450,14 @@ void print_model(const Model& model)
               << figure("clock_delay_ps", model.clock.delay * 1e12) << "\n"
               << figure("clock_slew_ps", model.clock.slew * 1e12) << "\n"
               << figure("input_noise_uv", model.noise_in * 1e6) << "\n"
-              << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n";
+              << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n"
+              << figure("train_time_us", model.training.train_time_us) << "\n"
+              << figure("train_status", model.training.status) << "\n"
+              << figure("train_symbols", double(model.training.symbols)) << "\n";
     for (std::size_t k = 0; k < 6; ++k)
-        std::cout << figure("code" + std::to_string(k), model.choice.codes[k]) << "\n";
+        std::cout << figure("target_code" + std::to_string(k), model.choice.codes[k]) << "\n"
+                  << figure("code" + std::to_string(k), model.training.codes[k]) << "\n"
+                  << figure("trip" + std::to_string(k) + "_mv", model.training.trip_mv[k]) << "\n";
 }
 
 // slicer input folded at every sampling edge, +-1 UI, for the eye plot
@@ -492,7 +527,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     fields["CLKDELAY"] = number(choice.clock_delay_s + offset_ui * ui + clock_period);
     fields["TRST"] = number(reset_release);
     fields["TRSTE"] = number(reset_release + 20e-12);
-    fields["CODES"] = code_sources(choice.boost, choice.codes);
+    // the codes that the logic found on the model
+    fields["CODES"] = code_sources(choice.boost, model.training.codes);
     fields["LOADS"] = lane_loads();
     fields["TSTEP"] = "1p";
     fields["TSTOP"] = number(lane_stop);
