@@ -39,7 +39,7 @@ Xdm4 data phb0 phb1 phb2 phb3 qb4 qb5 qb6 qb7 vdd_load 0 rx_demux
 Xdm5 data phb0 phb1 phb2 phb3 qb8 qb9 qb10 qb11 vdd_load 0 rx_demux
 
 * logic clock pin
-.include /opt/pdk/asap7/netlist/asap7sc7p5t_28_R.sp
+.include $PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp
 Xlogic 0 vdd_load clk2g logic_d logic_qn DFFHQNx1_ASAP7_75t_R
 Vlogic logic_d 0 0
 

@@ -267,11 +267,24 @@ if tripfull > 0
   let fullmv = tripfull*1000
   echo "fullscale_mv = $&fullmv"
 end
+* A slicer that never flips leaves its figures unprinted, so their rows fail.
+let missing = 0
+if iflip eq 0
+  echo "slicer_dac: slicers 1, 5 and 6 never flipped in the code ramp"
+  let missing = missing + 1
+end
+if tripfour eq 0
+  echo "slicer_dac: slicer 4 never flipped in the input ramp"
+  let missing = missing + 1
+end
 let stepzero = tripfour/4*1000
-let perua = stepzero/($unit*1e6)
-echo "mv_per_ua = $&perua"
+if tripfour ne 0
+  let perua = stepzero/($unit*1e6)
+  echo "mv_per_ua = $&perua"
+end
 set stepzero = "$&stepzero"
 set iflip = "$&iflip"
+set missing = "$&missing"
 
 * second run, 24 periods: codes next to the one found, on ioffp and on ioffn, input ramped through 133 mV
 let code = floor($iflip/$unit + 0.5)
@@ -329,15 +342,25 @@ foreach s 1 2 3 4 5 6
   end
 end
 
+let missing = $missing
+foreach s 1 2 3 4 5 6
+  if trips[$s] eq 0
+    echo "slicer_dac: slicer $s never flipped in the input ramp through 133 mV"
+    let missing = missing + 1
+  end
+end
+
 * calibration keeps the code whose trip lies nearest the target
 let errorp = min(abs(trips[1]-0.133), min(abs(trips[2]-0.133), abs(trips[3]-0.133)))
 let errorn = min(abs(trips[4]+0.133), min(abs(trips[5]+0.133), abs(trips[6]+0.133)))
 let triperror = max(errorp, errorn)*1000
-echo "trip_error_mv = $&triperror"
 let stepplus = (trips[3]-trips[1])/2*1000
 let stepminus = (trips[4]-trips[6])/2*1000
 let stepmv = max($stepzero, max(stepplus, stepminus))
-echo "step_mv = $&stepmv"
+if missing eq 0
+  echo "trip_error_mv = $&triperror"
+  echo "step_mv = $&stepmv"
+end
 
 rusage totalcputime
 .endc
