@@ -93,7 +93,8 @@ Cwdrain drain vss {0.15f*wire*cspread}
 + code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
 + code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
-+ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5
++ ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd vss
 
 * reference input
 * 8 lvt fins put the diode within 0.1 V of vbp, and the stacks give the mirror enough output
@@ -142,6 +143,12 @@ xbiasc2c2 ibc2c2 vbp vcas vdd vss rx_idac_bias
 xbiasc2c3 ibc2c3 vbp vcas vdd vss rx_idac_bias
 xbiasc2c4 ibc2c4 vbp vcas vdd vss rx_idac_bias
 xbiasc2c5 ibc2c5 vbp vcas vdd vss rx_idac_bias
+xbiassl0 ibsl0 vbp vcas vdd vss rx_idac_bias
+xbiassl1 ibsl1 vbp vcas vdd vss rx_idac_bias
+xbiassl2 ibsl2 vbp vcas vdd vss rx_idac_bias
+xbiassl3 ibsl3 vbp vcas vdd vss rx_idac_bias
+xbiassl4 ibsl4 vbp vcas vdd vss rx_idac_bias
+xbiassl5 ibsl5 vbp vcas vdd vss rx_idac_bias
 
 * wire load
 Cwvbp vbp vss {0.15f*wire*cspread}

@@ -23,28 +23,29 @@ xidac iref
 + code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
 + code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
-+ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss rx_idac
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5
++ ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd vss rx_idac
 
 * clocks
 xclk ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibclk vdd vss rx_clkbuf
 
 * slicers, converters and demultiplexers; slicer 0 lower, 1 middle, 2 upper threshold
-xsl0 sinp sinn cka_b cka ioffp0 ioffn0 so0p so0n vdd vss rx_slicer
+xsl0 sinp sinn cka_b cka ioffp0 ioffn0 ibsl0 so0p so0n vdd vss rx_slicer
 xc2c0 so0p so0n d0 ibc2c0 vdd vss rx_cml2cmos
 xdmx0 d0 pha0 pha1 pha2 pha3 da0 da1 da2 da3 vdd vss rx_demux
-xsl1 sinp sinn cka_b cka ioffp1 ioffn1 so1p so1n vdd vss rx_slicer
+xsl1 sinp sinn cka_b cka ioffp1 ioffn1 ibsl1 so1p so1n vdd vss rx_slicer
 xc2c1 so1p so1n d1 ibc2c1 vdd vss rx_cml2cmos
 xdmx1 d1 pha0 pha1 pha2 pha3 da4 da5 da6 da7 vdd vss rx_demux
-xsl2 sinp sinn cka_b cka ioffp2 ioffn2 so2p so2n vdd vss rx_slicer
+xsl2 sinp sinn cka_b cka ioffp2 ioffn2 ibsl2 so2p so2n vdd vss rx_slicer
 xc2c2 so2p so2n d2 ibc2c2 vdd vss rx_cml2cmos
 xdmx2 d2 pha0 pha1 pha2 pha3 da8 da9 da10 da11 vdd vss rx_demux
-xsl3 sinp sinn ckb_b ckb ioffp3 ioffn3 so3p so3n vdd vss rx_slicer
+xsl3 sinp sinn ckb_b ckb ioffp3 ioffn3 ibsl3 so3p so3n vdd vss rx_slicer
 xc2c3 so3p so3n d3 ibc2c3 vdd vss rx_cml2cmos
 xdmx3 d3 phb0 phb1 phb2 phb3 db0 db1 db2 db3 vdd vss rx_demux
-xsl4 sinp sinn ckb_b ckb ioffp4 ioffn4 so4p so4n vdd vss rx_slicer
+xsl4 sinp sinn ckb_b ckb ioffp4 ioffn4 ibsl4 so4p so4n vdd vss rx_slicer
 xc2c4 so4p so4n d4 ibc2c4 vdd vss rx_cml2cmos
 xdmx4 d4 phb0 phb1 phb2 phb3 db4 db5 db6 db7 vdd vss rx_demux
-xsl5 sinp sinn ckb_b ckb ioffp5 ioffn5 so5p so5n vdd vss rx_slicer
+xsl5 sinp sinn ckb_b ckb ioffp5 ioffn5 ibsl5 so5p so5n vdd vss rx_slicer
 xc2c5 so5p so5n d5 ibc2c5 vdd vss rx_cml2cmos
 xdmx5 d5 phb0 phb1 phb2 phb3 db8 db9 db10 db11 vdd vss rx_demux
 
@@ -77,36 +78,42 @@ cw_clk2g clk2g vss {1f*wire*cspread}
 cw_ioffp0 ioffp0 vss {1f*wire*cspread}
 cw_ioffn0 ioffn0 vss {1f*wire*cspread}
 cw_ibc2c0 ibc2c0 vss {1f*wire*cspread}
+cw_ibsl0 ibsl0 vss {1f*wire*cspread}
 cw_so0p so0p vss {1f*wire*cspread}
 cw_so0n so0n vss {1f*wire*cspread}
 cw_d0 d0 vss {1f*wire*cspread}
 cw_ioffp1 ioffp1 vss {1f*wire*cspread}
 cw_ioffn1 ioffn1 vss {1f*wire*cspread}
 cw_ibc2c1 ibc2c1 vss {1f*wire*cspread}
+cw_ibsl1 ibsl1 vss {1f*wire*cspread}
 cw_so1p so1p vss {1f*wire*cspread}
 cw_so1n so1n vss {1f*wire*cspread}
 cw_d1 d1 vss {1f*wire*cspread}
 cw_ioffp2 ioffp2 vss {1f*wire*cspread}
 cw_ioffn2 ioffn2 vss {1f*wire*cspread}
 cw_ibc2c2 ibc2c2 vss {1f*wire*cspread}
+cw_ibsl2 ibsl2 vss {1f*wire*cspread}
 cw_so2p so2p vss {1f*wire*cspread}
 cw_so2n so2n vss {1f*wire*cspread}
 cw_d2 d2 vss {1f*wire*cspread}
 cw_ioffp3 ioffp3 vss {1f*wire*cspread}
 cw_ioffn3 ioffn3 vss {1f*wire*cspread}
 cw_ibc2c3 ibc2c3 vss {1f*wire*cspread}
+cw_ibsl3 ibsl3 vss {1f*wire*cspread}
 cw_so3p so3p vss {1f*wire*cspread}
 cw_so3n so3n vss {1f*wire*cspread}
 cw_d3 d3 vss {1f*wire*cspread}
 cw_ioffp4 ioffp4 vss {1f*wire*cspread}
 cw_ioffn4 ioffn4 vss {1f*wire*cspread}
 cw_ibc2c4 ibc2c4 vss {1f*wire*cspread}
+cw_ibsl4 ibsl4 vss {1f*wire*cspread}
 cw_so4p so4p vss {1f*wire*cspread}
 cw_so4n so4n vss {1f*wire*cspread}
 cw_d4 d4 vss {1f*wire*cspread}
 cw_ioffp5 ioffp5 vss {1f*wire*cspread}
 cw_ioffn5 ioffn5 vss {1f*wire*cspread}
 cw_ibc2c5 ibc2c5 vss {1f*wire*cspread}
+cw_ibsl5 ibsl5 vss {1f*wire*cspread}
 cw_so5p so5p vss {1f*wire*cspread}
 cw_so5n so5n vss {1f*wire*cspread}
 cw_d5 d5 vss {1f*wire*cspread}

@@ -1,14 +1,26 @@
 * rx_slicer: master-slave CML latch pair with its offset current injected in track
 
+* bias reference, the gate line of every current source in the slicer
+* The resistor puts the diode's drain 0.15 V below its gate, so the reference runs near the
+* V_DS of the sources (0.12 V to 0.25 V) and not at a full V_GS, where DIBL would set every
+* source 5 to 15 % low.
+.subckt rx_slicer_bias bias vss
+Rshift bias biasdrain {3k*rspread}
+Nreference biasdrain bias vss vss nmos_lvt l=20n nfin=20 ; 2.5 uA a fin, the density of every source
+Cbias bias vss {100f*cspread} ; holds the line against the steps on the sources' drains
+Cwbiasdrain biasdrain vss {0.15f*wire*cspread}
+.ends rx_slicer_bias
+
 * master latch, track and regeneration pairs each switched to ground
-.subckt rx_slicer_latch inp inn ckt ckr outp outn tail vdd vss
+.subckt rx_slicer_latch inp inn ckt ckr outp outn tail bias vdd vss
 
 * loads
-Rloadp outp vdd {1000*rspread} ; 0.39 V of hold swing from 0.39 mA at tt
+Rloadp outp vdd {1000*rspread} ; 0.36 V of hold swing from 7.2 times the reference
 Rloadn outn vdd {1000*rspread}
 
 * track pair
 * The offset range needs the pair linear to 300 mV, so it is degenerated rather than small.
+* Its current is set by the input common mode over the degeneration, which scales with the loads.
 Ntrackp outn inp sourcep vss nmos_slvt l=20n nfin=32 ; 7 uA a fin, slvt keeps it on at a 0.40 V input
 Ntrackn outp inn sourcen vss nmos_slvt l=20n nfin=32
 Rdegenp sourcep tail {500*rspread} ; 110 mV across it, 60 to 66 % of the pair current switched at 300 mV
@@ -16,18 +28,21 @@ Rdegenn sourcen tail {500*rspread}
 Nswitcht tail ckt vss vss nmos_lvt l=20n nfin=60 ; 0.44 mA with 40 mV across it at tt
 
 * regeneration pair
-Nregenp outp outn regen vss nmos_lvt l=20n nfin=64 ; gm/ID near 18 at balance at tt, loop gain 2.5 at ss_hot
-Nregenn outn outp regen vss nmos_lvt l=20n nfin=64
-Nswitchr regen ckr vss vss nmos_lvt l=20n nfin=12 ; limits the hold current to about 0.39 mA at tt
+* The hold current comes from the reference, so I*R and the loop gain hold over every corner.
+Nregenp outp outn regen vss nmos_slvt l=20n nfin=64 ; slvt lifts the regeneration node to make room for the source
+Nregenn outn outp regen vss nmos_slvt l=20n nfin=64
+Nswitchr regen ckr regensource vss nmos_lvt l=20n nfin=24 ; 0.1 V at ss, leaves 0.14 V for the source
+Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144 ; 7.2 times the reference
 
 * wire load
 Cwsourcep sourcep vss {0.15f*wire*cspread}
 Cwsourcen sourcen vss {0.15f*wire*cspread}
 Cwregen regen vss {0.15f*wire*cspread}
+Cwregensource regensource vss {0.15f*wire*cspread}
 .ends rx_slicer_latch
 
 * slave latch
-.subckt rx_slicer_slave inp inn ckt ckr outp outn tail vdd vss
+.subckt rx_slicer_slave inp inn ckt ckr outp outn tail bias vdd vss
 
 * loads
 Rloadp outp vdd {1000*rspread} ; as in the master
@@ -38,26 +53,34 @@ Ntrackp outn inp tail vss nmos_slvt l=20n nfin=8 ; the master swings fully, 8 fi
 Ntrackn outp inn tail vss nmos_slvt l=20n nfin=8
 * The cross capacitors cancel the track pair's Miller charge, which otherwise kicks the master
 * towards the last decision just as it starts to regenerate. Each is the overlap charge of a
-* 4-fin dummy, half the pair's size as two overlaps face the gate (0.09 fF at tt). A dummy
-* transistor with drain and source tied stalls the transient at ff_cold, hence capacitors.
+* 4-fin device, half the pair's size as two overlaps face the gate (0.09 fF at tt).
 Cneutralp outp inp {0.09f*cspread}
 Cneutraln outn inn {0.09f*cspread}
-Nswitcht tail ckt vss vss nmos_lvt l=20n nfin=30 ; the slave needs no linear range, half the master's
+Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=20
+Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=120 ; 6 times the reference
 
 * regeneration pair
-Nregenp outp outn regen vss nmos_lvt l=20n nfin=64 ; as in the master
-Nregenn outn outp regen vss nmos_lvt l=20n nfin=64
-Nswitchr regen ckr vss vss nmos_lvt l=20n nfin=12
+Nregenp outp outn regen vss nmos_slvt l=20n nfin=64 ; as in the master
+Nregenn outn outp regen vss nmos_slvt l=20n nfin=64
+Nswitchr regen ckr regensource vss nmos_lvt l=20n nfin=24
+Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144
+* When the regeneration switch opens, the regeneration node floats up and its step reaches the
+* high output through the on device's gate capacitance, 20 mV above vdd. 6 fF slows the step
+* and keeps the output within 10 mV of vdd.
+Chandover regen vss {6f*cspread}
 
 * wire load
+Cwtailsource tailsource vss {0.15f*wire*cspread}
 Cwregen regen vss {0.15f*wire*cspread}
+Cwregensource regensource vss {0.15f*wire*cspread}
 .ends rx_slicer_slave
 
-.subckt rx_slicer inp inn ckt ckr ioffp ioffn outp outn vdd vss
+.subckt rx_slicer inp inn ckt ckr ioffp ioffn ibias outp outn vdd vss
 
-* latches
-xmaster inp inn ckt ckr masterp mastern mastertail vdd vss rx_slicer_latch
-xslave masterp mastern ckr ckt outp outn slavetail vdd vss rx_slicer_slave
+* bias and latches
+xbias ibias vss rx_slicer_bias
+xmaster inp inn ckt ckr masterp mastern mastertail ibias vdd vss rx_slicer_latch
+xslave masterp mastern ckr ckt outp outn slavetail ibias vdd vss rx_slicer_slave
 
 * offset mirrors
 * The outputs return through the master's track switch, so the offset current stops in hold.

@@ -2,17 +2,29 @@
 
 Vload vdd_load 0 PWL(0 0 20p {vdd})
 
-* slicers at the input common mode with 20 mV of input, offset currents off
+* slicers at the input common mode with 20 mV of input, offset currents off, biases from current sources
 Vsinp sinp_src 0 0.46
 Vsinn sinn_src 0 0.44
 Rsinp sinp_src sinp 1k
 Rsinn sinn_src sinn 1k
-Xsl0 sinp sinn cka_b cka 0 0 so0p so0n vdd_load 0 rx_slicer
-Xsl1 sinp sinn cka_b cka 0 0 so1p so1n vdd_load 0 rx_slicer
-Xsl2 sinp sinn cka_b cka 0 0 so2p so2n vdd_load 0 rx_slicer
-Xsl3 sinp sinn ckb_b ckb 0 0 so3p so3n vdd_load 0 rx_slicer
-Xsl4 sinp sinn ckb_b ckb 0 0 so4p so4n vdd_load 0 rx_slicer
-Xsl5 sinp sinn ckb_b ckb 0 0 so5p so5n vdd_load 0 rx_slicer
+Xsl0 sinp sinn cka_b cka 0 0 slb0 so0p so0n vdd_load 0 rx_slicer
+Xsl1 sinp sinn cka_b cka 0 0 slb1 so1p so1n vdd_load 0 rx_slicer
+Xsl2 sinp sinn cka_b cka 0 0 slb2 so2p so2n vdd_load 0 rx_slicer
+Xsl3 sinp sinn ckb_b ckb 0 0 slb3 so3p so3n vdd_load 0 rx_slicer
+Xsl4 sinp sinn ckb_b ckb 0 0 slb4 so4p so4n vdd_load 0 rx_slicer
+Xsl5 sinp sinn ckb_b ckb 0 0 slb5 so5p so5n vdd_load 0 rx_slicer
+Islb0 0 slb0 {50u/rspread}
+Rslb0 slb0 0 1Meg
+Islb1 0 slb1 {50u/rspread}
+Rslb1 slb1 0 1Meg
+Islb2 0 slb2 {50u/rspread}
+Rslb2 slb2 0 1Meg
+Islb3 0 slb3 {50u/rspread}
+Rslb3 slb3 0 1Meg
+Islb4 0 slb4 {50u/rspread}
+Rslb4 slb4 0 1Meg
+Islb5 0 slb5 {50u/rspread}
+Rslb5 slb5 0 1Meg
 
 * rx_cml2cmos inputs, 1.5 fF a side, and the wire
 Cso0p so0p 0 {1.5f+1f*wire*cspread}

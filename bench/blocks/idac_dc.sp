@@ -87,7 +87,8 @@ xdut iref
 + code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
 + code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
-+ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd vss rx_idac
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5
++ ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd vss rx_idac
 Vss vss 0 0
 
 * offset loads, NMOS diodes like the slicer's (8 lvt fins), DAC 0 through ammeters
@@ -115,6 +116,12 @@ Vbc2c2 ibc2c2 0 0.3
 Vbc2c3 ibc2c3 0 0.3
 Vbc2c4 ibc2c4 0 0.3
 Vbc2c5 ibc2c5 0 0.3
+Vbsl0 ibsl0 0 0.3
+Vbsl1 ibsl1 0 0.3
+Vbsl2 ibsl2 0 0.3
+Vbsl3 ibsl3 0 0.3
+Vbsl4 ibsl4 0 0.3
+Vbsl5 ibsl5 0 0.3
 
 * wire load on the ports
 Cwiref iref 0 {1f*wire*cspread}
@@ -195,6 +202,30 @@ let error = abs(i(vbc2c5)/$reference - 1)
 if error gt worst
   let worst = error
 end
+let error = abs(i(vbsl0)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl1)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl2)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl3)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl4)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl5)/$reference - 1)
+if error gt worst
+  let worst = error
+end
 set biaserr = "$&worst"
 let ctle = i(vbctle)
 set ctlelow = "$&ctle"
@@ -208,6 +239,12 @@ alter vbc2c2 dc = 0.45
 alter vbc2c3 dc = 0.45
 alter vbc2c4 dc = 0.45
 alter vbc2c5 dc = 0.45
+alter vbsl0 dc = 0.45
+alter vbsl1 dc = 0.45
+alter vbsl2 dc = 0.45
+alter vbsl3 dc = 0.45
+alter vbsl4 dc = 0.45
+alter vbsl5 dc = 0.45
 op
 let worst = $biaserr
 let error = abs(i(vbctle)/$reference - 1)
@@ -239,6 +276,30 @@ if error gt worst
   let worst = error
 end
 let error = abs(i(vbc2c5)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl0)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl1)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl2)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl3)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl4)/$reference - 1)
+if error gt worst
+  let worst = error
+end
+let error = abs(i(vbsl5)/$reference - 1)
 if error gt worst
   let worst = error
 end

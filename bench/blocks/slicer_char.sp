@@ -17,8 +17,10 @@ Rckt ckts ckti 50
 Rckr ckrs ckri 50
 xdrivet ckti ckt vddck vss slicer_char_driver
 xdriver ckri ckr vddck vss slicer_char_driver
-xdut inp inn ckt ckr ioffp ioffn outp outn vdd vss rx_slicer
-* rx_cml2cmos bias from a current source, rx_idac is not in this testbench
+xdut inp inn ckt ckr ioffp ioffn slbias outp outn vdd vss rx_slicer
+* slicer and rx_cml2cmos biases from current sources, rx_idac is not in this testbench
+Islbias vss slbias {50u/rspread}
+Rslbias slbias vss 1Meg
 Ibias vss ibias {50u/rspread}
 Rbias ibias vss 1Meg
 xloadp outp outn qp ibias vddload vss rx_cml2cmos
@@ -29,6 +31,7 @@ Cckt ckt vss {1f*wire*cspread}
 Cckr ckr vss {1f*wire*cspread}
 Cioffp ioffp vss {1f*wire*cspread}
 Cioffn ioffn vss {1f*wire*cspread}
+Cslbias slbias vss {1f*wire*cspread}
 Coutp outp vss {1f*wire*cspread}
 Coutn outn vss {1f*wire*cspread}
 Cqp qp vss {1f*wire*cspread}
@@ -81,13 +84,16 @@ Vlcm lcm 0 {cm}
 Rlinp lcm linp 50
 Rlinn lcm linn 50
 Rhigh vddd lhigh 1k
-xon linp linn llow lhigh onp onn ontail vddd 0 rx_slicer_latch
-xoff linp linn llow llow offp offn offtail vddd 0 rx_slicer_latch
+Ilbias 0 lbias {50u/rspread}
+Rlbias lbias 0 1Meg
+xlbias lbias 0 rx_slicer_bias
+xon linp linn llow lhigh onp onn ontail lbias vddd 0 rx_slicer_latch
+xoff linp linn llow llow offp offn offtail lbias vddd 0 rx_slicer_latch
 Rtlow llow 0 1k
 Ion onn onp dc 0 ac 1u
 Ioff offn offp dc 0 ac 1u
-xslon linp linn llow lhigh sonp sonn sontail vddd 0 rx_slicer_slave
-xsloff linp linn llow llow soffp soffn sofftail vddd 0 rx_slicer_slave
+xslon linp linn llow lhigh sonp sonn sontail lbias vddd 0 rx_slicer_slave
+xsloff linp linn llow llow soffp soffn sofftail lbias vddd 0 rx_slicer_slave
 Ison sonn sonp dc 0 ac 1u
 Isoff soffn soffp dc 0 ac 1u
 

@@ -25,7 +25,9 @@ xdrivet ckti ckt vddck vss slicer_dac_driver
 xdriver ckri ckr vddck vss slicer_dac_driver
 xsourcep ioffp codep vdd vss slicer_dac_source
 xsourcen ioffn coden vdd vss slicer_dac_source
-xdut inp inn ckt ckr ioffp ioffn outp outn vdd vss rx_slicer
+xdut inp inn ckt ckr ioffp ioffn slbias outp outn vdd vss rx_slicer
+Islbias vss slbias {50u/rspread}
+Rslbias slbias vss 1Meg
 Ibias vss ibias {50u/rspread}
 Rbias ibias vss 1Meg
 xloadp outp outn qp ibias vddload vss rx_cml2cmos
@@ -36,6 +38,7 @@ Cckt ckt vss {1f*wire*cspread}
 Cckr ckr vss {1f*wire*cspread}
 Cioffp ioffp vss {1f*wire*cspread}
 Cioffn ioffn vss {1f*wire*cspread}
+Cslbias slbias vss {1f*wire*cspread}
 Coutp outp vss {1f*wire*cspread}
 Coutn outn vss {1f*wire*cspread}
 Cqp qp vss {1f*wire*cspread}
@@ -144,7 +147,7 @@ alter vsd dc=0
 
 * first run, 32 periods from 0.2 ns, 125 ps each
 * 1, 5 and 6: +133 mV, ioffp ramped over 0.6 to 1.0, 1.0 to 1.4 and 1.4 to 1.8 times the static guess
-* 2: full scale on ioffp, input ramped from 250 to 490 mV
+* 2: full scale on ioffp, input ramped from 250 to 570 mV
 * 3: full scale on ioffp, input +400 mV and 0 in turn
 * 4: four codes on ioffp, input ramped from 0 to 8 mV
 let istart = 0.6*$istatic
@@ -165,8 +168,8 @@ alter @vn5[pwl] = [ 0 0.0665 1n 0.0665 ]
 alter @vp6[pwl] = [ 0 -0.0665 1n -0.0665 ]
 alter @vn6[pwl] = [ 0 0.0665 1n 0.0665 ]
 alter ip2 dc=$fullscale
-alter @vp2[pwl] = [ 0 -0.125 200p -0.125 4.2n -0.245 ]
-alter @vn2[pwl] = [ 0 0.125 200p 0.125 4.2n 0.245 ]
+alter @vp2[pwl] = [ 0 -0.125 200p -0.125 4.2n -0.285 ]
+alter @vn2[pwl] = [ 0 0.125 200p 0.125 4.2n 0.285 ]
 alter ip3 dc=$fullscale
 alter @vp3[pulse] = [ 0 -0.2 115p 12.5p 12.5p 112.5p 250p ]
 alter @vn3[pulse] = [ 0 0.2 115p 12.5p 12.5p 112.5p 250p ]
@@ -224,7 +227,7 @@ end
 echo "hold_min_v = $&holdmin"
 
 * first period that reads 0 on slicers 1, 5 or 6, and 1 on slicers 2 and 4
-* Full scale is the last input read as 0, 8 mV steps, so it errs low.
+* Full scale is the last input read as 0, 10 mV steps, so it errs low.
 let iflip = 0
 let tripfull = 0
 let tripfour = 0

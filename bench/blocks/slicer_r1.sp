@@ -32,9 +32,11 @@ Vdn cmi sn pwl(0 0.1 135p 0.1 147.5p -0.1 260p -0.1 272.5p 1.5m 385p 1.5m 397.5p
 Rp sp inp 50
 Rn sn inn 50
 
-xdut inp inn ckt ckr ioffp ioffn outp outn vdd 0 rx_slicer
+xdut inp inn ckt ckr ioffp ioffn slbias outp outn vdd 0 rx_slicer
 
-* rx_cml2cmos loads, biased from a current source as rx_idac is not in this testbench
+* slicer bias and rx_cml2cmos loads from current sources, as rx_idac is not in this testbench
+Islbias 0 slbias {50u/rspread}
+Rslbias slbias 0 1Meg
 Ibias 0 ibias {50u/rspread}
 Rbias ibias 0 1Meg
 xloadp outp outn qp ibias vddload 0 rx_cml2cmos
@@ -47,6 +49,7 @@ Cckt ckt 0 {1f*wire*cspread}
 Cckr ckr 0 {1f*wire*cspread}
 Cioffp ioffp 0 {1f*wire*cspread}
 Cioffn ioffn 0 {1f*wire*cspread}
+Cslbias slbias 0 {1f*wire*cspread}
 Coutp outp 0 {1f*wire*cspread}
 Coutn outn 0 {1f*wire*cspread}
 Cqp qp 0 {1f*wire*cspread}

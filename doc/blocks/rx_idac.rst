@@ -8,14 +8,14 @@ Reference and bias
 
 iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
 
-Each of the eight bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode.
+Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibsl5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode. The six ibsl outputs feed the slicers' own bias references, whose pins sit at 0.28 V to 0.32 V.
 
 Offset DACs
 -----------
 
 Each DAC is binary weighted from unit fins. Bit j is a source of 2^j fins that is always on, under its own cascode of 2^(j-1) fins (one fin for bits 0 and 1). A bit is switched off by taking its cascode gate from vcas to vdd, so the source itself never changes state and its drain is never left floating. The cascodes of all eight bits meet at one node, and two PMOS switches (slvt, 64 fins) steer that node to ioffp when the sign is 0 or to ioffn when it is 1. The other pin then carries only leakage, at most 6 nA at ss_hot.
 
-Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB. Note that the upper bits are built from unit fins but are binary weighted, not thermometer coded. With per-device mismatch the major carries (127 to 128 in particular) are therefore not guaranteed monotonic, and the offset bench must measure each bit's current on transistors before the model calibrates (R3). We chose binary weighting because every instance is evaluated at every time step of the lane. A thermometer upper segment with its decoder would have added well over 100 instances per DAC, while the whole block now has 241.
+Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB. Note that the upper bits are built from unit fins but are binary weighted, not thermometer coded. With per-device mismatch the major carries (127 to 128 in particular) are therefore not guaranteed monotonic, and the offset bench must measure each bit's current on transistors before the model calibrates (R3). We chose binary weighting because every instance is evaluated at every time step of the lane. A thermometer upper segment with its decoder would have added well over 100 instances per DAC, while the whole block now has 259.
 
 Headroom sets the compliance. At ss the supply is 0.665 V, so an output at 0.45 V leaves 0.215 V for the source, the cascode and the sign switch. At 105 C a weak-inversion device wants about 4 kT/q (0.13 V) to saturate, so the cascode runs near its knee at the top of the range. Between 0.30 V and 0.45 V a bias output moves by 1.0 % at tt and 2.2 % at ss_hot (schematic, idac_dc below). A DAC output moves a little more, because the sign switch adds 20 mV to 50 mV at full scale.
 
@@ -32,6 +32,7 @@ ioffp{k}, ioffn{k}     out        offset current of slicer k, 0.5 uA/rspread a s
 ibctle                 out        50 uA/rspread into rx_ctle ibias
 ibclk                  out        50 uA/rspread into rx_clkbuf ibias
 ibc2c0..ibc2c5         out        50 uA/rspread into the six rx_cml2cmos ibias pins
+ibsl0..ibsl5           out        50 uA/rspread into the six rx_slicer ibias pins
 vdd, vss               supply
 =====================  =========  ==========================================================
 
@@ -47,13 +48,13 @@ Schematic, ``signoff sim signoff/jelvar.toml idac_dc`` at each corner:
 =======  ========  =============  =======  =========  =========  =================  =================  ===========
 Corner   LSB (uA)  LSB error (%)  FS (uA)  DNL (LSB)  INL (LSB)  Bias, 0.30 V (uA)  Bias, 0.45 V (uA)  Supply (mA)
 =======  ========  =============  =======  =========  =========  =================  =================  ===========
-tt       0.497     1.1            126.8    0.04       1.05       50.35              49.84              1.22
-ss_hot   0.420     4.0            107.0    0.02       4.94       43.96              43.00              1.04
-ss_cold  0.423     3.3            107.8    0.03       1.70       43.05              42.59              1.04
-ff_cold  0.590     0.2            150.5    0.04       0.75       59.63              59.04              1.45
+tt       0.497     1.1            126.8    0.04       1.05       50.35              49.84              1.52
+ss_hot   0.420     4.0            107.0    0.02       4.94       43.96              43.00              1.31
+ss_cold  0.423     3.3            107.8    0.03       1.70       43.05              42.59              1.30
+ff_cold  0.590     0.2            150.5    0.04       0.75       59.63              59.04              1.80
 =======  ========  =============  =======  =========  =========  =================  =================  ===========
 
-Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst bias output is within 2.6 % of iref. The supply current is taken with all six DACs at full scale.
+Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst of the fourteen bias outputs is within 2.6 % of iref. The supply current is taken with all six DACs at full scale and includes the six slicer bias outputs (0.3 mA at tt).
 
 The range and step referred to the slicer input (R10) are taken by the model bench, from the
 slicers' decisions on a slow input ramp at the CTLE's output common mode, with rx_idac, the
@@ -76,9 +77,9 @@ The slicer's offset mirror returns its current through the master's track switch
 Open items
 ----------
 
-The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
+The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). In the slicer, a 12-fin diode with 102-fin outputs (the same fin ratio) cut the full scale in operation to 281 mV at ss_cold (slicer_dac), below the 300 mV of the range row, so the diode stays at 8 fins. The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
 
 Simulation cost
 ---------------
 
-idac_dc takes 5 CPU s to 8 CPU s a corner. The 241 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.
+idac_dc takes about 12 s a corner. The 259 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.
