@@ -201,8 +201,8 @@ Xx3p s3_p s3_n vdd vss rx_clkbuf_inv nf=3 pf=4 ; a tenth of the stage it couples
 Xx3n s3_n s3_p vdd vss rx_clkbuf_inv nf=3 pf=4
 
 * switch-clock drivers
-* cka and ckb carry 126 switch fins (ckr of three slicers), cka_b and ckb_b 216 (ckt)
-Xda s3_n cka vdd vss rx_clkbuf_inv nf=30 pf=36 ; 12.7 ps edges at ss_hot
+* cka and ckb carry 132 switch fins (ckr of three slicers), cka_b and ckb_b 252 (ckt)
+Xda s3_n cka vdd vss rx_clkbuf_inv nf=30 pf=36 ; 13.0 ps edges at ss_hot
 Xdb s3_p ckb vdd vss rx_clkbuf_inv nf=30 pf=36
 Xdab s3_p cka_b vdd vss rx_clkbuf_inv nf=44 pf=52 ; 1.5x for the heavier ckt load
 Xdbb s3_n ckb_b vdd vss rx_clkbuf_inv nf=44 pf=52

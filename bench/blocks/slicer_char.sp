@@ -146,10 +146,10 @@ end
 echo "swing_vppd = $&worstswing"
 echo "delay_ps = $&worstdelay"
 
-* slave outputs above vdd, the charge of the switch hand-over
+* slave outputs above vdd, the charge of the switch hand-over, 0 when they stay below it
 meas tran peakp max v(outpa) from=0.5n to=2n > /dev/null
 meas tran peakn max v(outna) from=0.5n to=2n > /dev/null
-let slavepeak = (max(peakp, peakn) - vddv)*1000
+let slavepeak = max(0, (max(peakp, peakn) - vddv)*1000)
 echo "slave_peak_mv = $&slavepeak"
 
 let outmid = (v(outpa)+v(outna))/2

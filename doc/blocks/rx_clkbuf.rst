@@ -10,7 +10,7 @@ The clock pins are terminated by 50 ohm per side into a centre tap with 500 fF t
 
 Each CML output is AC coupled (10 fF) into an inverter with 50 kohm from its output back to its input. The feedback holds the input at the inverter's own trip point, so the first CMOS stage switches where the CML output crosses its mean, whatever the process or temperature does to the inverter. This is what keeps the duty cycle within half a picosecond without any trimming loop. Two more stages follow, each with a weak cross-coupled inverter pair between the two phases, and four drivers put the clocks on the slicer switches.
 
-The two phases carry different loads. ckr reaches 42 switch fins in each slicer and ckt 72, so cka and ckb have 30n/36p drivers and cka_b and ckb_b 44n/52p. The third stage is p-heavy (14n/28p); its ratio sets the duty cycle, and we chose it so that the error stays below 0.6 ps across the four corners with the real slicers as load.
+The two phases carry different loads. ckr reaches 44 switch fins in each slicer and ckt 84, so cka and ckb have 30n/36p drivers and cka_b and ckb_b 44n/52p. The drivers were sized for the earlier 42 and 72 fins and still meet the edge and duty rows with the present slicers (table below). The third stage is p-heavy (14n/28p); its ratio sets the duty cycle, and we chose it so that the error stays below 0.6 ps across the four corners with the real slicers as load.
 
 Without a clock, the symmetric chain has an operating point with every stage at its trip point, which is metastable and where the dividers see a half-rail clock. Two 10 Mohm resistors pull the two AC-coupled inputs about 2 mV apart, which gives a defined idle state at a cost of about 0.1 ps of duty.
 

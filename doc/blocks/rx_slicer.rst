@@ -124,7 +124,7 @@ tau_ps                    2.76     4.30     3.15     2.13     4.14         2.35 
 aperture_ps               12.1     13.7     13.1     10.6     10.8         14.2         11.2         <= 15
 aperture_raw_ps           15.7     17.0     16.5     14.6     14.7         17.4         15.0
 current_ma                0.701    0.560    0.555    0.876    0.650        0.705        0.831        <= 1.3
-slave_peak_mv             8.95     4.58     16.6     5.41     9.54         5.25         -1.46        <= 10
+slave_peak_mv             8.95     4.58     16.6     5.41     9.54         5.25         0            <= 10
 delay_ps                  14.5     18.4     15.5     12.4     15.7         14.5         15.1
 out_cm_v                  0.553    0.534    0.532    0.576    0.552        0.565        0.522
 clock_rise_ps             9.6      13.3     11.2     7.8      12.7         8.2          9.7
@@ -155,7 +155,7 @@ How the figures are measured:
 - tau_ps: the master's delay to 100 mV for a +1 mV and a +10 mV input, differenced and divided by ln 10.
 - aperture_ps: a ±10 mV input step slides 2.5 ps a period through the ckr edge. The 90 % and 10 % points are the step times at which the master, when a held +8 mV input reaches 100 mV, stands at +100 mV and at -100 mV. The 10 ps 10-90 % edge of the input is taken out in quadrature (aperture_raw_ps keeps it).
 - current_ma: mean supply current over twelve periods with the decision toggling every period. The 50 uA of bias comes from its own source and is not included.
-- slave_peak_mv: the highest of outp and outn above vdd over the same twelve periods.
+- slave_peak_mv: the highest of outp and outn above vdd over the same twelve periods, 0 when both stay below vdd.
 - delay_ps: ckr at vdd/2 to the output crossing, the worse of a rising and a falling output.
 - offphase_pct and memory_errors (slicer_r1): switch currents late in each phase, and eight decisions in the sequence +200, -200, +3, +200, -3, -200, +3, +200, -3 mV.
 - mv_per_ua, step_mv, fullscale_mv, trip_error_mv, hold_min_v (slicer_dac): trip points from decisions, with the slicer clocked, as described under Offset current. mv_per_ua is the trip at four codes over their current. step_mv is the larger of that step and the step near ±133 mV. fullscale_mv is the last input read as 0 in a ramp from 250 mV to 570 mV in 10 mV steps, so it errs low. fullscale_ratio is a DC figure, the offset current at full scale over the track switch current at code 0, with the master held in track and +300 mV at its input.
