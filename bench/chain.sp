@@ -28,19 +28,20 @@ xidac iref
 + code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
 + code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
-+ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd 0 rx_idac
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5
++ ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd 0 rx_idac
 
 * the six slicers as the CTLE's load, masters tracking, each with its converter
 vckt cktsrc 0 {vdd}
 vckr ckrsrc 0 0
 rckt cktsrc ckt 1k
 rckr ckrsrc ckr 1k
-xsl0 sinp sinn ckt ckr ioffp0 ioffn0 so0p so0n vdd 0 rx_slicer
-xsl1 sinp sinn ckt ckr ioffp1 ioffn1 so1p so1n vdd 0 rx_slicer
-xsl2 sinp sinn ckt ckr ioffp2 ioffn2 so2p so2n vdd 0 rx_slicer
-xsl3 sinp sinn ckt ckr ioffp3 ioffn3 so3p so3n vdd 0 rx_slicer
-xsl4 sinp sinn ckt ckr ioffp4 ioffn4 so4p so4n vdd 0 rx_slicer
-xsl5 sinp sinn ckt ckr ioffp5 ioffn5 so5p so5n vdd 0 rx_slicer
+xsl0 sinp sinn ckt ckr ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 rx_slicer
+xsl1 sinp sinn ckt ckr ioffp1 ioffn1 ibsl1 so1p so1n vdd 0 rx_slicer
+xsl2 sinp sinn ckt ckr ioffp2 ioffn2 ibsl2 so2p so2n vdd 0 rx_slicer
+xsl3 sinp sinn ckt ckr ioffp3 ioffn3 ibsl3 so3p so3n vdd 0 rx_slicer
+xsl4 sinp sinn ckt ckr ioffp4 ioffn4 ibsl4 so4p so4n vdd 0 rx_slicer
+xsl5 sinp sinn ckt ckr ioffp5 ioffn5 ibsl5 so5p so5n vdd 0 rx_slicer
 xc2c0 so0p so0n d0 ibc2c0 vdd 0 rx_cml2cmos
 xc2c1 so1p so1n d1 ibc2c1 vdd 0 rx_cml2cmos
 xc2c2 so2p so2n d2 ibc2c2 vdd 0 rx_cml2cmos

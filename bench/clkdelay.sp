@@ -23,17 +23,18 @@ xidac iref
 + code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s
 + code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s
 + ioffp0 ioffn0 ioffp1 ioffn1 ioffp2 ioffn2 ioffp3 ioffn3 ioffp4 ioffn4 ioffp5 ioffn5
-+ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5 vdd 0 rx_idac
++ ibctle ibclk ibc2c0 ibc2c1 ibc2c2 ibc2c3 ibc2c4 ibc2c5
++ ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd 0 rx_idac
 xclk ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibclk vdd 0 rx_clkbuf
 
 * slicers at the common mode as the switch-clock load, demultiplexers as the phase load
 vcm sin 0 @VCM@
-xsl0 sin sin cka_b cka ioffp0 ioffn0 so0p so0n vdd 0 rx_slicer
-xsl1 sin sin cka_b cka ioffp1 ioffn1 so1p so1n vdd 0 rx_slicer
-xsl2 sin sin cka_b cka ioffp2 ioffn2 so2p so2n vdd 0 rx_slicer
-xsl3 sin sin ckb_b ckb ioffp3 ioffn3 so3p so3n vdd 0 rx_slicer
-xsl4 sin sin ckb_b ckb ioffp4 ioffn4 so4p so4n vdd 0 rx_slicer
-xsl5 sin sin ckb_b ckb ioffp5 ioffn5 so5p so5n vdd 0 rx_slicer
+xsl0 sin sin cka_b cka ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 rx_slicer
+xsl1 sin sin cka_b cka ioffp1 ioffn1 ibsl1 so1p so1n vdd 0 rx_slicer
+xsl2 sin sin cka_b cka ioffp2 ioffn2 ibsl2 so2p so2n vdd 0 rx_slicer
+xsl3 sin sin ckb_b ckb ioffp3 ioffn3 ibsl3 so3p so3n vdd 0 rx_slicer
+xsl4 sin sin ckb_b ckb ioffp4 ioffn4 ibsl4 so4p so4n vdd 0 rx_slicer
+xsl5 sin sin ckb_b ckb ioffp5 ioffn5 ibsl5 so5p so5n vdd 0 rx_slicer
 vd d 0 0
 xdmx0 d pha0 pha1 pha2 pha3 qa00 qa01 qa02 qa03 vdd 0 rx_demux
 xdmx1 d pha0 pha1 pha2 pha3 qa10 qa11 qa12 qa13 vdd 0 rx_demux

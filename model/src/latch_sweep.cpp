@@ -12,7 +12,7 @@
 
 namespace jelvar {
 
-const std::vector<std::string> latch_ports = {"inp", "inn", "ckt", "ckr", "outp", "outn", "tail", "vdd", "vss"};
+const std::vector<std::string> latch_ports = {"inp", "inn", "ckt", "ckr", "outp", "outn", "tail", "bias", "vdd", "vss"};
 
 namespace {
 
@@ -131,7 +131,7 @@ std::vector<std::vector<std::string>> master_loads(const std::string& path)
     std::vector<std::pair<std::string, std::string>> roles;  // net, role
     for (const auto& words : body) {
         const std::string cell = lower(words.back());
-        if (lower(words[0])[0] != 'x' || words.size() != 11) continue;
+        if (lower(words[0])[0] != 'x' || words.size() != 12) continue;
         if (cell == "rx_slicer_latch") {
             roles.push_back({lower(words[5]), "p"});
             roles.push_back({lower(words[6]), "n"});
@@ -433,7 +433,11 @@ std::string latch_sweep_deck(const std::string& header, const std::string& netli
     deck << "vfp vdd opp dc " << number(start[2] - 0.5 * start[1]) << " ac 0.5 180 "
          << pwl([&](const auto& w) { return w[2] - 0.5 * w[1]; }) << "\n";
     deck << "vfn vdd opn dc " << number(start[2] + 0.5 * start[1]) << " ac 0.5 0 "
-         << pwl([&](const auto& w) { return w[2] + 0.5 * w[1]; }) << "\n\n";
+         << pwl([&](const auto& w) { return w[2] + 0.5 * w[1]; }) << "\n";
+
+    // the slicer's own bias reference, fed as rx_idac feeds it
+    deck << "ibias vdd bias dc {50u/rspread}\n";
+    deck << "xbias bias 0 rx_slicer_bias\n\n";
 
     // One master per branch and gate level, each loaded by the slave and by the other
     // elements of rx_slicer on its nets, with the offset mirror at code zero (gate grounded).
@@ -443,9 +447,9 @@ std::string latch_sweep_deck(const std::string& header, const std::string& netli
         deck << "v" << id << "p opp " << id << "p dc 0\n";
         deck << "v" << id << "n opn " << id << "n dc 0\n";
         deck << "xm" << id << " inp inn " << ckt << ' ' << ckr << ' ' << id << "p " << id << "n " << id
-             << "tail vdd 0 rx_slicer_latch\n";
+             << "tail bias vdd 0 rx_slicer_latch\n";
         deck << "xs" << id << ' ' << id << "p " << id << "n " << ckr << ' ' << ckt << ' ' << id << "sp " << id
-             << "sn " << id << "stail vdd 0 rx_slicer_slave\n";
+             << "sn " << id << "stail bias vdd 0 rx_slicer_slave\n";
         write_loads(deck, loads, id, "");
     };
     for (int k = 0; k < levels; ++k) {
@@ -498,8 +502,9 @@ std::string latch_sweep_deck(const std::string& header, const std::string& netli
           "vinn inn 0 dc " + number(plan.vcm_in - 0.5 * plan.edge_vin),
           "vckt cktdrive 0 pwl(0 {vdd} " + fall + " {vdd} " + done + " 0)", std::string("rckt cktdrive ckt 50"),
           "vckr ckrdrive 0 pwl(0 0 " + fall + " 0 " + done + " {vdd})", std::string("rckr ckrdrive ckr 50"),
-          std::string("xm inp inn ckt ckr ep en etail vdd 0 rx_slicer_latch"),
-          std::string("xs ep en ckr ckt slavep slaven estail vdd 0 rx_slicer_slave")})
+          std::string("ibias vdd bias dc {50u/rspread}"), std::string("xbias bias 0 rx_slicer_bias"),
+          std::string("xm inp inn ckt ckr ep en etail bias vdd 0 rx_slicer_latch"),
+          std::string("xs ep en ckr ckt slavep slaven estail bias vdd 0 rx_slicer_slave")})
         deck << "circbyline " << line << "\n";
     write_loads(deck, loads, "e", "circbyline ");
     deck << "circbyline .end\n";

@@ -21,10 +21,11 @@ std::string write_netlist(const std::string& name, const std::string& ports)
     const std::filesystem::path path = std::filesystem::temp_directory_path() / name;
     std::ofstream out(path);
     out << "* test netlist\n.subckt rx_slicer_latch " << ports << "\nR1 outp vdd 1k\n.ends rx_slicer_latch\n"
-        << ".subckt rx_slicer_slave inp inn ckt ckr outp outn tail vdd vss\n+ params: w=1\nR1 outp vdd 1k\n.ends\n"
-        << ".subckt rx_slicer inp inn ckt ckr ioffp ioffn outp outn vdd vss\n"
-        << "xmaster inp inn ckt ckr mp mn mtail vdd vss rx_slicer_latch\n"
-        << "xslave mp mn ckr ckt outp outn stail vdd vss rx_slicer_slave\n"
+        << ".subckt rx_slicer_slave inp inn ckt ckr outp outn tail bias vdd vss\n+ params: w=1\nR1 outp vdd 1k\n.ends\n"
+        << ".subckt rx_slicer inp inn ckt ckr ioffp ioffn ibias outp outn vdd vss\n"
+        << "xbias ibias vss rx_slicer_bias\n"
+        << "xmaster inp inn ckt ckr mp mn mtail ibias vdd vss rx_slicer_latch\n"
+        << "xslave mp mn ckr ckt outp outn stail ibias vdd vss rx_slicer_slave\n"
         << "Ndiode ioffp ioffp vss vss nmos_lvt l=20n nfin=8\n"
         << "Noffsetp mp ioffp mtail vss nmos_lvt l=20n nfin=62 ; offset output\n"
         << "Cwmp mp vss {0.15f*wire*cspread}\n.ends rx_slicer\n";
@@ -82,7 +83,7 @@ TEST(LatchFit, MissingSweepFileFails)
 
 TEST(LatchSweep, DeckRunsSingleThreadedAndWritesEveryBlock)
 {
-    const std::string netlist = write_netlist("latch_sweep_good.sp", "inp inn ckt ckr outp outn tail vdd vss");
+    const std::string netlist = write_netlist("latch_sweep_good.sp", "inp inn ckt ckr outp outn tail bias vdd vss");
     const std::string deck = latch_sweep_deck("corner.sp", netlist, "sweep.txt");
     const std::size_t control = deck.find(".control\n");
     ASSERT_NE(control, std::string::npos);
@@ -95,7 +96,8 @@ TEST(LatchSweep, DeckRunsSingleThreadedAndWritesEveryBlock)
     EXPECT_NE(deck.find(".include " + netlist + "\n"), std::string::npos);
     for (const char* text : {"echo block tran >> sweep.txt", "echo block diff >> sweep.txt",
                              "echo block common >> sweep.txt", "echo block edge >> sweep.txt",
-                             "alter @vfn[acphase] = 180", "xmt12 inp inn ckt12 0 ", "xmr12 inp inn 0 ckr12 ",
+                             "alter @vfn[acphase] = 180", "xmt12 inp inn ckt12 0 ", "xmr12 inp inn 0 ckr12 ", "t12tail bias vdd 0 rx_slicer_latch\n",
+                             "xbias bias 0 rx_slicer_bias\n", "circbyline xm inp inn ckt ckr ep en etail bias vdd 0 ",
                              "rx_slicer_slave", "circbyline rckr ckrdrive ckr 50\n", "circbyline .end\n",
                              "Nt3_offsetp t3p 0 t3tail 0 nmos_lvt l=20n nfin=62\n", "Ct3_wmp t3p 0 {0.15f*wire*cspread}\n",
                              "circbyline Ne_offsetp ep 0 etail 0 nmos_lvt"})
@@ -105,7 +107,7 @@ TEST(LatchSweep, DeckRunsSingleThreadedAndWritesEveryBlock)
 
 TEST(LatchSweep, DeckRefusesSwappedClockPorts)
 {
-    const std::string swapped = write_netlist("latch_sweep_swapped.sp", "inp inn ckr ckt outp outn tail vdd vss");
+    const std::string swapped = write_netlist("latch_sweep_swapped.sp", "inp inn ckr ckt outp outn tail bias vdd vss");
     EXPECT_THROW(latch_sweep_deck("corner.sp", swapped, "sweep.txt"), std::runtime_error);
     std::remove(swapped.c_str());
     EXPECT_THROW(latch_sweep_deck("corner.sp", "tests/cases/latch/no_such_netlist.sp", "sweep.txt"), std::runtime_error);
