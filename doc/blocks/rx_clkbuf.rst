@@ -60,13 +60,13 @@ All figures are from the schematic, with both banks' real slicers (inputs at 0.4
 Corner     Delay ps  Edge ps    Duty ps    A-B ps    Low mV    High drop   Current
                      (10-90 %)  (worst)    error               mV          mA
 =========  ========  =========  =========  ========  ========  ==========  =======
-tt         31.8      9.5        0.54       0.13      0.9       2.3         0.88
-ss_cold    38.5      10.5       0.83       0.16      1.0       3.0         0.74
-ss_hot     42.1      12.7       0.46       0.19      1.8       6.9         0.77
-ff_cold    25.6      8.0        0.55       0.12      0.6       1.3         1.06
+tt         31.6      9.7        0.48       0.14      1.0       3.6         0.88
+ss_cold    38.5      10.8       0.74       0.17      1.4       4.0         0.74
+ss_hot     41.9      13.0       0.50       0.20      2.0       9.1         0.77
+ff_cold    25.5      8.1        0.49       0.12      0.7       2.2         1.05
 =========  ========  =========  =========  ========  ========  ==========  =======
 
-The limits are those of the plan for the switch clocks: low level at most 100 mV, high level at least vdd - 100 mV, edges within 15 ps, duty error at most 1.5 ps, and at most 4 mA. The slowest edge is the rise of cka_b and ckb_b at ss_hot.
+The limits are those of the plan for the switch clocks: low level at most 100 mV, high level at least vdd - 100 mV, edges within 15 ps, duty error at most 1.5 ps, and at most 4 mA. The slowest edge is the rise of cka_b and ckb_b at ss_hot. The table was taken with the slicers that draw their hold current from a bias reference (84 switch fins on ckt, 44 on ckr).
 
 The reset test ``signoff sim signoff/jelvar.toml clkbuf_r5`` runs at ss_cold and ff_cold. One transient releases rst_n 16 times, each time 7.8125 ps later within the 125 ps clock period, with 850 ps of running and 143 ps of reset between releases. A release holds when phb0 rises 62.5 ps after pha0 and pha1, pha2 and pha3 rise 125, 250 and 375 ps after pha0, each within 2 ps.
 
@@ -77,7 +77,7 @@ ss_cold    16 of 16        0.50 ps          320 to 437 ps
 ff_cold    16 of 16        0.39 ps          302 to 419 ps
 =========  ==============  ===============  ======================
 
-phb0 followed pha0 by 62.3 ps at ss_cold and 62.4 ps at ff_cold for every release. The start time spans one 125 ps period, as the release point moves through it, and includes the two synchroniser flops, the ring's first step and the phase driver. The run takes about 10 CPU minutes a corner, because the twelve loads are real blocks.
+With the present slicers the run gives 16 of 16 releases at both corners, a worst deviation of 0.50 ps (ss_cold) and 0.39 ps (ff_cold), and pha0 at most 437 ps and 419 ps after rst_n. phb0 followed pha0 by 62.3 ps at ss_cold and 62.4 ps at ff_cold for every release in the earlier run. The start time spans one 125 ps period, as the release point moves through it, and includes the two synchroniser flops, the ring's first step and the phase driver. The run takes 13 to 14 minutes a corner on a shared machine (cpu_s 788 at ff_cold and 849 at ss_cold), because the twelve loads are real blocks, so its time-out is 45 minutes.
 
 Testbench notes
 ---------------
