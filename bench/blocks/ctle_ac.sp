@@ -39,13 +39,15 @@ Vddslice vddslice 0 {vdd}
 Vtrack tracksrc 0 {vdd}
 Rtrack tracksrc track 1k
 Vregen regensrc 0 0
+* the slicers' six bias references in parallel, 50 uA each as rx_idac feeds them
+Islbias vddslice slbias {300u/rspread}
 Rregen regensrc regen 1k
-xslice0 outp outn track regen ioff ioff slice0p slice0n vddslice 0 rx_slicer
-xslice1 outp outn track regen ioff ioff slice1p slice1n vddslice 0 rx_slicer
-xslice2 outp outn track regen ioff ioff slice2p slice2n vddslice 0 rx_slicer
-xslice3 outp outn track regen ioff ioff slice3p slice3n vddslice 0 rx_slicer
-xslice4 outp outn track regen ioff ioff slice4p slice4n vddslice 0 rx_slicer
-xslice5 outp outn track regen ioff ioff slice5p slice5n vddslice 0 rx_slicer
+xslice0 outp outn track regen ioff ioff slbias slice0p slice0n vddslice 0 rx_slicer
+xslice1 outp outn track regen ioff ioff slbias slice1p slice1n vddslice 0 rx_slicer
+xslice2 outp outn track regen ioff ioff slbias slice2p slice2n vddslice 0 rx_slicer
+xslice3 outp outn track regen ioff ioff slbias slice3p slice3n vddslice 0 rx_slicer
+xslice4 outp outn track regen ioff ioff slbias slice4p slice4n vddslice 0 rx_slicer
+xslice5 outp outn track regen ioff ioff slbias slice5p slice5n vddslice 0 rx_slicer
 
 .control
 set num_threads=1
