@@ -308,11 +308,12 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
 // the input at the CTLE's output common mode. The master's DC balance is no substitute:
 // the offset device stops conducting at the clock edge before the degenerated track pair
 // does, so the trip point in operation lies well inside the DC one. A coarse ramp over
-// +-420 mV, 40 mV a decision, finds each trip point, and a fine ramp of 2 mV a decision
+// +-600 mV, 40 mV a decision, finds each trip point, and a fine ramp of 2 mV a decision
 // over 48 mV about it measures it.
 Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming& clock)
 {
-    const double span_mv = 420.0;
+    // full scale reaches about 510 mV at ff_cold
+    const double span_mv = 600.0;
     std::array<Ramp, 6> coarse;
     coarse.fill({-span_mv, span_mv});
     const auto found = dac_trips(corner, common_mode, clock, coarse,
@@ -532,7 +533,10 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     fields["LOADS"] = lane_loads();
     fields["TSTEP"] = "1p";
     fields["TSTOP"] = number(lane_stop);
-    fields["TMAX"] = "2p";
+    // With fast devices the transient of the six slicers and the clock buffer stops with a
+    // time step too small at a 2 ps maximum step, always 111 ps into a clock period, and
+    // completes at 1 ps, which costs about half as much CPU again.
+    fields["TMAX"] = corner.process == "ff" ? "1p" : "2p";
     fields["WORDS"] = words;
     const std::string deck = path(corner, "lane.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
