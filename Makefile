@@ -15,7 +15,7 @@ TEST_OBJ := $(TEST_SRC:model/test/%.cpp=$(BUILD)/obj/test/%.o)
 APPS     := $(APP_SRC:model/app/%.cpp=$(BUILD)/bin/%)
 LIB      := $(BUILD)/lib/libjelvar.a
 
-.PHONY: all unit lane test phase-sweep clean
+.PHONY: all unit lane test phase-sweep clean FORCE
 
 all: $(APPS) $(BUILD)/bin/unit_tests
 
@@ -56,28 +56,30 @@ test: all unit rtl-lint rtl-bench
 	signoff run $(CONFIG)
 
 # The transistor lane with the bench clock 0.1 UI either side of the model's phase, at each
-# corner of PHASE_CORNERS. Each run stays in build/phase_sweep/CORNER/OFFSET with its log
-# beside it. A run that prints no symbol count (the bench failed) or has a symbol error fails
-# the target. signoff's exit status is not used, because a row missed elsewhere sets it too.
+# corner of PHASE_CORNERS, one run a target so that make -j runs them side by side. Each run
+# stays in build/phase_sweep/CORNER/OFFSET with its log beside it. A run that prints no symbol
+# count (the bench failed) or has a symbol error fails the target. signoff's exit status is
+# not used, because a row missed elsewhere sets it too.
 PHASE_CORNERS ?= tt ss_hot ss_cold ff_cold
-phase-sweep: all
-	@failed=0; \
-	for corner in $(PHASE_CORNERS); do \
-	  for offset in -0.1 0.1; do \
-	    out=$(BUILD)/phase_sweep/$$corner/$$offset; mkdir -p $(BUILD)/phase_sweep/$$corner; \
-	    JELVAR_PHASE_OFFSET_UI=$$offset signoff sim $(CONFIG) lane --corner $$corner --out $$out \
-	      > $$out.log 2>&1; \
-	    errors=$$(sed -n 's/.*symbol_errors *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
-	    compared=$$(sed -n 's/.*symbols_compared *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
-	    if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ]; then \
-	      echo "phase-sweep $$corner $$offset UI: $$errors errors in $$compared symbols"; \
-	    else \
-	      echo "phase-sweep $$corner $$offset UI: FAILED ('$$errors' errors in '$$compared' symbols), see $$out.log"; \
-	      failed=1; \
-	    fi; \
-	  done; \
-	done; \
-	exit $$failed
+PHASE_RUNS    := $(foreach corner,$(PHASE_CORNERS),$(foreach offset,-0.1 0.1,$(BUILD)/phase_sweep/$(corner)/$(offset).result))
+
+phase-sweep: $(PHASE_RUNS)
+	@cat $^
+	@! grep -q FAILED $^
+
+$(BUILD)/phase_sweep/%.result: all FORCE
+	@mkdir -p $(@D)
+	@out=$(BUILD)/phase_sweep/$*; \
+	JELVAR_PHASE_OFFSET_UI=$(*F) signoff sim $(CONFIG) lane --corner $(*D) --out $$out > $$out.log 2>&1; \
+	errors=$$(sed -n 's/.*symbol_errors *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
+	compared=$$(sed -n 's/.*symbols_compared *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
+	if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ]; then \
+	  echo "phase-sweep $(*D) $(*F) UI: $$errors errors in $$compared symbols" > $@; \
+	else \
+	  echo "phase-sweep $(*D) $(*F) UI: FAILED ('$$errors' errors in '$$compared' symbols), see $$out.log" > $@; \
+	fi
+
+FORCE:
 
 clean:
 	rm -rf build
