@@ -223,3 +223,154 @@ three recorded attempts on the slicer's offset mirror: 20 slvt fins gave 0.63 bu
 lvt fins 0.70 but only 256 mV of range, and 68 lvt fins the 300 mV range at 0.92 to 1.01. The hold
 that the 0.7 rule protects is met: the master keeps at least 0.30 V in both states with the full
 current flowing (``slicer_dac``).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was reviewed by reading its netlists, benches, model and sign-off
+configuration, and by running the lane with its inner nodes saved, block benches at crossed
+corners, the failing ff_cold deck cut down, a whole CI run on a clean clone, an independent check
+of the Fokker-Planck solver against the closed form of a linear latch, and mutation runs of the
+solver tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - A clean-clone CI on a busy machine used 183 CPU minutes and failed on bench time-outs,
+       because the model's characterisation (about 12 CPU minutes) ran twice a corner.
+     - One dc sweep for the chain, short coarse and fine DAC ramps with switch clocks fitted
+       to the clock buffer's edges, source stepping for the clock decks, and a shorter lane
+       window. Every bench's ``minutes`` is at least three times its measured CPU time.
+     - Every command bench prints ``cpu_s``, and ``.ci/run`` prints the CPU time of the whole
+       run against the budget of 160 minutes. The clean-clone run with four cores kept busy is
+       recorded in the README.
+   * - L2
+     - high
+     - Nothing held the slicer's I times R. With slow transistors and fast passives (ss, 105 °C,
+       0.665 V, rspread 0.85) the loop gain was 1.90, and with fast transistors and slow
+       passives the aperture was 14.25 ps.
+     - The hold currents of both latches and the slave's track current come from current
+       sources mirrored from a per-slicer reference of 50 uA over rspread, so I times R holds.
+       The master's track current stays set by its degeneration and the input common mode (see
+       V3 below).
+     - ``slicer_char`` rows at every corner and at the three crossed cases kept as rows with
+       ``at``: loop gain 2.16 at the first case, aperture 14.2 ps at the second.
+   * - L3
+     - high
+     - The offset mirror's gain is uncontrolled, so full scale is 0.92 to 1.01 of the track
+       current and the fast corner gave no figures.
+     - Not fixed. Three attempts are recorded in the next table and in signoff/pending. The
+       fast corner's transient stop was traced to the 2 ps maximum time step (see V5).
+     - ``slicer_dac_ratio`` and ``idac_inl`` stand open in signoff/pending with their best
+       figures.
+   * - L4
+     - high
+     - The scan picked the tallest point of a skewed eye, about 15 ps early, and a 0.15 mV
+       difference between boost codes moved the phase by 13.7 ps.
+     - The boost with the widest region where the smallest eye keeps half of the best height
+       is picked, and the phase is the centre of that region.
+     - Unit tests of the picker on a skewed eye and its mirror image. The model bench prints
+       ``phase_early_ui`` and ``phase_late_ui`` against rows of at least 0.15 UI, and
+       ``make phase-sweep`` runs the lane 0.1 UI either side at every corner (datasheet).
+   * - L5
+     - high
+     - The link model made no latch decisions.
+     - The bit-by-bit link simulator draws every decision of every slicer from the latch
+       tables, packs them as the demultiplexers do and runs the Verilator model of the logic.
+     - Unit tests of the decision statistics, the packing and PRBS13Q; the logic bench; the
+       model bench trains the logic at every corner and prints ``train_time_us``.
+   * - L6
+     - medium
+     - The solver tests passed with C doubled, the noise off by the square root of 2, the
+       boundary flux doubled, the decision level halved or the common-mode scale dropped.
+     - Tests through the latch model with closed forms, a Monte Carlo check written apart from
+       the solver, the boundary face value clamped and the Courant number held to 0.5.
+     - Each new test was run against its mutation on a scratch copy; the table is in the
+       latch model's design note.
+   * - L7
+     - medium
+     - Energy left out the clock input, about 0.056 pJ/bit.
+     - The power into the die's clock pins is counted. The clock source's own dissipation is
+       left out.
+     - ``energy_pj_bit`` of the lane.
+   * - L8
+     - medium
+     - The slave's output overshot vdd by 61 mV on every cycle.
+     - 6 fF on the slave's regeneration node slows the step that reaches the high output.
+     - ``slicer_char`` prints ``slave_peak_mv``. It is met except at ss_cold (16.6 mV against
+       10 mV), which stands open.
+   * - L9
+     - medium
+     - Bench measurements without tests, a slicer that never flips leaving its trip at 0, a
+       phase sweep that passed on a crashed run, the kit folder written literally, the OSDI
+       loaded twice, and a DAC ramp starting above vdd.
+     - Unit tests with known answers for the DAC figures, ``bank_bits`` and the margin at
+       1e-12; the slicer bench prints no DAC figure when a slicer never flips; the sweep fails
+       on a missing symbol count; ``$PDK_ROOT`` everywhere; ramps inside the rails.
+     - Unit tests; ``slicer_dac``; ``make phase-sweep``.
+   * - L10
+     - low
+     - Pending reasons that the run contradicted, and a block note describing devices the
+       netlist no longer had.
+     - Reasons rewritten from the runs; the slicer's design note rewritten to its netlist.
+     - Read against the last run before each landing.
+
+Review of the slicer bias change
+--------------------------------
+
+The change for L2 and L3 was reviewed on paper before it was simulated, by a reviewer who had no
+part in it. The reviewer built the proposed netlist from its description, checked that it gave
+the proposal's own DC trip points, and ran it in copies of the slicer and DAC benches at the
+worst corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V1
+     - high
+     - With the offset switch moved into the drain, the offset branch turned off before the
+       track pair at the clock edge, and the full-scale trip point fell to 100 mV to 140 mV in
+       decisions, far short of the 133 mV thresholds plus offset.
+     - The drain switch was dropped, and the offset mirror stays as it was. The range is judged
+       from decisions only.
+     - ``slicer_dac`` full scale from decisions at every corner, and the model bench's
+       ``dac_full_scale``.
+   * - V2
+     - high
+     - Even in DC the proposed mirror carried only 0.77 to 0.91 of its fin ratio, because the
+       output device had 0.10 V to 0.15 V across it against 0.30 V on the diode.
+     - Dropped with V1.
+     - As V1.
+   * - V3
+     - medium
+     - The master's track current moves by about 20 % over the input common-mode range of
+       0.40 V to 0.50 V, so it is not held by the reference.
+     - Accepted and stated in the slicer's design note. A source under the degenerated pair does
+       not fit at 0.665 V.
+     - ``slicer_char`` and ``slicer_dac`` at the CTLE's common mode; the lane at every corner.
+   * - V4
+     - high
+     - The larger, less degenerated track pair widened the aperture to 16.9 ps at ff with slow
+       passives.
+     - The track pair went back to 32 fins and 500 ohm.
+     - ``slicer_aperture`` at the crossed case ff_cold with rspread 1.15 and cspread 1.10.
+   * - V5
+     - medium
+     - The fast corner's transient stop was not shown to be gone.
+     - The stop comes only with all six slicers and the clock buffer, always 111 ps into a
+       clock period, and only at a 2 ps maximum time step. With 1 ps it completes.
+     - The model and lane benches at ff_cold in every sign-off run.
