@@ -52,7 +52,7 @@ cwckbb ckb_b 0 {1f*wire*cspread}
 .control
 @OSDI@
 set num_threads=1
-tran 1p @TSTOP@ 0 2p
+tran 1p @TSTOP@ 0 @TMAX@
 linearize
 wrdata @DATA@ v(cka) v(ckb) @OUTPUTS@
 .endc

@@ -88,8 +88,8 @@ xslave masterp mastern ckr ckt outp outn slavetail ibias vdd vss rx_slicer_slave
 * clock edge faster than the degenerated pair, so the trip point must be calibrated in operation.
 Ndiodep ioffp ioffp vss vss nmos_lvt l=20n nfin=8 ; 16 uA a fin at full scale, 0.45 V on the pin
 Ndioden ioffn ioffn vss vss nmos_lvt l=20n nfin=8
-Noffsetp masterp ioffp mastertail vss nmos_lvt l=20n nfin=68 ; full scale reaches 300 mV at both slow corners
-Noffsetn mastern ioffn mastertail vss nmos_lvt l=20n nfin=68
+Noffsetp masterp ioffp mastertail vss nmos_lvt l=20n nfin=62 ; full scale past 300 mV at both slow corners, short of the pair's limit
+Noffsetn mastern ioffn mastertail vss nmos_lvt l=20n nfin=62
 
 * wire load
 Cwmasterp masterp vss {0.15f*wire*cspread}

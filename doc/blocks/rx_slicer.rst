@@ -54,7 +54,7 @@ When ckt falls the slave's regeneration switch opens, its regeneration node floa
 Offset current
 --------------
 
-Each pin has an NMOS diode, mirrored onto a device that sinks current from one master output and returns it through the master's track switch, so the offset current flows only while the master tracks and never fights a held decision. The mirrors have 8-fin diodes and 68-fin outputs, all lvt. The outputs' sources sit on the master's tail, 40 to 70 mV above ground, so the mirror gain grows with the code, from about 1 for the first codes to about 2.5 at full scale. When ckt falls, the tail rises and the offset device, which has no degeneration, turns off before the degenerated track pair does. The trip point in operation is therefore smaller than the DC balance of the tracking master predicts, most at small codes.
+Each pin has an NMOS diode, mirrored onto a device that sinks current from one master output and returns it through the master's track switch, so the offset current flows only while the master tracks and never fights a held decision. The mirrors have 8-fin diodes and 62-fin outputs, all lvt. The outputs' sources sit on the master's tail, 40 to 70 mV above ground, so the mirror gain grows with the code, from about 1 for the first codes to about 2.5 at full scale. When ckt falls, the tail rises and the offset device, which has no degeneration, turns off before the degenerated track pair does. The trip point in operation is therefore smaller than the DC balance of the tracking master predicts, most at small codes.
 
 The calibration must therefore work on the decisions, as the logic does. The testbench slicer_dac does the same: it finds the code for +133 mV from a slow code ramp, then ramps the input through 133 mV at that code and the codes either side, and keeps the code whose trip lies nearest. With pin currents in place of rx_idac, a code stands for code × 0.5 uA/rspread. A slicer that never flips in a ramp leaves the figures of that ramp unprinted, so their rows fail rather than read a trip at 0.
 
@@ -103,7 +103,7 @@ bias reference         lvt, 20 fins        2.5 uA a fin, the density of every so
 bias level shift       3 kohm              reference V_DS near the sources' V_DS
 bias decoupling        100 fF              holds the line against drain steps
 offset diodes          lvt, 8 fins         0.45 V on the pin at full scale
-offset outputs         lvt, 68 fins        300 mV of range in operation at every corner
+offset outputs         lvt, 62 fins        300 mV of range in operation at every corner
 =====================  ==================  ==============================================================
 
 Results
@@ -140,12 +140,12 @@ Offset current, ``slicer_dac`` at every corner:
 Figure                    tt       ss_hot   ss_cold  ff_cold  Limit
 ========================  =======  =======  =======  =======  ========
 mv_per_ua (small codes)   1.07     1.09     0.80     1.12
-step_mv                   1.50     1.50     1.25     1.50     <= 2
-code_133                  105      106      118      100
-trip_error_mv             0.70     0.72     0.73     0.67     <= 2
-fullscale_mv              460      401      351      510      >= 300
-fullscale_ratio           0.98     0.92     1.01     0.98     <= 0.7
-hold_min_v                0.351    0.314    0.329    0.368    >= 0.15
+step_mv                   1.25     1.50     1.25     1.50     <= 2
+code_133                  111      113      126      108
+trip_error_mv             0.70     0.28     0.73     0.33     <= 2
+fullscale_mv              400      351      311      430      >= 300
+fullscale_ratio           0.93     0.88     0.96     0.93     <= 0.7
+hold_min_v                0.343    0.315    0.329    0.368    >= 0.15
 ========================  =======  =======  =======  =======  ========
 
 How the figures are measured:
@@ -163,11 +163,13 @@ How the figures are measured:
 Open items
 ----------
 
-- fullscale_ratio is above the 0.7 of the architecture at every corner (0.92 at ss_hot to 1.01 at ss_cold). Recorded attempts, each judged from decisions:
+- fullscale_ratio is above the 0.7 of the architecture at every corner (0.88 at ss_hot to 0.96 at ss_cold). Recorded attempts, each judged from decisions:
 
   1. Mirror outputs with their sources on vss and the switch in the drain (gain 2.8, 0.6 of the track current), with a 40-fin pair, 350 ohm and an 80-fin track switch: full scale in operation 100 mV to 140 mV, because the offset switch loses its gate drive before the track switch at the clock edge.
   2. The same with the switch under the offset device and a replica switch under the diode: 200 mV to 250 mV.
   3. The committed mirror on the tail with 46-fin outputs and this latch: ratio 0.74 (ss_hot) and 0.80 (ss_cold), with full scale below the 250 mV where the ramp starts.
+
+  With 68-fin outputs on this latch the full-scale trip point reached 420 mV to 510 mV and came within reach of the track pair's whole current, so the decisions at full scale depended on the ones before (30 mV to 40 mV apart on rising ramps of different steps) and, at ss_hot, a slicer at code -255 still read 1 at -600 mV. 56 fins gave 278 mV of full scale at ss_cold in the model bench. 62 fins gives 311 mV there, at the cost of a 2.2 mV mean step between codes 144 and 255 at ss_hot.
 
   Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path.
 - slave_peak_mv is 16.6 mV at ss_cold against 10. 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.

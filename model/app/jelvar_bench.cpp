@@ -71,6 +71,13 @@ struct Choice {
     std::array<int, 6> codes{};  // halfway between the model's level means
 };
 
+// With fast devices the transients of the six slicers stop with a time step too small at a
+// 2 ps maximum step, and complete at 1 ps, which costs about half as much CPU again.
+std::string max_step(const Corner& corner)
+{
+    return corner.process == "ff" ? "1p" : "2p";
+}
+
 std::string path(const Corner& corner, const std::string& name)
 {
     return corner.dir + "/" + name;
@@ -284,6 +291,7 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
     fields["CLOCKS"] = switch_clocks(clock, corner.vdd);
     fields["RAMPS"] = sources.str();
     fields["TSTOP"] = number(stop);
+    fields["TMAX"] = max_step(corner);
     fields["OUTPUTS"] = outputs.str();
     fields["DATA"] = path(corner, name + ".txt");
     const std::string deck = path(corner, name + ".sp");
@@ -533,10 +541,7 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     fields["LOADS"] = lane_loads();
     fields["TSTEP"] = "1p";
     fields["TSTOP"] = number(lane_stop);
-    // With fast devices the transient of the six slicers and the clock buffer stops with a
-    // time step too small at a 2 ps maximum step, always 111 ps into a clock period, and
-    // completes at 1 ps, which costs about half as much CPU again.
-    fields["TMAX"] = corner.process == "ff" ? "1p" : "2p";
+    fields["TMAX"] = max_step(corner);
     fields["WORDS"] = words;
     const std::string deck = path(corner, "lane.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
