@@ -46,7 +46,7 @@ Offset step too large
 Trip point in operation inside the DC one
    The undegenerated offset device stops conducting at the clock edge before the degenerated
    track pair does, so the trip point in operation was 20 % to 40 % below the DC balance. Fix:
-   68-fin mirror outputs, and every calibration (block bench and model bench) reads the trip
+   larger mirror outputs (68 fins then, 62 now), and every calibration (block bench and model bench) reads the trip
    point from decisions, never from the DC balance.
 
 Loop gain short at ss_hot
@@ -59,6 +59,37 @@ Track pair not linear enough for the offset range
 Shared clock driver in the bench
    One clock driver for six slicers slowed the edges and made the offset current look much
    weaker. Fix: one driver per slicer, as the lane's buffer gives.
+
+Hold current set by a switch at vdd
+   The regeneration current was set only by a 12-fin switch with its gate at vdd, and the loads
+   by R times rspread, so nothing held I times R. With slow transistors and fast passives the
+   loop gain fell to 1.90. Fix: the hold currents and the slave's track current come from
+   current sources mirrored from a per-slicer reference of 50 uA over rspread.
+
+Slave output above vdd
+   When ckt fell, the slave's regeneration node floated up and pushed the high output 20 mV to
+   61 mV above vdd through the on device's gate capacitance. Fix: 6 fF on that node, which holds
+   the peak within 10 mV of vdd except at ss_cold (16.6 mV, open).
+
+Offset switch in the drain
+   With the offset device's switch moved into its drain, the offset current faded before the
+   track pair at the clock edge, and full scale in decisions fell to 100 mV to 140 mV. Fix: the
+   change was dropped, and the range is judged from decisions only.
+
+Larger track pair widened the aperture
+   A 40-fin track pair with 350 ohm of degeneration widened the aperture to 16.9 ps with slow
+   passives. Fix: the 32-fin, 500 ohm pair was kept.
+
+Full scale within reach of the whole track current
+   With the new hold currents, 68-fin offset outputs put the full-scale trip point at 420 mV to
+   510 mV, where the track pair's whole current barely outweighs the offset. Decisions there
+   depended on the ones before, and at ss_hot a slicer at code -255 still read 1 at -600 mV, so
+   the model bench's DAC characterisation failed. Fix: 62-fin outputs.
+
+Fast-corner transients stopped at a 2 ps step
+   The DAC and lane transients with six slicers stopped with a time step too small at ff_cold,
+   always about 110 ps into a clock period, only at a 2 ps maximum step. Fix: a 1 ps maximum step
+   with fast devices.
 
 rx_idac
 -------
