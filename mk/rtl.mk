@@ -1,13 +1,13 @@
 # Logic: lint, Icarus compile, Yosys synthesis, the reset test and the module testbenches
 
 RTL_TOP   := rtl/rx_logic.sv
-RTL_SRC   := rtl/rx_logic.sv rtl/rx_decode.sv rtl/prbs13q.sv rtl/offset_cal.sv rtl/thr_adapt.sv \
+RTL_SRC   := rtl/rx_logic.sv rtl/rx_decode.sv rtl/prbs13q.sv rtl/offset_cal.sv rtl/thr_adapt.sv rtl/sign_search.sv \
              rtl/train_seq.sv rtl/rx_regs.sv
 RTL_BUILD := $(BUILD)/logic
 RTL_TB    := tb_prbs13q:rtl/prbs13q.sv \
              tb_rx_decode:rtl/rx_decode.sv,rtl/prbs13q.sv \
-             tb_offset_cal:rtl/offset_cal.sv \
-             tb_thr_adapt:rtl/thr_adapt.sv \
+             tb_offset_cal:rtl/offset_cal.sv,rtl/sign_search.sv \
+             tb_thr_adapt:rtl/thr_adapt.sv,rtl/sign_search.sv \
              tb_rx_logic:rtl/*.sv
 
 .PHONY: rtl-lint reset-test rtl-bench rtl-bench-verilator
@@ -34,7 +34,7 @@ rtl-bench:
 	@mkdir -p $(RTL_BUILD)
 	@status=0; for entry in $(RTL_TB); do \
 	  bench=$${entry%%:*}; sources=$$(echo $${entry#*:} | tr ',' ' '); \
-	  iverilog -g2012 -o $(RTL_BUILD)/$$bench.vvp bench/logic/$$bench.sv $$sources || { status=1; continue; }; \
+	  iverilog -g2012 -Ibench/logic -o $(RTL_BUILD)/$$bench.vvp bench/logic/$$bench.sv $$sources || { status=1; continue; }; \
 	  vvp -n $(RTL_BUILD)/$$bench.vvp > $(RTL_BUILD)/$$bench.log 2>&1; run=$$?; \
 	  grep -E '^[a-z0-9_]+: [0-9]+ passed, [0-9]+ failed$$' $(RTL_BUILD)/$$bench.log \
 	    || { echo "$$bench: no result line"; status=1; }; \
@@ -45,7 +45,7 @@ rtl-bench:
 # the whole-logic testbench again under Verilator, the simulator of the link model
 rtl-bench-verilator:
 	@mkdir -p $(RTL_BUILD)/verilator
-	verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Irtl --top-module tb_rx_logic \
+	verilator --binary --timing -j 1 -Wno-fatal -Wno-lint -Wno-style -Irtl -Ibench/logic --top-module tb_rx_logic \
 	  -Mdir $(RTL_BUILD)/verilator -o tb_rx_logic bench/logic/tb_rx_logic.sv $(RTL_SRC) > $(RTL_BUILD)/verilator/build.log
 	@$(RTL_BUILD)/verilator/tb_rx_logic > $(RTL_BUILD)/tb_rx_logic_verilator.log 2>&1; run=$$?; \
 	  cat $(RTL_BUILD)/tb_rx_logic_verilator.log; \

@@ -42,72 +42,34 @@ module offset_cal #(
         assign mask = (BANK != 0) ^ b_first ? 16'haaaa : 16'h5555;
         assign vote = votes(bits, mask);
 
-        logic signed [9:0] code;
-        logic [5:0] step;
-        logic signed [7:0] tally;
-        logic [3:0] settle;
-        logic [2:0] reversals;
-        logic last_up, moved, finished, sat;
+        logic signed [9:0] code, target;
+        logic move, last, finished, sat;
 
-        // next tally, step decision
-        logic signed [7:0] tally_next;
-        logic decide, up, reverse;
-        logic [5:0] step_next;
-        logic signed [9:0] target;
-        assign tally_next = tally + 8'(vote);
-        assign decide = tally_next >= 8'(VOTE) || tally_next <= -8'(VOTE);
-        assign up = tally_next > 0;
-        assign reverse = moved && up != last_up;
-        assign step_next = reverse && step > 6'd1 ? step >> 1 : step;
-        assign target = up ? code + 10'(step_next) : code - 10'(step_next);
+        sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
+            .clk, .rst_n, .start, .run(run && !finished && !sat), .vote, .code, .move, .last, .target
+        );
 
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n) begin
-                code      <= '0;
-                step      <= 6'(FIRST_STEP);
-                tally     <= '0;
-                settle    <= '0;
-                reversals <= '0;
-                last_up   <= 1'b0;
-                moved     <= 1'b0;
-                finished  <= 1'b0;
-                sat       <= 1'b0;
+                code     <= '0;
+                finished <= 1'b0;
+                sat      <= 1'b0;
             end else if (start) begin
-                code      <= '0;
-                step      <= 6'(FIRST_STEP);
-                tally     <= '0;
-                settle    <= 4'(SETTLE);
-                reversals <= '0;
-                last_up   <= 1'b0;
-                moved     <= 1'b0;
-                finished  <= 1'b0;
-                sat       <= 1'b0;
-            end else if (run && !finished && !sat) begin
-                if (settle != 0) begin
-                    settle <= settle - 4'd1;
-                end else if (!decide) begin
-                    tally <= tally_next;
-                end else begin
-                    tally   <= '0;
-                    settle  <= 4'(SETTLE);
-                    last_up <= up;
-                    moved   <= 1'b1;
-                    step    <= step_next;
-                    if (reverse && step == 6'd1) begin
-                        reversals <= reversals + 3'd1;
-                        if (reversals == 3'(DITHER - 1)) finished <= 1'b1;
-                    end
+                code     <= '0;
+                finished <= 1'b0;
+                sat      <= 1'b0;
+            end else if (move) begin
+                if (last) finished <= 1'b1;
 
-                    // full scale
-                    if (target > 10'sd255)
-                        if (code == 10'sd255) sat <= 1'b1;
-                        else                  code <= 10'sd255;
-                    else if (target < -10'sd255)
-                        if (code == -10'sd255) sat <= 1'b1;
-                        else                   code <= -10'sd255;
-                    else
-                        code <= target;
-                end
+                // full scale
+                if (target > 10'sd255)
+                    if (code == 10'sd255) sat <= 1'b1;
+                    else                  code <= 10'sd255;
+                else if (target < -10'sd255)
+                    if (code == -10'sd255) sat <= 1'b1;
+                    else                   code <= -10'sd255;
+                else
+                    code <= target;
             end
 
         assign codes[9*s +: 9] = code[8:0];

@@ -58,29 +58,19 @@ module thr_adapt #(
     assign mask = bank ^ b_first ? 16'haaaa : 16'h5555;
     assign vote = votes(bits, mask, pred_word, target_symbol(k, far));
 
-    // loop state
-    logic signed [9:0] active, near_code;
-    logic [5:0] step;
-    logic signed [7:0] tally;
-    logic [3:0] settle;
-    logic [2:0] reversals;
-    logic last_up, moved;
-
-    logic signed [7:0] tally_next;
-    logic decide, up, reverse, level_done;
-    logic [5:0] step_next;
-    logic signed [9:0] target, middle;
+    // search of the active level
+    logic signed [9:0] active, near_code, target, middle;
     logic signed [10:0] sum;
+    logic move, level_done;
     assign active = code[slicer];
-    assign tally_next = tally + 8'(vote);
-    assign decide = tally_next >= 8'(VOTE) || tally_next <= -8'(VOTE);
-    assign up = tally_next > 0;
-    assign reverse = moved && up != last_up;
-    assign step_next = reverse && step > 6'd1 ? step >> 1 : step;
-    assign target = up ? active + 10'(step_next) : active - 10'(step_next);
-    assign level_done = reverse && step == 6'd1 && reversals == 3'(DITHER - 1);
     assign sum = {near_code[9], near_code} + {active[9], active};
     assign middle = 10'(sum >>> 1);
+
+    // load takes precedence over start and a running search
+    sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
+        .clk, .rst_n, .start(start && !load), .run(busy && !load), .vote, .code(active),
+        .move, .last(level_done), .target
+    );
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -88,12 +78,6 @@ module thr_adapt #(
             slicer    <= '0;
             far       <= 1'b0;
             near_code <= '0;
-            step      <= 6'(FIRST_STEP);
-            tally     <= '0;
-            settle    <= '0;
-            reversals <= '0;
-            last_up   <= 1'b0;
-            moved     <= 1'b0;
             busy      <= 1'b0;
             done      <= 1'b0;
             saturated <= 1'b0;
@@ -105,55 +89,34 @@ module thr_adapt #(
         end else if (start) begin
             slicer    <= '0;
             far       <= 1'b0;
-            step      <= 6'(FIRST_STEP);
-            tally     <= '0;
-            settle    <= 4'(SETTLE);
-            reversals <= '0;
-            moved     <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (busy) begin
-            if (settle != 0) begin
-                settle <= settle - 4'd1;
-            end else if (!decide) begin
-                tally <= tally_next;
-            end else begin
-                tally   <= '0;
-                settle  <= 4'(SETTLE);
-                last_up <= up;
-                moved   <= 1'b1;
-                step    <= step_next;
-                if (reverse && step == 6'd1) reversals <= reversals + 3'd1;
-
-                // level reached, full scale or a step
-                if (level_done) begin
-                    step      <= 6'(FIRST_STEP);
-                    reversals <= '0;
-                    moved     <= 1'b0;
-                    if (!far) begin
-                        near_code <= active;
-                        far       <= 1'b1;
-                    end else begin
-                        code[slicer] <= middle;
-                        far          <= 1'b0;
-                        if (slicer == 3'd5) begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                        end else begin
-                            slicer <= slicer + 3'd1;
-                        end
-                    end
-                end else if (target > 10'sd255 || target < -10'sd255) begin
-                    if (active == 10'sd255 || active == -10'sd255) begin
-                        busy      <= 1'b0;
-                        saturated <= 1'b1;
-                    end else begin
-                        code[slicer] <= target > 0 ? 10'sd255 : -10'sd255;
-                    end
+        end else if (move) begin
+            // level reached, full scale or a step
+            if (level_done) begin
+                if (!far) begin
+                    near_code <= active;
+                    far       <= 1'b1;
                 end else begin
-                    code[slicer] <= target;
+                    code[slicer] <= middle;
+                    far          <= 1'b0;
+                    if (slicer == 3'd5) begin
+                        busy <= 1'b0;
+                        done <= 1'b1;
+                    end else begin
+                        slicer <= slicer + 3'd1;
+                    end
                 end
+            end else if (target > 10'sd255 || target < -10'sd255) begin
+                if (active == 10'sd255 || active == -10'sd255) begin
+                    busy      <= 1'b0;
+                    saturated <= 1'b1;
+                end else begin
+                    code[slicer] <= target > 0 ? 10'sd255 : -10'sd255;
+                end
+            end else begin
+                code[slicer] <= target;
             end
         end
 

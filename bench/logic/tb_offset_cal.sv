@@ -15,15 +15,7 @@ module tb_offset_cal;
 
     always #500 clk = ~clk;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "tb_common.svh"
 
     real offset_mv [6];
     real lsb_mv = 350.0 / 255.0;
@@ -100,9 +92,7 @@ module tb_offset_cal;
         check("past full scale reported on its slicers only", saturated == 6'b001010);
         check("saturation reported well within the time-out", cycles < 1024);
 
-        $display("offset_cal: %0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "offset_cal bench failed");
-        $finish;
+        finish_bench("offset_cal");
     end
 
 endmodule

@@ -15,15 +15,7 @@ module tb_prbs13q;
 
     always #0.5 clk = ~clk;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "tb_common.svh"
 
     // source of the checker input
     typedef enum {FROM_GEN, FROM_RANDOM, FROM_ZERO} source_t;
@@ -149,9 +141,7 @@ module tb_prbs13q;
         repeat (100) @(posedge clk);
         check("no errors after the second lock", err_count == 0);
 
-        $display("prbs13q: %0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "prbs13q bench failed");
-        $finish;
+        finish_bench("prbs13q");
     end
 
 endmodule

@@ -26,15 +26,7 @@ module tb_rx_decode;
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "tb_common.svh"
 
     // transmitted pattern, packed for the alignment under test
     logic [12:0] tx_state = 13'h1234;
@@ -118,9 +110,7 @@ module tb_rx_decode;
                   sym_word == {16{2'($countones(3'(code)))}});
         end
 
-        $display("rx_decode: %0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "rx_decode bench failed");
-        $finish;
+        finish_bench("rx_decode");
     end
 
 endmodule

@@ -22,15 +22,7 @@ module tb_rx_logic;
 
     always #250 clk2g = ~clk2g;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "tb_common.svh"
 
     // behavioural line and slicers
     real offset_mv [6];
@@ -117,17 +109,29 @@ module tb_rx_logic;
         data = reg_rdata;
     endtask
 
-    // one training from reset, cycles counted on clk1g from reset release
+    // clk1g cycles until training ends
     int cycles;
-    task automatic train(input int cap);
-        #1 rst_n = 1'b0;
-        repeat (8) @(posedge clk2g);
-        #10 rst_n = 1'b1;
+    task automatic count_cycles(input int cap);
         cycles = 0;
         while (!train_done && cycles < cap) begin
             @(posedge clk1g);
             cycles++;
         end
+    endtask
+
+    // one training from reset, cycles counted from reset release
+    task automatic train(input int cap);
+        #1 rst_n = 1'b0;
+        repeat (8) @(posedge clk2g);
+        #10 rst_n = 1'b1;
+        count_cycles(cap);
+    endtask
+
+    // training started again through the control register
+    task automatic retrain(input logic [15:0] control);
+        reg_write_word(6'h00, control);
+        repeat (4) @(posedge clk1g);
+        count_cycles(50000);
     endtask
 
     task automatic set_offsets(input real o0, input real o1, input real o2,
@@ -244,50 +248,24 @@ module tb_rx_logic;
         reg_read_word(6'h11, value);
         check("code read back", value == 16'h0123);
         reg_write_word(6'h03, 16'h0000);
-        reg_write_word(6'h00, 16'h0001);
-        repeat (4) @(posedge clk1g);
-        cycles = 0;
-        while (!train_done && cycles < 50000) begin
-            @(posedge clk1g);
-            cycles++;
-        end
+        retrain(16'h0001);
         check("restart trains again", train_done && train_status == 4'd1);
         reg_write_word(6'h00, 16'h0002);
-        reg_write_word(6'h00, 16'h0003);
-        repeat (4) @(posedge clk1g);
-        cycles = 0;
-        while (!train_done && cycles < 50000) begin
-            @(posedge clk1g);
-            cycles++;
-        end
+        retrain(16'h0003);
         check("loopback passes with rx_valid low", train_done && train_status == 4'd1 && !rx_valid);
 
         // forced time-outs through the registers
         reg_write_word(6'h22, 16'd100);
-        reg_write_word(6'h00, 16'h0001);
-        repeat (4) @(posedge clk1g);
-        cycles = 0;
-        while (!train_done && cycles < 50000) begin
-            @(posedge clk1g);
-            cycles++;
-        end
+        retrain(16'h0001);
         $display("  tracking time-out of 100 cycles: %0d cycles, status %0d", cycles, train_status);
         check("forced tracking time-out", train_done && train_status == 4'd4);
         reg_write_word(6'h22, 16'd16384);
         reg_write_word(6'h20, 16'd50);
-        reg_write_word(6'h00, 16'h0001);
-        repeat (4) @(posedge clk1g);
-        cycles = 0;
-        while (!train_done && cycles < 50000) begin
-            @(posedge clk1g);
-            cycles++;
-        end
+        retrain(16'h0001);
         $display("  calibration time-out of 50 cycles: %0d cycles, status %0d", cycles, train_status);
         check("forced calibration time-out", train_done && train_status == 4'd2);
 
-        $display("rx_logic: %0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "rx_logic bench failed");
-        $finish;
+        finish_bench("rx_logic");
     end
 
 endmodule

@@ -17,15 +17,7 @@ module tb_thr_adapt;
 
     always #500 clk = ~clk;
 
-    int passed = 0, failed = 0;
-
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
-        else begin
-            failed++;
-            $display("FAIL %s", name);
-        end
-    endtask
+    `include "tb_common.svh"
 
     real offset_mv [6];
     real lsb_mv = 350.0 / 255.0;
@@ -137,9 +129,7 @@ module tb_thr_adapt;
         track(16384);
         check("negative full scale names slicer 0", saturated && slicer == 3'd0);
 
-        $display("thr_adapt: %0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1, "thr_adapt bench failed");
-        $finish;
+        finish_bench("thr_adapt");
     end
 
 endmodule
