@@ -57,8 +57,9 @@ test: all unit rtl-lint rtl-bench
 
 # The transistor lane with the bench clock 0.1 UI either side of the model's phase, at each
 # corner of PHASE_CORNERS, one run a target so that make -j runs them side by side. Each run
-# stays in build/phase_sweep/CORNER/OFFSET with its log beside it. A run that prints no symbol
-# count (the bench failed) or has a symbol error fails the target. signoff's exit status is
+# stays in build/phase_sweep/CORNER/OFFSET with its log beside it, and its figures are read from
+# the bench's own output there, because signoff's summary line shortens a long list. A run that
+# prints no symbol count (the bench failed) or has a symbol error fails the target. signoff's exit status is
 # not used, because a row missed elsewhere sets it too.
 PHASE_CORNERS ?= tt ss_hot ss_cold ff_cold
 PHASE_RUNS    := $(foreach corner,$(PHASE_CORNERS),$(foreach offset,-0.1 0.1,$(BUILD)/phase_sweep/$(corner)/$(offset).result))
@@ -71,8 +72,9 @@ $(BUILD)/phase_sweep/%.result: all FORCE
 	@mkdir -p $(@D)
 	@out=$(BUILD)/phase_sweep/$*; \
 	JELVAR_PHASE_OFFSET_UI=$(*F) signoff sim $(CONFIG) lane --corner $(*D) --out $$out > $$out.log 2>&1; \
-	errors=$$(sed -n 's/.*symbol_errors *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
-	compared=$$(sed -n 's/.*symbols_compared *= *\([0-9][0-9]*\).*/\1/p' $$out.log | head -1); \
+	figures=$$out/spec/lane/$(*D)/command.log; \
+	errors=$$(sed -n 's/^symbol_errors = \([0-9][0-9]*\)$$/\1/p' $$figures 2>/dev/null | head -1); \
+	compared=$$(sed -n 's/^symbols_compared = \([0-9][0-9]*\)$$/\1/p' $$figures 2>/dev/null | head -1); \
 	if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ]; then \
 	  echo "phase-sweep $(*D) $(*F) UI: $$errors errors in $$compared symbols" > $@; \
 	else \
