@@ -86,7 +86,9 @@ current must be taken flowing into the die. ngspice reports the current of a
 voltage source flowing into its positive terminal, which is negative for a
 supply, so the bench negates it. A mean power that is not positive is
 rejected rather than printed as a small energy. Every rail of the slice,
-clock buffers included, is counted.
+clock buffers included, is counted, and so is the power into the die's clock
+pins, taken from the drop across the bench clock's 50 ohm per side (about
+0.024 pJ/bit). The clock source's own dissipation is left out.
 
 Demux timing margin
 -------------------
@@ -146,16 +148,21 @@ Sampling phase
 --------------
 
 The model bench gives the smallest eye against sampling phase in steps of
-1/32 UI, cyclic over one UI. The phase picker takes every step whose eye is
-at least half of the largest eye, finds the widest run of such steps
-(wrapping around the UI boundary), and picks its centre. A run of even
-length has two middle steps, and the higher one is taken. Between two runs
-of equal width, the one with the higher centre wins. An eye that is closed
-at every phase is an error.
+1/32 UI, cyclic over one UI, for every boost code. One floor serves all the
+codes: half of the largest eye found at any code. For each code the picker
+finds the widest region where the eye stays above the floor (wrapping around
+the UI boundary), with its edges interpolated between steps, and the code
+with the widest region wins. The phase is the centre of that region. An eye
+that is closed at every phase and code is an error.
 
-We pick the centre of the widest run rather than the highest step because
-the transistor lane adds clock delay and aperture that the model only
-estimates. The centre keeps the most timing margin on both sides.
+We pick the centre of the widest region rather than the tallest step because
+a skewed eye has its tallest point near one edge. The first lane's picker
+took the tallest point, which sat about 15 ps early, and a 0.15 mV difference
+in height between two boost codes moved it by 13.7 ps.
+
+``phase_early_ui`` and ``phase_late_ui`` are the distances from the chosen
+phase back and on to where the model's smallest eye falls below 45 mV, the
+specification's smallest eye on transistors.
 
 Link eye
 --------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Generates doc/plots/training_logic.png from the logic bench's trace_dac_scale_1.4.csv,
+# Generates doc/plots/training_ss_cold.png from the model bench's training_trace.csv at ss_cold,
 # and plots any other training trace of the link simulator the same way
 # usage: plot_training.py TRACE.csv OUT.png [TITLE]
 import csv
