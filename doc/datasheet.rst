@@ -3,10 +3,10 @@ Jelvar datasheet
 
 Jelvar is a 16 GBd PAM4 receiver slice (32 Gb/s) on the ASAP7 predictive FinFET models. It runs
 from a 0.70 V supply (0.665 V to 0.735 V) at a die temperature of -5 °C to 105 °C, and takes the
-host-facing electrical input from the pads down to 2 GHz words for the logic. This edition of the
-datasheet covers the schematic of the analog slice and its model. Nothing is drawn yet, so no
-figure comes from an extracted layout, and the logic (decoding, pattern checking, calibration and
-training) is not built yet.
+host-facing electrical input from the pads down to 16-symbol words at 1 GHz. This edition of the
+datasheet covers the schematic of the analog slice, its model and the logic, which is simulated
+in Verilator and Icarus but not yet taken through a flow. Nothing is drawn yet, so no figure comes
+from an extracted layout.
 
 Operation
 ---------
@@ -25,6 +25,17 @@ clocks from rx_clkbuf, and the offset current flows only while the master tracks
 fights a held decision. The slicer outputs go through CML-to-CMOS converters to 1:4
 demultiplexers, whose four phases run on the edge opposite to the slicers, so they sample
 mid-bit. clk2g, a buffered copy of bank A's third phase, clocks the logic.
+
+The hold currents of both latches and the slave's track current come from current sources
+mirrored from a bias reference in each slicer, which rx_idac feeds with 50 uA over rspread, so
+the swing and the loop gain hold over process, supply, temperature and passive spread. The
+master's track current is set by its degeneration and the input common mode.
+
+After reset the logic trains the slice by itself. It calibrates every slicer's offset with the
+line idle, synchronises its PRBS13Q checker on the middle slicers' decisions, tracks the outer
+levels with the pattern known and sets each threshold between them, and then checks whole
+symbols. The steps, time-outs, status codes and registers are in the logic's own document
+(Receiver logic).
 
 For example, at tt the model bench picks boost code 2 and sets the bench clock so that the
 slicers decide 4/32 of a UI after the start of each received symbol (modulo the channel's delay).
@@ -65,9 +76,23 @@ Interfaces
    * - clk2g
      - out
      - 2 GHz, rail to rail, a buffered copy of pha2
+   * - rx_word[31:0], rx_valid
+     - out (logic)
+     - 16 symbols at 1 GHz, symbol i in bits 2i+1 and 2i, oldest first, each 0 to 3
+   * - clk1g
+     - out (logic)
+     - clk2g divided by two
+   * - train_done, train_status[3:0]
+     - out (logic)
+     - training ended, and how (1 passed, other values are failure codes)
+   * - reg_sel, reg_write, reg_addr[5:0], reg_wdata[15:0], reg_rdata[15:0]
+     - in, out (logic)
+     - register access on clk1g, one access a cycle
 
 Slicer k of a bank is 0 for the lower threshold, 1 for the middle and 2 for the upper one. DAC
-channel k serves bank A's slicer k for k = 0 to 2 and bank B's slicer k - 3 for k = 3 to 5.
+channel k serves bank A's slicer k for k = 0 to 2 and bank B's slicer k - 3 for k = 3 to 5. The
+logic drives the boost and the six codes, which are static between trainings, and its register
+map is in the Receiver logic document.
 
 Results
 -------
