@@ -50,7 +50,10 @@ Findings of the first review
      - With every threshold at zero after calibration the checker can't lock on whole symbols.
      - Checker synchronisation on the middle slicers' MSB stream, then level tracking with the
        pattern known, then a whole-symbol check; a failed training reports the time cap.
-     - Logic and its bench, not built yet; listed as pending.
+     - Logic bench (16 cases, closed around the link model on a closed-form latch): DAC scales
+       of 0.7 and 1.4 times nominal pass, the silent line ends in the checker time-out (status
+       3) and a noisy line in a failed symbol check (status 5), each within the 60 us cap that
+       the model then reports as ``train_time_us``.
    * - R5
      - high
      - A divider reset from the logic stops the logic's own clock, and an asynchronous release
@@ -116,16 +119,17 @@ Cases of the second reading
        least 300 mV at the slicer input at every corner. A saturated code is to be reported as
        a failure by the level tracking.
      - ``dac_full_scale`` (model bench, decisions in lane context) and ``slicer_dac`` full-scale
-       rows, at least 300 mV at every corner. The training case with worst-case offsets of both signs and the saturation report belong to
-       the logic, not built yet.
+       rows, at least 300 mV at every corner. Logic bench cases with four sigma of offset of
+       either sign train and pass, and an offset beyond full scale ends with the saturated
+       slicer named (status 14).
    * - S2
      - high
      - With data already present at reset, a middle slicer 28 mV off still toggles evenly, so
        calibration keeps its code and training passes with the offset left in.
      - After checker lock, the logic also sets each middle threshold halfway between its tracked
        -1 and +1 levels.
-     - Logic bench case with data present from reset and a large middle-slicer offset; the
-       logic is not built yet, so the rule stands in its pending entry.
+     - Logic bench case with data present from reset and a 28 mV middle-slicer offset: trained,
+       with the middle trip points at -2 mV and 0 mV.
    * - S3
      - high
      - The phase of clk2g and the valid windows of da and db were undefined, so the logic could
