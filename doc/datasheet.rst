@@ -37,10 +37,11 @@ levels with the pattern known and sets each threshold between them, and then che
 symbols. The steps, time-outs, status codes and registers are in the logic's own document
 (Receiver logic).
 
-For example, at tt the model bench picks boost code 2 and sets the bench clock so that the
-slicers decide 4/32 of a UI after the start of each received symbol (modulo the channel's delay).
-It puts the outer thresholds between the +-67 mV and +-200 mV levels at the slicer inputs, at
-DAC codes -133 and +126 (the sign-off run on commit 8f6a4a4).
+For example, at tt the model bench picks boost code 1 and a bench clock delay of 52.1 ps, the
+centre of the region where the model's smallest eye keeps half of its best height. The logic then
+trains bank A's codes to -120, -2 and 117, which put its trip points at -117.1, 0.1 and 117.1 mV
+on the model's DAC curve, halfway between the levels that it tracked (the sign-off run on commit
+1032314).
 
 Interfaces
 ----------
@@ -98,10 +99,12 @@ Results
 -------
 
 Every figure below comes from the schematic (or from the model where the table says so), in one
-whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 8f6a4a4, the run that CI makes.
-The lane compares 136 symbols after the supply has settled (3.5 ns after the start), so it shows
-that these symbols decode right and proves no low error rate. The model's figures are estimates
-that assume 1 mV rms of input-referred noise and 300 fs rms of clock jitter.
+whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 1032314, the run that CI makes
+on a clean clone. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
+11 ns), so it shows that these symbols decode right and proves no low error rate. The model's
+figures are estimates that assume the input-referred noise of each corner's .noise run (the
+termination, the CTLE and a slicer's master, 1.78 mV to 2.30 mV rms) and 300 fs rms of clock
+jitter.
 
 Lane and model
 ~~~~~~~~~~~~~~
@@ -114,92 +117,138 @@ Lane and model
      - tt
      - ss_hot
      - ss_cold
+     - ff_cold
      - Source
    * - Symbol errors (symbols compared)
      - 0 (at least 127)
-     - 0 (136)
-     - 0 (136)
-     - 0 (136)
+     - 0 (128)
+     - 0 (128)
+     - 0 (128)
+     - 0 (128)
      - lane
    * - Smallest eye at the slicer inputs (lower, middle, upper)
      - at least 45 mV
-     - 77.0 (77.7, 82.9, 77.0) mV
-     - 75.0 (75.0, 82.7, 76.5) mV
-     - 67.1 (70.1, 71.5, 67.1) mV
+     - 72.5 (72.5, 78.4, 73.2) mV
+     - 75.1 (75.1, 82.9, 76.7) mV
+     - 67.9 (67.9, 73.6, 69.3) mV
+     - 55.8 (55.8, 58.1, 58.7) mV
      - lane
    * - Width of the smallest eye (stretch)
      - at least 0.35 UI
-     - 0.71 UI
+     - 0.77 UI
      - 0.72 UI
-     - 0.67 UI
+     - 0.73 UI
+     - 0.78 UI
      - lane
    * - Smallest eye, model
      -
-     - 65.7 mV
-     - 64.9 mV
-     - 70.1 mV
+     - 65.1 mV
+     - 65.5 mV
+     - 57.2 mV
+     - 50.1 mV
      - model
    * - Model against transistors
      - at most 20 %
-     - 14.7 %
-     - 13.4 %
-     - 4.5 %
+     - 10.1 %
+     - 12.8 %
+     - 15.7 %
+     - 10.2 %
      - model and lane
-   * - Energy, clock buffers included
+   * - Training from reset (symbols simulated)
+     - at most 50 us
+     - 4.84 us (77 512)
+     - 4.55 us (72 856)
+     - 4.81 us (77 032)
+     - 4.81 us (77 032)
+     - model
+   * - Trained trip points, bank A (lower, middle, upper)
+     -
+     - -117.1, 0.1, 117.1 mV
+     - -122.2, 1.3, 118.5 mV
+     - -124.6, 0.4, 123.0 mV
+     - -127.9, -3.5, 129.9 mV
+     - model
+   * - Trained trip points, bank B (lower, middle, upper)
+     -
+     - -114.7, 1.8, 115.9 mV
+     - -122.2, 1.3, 118.5 mV
+     - -124.6, 1.9, 127.2 mV
+     - -120.8, 5.1, 125.2 mV
+     - model
+   * - Energy, clock buffers and clock input included (clock input alone)
      - at most 1.0 pJ/bit (tt)
-     - 0.199 pJ/bit
-     - 0.149 pJ/bit
-     - 0.148 pJ/bit
+     - 0.222 (0.024) pJ/bit
+     - 0.177 (0.024) pJ/bit
+     - 0.176 (0.024) pJ/bit
+     - 0.284 (0.023) pJ/bit
      - lane
    * - Vertical margin at 1e-12 (stretch)
      - at least 15 mV
-     - 20.3 mV
-     - 25.3 mV
-     - 27.8 mV
+     - 19.9 mV
+     - 17.6 mV
+     - 15.9 mV
+     - 13.7 mV (missed)
      - model estimate
+   * - Phase margin early and late of the chosen phase
+     - at least 0.15 UI each
+     - 0.33, 0.33 UI
+     - 0.29, 0.30 UI
+     - 0.31, 0.31 UI
+     - 0.34, 0.34 UI
+     - model
    * - Demultiplexer setup and hold, worst capture flop (R7)
      - at least 20 ps
-     - 68.1, 51.7 ps
-     - 68.1, 48.6 ps
-     - 69.3, 48.4 ps
+     - 63.9, 57.1 ps
+     - 61.3, 55.3 ps
+     - 64.7, 53.6 ps
+     - 63.1, 57.6 ps
      - lane
    * - da and db setup and hold at clk2g
      -
      - 162.9, 269.2 ps
      - 154.2, 275.6 ps
-     - 157.4, 273.4 ps
+     - 157.4, 273.5 ps
+     - 168.2, 265.1 ps
      - lane
    * - Die supply, peak to peak over the compared symbols
      -
-     - 0.66 mV
-     - 0.37 mV
-     - 0.41 mV
+     - 0.61 mV
+     - 0.40 mV
+     - 0.42 mV
+     - 1.01 mV
      - lane
    * - Boost code, bench clock delay
      -
-     - 2, 38.1 ps
-     - 1, 43.3 ps
-     - 0, 50.6 ps
+     - 1, 52.1 ps
+     - 1, 43.6 ps
+     - 1, 45.0 ps
+     - 2, 55.8 ps
      - model
    * - Clock delay to the slicers, cka 10-90 % edge
      -
-     - 32.2, 9.6 ps
-     - 42.7, 12.4 ps
-     - 39.3, 10.6 ps
+     - 32.3, 8.9 ps
+     - 42.7, 11.5 ps
+     - 39.4, 9.9 ps
+     - 26.0, 7.6 ps
      - model bench
-   * - DAC full scale and largest step at the slicer input (R10)
+   * - Input-referred noise
+     -
+     - 1.92 mV rms
+     - 2.30 mV rms
+     - 1.86 mV rms
+     - 1.77 mV rms
+     - model bench, .noise
+   * - DAC full scale and largest mean step at the slicer input (R10)
      - at least 300 mV, at most 2 mV
-     - 358.7, 1.90 mV
-     - 348.4, 1.77 mV
-     - 307.7, 1.59 mV
+     - 358.5, 1.95 mV
+     - 387.9, 2.20 mV (step missed)
+     - 310.3, 1.62 mV
+     - 354.3, 1.91 mV
      - model bench, from decisions
 
-At ff_cold the model bench stops in its DAC characterisation: the transient fails with a time step
-too small at the first or second edge of the 2 GHz phases after reset release, with Gear or
-trapezoidal integration, so neither the model nor the lane gives figures there. The decks ran
-when rx_idac or the slicers were left out, and an earlier failure of the same kind (a slicer dummy
-transistor with drain and source tied) was removed. The remaining cause is not found, and the rows
-stand open.
+The energy counts every rail of the slice and the power into the die's clock pins. It leaves
+out the clock source's own dissipation. The trained trip points are those of the model's DAC
+curve at the codes the logic found, and the lane ran the transistors with the same codes.
 
 Blocks
 ~~~~~~
@@ -247,23 +296,39 @@ The block benches' rows, with the range of each figure over the corners that the
      - met
    * - Slicer swing, loop gain, time constant
      - 0.4 Vppd, 2, 8 ps
-     - 0.63 to 0.86 Vppd, 2.48 to 3.86, 1.9 to 5.1 ps
+     - 0.62 to 0.72 Vppd, 2.61 to 3.60, 2.1 to 4.3 ps
      - met
+   * - Slicer at ss_hot with rspread 0.85 and cspread 0.90: loop gain, swing (L2)
+     - 2, 0.4 Vppd
+     - 2.16, 0.59 Vppd
+     - met
+   * - Slicer at ff_cold with rspread 1.15 and cspread 1.10: aperture (L2)
+     - at most 15 ps
+     - 14.1 ps
+     - met
+   * - Slicer at ff_cold, 105 °C, 0.665 V: swing, loop gain, time constant, aperture, current
+     - 0.4 Vppd, 2, 8 ps, 15 ps, 1.3 mA
+     - 0.68 Vppd, 2.76, 2.9 ps, 11.0 ps, 0.83 mA
+     - met
+   * - Slave output peak above vdd (L8)
+     - at most 10 mV
+     - 4.6 to 9.1 mV, 16.7 mV at ss_cold
+     - missed at ss_cold
    * - Slicer aperture (bench input edge taken out)
      - at most 15 ps
-     - 10.5 to 14.3 ps
+     - 10.5 to 13.6 ps
      - met
    * - Slicer mean current
      - at most 1.3 mA
-     - 0.57 mA to 1.00 mA
+     - 0.56 mA to 0.88 mA
      - met
    * - Slicer with its own offset sources: step, full scale, hold (R2)
      - 2 mV, 300 mV, 0.15 V
-     - 1.25 to 1.50 mV, 311 to 422 mV, 0.30 to 0.43 V
+     - 1.25 to 1.50 mV, 311 to 430 mV, 0.31 to 0.37 V
      - met
    * - DAC full scale over the track current
      - at most 0.7
-     - 0.92 to 1.01
+     - 0.88 to 0.96
      - missed
    * - DAC INL at the major carries
      - at most 2 LSB
@@ -271,15 +336,15 @@ The block benches' rows, with the range of each figure over the corners that the
      - missed at ss_hot
    * - DAC step error, DNL, side match, leakage, bias outputs, current
      - 5 %, 0.5 LSB, 1 %, 0.25 uA, 5 %, 2 mA
-     - 4.0 %, 0.04 LSB, 0 %, 0.006 uA, 2.6 %, 1.45 mA (worst)
+     - 4.0 %, 0.04 LSB, 0 %, 0.006 uA, 2.6 %, 1.80 mA (worst)
      - met
    * - Switch clock low level, high-level drop, edge, duty error
      - 100 mV, 100 mV, 15 ps, 1.5 ps
-     - 1.8 mV, 6.9 mV, 12.7 ps, 0.83 ps (worst)
+     - 1.9 mV, 9.1 mV, 13.0 ps, 0.74 ps (worst)
      - met
    * - Clock buffer current
      - at most 4 mA
-     - 0.74 mA to 1.06 mA
+     - 0.74 mA to 1.05 mA
      - met
    * - Reset release at 16 offsets (R5)
      - 16 held, within 2 ps
@@ -298,39 +363,82 @@ The block benches' rows, with the range of each figure over the corners that the
      - 0 (0)
      - met
 
-Sampling phase (R6)
-~~~~~~~~~~~~~~~~~~~
+Sampling phase (R6, L4)
+~~~~~~~~~~~~~~~~~~~~~~~
 
-``make phase-sweep`` runs the transistor lane at tt with the bench clock moved 0.1 UI (6.25 ps)
-either side of the model's phase. It was run on commit 8f6a4a4, and its results are recorded
-here, the miss included:
+``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
+0.1 UI (6.25 ps) either side of the model's phase. It was run on commit 834f019, whose circuits,
+benches and model are those of the sign-off run above. The target's own reading of the symbol
+counts was wrong on that commit (it read signoff's summary line, which shortens a long list), so
+the figures below were read from each run's bench output, and the reading was mended after.
 
 .. list-table::
    :header-rows: 1
 
    * - Offset from the model's phase
-     - Symbol errors (symbols compared)
-     - Smallest eye at the slicer inputs
-   * - -0.1 UI
-     - 26 (136)
-     - 18.0 mV
-   * - 0
-     - 0 (136)
-     - 77.0 mV
-   * - +0.1 UI
-     - 0 (136)
-     - 54.6 mV
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - -0.1 UI: symbol errors (compared), smallest eye
+     - 0 (128), 73.8 mV
+     - 0 (128), 82.1 mV
+     - 0 (128), 74.4 mV
+     - 0 (128), 56.1 mV
+   * - 0, from the sign-off run
+     - 0 (128), 72.5 mV
+     - 0 (128), 75.1 mV
+     - 0 (128), 67.9 mV
+     - 0 (128), 55.8 mV
+   * - +0.1 UI: symbol errors (compared), smallest eye
+     - 0 (128), 76.4 mV
+     - 0 (128), 73.6 mV
+     - 0 (128), 68.6 mV
+     - 0 (128), 60.5 mV
 
-The early side has less than 0.1 UI of margin on transistors, while the late side has more. The
-eye at tt (doc/plots/eye_tt.png) shows why: its centre lies about 12 ps after the switch-clock
-edge, where the model places the sampling instant. The model takes the decision at the clock edge
-and does not yet include the latch's aperture, so its phase sits early. Moving the phase by the
-aperture's offset is open, and the miss stands in signoff/pending.
+The phase is now the centre of the region where the model's smallest eye keeps half of its best
+height, not the tallest point. On the first lane the tallest point sat about 15 ps early, and
+0.1 UI early gave 26 symbol errors in 136 at tt (commit 8f6a4a4). Now the transistor eye
+shrinks by at most 1.5 mV for a step of 0.1 UI either way, at every corner, so the model's phase
+sits near the centre of the transistors' eye.
+
+Logic
+~~~~~
+
+The logic bench (``logic``, ``signoff run`` on commit 1032314) trains the Verilator model of
+rx_logic on the link simulator with a closed-form latch of 1 mV rms noise, because the logic's
+sequences do not depend on process and the closed form keeps the bench free of ngspice. All 16
+cases passed, and the Icarus reset test found no output bit unknown after reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Outcome
+   * - DAC scale 0.7 and 1.4 times nominal (R4)
+     - passed in 4.68 us and 4.14 us
+   * - An offset beyond full scale
+     - saturated slicer 4 reported (status 14) after 2008 symbols
+   * - Data present from reset, middle slicers 28 mV off
+     - passed in 5.71 us, middle trip points at -2 mV and 0 mV
+   * - Four sigma of offset of either sign
+     - passed in 4.29 us each
+   * - No data after calibration
+     - checker time-out (status 3)
+   * - A noisy line
+     - symbol check failed (status 5)
+   * - Every bank and word alignment (8 cases)
+     - passed in 4.06 us to 4.80 us
+
+The lint, synthesis and module testbenches of the logic run in ``make test`` before the sign-off:
+Verilator with -Wall, Icarus with -g2012 and Yosys with read_slang accept every module, and the
+five module testbenches pass their 84 checks. ``make linksim-speed`` gave 2.6 million symbols a
+CPU second for the link alone and 2.1 million with the logic in the loop (2 million symbols, on
+commit 51f81ce of the link simulator).
 
 Not built yet
 ~~~~~~~~~~~~~
 
-The offset bench with mismatch, the supply-ripple bench, the logic with its bench and flow, the
-link simulator around the logic, the report of every margin with the wire loads doubled and the
-four planted faults are not built. Each stands in signoff/pending with what it must do.
-
+The offset bench with mismatch, the supply-ripple bench, the logic's flow, the report of every
+margin with the wire loads doubled, the crossed corners of the blocks other than the slicer and
+the four planted faults are not built. Each stands in signoff/pending with what it must do.

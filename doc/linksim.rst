@@ -172,7 +172,10 @@ failed symbol check (status 5). We also ran the bench on a copy of the logic wit
 planted, one at a time. With the calibration's vote reversed, 15 of the 16 cases failed, and
 with the symbol check always passing, ``noisy_line`` failed.
 
-``doc/plots/training_logic.png`` shows the codes of the ``dac_scale_1.4`` case against time,
-plotted by ``scripts/plot_training.py`` from the bench's trace.
+``doc/plots/training_ss_cold.png`` shows the six codes against time as the model bench trained
+the logic at ss_cold in the sign-off run on commit 1032314 (passed after 4.81 us and 77 032
+symbols), plotted by ``scripts/plot_training.py`` from that run's ``training_trace.csv``. Each
+outer code first follows the near level and then the far one before it settles between them,
+one slicer at a time.
 
-.. image:: plots/training_logic.png
+.. image:: plots/training_ss_cold.png

@@ -1,45 +1,48 @@
 # Jelvar
 
-Jelvar is a 16 GBd PAM4 receiver slice (32 Gb/s) for the host-facing electrical input of a retimer die. It takes the signal from the pads through a termination, a CTLE and two half-rate banks of three CML slicers, converts the decisions to CMOS and demultiplexes them to 2 GHz. The slice is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V (0.665 V to 0.735 V, -5 °C to 105 °C). Nothing is drawn yet, so every figure below comes from the schematic or from the model.
+Jelvar is a 16 GBd PAM4 receiver slice (32 Gb/s) for the host-facing electrical input of a retimer die. It takes the signal from the pads through a termination, a CTLE and two half-rate banks of three CML slicers, converts the decisions to CMOS, demultiplexes them to 2 GHz and hands them to the logic, which decodes 16-symbol words at 1 GHz and trains the slicers' offsets and thresholds after every reset. The slice is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V (0.665 V to 0.735 V, -5 °C to 105 °C). Nothing is drawn yet, so every figure below comes from the schematic or from the model.
 
-Beside the circuits sits a C++ link model whose slicers are noise-aware latches: current functions fitted to ngspice sweeps of our own slicer drive a stochastic differential equation, and its Fokker-Planck equation is solved for the probabilities of a 1, a 0 and an unresolved decision against input, clock slew and supply droop.
+Beside the circuits sits a C++ link model whose slicers are noise-aware latches. Current functions fitted to ngspice sweeps of our own slicer drive a stochastic differential equation, and its Fokker-Planck equation is solved for the probabilities of a 1, a 0 and an unresolved decision against input, clock slew and supply droop. A bit-by-bit link simulator draws every decision of every slicer from those tables and runs the Verilator model of the logic on them, so the logic trains the slice on the model at each corner before the transistor lane runs with the codes it found.
 
 ## Block diagram
 
 ```
- padp/padn ─► rx_term ─(mid-taps)─► rx_ctle ─► sinp/sinn ─┬─► 3 × rx_slicer, bank A ─► 3 × rx_cml2cmos ─► 3 × rx_demux ─► da[11:0]
-                                                           └─► 3 × rx_slicer, bank B ─► 3 × rx_cml2cmos ─► 3 × rx_demux ─► db[11:0]
- iref ─► rx_idac ─► six offset currents into the slicers (track phase only), bias currents to every block
- ckp/ckn (8 GHz) and rst_n ─► rx_clkbuf ─► rail-to-rail switch clocks to both banks, four 2 GHz phases per bank, clk2g
+ padp/padn ─► rx_term ─(mid-taps)─► rx_ctle ─► sinp/sinn ─┬─► 3 × rx_slicer, bank A ─► 3 × rx_cml2cmos ─► 3 × rx_demux ─► da[11:0] ─┐
+                                                           └─► 3 × rx_slicer, bank B ─► 3 × rx_cml2cmos ─► 3 × rx_demux ─► db[11:0] ─┤
+ iref ─► rx_idac ─► six offset currents (track phase only), a bias reference per slicer, bias currents to every block               │
+ ckp/ckn (8 GHz) and rst_n ─► rx_clkbuf ─► rail-to-rail switch clocks, four 2 GHz phases per bank, clk2g ───────────────► rx_logic ─► rx_word[31:0] at 1 GHz
+                                                                                                               codes, boost ◄─┘
 ```
 
-Bank A samples on the rising edge of the 8 GHz clock and bank B on the falling edge. In each bank, slicer 0 holds the lower threshold, slicer 1 the middle one and slicer 2 the upper one, so the three decisions form a thermometer code. The logic that decodes the words, checks the pattern and trains the thresholds is not built yet. Until it is, the model bench finds the boost code, the sampling phase and the threshold codes, and the lane uses them.
+Bank A samples on the rising edge of the 8 GHz clock and bank B on the falling edge. In each bank, slicer 0 holds the lower threshold, slicer 1 the middle one and slicer 2 the upper one, so the three decisions form a thermometer code. rx_logic (doc/logic.rst) interleaves the banks, finds the bank and word alignment, checks the PRBS13Q pattern and trains the six DAC codes: offset calibration with the line idle, checker synchronisation on the middle slicers, level tracking with the pattern known, and a whole-symbol check.
 
 ## Results
 
-The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 8f6a4a4 (the run that `.ci/run` makes), on the schematic at every corner unless the row says model. The lane simulates 136 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates that assume 1 mV rms of input-referred noise and 300 fs rms of clock jitter.
+The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 1032314 (the run that `.ci/run` makes on a clean clone), on the schematic at every corner unless the row says model. The lane simulates 128 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates with the input-referred noise of each corner's .noise run (1.78 mV to 2.30 mV rms) and an assumed 300 fs rms of clock jitter.
 
 | Specification | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| PRBS7-based PAM4, symbol errors (symbols compared) | 0 (at least 127) | 0 (136) | 0 (136) | 0 (136) | not run | transistor lane |
-| Smallest eye at the slicer inputs | at least 45 mV | 77.0 mV | 75.0 mV | 67.1 mV | not run | transistor lane |
-| Width of the smallest eye (stretch) | at least 0.35 UI | 0.71 UI | 0.72 UI | 0.67 UI | not run | transistor lane |
-| Model against transistors on the smallest eye | at most 20 % | 14.7 % | 13.4 % | 4.5 % | not run | model and transistor lane |
-| Energy, clock buffers included | at most 1.0 pJ/bit at tt | 0.199 pJ/bit | 0.149 | 0.148 | not run | transistor lane |
-| Vertical margin at 1e-12 (stretch) | at least 15 mV | 20.3 mV | 25.3 mV | 27.8 mV | not run | model estimate |
+| PRBS7-based PAM4, symbol errors (symbols compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | 0 (128) | transistor lane |
+| Smallest eye at the slicer inputs | at least 45 mV | 72.5 mV | 75.1 mV | 67.9 mV | 55.8 mV | transistor lane |
+| Width of the smallest eye (stretch) | at least 0.35 UI | 0.77 UI | 0.72 UI | 0.73 UI | 0.78 UI | transistor lane |
+| Model against transistors on the smallest eye | at most 20 % | 10.1 % | 12.8 % | 15.7 % | 10.2 % | model and transistor lane |
+| Training from reset | at most 50 us | 4.84 us | 4.55 us | 4.81 us | 4.81 us | model (logic in Verilator on the link simulator) |
+| Energy, clock buffers and clock input included | at most 1.0 pJ/bit at tt | 0.222 pJ/bit | 0.177 | 0.176 | 0.284 | transistor lane |
+| Vertical margin at 1e-12 (stretch) | at least 15 mV | 19.9 mV | 17.6 mV | 15.9 mV | 13.7 mV (missed) | model estimate |
+| Logic bench failures (cases), outputs unknown after reset | 0 (at least 6), 0 | 0 (16), 0 | | | | logic bench, Icarus |
 | Slicer offset after calibration | at most 10 mV | | | | | not built |
 | Eye shrink under 20 mVpp supply ripple | at most 20 % | | | | | not built |
-| Training from reset | at most 50 us | | | | | not built |
+| Logic routed, slack at slow and fast with 5 % derate | no violation, no negative slack | | | | | not built |
 
-At ff_cold the model bench stops in its DAC characterisation: the transient fails with a time step too small at the first or second edge of the 2 GHz phases after reset release, so neither the model nor the lane gives figures there. The cause is not found yet, and the rows stand open in signoff/pending with that reason. The model bench's choices at the other corners are boost code 2, 1 and 0 at tt, ss_hot and ss_cold, with the outer thresholds at codes of about +-120 to +-133.
+The model bench finds the boost code and the sampling phase from the eye's height and width together (boost 1 at tt and both slow corners, 2 at ff_cold), and the logic then trains the six DAC codes on the link simulator: the outer trip points land between 115 mV and 130 mV either side of zero, and the middle ones within about 5 mV of it. The lane runs the transistors with exactly those codes. Every block has its own benches and rows, listed with their figures in the datasheet. All of them are met at every corner except five, which stand open in signoff/pending with their best figures and attempts: the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), the mean DAC step near full scale at ss_hot (2.20 mV against 2) and the slave latch's peak above vdd at ss_cold (16.7 mV against 10). The offset and ripple benches, the logic's flow and the planted faults are not built yet.
 
-Each block has its own benches and rows, listed with their figures in the datasheet. All of them are met at every corner except three, which stand open: the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (1.01 against 0.7) and the DAC's INL at ss_hot (4.9 LSB against 2, caused by the slicer's offset diode). CPU time per corner is about 23 minutes for the lane, which includes the model bench's 12, and the whole sign-off run took 27 minutes on eight cores.
+The run took 35 minutes of wall time on eight cores with four of them kept busy by other processes, and 145.7 CPU minutes against the budget of 160. The lane costs about 12.5 CPU minutes a corner with its model, and 20 at ff_cold, where the fast devices need a 1 ps time step; the model bench alone costs 3.5 to 4.6 CPU minutes.
 
-The sampling phase has less than 0.1 UI of margin on the early side at tt: `make phase-sweep` on the same commit gives 26 symbol errors in 136 with the clock 0.1 UI early and none 0.1 UI late. The model places the decision at the switch-clock edge and leaves out the latch's aperture, so its phase sits about 12 ps early. This is open.
+`make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase at every corner, on commit 834f019, which has the same circuits, benches and model: no symbol errors in 128 symbols at any of the eight runs (figures in the datasheet).
 
 ![Slicer input eye at tt](doc/plots/eye_tt.png)
 
-The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks (145 samples). The channel's loss is plotted in doc/plots/channel_loss.png.
+The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks. The training of the logic on the model at ss_cold is plotted in doc/plots/training_ss_cold.png and the channel's loss in doc/plots/channel_loss.png.
 
 ## Running it
 
@@ -47,20 +50,25 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 23 CPU minutes) |
-| `make phase-sweep` | runs the transistor lane at tt with the clock 0.1 UI either side of the model's phase |
-| `make test` | builds everything from source, runs the unit tests, then `signoff run signoff/jelvar.toml`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make test` | builds everything from source, runs the unit tests, the logic's lint and testbenches, then `signoff run signoff/jelvar.toml`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 14 CPU minutes) |
+| `make -j8 phase-sweep` | runs the transistor lane at every corner with the clock 0.1 UI either side of the model's phase, and fails on a failed run or a symbol error |
+| `make logic-bench` | trains the Verilator model of the logic on the link model in its 16 cases and runs the Icarus reset test |
+| `make rtl-lint`, `make rtl-bench`, `make reset-test` | Verilator lint, Icarus and Yosys on the logic; its module testbenches; the reset test |
+| `make linksim-speed` | prints the link simulator's symbols per CPU second, with and without the logic |
 
-`signoff sim signoff/jelvar.toml BENCH --corner CORNER` runs one bench at one corner. The tools used are ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, g++ with GoogleTest, and Python 3 with matplotlib for the plots. `.ci/run` installs the Debian packages that the build uses.
+`signoff sim signoff/jelvar.toml BENCH --corner CORNER` runs one bench at one corner. The tools used are ngspice 45 with the ASAP7 BSIM-CMG models through OSDI, g++ with GoogleTest, Verilator, Icarus Verilog and Yosys with read_slang for the logic, and Python 3 with matplotlib for the plots. `.ci/run` installs the Debian packages that the build uses and prints the CPU time of the whole run.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file, and rx_lane.sp, the top that the lane deck includes |
-| bench/ | ngspice deck templates of the model and lane benches, the channel, the clock source and the package; bench/blocks/ holds the block benches |
-| model/ | the C++ library, tools and unit tests: latch model and Fokker-Planck solver, channel, pattern and transmitter, link eye, measurements, bench driver |
+| rtl/ | the logic, one SystemVerilog module a file under rx_logic |
+| bench/ | ngspice deck templates of the model and lane benches, the channel, the clock source and the package; bench/blocks/ holds the block benches and bench/logic/ the logic's testbenches |
+| model/ | the C++ library, tools and unit tests: latch model and Fokker-Planck solver, channel, pattern and transmitter, link eye, link simulator, measurements, bench driver; model/linksim/ holds the parts linked with the Verilator model of the logic |
+| mk/ | the make rules of the logic and of the link simulator |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the datasheet, the design notes of each block, the model, the design review and the failure notes |
+| doc/ | the datasheet, the design notes of each block, the logic, the link simulator, the model, the design review and the failure notes |
 | scripts/ | the plot generators |
 | tests/ | cases written for the unit tests |
