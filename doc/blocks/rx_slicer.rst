@@ -109,7 +109,7 @@ offset outputs         lvt, 62 fins        300 mV of range in operation at every
 Results
 -------
 
-Schematic, with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
+Schematic, from the sign-off run on commit 1032314, with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
 
 Latch, ``slicer_char`` at every corner and at the crossed cases, and ``slicer_r1`` at the three corners it covers:
 
@@ -120,12 +120,12 @@ Figure                    tt       ss_hot   ss_cold  ff_cold  ss_hot,      ff_co
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
 swing_vppd (V)            0.687    0.621    0.648    0.719    0.585        0.723        0.677        >= 0.4
 loop_gain                 3.26     2.61     3.28     3.60     2.16         4.17         2.76         >= 2
-tau_ps                    2.76     4.30     3.15     2.13     4.14         2.35         2.96         <= 8
-aperture_ps               12.1     13.7     13.1     10.6     10.8         14.2         11.2         <= 15
-aperture_raw_ps           15.7     17.0     16.5     14.6     14.7         17.4         15.0
+tau_ps                    2.74     4.27     3.13     2.12     4.12         2.33         2.94         <= 8
+aperture_ps               12.0     13.6     13.0     10.5     10.8         14.1         11.0         <= 15
+aperture_raw_ps           15.6     16.9     16.4     14.5     14.7         17.3         14.9
 current_ma                0.701    0.560    0.555    0.876    0.650        0.705        0.831        <= 1.3
-slave_peak_mv             8.95     4.58     16.6     5.41     9.54         5.25         0            <= 10
-delay_ps                  14.5     18.4     15.5     12.4     15.7         14.5         15.1
+slave_peak_mv             9.06     4.56     16.7     5.57     9.54         5.46         0            <= 10
+delay_ps                  14.5     18.4     15.5     12.3     15.7         14.5         15.1
 out_cm_v                  0.553    0.534    0.532    0.576    0.552        0.565        0.522
 clock_rise_ps             9.6      13.3     11.2     7.8      12.7         8.2          9.7
 offphase_pct              not run  0.017    0.0002   0.0004   not run      not run      not run      <= 5
@@ -172,6 +172,6 @@ Open items
   With 68-fin outputs on this latch the full-scale trip point reached 420 mV to 510 mV and came within reach of the track pair's whole current, so the decisions at full scale depended on the ones before (30 mV to 40 mV apart on rising ramps of different steps) and, at ss_hot, a slicer at code -255 still read 1 at -600 mV. 56 fins gave 278 mV of full scale at ss_cold in the model bench. 62 fins gives 311 mV there, at the cost of a 2.2 mV mean step between codes 144 and 255 at ss_hot.
 
   Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path.
-- slave_peak_mv is 16.6 mV at ss_cold against 10. 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.
+- slave_peak_mv is 16.7 mV at ss_cold against 10. 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.
 - The master's track current follows the input common mode (about 20 % for 50 mV). The testbenches hold 0.45 V; the CTLE delivers 0.468 V to 0.487 V.
 - No committed testbench measures the input-referred offset before calibration. A one-off sensitivity run at tt on the earlier latch (schematic, 12 mV of threshold shift on one master device at a time, trip point from a clocked input ramp in 1.25 mV steps) moved the trip point by 11.3 mV for a track device and 13.8 mV for a regeneration device. Over the four devices that gives about 25 mV sigma.
