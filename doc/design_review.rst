@@ -254,8 +254,10 @@ solver tests.
        to the clock buffer's edges, source stepping for the clock decks, and a shorter lane
        window. Every bench's ``minutes`` is at least three times its measured CPU time.
      - Every command bench prints ``cpu_s``, and ``.ci/run`` prints the CPU time of the whole
-       run against the budget of 160 minutes. The clean-clone run with four cores kept busy is
-       recorded in the README.
+       run against the budget of 160 minutes. The clean-clone run on commit 1032314, with four
+       cores kept busy by other processes, passed in 35 minutes and 145.7 CPU minutes. The model
+       bench took 3.5 to 4.6 CPU minutes a corner and the lane 12.5, but 19.8 at ff_cold, where
+       a 1 ps time step is needed (see V5), so the lane's 15-minute aim is missed there.
    * - L2
      - high
      - Nothing held the slicer's I times R. With slow transistors and fast passives (ss, 105 °C,
@@ -266,13 +268,16 @@ solver tests.
        The master's track current stays set by its degeneration and the input common mode (see
        V3 below).
      - ``slicer_char`` rows at every corner and at the three crossed cases kept as rows with
-       ``at``: loop gain 2.16 at the first case, aperture 14.2 ps at the second.
+       ``at``: loop gain 2.16 at the first case, aperture 14.1 ps at the second (sign-off run on
+       commit 1032314).
    * - L3
      - high
      - The offset mirror's gain is uncontrolled, so full scale is 0.92 to 1.01 of the track
        current and the fast corner gave no figures.
-     - Not fixed. Three attempts are recorded in the next table and in signoff/pending. The
-       fast corner's transient stop was traced to the 2 ps maximum time step (see V5).
+     - Not fixed: full scale is 0.88 to 0.96 of the track current. Three attempts are recorded
+       in the next table and in signoff/pending. The offset outputs went from 68 to 62 fins, so
+       that full scale stays short of the track pair's whole current. The fast corner now gives
+       every figure, after its transient stop was traced to the 2 ps maximum time step (see V5).
      - ``slicer_dac_ratio`` and ``idac_inl`` stand open in signoff/pending with their best
        figures.
    * - L4
@@ -309,7 +314,7 @@ solver tests.
      - medium
      - The slave's output overshot vdd by 61 mV on every cycle.
      - 6 fF on the slave's regeneration node slows the step that reaches the high output.
-     - ``slicer_char`` prints ``slave_peak_mv``. It is met except at ss_cold (16.6 mV against
+     - ``slicer_char`` prints ``slave_peak_mv``. It is met except at ss_cold (16.7 mV against
        10 mV), which stands open.
    * - L9
      - medium

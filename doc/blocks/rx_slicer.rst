@@ -49,7 +49,7 @@ Master and slave
 
 The two latches differ in their track pairs. The slave's input is the master's full swing, so 8 plain fins switch it. A slave with the master's 32-fin pair read a +3 mV sample after a +200 mV one as 1 at tt. When ckr rises the slave starts tracking, its outputs swing back from the last decision, and the Miller charge of its track pair pushes the master towards that last decision while the master is still within a few mV of balance. The smaller pair alone brought the kick to about 1 mV. Two cross capacitors of 0.09 fF, each from a slave output to the master node on the same side, cancel the rest, so the +3 mV decisions after +200 mV and after -200 mV regenerate at the same rate. They stand for the overlap charge of half-size dummy transistors. Real dummies with drain and source on one net stalled the transient at ff_cold.
 
-When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 16.6 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
+When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 16.7 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
 
 Offset current
 --------------
