@@ -46,10 +46,11 @@ std::string quote(const std::string& word)
     return out + "'";
 }
 
-double children_cpu_seconds()
+// user and system CPU of this process (RUSAGE_SELF) or of its waited-for children
+double usage_seconds(int who)
 {
     rusage usage{};
-    getrusage(RUSAGE_CHILDREN, &usage);
+    getrusage(who, &usage);
     return usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec +
            1e-6 * usage.ru_stime.tv_usec;
 }
@@ -155,9 +156,9 @@ void run_ngspice(const std::string& deck, const std::string& log,
     for (const auto& output : outputs)
         std::remove(output.c_str());
     const std::string command = "ngspice -b " + quote(deck) + " > " + quote(log) + " 2>&1";
-    const double cpu_before = children_cpu_seconds();
+    const double cpu_before = usage_seconds(RUSAGE_CHILDREN);
     const int status = std::system(command.c_str());
-    std::fprintf(stderr, "ngspice: %s %.1f s CPU\n", deck.c_str(), children_cpu_seconds() - cpu_before);
+    std::fprintf(stderr, "ngspice: %s %.1f s CPU\n", deck.c_str(), usage_seconds(RUSAGE_CHILDREN) - cpu_before);
     if (status == -1 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw std::runtime_error("ngspice failed on " + deck + "; see " + log);
 
@@ -210,14 +211,7 @@ std::string code_sources(int boost, const std::array<int, 6>& codes)
 
 double cpu_seconds()
 {
-    double total = 0.0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        rusage usage{};
-        getrusage(who, &usage);
-        total += usage.ru_utime.tv_sec + 1e-6 * usage.ru_utime.tv_usec + usage.ru_stime.tv_sec +
-                 1e-6 * usage.ru_stime.tv_usec;
-    }
-    return total;
+    return usage_seconds(RUSAGE_SELF) + usage_seconds(RUSAGE_CHILDREN);
 }
 
 std::string figure(const std::string& name, double value)
