@@ -2,7 +2,8 @@
 * Template: the lane bench fills in the fields between at-signs before each run.
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/spice/rx_lane.sp
+* the slice with a 0 V source in each block's supply pin, written by the lane bench
+.include @LANE@
 .include @ROOT@/bench/channel.sp
 .include @ROOT@/bench/clock.sp
 .include @ROOT@/bench/supply.sp
@@ -65,5 +66,6 @@ wrdata @OUT@/demux_a.txt v(xlane.pha0) v(xlane.pha1) v(xlane.pha2) v(xlane.pha3)
 wrdata @OUT@/demux_b.txt v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3) v(xlane.d3) v(xlane.d4) v(xlane.d5)
 wrdata @OUT@/words.txt @WORDS@
 wrdata @OUT@/clock_in.txt v(ckp) v(ckn) v(xclkgen.srcp) v(xclkgen.srcn)
+wrdata @OUT@/blocks.txt @BLOCKS@
 .endc
 .end

@@ -428,6 +428,22 @@ TrainingResult train(const Corner& corner, const Model& model, const LatchTable&
     return result;
 }
 
+// symbol error estimate against the sampling phase, in UI from the chosen phase
+void write_bathtub(const Corner& corner, const Model& model, const std::vector<Eye>& eyes,
+                   const LatchTable& latch)
+{
+    std::ostringstream out;
+    out << "phase_ui,error_estimate,noise_in_uv,jitter_fs\n";
+    const std::size_t n = eyes.size();
+    for (std::size_t step = 0; step < n; ++step) {
+        const std::size_t phase = (model.choice.phase_index + step + n / 2) % n;
+        out << number((double(step) - double(n / 2)) / double(n)) << ","
+            << number(error_estimate(eyes, phase, latch, model.clock.slew, ui)) << ","
+            << number(model.noise_in * 1e6) << "," << number(latch.assumptions().jitter * 1e15) << "\n";
+    }
+    write_file(path(corner, "bathtub.csv"), out.str());
+}
+
 Model run_model(const Corner& corner, const std::vector<int>& pattern)
 {
     Model model;
@@ -440,6 +456,7 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode, model.noise_in);
     model.margin_1e12_mv =
         margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
+    write_bathtub(corner, model, eyes, latch);
     model.training = train(corner, model, latch);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
@@ -543,12 +560,21 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     fields["TSTOP"] = number(lane_stop);
     fields["TMAX"] = max_step(corner);
     fields["WORDS"] = words;
+    const ProbedNetlist probed =
+        probe_supplies(read_file(corner.root + "/spice/rx_lane.sp"), "rx_lane");
+    write_file(path(corner, "rx_lane_probed.sp"), probed.text);
+    fields["LANE"] = path(corner, "rx_lane_probed.sp");
+    std::string block_currents;
+    for (const auto& cell : probed.cells)
+        block_currents += " i(v.xlane.vm_" + cell + ")";
+    fields["BLOCKS"] = block_currents;
+
     const std::string deck = path(corner, "lane.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
     run_ngspice(deck, path(corner, "lane.log"),
                 {path(corner, "analog.txt"), path(corner, "demux_a.txt"),
                  path(corner, "demux_b.txt"), path(corner, "words.txt"),
-                 path(corner, "clock_in.txt")});
+                 path(corner, "clock_in.txt"), path(corner, "blocks.txt")});
 
     const auto analog = read_wrdata(path(corner, "analog.txt"), 6);
     const Wave& input = analog[0];
@@ -592,6 +618,12 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
         clock_energy += energy_pj_bit(pin_current, at_pin, compare_start, lane_stop);
     }
     const double energy = supply_energy + clock_energy;
+
+    // each block's share, from the current in its supply pin and the die supply
+    const auto block_waves = read_wrdata(path(corner, "blocks.txt"), probed.cells.size());
+    std::vector<double> block_energy;
+    for (const Wave& block : block_waves)
+        block_energy.push_back(energy_pj_bit(block, analog[4], compare_start, lane_stop));
 
     const auto word_waves = read_wrdata(path(corner, "words.txt"), 24);
 
@@ -651,6 +683,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("demux_hold_ps", timing.hold_ps) << "\n"
               << figure("clk2g_setup_ps", logic_timing.setup_ps) << "\n"
               << figure("clk2g_hold_ps", logic_timing.hold_ps) << "\n";
+    for (std::size_t k = 0; k < probed.cells.size(); ++k)
+        std::cout << figure("energy_" + probed.cells[k] + "_pj_bit", block_energy[k]) << "\n";
 }
 
 }  // namespace

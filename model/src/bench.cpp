@@ -4,6 +4,8 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -221,6 +223,93 @@ std::string figure(const std::string& name, double value)
     char text[96];
     std::snprintf(text, sizeof text, "%s = %.6g", name.c_str(), value);
     return text;
+}
+
+}  // namespace jelvar
+
+namespace jelvar {
+
+ProbedNetlist probe_supplies(const std::string& netlist, const std::string& top)
+{
+    std::vector<std::string> lines;
+    {
+        std::istringstream in(netlist);
+        for (std::string line; std::getline(in, line);)
+            lines.push_back(line);
+    }
+    const auto lower = [](std::string text) {
+        for (char& c : text)
+            c = char(std::tolower(static_cast<unsigned char>(c)));
+        return text;
+    };
+    const auto words = [](const std::string& text) {
+        std::istringstream in(text);
+        std::vector<std::string> out;
+        for (std::string word; in >> word;)
+            out.push_back(word);
+        return out;
+    };
+
+    ProbedNetlist probed;
+    bool inside = false, found = false;
+    std::size_t ends = 0;
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        const auto head = words(lower(lines[i]));
+        if (head.empty())
+            continue;
+        if (head[0] == ".subckt" && head.size() > 1 && head[1] == lower(top)) {
+            inside = found = true;
+            continue;
+        }
+        if (!inside)
+            continue;
+        if (head[0] == ".ends") {
+            ends = i;
+            break;
+        }
+        if (head[0][0] != 'x')
+            continue;
+
+        // the whole instance statement, continuation lines included
+        std::size_t last = i;
+        while (last + 1 < lines.size() && !lines[last + 1].empty() && lines[last + 1][0] == '+')
+            ++last;
+        std::string statement;
+        for (std::size_t k = i; k <= last; ++k)
+            statement += " " + (k == i ? lines[k] : lines[k].substr(1));
+        const auto tokens = words(lower(statement));
+        const std::string cell = tokens.back();
+
+        // the vdd pin is a node of the statement; rename it on the line that holds it
+        bool renamed = false;
+        for (std::size_t k = last + 1; k-- > i && !renamed;) {
+            std::string& line = lines[k];
+            const std::regex pin("(\\s)vdd(\\s|$)", std::regex::icase);
+            std::smatch match;
+            if (std::regex_search(line, match, pin)) {
+                line = match.prefix().str() + match[1].str() + "vdd_" + cell + match[2].str() +
+                       match.suffix().str();
+                renamed = true;
+            }
+        }
+        if (!renamed)
+            throw std::runtime_error("probe_supplies: instance '" + tokens.front() + "' has no vdd pin");
+        if (std::find(probed.cells.begin(), probed.cells.end(), cell) == probed.cells.end())
+            probed.cells.push_back(cell);
+        i = last;
+    }
+    if (!found || ends == 0)
+        throw std::runtime_error("probe_supplies: no subcircuit '" + top + "' with its .ends");
+
+    std::ostringstream out;
+    for (std::size_t i = 0; i < lines.size(); ++i) {
+        if (i == ends)
+            for (const auto& cell : probed.cells)
+                out << "vm_" << cell << " vdd vdd_" << cell << " 0\n";
+        out << lines[i] << "\n";
+    }
+    probed.text = out.str();
+    return probed;
 }
 
 }  // namespace jelvar

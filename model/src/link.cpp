@@ -247,27 +247,53 @@ double input_at_1e12(const LatchTable& table, double slope, double slew)
     return high;
 }
 
-double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
-                      double slew, double ui_s)
+namespace {
+
+void check_phase(const std::vector<Eye>& eyes, std::size_t phase, double ui_s, const char* name)
+{
+    if (eyes.size() < 3 || phase >= eyes.size() || !(ui_s > 0.0))
+        throw std::runtime_error(std::string(name) + ": phase " + std::to_string(phase) +
+                                 " outside " + std::to_string(eyes.size()) + " eyes, or bad UI");
+}
+
+// steeper of eye p's two edges at one phase, V/s, from the neighbouring phases
+double edge_slope(const std::vector<Eye>& eyes, std::size_t phase, std::size_t p, double ui_s)
 {
     const std::size_t n = eyes.size();
-    if (n < 3 || phase >= n || !(ui_s > 0.0))
-        throw std::runtime_error("margin_1e12_mv: phase " + std::to_string(phase) + " outside " +
-                                 std::to_string(n) + " eyes, or bad UI");
     const Eye& before = eyes[(phase + n - 1) % n];
     const Eye& after = eyes[(phase + 1) % n];
     const double dt = 2 * ui_s / double(n);
+    const auto edge = [&](const Eye& eye, double side) {
+        return eye.centre_mv[p] + side * 0.5 * eye.height_mv[p];
+    };
+    return 1e-3 * std::max(std::abs(edge(after, 1) - edge(before, 1)),
+                           std::abs(edge(after, -1) - edge(before, -1))) / dt;
+}
+
+}  // namespace
+
+double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
+                      double slew, double ui_s)
+{
+    check_phase(eyes, phase, ui_s, "margin_1e12_mv");
     double margin = 1e9;
     for (std::size_t p = 0; p < 3; ++p) {
-        const auto edge = [&](const Eye& eye, double side) {
-            return eye.centre_mv[p] + side * 0.5 * eye.height_mv[p];
-        };
-        const double slope = 1e-3 * std::max(std::abs(edge(after, 1) - edge(before, 1)),
-                                             std::abs(edge(after, -1) - edge(before, -1))) / dt;
         const double half = 0.5 * eyes[phase].height_mv[p];
-        margin = std::min(margin, half - 1e3 * input_at_1e12(table, slope, slew));
+        margin = std::min(margin, half - 1e3 * input_at_1e12(table, edge_slope(eyes, phase, p, ui_s), slew));
     }
     return margin;
+}
+
+double error_estimate(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
+                      double slew, double ui_s)
+{
+    check_phase(eyes, phase, ui_s, "error_estimate");
+    double worst = 0.0;
+    for (std::size_t p = 0; p < 3; ++p) {
+        const double half = 0.5e-3 * eyes[phase].height_mv[p];
+        worst = std::max(worst, table.decide(half, edge_slope(eyes, phase, p, ui_s), slew, 0.0).p0);
+    }
+    return worst;
 }
 
 }  // namespace jelvar

@@ -136,3 +136,32 @@ TEST(Bench, OsdiLoadedOnce)
     EXPECT_EQ(osdi_load_line(osdi, ""), "pre_osdi " + osdi);
     EXPECT_EQ(osdi_load_line(osdi, dir + "/missing"), "pre_osdi " + osdi);
 }
+
+TEST(Bench, SupplyProbesTakeEveryBlockAndLeaveTheRest)
+{
+    const std::string netlist =
+        ".subckt other a vdd vss\nx1 a vdd vss rx_ctle\n.ends other\n"
+        ".subckt rx_lane in out vdd vss\n"
+        "xctle in mid vdd vss rx_ctle\n"
+        "xidac in\n+ io1 io2\n+ vdd vss rx_idac\n"
+        "xsl0 mid out vdd vss rx_slicer\n"
+        "xsl1 mid out2 vdd vss rx_slicer\n"
+        "cdec vdd vss 100p\n"
+        ".ends rx_lane\n";
+    const ProbedNetlist probed = probe_supplies(netlist, "rx_lane");
+    EXPECT_EQ(probed.cells, (std::vector<std::string>{"rx_ctle", "rx_idac", "rx_slicer"}));
+    EXPECT_NE(probed.text.find("xctle in mid vdd_rx_ctle vss rx_ctle\n"), std::string::npos);
+    EXPECT_NE(probed.text.find("+ vdd_rx_idac vss rx_idac\n"), std::string::npos);
+    EXPECT_NE(probed.text.find("xsl1 mid out2 vdd_rx_slicer vss rx_slicer\n"), std::string::npos);
+    EXPECT_NE(probed.text.find("cdec vdd vss 100p\n"), std::string::npos);
+    EXPECT_NE(probed.text.find("vm_rx_slicer vdd vdd_rx_slicer 0\n.ends rx_lane"), std::string::npos);
+    // the other subcircuit keeps its own pins
+    EXPECT_NE(probed.text.find("x1 a vdd vss rx_ctle\n"), std::string::npos);
+}
+
+TEST(Bench, SupplyProbesFailWithoutTheTopOrAPin)
+{
+    EXPECT_THROW(probe_supplies(".subckt a x\n.ends a\n", "rx_lane"), std::runtime_error);
+    EXPECT_THROW(probe_supplies(".subckt rx_lane x\nxa x vss rx_ctle\n.ends rx_lane\n", "rx_lane"),
+                 std::runtime_error);
+}

@@ -87,3 +87,14 @@ TEST(Margin, NoisyLatchOrBadPhaseFails)
     EXPECT_THROW(margin_1e12_mv({}, 0, latch, 15e-12, ui), std::runtime_error);
     EXPECT_THROW(input_at_1e12(latch, std::nan(""), 15e-12), std::runtime_error);
 }
+
+TEST(Margin, ErrorEstimateComesFromTheSmallestEye)
+{
+    const auto latch = gaussian_latch(10e-3);
+    // half of the 40 mV eye is two sigma of the latch's noise
+    EXPECT_NEAR(error_estimate(flat_eyes({60, 40, 50}), 10, latch, 15e-12, ui), 1 - normal_cdf(2.0), 1e-9);
+    EXPECT_NEAR(error_estimate(flat_eyes({50, 60, 40}), 3, latch, 15e-12, ui), 1 - normal_cdf(2.0), 1e-9);
+    // a closed eye is read wrong more often than not
+    EXPECT_NEAR(error_estimate(flat_eyes({60, -10, 50}), 10, latch, 15e-12, ui), normal_cdf(0.5), 1e-9);
+    EXPECT_THROW(error_estimate(flat_eyes({50, 50, 50}), 32, latch, 15e-12, ui), std::runtime_error);
+}

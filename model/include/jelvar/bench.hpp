@@ -51,6 +51,15 @@ void run_ngspice(const std::string& deck, const std::string& log,
 // -255..255 (sign and magnitude); a positive one raises the trip point.
 std::string code_sources(int boost, const std::array<int, 6>& codes);
 
+// A copy of subcircuit top with the vdd pin of each block instance moved behind a 0 V
+// source vm_<cell>, one for each cell, so the bench can read each block's supply current.
+// Throws when the subcircuit is missing or an instance has no vdd pin.
+struct ProbedNetlist {
+    std::string text;
+    std::vector<std::string> cells;   // in order of first instance
+};
+ProbedNetlist probe_supplies(const std::string& netlist, const std::string& top);
+
 // CPU seconds of this process and the simulations it ran
 double cpu_seconds();
 

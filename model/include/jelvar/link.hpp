@@ -54,4 +54,9 @@ double input_at_1e12(const LatchTable& table, double slope, double slew);
 double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
                       double slew, double ui_s);
 
+// Symbol error estimate at one phase: the largest chance over the three eyes that the latch
+// reads the wrong side for the pattern at the eye's edge, with the threshold at its centre
+double error_estimate(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
+                      double slew, double ui_s);
+
 }  // namespace jelvar
