@@ -248,6 +248,20 @@ Longer time step aborts
    A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
    Fix: the decks keep a 2 ps maximum step.
 
+Trained codes missed the model's trip points
+   With the logic's codes applied to the transistors, the trip points at ss_hot lay up to 4.9 mV
+   from the model's DAC curve, because the curve joins six probe codes by straight lines and the
+   transfer bends between them. Near code 0 a middle slicer moved by 4.5 mV over three codes,
+   where the line through codes 0 and -72 gave 2.7 mV. Fix: each slicer's trip point at its
+   trained code becomes a probe of its own curve and the logic trains again, until no code moves
+   (at most twice). A falling ramp then showed that a decision leans towards the last one by
+   about a mV, so every probe is the mean of a rising and a falling ramp.
+
+Trip point read outside the wave
+   The first check with falling ramps read the input at the run's stop time to tell the ramp's
+   direction, and the linearised wave ended a rounding before it, so the model bench stopped.
+   Fix: the direction is read at the ends of the wave that lie inside the window.
+
 Logic
 -----
 

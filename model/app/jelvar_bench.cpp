@@ -238,13 +238,20 @@ struct Ramp {
     double high_mv = 0.0;
 };
 
-// One DAC run: slicer k decides on its own ramp with code dac_probes[k], one decision
-// per 125 ps, and its trip point is read from the decisions.
-std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const ClockTiming& clock,
-                                const std::array<Ramp, 6>& ramps, int decisions,
-                                const std::string& name)
+struct Trips {
+    std::array<double, 6> rising{};
+    std::array<double, 6> falling{};   // NaN unless the ramps came back down
+};
+
+// One DAC run: slicer k decides on its own ramp with code codes[k], one decision per 125 ps,
+// and its trip point is read from the decisions. With back set, each ramp goes up over half
+// the decisions and down again over the other half.
+Trips dac_trips(const Corner& corner, double common_mode, const ClockTiming& clock,
+                const std::array<int, 6>& codes, const std::array<Ramp, 6>& ramps, int decisions,
+                const std::string& name, bool back = false)
 {
     const double start = 0.15e-9, stop = start + decisions * clock_period, hold = 100e-12;
+    const double apex = back ? start + (decisions / 2) * clock_period : stop;
 
     // Each side follows the common mode until it would pass 20 mV below vdd, and is held
     // there while the other side goes on, as the CTLE's own outputs saturate.
@@ -260,14 +267,18 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
 
     std::ostringstream sources, outputs;
     for (std::size_t k = 0; k < 6; ++k) {
-        // ramp corners in time: its ends and where a side starts to be held
-        std::vector<std::pair<double, double>> corners{{start, ramps[k].low_mv}};
+        // ramp corners in time: its ends and where a side starts or stops being held
+        const Ramp& ramp = ramps[k];
+        std::vector<std::pair<double, double>> corners{{start, ramp.low_mv}, {apex, ramp.high_mv}};
+        if (back)
+            corners.emplace_back(stop, ramp.low_mv);
         for (double held : {-2e3 * (top - common_mode), 2e3 * (top - common_mode)})
-            if (held > ramps[k].low_mv && held < ramps[k].high_mv)
-                corners.emplace_back(start + (stop - start) * (held - ramps[k].low_mv) /
-                                                 (ramps[k].high_mv - ramps[k].low_mv),
-                                     held);
-        corners.emplace_back(stop, ramps[k].high_mv);
+            if (held > ramp.low_mv && held < ramp.high_mv) {
+                const double part = (held - ramp.low_mv) / (ramp.high_mv - ramp.low_mv);
+                corners.emplace_back(start + (apex - start) * part, held);
+                if (back)
+                    corners.emplace_back(stop - (stop - apex) * part, held);
+            }
         std::sort(corners.begin(), corners.end());
 
         const std::string id = std::to_string(k);
@@ -277,7 +288,7 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
                 const auto pn = sides(mv);
                 return number(positive ? pn.first : pn.second);
             };
-            sources << "vin" << pin << id << " ins" << pin << id << " 0 pwl(0 " << level(ramps[k].low_mv);
+            sources << "vin" << pin << id << " ins" << pin << id << " 0 pwl(0 " << level(ramp.low_mv);
             for (const auto& [t, mv] : corners)
                 sources << " " << number(t) << " " << level(mv);
             sources << ")\nrin" << pin << id << " ins" << pin << id << " in" << pin << id
@@ -287,7 +298,7 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
     }
 
     auto fields = common_fields(corner);
-    fields["CODES"] = code_sources(0, dac_probes);
+    fields["CODES"] = code_sources(0, codes);
     fields["CLOCKS"] = switch_clocks(clock, corner.vdd);
     fields["RAMPS"] = sources.str();
     fields["TSTOP"] = number(stop);
@@ -299,14 +310,20 @@ std::array<double, 6> dac_trips(const Corner& corner, double common_mode, const 
     run_ngspice(deck, path(corner, name + ".log"), {path(corner, name + ".txt")});
 
     const auto waves = read_wrdata(path(corner, name + ".txt"), 14);
-    std::array<double, 6> trips{};
+    Trips trips;
+    trips.falling.fill(NAN);
     for (std::size_t k = 0; k < 6; ++k) {
+        const auto trip = [&](double from, double to) {
+            return 1e3 * trip_point(waves[2 + 2 * k], waves[k < 3 ? 0 : 1], waves[3 + 2 * k],
+                                    0.5 * corner.vdd, from, to, hold);
+        };
         try {
-            trips[k] = 1e3 * trip_point(waves[2 + 2 * k], waves[k < 3 ? 0 : 1], waves[3 + 2 * k],
-                                        0.5 * corner.vdd, start, stop, hold);
+            trips.rising[k] = trip(start, apex);
+            if (back)
+                trips.falling[k] = trip(apex, stop);
         } catch (const std::exception& error) {
             throw std::runtime_error(name + ": slicer " + std::to_string(k) + " with code " +
-                                     std::to_string(dac_probes[k]) + ": " + error.what());
+                                     std::to_string(codes[k]) + ": " + error.what());
         }
     }
     return trips;
@@ -324,14 +341,14 @@ Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming
     const double span_mv = 600.0;
     std::array<Ramp, 6> coarse;
     coarse.fill({-span_mv, span_mv});
-    const auto found = dac_trips(corner, common_mode, clock, coarse,
-                                 int(std::ceil(2 * span_mv / 40.0)), "dac_coarse");
+    const auto found = dac_trips(corner, common_mode, clock, dac_probes, coarse,
+                                 int(std::ceil(2 * span_mv / 40.0)), "dac_coarse").rising;
 
     std::array<Ramp, 6> fine;
     for (std::size_t k = 0; k < 6; ++k)
         fine[k] = {found[k] - 24.0, found[k] + 24.0};
     Dac dac;
-    dac.trip_mv = dac_trips(corner, common_mode, clock, fine, 24, "dac_fine");
+    dac.trip_mv = dac_trips(corner, common_mode, clock, dac_probes, fine, 24, "dac_fine").rising;
     dac.check();
     return dac;
 }
@@ -406,7 +423,8 @@ struct Model {
 // the corner's chain at the chosen boost and phase, and every decision drawn from the
 // corner's latch tables with the measured noise. The noise is all in the tables, so none
 // is added ahead of the slicers.
-TrainingResult train(const Corner& corner, const Model& model, const LatchTable& latch)
+TrainingResult train(const Corner& corner, const Model& model, const LatchTable& latch,
+                     const std::array<DacCurve, 6>& curves)
 {
     TrainingSetup setup;
     setup.response.assign(model.chain.response.begin(), model.chain.response.end());
@@ -416,9 +434,7 @@ TrainingResult train(const Corner& corner, const Model& model, const LatchTable&
     setup.link.timing = tx_timing;
     setup.link.volts_per_level = volts_per_level;
     setup.link.clock_slew = model.clock.slew;
-    const DacCurve curve{std::vector<int>(dac_probes.begin(), dac_probes.end()),
-                         std::vector<double>(model.dac.trip_mv.begin(), model.dac.trip_mv.end())};
-    setup.link.dac = same_dac(curve);
+    setup.link.dac = curves;
     setup.link.seed = 1;
 
     const TrainingResult result = train_logic(setup, latch);
@@ -426,6 +442,17 @@ TrainingResult train(const Corner& corner, const Model& model, const LatchTable&
     std::cerr << "training: status " << result.status << " after " << result.symbols
               << " symbols, " << result.train_time_us << " us\n";
     return result;
+}
+
+// Trip points at the codes that the logic trained, on transistors: one decision a mV up over
+// 16 mV about the trip point that the model expects, and down again
+Trips trained_trips(const Corner& corner, const Model& model, const std::string& name)
+{
+    std::array<Ramp, 6> ramps;
+    for (std::size_t k = 0; k < 6; ++k)
+        ramps[k] = {model.training.trip_mv[k] - 8.0, model.training.trip_mv[k] + 8.0};
+    return dac_trips(corner, model.chain.common_mode, model.clock, model.training.codes, ramps, 32,
+                     name, true);
 }
 
 // symbol error estimate against the sampling phase, in UI from the chosen phase
@@ -457,11 +484,41 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     model.margin_1e12_mv =
         margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
     write_bathtub(corner, model, eyes, latch);
-    model.training = train(corner, model, latch);
+    // The curve between the probe codes bends by up to 5 mV (ss_hot), so each slicer's trip
+    // point at its trained code becomes a probe of its own curve, and the logic trains again,
+    // until no code moves (at most twice). A decision leans towards the last one by about a mV,
+    // so a probe is the mean of the rising and falling trip points, as random data meets it.
+    const DacCurve probes{std::vector<int>(dac_probes.begin(), dac_probes.end()),
+                          std::vector<double>(model.dac.trip_mv.begin(), model.dac.trip_mv.end())};
+    std::array<DacCurve, 6> curves = same_dac(probes);
+    model.training = train(corner, model, latch, curves);
+    for (int round = 1; round <= 2; ++round) {
+        const Trips near = trained_trips(corner, model, "dac_near" + std::to_string(round));
+        for (std::size_t k = 0; k < 6; ++k)
+            curves[k] = curves[k].with_probe(model.training.codes[k],
+                                             0.5 * (near.rising[k] + near.falling[k]));
+        const auto probed = model.training.codes;
+        model.training = train(corner, model, latch, curves);
+        if (model.training.codes == probed)
+            break;
+    }
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
     return model;
+}
+
+void print_trained_trips(const Model& model, const Trips& trips)
+{
+    double error = 0.0, memory = 0.0;
+    for (std::size_t k = 0; k < 6; ++k) {
+        const double mean = 0.5 * (trips.rising[k] + trips.falling[k]);
+        std::cout << figure("trained_trip" + std::to_string(k) + "_mv", mean) << "\n";
+        error = std::max(error, std::abs(mean - model.training.trip_mv[k]));
+        memory = std::max(memory, 0.5 * std::abs(trips.rising[k] - trips.falling[k]));
+    }
+    std::cout << figure("trained_trip_error_mv", error) << "\n"
+              << figure("decision_memory_mv", memory) << "\n";
 }
 
 void print_model(const Model& model)
@@ -699,6 +756,8 @@ int main(int argc, char** argv)
         const auto pattern = prbs7_pam4();
         const Model model = run_model(corner, pattern);
         print_model(model);
+        if (mode == "model")
+            print_trained_trips(model, trained_trips(corner, model, "dac_check"));
         if (mode == "lane")
             run_lane(corner, model, pattern);
         std::cout << figure("cpu_s", cpu_seconds()) << std::endl;

@@ -54,22 +54,28 @@ int dac_code(const Dac& dac, double target_mv)
 double trip_point(const Wave& input, const Wave& clock, const Wave& output, double threshold,
                   double start, double stop, double hold_s)
 {
-    double last_low = NAN, first_high = NAN;
+    if (input.t.empty())
+        throw std::runtime_error("dac: no input wave");
+    const double first = std::max(start, input.t.front()), last = std::min(stop, input.t.back());
+    const bool rising = value_at(input, last) >= value_at(input, first);
+    double last_before = NAN, first_after = NAN;
     for (double edge : crossings(clock, threshold, Edge::rising)) {
         if (edge < start || edge + hold_s > stop)
             continue;
         const bool high = value_at(output, edge + hold_s) > 0.0;
         const double level = value_at(input, edge);
-        if (!high) {
-            last_low = level;
-            first_high = NAN;
-        } else if (std::isnan(first_high)) {
-            first_high = level;
+        if (high != rising) {
+            last_before = level;
+            first_after = NAN;
+        } else if (std::isnan(first_after)) {
+            first_after = level;
         }
     }
-    if (std::isnan(last_low) || std::isnan(first_high))
-        throw std::runtime_error("dac: the decision does not change from low to high on the ramp");
-    return 0.5 * (last_low + first_high);
+    if (std::isnan(last_before) || std::isnan(first_after))
+        throw std::runtime_error(std::string("dac: the decision does not change from ") +
+                                 (rising ? "low to high on the rising" : "high to low on the falling") +
+                                 " ramp");
+    return 0.5 * (last_before + first_after);
 }
 
 }  // namespace jelvar

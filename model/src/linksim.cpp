@@ -40,6 +40,20 @@ double DacCurve::trip_at(int code) const
     return trip_mv[k - 1] + w * (trip_mv[k] - trip_mv[k - 1]);
 }
 
+DacCurve DacCurve::with_probe(int code, double trip) const
+{
+    DacCurve curve = *this;
+    const auto at = std::lower_bound(curve.codes.begin(), curve.codes.end(), code);
+    const auto index = at - curve.codes.begin();
+    if (at != curve.codes.end() && *at == code) {
+        curve.trip_mv[std::size_t(index)] = trip;
+    } else {
+        curve.codes.insert(at, code);
+        curve.trip_mv.insert(curve.trip_mv.begin() + index, trip);
+    }
+    return curve;
+}
+
 DacCurve DacCurve::linear(double full_scale_mv)
 {
     return DacCurve{{-dac_full_scale_code, dac_full_scale_code}, {-full_scale_mv, full_scale_mv}};

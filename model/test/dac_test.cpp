@@ -131,3 +131,24 @@ TEST(Dac, TripPointFromDecisions)
     const Wave stuck = line(0.0, -0.3, stop, -0.3);
     EXPECT_THROW(trip_point(input, clock, stuck, 0.35, 0.0, stop, 20e-12), std::runtime_error);
 }
+
+TEST(Dac, TripPointOnAFallingRamp)
+{
+    // input falls 1 mV a clock period from +20 mV, the slicer trips at -3.3 mV
+    const double period = 125e-12, stop = 50 * period;
+    const Wave input = line(0.0, 20e-3 + 0.5e-3, stop, 20e-3 + 0.5e-3 - 50e-3);
+    const Wave clock = clock_wave(period, stop);
+    Wave output;
+    for (double t = 0.0; t <= stop; t += 1e-12) {
+        output.t.push_back(t);
+        const double edge = std::max(0.0, std::floor((t - 0.5 * period) / period)) * period;
+        output.v.push_back(value_at(input, edge + 0.5 * period) > -3.3e-3 ? 0.3 : -0.3);
+    }
+    EXPECT_NEAR(trip_point(input, clock, output, 0.35, 0.0, stop, 20e-12), -3.5e-3, 1e-6);
+
+    // on a falling ramp an output that goes from low to high is the wrong way up
+    Wave inverted = output;
+    for (double& v : inverted.v)
+        v = -v;
+    EXPECT_THROW(trip_point(input, clock, inverted, 0.35, 0.0, stop, 20e-12), std::runtime_error);
+}

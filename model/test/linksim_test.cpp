@@ -128,6 +128,20 @@ TEST(LinkSim, DacCurveInterpolatesBetweenProbes)
     EXPECT_DOUBLE_EQ(DacCurve::linear(300.0).trip_at(-51), -60.0);
 }
 
+TEST(LinkSim, DacCurveTakesAProbeNearTheTarget)
+{
+    const DacCurve dac{{-255, -72, 72, 255}, {-300.0, -80.0, 90.0, 310.0}};
+    const DacCurve near = dac.with_probe(120, 140.0);
+    EXPECT_EQ(near.codes, (std::vector<int>{-255, -72, 72, 120, 255}));
+    EXPECT_DOUBLE_EQ(near.trip_at(120), 140.0);
+    EXPECT_NEAR(near.trip_at(96), 115.0, 1e-12);
+    EXPECT_DOUBLE_EQ(near.trip_at(0), 5.0);
+    // a probe at an existing code replaces its trip point
+    const DacCurve moved = dac.with_probe(-72, -85.0);
+    EXPECT_EQ(moved.codes.size(), 4u);
+    EXPECT_DOUBLE_EQ(moved.trip_at(-72), -85.0);
+}
+
 TEST(LinkSim, DacCurveRejectsBadInput)
 {
     const DacCurve dac = DacCurve::linear(300.0);

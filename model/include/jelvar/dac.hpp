@@ -29,10 +29,11 @@ struct Dac {
 // probes (extended beyond the ends), clamped to full scale.
 int dac_code(const Dac& dac, double target_mv);
 
-// Trip point of one slicer on a rising input ramp, in the units of input: the midpoint of
-// the input at the last low decision and at the first high decision after it. A decision
-// is the sign of output hold_s after each rising crossing of clock through threshold,
-// for edges in [start, stop - hold_s]. Throws when the decision never goes from low to high.
+// Trip point of one slicer on an input ramp, in the units of input: the midpoint of the
+// input at the last decision of the ramp's starting side (low on a rising ramp, high on a
+// falling one) and at the first decision of the other side after it. A decision is the sign
+// of output hold_s after each rising crossing of clock through threshold, for edges in
+// [start, stop - hold_s]. Throws when the decision never changes that way.
 double trip_point(const Wave& input, const Wave& clock, const Wave& output, double threshold,
                   double start, double stop, double hold_s);
 

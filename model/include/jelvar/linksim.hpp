@@ -26,6 +26,8 @@ struct DacCurve {
 
     // straight line through zero, full_scale_mv at code 255
     static DacCurve linear(double full_scale_mv);
+    // a copy with one more probe, or with the trip point of that probe replaced
+    DacCurve with_probe(int code, double trip) const;
 };
 
 inline std::array<DacCurve, 6> same_dac(const DacCurve& curve)
