@@ -38,8 +38,10 @@ Findings of the first review
      - The offset current returns through the master's track switch and flows only in track.
        Swing of at least 0.4 Vppd, loop gain of at least 2, DAC full scale at most 0.7 of the
        track current.
-     - ``slicer_dac`` at every corner with the real rx_idac. The comparison with the latch
-       tables is not built yet.
+     - ``slicer_dac`` at every corner with the real rx_idac. The model bench sets each
+       slicer's trip point at its trained code, the mean of a rising and a falling ramp of
+       decisions on the schematic, against the model's own, the DAC curve plus the latch
+       tables' trip point (row ``dac_model_error``, at most 2 mV at every corner).
    * - R3
      - high
      - Codes found on a model with nominal DAC steps leave the DAC's own mismatch as residual.

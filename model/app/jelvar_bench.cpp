@@ -416,6 +416,7 @@ struct Model {
     Choice choice;
     double noise_in = 0.0;
     double margin_1e12_mv = 0.0;
+    double latch_trip_mv = 0.0;   // where the tables read 1 and 0 equally often
     TrainingResult training;
 };
 
@@ -484,6 +485,7 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     model.margin_1e12_mv =
         margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
     write_bathtub(corner, model, eyes, latch);
+    model.latch_trip_mv = 1e3 * latch_trip_v(latch, model.clock.slew);
     // The curve between the probe codes bends by up to 5 mV (ss_hot), so each slicer's trip
     // point at its trained code becomes a probe of its own curve, and the logic trains again,
     // until no code moves (at most twice). A decision leans towards the last one by about a mV,
@@ -508,13 +510,16 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     return model;
 }
 
+// The link model decides where its latch tables meet the input less the DAC curve's trip
+// point, so that sum is set against the transistors (R2).
 void print_trained_trips(const Model& model, const Trips& trips)
 {
     double error = 0.0, memory = 0.0;
+    std::cout << figure("latch_trip_mv", model.latch_trip_mv) << "\n";
     for (std::size_t k = 0; k < 6; ++k) {
         const double mean = 0.5 * (trips.rising[k] + trips.falling[k]);
         std::cout << figure("trained_trip" + std::to_string(k) + "_mv", mean) << "\n";
-        error = std::max(error, std::abs(mean - model.training.trip_mv[k]));
+        error = std::max(error, std::abs(mean - model.training.trip_mv[k] - model.latch_trip_mv));
         memory = std::max(memory, 0.5 * std::abs(trips.rising[k] - trips.falling[k]));
     }
     std::cout << figure("trained_trip_error_mv", error) << "\n"

@@ -247,6 +247,22 @@ double input_at_1e12(const LatchTable& table, double slope, double slew)
     return high;
 }
 
+double latch_trip_v(const LatchTable& table, double slew)
+{
+    const auto ones = [&](double vin) {
+        const Decision d = table.decide(vin, slew, 0.0);
+        return d.p1 + 0.5 * d.pu;
+    };
+    double low = -0.05, high = 0.05;
+    if (!(ones(low) < 0.5 && ones(high) > 0.5))
+        throw std::runtime_error("latch_trip_v: the trip point lies outside +-50 mV");
+    for (int step = 0; step < 50; ++step) {
+        const double mid = 0.5 * (low + high);
+        (ones(mid) < 0.5 ? low : high) = mid;
+    }
+    return 0.5 * (low + high);
+}
+
 namespace {
 
 void check_phase(const std::vector<Eye>& eyes, std::size_t phase, double ui_s, const char* name)

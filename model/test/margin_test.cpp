@@ -15,7 +15,7 @@ constexpr double ui = 62.5e-12;
 constexpr double z_1e12 = 7.034484;  // normal quantile of 1 - 1e-12
 
 // a latch that is a comparator with Gaussian input noise of sigma volts
-LatchTable gaussian_latch(double sigma, double jitter = 300e-15)
+LatchTable gaussian_latch(double sigma, double jitter = 300e-15, double offset_sigmas = 0.0)
 {
     std::ostringstream text;
     text << std::setprecision(17) << "latch_tables 1\nnoise_in " << sigma << "\njitter " << jitter
@@ -26,7 +26,7 @@ LatchTable gaussian_latch(double sigma, double jitter = 300e-15)
     for (double droop : {0.0, 0.05})
         for (double slew : {1e-11, 2e-11})
             for (int i = -10; i <= 10; ++i) {
-                const double p1 = normal_cdf(0.5 * i);
+                const double p1 = normal_cdf(0.5 * i - offset_sigmas);
                 text << droop << ' ' << slew << ' ' << 0.5 * i * sigma << ' ' << p1 << ' '
                      << 1 - p1 << " 0\n";
             }
@@ -97,4 +97,13 @@ TEST(Margin, ErrorEstimateComesFromTheSmallestEye)
     // a closed eye is read wrong more often than not
     EXPECT_NEAR(error_estimate(flat_eyes({60, -10, 50}), 10, latch, 15e-12, ui), normal_cdf(0.5), 1e-9);
     EXPECT_THROW(error_estimate(flat_eyes({50, 50, 50}), 32, latch, 15e-12, ui), std::runtime_error);
+}
+
+TEST(Margin, LatchTripWhereOnesAndZerosAreEven)
+{
+    EXPECT_NEAR(latch_trip_v(gaussian_latch(2e-3), 15e-12), 0.0, 1e-9);
+    EXPECT_NEAR(latch_trip_v(gaussian_latch(2e-3, 300e-15, 0.7), 15e-12), 1.4e-3, 1e-6);
+    EXPECT_NEAR(latch_trip_v(gaussian_latch(2e-3, 300e-15, -1.3), 15e-12), -2.6e-3, 1e-6);
+    // a latch that never reads 0 within the range
+    EXPECT_THROW(latch_trip_v(gaussian_latch(2e-3, 300e-15, -40.0), 15e-12), std::runtime_error);
 }

@@ -48,6 +48,10 @@ std::vector<double> eye_min_mv(const std::vector<Eye>& eyes);
 // crossing the sampling instant with the given slope (V/s). Throws when even 100 mV is short.
 double input_at_1e12(const LatchTable& table, double slope, double slew);
 
+// Input at which the latch reads 1 and 0 equally often, an unresolved decision counting as
+// a fair coin, by bisection over +-50 mV. Throws when that range does not hold it.
+double latch_trip_v(const LatchTable& table, double slew);
+
 // Smallest vertical margin at 1e-12 at one phase of eyes that cover one UI: half of each
 // eye less the latch's input for 1e-12, with the slope of the eye's edges taken between the
 // neighbouring phases.
