@@ -5,3 +5,10 @@ lpkgp vpkg vdd_die 0.5n
 rpkgn vss_die gpkg {0.1*rspread}
 lpkgn gpkg 0 0.5n
 .ends tb_package
+
+* On-die decoupling of rx_lane, for benches that build the slice without the lane top
+.subckt tb_die_decap vdd vss
+cdec0 vdd vss {100p*cspread}
+cdec1 vdd dmp {200p*cspread}
+rdec1 dmp vss {1.5*rspread}
+.ends tb_die_decap

@@ -22,6 +22,7 @@
 #include "jelvar/phase.hpp"
 #include "jelvar/prbs.hpp"
 #include "jelvar/pwl.hpp"
+#include "jelvar/ripple.hpp"
 #include "jelvar/wave.hpp"
 #include "logic_link.hpp"
 
@@ -653,16 +654,223 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("clk2g_hold_ps", logic_timing.hold_ps) << "\n";
 }
 
+// Ripple bench: the lane's pattern through the CTLE into both banks, the eye at bank A's
+// switch-clock edges with and without ripple on the die rail
+
+constexpr double ripple_mvpp_target = 23.0;
+constexpr double pi = 3.14159265358979323846;
+
+struct RippleCase {
+    std::string tag;
+    double freq_hz = 0.0;
+    double phase_deg = 0.0;  // of the die ripple at bank A's sampling edges
+    double ramp_s = 0.0;
+    Window window;
+    bool trough_at_start = false;
+};
+
+// Every window opens after its ramp and after the pattern has filled the channel. At 0.2 GHz
+// the window is half a period from a trough of the die ripple to a crest, and at 1 GHz one and
+// a half periods, so each holds the whole swing.
+std::vector<RippleCase> ripple_cases()
+{
+    std::vector<RippleCase> cases;
+    cases.push_back({"0p2ghz", 0.2e9, 0.0, 1.0e-9, {1.25e-9, 3.75e-9}, true});
+    cases.push_back({"1ghz", 1e9, 0.0, 1.0e-9, {1.25e-9, 2.75e-9}, false});
+    for (int phase = 0; phase < 360; phase += 45) {
+        char tag[32];
+        std::snprintf(tag, sizeof tag, "4ghz_p%03d", phase);
+        cases.push_back({tag, 4e9, double(phase), 0.5e-9, {0.75e-9, 2.25e-9}, false});
+    }
+    return cases;
+}
+
+// demultiplexer pins on the converter outputs and the phases, and the logic's clock pin
+std::string ripple_loads()
+{
+    std::ostringstream out;
+    // four capture flops' data gates on each converter output
+    for (int k = 0; k < 6; ++k)
+        out << "Nldd" << k << "p vdd d" << k << " vdd vdd pmos_slvt l=20n nfin=16\n"
+            << "Nldd" << k << "n vss d" << k << " vss vss nmos_lvt l=20n nfin=4\n";
+    // ph0 clocks five flops of each of three demultiplexers, ph1 to ph3 one each
+    for (const char* bank : {"a", "b"})
+        for (int phase = 0; phase < 4; ++phase) {
+            const int flops = phase == 0 ? 15 : 3;
+            const std::string net = std::string("ph") + bank + std::to_string(phase);
+            out << "Nld" << net << "p vdd " << net << " vdd vdd pmos_slvt l=20n nfin=" << 5 * flops
+                << "\nNld" << net << "n vss " << net << " vss vss nmos_lvt l=20n nfin=" << 3 * flops
+                << "\n";
+        }
+    out << "Nldclkn ldclk clk2g vss vss nmos_rvt l=20n nfin=3\n"
+        << "Nldclkp ldclk clk2g vdd vdd pmos_rvt l=20n nfin=3\n";
+    return out.str();
+}
+
+// The retimer's other circuits on the die rail, as the current that holds a replica of the
+// package and on-die decoupling at the wanted ripple. Drawn between the die rails, it gives the
+// same ripple with no start-up ringing of the package resonance, apart from what the slice's own
+// load adds. The current is copied through a 1 mohm sense resistor by a VCCS, because an F
+// source on a voltage source's current stopped KLU with a time step too small at 0.96 ns.
+std::string aggressor(const Ripple& ripple)
+{
+    return "xpkgr 0 rvdd rvss tb_package\n"
+           "xdecr rvdd rvss tb_die_decap\n"
+           "bhold rvdd rsense v = " + ripple_expression(ripple) + "\n"
+           "rsense rsense rvss 1m\n"
+           "gagg vdd vss rsense rvss 1000\n";
+}
+
+struct RippleRun {
+    Wave input;
+    Wave die;
+    std::vector<double> edges;  // bank A's switch-clock edges at the slicer pins
+};
+
+RippleRun run_ripple_deck(const Corner& corner, std::map<std::string, std::string> fields,
+                          const std::string& name, const std::string& aggressor, double stop)
+{
+    fields["AGGRESSOR"] = aggressor;
+    fields["NAME"] = name;
+    fields["TSTOP"] = number(stop);
+    const std::string deck = path(corner, name + ".sp");
+    write_file(deck, fill_template(read_file(corner.root + "/bench/ripple.sp"), fields));
+    run_ngspice(deck, path(corner, name + ".log"), {path(corner, name + ".txt")});
+
+    const auto waves = read_wrdata(path(corner, name + ".txt"), 3);
+    RippleRun run{waves[0], waves[2], {}};
+    if (run.input.t.empty() || run.input.t.back() < stop - 2e-12)
+        throw std::runtime_error(name + ": the transient stopped at " +
+                                 number(run.input.t.empty() ? 0.0 : run.input.t.back()) + " s");
+
+    // cka against the midpoint of the die rails, which move with the ripple
+    Wave clock = waves[1];
+    for (std::size_t i = 0; i < clock.v.size(); ++i)
+        clock.v[i] -= 0.5 * value_at(run.die, clock.t[i]);
+    run.edges = crossings(clock, 0.0, Edge::rising);
+    return run;
+}
+
+void run_ripple(const Corner& corner, const std::vector<int>& pattern)
+{
+    // boost, phase and codes as the lane takes them, the codes from the DAC curve
+    Model model;
+    model.chain = characterise_chain(corner);
+    model.clock = characterise_clock(corner, model.chain.common_mode);
+    model.dac = characterise_dac(corner, model.chain.common_mode, model.clock);
+    std::vector<Eye> eyes;
+    model.choice = scan(model.chain, model.dac, model.clock.delay, pattern, eyes);
+    const Choice& choice = model.choice;
+
+    const auto cases = ripple_cases();
+    double stop = 0.0, earliest = 1.0;
+    for (const auto& ripple : cases) {
+        stop = std::max(stop, ripple.window.stop);
+        earliest = std::min(earliest, ripple.window.start);
+    }
+    const double tail = 20e-12;
+
+    TxSpec tx;
+    tx.repeat = int(std::ceil(stop / (ui * double(pattern.size())))) + 1;
+    write_tx_pwl(pattern, tx, path(corner, "txp.sp"), path(corner, "txn.sp"));
+
+    auto fields = common_fields(corner);
+    fields["PWLP"] = path(corner, "txp.sp");
+    fields["PWLN"] = path(corner, "txn.sp");
+    const double clock_start = choice.clock_delay_s + clock_period;
+    fields["CLKDELAY"] = number(clock_start);
+    fields["TRST"] = number(reset_release);
+    fields["TRSTE"] = number(reset_release + 20e-12);
+    fields["CODES"] = code_sources(choice.boost, choice.codes);
+    fields["LOADS"] = ripple_loads();
+    fields["TSTEP"] = "1p";
+    fields["TMAX"] = max_step(corner);
+    const double first_edge = clock_start + model.clock.delay;
+
+    // baseline, its levels aligned over every edge from the earliest window on
+    const RippleRun base = run_ripple_deck(corner, fields, "ripple_base", "* none\n", stop + tail);
+    const auto aligned = edges_in(base.edges, {earliest, stop});
+    std::vector<double> aligned_times;
+    for (std::size_t i : aligned)
+        aligned_times.push_back(base.edges[i]);
+    const auto aligned_levels = align_window(values_at(base.input, aligned_times), pattern, 2, 20);
+    std::vector<int> base_levels(base.edges.size(), 0);
+    for (std::size_t k = 0; k < aligned.size(); ++k)
+        base_levels[aligned[k]] = aligned_levels[k];
+
+    std::vector<double> shrinks, ripples, residuals, base_eyes, phases;
+    std::cerr << "ripple: case, base eye mV, ripple eye mV, shrink %, die ripple mVpp, settle %\n";
+    for (const auto& ripple : cases) {
+        const auto in_window = edges_in(base.edges, ripple.window);
+        std::vector<double> times;
+        std::vector<int> levels;
+        for (std::size_t i : in_window) {
+            times.push_back(base.edges[i]);
+            levels.push_back(base_levels[i]);
+        }
+        const Eye base_eye = eye_from_samples(levels, values_at(base.input, times));
+
+        Ripple wave;
+        wave.amplitude_v = 0.5e-3 * ripple_mvpp_target;
+        wave.freq_hz = ripple.freq_hz;
+        wave.t_ref = first_edge;
+        wave.ramp_s = ripple.ramp_s;
+        wave.phase_rad = ripple.phase_deg * pi / 180.0;
+        if (ripple.trough_at_start)
+            wave.phase_rad = -0.5 * pi - 2 * pi * ripple.freq_hz * (ripple.window.start - first_edge);
+        phases.push_back(std::fmod(std::fmod(wave.phase_rad * 180.0 / pi, 360.0) + 360.0, 360.0));
+        const RippleRun run = run_ripple_deck(corner, fields, "ripple_" + ripple.tag, aggressor(wave),
+                                              ripple.window.stop + tail);
+
+        // the same symbols as the baseline, at this run's own edges
+        const auto matched = match_edges(times, run.edges, 0.25 * clock_period);
+        std::vector<double> run_times;
+        for (std::size_t i : matched)
+            run_times.push_back(run.edges[i]);
+        const Eye eye = eye_from_samples(levels, values_at(run.input, run_times));
+
+        shrinks.push_back(shrink_pct(base_eye.min_mv, eye.min_mv));
+        base_eyes.push_back(base_eye.min_mv);
+        ripples.push_back(ripple_mvpp(run.die, base.die, ripple.window));
+        residuals.push_back(settle_residual_pct(run.die, base.die, ripple.window, ripple.freq_hz));
+        std::cerr << "ripple: " << ripple.tag << " " << base_eye.min_mv << " " << eye.min_mv << " "
+                  << shrinks.back() << " " << ripples.back() << " " << residuals.back() << " ("
+                  << times.size() << " samples)\n";
+        std::cout << figure("shrink_" + ripple.tag + "_pct", shrinks.back()) << "\n"
+                  << figure("ripple_" + ripple.tag + "_mvpp", ripples.back()) << "\n"
+                  << figure("eye_" + ripple.tag + "_mv", base_eye.min_mv) << "\n"
+                  << figure("samples_" + ripple.tag, double(times.size())) << "\n";
+    }
+
+    const std::size_t worst = worst_index(shrinks);
+    std::cout << figure("boost", choice.boost) << "\n"
+              << figure("phase_ps", choice.clock_delay_s * 1e12) << "\n";
+    for (std::size_t k = 0; k < 6; ++k)
+        std::cout << figure("code" + std::to_string(k), choice.codes[k]) << "\n";
+    std::cout << figure("eye_shrink_pct", shrinks[worst]) << "\n"
+              << figure("worst_freq_ghz", cases[worst].freq_hz * 1e-9) << "\n"
+              << figure("worst_phase_deg", phases[worst]) << "\n"
+              << figure("eye_mv", base_eyes[worst]) << "\n"
+              << figure("ripple_mvpp", *std::min_element(ripples.begin(), ripples.end())) << "\n"
+              << figure("settle_pct", *std::max_element(residuals.begin(), residuals.end()))
+              << "\n";
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     try {
         const std::string mode = argc == 2 ? argv[1] : "";
-        if (mode != "model" && mode != "lane")
-            throw std::runtime_error("usage: jelvar_bench model|lane");
+        if (mode != "model" && mode != "lane" && mode != "ripple")
+            throw std::runtime_error("usage: jelvar_bench model|lane|ripple");
         const Corner corner = corner_from_env();
         const auto pattern = prbs7_pam4();
+        if (mode == "ripple") {
+            run_ripple(corner, pattern);
+            std::cout << figure("cpu_s", cpu_seconds()) << std::endl;
+            return 0;
+        }
         const Model model = run_model(corner, pattern);
         print_model(model);
         if (mode == "lane")
