@@ -674,13 +674,15 @@ struct RippleCase {
 // a half periods, so each holds the whole swing.
 std::vector<RippleCase> ripple_cases()
 {
+    const double ramp = 0.5e-9;
+    const Window window{0.75e-9, 2.25e-9};
     std::vector<RippleCase> cases;
-    cases.push_back({"0p2ghz", 0.2e9, 0.0, 1.0e-9, {1.25e-9, 3.75e-9}, true});
-    cases.push_back({"1ghz", 1e9, 0.0, 1.0e-9, {1.25e-9, 2.75e-9}, false});
+    cases.push_back({"0p2ghz", 0.2e9, 0.0, ramp, {window.start, window.start + 2.5e-9}, true});
+    cases.push_back({"1ghz", 1e9, 0.0, ramp, window, false});
     for (int phase = 0; phase < 360; phase += 45) {
         char tag[32];
         std::snprintf(tag, sizeof tag, "4ghz_p%03d", phase);
-        cases.push_back({tag, 4e9, double(phase), 0.5e-9, {0.75e-9, 2.25e-9}, false});
+        cases.push_back({tag, 4e9, double(phase), ramp, window, false});
     }
     return cases;
 }
