@@ -145,7 +145,8 @@ Cases of the second reading
        ripple that crosses zero there shows no shrink at all.
      - The 4 GHz run is repeated at eight starting phases, 45 degrees apart, and the largest
        shrink is reported.
-     - Ripple bench, not built yet; the rule stands in its pending entry.
+     - Ripple bench at ss_hot and ss_cold: eight 4 GHz runs, each printing its own
+       ``shrink_4ghz_pNNN_pct``, and ``worst_phase_deg`` for the largest.
 
 Review of the departures from the plan
 --------------------------------------

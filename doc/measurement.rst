@@ -204,3 +204,146 @@ latency where the pulse sample is largest, and the eye is measured over the
 of 1/32 UI from the start of the sent symbol at the transmitter, modulo one
 UI. A pure delay of the channel therefore moves the best phase by exactly
 that delay modulo the UI.
+
+Supply ripple
+-------------
+
+The ripple bench (``jelvar_bench ripple``) measures how much the smallest eye
+at the slicer inputs shrinks under 20 mVpp of ripple on the die rail, at 0.2,
+1 and 4 GHz. Its deck carries the lane's pattern from the transmitter through
+the channel into the transistor termination, CTLE, DAC, clock buffer and both
+banks' slicers, each slicer into its own rx_cml2cmos. Bank B's three slicers
+stay in transistors with their own clocks, so the CTLE sees the same input
+load and kickback as in the lane. The demultiplexers are left out. Their data
+and clock pins are kept as kit transistors used as gate loads on the converter
+outputs and on the 2 GHz phases, and clk2g drives the same inverter as in the
+lane. The package and the on-die decoupling are those of the lane.
+
+Boost and sampling phase come from the chain and clock-delay runs exactly as
+in the model bench. The DAC codes are the model bench's target codes, read off
+the DAC curve halfway between the model's level means. They are not trained,
+which saves the latch tables and the training run, and they matter here only
+through the slicers' bias currents, since the eye is taken at the inputs.
+
+Ripple source
+~~~~~~~~~~~~~
+
+The ripple stands for the retimer's other circuits on the same rail. It is a
+current drawn between the die rails, with no mean, because a mean current
+would only lower the rail by a fixed drop in the package, which the supply
+corners already cover. A source at the board would have to swing more than
+1 V at 4 GHz to get 20 mV past 1 nH of package.
+
+A plain sinusoidal current rings the package resonance (about 300 MHz with a
+Q of about 2). In the first version of this bench at ss_hot, a 0.2 GHz current
+ramped in over 1 ns left the rail about 9 % off its steady state at 4.5 ns and
+1.4 % off at 5 ns, which made the 0.2 GHz run and its baseline 7.5 ns long. So
+we draw the current that holds a replica of the package and on-die decoupling
+at the wanted ripple instead. A B source sets the replica's rail to the ramped sinusoid, and a VCCS copies the
+replica's current, sensed in a 1 mohm resistor, onto the slice's rail. The
+slice's rail then follows the ripple as soon as the ramp ends, apart from
+what the slice's own load adds. The ripple is set to 23 mVpp on the replica,
+and the slice's rail sees 22.5 to 23.0 mVpp.
+
+The ripple on the slice's rail is measured back in every run as the peak-to-peak
+of v(vdd) - v(vss) at the die less the same voltage in the baseline, over the
+eye window. Taking the difference keeps the slice's own switching noise out
+of the figure. ``settle_pct`` is the largest departure of that difference from
+its least-squares fit by an offset and a sinusoid at the ripple frequency, in
+percent of the fitted amplitude, so it shows whether the ripple had settled.
+
+Cases and windows
+~~~~~~~~~~~~~~~~~
+
+Each case is a run of its own from the operating point, with the ripple
+ramped in as a raised cosine from time 0. The phase is that of the die ripple
+at bank A's first sampling edge (the bench clock's start plus the measured
+clock delay). Bank A samples every 125 ps, so a 4 GHz ripple meets its edges at
+only two phases, 180 degrees apart. The 4 GHz case is therefore run at eight
+phases 45 degrees apart, and the largest shrink counts.
+
+=========  ======  ============  =======  =====================================
+Ripple     Ramp    Window        Samples  Phase
+=========  ======  ============  =======  =====================================
+0.2 GHz    0.5 ns  0.75-3.25 ns  20       a trough at the window's start
+1 GHz      0.5 ns  0.75-2.25 ns  12       0 degrees
+4 GHz      0.5 ns  0.75-2.25 ns  12       0 to 315 degrees in steps of 45
+=========  ======  ============  =======  =====================================
+
+The window opens once the pattern has filled the channel. The 0.2 GHz window
+runs from a trough of the ripple to the next crest, and the 1 GHz window holds
+one and a half periods, so each holds the whole swing. The baseline runs
+without ripple up to the end of the 0.2 GHz window.
+
+Eye under ripple
+~~~~~~~~~~~~~~~~
+
+The eye is the lane's, taken at bank A's switch-clock edges only. An edge is
+the rising crossing of cka through the midpoint of the die rails, that is
+v(cka) - v(vss) against half of v(vdd) - v(vss), so the ripple on the rails
+does not move the threshold. The sent levels are found on the baseline, by
+correlating its samples from the earliest window on with the pattern, at a
+stride of two symbols per edge. At least 20 samples are needed, and the best
+shift must beat the runner-up by a quarter of its correlation, or the run
+fails. Each ripple run's edges are then paired with the baseline's (the
+nearest edge, within a quarter of a clock period), so the eyes with and
+without ripple are taken over the same symbols. The shrink of a case is
+100 * (baseline eye - ripple eye) / baseline eye, and it is negative when the
+eye grows.
+
+The windows hold 12 to 20 samples, so their baseline eye (about 72 to 79 mV)
+is more open than the lane's over all 127 symbols. The shrink is relative to
+the eye over the same symbols. Note also that the solver alone moves single
+samples: the same deck run with the sparse solver instead of KLU differed by
+up to 0.7 mV, about 1 % of these eyes, so shrinks of a percent or two either
+side of zero are not resolved.
+
+==================  ====================================================
+Figure              Meaning
+==================  ====================================================
+eye_shrink_pct      largest shrink over the ten cases
+worst_freq_ghz      ripple frequency of that case
+worst_phase_deg     its phase at bank A's first sampling edge
+eye_mv              baseline eye over that case's window
+ripple_mvpp         least ripple on the die rail over all the windows
+settle_pct          largest departure from a settled sinusoid
+cpu_s               CPU of the bench and its ngspice runs
+==================  ====================================================
+
+Each case also prints its own ``shrink_*_pct``, ``ripple_*_mvpp``,
+``eye_*_mv`` and ``samples_*``.
+
+Ripple runs
+~~~~~~~~~~~
+
+The figures below are on the schematic, from
+``signoff sim signoff/jelvar.toml ripple --corner ss_hot`` and the same at
+ss_cold, on commit d0634ae. Each corner picked boost 1, and the codes from the
+DAC curve were -123, -1 and 122 for each bank at ss_hot and -148, -1 and 148 at
+ss_cold. Every window is short (12 or 20 samples of bank A), so these runs
+say nothing about an error rate.
+
+===========================  ==========  ==========
+Case                         ss_hot      ss_cold
+===========================  ==========  ==========
+baseline eye, either window  78.8 mV     72.1 mV
+shrink at 0.2 GHz            2.38 %      2.12 %
+shrink at 1 GHz              1.07 %      0.11 %
+shrink at 4 GHz, worst       2.26 %      2.24 %
+phase of that 4 GHz case     225 deg     180 deg
+shrink at 4 GHz, least       -2.49 %     -2.22 %
+eye_shrink_pct               2.38 %      2.24 %
+ripple_mvpp                  22.53 mV    22.55 mV
+settle_pct                   0.61 %      0.60 %
+cpu_s                        451         465
+===========================  ==========  ==========
+
+The worst case at ss_hot is the 0.2 GHz one. Its phase at bank A's first
+sampling edge (231 degrees, as ``worst_phase_deg`` prints it) is the one that
+puts a trough of the ripple at the window's start.
+
+The CPU times were taken with six other simulations running on the eight
+cores. The same 4 GHz decks took about a quarter less CPU in earlier runs on a
+less busy machine, so an idle run should take at most about 5.8 CPU minutes a
+corner. About a fifth of it is the boost, phase and DAC-curve runs, and the
+eight 4 GHz runs take about half.
