@@ -6,15 +6,14 @@
 .include @ROOT@/bench/clock.sp
 .include @ROOT@/bench/supply.sp
 
-* supply and package
+* supply, package and the lane's on-die decoupling
 vsup vdd_board 0 {vdd}
 xpkg vdd_board vdd vss tb_package
-
 xdec vdd vss tb_die_decap
 
 * The retimer's other circuits on the same rail, as a current between the die rails.
 * Only its ripple is drawn. Its mean would only move the rail by a fixed drop in the
-* package, which the supply corners already cover.
+* package, which the supply corners already cover. Empty in the baseline.
 @AGGRESSOR@
 
 * transmitter: 50 ohm per side, AC-coupled

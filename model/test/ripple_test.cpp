@@ -3,7 +3,10 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
 #include <stdexcept>
+#include <string>
+#include <vector>
 
 #include "jelvar/prbs.hpp"
 
@@ -27,7 +30,31 @@ Wave rail(double stop, double offset, double amplitude, double freq, double phas
     return wave;
 }
 
+// lines of a netlist that start with one of the given device names
+std::vector<std::string> devices(const std::string& path, const std::vector<std::string>& names)
+{
+    std::ifstream in(path);
+    std::vector<std::string> found;
+    std::string line;
+    while (std::getline(in, line))
+        for (const auto& name : names)
+            if (line.rfind(name + " ", 0) == 0)
+                found.push_back(line);
+    return found;
+}
+
 }  // namespace
+
+// The ripple bench builds the slice without rx_lane, so it carries its own copy of the lane's
+// on-die decoupling.
+TEST(Ripple, BenchDecouplingIsTheLanes)
+{
+    const std::vector<std::string> names{"cdec0", "cdec1", "rdec1"};
+    const auto lane = devices("spice/rx_lane.sp", names);
+    const auto bench = devices("bench/supply.sp", names);
+    ASSERT_EQ(lane.size(), 3u);
+    EXPECT_EQ(bench, lane);
+}
 
 TEST(Ripple, RampsInAndKeepsItsPhase)
 {
