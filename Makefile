@@ -43,9 +43,10 @@ $(BUILD)/bin/unit_tests: $(TEST_OBJ) $(LIB)
 # unit tests, closing with a plain count line
 unit: $(BUILD)/bin/unit_tests
 	@$(BUILD)/bin/unit_tests --gtest_brief=1 > $(BUILD)/unit.log 2>&1; status=$$?; cat $(BUILD)/unit.log; \
+	  ran=$$(sed -n 's/^\[==========\] \([0-9]*\) tests\{0,1\} from .* ran\..*/\1/p' $(BUILD)/unit.log); \
 	  passed=$$(sed -n 's/^\[  PASSED  \] \([0-9]*\) test.*/\1/p' $(BUILD)/unit.log); \
-	  failed=$$(sed -n 's/^\[  FAILED  \] \([0-9]*\) test.*/\1/p' $(BUILD)/unit.log); \
-	  echo "unit: $${passed:-0} passed, $${failed:-0} failed"; exit $$status
+	  echo "unit: $${passed:-0} passed, $$(( $${ran:-0} - $${passed:-0} )) failed of $${ran:-0}"; \
+	  [ -n "$$ran" ] || status=1; exit $$status
 
 lane: all
 	signoff sim $(CONFIG) lane --corner tt

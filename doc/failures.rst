@@ -248,6 +248,25 @@ Longer time step aborts
    A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
    Fix: the decks keep a 2 ps maximum step.
 
+Package rang after the ripple's ramp
+   A plain 0.2 GHz ripple current ramped in over 1 ns rang the package resonance (about 300 MHz,
+   Q about 2), and the die rail was still 9 % off its steady sinusoid at 4.5 ns, so each ripple
+   run had to last 7.5 ns. Fix: the aggressor is the current that holds a replica of the package
+   and on-die decoupling at the wanted ripple, so every case starts its window at 0.75 ns.
+
+KLU stopped on the ripple's current copy
+   An F source reading the replica's sense source stopped KLU with a time step too small at
+   0.96 ns, where the sparse solver passed. Fix: a 1 mohm sense resistor and a VCCS.
+
+Ripple bench's clock run lacked a cell
+   The clock-delay run of the ripple bench failed with an unknown rx_demux until the bench listed
+   that cell.
+
+Unit count printed no failures
+   With brief output, GoogleTest prints no count of failed tests, so ``make unit`` printed
+   "0 failed" beside a failing test (its exit status was right). Fix: the failures are the tests
+   that ran less those that passed.
+
 Trained codes missed the model's trip points
    With the logic's codes applied to the transistors, the trip points at ss_hot lay up to 4.9 mV
    from the model's DAC curve, because the curve joins six probe codes by straight lines and the
