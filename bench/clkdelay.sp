@@ -55,11 +55,13 @@ cwckbb ckb_b 0 {1f*wire*cspread}
 * so the operating point goes straight to source stepping (a second or two, not half a minute).
 .option rshunt=1e9 method=gear gminsteps=0 noopiter
 
-* by 0.8 ns the delay of the last cka edge is within 0.2 ps of its settled value (tt)
+* The last cka edge, near 0.79 ns, is the one measured: its delay is within 0.2 ps of its settled
+* value (tt). The run goes on to 0.85 ns so that this edge reaches 90 % at every corner, also with
+* the wire loads doubled, where it ends after 0.8 ns at ss_cold.
 .control
 @OSDI@
 set num_threads=1
-tran 1p 0.8n 0 2p
+tran 1p 0.85n 0 2p
 linearize
 wrdata @OUT@/clock.txt v(ckp)-v(ckn) v(cka) v(cka_b) v(ckb) v(ckb_b)
 .endc
