@@ -15,7 +15,7 @@ TEST_OBJ := $(TEST_SRC:model/test/%.cpp=$(BUILD)/obj/test/%.o)
 APPS     := $(APP_SRC:model/app/%.cpp=$(BUILD)/bin/%)
 LIB      := $(BUILD)/lib/libjelvar.a
 
-.PHONY: all unit lane test phase-sweep clean FORCE
+.PHONY: all unit lane test phase-sweep wire-doubling wire-doubling-test clean FORCE
 
 all: $(APPS) $(BUILD)/bin/unit_tests
 
@@ -80,6 +80,52 @@ $(BUILD)/phase_sweep/%.result: all FORCE
 	else \
 	  echo "phase-sweep $(*D) $(*F) UI: FAILED ('$$errors' errors in '$$compared' symbols), see $$out.log" > $@; \
 	fi
+
+# Every block bench and the lane at wire 1 and wire 2, at each corner of WIRE_CORNERS where the
+# bench has a row, one run a target so that make -j runs them side by side. Each run stays in
+# WIRE_DIR/BENCH/CORNER/wireN with its log beside it. Both runs set wire with --at, because
+# signoff sim also runs every case of the bench's rows with `at`, and a plain run would repeat the
+# wire-2 case of the rows kept at doubled wire loads. -j 1 keeps each target to one ngspice.
+# signoff's exit status is not used, because a row missed at wire 2 sets it too: a run fails when
+# a row of it was not measured or the bench printed no cpu_s. scripts/wire_doubling.py then
+# writes doc/wire_doubling.rst from the runs' own output, failed runs included, before the
+# target fails.
+WIRE_CORNERS ?= tt ss_hot ss_cold
+WIRE_BENCHES ?=
+WIRE_DIR     ?= $(BUILD)/wire_doubling
+ifneq ($(filter wire-doubling,$(MAKECMDGOALS)),)
+WIRE_LIST    := $(shell $(PYTHON) scripts/wire_doubling.py runs --config $(CONFIG) --corners "$(WIRE_CORNERS)" --benches "$(WIRE_BENCHES)" || echo LISTFAILED)
+ifneq ($(filter LISTFAILED,$(WIRE_LIST)),)
+$(error wire-doubling: scripts/wire_doubling.py could not list the runs)
+endif
+ifeq ($(WIRE_LIST),)
+$(error wire-doubling: no bench has a row at $(WIRE_CORNERS))
+endif
+endif
+WIRE_RUNS    := $(foreach run,$(WIRE_LIST),$(WIRE_DIR)/$(run)/wire1.result $(WIRE_DIR)/$(run)/wire2.result)
+WIRE_COMMAND := $(strip make wire-doubling $(foreach name,WIRE_CORNERS WIRE_BENCHES WIRE_DIR,$(if $(filter command line,$(origin $(name))),$(name)="$($(name))")))
+
+wire-doubling: $(WIRE_RUNS)
+	@cat $^
+	$(PYTHON) scripts/wire_doubling.py report --config $(CONFIG) --corners "$(WIRE_CORNERS)" --benches "$(WIRE_BENCHES)" \
+	  --runs $(WIRE_DIR) --out doc/wire_doubling.rst --command '$(WIRE_COMMAND)'
+	@! grep -q FAILED $^
+
+$(WIRE_DIR)/%.result: all FORCE
+	@mkdir -p $(@D); rm -f $@
+	@out=$(WIRE_DIR)/$*; bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	case $(*F) in wire1) wire=1;; wire2) wire=2;; *) echo "wire-doubling: no wire in $*"; exit 1;; esac; \
+	rm -rf $$out; signoff sim $(CONFIG) $$bench --corner $$corner --at wire=$$wire -j 1 --out $$out > $$out.log 2>&1; \
+	case_dir=$$out/spec/$$bench/$${corner}_wire_$$wire.0; \
+	cpu=$$(sed -n 's/^cpu_s = \([0-9.eE+-]*\)$$/\1/p' $$case_dir/post.log $$case_dir/command.log 2>/dev/null | tail -1); \
+	if [ -n "$$cpu" ] && ! grep -q "not measured" $$out.log; then \
+	  echo "wire-doubling $$bench $$corner $(*F): ran, cpu_s $$cpu" > $@; \
+	else \
+	  echo "wire-doubling $$bench $$corner $(*F): FAILED, see $$out.log" > $@; \
+	fi
+
+wire-doubling-test:
+	$(PYTHON) scripts/test_wire_doubling.py
 
 FORCE:
 
