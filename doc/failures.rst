@@ -91,6 +91,16 @@ Fast-corner transients stopped at a 2 ps step
    always about 110 ps into a clock period, only at a 2 ps maximum step. Fix: a 1 ps maximum step
    with fast devices.
 
+Offset full scale fell with the wire loads doubled
+   With every wire load doubled, the full-scale trip point in decisions fell from 311 mV to
+   271 mV at ss_cold, from 351 mV to 301 mV at ss_hot and from 400 mV to 341 mV at tt. The offset
+   device's source rides on the master's tail, so its current fades at the clock edge before the
+   track pair's, and slower switch-clock edges and more charge on the offset pins leave less of it
+   in the decision. On copies of the bench, putting only the clock wires back at their old load
+   gave back 20 mV, and only the offset pins' wires 10 mV. The slicer's own local wires moved
+   nothing. Open: more offset fins or a larger DAC step would miss the step and ratio rows by
+   more, so the doubled-wire full scale stands in the open items.
+
 rx_idac
 -------
 
@@ -247,6 +257,12 @@ Symmetric switch clocks moved the DAC trip points
 Longer time step aborts
    A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
    Fix: the decks keep a 2 ps maximum step.
+
+Clock run ended inside the measured edge
+   The model's clock run stopped at 0.8 ns, and at ss_cold the last cka edge, the one it measures,
+   reached 90 % only 5 ps before that. With the wire loads doubled the edge ended after the run,
+   so the lane bench stopped with no 90 % crossing. Fix: the run goes on to 0.85 ns, which measures
+   the same edge and still ends before the next one.
 
 Logic
 -----
