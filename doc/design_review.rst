@@ -148,7 +148,8 @@ Cases of the second reading
      - The 4 GHz run is repeated at eight starting phases, 45 degrees apart, and the largest
        shrink is reported.
      - Ripple bench at ss_hot and ss_cold: eight 4 GHz runs, each printing its own
-       ``shrink_4ghz_pNNN_pct``, and ``worst_phase_deg`` for the largest.
+       ``shrink_4ghz_pNNN_pct``; the eye under ripple takes each pair's bounds over all eight
+       (see V6).
 
 Review of the departures from the plan
 --------------------------------------
@@ -386,3 +387,71 @@ worst corners.
      - The stop comes only with all six slicers and the clock buffer, always 111 ps into a
        clock period, and only at a 2 ps maximum time step. With 1 ps it completes.
      - The model and lane benches at ff_cold in every sign-off run.
+
+Review of the ripple bench and the model's DAC probes
+-----------------------------------------------------
+
+The ripple bench and the model bench's probes near the trained codes were reviewed by a reviewer
+who had no part in them, with runs at ss_cold and ss_hot on copies of the benches. The ripple's
+aggressor, the die ripple it sets (22.5 mVpp to 22.9 mVpp), its settling and the matching of the
+ripple runs to the baseline's symbols showed no fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - V6
+     - medium
+     - The bench took the largest shrink of any one run, while ripple from other circuits meets
+       every symbol at every phase. At ss_cold the bounds of each pair over the eight 4 GHz
+       runs gave 4.94 % where the bench printed 2.24 %, and 1 GHz at 90 degrees, which was not
+       run, gave 3.84 %.
+     - Each frequency's eye takes each pair's bounds over all of its runs: 0.2 GHz from a trough
+       and from a crest, 1 GHz at four phases and 4 GHz at eight.
+     - ``ripple`` at ss_hot and ss_cold prints ``shrink_0p2ghz_all_pct``,
+       ``shrink_1ghz_all_pct`` and ``shrink_4ghz_all_pct``, and ``eye_shrink_pct`` is the
+       largest of them.
+   * - V7
+     - medium
+     - The windows hold 12 and 20 of bank A's symbols, so they miss the pattern's smallest pair:
+       at ss_cold the (-3, -1) pair is 82.1 mV in the window and 67.9 mV over all 127 symbols,
+       and one case shrank 3.84 % on 12 symbols and 2.27 % on 127.
+     - Not fixed: every case over 127 symbols costs about 14 times 221 CPU s a corner.
+     - Open in signoff/pending (``ripple_window``).
+   * - V8
+     - high
+     - The model bench's DAC runs clock the slicers from pulse sources fitted to rx_clkbuf's
+       edges, an ideal source standing in for a block. With rx_clkbuf and its load in the check
+       deck at ss_hot, the trip points moved by -2.6 mV to +3.1 mV, and the model's error would
+       read 3.05 mV against the 2 mV of ``dac_model_error``.
+     - Not fixed: rx_clkbuf in every DAC deck costs about three times the CPU of each run.
+     - Open in signoff/pending (``dac_clock_context``).
+   * - V9
+     - medium
+     - The probing stopped at its cap of two rounds on codes that had no probe, because bank B's
+       middle slicer dithers between codes -3 and 0, and the check then re-measured the
+       probes.
+     - Probing goes on until every trained code has a probe, at most four rounds, and prints
+       the rounds and whether it converged. The check runs two codes off the trained ones,
+       where the curve runs between probes.
+     - Rows ``dac_model_converged`` and ``dac_model_error`` at every corner.
+   * - V10
+     - medium
+     - ``dac_step`` takes the mean step between probe codes, none of them between -72 and 72,
+       where the middle slicers train. At ss_hot the single steps about code 0 are 4.0 mV and
+       4.3 mV.
+     - ``dac_step`` also takes each single step from code -2 to 1 in decisions.
+     - ``dac_step`` at every corner (``dac_zero_step_mv``); the sign switching of rx_idac at
+       small codes stays open with the row.
+   * - V11
+     - low
+     - The model bench took 240 CPU s at ss_hot against its budget of 4 CPU minutes, and its
+       time-out comment was stale.
+     - Time-outs and comments from the sign-off run.
+     - The CPU of every bench in the sign-off run.
+

@@ -418,6 +418,9 @@ struct Model {
     double noise_in = 0.0;
     double margin_1e12_mv = 0.0;
     double latch_trip_mv = 0.0;   // where the tables read 1 and 0 equally often
+    std::array<DacCurve, 6> curves;
+    int probe_rounds = 0;
+    bool probes_converged = false;
     TrainingResult training;
 };
 
@@ -446,15 +449,19 @@ TrainingResult train(const Corner& corner, const Model& model, const LatchTable&
     return result;
 }
 
-// Trip points at the codes that the logic trained, on transistors: one decision a mV up over
-// 16 mV about the trip point that the model expects, and down again
-Trips trained_trips(const Corner& corner, const Model& model, const std::string& name)
+constexpr int max_probe_rounds = 4;
+
+// Trip points at the given codes on transistors: one decision a mV up over 16 mV about the
+// trip point that the model's curves expect there, and down again
+Trips trained_trips(const Corner& corner, const Model& model, const std::array<int, 6>& codes,
+                    const std::string& name)
 {
     std::array<Ramp, 6> ramps;
-    for (std::size_t k = 0; k < 6; ++k)
-        ramps[k] = {model.training.trip_mv[k] - 8.0, model.training.trip_mv[k] + 8.0};
-    return dac_trips(corner, model.chain.common_mode, model.clock, model.training.codes, ramps, 32,
-                     name, true);
+    for (std::size_t k = 0; k < 6; ++k) {
+        const double expected = model.curves[k].trip_at(codes[k]);
+        ramps[k] = {expected - 8.0, expected + 8.0};
+    }
+    return dac_trips(corner, model.chain.common_mode, model.clock, codes, ramps, 32, name, true);
 }
 
 // symbol error estimate against the sampling phase, in UI from the chosen phase
@@ -489,42 +496,75 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     model.latch_trip_mv = 1e3 * latch_trip_v(latch, model.clock.slew);
     // The curve between the probe codes bends by up to 5 mV (ss_hot), so each slicer's trip
     // point at its trained code becomes a probe of its own curve, and the logic trains again,
-    // until no code moves (at most twice). A decision leans towards the last one by about a mV,
-    // so a probe is the mean of the rising and falling trip points, as random data meets it.
+    // until every trained code has a probe (at most four rounds). A decision leans towards the
+    // last one by about a mV, so a probe is the mean of the rising and falling trip points, as
+    // random data meets it.
     const DacCurve probes{std::vector<int>(dac_probes.begin(), dac_probes.end()),
                           std::vector<double>(model.dac.trip_mv.begin(), model.dac.trip_mv.end())};
-    std::array<DacCurve, 6> curves = same_dac(probes);
-    model.training = train(corner, model, latch, curves);
-    for (int round = 1; round <= 2; ++round) {
-        const Trips near = trained_trips(corner, model, "dac_near" + std::to_string(round));
+    model.curves = same_dac(probes);
+    model.training = train(corner, model, latch, model.curves);
+    const auto probed = [&] {
+        for (std::size_t k = 0; k < 6; ++k) {
+            const auto& codes = model.curves[k].codes;
+            if (std::find(codes.begin(), codes.end(), model.training.codes[k]) == codes.end())
+                return false;
+        }
+        return true;
+    };
+    while (!probed() && model.probe_rounds < max_probe_rounds) {
+        ++model.probe_rounds;
+        const Trips near = trained_trips(corner, model, model.training.codes,
+                                         "dac_near" + std::to_string(model.probe_rounds));
         for (std::size_t k = 0; k < 6; ++k)
-            curves[k] = curves[k].with_probe(model.training.codes[k],
-                                             0.5 * (near.rising[k] + near.falling[k]));
-        const auto probed = model.training.codes;
-        model.training = train(corner, model, latch, curves);
-        if (model.training.codes == probed)
-            break;
+            model.curves[k] = model.curves[k].with_probe(model.training.codes[k],
+                                                         0.5 * (near.rising[k] + near.falling[k]));
+        model.training = train(corner, model, latch, model.curves);
     }
+    model.probes_converged = probed();
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
     return model;
 }
 
-// The link model decides where its latch tables meet the input less the DAC curve's trip
-// point, so that sum is set against the transistors (R2).
-void print_trained_trips(const Model& model, const Trips& trips)
+// Two codes above each trained code, where the model's curve runs between its probes. The link
+// model decides where its latch tables meet the input less the curve's trip point, so that sum
+// is set against the transistors (R2).
+void check_model_dac(const Corner& corner, const Model& model)
 {
+    std::array<int, 6> codes = model.training.codes;
+    for (int& code : codes)
+        code = code + 2 <= dac_full_scale ? code + 2 : code - 2;
+    const Trips trips = trained_trips(corner, model, codes, "dac_check");
     double error = 0.0, memory = 0.0;
-    std::cout << figure("latch_trip_mv", model.latch_trip_mv) << "\n";
     for (std::size_t k = 0; k < 6; ++k) {
         const double mean = 0.5 * (trips.rising[k] + trips.falling[k]);
-        std::cout << figure("trained_trip" + std::to_string(k) + "_mv", mean) << "\n";
-        error = std::max(error, std::abs(mean - model.training.trip_mv[k] - model.latch_trip_mv));
+        const double expected = model.curves[k].trip_at(codes[k]) + model.latch_trip_mv;
+        std::cout << figure("check_code" + std::to_string(k), codes[k]) << "\n"
+                  << figure("check_trip" + std::to_string(k) + "_mv", mean) << "\n";
+        error = std::max(error, std::abs(mean - expected));
         memory = std::max(memory, 0.5 * std::abs(trips.rising[k] - trips.falling[k]));
     }
-    std::cout << figure("trained_trip_error_mv", error) << "\n"
+    std::cout << figure("latch_trip_mv", model.latch_trip_mv) << "\n"
+              << figure("dac_model_error_mv", error) << "\n"
               << figure("decision_memory_mv", memory) << "\n";
+}
+
+// Single steps about code 0, where the sign side changes and the middle slicers train: bank A
+// at codes -1, 0 and 1, bank B at -2, -1 and 0, each step within one bank
+double zero_step_max_mv(const Corner& corner, const Model& model)
+{
+    const std::array<int, 6> codes{-1, 0, 1, -2, -1, 0};
+    const Trips trips = trained_trips(corner, model, codes, "dac_zero");
+    std::array<double, 6> mean{};
+    for (std::size_t k = 0; k < 6; ++k)
+        mean[k] = 0.5 * (trips.rising[k] + trips.falling[k]);
+    double step = 0.0;
+    for (std::size_t k : {1, 2, 4, 5})
+        step = std::max(step, std::abs(mean[k] - mean[k - 1]));
+    for (std::size_t k = 0; k < 6; ++k)
+        std::cout << figure("zero_trip" + std::to_string(k) + "_mv", mean[k]) << "\n";
+    return step;
 }
 
 void print_model(const Model& model)
@@ -542,7 +582,9 @@ void print_model(const Model& model)
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n"
               << figure("train_time_us", model.training.train_time_us) << "\n"
               << figure("train_status", model.training.status) << "\n"
-              << figure("train_symbols", double(model.training.symbols)) << "\n";
+              << figure("train_symbols", double(model.training.symbols)) << "\n"
+              << figure("dac_probe_rounds", model.probe_rounds) << "\n"
+              << figure("dac_probes_converged", model.probes_converged ? 1 : 0) << "\n";
     for (std::size_t k = 0; k < 6; ++k)
         std::cout << figure("target_code" + std::to_string(k), model.choice.codes[k]) << "\n"
                   << figure("code" + std::to_string(k), model.training.codes[k]) << "\n"
@@ -759,24 +801,32 @@ constexpr double pi = 3.14159265358979323846;
 struct RippleCase {
     std::string tag;
     double freq_hz = 0.0;
-    double phase_deg = 0.0;  // of the die ripple at bank A's sampling edges
+    double phase_deg = 0.0;  // of the die ripple at bank A's first sampling edge, or at the
+                             // window's start where at_window is set
     double ramp_s = 0.0;
     Window window;
-    bool trough_at_start = false;
+    bool at_window = false;
 };
 
 // Every window opens after its ramp and after the pattern has filled the channel. At 0.2 GHz
-// the window is half a period from a trough of the die ripple to a crest, and at 1 GHz one and
-// a half periods, so each holds the whole swing.
+// the window is half a period, from a trough of the die ripple to a crest and from a crest to
+// a trough, and at 1 GHz one and a half periods at four phases, so the swing meets the symbols
+// both ways. Ripple from other circuits is not locked to the data, so each frequency's eye
+// takes each pair's bounds over all of its runs.
 std::vector<RippleCase> ripple_cases()
 {
     const double ramp = 0.5e-9;
     const Window window{0.75e-9, 2.25e-9};
+    const Window slow{window.start, window.start + 2.5e-9};
     std::vector<RippleCase> cases;
-    cases.push_back({"0p2ghz", 0.2e9, 0.0, ramp, {window.start, window.start + 2.5e-9}, true});
-    cases.push_back({"1ghz", 1e9, 0.0, ramp, window, false});
+    cases.push_back({"0p2ghz_trough", 0.2e9, -90.0, ramp, slow, true});
+    cases.push_back({"0p2ghz_crest", 0.2e9, 90.0, ramp, slow, true});
+    char tag[32];
+    for (int phase = 0; phase < 360; phase += 90) {
+        std::snprintf(tag, sizeof tag, "1ghz_p%03d", phase);
+        cases.push_back({tag, 1e9, double(phase), ramp, window, false});
+    }
     for (int phase = 0; phase < 360; phase += 45) {
-        char tag[32];
         std::snprintf(tag, sizeof tag, "4ghz_p%03d", phase);
         cases.push_back({tag, 4e9, double(phase), ramp, window, false});
     }
@@ -896,6 +946,13 @@ void run_ripple(const Corner& corner, const std::vector<int>& pattern)
     for (std::size_t k = 0; k < aligned.size(); ++k)
         base_levels[aligned[k]] = aligned_levels[k];
 
+    // each frequency's samples over all of its runs, against the same symbols without ripple
+    struct Bounds {
+        std::vector<int> levels, base_levels;
+        std::vector<double> volts, base_volts;
+    };
+    std::map<double, Bounds> by_freq;
+
     std::vector<double> shrinks, ripples, residuals, base_eyes, phases;
     std::cerr << "ripple: case, base eye mV, ripple eye mV, shrink %, die ripple mVpp, settle %\n";
     for (const auto& ripple : cases) {
@@ -914,8 +971,8 @@ void run_ripple(const Corner& corner, const std::vector<int>& pattern)
         wave.t_ref = first_edge;
         wave.ramp_s = ripple.ramp_s;
         wave.phase_rad = ripple.phase_deg * pi / 180.0;
-        if (ripple.trough_at_start)
-            wave.phase_rad = -0.5 * pi - 2 * pi * ripple.freq_hz * (ripple.window.start - first_edge);
+        if (ripple.at_window)
+            wave.phase_rad += -2 * pi * ripple.freq_hz * (ripple.window.start - first_edge);
         phases.push_back(std::fmod(std::fmod(wave.phase_rad * 180.0 / pi, 360.0) + 360.0, 360.0));
         const RippleRun run = run_ripple_deck(corner, fields, "ripple_" + ripple.tag, aggressor(wave),
                                               ripple.window.stop + tail);
@@ -925,7 +982,17 @@ void run_ripple(const Corner& corner, const std::vector<int>& pattern)
         std::vector<double> run_times;
         for (std::size_t i : matched)
             run_times.push_back(run.edges[i]);
-        const Eye eye = eye_from_samples(levels, values_at(run.input, run_times));
+        const auto volts = values_at(run.input, run_times);
+        const Eye eye = eye_from_samples(levels, volts);
+        Bounds& bounds = by_freq[ripple.freq_hz];
+        bounds.levels.insert(bounds.levels.end(), levels.begin(), levels.end());
+        bounds.volts.insert(bounds.volts.end(), volts.begin(), volts.end());
+        // every run of one frequency has the same window, so the baseline's samples go in once
+        if (bounds.base_levels.empty()) {
+            const auto base_volts = values_at(base.input, times);
+            bounds.base_levels.insert(bounds.base_levels.end(), levels.begin(), levels.end());
+            bounds.base_volts.insert(bounds.base_volts.end(), base_volts.begin(), base_volts.end());
+        }
 
         shrinks.push_back(shrink_pct(base_eye.min_mv, eye.min_mv));
         base_eyes.push_back(base_eye.min_mv);
@@ -940,15 +1007,35 @@ void run_ripple(const Corner& corner, const std::vector<int>& pattern)
                   << figure("samples_" + ripple.tag, double(times.size())) << "\n";
     }
 
+    // the shrink of each frequency's eye over all of its phases
+    double worst_shrink = -1e9, worst_freq = 0.0, worst_base = 0.0;
+    for (const auto& [freq, bounds] : by_freq) {
+        const Eye base_eye = eye_from_samples(bounds.base_levels, bounds.base_volts);
+        const Eye eye = eye_from_samples(bounds.levels, bounds.volts);
+        const double shrink = shrink_pct(base_eye.min_mv, eye.min_mv);
+        char tag[32];
+        std::snprintf(tag, sizeof tag, "%gghz", freq * 1e-9);
+        std::string name = tag;
+        std::replace(name.begin(), name.end(), '.', 'p');
+        std::cout << figure("shrink_" + name + "_all_pct", shrink) << "\n";
+        if (shrink > worst_shrink) {
+            worst_shrink = shrink;
+            worst_freq = freq;
+            worst_base = base_eye.min_mv;
+        }
+    }
+
     const std::size_t worst = worst_index(shrinks);
     std::cout << figure("boost", choice.boost) << "\n"
               << figure("phase_ps", choice.clock_delay_s * 1e12) << "\n";
     for (std::size_t k = 0; k < 6; ++k)
         std::cout << figure("code" + std::to_string(k), choice.codes[k]) << "\n";
-    std::cout << figure("eye_shrink_pct", shrinks[worst]) << "\n"
-              << figure("worst_freq_ghz", cases[worst].freq_hz * 1e-9) << "\n"
-              << figure("worst_phase_deg", phases[worst]) << "\n"
-              << figure("eye_mv", base_eyes[worst]) << "\n"
+    std::cout << figure("eye_shrink_pct", worst_shrink) << "\n"
+              << figure("worst_freq_ghz", worst_freq * 1e-9) << "\n"
+              << figure("eye_mv", worst_base) << "\n"
+              << figure("worst_run_shrink_pct", shrinks[worst]) << "\n"
+              << figure("worst_run_freq_ghz", cases[worst].freq_hz * 1e-9) << "\n"
+              << figure("worst_run_phase_deg", phases[worst]) << "\n"
               << figure("ripple_mvpp", *std::min_element(ripples.begin(), ripples.end())) << "\n"
               << figure("settle_pct", *std::max_element(residuals.begin(), residuals.end()))
               << "\n";
@@ -971,8 +1058,12 @@ int main(int argc, char** argv)
         }
         const Model model = run_model(corner, pattern);
         print_model(model);
-        if (mode == "model")
-            print_trained_trips(model, trained_trips(corner, model, "dac_check"));
+        if (mode == "model") {
+            check_model_dac(corner, model);
+            const double zero_step = zero_step_max_mv(corner, model);
+            std::cout << figure("dac_zero_step_mv", zero_step) << "\n"
+                      << figure("dac_step_mv", std::max(zero_step, model.dac.step_max_mv())) << "\n";
+        }
         if (mode == "lane")
             run_lane(corner, model, pattern);
         std::cout << figure("cpu_s", cpu_seconds()) << std::endl;
