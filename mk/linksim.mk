@@ -44,7 +44,7 @@ logic-bench: $(BUILD)/bin/logic_bench
 linksim-speed: $(BUILD)/bin/linksim_speed
 	$(BUILD)/bin/linksim_speed
 
-# the model bench trains the logic, so it links the Verilator model too
-$(BUILD)/bin/jelvar_bench: model/app/jelvar_bench.cpp $(LINKSIM_LIB) $(VL_LIBS) $(LIB)
+# the model and offset benches run the logic, so they link the Verilator model too
+$(BUILD)/bin/jelvar_bench $(BUILD)/bin/offset_bench: $(BUILD)/bin/%: model/app/%.cpp $(LINKSIM_LIB) $(VL_LIBS) $(LIB)
 	@mkdir -p $(@D)
 	$(CXX) $(LINKSIM_FLAGS) $(CXXFLAGS) $< $(LINKSIM_LIB) $(VL_LIBS) $(LIB) -pthread -o $@

@@ -144,4 +144,30 @@ TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table)
     return result;
 }
 
+OffsetCalibration calibrate_offsets(const LinkConfig& config, const LatchTable& table, double cap_us)
+{
+    if (!(cap_us > 0.0))
+        throw std::runtime_error("calibrate_offsets: the cap must be positive");
+    LogicLink link(config, table);
+    link.reset();
+    if (!link.logic().cal_idle)
+        throw std::runtime_error("calibrate_offsets: cal_idle is low after reset");
+
+    OffsetCalibration result;
+    const std::uint64_t cap_cycles = std::uint64_t(cap_us * 2e3);
+    std::array<int, 6> codes = link.link().codes();
+    while (link.logic().cal_idle && link.cycles() < cap_cycles) {
+        codes = link.link().codes();
+        link.cycle();
+    }
+    if (link.logic().cal_idle)
+        throw std::runtime_error("calibrate_offsets: cal_idle still high after " +
+                                 std::to_string(cap_us) + " us");
+    result.status = link.status();
+    result.calibrated = !link.done();
+    result.time_us = 1e-3 * link.time_ns();
+    result.codes = codes;
+    return result;
+}
+
 }  // namespace jelvar

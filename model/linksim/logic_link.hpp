@@ -1,6 +1,7 @@
 // The link around the Verilator model of rx_logic
 #pragma once
 
+#include <array>
 #include <memory>
 #include <vector>
 
@@ -47,5 +48,17 @@ private:
 };
 
 TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table);
+
+struct OffsetCalibration {
+    bool calibrated = false;     // cal_idle fell with training still running
+    int status = 0;              // the logic's train_status when cal_idle fell
+    double time_us = 0.0;        // from reset release to the fall of cal_idle
+    std::array<int, 6> codes{};  // on the last cycle with cal_idle high
+};
+
+// The first training step alone, from reset with the boost register at its reset value,
+// until cal_idle falls or cap_us has passed. The transmitter is idle while cal_idle is high.
+OffsetCalibration calibrate_offsets(const LinkConfig& config, const LatchTable& table,
+                                    double cap_us = 10.0);
 
 }  // namespace jelvar
