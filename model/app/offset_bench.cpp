@@ -45,9 +45,10 @@ constexpr double settle_below_mv = 10.0;
 
 // Codes of the mismatch-free run that turns offset-mirror current into trip point. Each bank
 // has a slicer at code 0 for its own zero, bank A takes the negative codes and bank B the
-// positive ones, and the odd symmetry of a matched slicer joins them into one curve. Most
-// calibrated codes lie within +-40, where the trip point per current changes most.
-constexpr std::array<int, 6> nominal_codes{-40, -8, 0, 0, 16, 96};
+// positive ones, and the odd symmetry of a matched slicer joins them into one curve. The first
+// code moves the trip point by about 2.7 mV at ss_cold, several times what its current alone
+// would, so codes 1 and 4 are on the curve.
+constexpr std::array<int, 6> nominal_codes{-24, -1, 0, 0, 4, 72};
 
 // ramp searches of the mismatch-free run
 constexpr int decisions_per_pass = 12;
@@ -62,7 +63,8 @@ constexpr double min_window_mv = 24.0;
 constexpr int raw_tests = 8;
 constexpr double raw_range_mv = 160.0;
 constexpr int residual_tests = 5;
-constexpr double residual_range_mv = 4.0;
+constexpr double residual_range_mv = 8.0;
+constexpr double wide_range_mv = 40.0;
 constexpr double hysteresis_range_mv = 10.0;
 
 const std::vector<InstanceCopy> instance_copies{
@@ -825,8 +827,22 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
         after_high.range_mv[k] = hysteresis_range_mv;
     }
     plan.blocks = {after_low, after_high};
-    const Approximated residual = approximate(corner, draw, common_mode, result.calibration.codes, plan,
-                                              nominal, name + "_residual", false);
+    Approximated residual = approximate(corner, draw, common_mode, result.calibration.codes, plan,
+                                        nominal, name + "_residual", false);
+    const auto missed = [&] {
+        for (std::size_t k = 0; k < 6; ++k)
+            if (result.measured[k] && !(residual.found[0][k] && residual.found[1][k]))
+                return true;
+        return false;
+    };
+    if (missed()) {
+        std::cerr << name << ": a residual lies outside its range, approximated again over +-"
+                  << wide_range_mv << " mV\n";
+        plan.blocks[0].range_mv.fill(wide_range_mv);
+        plan.blocks[0].tests = residual_tests + 2;
+        residual = approximate(corner, draw, common_mode, result.calibration.codes, plan, nominal,
+                               name + "_residual_wide", false);
+    }
     for (std::size_t k = 0; k < 6; ++k) {
         if (!result.measured[k])
             continue;
