@@ -45,10 +45,10 @@ constexpr double settle_below_mv = 10.0;
 
 // Codes of the mismatch-free run that turns offset-mirror current into trip point. Each bank
 // has a slicer at code 0 for its own zero, bank A takes the negative codes and bank B the
-// positive ones, and the odd symmetry of a matched slicer joins them into one curve. The first
-// code moves the trip point by about 2.7 mV at ss_cold, several times what its current alone
-// would, so codes 1 and 4 are on the curve.
-constexpr std::array<int, 6> nominal_codes{-24, -1, 0, 0, 4, 72};
+// positive ones. The first code moves the trip point by 2.7 mV at ss_cold and 6.3 mV at
+// ss_hot (code -1), several times what its current alone would, and code 0 is not the middle
+// of the two sides, so each side has a curve of its own through its first code.
+constexpr std::array<int, 6> nominal_codes{-40, -1, 0, 0, 1, 40};
 
 // ramp searches of the mismatch-free run
 constexpr int decisions_per_pass = 12;
@@ -648,7 +648,7 @@ std::vector<Setting> dac_settings()
 // Mismatch-free trip points at the nominal codes and the offset currents behind them, and the
 // track gain that turns a master's DC imbalance into a first guess at its trip point
 struct Nominal {
-    OddCurve mapping;
+    TripCurve mapping;
     std::array<double, 2> offset_mv{};  // code 0 of each bank
     double slew_s = 0.0;
     std::array<double, 2> first_edge{};
@@ -698,7 +698,7 @@ Nominal run_nominal(const Corner& corner, const Netlist& library, double common_
 
     nominal.slew_s = search.slew_s;
     nominal.first_edge = search.first_edge;
-    std::vector<std::pair<double, double>> mapping{{0.0, 0.0}};
+    std::array<std::vector<std::pair<double, double>>, 2> sides{{{{0.0, 0.0}}, {{0.0, 0.0}}}};
     for (std::size_t bank = 0; bank < 2; ++bank) {
         std::size_t zero = 3 * bank;
         while (nominal_codes[zero] != 0)
@@ -712,16 +712,14 @@ Nominal run_nominal(const Corner& corner, const Netlist& library, double common_
             if (!(difference * nominal_codes[k] > 0.0 && trip * nominal_codes[k] > 0.0))
                 throw std::runtime_error("nominal: code " + std::to_string(nominal_codes[k]) +
                                          " moves the current or the trip point the wrong way");
-            mapping.push_back({std::abs(difference), std::abs(trip)});
+            sides[nominal_codes[k] < 0].push_back({std::abs(difference), std::abs(trip)});
             std::cerr << "nominal: code " << nominal_codes[k] << " trips at " << search.trip_mv[k]
                       << " mV (DC " << dc[k] << " mV) with " << 1e6 * difference
                       << " uA of offset difference\n";
         }
     }
-    nominal.mapping.magnitude = Polyline::through(mapping);
-    for (std::size_t i = 1; i < mapping.size(); ++i)
-        if (!(nominal.mapping.magnitude.y[i] > nominal.mapping.magnitude.y[i - 1]))
-            throw std::runtime_error("nominal: the trip point does not grow with the offset current");
+    nominal.mapping.positive = Polyline::through(sides[0]);
+    nominal.mapping.negative = Polyline::through(sides[1]);
     return nominal;
 }
 

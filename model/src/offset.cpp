@@ -92,10 +92,9 @@ Polyline Polyline::through(std::vector<std::pair<double, double>> points)
     return line;
 }
 
-double OddCurve::at(double difference) const
+double TripCurve::at(double difference) const
 {
-    const double trip = magnitude.at(std::abs(difference));
-    return difference < 0.0 ? -trip : trip;
+    return difference < 0.0 ? -negative.at(-difference) : positive.at(difference);
 }
 
 double SlicerDac::dac_current(int code) const
@@ -166,7 +165,7 @@ SlicerDac read_slicer_dac(const std::vector<SlicerPoint>& points, const std::vec
     return dac;
 }
 
-DacCurve dac_curve(const SlicerDac& dac, const OddCurve& mapping)
+DacCurve dac_curve(const SlicerDac& dac, const TripCurve& mapping)
 {
     DacCurve curve;
     const double zero = mapping.at(dac.difference(0));

@@ -66,9 +66,10 @@ std::vector<SlicerPoint> dac_points(const std::vector<int>& codes, int odd_bit =
 const std::vector<int> codes{6, 20, 60, 127, 128};
 
 // 0.6 mV per uA of offset difference
-OddCurve linear_mapping()
+TripCurve linear_mapping()
 {
-    return OddCurve{Polyline::through({{0.0, 0.0}, {100e-6, 60.0}})};
+    const Polyline line = Polyline::through({{0.0, 0.0}, {100e-6, 60.0}});
+    return TripCurve{line, line};
 }
 
 }  // namespace
@@ -117,11 +118,13 @@ TEST(Offset, PolylineInterpolatesAndExtends)
     EXPECT_THROW(Polyline::through({{0.0, 1.0}, {1.0, NAN}}), std::runtime_error);
 }
 
-TEST(Offset, OddCurveKeepsTheSign)
+TEST(Offset, TripCurveKeepsEachSideAndItsSign)
 {
-    const OddCurve mapping = linear_mapping();
+    const TripCurve mapping{Polyline::through({{0.0, 0.0}, {100e-6, 60.0}}),
+                            Polyline::through({{0.0, 0.0}, {100e-6, 40.0}})};
     EXPECT_NEAR(mapping.at(50e-6), 30.0, 1e-9);
-    EXPECT_NEAR(mapping.at(-50e-6), -30.0, 1e-9);
+    EXPECT_NEAR(mapping.at(-50e-6), -20.0, 1e-9);
+    EXPECT_NEAR(mapping.at(0.0), 0.0, 1e-12);
 }
 
 TEST(Offset, ExactBitsGiveAStraightCurve)

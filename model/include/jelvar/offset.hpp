@@ -43,9 +43,12 @@ struct Polyline {
     static Polyline through(std::vector<std::pair<double, double>> points);
 };
 
-// Trip point (mV) against offset-current difference (A), odd in the difference
-struct OddCurve {
-    Polyline magnitude;  // from (0, 0) up
+// Trip point (mV) against offset-current difference (A), from (0, 0) on each side. A slicer's
+// code 0 leaves both offset pins floating, so the first code on either side moves the trip
+// point by more than its current alone, and the two sides are kept apart.
+struct TripCurve {
+    Polyline positive;  // difference to trip point, both positive
+    Polyline negative;  // -difference to -trip point, both positive
 
     double at(double difference) const;
 };
@@ -83,6 +86,6 @@ struct SlicerDac {
 SlicerDac read_slicer_dac(const std::vector<SlicerPoint>& points, const std::vector<int>& codes);
 
 // Trip point against code, -255 to 255, zero at code 0
-DacCurve dac_curve(const SlicerDac& dac, const OddCurve& mapping);
+DacCurve dac_curve(const SlicerDac& dac, const TripCurve& mapping);
 
 }  // namespace jelvar
