@@ -59,8 +59,9 @@ cwckb ckb 0 {1f*wire*cspread}
 cwckbb ckb_b 0 {1f*wire*cspread}
 
 * 1 Gohm from every node to ground lets the operating point of the latches and dividers
-* converge. Gear integration and source stepping straight away, as in the clock delay run.
-.option rshunt=1e9 method=gear gminsteps=0 noopiter
+* converge, with Gear integration as in the clock delay run. The bench first goes straight to
+* source stepping under KLU, and retries with gmin stepping if that fails.
+.option rshunt=1e9 method=gear @OPTIONS@
 
 .control
 @OSDI@

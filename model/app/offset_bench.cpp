@@ -382,12 +382,24 @@ DecisionRun run_decisions(const Corner& corner, const Draw& draw, const std::arr
     fields["DATA"] = path(corner, name + ".txt");
     const std::string printed = path(corner, name + "_delvtrand.txt");
     fields["CHECKS"] = print_draws ? delvtrand_prints(draw, printed) : "";
-    const std::string deck = path(corner, name + ".sp");
-    write_file(deck, fill_template(read_file(corner.root + "/bench/offset_tran.sp"), fields));
     std::vector<std::string> outputs_expected{path(corner, name + ".txt")};
     if (print_draws)
         outputs_expected.push_back(printed);
-    run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
+
+    // Source stepping under KLU finds the operating point in about a third of the time that
+    // gmin stepping takes, but at ss_hot it failed once on the mismatched dividers.
+    const std::string deck = path(corner, name + ".sp");
+    const std::string text = read_file(corner.root + "/bench/offset_tran.sp");
+    fields["OPTIONS"] = "gminsteps=0 noopiter klu";
+    write_file(deck, fill_template(text, fields));
+    try {
+        run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
+    } catch (const std::exception& error) {
+        std::cerr << name << ": " << error.what() << "; run again with gmin stepping\n";
+        fields["OPTIONS"] = "";
+        write_file(deck, fill_template(text, fields));
+        run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
+    }
     if (print_draws)
         check_draws(printed, draw);
 
