@@ -44,7 +44,10 @@ Findings of the first review
      - high
      - Codes found on a model with nominal DAC steps leave the DAC's own mismatch as residual.
      - Each seed measures the DAC's unit currents on transistors and hands them to the model.
-     - Offset bench, not built yet; listed as pending.
+     - Offset bench at ss_hot and ss_cold: each DAC's bit currents and each slicer's offset
+       mirror from operating points, the model's residual printed beside the transistors'
+       (``model_residual_diff_mv``). The model misses by up to 5.3 mV at ss_cold and 7.9 mV
+       at ss_hot, against the 1 mV aimed at, and stays listed as pending.
    * - R4
      - high
      - With every threshold at zero after calibration the checker can't lock on whole symbols.
@@ -96,7 +99,9 @@ Findings of the first review
      - The mismatch bench either fails for good on a sample sigma under 12 mV, or passes with
        draws that never reach the devices.
      - Per-device draws scaled to a sample sigma of exactly 12 mV, read back from the netlist.
-     - Offset bench, not built yet; listed as pending.
+     - Offset bench: ``vth_sigma_mv`` read back from the simulated deck, ``raw_sigma_mv``
+       beside it, and the runs with ``JELVAR_MISMATCH=off`` and ``shared_pairs`` recorded in
+       the measurement notes.
 
 Cases of the second reading
 ---------------------------

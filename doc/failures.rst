@@ -248,6 +248,56 @@ Longer time step aborts
    A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
    Fix: the decks keep a 2 ps maximum step.
 
+Offset bench
+------------
+
+Demultiplexers as the clock buffer's load
+   With the six demultiplexers on the phase outputs, 1.2 ns of the six slicers took 21.1 s of CPU
+   at ss_cold, and 11.6 s without them, and the mismatch run makes a dozen such runs a corner.
+   Fix: the phase outputs carry the flop clocks as capacitance.
+
+Windows from a guessed DAC step
+   The mismatch-free windows assumed 0.8 mV to 2.4 mV a code, and ss_cold gives 0.6 mV at small
+   codes, so every ramp missed. Fix: windows from each master's DC balance, 0.3 to 1.1 of it.
+
+Raw trip points far from the DC balance
+   Windows of +-40 mV about each master's DC balance missed by up to 51 mV, because the DC balance
+   sees the track pair's mismatch and not the regeneration pair's. Fix: the raw trip points are
+   approximated over +-160 mV with no guess.
+
+Values lost in the log
+   ngspice writes its gmin-stepping notes into the same log as printed values, and one operating
+   point came back with 29 of its 30 values. Fix: the values go to a file of their own.
+
+Operating points too slow
+   Each operating point of the DAC deck needs gmin stepping, and 19 of them cost 18 s a seed.
+   Fix: KLU, and the bit currents read from the bit sources at codes 127 and 128, where every
+   bit is on once, so 11 points do.
+
+Ramp searches too slow
+   Coarse and fine ramps needed two passes a seed, and four when a slicer never tripped, at about
+   20 s each. Fix: successive approximation in the testbench, one run each for the raw and the
+   residual trip points.
+
+Decision memory
+   A ramp started above the trip point after a high start-up decision stayed high all the way,
+   and a rising ramp and a plain approximation of one slicer disagreed by 3.6 mV (seed 1, slicer
+   2, ss_cold). That slicer trips at -5.2 mV after a 0 and at -9.8 mV after a 1 (commit
+   b512681). Fix: ramps rise from 10 mV below their start, and each test decision of an
+   approximation follows a preset decision, so the trip points after a 0 and after a 1 are
+   measured apart.
+
+One curve for both sides of code 0
+   The first curve from offset current to trip point was odd about code 0. At ss_hot the
+   mismatch-free slicers moved by 6.3 mV for code -1 and by 4.3 mV for code 4, so the curve
+   folded back and the bench stopped. Code 0 leaves both offset pins floating, and only the
+   ioffp side stays joined to the DAC. Fix: a curve for each side through its own first code.
+
+Operating point at ss_hot
+   Source stepping with the sparse solver failed on seed 1's deck at ss_hot (singular matrix in
+   the mismatched dividers). Fix: source stepping under KLU, 5 s against 15.5 s for gmin
+   stepping on the same deck, with gmin stepping as the retry.
+
 Logic
 -----
 

@@ -204,3 +204,174 @@ latency where the pulse sample is largest, and the eye is measured over the
 of 1/32 UI from the start of the sent symbol at the transmitter, modulo one
 UI. A pure delay of the channel therefore moves the best phase by exactly
 that delay modulo the UI.
+
+Slicer offset after calibration
+-------------------------------
+
+The offset bench (``build/bin/offset_bench``, bench ``offset``) gives figure 3 of the
+specification at ss_hot and ss_cold. For each of five fixed seeds (1 to 5) it simulates the
+DAC, the clock buffer and both banks' six slicers in transistors, each slicer loaded by its
+rx_cml2cmos and the clock buffer fed by the bench clock through its 50 ohm per side. The
+slicer inputs come from ideal sources through the CTLE's 250 ohm output resistance and 1 fF of
+wire, about the CTLE's output common mode. The phase outputs of the clock buffer carry the
+demultiplexers' clock load as a capacitance (0.6 fF a flop clock plus the wire), because the
+demultiplexers themselves cost about half as much CPU again in every transient.
+
+Mismatch
+~~~~~~~~
+
+Every transistor of rx_idac, rx_clkbuf and the six rx_slicer instances gets its own
+``delvtrand``, the BSIM-CMG instance parameter. A tiny deck showed that it lowers the
+threshold by its value for NMOS and PMOS alike (at ss and 27 C, 12 mV moved ``@n[vth]`` of an
+8-fin nmos_lvt from 0.2937 V to 0.2817 V). The bench writes a copy of each cell for each instance, and of
+every subcircuit below it, from the corner's netlist (``rx_slicer_0`` to ``rx_slicer_5``,
+``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 737 transistors in
+all. The draws are standard normal from the seed and are scaled so that their sample sigma over
+those transistors is exactly 12.0 mV. The rx_cml2cmos loads have no mismatch.
+
+``vth_sigma_mv`` is not the parameter. The bench reads the deck that ngspice ran, follows its
+includes and every level of subcircuit from the top-level instances, collects the
+``delvtrand`` of each transistor that is instantiated and takes the sample sigma; the
+smallest over the seeds is printed. The same deck also has ngspice print the ``delvtrand``
+of every drawn transistor from the circuit it simulated, and the bench fails when one is
+missing or differs from the draw.
+
+Each corner
+~~~~~~~~~~~
+
+First, without mismatch, we take the CTLE's output common mode, the input-referred noise and
+the latch tables as the model bench does, at boost code 2, the register's reset value, which
+holds while the offsets calibrate. Then the six slicers run at codes -40, -1 and 0 (bank A)
+and 0, 1 and 40 (bank B). Operating points give each slicer's offset-current difference (the
+offset devices' drain currents on masterp less mastern) and rising ramps of decisions give its
+trip point. Measured from each bank's own code 0, these points make a curve from offset-current
+difference to trip point for each side. Code 0 leaves both offset pins floating, so the first
+code moves the trip point by far more than its current alone (3.0 mV either way at ss_cold,
+6.3 mV for code -1 and 2.8 mV for code 1 at ss_hot), and code 0 is not the middle of the two
+sides, which is why the sides are kept apart. This run also gives the time of each bank's clock edges for the approximations
+below.
+
+Each seed
+~~~~~~~~~
+
+1. Operating points with all six DACs at code 0, then at 6, 20, 60, 127 and 128 on either
+   side. At 127 and 128 every bit source carries its current into the DAC once, so the eight
+   bit currents of each side are read from the sources themselves. The other codes give each
+   slicer's offset mirror, from the DAC's current to the offset-current difference. A code's
+   trip point is then its bits' current, through that slicer's mirror and the curve of the
+   mismatch-free run. ``dac_inl_lsb`` is the worst end-point INL of the bit currents, over
+   the DACs and sides of the seed.
+2. The raw trip point of each slicer at code 0, after a 0, by the approximation below over
+   +-160 mV. A slicer that trips nowhere in that range is counted as not measured.
+3. The logic's offset calibration on the link simulator, with each slicer's trip point offset
+   by its raw trip point and its own DAC curve, the transmitter idle, from reset until
+   ``cal_idle`` falls. The codes are taken on the last cycle with ``cal_idle`` high. A slicer
+   that was not measured keeps a zero offset on the model, so that the others can finish;
+   with its real offset it would saturate its code and end the calibration.
+4. Those codes on the transistors: the trip point after a 0 about the model's residual, within
+   +-8 mV plus half the model's shift from the raw trip point, then the trip point after a 1
+   within 10 mV of that. A slicer outside those ranges is approximated again over +-40 mV.
+
+Without noise in the transient, a slicer remembers its last decision. In the mismatch run
+this hysteresis reaches several mV, so a ramp and an approximation give different answers
+unless the history is fixed. Every test decision therefore follows a preset decision 20 mV
+beyond the range on one side, and we approximate the trip point after a 0 and after a 1
+apart. The residual of a slicer is the worse of the two.
+
+The approximation runs in the testbench. After each test decision the slicer's input steps by
+half of the step before, down after a 1 and up after a 0, so n test decisions narrow a range
+of R to R / 2^n. The step is charge from a behavioural source into a 1 pF integrator, gated
+from 35 ps to 55 ps after the slicer's clock edge, when the slave holds the decision and the
+master has not yet started to track, and the presets switch in the same windows. The trip
+point is midway between the last test decision that read 0 and the last that read 1.
+
+Figures
+~~~~~~~
+
+=========================  ==============================================================
+Figure                     Meaning
+=========================  ==============================================================
+offset_max_mv              largest residual over every seed and measured slicer, the
+                           worse of after a 0 and after a 1 (offset_cal)
+vth_sigma_mv               sample sigma of the delvtrand read back from the simulated deck,
+                           smallest over the seeds (offset_sigma)
+raw_sigma_mv               sample sigma of the raw trip points of the measured slicers
+slicers_measured           seeds times slicers with a raw and a residual trip point
+                           (offset_slicers)
+slicers_not_measured       slicers that trip nowhere within +-160 mV at code 0, or outside
+                           the ranges after calibration
+model_residual_diff_mv     largest difference between the model's residual and the
+                           transistors' residual after a 0
+hysteresis_max_mv          largest difference between the residuals after a 0 and after a 1
+dac_inl_lsb                worst end-point INL of the DAC bit currents over the seeds
+seedN_...                  each seed's figures, with each slicer's raw trip point, code,
+                           model residual and both transistor residuals
+cpu_s                      CPU of the bench and every ngspice run it made
+=========================  ==============================================================
+
+The bench writes the same per-slicer figures to ``offset_results.csv`` in its run folder.
+Every figure is from the schematic, and the codes are the model's. A figure from the bench
+rests on the decisions of five seeds of six slicers in a noiseless transient and says nothing
+about a low error rate.
+
+Results
+~~~~~~~
+
+Both corners ran on commit b512681 with ``signoff sim signoff/jelvar.toml offset --corner
+CORNER``, on the schematic, while other benches kept four to six of the machine's eight
+cores busy:
+
+===========================  ==========  ==========
+Figure                       ss_hot      ss_cold
+===========================  ==========  ==========
+offset_max_mv                8.38        9.81
+vth_sigma_mv                 12          12
+raw_sigma_mv                 29.0        26.4
+slicers_measured             30          28
+model_residual_diff_mv       7.92        5.31
+hysteresis_max_mv            4.04        4.62
+dac_inl_lsb                  53.1        71.9
+cpu_s                        451         467
+===========================  ==========  ==========
+
+At ss_cold, slicers 3 and 5 of seed 1 trip nowhere at code 0: their slaves turn the held
+decision over whatever the master decides. The slave samples the master as the master goes
+back to track, so the slave's own regeneration pair decides, and in slicer 5 its two devices
+are 31.7 mV apart. With those two draws set to zero the slave holds the master's decision.
+The same slicers work at ss_hot.
+
+The model's residual misses the transistors' by up to 5.3 mV at ss_cold and 7.9 mV at ss_hot.
+The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
+curve. In slicer 2 of seed 1 at ss_cold, code 14 moved the trip point from -23.1 mV to -5.2 mV
+where the model put it at -0.9 mV, so this slicer's trip point moves about a fifth less per uA
+of offset current than a matched one. We have not found the cause. One candidate is that the
+offset pins take a kick at every clock edge and settle at a rate set by their own mirror's
+current, which the operating points cannot see. The DAC bit currents themselves are far from
+binary under this mismatch (bit 7 of that slicer's DAC gave 13.8 uA for 64), so a code step
+can be several mV and a calibrated residual up to half of it.
+
+Checks of the mismatch itself
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``JELVAR_MISMATCH`` is a setting of the bench, read by it alone: ``full`` (the default), ``off``
+(every ``delvtrand`` at zero) or ``shared_pairs`` (the two halves of each differential pair
+share their draws, which are still scaled to 12.0 mV). Two elements of one subcircuit whose
+names differ only in a final p and n, with the same model or cell, are a pair, and so is every
+transistor below a pair of instances. Both checks ran once at ss_cold on commit 3d65797, with
+``JELVAR_MISMATCH=off`` and ``JELVAR_MISMATCH=shared_pairs`` set ahead of
+``signoff sim signoff/jelvar.toml offset --corner ss_cold``:
+
+=============  ============  ============  ==============  ===========  ======
+Setting        vth_sigma_mv  raw_sigma_mv  offset_max_mv   measured     cpu_s
+=============  ============  ============  ==============  ===========  ======
+off            0             0.0002        2.36            30           499
+shared_pairs   12            0.069         3.54            27           509
+=============  ============  ============  ==============  ===========  ======
+
+With the mismatch off the row ``offset_sigma`` fails, as it must, and every raw trip point is
+the matched slicer's own (0.63 mV after a 0). With shared draws the raw trip points spread by
+0.07 mV, against 26.4 mV in the full run at ss_cold above, so what spreads them is the
+difference within the pairs. In the shared run three residuals fell outside the +-4 mV ranges
+of that commit and were counted as not measured; the ranges are wider now. Note that even
+without mismatch the residual reaches 2.4 mV, because the first code moves a slicer by about
+3 mV at ss_cold and calibration ends on code 0 or -1.

@@ -45,7 +45,7 @@ constexpr double settle_below_mv = 10.0;
 
 // Codes of the mismatch-free run that turns offset-mirror current into trip point. Each bank
 // has a slicer at code 0 for its own zero, bank A takes the negative codes and bank B the
-// positive ones. The first code moves the trip point by 2.7 mV at ss_cold and 6.3 mV at
+// positive ones. The first code moves the trip point by 3.0 mV at ss_cold and 6.3 mV at
 // ss_hot (code -1), several times what its current alone would, and code 0 is not the middle
 // of the two sides, so each side has a curve of its own through its first code.
 constexpr std::array<int, 6> nominal_codes{-40, -1, 0, 0, 1, 40};
