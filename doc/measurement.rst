@@ -221,9 +221,10 @@ Mismatch
 ~~~~~~~~
 
 Every transistor of rx_idac, rx_clkbuf and the six rx_slicer instances gets its own
-``delvtrand``, the BSIM-CMG instance parameter. A tiny deck showed that it lowers the
-threshold by its value for NMOS and PMOS alike (at ss and 27 C, 12 mV moved ``@n[vth]`` of an
-8-fin nmos_lvt from 0.2937 V to 0.2817 V). The bench writes a copy of each cell for each instance, and of
+``delvtrand``, the BSIM-CMG instance parameter, which lowers the magnitude of the threshold by
+its value for NMOS and PMOS alike. At the start of every run the bench checks this on a small
+deck at the corner (``bench/offset_delvtrand.sp``): 12 mV must move ``@n[vth]`` of an 8-fin
+nmos_lvt and of an 8-fin pmos_rvt by 12 mV, within 5 %. The bench writes a copy of each cell for each instance, and of
 every subcircuit below it, from the corner's netlist (``rx_slicer_0`` to ``rx_slicer_5``,
 ``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 737 transistors in
 all. The draws are standard normal from the seed and are scaled so that their sample sigma over

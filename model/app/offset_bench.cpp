@@ -182,6 +182,36 @@ LatchTable characterise_latch(const Corner& corner, const Front& front)
     return build_latch_tables(read_sweep(sweep), assumptions);
 }
 
+// One nmos_lvt and one pmos_rvt with a delvtrand of the run's sigma beside the same devices
+// without: ngspice must move both thresholds by it, towards more current.
+void check_delvtrand(const Corner& corner)
+{
+    auto fields = common_fields(corner);
+    fields["DRAW"] = number(vth_sigma);
+    fields["DATA"] = path(corner, "delvtrand.txt");
+    const std::string deck = path(corner, "delvtrand.sp");
+    write_file(deck, fill_template(read_file(corner.root + "/bench/offset_delvtrand.sp"), fields));
+    run_ngspice(deck, path(corner, "delvtrand.log"), {path(corner, "delvtrand.txt")});
+
+    static const std::regex printed("^@(\\w+)\\[vth\\] = (\\S+)$");
+    std::map<std::string, double> vth;
+    std::istringstream lines(read_file(path(corner, "delvtrand.txt")));
+    std::string line;
+    std::smatch match;
+    while (std::getline(lines, line))
+        if (std::regex_match(line, match, printed))
+            vth[match[1]] = std::strtod(match[2].str().c_str(), nullptr);
+    for (const auto& [plain, drawn] : {std::pair{"nplain", "ndrawn"}, std::pair{"npplain", "npdrawn"}}) {
+        if (!vth.count(plain) || !vth.count(drawn))
+            throw std::runtime_error("delvtrand: ngspice printed no threshold for " + std::string(plain));
+        const double moved = std::abs(vth[plain]) - std::abs(vth[drawn]);
+        if (std::abs(moved - vth_sigma) > 0.05 * vth_sigma)
+            throw std::runtime_error("delvtrand: " + number(1e3 * vth_sigma) + " mV moved the threshold of " +
+                                     plain + " by " + number(1e3 * moved) + " mV");
+        std::cerr << "delvtrand: " << 1e3 * vth_sigma << " mV moves " << plain << " by " << 1e3 * moved << " mV\n";
+    }
+}
+
 // Operating points
 
 using Point = std::array<SlicerPoint, 6>;
@@ -883,6 +913,7 @@ int main()
         const MismatchMode mode = mismatch_mode(mode_text);
         std::cerr << "offset: mismatch " << (mode_text.empty() ? "full" : mode_text) << "\n";
         const Netlist library = Netlist::parse(read_file(corner.netlist), corner.netlist);
+        check_delvtrand(corner);
 
         const Front front = characterise_front(corner);
         const LatchTable latch = characterise_latch(corner, front);
