@@ -283,7 +283,7 @@ Decision memory
    A ramp started above the trip point after a high start-up decision stayed high all the way,
    and a rising ramp and a plain approximation of one slicer disagreed by 3.6 mV (seed 1, slicer
    2, ss_cold). That slicer trips at -5.2 mV after a 0 and at -9.8 mV after a 1 (commit
-   b512681). Fix: ramps rise from 10 mV below their start, and each test decision of an
+   69ac9bb). Fix: ramps rise from 10 mV below their start, and each test decision of an
    approximation follows a preset decision, so the trip points after a 0 and after a 1 are
    measured apart.
 

@@ -318,7 +318,7 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit b512681 with ``signoff sim signoff/jelvar.toml offset --corner
+Both corners ran on commit 69ac9bb with ``signoff sim signoff/jelvar.toml offset --corner
 CORNER``, on the schematic, while other benches kept four to six of the machine's eight
 cores busy:
 
@@ -332,7 +332,7 @@ slicers_measured             30          28
 model_residual_diff_mv       7.92        5.31
 hysteresis_max_mv            4.04        4.62
 dac_inl_lsb                  53.1        71.9
-cpu_s                        451         467
+cpu_s                        454         479
 ===========================  ==========  ==========
 
 At ss_cold, slicers 3 and 5 of seed 1 trip nowhere at code 0: their slaves turn the held
