@@ -258,22 +258,22 @@ Cases and windows
 Each case is a run of its own from the operating point, with the ripple
 ramped in as a raised cosine from time 0. The phase is that of the die ripple
 at bank A's first sampling edge (the bench clock's start plus the measured
-clock delay). Bank A samples every 125 ps, so a 4 GHz ripple meets its edges at
-only two phases, 180 degrees apart. The 4 GHz case is therefore run at eight
-phases 45 degrees apart, and the largest shrink counts.
+clock delay), or at the window's start for 0.2 GHz. Bank A samples every
+125 ps, so a 4 GHz ripple meets its edges at only two phases, 180 degrees
+apart, and a 12-sample window of 1 GHz meets each phase only once.
 
 =========  ======  ============  =======  =====================================
-Ripple     Ramp    Window        Samples  Phase
+Ripple     Ramp    Window        Samples  Phases
 =========  ======  ============  =======  =====================================
-0.2 GHz    0.5 ns  0.75-3.25 ns  20       a trough at the window's start
-1 GHz      0.5 ns  0.75-2.25 ns  12       0 degrees
+0.2 GHz    0.5 ns  0.75-3.25 ns  20       a trough, and a crest, at the start
+1 GHz      0.5 ns  0.75-2.25 ns  12       0 to 270 degrees in steps of 90
 4 GHz      0.5 ns  0.75-2.25 ns  12       0 to 315 degrees in steps of 45
 =========  ======  ============  =======  =====================================
 
 The window opens once the pattern has filled the channel. The 0.2 GHz window
-runs from a trough of the ripple to the next crest, and the 1 GHz window holds
-one and a half periods, so each holds the whole swing. The baseline runs
-without ripple up to the end of the 0.2 GHz window.
+runs from a trough of the ripple to the next crest, or from a crest to the
+next trough, and the 1 GHz window holds one and a half periods. The baseline
+runs without ripple up to the end of the 0.2 GHz window.
 
 Eye under ripple
 ~~~~~~~~~~~~~~~~
@@ -287,9 +287,16 @@ stride of two symbols per edge. At least 20 samples are needed, and the best
 shift must beat the runner-up by a quarter of its correlation, or the run
 fails. Each ripple run's edges are then paired with the baseline's (the
 nearest edge, within a quarter of a clock period), so the eyes with and
-without ripple are taken over the same symbols. The shrink of a case is
-100 * (baseline eye - ripple eye) / baseline eye, and it is negative when the
-eye grows.
+without ripple are taken over the same symbols.
+
+Ripple from the retimer's other circuits is not locked to the data, so in
+operation every symbol meets every phase of it. The eye under ripple at one
+frequency therefore takes each pair's bounds over all the runs of that
+frequency: the lowest sample of the upper level and the highest of the lower
+level, whichever phase gave them. The shrink of a frequency is
+100 * (baseline eye - that eye) / baseline eye, and ``eye_shrink_pct`` is the
+largest of the three. Each run's own shrink is printed too, and it is negative
+when the eye grows.
 
 The windows hold 12 to 20 samples, so their baseline eye (about 72 to 79 mV)
 is more open than the lane's over all 127 symbols. The shrink is relative to
@@ -301,52 +308,39 @@ side of zero are not resolved.
 ==================  ====================================================
 Figure              Meaning
 ==================  ====================================================
-eye_shrink_pct      largest shrink over the ten cases
-worst_freq_ghz      ripple frequency of that case
-worst_phase_deg     its phase at bank A's first sampling edge
-eye_mv              baseline eye over that case's window
+eye_shrink_pct      largest shrink of a frequency over all of its phases
+worst_freq_ghz      that frequency
+eye_mv              baseline eye over that frequency's window
+worst_run_*         shrink, frequency and phase of the worst single run
 ripple_mvpp         least ripple on the die rail over all the windows
 settle_pct          largest departure from a settled sinusoid
 cpu_s               CPU of the bench and its ngspice runs
 ==================  ====================================================
 
-Each case also prints its own ``shrink_*_pct``, ``ripple_*_mvpp``,
-``eye_*_mv`` and ``samples_*``.
+Each frequency prints ``shrink_*_all_pct``, and each run its own
+``shrink_*_pct``, ``ripple_*_mvpp``, ``eye_*_mv`` and ``samples_*``.
 
 Ripple runs
 ~~~~~~~~~~~
 
-The figures below are on the schematic, from
-``signoff sim signoff/jelvar.toml ripple --corner ss_hot`` and the same at
-ss_cold, on commit d0634ae. Each corner picked boost 1, and the codes from the
-DAC curve were -123, -1 and 122 for each bank at ss_hot and -148, -1 and 148 at
-ss_cold. Every window is short (12 or 20 samples of bank A), so these runs
-say nothing about an error rate.
+The first version took the largest shrink of any single run. On commit
+d0634ae it printed 2.38 % at ss_hot (0.2 GHz) and 2.24 % at ss_cold (4 GHz at
+180 degrees), with 22.5 mVpp on the die rail, in 451 and 465 CPU s with six
+other simulations on the machine. A review then showed that the bounds over the
+eight 4 GHz runs give 4.94 % at ss_cold, and that 1 GHz at 90 degrees, which
+was not run, gives 3.84 %. The bench now combines the phases as above. At
+ss_cold on commit c6df8f3 with the combined phases
+(``signoff sim signoff/jelvar.toml ripple --corner ss_cold``, schematic), the
+shrinks were 2.12 % at 0.2 GHz, 3.84 % at 1 GHz and 4.94 % at 4 GHz, with
+22.5 mVpp on the die rail, in 549 CPU s with four to six other simulations
+running. The figures of both corners are in the datasheet, from the sign-off
+run.
 
-===========================  ==========  ==========
-Case                         ss_hot      ss_cold
-===========================  ==========  ==========
-baseline eye, either window  78.8 mV     72.1 mV
-shrink at 0.2 GHz            2.38 %      2.12 %
-shrink at 1 GHz              1.07 %      0.11 %
-shrink at 4 GHz, worst       2.26 %      2.24 %
-phase of that 4 GHz case     225 deg     180 deg
-shrink at 4 GHz, least       -2.49 %     -2.22 %
-eye_shrink_pct               2.38 %      2.24 %
-ripple_mvpp                  22.53 mV    22.55 mV
-settle_pct                   0.61 %      0.60 %
-cpu_s                        451         465
-===========================  ==========  ==========
-
-The worst case at ss_hot is the 0.2 GHz one. Its phase at bank A's first
-sampling edge (231 degrees, as ``worst_phase_deg`` prints it) is the one that
-puts a trough of the ripple at the window's start.
-
-The CPU times were taken with six other simulations running on the eight
-cores. The same 4 GHz decks took about a quarter less CPU in earlier runs on a
-less busy machine, so an idle run should take at most about 5.8 CPU minutes a
-corner. About a fifth of it is the boost, phase and DAC-curve runs, and the
-eight 4 GHz runs take about half.
+Every window is short (12 or 20 samples of bank A), so these runs say nothing
+about an error rate, and a window can miss the pattern's smallest pair: at
+ss_cold the (-3, -1) pair is 82.1 mV in the 12-sample window and 67.9 mV over
+all 127 symbols. The eye over all symbols for every case is not built (it
+stands in signoff/pending).
 
 Slicer offset after calibration
 -------------------------------
