@@ -3,7 +3,7 @@
 
 * bias
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4 ; 12.5 uA a fin keeps the diode near threshold
-Ntail tail ibias vss vss nmos_lvt l=20n nfin=12 ; 150 uA, three times the reference
+Ntail tail ibias vss vss nmos_lvt l=20n nfin=8 ; 100 uA, twice the reference: 150 uA gave 7 ps of duty error at ss with low resistors
 
 * input pair: inp steers the pull-down mirror, inn the pull-up mirror
 Nin_p dn inp tail vss nmos_slvt l=20n nfin=8 ; slvt holds the tail above 0.1 V with a 0.55 V high level, 0.45 fF of gate
