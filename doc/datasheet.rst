@@ -442,3 +442,320 @@ Not built yet
 The offset bench with mismatch, the supply-ripple bench, the logic's flow, the report of every
 margin with the wire loads doubled, the crossed corners of the blocks other than the slicer and
 the four planted faults are not built. Each stands in signoff/pending with what it must do.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+The locked corners tie the passive spread and the supply to the process: slow devices come with
+high resistors and the low supply, fast devices with low resistors and the high supply. We also
+ran each block's shortest bench once, outside CI, at four crossings that the specification's
+ranges allow:
+
+1. fast devices at 105 °C and 0.665 V (ff_cold with ``--at temp=105 --at vdd=0.665``);
+2. slow devices hot with fast passives (ss_hot with ``--at rspread=0.85 --at cspread=0.90``);
+3. slow devices cold with fast passives (ss_cold with the same two settings);
+4. fast devices with slow passives (ff_cold with ``--at rspread=1.15 --at cspread=1.10``).
+
+Every figure is from the schematic, made by ``signoff sim signoff/jelvar.toml BENCH --corner
+CORNER --at NAME=VALUE ...`` on commit 2a070a2 with the settings above. rx_demux has no resistor,
+so its decks never read rspread and signoff refuses a case that sets it. Its two benches ran
+cases 2 to 4 with cspread alone. Both were run, because demux_function is the shorter and
+demux_timing holds the setup and hold margins. The slicer's cases 1, 2 and 4 were rows already,
+and their figures here come from ``signoff sim signoff/jelvar.toml slicer_char`` on the same
+commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Limit
+     - 1: ff, 105 °C, 0.665 V
+     - 2: ss_hot, fast passives
+     - 3: ss_cold, fast passives
+     - 4: ff_cold, slow passives
+   * - Return loss at the pads to 8 GHz
+     - at least 10 dB
+     - 15.0 dB
+     - 15.0 dB
+     - 15.0 dB
+     - 12.6 dB
+   * - CTLE peaking, smallest code
+     - at most 4 dB
+     - 1.64 dB
+     - 1.65 dB
+     - 1.77 dB
+     - 3.36 dB
+   * - CTLE peaking, largest code
+     - at least 9 dB
+     - 9.68 dB
+     - 8.62 dB, missed
+     - 9.78 dB
+     - 12.81 dB
+   * - CTLE output common mode
+     - 0.40 V to 0.50 V
+     - 0.445 V
+     - 0.496 V
+     - 0.503 V, missed
+     - 0.449 V
+   * - CTLE supply current
+     - at most 3 mA
+     - 1.44 mA
+     - 1.10 mA
+     - 1.07 mA
+     - 1.41 mA
+   * - DAC step error
+     - at most 5 %
+     - 1.2 %
+     - 12.5 %, missed
+     - 8.3 %, missed
+     - 0.9 %
+   * - DAC INL at the major carries
+     - at most 2 LSB
+     - 2.40 LSB, missed
+     - 14.55 LSB, missed
+     - 6.83 LSB, missed
+     - 0.63 LSB
+   * - DAC DNL at the major carries
+     - at most 0.5 LSB
+     - 0.04 LSB
+     - 0.09 LSB
+     - 0.03 LSB
+     - 0.04 LSB
+   * - DAC side match
+     - at most 1 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+   * - DAC leakage into the unselected pin
+     - at most 0.25 uA
+     - 0.004 uA
+     - 0.021 uA
+     - 0.00006 uA
+     - 0.000002 uA
+   * - DAC monotonic
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Bias output error
+     - at most 5 %
+     - 1.3 %
+     - 3.4 %
+     - 3.7 %
+     - 1.7 %
+   * - DAC supply current
+     - at most 2 mA
+     - 1.80 mA
+     - 1.68 mA
+     - 1.70 mA
+     - 1.35 mA
+   * - Converter duty error
+     - at most 5 ps
+     - 1.3 ps
+     - 1.2 ps
+     - 1.9 ps
+     - 1.7 ps
+   * - Converter duty error, wire doubled
+     - at most 5 ps
+     - 1.5 ps
+     - 1.3 ps
+     - 1.9 ps
+     - 2.0 ps
+   * - Converter current
+     - at most 400 uA
+     - 205 uA
+     - 179 uA
+     - 176 uA
+     - 158 uA
+   * - Converter input capacitance
+     - at most 1.5 fF
+     - 0.46 fF
+     - 0.38 fF
+     - 0.39 fF
+     - 0.47 fF
+   * - Demultiplexer setup
+     - at most 20 ps
+     - 9.4 ps
+     - 13.4 ps
+     - 12.5 ps
+     - 8.7 ps
+   * - Demultiplexer hold
+     - at most 20 ps
+     - 3.8 ps
+     - 5.0 ps
+     - 4.8 ps
+     - 3.8 ps
+   * - Demultiplexer setup, wire doubled
+     - at most 20 ps
+     - 11.0 ps
+     - 16.7 ps
+     - 15.7 ps
+     - 11.1 ps
+   * - Demultiplexer hold, wire doubled
+     - at most 20 ps
+     - 5.4 ps
+     - 7.4 ps
+     - 7.2 ps
+     - 4.8 ps
+   * - Demultiplexer wrong bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Demultiplexer wrong bits, wire doubled
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Switch clock low level
+     - at most 100 mV
+     - 0.7 mV
+     - 2.0 mV
+     - 1.3 mV
+     - 0.7 mV
+   * - Switch clock high-level drop
+     - at most 100 mV
+     - 4.6 mV
+     - 8.8 mV
+     - 4.5 mV
+     - 1.9 mV
+   * - Switch clock edge
+     - at most 15 ps
+     - 10.2 ps
+     - 13.1 ps
+     - 10.9 ps
+     - 8.1 ps
+   * - Switch clock duty error
+     - at most 1.5 ps
+     - 0.48 ps
+     - 0.57 ps
+     - 0.73 ps
+     - 0.52 ps
+   * - Clock buffer current
+     - at most 4 mA
+     - 0.99 mA
+     - 0.81 mA
+     - 0.78 mA
+     - 1.00 mA
+   * - Slicer swing
+     - at least 0.4 Vppd
+     - 0.68 Vppd
+     - 0.59 Vppd
+     - 0.63 Vppd
+     - 0.72 Vppd
+   * - Slicer loop gain
+     - at least 2
+     - 2.76
+     - 2.16
+     - 2.72
+     - 4.17
+   * - Slicer time constant
+     - at most 8 ps
+     - 2.9 ps
+     - 4.1 ps
+     - 2.9 ps
+     - 2.3 ps
+   * - Slicer aperture
+     - at most 15 ps
+     - 11.0 ps
+     - 10.8 ps
+     - 10.0 ps
+     - 14.1 ps
+   * - Slicer current
+     - at most 1.3 mA
+     - 0.83 mA
+     - 0.65 mA
+     - 0.66 mA
+     - 0.71 mA
+   * - Slave output peak above vdd
+     - at most 10 mV
+     - 0.0 mV
+     - 9.5 mV
+     - 18.5 mV, missed
+     - 5.6 mV
+
+Three blocks miss rows at these cases, and one was mended.
+
+- rx_cml2cmos had 6.9 ps of duty-cycle error in case 2 and 5.9 ps in case 3 (7.9 ps and 6.4 ps
+  with doubled wire) while its tail mirrored ibias by three (commit 1ebcda9). ibias grows with
+  1/rspread, so the pair ran at about 176 uA. The tail now mirrors by two, and the table shows
+  the figures after that change. Over the four locked corners the error went from 0.2 ps to
+  3.1 ps down to 0.6 ps to 1.2 ps. With the converter as its load, slicer_char's swing moved by
+  less than 1 mV, its slave peak by less than 0.2 mV and its time constant and aperture by less
+  than 0.01 ps.
+- rx_ctle misses its top-code peaking in case 2, because gm times the degeneration resistor
+  falls to about 0.85 of its ss_hot value, and its output common mode in case 3, because the
+  supply-tracking share of its bias grows by less than 1/rspread.
+- rx_idac misses its step error and INL in cases 2 and 3 and its INL in case 1. The higher
+  reference puts the slicer-like diode at about 0.51 V at full scale, above what the cascoded
+  bits can follow at 0.665 V.
+- rx_slicer's slave output peak misses in case 3, as it does at ss_cold.
+
+The misses stand open in signoff/pending with their analysis and the attempts made. Each missed
+case, and each figure within about 10 % of its limit that no locked corner already shows, is now
+a row of its own with ``at`` on the matching locked corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Case
+     - Figure
+     - Status
+   * - ctle_peaking_high_ss_fast_passives
+     - 2
+     - 8.62 dB
+     - missed
+   * - ctle_output_cm_ss_fast_passives
+     - 2
+     - 0.496 V
+     - met
+   * - ctle_output_cm_ss_cold_fast_passives
+     - 3
+     - 0.503 V
+     - missed
+   * - ctle_peaking_high_ss_cold_fast_passives
+     - 3
+     - 9.78 dB
+     - met
+   * - ctle_peaking_high_ff_hot
+     - 1
+     - 9.68 dB
+     - met
+   * - idac_lsb_ss_fast_passives, idac_inl_ss_fast_passives
+     - 2
+     - 12.5 %, 14.5 LSB
+     - missed
+   * - idac_lsb_ss_cold_fast_passives, idac_inl_ss_cold_fast_passives
+     - 3
+     - 8.3 %, 6.83 LSB
+     - missed
+   * - idac_inl_ff_hot, idac_supply_ff_hot
+     - 1
+     - 2.40 LSB, 1.80 mA
+     - INL missed, current met
+   * - c2c_duty_ss_fast_passives, c2c_duty_wire2_ss_fast_passives
+     - 2
+     - 1.2 ps, 1.3 ps
+     - met
+   * - c2c_duty_ss_cold_fast_passives, c2c_duty_wire2_ss_cold_fast_passives
+     - 3
+     - 1.9 ps, 1.9 ps
+     - met
+   * - slicer_slave_peak_ss_fast_passives
+     - 2
+     - 9.5 mV
+     - met
+   * - slicer_slave_peak_ss_cold_fast_passives
+     - 3
+     - 18.5 mV
+     - missed
+
+These rows add eight bench runs to CI: ctle_ac and idac_dc in cases 1, 2 and 3, c2c_char in
+cases 2 and 3, and slicer_char in case 3. The slicer's case 2 row shares a run that CI already
+makes. Their cpu_s came to 86 s in all on a quiet machine and 103 s with it busy. The switch
+clock edge in case 2 (13.1 ps against 15 ps) is the closest of the figures left without a row.

@@ -31,6 +31,19 @@ Large-signal bench too slow
    ctle_r8 with all eight codes and six slicers took 120 s of CPU. Fix: codes 7, 4, 3 and 0 with
    shorter holds.
 
+Top-code peaking short with slow devices and fast passives
+   At ss_hot with rspread 0.85 and cspread 0.90 the largest peaking was 8.62 dB against 9 dB,
+   because gm times the degeneration resistor is about 0.85 of its ss_hot value. Larger boost
+   capacitors and more degeneration reach 9 dB but cost level spacing or headroom in ctle_r8. Not
+   fixed (open).
+
+Output common mode high with slow devices and fast passives
+   At ss_cold with rspread 0.85 and cspread 0.90 the output common mode was 0.503 V against
+   0.50 V. The supply-tracking share of the bias, (vdd - V_GS)/3.4 kohm, grows by less than
+   1/rspread because its diode's V_GS rises with the current, so the load drop shrinks and the
+   output sits 25 mV above ss_cold's. Lowering it takes the same amount from the slow corners,
+   whose headroom is already short. Not fixed (open).
+
 rx_slicer
 ---------
 
@@ -91,6 +104,11 @@ Fast-corner transients stopped at a 2 ps step
    always about 110 ps into a clock period, only at a 2 ps maximum step. Fix: a 1 ps maximum step
    with fast devices.
 
+Slave output peak with slow devices and fast passives
+   At ss_cold with rspread 0.85 and cspread 0.90 the slave output reached 18.5 mV above vdd, more
+   than at ss_cold alone. It is the edge described under "Slave output above vdd". Not fixed
+   (open).
+
 rx_idac
 -------
 
@@ -106,6 +124,14 @@ Cascodes conducting backwards
 Operating points too slow for a full code sweep
    Every operating point starts with gmin stepping, so 256 codes took 284 CPU s. Fix: only the
    codes either side of each major carry.
+
+Full scale compressed with slow devices and fast passives
+   With rspread 0.85 the reference is 59 uA, so the full-scale current into the slicer-like
+   diode is 35 % higher than at the slow corners. At ss_hot the diode sat at 0.506 V, which left
+   0.16 V for the bit source and cascode at 0.665 V. The MSB cascode had 43 mV across it and full
+   scale came to 132 uA of 150 uA (step error 12.5 %, INL 14.5 LSB; ss_cold 8.3 % and 6.8 LSB).
+   At ff_cold, 105 °C and 0.665 V the INL was 2.40 LSB. The cause is the diode's compliance, as
+   for the INL at ss_hot. Not fixed (open).
 
 rx_clkbuf
 ---------
@@ -157,6 +183,13 @@ TSPC setup
 Net name clash in the bench
    q nets named s0 to s3 collided with the clock source's nodes and gave 8 function errors. Fix:
    renamed.
+
+Converter duty error with slow devices and fast passives
+   ibias scales with 1/rspread, so with rspread 0.85 the 1:3 tail ran the pair at about 176 uA at ss.
+   The rising output then lagged the falling one, and the duty-cycle error was 6.9 ps at ss_hot
+   and 5.9 ps at ss_cold with these passives (7.9 ps and 6.4 ps with doubled wire). Fix: a 1:2
+   tail (100 uA), with the mirrors still 1:1, which gives at most 2.0 ps over the four corners
+   and the four crossed cases.
 
 Latch model
 -----------

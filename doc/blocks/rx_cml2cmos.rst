@@ -20,8 +20,14 @@ to the rails.
 The pair is slvt so that the tail device stays saturated with a 0.55 V high
 level. That case is an input centred on 0.45 V, the low end of the
 common-mode range that we designed for. The tail mirrors the 50 uA from ibias
-by three, so the block draws 150 uA in the pair and up to 150 uA more in the
+by two, so the block draws 100 uA in the pair and up to 100 uA more in the
 mirror branch.
+
+The tail used to mirror by three. ibias scales with 1/rspread, so slow devices
+with fast passives (rspread 0.85) ran the pair at 176 uA, and the rising output
+then lagged the falling one by 6.9 ps at 105 °C and 5.9 ps at -5 °C. At 100 uA
+the duty-cycle error stays within 2 ps at every corner and crossed case. The
+slow corners gained 0.6 ps to 0.7 ps of delay and ff_cold lost 1.5 ps.
 
 The extra mirror in the pull-down path delays the falling edge of mid. We
 balance it in the output inverter, whose PMOS is 8 fins against 5. The
@@ -66,7 +72,8 @@ the second transient because ngspice restarts its analysis time at every reset.
 Results
 -------
 
-Schematic, ``signoff sim signoff/jelvar.toml c2c_char`` at each corner.
+Schematic, ``signoff sim signoff/jelvar.toml c2c_char`` at each corner on
+commit 2a070a2.
 Delay is the slowest edge of both cases, current is the larger of the two, and
 the output levels are the worse of the two at the ends of the long runs.
 "2x wire" is the second pass with the wire scale doubled.
@@ -74,11 +81,27 @@ the output levels are the worse of the two at the ends of the long runs.
 =======  =====  ==========  ==============  ===================  =======  =========  =======  ========
 Corner   Delay  Duty error  Delay, 2x wire  Duty error, 2x wire  Current  Input cap  Out low  Out high
 =======  =====  ==========  ==============  ===================  =======  =========  =======  ========
-tt       19.9   1.3         23.4            1.3                  250      0.45       1        700
-ss_hot   25.3   3.0         30.8            3.3                  202      0.38       6        662
-ss_cold  22.7   3.1         27.5            3.2                  198      0.40       0        665
-ff_cold  17.0   0.2         19.3            0.4                  310      0.53       0        735
+tt       20.5   0.7         24.1            0.9                  173      0.42       0        700
+ss_hot   24.6   0.6         30.0            0.8                  145      0.36       3        664
+ss_cold  22.1   0.6         26.7            0.4                  140      0.38       0        665
+ff_cold  18.5   1.2         21.0            1.4                  210      0.50       0        735
 =======  =====  ==========  ==============  ===================  =======  =========  =======  ========
 
 Times are in ps, current in uA, capacitance in fF and levels in mV. The
-limits are 5 ps of duty-cycle error, 400 uA and 1.5 fF per input.
+limits are 5 ps of duty-cycle error, 400 uA and 1.5 fF per input. With the
+tail at 150 uA (commit 1ebcda9) the same bench gave 1.3, 3.0, 3.1 and 0.2 ps of
+duty-cycle error (3.3 ps with doubled wire at ss_hot) and up to 310 uA.
+
+The crossed cases come from the same commit, with ``--corner`` and ``--at``
+setting each case (for example ``--corner ss_hot --at rspread=0.85 --at
+cspread=0.90``). The two slow ones are rows of their own, because they failed
+with the 150 uA tail.
+
+===================================================  =====  ==========  ===================  =======
+Case                                                 Delay  Duty error  Duty error, 2x wire  Current
+===================================================  =====  ==========  ===================  =======
+ff_cold at 105 °C and 0.665 V                        19.7   1.3         1.5                  205
+ss_hot with rspread 0.85 and cspread 0.90            23.5   1.2         1.3                  179
+ss_cold with rspread 0.85 and cspread 0.90           21.4   1.9         1.9                  176
+ff_cold with rspread 1.15 and cspread 1.10           20.5   1.7         2.0                  158
+===================================================  =====  ==========  ===================  =======
