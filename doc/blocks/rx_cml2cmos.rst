@@ -66,8 +66,8 @@ The transient is run at the corner's wire load and again with the wire scale
 doubled by alterparam. It starts with uic because ngspice finds no operating
 point at every corner with the demultiplexer's dynamic flip-flops in the load.
 No edge is timed in the first 100 ps, by which time the outputs have settled.
-The testbench takes about 40 CPU seconds a corner, although cpu_s shows only
-the second transient because ngspice restarts its analysis time at every reset.
+The testbench's cpu_s, the elapsed time of the whole ngspice run, is about
+22 s a corner on a quiet machine.
 
 Results
 -------
