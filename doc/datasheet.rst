@@ -694,7 +694,8 @@ Three blocks miss rows at these cases, and one was mended.
   supply-tracking share of its bias grows by less than 1/rspread.
 - rx_idac misses its step error and INL in cases 2 and 3 and its INL in case 1. The higher
   reference puts the slicer-like diode at about 0.51 V at full scale, above what the cascoded
-  bits can follow at 0.665 V.
+  bits can follow at 0.665 V. Larger cascodes and sign switches narrow the misses but take the
+  full scale in decisions at ss_cold down to the 300 mV limit.
 - rx_slicer's slave output peak misses in case 3, as it does at ss_cold.
 
 The misses stand open in signoff/pending with their analysis and the attempts made. Each missed

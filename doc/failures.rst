@@ -131,7 +131,9 @@ Full scale compressed with slow devices and fast passives
    0.16 V for the bit source and cascode at 0.665 V. The MSB cascode had 43 mV across it and full
    scale came to 132 uA of 150 uA (step error 12.5 %, INL 14.5 LSB; ss_cold 8.3 % and 6.8 LSB).
    At ff_cold, 105 °C and 0.665 V the INL was 2.40 LSB. The cause is the diode's compliance, as
-   for the INL at ss_hot. Not fixed (open).
+   for the INL at ss_hot. Cascodes at half density with 128-fin sign switches brought that INL to
+   1.74 LSB and every DAC figure closer, but the larger pin capacitance cut the full scale in
+   decisions at ss_cold from 310 mV to 300 mV, so they were not kept. Not fixed (open).
 
 rx_clkbuf
 ---------
