@@ -258,6 +258,37 @@ int main()
             std::cerr << ", " << result.symbols << " symbols\n";
         }
 
+        // the offset calibration alone, as the offset bench runs it: every slicer ends within
+        // a DAC step and the latch's noise of zero
+        {
+            ++count;
+            std::string miss;
+            try {
+                LinkConfig config = ref.setup.link;
+                config.response = ref.setup.response[0];
+                config.compression = ref.setup.compression[0];
+                config.offset_mv = spread_mv;
+                config.seed = 99;
+                const OffsetCalibration calibration = calibrate_offsets(config, latch);
+                const double step_mv = nominal_full_scale_mv / dac_full_scale_code;
+                std::cerr << "case calibration_alone: " << calibration.time_us << " us, residuals (mV)";
+                for (std::size_t s = 0; s < 6; ++s) {
+                    const double residual =
+                        config.offset_mv[s] + config.dac[s].trip_at(calibration.codes[s]);
+                    std::cerr << " " << residual;
+                    if (std::fabs(residual) > step_mv + 3 * 1e3 * noise_in)
+                        miss = "slicer " + std::to_string(s) + " ends " + std::to_string(residual) +
+                               " mV from zero";
+                }
+                if (!calibration.calibrated)
+                    miss = "the calibration did not end with training running";
+            } catch (const std::exception& error) {
+                miss = error.what();
+            }
+            failures += !miss.empty();
+            std::cerr << (miss.empty() ? "; pass\n" : "; MISS, " + miss + "\n");
+        }
+
         const int unknowns = reset_unknowns();
         std::cout << figure("failures", failures + (unknowns < 0 ? 1 : 0)) << "\n"
                   << figure("cases", count) << "\n";
