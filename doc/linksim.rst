@@ -158,9 +158,17 @@ their own offsets use 12, -18, 25, -9, 15 and -22 mV on slicers 0 to 5.
    * - ``alignment_a0`` to ``alignment_b3``
      - each bank order and word phase
      - passed
+   * - ``calibration_alone``
+     - the offset calibration by itself, line idle, as the offset bench runs it
+     - cal_idle falls with training running and every slicer's trip point lies within one DAC
+       step and three times the latch's noise of zero
 
 The 10 mV bound on the middle residual is the specification's limit on the slicer offset after
 calibration. A case that misses stays in the list and counts as a failure.
+
+The case ``calibration_alone`` came later, with the offset bench. It ran on commit
+ff97716 (``build/bin/logic_bench``), calibrated in 0.197 us and left the six slicers
+between -1.06 mV and +1.00 mV of zero. The figures below are from the first sixteen cases.
 
 The bench was run by ``signoff sim signoff/jelvar.toml logic --corner tt`` on commit a375672,
 which holds the logic of commit e2027a4. All 16 cases passed and the reset test found no unknown
