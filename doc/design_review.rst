@@ -55,7 +55,7 @@ Findings of the first review
      - With every threshold at zero after calibration the checker can't lock on whole symbols.
      - Checker synchronisation on the middle slicers' MSB stream, then level tracking with the
        pattern known, then a whole-symbol check; a failed training reports the time cap.
-     - Logic bench (16 cases, closed around the link model on a closed-form latch): DAC scales
+     - Logic bench (17 cases, closed around the link model on a closed-form latch): DAC scales
        of 0.7 and 1.4 times nominal pass, the silent line ends in the checker time-out (status
        3) and a noisy line in a failed symbol check (status 5), each within the 60 us cap that
        the model then reports as ``train_time_us``.
