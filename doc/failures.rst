@@ -117,6 +117,14 @@ Operating points too slow for a full code sweep
    Every operating point starts with gmin stepping, so 256 codes took 284 CPU s. Fix: only the
    codes either side of each major carry.
 
+Large trip-point steps about code 0
+   Single steps about code 0 reached 4.1 mV at ss_hot and 2.8 mV at ss_cold, against 2 mV. The
+   first LSB into an offset mirror with no current moves the trip point by 3.4 mV, the next by
+   0.7 mV. The common node loads only the selected pin as well, so the pins take different clock
+   kicks and the trip point jumps with the sign. Open: a small standing current into both pins
+   with a replica of the common node on the unselected pin brought the steps to 1.1 mV and
+   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot.
+
 rx_clkbuf
 ---------
 

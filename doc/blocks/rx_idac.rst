@@ -79,6 +79,10 @@ Open items
 
 The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). In the slicer, a 12-fin diode with 102-fin outputs (the same fin ratio) cut the full scale in operation to 281 mV at ss_cold (slicer_dac), below the 300 mV of the range row, so the diode stays at 8 fins. The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
 
+The single trip-point steps about code 0 miss the 2 mV of the dac_step row: 4.06 mV at ss_hot and 2.82 mV at ss_cold (schematic, model bench at commit b036f8e, ``signoff sim signoff/jelvar.toml model`` with ``--corner ss_hot`` and ``--corner ss_cold``). Two effects add up there. The first LSB into an offset mirror that carries no current moves the trip point by 3.4 mV at ss_hot, and the next LSB by only 0.7 mV. The common node and its off cascodes also load only the selected pin, so the clock kick differs between the two pins and the trip point jumps when the sign changes. With a standing unit of current in both mirrors, that jump alone is 7.4 mV at ss_hot.
+
+We tried a standing current of four series unit fins (0.12 uA to 0.19 uA) into each pin, with a replica of the common node (64-fin switches and 128 off fins) switched to the unselected pin. On commit b036f8e with the change in the working copy, the single steps came down to 1.53 mV at ss_cold (model bench) and 1.05 mV at ss_hot (the bench's code-0 deck run again on the changed netlist, because the bench itself stopped in its first probe round). Full scale fell, though, from 310.3 mV to 300.1 mV at ss_cold and from about 388 mV to 352 mV at ss_hot. The loss comes with the replica, since the standing current alone kept the positive full scale at ss_hot above 387 mV in the same fine ramp. We take it that the extra load on the unselected pin keeps that side's mirror conducting in track. A half-size replica left a 3.4 mV step, and the standing current without a replica left 6.1 mV to 7.6 mV. The change was not adopted, so the step about code 0 stays open with the row.
+
 Simulation cost
 ---------------
 
