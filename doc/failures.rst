@@ -145,6 +145,14 @@ Full scale compressed with slow devices and fast passives
    1.74 LSB and every DAC figure closer, but the larger pin capacitance cut the full scale in
    decisions at ss_cold from 310 mV to 300 mV, so they were not kept. Not fixed (open).
 
+Large trip-point steps about code 0
+   Single steps about code 0 reached 4.1 mV at ss_hot and 2.8 mV at ss_cold, against 2 mV. The
+   first LSB into an offset mirror with no current moves the trip point by 3.4 mV, the next by
+   0.7 mV. The common node loads only the selected pin as well, so the pins take different clock
+   kicks and the trip point jumps with the sign. Open: a small standing current into both pins
+   with a replica of the common node on the unselected pin brought the steps to 1.1 mV and
+   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot.
+
 rx_clkbuf
 ---------
 
