@@ -439,9 +439,9 @@ commit 51f81ce of the link simulator).
 Not built yet
 ~~~~~~~~~~~~~
 
-The offset bench with mismatch, the supply-ripple bench, the logic's flow, the report of every
-margin with the wire loads doubled, the crossed corners of the blocks other than the slicer and
-the four planted faults are not built. Each stands in signoff/pending with what it must do.
+The logic's flow and the four planted faults are not built. Each stands in signoff/pending with
+what it must do, beside the open rows and the parts of benches that are not built (the ripple
+eye over every symbol, the DAC decks clocked by rx_clkbuf).
 
 Crossed corners
 ~~~~~~~~~~~~~~~
