@@ -52,7 +52,7 @@ lane: all
 	signoff sim $(CONFIG) lane --corner tt
 
 # whole sign-off; SIGNOFF FAIL and ERROR exit non-zero
-test: all unit rtl-lint rtl-bench
+test: all unit wire-doubling-test rtl-lint rtl-bench
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 

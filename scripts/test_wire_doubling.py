@@ -116,7 +116,7 @@ class WireDoubling(unittest.TestCase):
         return subprocess.run([sys.executable, str(SCRIPT), *args, "--config", str(self.config)],
                               capture_output=True, text=True, cwd=SCRIPT.parent.parent)
 
-    def report(self, benches="edges lane"):
+    def report(self, benches="edges lane model"):
         result = self.script("report", "--corners", "tt ss_hot", "--benches", benches, "--runs", str(self.runs),
                              "--out", str(self.out), "--command", "make wire-doubling")
         return result, self.out.read_text() if self.out.exists() else ""
@@ -127,10 +127,14 @@ class WireDoubling(unittest.TestCase):
         write_run(self.runs, "edges", "tt", 2, "tt_temp_105_wire_2.0", deck_logs(14.0, 14.5, cpu=3.0))
         write_run(self.runs, "edges", "ss_hot", 1, "ss_hot", deck_logs(12.5, 14.5))
         write_run(self.runs, "edges", "ss_hot", 2, "ss_hot_wire_2.0", deck_logs(14.5, 16.0))
-        lane = "eye_mv = 60\nfull_scale_mv = 310\ndemux_margin_ps = 50\ncpu_s = 300\n"
+        lane = "eye_mv = 60\ndemux_margin_ps = 50\ncpu_s = 300\n"
         write_run(self.runs, "lane", "ss_hot", 1, "ss_hot_wire_1.0", {"command.log": lane})
-        lane = "eye_mv = 58\nfull_scale_mv = 290\ndemux_margin_ps = 49\ncpu_s = 400\n"
+        lane = "eye_mv = 58\ndemux_margin_ps = 49\ncpu_s = 400\n"
         write_run(self.runs, "lane", "ss_hot", 2, "ss_hot_wire_2.0", {"command.log": lane})
+        write_run(self.runs, "model", "ss_hot", 1, "ss_hot_wire_1.0",
+                  {"command.log": "full_scale_mv = 310\ncpu_s = 60\n"})
+        write_run(self.runs, "model", "ss_hot", 2, "ss_hot_wire_2.0",
+                  {"command.log": "full_scale_mv = 290\ncpu_s = 60\n"})
 
     def table_line(self, page, name, corner):
         """Cells after the row name of its last line in the page, where the tables by bench stand."""
@@ -150,7 +154,7 @@ class WireDoubling(unittest.TestCase):
     def test_runs_follow_the_rows(self):
         result = self.script("runs", "--corners", "tt ss_hot")
         self.assertEqual(result.returncode, 0, result.stderr)
-        self.assertEqual(result.stdout.split(), ["edges/tt", "edges/ss_hot", "lane/ss_hot"])
+        self.assertEqual(result.stdout.split(), ["edges/tt", "edges/ss_hot", "lane/ss_hot", "model/ss_hot"])
 
     def test_unknown_bench_fails(self):
         result = self.script("runs", "--corners", "tt", "--benches", "edges nosuch")
@@ -168,7 +172,7 @@ class WireDoubling(unittest.TestCase):
         self.assertEqual(self.table_line(page, "errors", "tt")[-1], "met")
         own = self.table_line(page, "own_pass", "ss_hot")
         self.assertEqual(own[2:6], ["14.5", "14.5", "16", "thin"])
-        self.assertIn("The runs took 11.8 CPU minutes in all.", page)
+        self.assertIn("The runs took 13.8 CPU minutes in all.", page)
         self.assertIn("edge_hot", page)
 
     def test_failed_run_fails_and_is_listed(self):
