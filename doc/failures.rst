@@ -101,6 +101,16 @@ Offset full scale fell with the wire loads doubled
    nothing. Open: more offset fins or a larger DAC step would miss the step and ratio rows by
    more, so the doubled-wire full scale stands in the open items.
 
+Slave turned the held decision over
+   At ss_cold the offset bench found two slicers of seed 1 that tripped nowhere within +-160 mV
+   at code 0. Their slaves decided by their own offset at every hand-over. Near the clock
+   crossing both slave switches are off, the regeneration node has floated up in track and must
+   be pulled down before the pair conducts, and the loads meanwhile shrink the held difference to
+   a few tens of mV. One slave's regeneration pair was 31.7 mV apart. Fix: a 12-fin keeper on the
+   bias line holds the regeneration node near its operating point through track. A 20-fin keeper
+   stopped the transient of the model bench's latch sweeps at ss_cold, where every slave sits
+   with both switches off.
+
 rx_idac
 -------
 

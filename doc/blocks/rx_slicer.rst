@@ -20,6 +20,7 @@ Branch                  Switch     Source               Current at rspread 1
 master regeneration     24 lvt     144 lvt (7.2x)       0.36 mA
 slave regeneration      24 lvt     144 lvt (7.2x)       0.36 mA
 slave track             20 lvt     120 lvt (6x)         0.30 mA
+slave keeper            none       12 lvt (0.6x)        0.03 mA
 ======================  =========  ===================  ====================
 
 The regeneration pairs are slvt so that their common source sits about 70 mV higher than with lvt, which pays for the source. At ss and the balance point the regeneration node is near 0.23 V to 0.25 V, the switch drops about 0.1 V and the source keeps 0.14 V to 0.16 V.
@@ -50,6 +51,8 @@ Master and slave
 The two latches differ in their track pairs. The slave's input is the master's full swing, so 8 plain fins switch it. A slave with the master's 32-fin pair read a +3 mV sample after a +200 mV one as 1 at tt. When ckr rises the slave starts tracking, its outputs swing back from the last decision, and the Miller charge of its track pair pushes the master towards that last decision while the master is still within a few mV of balance. The smaller pair alone brought the kick to about 1 mV. Two cross capacitors of 0.09 fF, each from a slave output to the master node on the same side, cancel the rest, so the +3 mV decisions after +200 mV and after -200 mV regenerate at the same rate. They stand for the overlap charge of half-size dummy transistors. Real dummies with drain and source on one net stalled the transient at ff_cold.
 
 When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 16.7 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
+
+The slave must also keep the decision it has when ckr falls and the master goes back to track. Near the crossing of the clocks both of the slave's switches are off, because each has a current source below it. While the slave tracks, its regeneration node floats up to about 0.45 V, one gate-source voltage below the high output, and once the switch closes that node must be pulled down before the pair conducts. In the meantime the loads pull both outputs towards vdd. In a one-slicer testbench at ss_cold the held difference fell from 0.21 V to about 30 mV in 15 ps, so the regeneration pair's own offset decided. Seed 1 of the offset bench had two slicers whose slaves turned every decision over, one with a 31.7 mV threshold difference in that pair. A 12-fin keeper on the bias line now sinks 0.6 of the reference from the regeneration node at all times, which holds the node near its operating point through track. The keeper is kept small so that the slave does not become a latch of its own with both switches off. With 20 fins the transient of the model bench's latch sweeps, where every slave sits with both switches off, stopped at ss_cold (time step too small), and with 4, 8 and 12 fins it ran.
 
 Offset current
 --------------
@@ -99,6 +102,7 @@ slave neutralisation   0.09 fF             overlap charge of a 4-fin device, can
 slave track switch     lvt, 20 fins        0.1 V at ss
 slave track source     lvt, 120 fins       6 times the reference
 slave hand-over        6 fF                slows the regeneration node's step when ckt falls
+slave keeper           lvt, 12 fins        holds the regeneration node in track, too little to latch alone
 bias reference         lvt, 20 fins        2.5 uA a fin, the density of every source
 bias level shift       3 kohm              reference V_DS near the sources' V_DS
 bias decoupling        100 fF              holds the line against drain steps
