@@ -455,31 +455,37 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit 69ac9bb with ``signoff sim signoff/jelvar.toml offset --corner
-CORNER``, on the schematic, while other benches kept four to six of the machine's eight
-cores busy:
+Both corners ran on commit 1ac3ed6 with ``signoff sim -j 1 signoff/jelvar.toml offset --corner
+CORNER``, on the schematic:
 
 ===========================  ==========  ==========
 Figure                       ss_hot      ss_cold
 ===========================  ==========  ==========
-offset_max_mv                8.38        9.81
+offset_max_mv                10.48       11.96
 vth_sigma_mv                 12          12
-raw_sigma_mv                 29.0        26.4
-slicers_measured             30          28
-model_residual_diff_mv       7.92        5.31
-hysteresis_max_mv            4.04        4.62
-dac_inl_lsb                  53.1        71.9
-cpu_s                        454         479
+raw_sigma_mv                 25.1        22.1
+slicers_measured             30          30
+model_residual_diff_mv       6.80        4.54
+hysteresis_max_mv            5.28        5.23
+dac_inl_lsb                  52.9        71.6
+cpu_s                        345         443
 ===========================  ==========  ==========
 
-At ss_cold, slicers 3 and 5 of seed 1 trip nowhere at code 0: their slaves turn the held
-decision over whatever the master decides. The slave samples the master as the master goes
-back to track, so the slave's own regeneration pair decides, and in slicer 5 its two devices
-are 31.7 mV apart. With those two draws set to zero the slave holds the master's decision.
-The same slicers work at ss_hot.
+The largest residuals are those of seed 4, slicer 3 at ss_cold (-11.96 mV after a 1, -6.73 mV
+after a 0) and slicer 5 at ss_hot (-10.48 mV after a 1).
 
-The model's residual misses the transistors' by up to 5.3 mV at ss_cold and 7.9 mV at ss_hot.
-The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
+On commit 69ac9bb, before the slave's keeper, offset_max_mv was 8.38 mV at ss_hot and 9.81 mV
+at ss_cold, and slicers 3 and 5 of seed 1 tripped nowhere at ss_cold because their slaves turned
+the held decision over (see rx_slicer, section Master and slave). The keeper adds one
+transistor to every slave, so every draw after the first slave's keeper changed with it and the
+two sets of figures come from different mismatch. To tell the keeper from the draws, the ss_cold
+run was repeated on a scratch copy of commit 1ac3ed6 with the keeper's gate on vss, so that it
+carries no current but takes the same draws (same command, not committed). That run
+gave 11.98 mV for the same slicer of seed 4, and slicer 1 of seed 5 tripped nowhere, as the
+slaves did before the keeper.
+
+On commit 69ac9bb the model's residual missed the transistors' by up to 5.3 mV at ss_cold and 7.9 mV
+at ss_hot. The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
 curve. In slicer 2 of seed 1 at ss_cold, code 14 moved the trip point from -23.1 mV to -5.2 mV
 where the model put it at -0.9 mV, so this slicer's trip point moves about a fifth less per uA
 of offset current than a matched one. We have not found the cause. One candidate is that the
