@@ -482,7 +482,8 @@ two sets of figures come from different mismatch. To tell the keeper from the dr
 run was repeated on a scratch copy of commit 1ac3ed6 with the keeper's gate on vss, so that it
 carries no current but takes the same draws (same command, not committed). That run
 gave 11.98 mV for the same slicer of seed 4, and slicer 1 of seed 5 tripped nowhere, as the
-slaves did before the keeper.
+slaves did before the keeper. The same check at ss_hot stopped in ngspice on seed 1's residual
+deck, so the miss at ss_hot has not been told apart from the draws.
 
 On commit 69ac9bb the model's residual missed the transistors' by up to 5.3 mV at ss_cold and 7.9 mV
 at ss_hot. The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
