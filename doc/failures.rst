@@ -119,6 +119,16 @@ Slave output peak with slow devices and fast passives
    than at ss_cold alone. It is the edge described under "Slave output above vdd". Not fixed
    (open).
 
+Slave turned the held decision over
+   At ss_cold the offset bench found two slicers of seed 1 that tripped nowhere within +-160 mV
+   at code 0. Their slaves decided by their own offset at every hand-over. Near the clock
+   crossing both slave switches are off, the regeneration node has floated up in track and must
+   be pulled down before the pair conducts, and the loads meanwhile shrink the held difference to
+   a few tens of mV. One slave's regeneration pair was 31.7 mV apart. Fix: a 12-fin keeper on the
+   bias line holds the regeneration node near its operating point through track. A 20-fin keeper
+   stopped the transient of the model bench's latch sweeps at ss_cold, where every slave sits
+   with both switches off.
+
 rx_idac
 -------
 
