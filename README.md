@@ -50,10 +50,10 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 | Command | What it does |
 |---|---|
-| `make test` | builds everything from source, runs the unit tests, the logic's lint and testbenches, then `signoff run signoff/jelvar.toml`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
-| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 14 CPU minutes) |
+| `make test` | builds everything from source, runs the unit tests, the wire-doubling script's tests, the logic's lint and testbenches, then `signoff run signoff/jelvar.toml`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR` |
+| `make lane` | builds the model and runs the transistor lane at tt, printing its figures (about 6 CPU minutes on an idle machine) |
 | `make -j8 phase-sweep` | runs the transistor lane at every corner with the clock 0.1 UI either side of the model's phase, and fails on a failed run or a symbol error |
-| `make -j8 wire-doubling` | runs every block bench and the lane at tt, ss_hot and ss_cold, each with the wire loads as locked and doubled, writes doc/wire_doubling.rst from the runs and fails on a failed run; `make wire-doubling-test` tests its script |
+| `make -j8 wire-doubling` | runs every block bench, the model and the lane at tt, ss_hot and ss_cold, each with the wire loads as locked and doubled, writes doc/wire_doubling.rst from the runs and fails on a failed run; `make wire-doubling-test` tests its script |
 | `make logic-bench` | trains the Verilator model of the logic on the link model in its 17 cases and runs the Icarus reset test |
 | `make rtl-lint`, `make rtl-bench`, `make reset-test` | Verilator lint, Icarus and Yosys on the logic; its module testbenches; the reset test |
 | `make linksim-speed` | prints the link simulator's symbols per CPU second, with and without the logic |
