@@ -64,10 +64,6 @@ Nregenp outp outn regen vss nmos_slvt l=20n nfin=64 ; as in the master
 Nregenn outn outp regen vss nmos_slvt l=20n nfin=64
 Nswitchr regen ckr regensource vss nmos_lvt l=20n nfin=24
 Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144
-* The keeper holds the regeneration node near its operating point while the slave tracks.
-* Without it the node floats up, and after the clocks cross the switch must pull it down before
-* the pair conducts, while the loads pull both outputs towards vdd and the held swing shrinks.
-Nkeep regen bias vss vss nmos_lvt l=20n nfin=12 ; 0.6 of the reference, too little to latch with both switches off
 * When the regeneration switch opens, the regeneration node floats up and its step reaches the
 * high output through the on device's gate capacitance, 20 mV above vdd. 6 fF slows the step
 * and keeps the output within 10 mV of vdd.

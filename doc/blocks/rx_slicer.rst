@@ -20,7 +20,6 @@ Branch                  Switch     Source               Current at rspread 1
 master regeneration     24 lvt     144 lvt (7.2x)       0.36 mA
 slave regeneration      24 lvt     144 lvt (7.2x)       0.36 mA
 slave track             20 lvt     120 lvt (6x)         0.30 mA
-slave keeper            none       12 lvt (0.6x)        0.03 mA
 ======================  =========  ===================  ====================
 
 The regeneration pairs are slvt so that their common source sits about 70 mV higher than with lvt, which pays for the source. At ss and the balance point the regeneration node is near 0.23 V to 0.25 V, the switch drops about 0.1 V and the source keeps 0.14 V to 0.16 V.
@@ -50,9 +49,7 @@ Master and slave
 
 The two latches differ in their track pairs. The slave's input is the master's full swing, so 8 plain fins switch it. A slave with the master's 32-fin pair read a +3 mV sample after a +200 mV one as 1 at tt. When ckr rises the slave starts tracking, its outputs swing back from the last decision, and the Miller charge of its track pair pushes the master towards that last decision while the master is still within a few mV of balance. The smaller pair alone brought the kick to about 1 mV. Two cross capacitors of 0.09 fF, each from a slave output to the master node on the same side, cancel the rest, so the +3 mV decisions after +200 mV and after -200 mV regenerate at the same rate. They stand for the overlap charge of half-size dummy transistors. Real dummies with drain and source on one net stalled the transient at ff_cold.
 
-When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 14.8 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
-
-The slave must also keep the decision it has when ckr falls and the master goes back to track. Near the crossing of the clocks both of the slave's switches are off, because each has a current source below it. While the slave tracks, its regeneration node floats up to about 0.45 V, one gate-source voltage below the high output, and once the switch closes that node must be pulled down before the pair conducts. In the meantime the loads pull both outputs towards vdd. In a one-slicer testbench at ss_cold the held difference fell from 0.21 V to about 30 mV in 15 ps, so the regeneration pair's own offset decided. Seed 1 of the offset bench had two slicers whose slaves turned every decision over, one with a 31.7 mV threshold difference in that pair. A 12-fin keeper on the bias line now sinks 0.6 of the reference from the regeneration node at all times, which holds the node near its operating point through track. The keeper is kept small so that the slave does not become a latch of its own with both switches off. With 20 fins the transient of the model bench's latch sweeps, where every slave sits with both switches off, stopped at ss_cold (time step too small), and with 4, 8 and 12 fins it ran. In a one-off testbench (schematic, not committed) with one slicer, slicer_char's clocking, ±20 mV inputs and a threshold difference split evenly over the slave's regeneration pair, the slave now holds with the pair 92 mV apart at ss_cold and 72 mV at ss_hot, against 64 mV and 48 mV without the keeper. On rx_clkbuf's clocks, six slicers at 48 mV, 60 mV and 72 mV of either sign all held at both corners, where without the keeper 60 mV already failed at ss_hot.
+When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 16.7 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
 
 Offset current
 --------------
@@ -102,7 +99,6 @@ slave neutralisation   0.09 fF             overlap charge of a 4-fin device, can
 slave track switch     lvt, 20 fins        0.1 V at ss
 slave track source     lvt, 120 fins       6 times the reference
 slave hand-over        6 fF                slows the regeneration node's step when ckt falls
-slave keeper           lvt, 12 fins        holds the regeneration node in track, too little to latch alone
 bias reference         lvt, 20 fins        2.5 uA a fin, the density of every source
 bias level shift       3 kohm              reference V_DS near the sources' V_DS
 bias decoupling        100 fF              holds the line against drain steps
@@ -113,7 +109,7 @@ offset outputs         lvt, 62 fins        300 mV of range in operation at every
 Results
 -------
 
-Schematic, from the runs on commit 1ac3ed6 (``signoff sim -j 1 signoff/jelvar.toml BENCH --corner CORNER`` for each of the three testbenches at tt, ss_hot, ss_cold and ff_cold), with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
+Schematic, from the sign-off run on commit 1032314, with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
 
 Latch, ``slicer_char`` at every corner and at the crossed cases, and ``slicer_r1`` at the three corners it covers:
 
@@ -122,21 +118,21 @@ Figure                    tt       ss_hot   ss_cold  ff_cold  ss_hot,      ff_co
                                                               R 0.85       R 1.15       105 C,
                                                               C 0.90       C 1.10       0.665 V
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
-swing_vppd (V)            0.738    0.671    0.695    0.770    0.633        0.776        0.722        >= 0.4
+swing_vppd (V)            0.687    0.621    0.648    0.719    0.585        0.723        0.677        >= 0.4
 loop_gain                 3.26     2.61     3.28     3.60     2.16         4.17         2.76         >= 2
-tau_ps                    2.70     4.19     3.09     2.09     4.07         2.32         2.90         <= 8
-aperture_ps               12.0     13.6     13.0     10.7     10.8         14.1         11.1         <= 15
-aperture_raw_ps           15.6     16.9     16.4     14.6     14.7         17.3         15.0
-current_ma                0.732    0.586    0.581    0.913    0.686        0.733        0.867        <= 1.3
-slave_peak_mv             7.35     1.88     14.8     3.96     6.63         3.50         0            <= 10
-delay_ps                  15.6     19.8     16.7     13.3     17.0         15.7         16.3
-out_cm_v                  0.538    0.519    0.517    0.561    0.537        0.549        0.507
-clock_rise_ps             9.6      13.2     11.2     7.8      12.7         8.2          9.7
-offphase_pct              0.0014   0.017    0.0002   0.0004   not run      not run      not run      <= 5
-memory_errors             0        0        0        0        not run      not run      not run      0
+tau_ps                    2.74     4.27     3.13     2.12     4.12         2.33         2.94         <= 8
+aperture_ps               12.0     13.6     13.0     10.5     10.8         14.1         11.0         <= 15
+aperture_raw_ps           15.6     16.9     16.4     14.5     14.7         17.3         14.9
+current_ma                0.701    0.560    0.555    0.876    0.650        0.705        0.831        <= 1.3
+slave_peak_mv             9.06     4.56     16.7     5.57     9.54         5.46         0            <= 10
+delay_ps                  14.5     18.4     15.5     12.3     15.7         14.5         15.1
+out_cm_v                  0.553    0.534    0.532    0.576    0.552        0.565        0.522
+clock_rise_ps             9.6      13.3     11.2     7.8      12.7         8.2          9.7
+offphase_pct              not run  0.017    0.0002   0.0004   not run      not run      not run      <= 5
+memory_errors             not run  0        0        0        not run      not run      not run      0
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
 
-R and C in the headings are rspread and cspread. clock_rise_ps is the testbench's own clock at the slicer pin, 10 to 90 %. slicer_r1's rows are taken at the three corners where the off switches leak most, and its tt figures come from the same runs. The slave's keeper adds about 0.03 mA, 0.05 V of swing and 1 ps to 1.4 ps of delay at every corner, and lowers slave_peak_mv by 1.6 mV to 2.9 mV wherever it was above zero.
+R and C in the headings are rspread and cspread. clock_rise_ps is the testbench's own clock at the slicer pin, 10 to 90 %. slicer_r1 runs at the three corners where the off switches leak most, not at tt.
 
 Offset current, ``slicer_dac`` at every corner:
 
@@ -144,12 +140,12 @@ Offset current, ``slicer_dac`` at every corner:
 Figure                    tt       ss_hot   ss_cold  ff_cold  Limit
 ========================  =======  =======  =======  =======  ========
 mv_per_ua (small codes)   1.07     1.09     0.80     1.12
-step_mv                   1.50     1.50     1.25     1.50     <= 2
+step_mv                   1.25     1.50     1.25     1.50     <= 2
 code_133                  111      113      126      108
-trip_error_mv             0.30     0.22     0.26     0.17     <= 2
-fullscale_mv              400      361      311      430      >= 300
+trip_error_mv             0.70     0.28     0.73     0.33     <= 2
+fullscale_mv              400      351      311      430      >= 300
 fullscale_ratio           0.93     0.88     0.96     0.93     <= 0.7
-hold_min_v                0.348    0.315    0.330    0.369    >= 0.15
+hold_min_v                0.343    0.315    0.329    0.368    >= 0.15
 ========================  =======  =======  =======  =======  ========
 
 How the figures are measured:
@@ -176,6 +172,6 @@ Open items
   With 68-fin outputs on this latch the full-scale trip point reached 420 mV to 510 mV and came within reach of the track pair's whole current, so the decisions at full scale depended on the ones before (30 mV to 40 mV apart on rising ramps of different steps) and, at ss_hot, a slicer at code -255 still read 1 at -600 mV. 56 fins gave 278 mV of full scale at ss_cold in the model bench. 62 fins gives 311 mV there, at the cost of a 2.2 mV mean step between codes 144 and 255 at ss_hot.
 
   Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path.
-- slave_peak_mv is 14.8 mV at ss_cold against 10 (16.7 mV before the slave's keeper). 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.
+- slave_peak_mv is 16.7 mV at ss_cold against 10. 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.
 - The master's track current follows the input common mode (about 20 % for 50 mV). The testbenches hold 0.45 V; the CTLE delivers 0.468 V to 0.487 V.
 - No committed testbench measures the input-referred offset before calibration. A one-off sensitivity run at tt on the earlier latch (schematic, 12 mV of threshold shift on one master device at a time, trip point from a clocked input ramp in 1.25 mV steps) moved the trip point by 11.3 mV for a track device and 13.8 mV for a regeneration device. Over the four devices that gives about 25 mV sigma.
