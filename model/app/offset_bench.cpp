@@ -930,7 +930,12 @@ int main()
             const SeedResult result = run_seed(corner, library, seed, mode, front.common_mode,
                                                nominal, latch, response);
             const std::string prefix = "seed" + std::to_string(seed) + "_";
-            const int missing = int(std::count(result.measured.begin(), result.measured.end(), false));
+            // A calibration that ended in a time-out or a saturated status leaves codes that the
+            // logic itself gave up on, so none of that seed's slicers counts as measured.
+            const bool calibrated = result.calibration.calibrated;
+            const int missing = calibrated
+                                    ? int(std::count(result.measured.begin(), result.measured.end(), false))
+                                    : 6;
             std::cout << figure(prefix + "vth_sigma_mv", result.vth_sigma_mv) << "\n"
                       << figure(prefix + "dac_inl_lsb", result.dac_inl_lsb) << "\n"
                       << figure(prefix + "cal_status", result.calibration.status) << "\n"
@@ -941,7 +946,7 @@ int main()
                           << result.calibration.status << "\n";
             for (std::size_t k = 0; k < 6; ++k) {
                 const std::string id = std::to_string(k);
-                if (!result.measured[k]) {
+                if (!calibrated || !result.measured[k]) {
                     table << seed << "," << k << ",,,,,\n";
                     continue;
                 }

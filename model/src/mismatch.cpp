@@ -211,6 +211,19 @@ MismatchMode mismatch_mode(const std::string& text)
 
 namespace {
 
+// Each device's draw comes from the seed and the device's own path, so a transistor added or
+// taken away elsewhere leaves every other draw as it was.
+double keyed_normal(std::uint64_t seed, const std::string& key)
+{
+    std::uint64_t hash = 1469598103934665603ull;  // FNV-1a
+    for (unsigned char c : key) {
+        hash ^= c;
+        hash *= 1099511628211ull;
+    }
+    Random random(seed ^ hash);
+    return random.normal();
+}
+
 // A copy's text with each transistor's draw still to fill in
 struct CopyLine {
     std::string text;
@@ -220,7 +233,7 @@ struct CopyLine {
 class Copier {
 public:
     Copier(const Netlist& library, MismatchMode mode, std::uint64_t seed)
-        : library_(library), mode_(mode), random_(seed)
+        : library_(library), mode_(mode), seed_(seed)
     {
     }
 
@@ -251,7 +264,7 @@ public:
                 devices_.push_back(path + "." + element);
                 const std::string device_key = key + "." + element_key;
                 if (!draws_.count(device_key))
-                    draws_[device_key] = mode_ == MismatchMode::off ? 0.0 : random_.normal();
+                    draws_[device_key] = mode_ == MismatchMode::off ? 0.0 : keyed_normal(seed_, device_key);
                 z_.push_back(draws_[device_key]);
                 lines_.push_back({line, long(devices_.size() - 1)});
             } else if (kind(element) == 'x') {
@@ -279,7 +292,8 @@ public:
             fail("no transistor to draw for");
         std::vector<double> values = z_;
         if (mode_ != MismatchMode::off) {
-            const double scale = sigma_v / sample_sigma(z_);
+            // a part in 1e12 more, so that rounding never leaves the read-back sigma below sigma_v
+            const double scale = sigma_v / sample_sigma(z_) * (1.0 + 1e-12);
             for (double& value : values)
                 value *= scale;
         }
@@ -301,7 +315,7 @@ public:
 private:
     const Netlist& library_;
     MismatchMode mode_;
-    Random random_;
+    std::uint64_t seed_;
     std::set<std::string> names_;
     std::map<std::string, std::string> keys_;
     std::map<std::string, double> draws_;

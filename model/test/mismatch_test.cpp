@@ -92,8 +92,26 @@ TEST(Mismatch, DrawsAreScaledToExactlyTheSigma)
 {
     for (std::uint64_t seed : {1u, 2u, 3u}) {
         const Mismatch mismatch = draw_mismatch(library(), two_copies(), seed, 12e-3, MismatchMode::full);
-        EXPECT_NEAR(sample_sigma(values(mismatch.draws)), 12e-3, 1e-15);
+        const double sigma = sample_sigma(values(mismatch.draws));
+        EXPECT_GE(sigma, 12e-3);
+        EXPECT_NEAR(sigma, 12e-3, 1e-13);
     }
+}
+
+TEST(Mismatch, AnAddedTransistorLeavesTheOtherDraws)
+{
+    // the latch with one more device, a keeper on its tail
+    std::string more = cells;
+    const std::string at = "Nswitch tail vdd vss vss nmos_lvt l=20n nfin=60\n";
+    more.replace(more.find(at), at.size(), at + "Nkeep tail vdd vss vss nmos_lvt l=20n nfin=4\n");
+    const auto before = by_device(draw_mismatch(library(), two_copies(), 5, 12e-3, MismatchMode::full).draws);
+    const auto after = by_device(
+        draw_mismatch(Netlist::parse(more, "more"), two_copies(), 5, 12e-3, MismatchMode::full).draws);
+    ASSERT_EQ(after.size(), before.size() + 4);
+    // the same standard-normal draw for every device that both have, up to the common scale
+    const double ratio = after.at("xa.xmaster.ntrackp") / before.at("xa.xmaster.ntrackp");
+    for (const auto& [device, value] : before)
+        EXPECT_NEAR(after.at(device), ratio * value, 1e-12) << device;
 }
 
 TEST(Mismatch, SeedsGiveOtherDrawsAndOneSeedTheSame)
