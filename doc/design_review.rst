@@ -460,3 +460,66 @@ ripple runs to the baseline's symbols showed no fault.
      - Time-outs and comments from the sign-off run.
      - The CPU of every bench in the sign-off run.
 
+
+Review of the slave's keeper and the offset bench
+-------------------------------------------------
+
+The keeper that the offset bench's stuck slicers led to, and the offset bench itself, were reviewed
+by reading and arithmetic on the recorded runs, by a reviewer who had no part in either.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - W1
+     - high
+     - The keeper was never run on the two failing slicers' own draws, and one of them failed with
+       only 18.6 mV on its slave pair, far inside the 64 mV margin that a one-pair testbench gave.
+     - The keeper was taken out (see W3). The stuck slaves stay open.
+     - ``offset_slicers`` in signoff/pending.
+   * - W2
+     - medium
+     - Draws followed the order of the netlist, so one added transistor per slave reshuffled every
+       later draw, and ``offset_max_mv`` at ss_cold moved from 9.81 mV to 11.98 mV with the keeper
+       carrying no current.
+     - Each draw comes from the seed and the device's own path.
+     - Unit test: an added transistor leaves every other device's draw as it was.
+   * - W3
+     - medium
+     - The keeper carries about 30 uA through the slave's regeneration pair while it tracks, 7.7 %
+       of its on-phase current against R1's 5 %, and ``slicer_r1`` reads only the switches.
+     - The keeper was taken out. ``slicer_r1`` reading branch currents is not built.
+     - Open with the stuck slaves.
+   * - W4
+     - medium
+     - A seed whose calibration ended in a time-out or a saturated status still counted its
+       slicers as measured.
+     - Such a seed counts no slicer as measured.
+     - ``offset_slicers`` at ss_hot and ss_cold.
+   * - W5
+     - low
+     - With the keeper the slave's loop-gain figure no longer held.
+     - Gone with the keeper.
+     - None needed.
+   * - W6
+     - low
+     - The offset and DAC decks drive each slicer through 250 ohm, while the CTLE's output is
+       about 370 ohm times rspread per side and is shared by all six slicers.
+     - Not fixed.
+     - Open in signoff/pending (``offset_source``).
+   * - W7
+     - low
+     - The raw offset sigma (22 to 29 mV over the runs) passes the plan's 25 mV budget in some
+       runs without a note.
+     - Stated with the results in the measurement notes.
+     - ``raw_sigma_mv`` printed by the offset bench.
+   * - W8
+     - low
+     - The read-back sigma was 11.999999999999996 mV and met 12 only by the figure's rounding.
+     - The scale carries one part in 1e12 more.
+     - Unit test: the read-back sigma is at least 12 mV.

@@ -124,10 +124,12 @@ Slave turned the held decision over
    at code 0. Their slaves decided by their own offset at every hand-over. Near the clock
    crossing both slave switches are off, the regeneration node has floated up in track and must
    be pulled down before the pair conducts, and the loads meanwhile shrink the held difference to
-   a few tens of mV. One slave's regeneration pair was 31.7 mV apart. Fix: a 12-fin keeper on the
-   bias line holds the regeneration node near its operating point through track. A 20-fin keeper
-   stopped the transient of the model bench's latch sweeps at ss_cold, where every slave sits
-   with both switches off.
+   a few tens of mV. One slave's regeneration pair was 31.7 mV apart, and the other only 18.6 mV.
+   Not fixed (open). A 12-fin keeper on the bias line held the regeneration node through track and
+   gave 30 of 30 slicers on other draws, but it carries 7.7 % of the pair's on-phase current while
+   the slave tracks, against the 5 % of R1, and it was never run on the two failing slicers'
+   own draws, so it was taken out again. A 20-fin keeper stopped the transient of the model
+   bench's latch sweeps at ss_cold, where every slave sits with both switches off.
 
 rx_idac
 -------
