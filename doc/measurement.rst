@@ -364,8 +364,11 @@ deck at the corner (``bench/offset_delvtrand.sp``): 12 mV must move ``@n[vth]`` 
 nmos_lvt and of an 8-fin pmos_rvt by 12 mV, within 5 %. The bench writes a copy of each cell for each instance, and of
 every subcircuit below it, from the corner's netlist (``rx_slicer_0`` to ``rx_slicer_5``,
 ``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 737 transistors in
-all. The draws are standard normal from the seed and are scaled so that their sample sigma over
-those transistors is exactly 12.0 mV. The rx_cml2cmos loads have no mismatch.
+all. Each draw is standard normal from the seed and the transistor's own path (for example
+``xsl0.xslave.nregenp``), so a transistor added or taken away elsewhere leaves the other draws
+as they were. The draws are scaled so that their sample sigma over those transistors is 12.0 mV,
+one part in 1e12 over, so that rounding never leaves it below. The rx_cml2cmos loads have no
+mismatch.
 
 ``vth_sigma_mv`` is not the parameter. The bench reads the deck that ngspice ran, follows its
 includes and every level of subcircuit from the top-level instances, collects the
@@ -455,38 +458,40 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit 1ac3ed6 with ``signoff sim -j 1 signoff/jelvar.toml offset --corner
-CORNER``, on the schematic:
+Both corners ran on commit 09e3e31 with ``signoff sim signoff/jelvar.toml offset --corner
+CORNER``, on the schematic, with each draw taken from the seed and the device's own path:
 
 ===========================  ==========  ==========
 Figure                       ss_hot      ss_cold
 ===========================  ==========  ==========
-offset_max_mv                10.48       11.96
+offset_max_mv                15.87       14.31
 vth_sigma_mv                 12          12
-raw_sigma_mv                 25.1        22.1
-slicers_measured             30          30
-model_residual_diff_mv       6.80        4.54
-hysteresis_max_mv            5.28        5.23
-dac_inl_lsb                  52.9        71.6
-cpu_s                        345         443
+raw_sigma_mv                 33.0        29.0
+slicers_measured             29          29
+model_residual_diff_mv       4.20        4.48
+hysteresis_max_mv            4.74        4.76
+dac_inl_lsb                  38.9        50.7
+cpu_s                        340         400
 ===========================  ==========  ==========
 
-The largest residuals are those of seed 4, slicer 3 at ss_cold (-11.96 mV after a 1, -6.73 mV
-after a 0) and slicer 5 at ss_hot (-10.48 mV after a 1).
+The largest residual at both corners is that of seed 1, slicer 1 (raw -36.9 mV at ss_hot and
+-33.2 mV at ss_cold), whose calibration on the model itself ended at code 31 with 11.6 mV and
+10.2 mV left. Each DAC bit is one transistor of 2^j fins at 0.5 uA a fin, deep in weak inversion,
+so one 12 mV draw moves a whole bit's current by tens of percent, and the curve of that slicer's
+DAC has gaps wider than the limit. Slicer 0 of seed 4 trips nowhere within +-160 mV at code 0 at
+both corners. The raw sigma is above the plan's 25 mV budget at both corners. offset_cal and
+offset_slicers stand open in signoff/pending.
 
-On commit 69ac9bb, before the slave's keeper, offset_max_mv was 8.38 mV at ss_hot and 9.81 mV
-at ss_cold, and slicers 3 and 5 of seed 1 tripped nowhere at ss_cold because their slaves turned
-the held decision over (see rx_slicer, section Master and slave). The keeper adds one
-transistor to every slave, so every draw after the first slave's keeper changed with it and the
-two sets of figures come from different mismatch. To tell the keeper from the draws, the ss_cold
-run was repeated on a scratch copy of commit 1ac3ed6 with the keeper's gate on vss, so that it
-carries no current but takes the same draws (same command, not committed). That run
-gave 11.98 mV for the same slicer of seed 4, and slicer 1 of seed 5 tripped nowhere, as the
-slaves did before the keeper. The same check at ss_hot stopped in ngspice on seed 1's residual
-deck, so the miss at ss_hot has not been told apart from the draws.
+The draws used to follow the netlist's order. On those draws (commit 69ac9bb) offset_max_mv was
+8.38 mV at ss_hot and 9.81 mV at ss_cold, and slicers 3 and 5 of seed 1 tripped nowhere at
+ss_cold because their slaves turned the held decision over (see rx_slicer, section Master and
+slave). A keeper on the slave's regeneration node then gave 30 of 30 slicers, but it also added a
+transistor to every slave, and with the draws in netlist order that changed every later draw: a
+run with the keeper carrying no current gave 11.98 mV at ss_cold. The keeper was taken out again
+(see the failure notes), and the draws now depend on the device's path alone.
 
-On commit 69ac9bb the model's residual missed the transistors' by up to 5.3 mV at ss_cold and 7.9 mV
-at ss_hot. The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
+On commit 09e3e31 the model's residual missed the transistors' by up to 4.5 mV at ss_cold and
+4.2 mV at ss_hot (5.3 mV and 7.9 mV on the draws of commit 69ac9bb). The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
 curve. In slicer 2 of seed 1 at ss_cold, code 14 moved the trip point from -23.1 mV to -5.2 mV
 where the model put it at -0.9 mV, so this slicer's trip point moves about a fifth less per uA
 of offset current than a matched one. We have not found the cause. One candidate is that the
