@@ -364,8 +364,8 @@ deck at the corner (``bench/offset_delvtrand.sp``): 12 mV must move ``@n[vth]`` 
 nmos_lvt and of an 8-fin pmos_rvt by 12 mV, within 5 %. The bench writes a copy of each cell for each instance, and of
 every subcircuit below it, from the corner's netlist (``rx_slicer_0`` to ``rx_slicer_5``,
 ``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 737 transistors in
-all. Each draw is standard normal from the seed and the transistor's own path (for example
-``xsl0.xslave.nregenp``), so a transistor added or taken away elsewhere leaves the other draws
+all. Each draw is standard normal from the seed and the transistor's own instance path in the
+deck, so a transistor added or taken away elsewhere leaves the other draws
 as they were. The draws are scaled so that their sample sigma over those transistors is 12.0 mV,
 one part in 1e12 over, so that rounding never leaves it below. The rx_cml2cmos loads have no
 mismatch.
