@@ -686,7 +686,7 @@ Three blocks miss rows at these cases, and one was mended.
   the figures after that change. Over the four locked corners the error went from 0.2 ps to
   3.1 ps down to 0.6 ps to 1.2 ps. With the converter as its load, slicer_char's swing moved by
   less than 1 mV, its slave peak by less than 0.2 mV and its time constant and aperture by less
-  than 0.01 ps. The transistor lane (``signoff sim signoff/jelvar.toml lane --corner
+  than 0.01 ps, and slicer_dac and slicer_r1 gave the same figures to 0.1 mV and 0.1 %. The transistor lane (``signoff sim signoff/jelvar.toml lane --corner
   CORNER`` on commit 2a070a2) decoded all 128 symbols at every locked corner, and its smallest
   eye was within 0.1 mV of the sign-off run above (72.4, 75.1, 67.9 and 55.8 mV).
 - rx_ctle misses its top-code peaking in case 2, because gm times the degeneration resistor
