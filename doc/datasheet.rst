@@ -678,7 +678,7 @@ commit.
      - 18.5 mV, missed
      - 5.6 mV
 
-Three blocks miss rows at these cases, and one was mended.
+Four blocks missed rows at these cases, and one of them was mended.
 
 - rx_cml2cmos had 6.9 ps of duty-cycle error in case 2 and 5.9 ps in case 3 (7.9 ps and 6.4 ps
   with doubled wire) while its tail mirrored ibias by three (commit 1ebcda9). ibias grows with
@@ -686,9 +686,10 @@ Three blocks miss rows at these cases, and one was mended.
   the figures after that change. Over the four locked corners the error went from 0.2 ps to
   3.1 ps down to 0.6 ps to 1.2 ps. With the converter as its load, slicer_char's swing moved by
   less than 1 mV, its slave peak by less than 0.2 mV and its time constant and aperture by less
-  than 0.01 ps, and slicer_dac and slicer_r1 gave the same figures to 0.1 mV and 0.1 %. The transistor lane (``signoff sim signoff/jelvar.toml lane --corner
-  CORNER`` on commit 2a070a2) decoded all 128 symbols at every locked corner, and its smallest
-  eye was within 0.1 mV of the sign-off run above (72.4, 75.1, 67.9 and 55.8 mV).
+  than 0.01 ps. slicer_dac and slicer_r1 gave the same figures as before to 0.1 mV and 0.1 %.
+  The transistor lane (``signoff sim signoff/jelvar.toml lane --corner CORNER`` on commit
+  2a070a2) decoded all 128 symbols at every locked corner, and its smallest eye was within
+  0.1 mV of the sign-off run above (72.4, 75.1, 67.9 and 55.8 mV).
 - rx_ctle misses its top-code peaking in case 2, because gm times the degeneration resistor
   falls to about 0.85 of its ss_hot value, and its output common mode in case 3, because the
   supply-tracking share of its bias grows by less than 1/rspread.
