@@ -99,12 +99,13 @@ Results
 -------
 
 Every figure below comes from the schematic (or from the model where the table says so), in one
-whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 1032314, the run that CI makes
+whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit e35b95a, the run that CI makes
 on a clean clone. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
 11 ns), so it shows that these symbols decode right and proves no low error rate. The model's
 figures are estimates that assume the input-referred noise of each corner's .noise run (the
-termination, the CTLE and a slicer's master, 1.78 mV to 2.30 mV rms) and 300 fs rms of clock
-jitter.
+termination, the CTLE and a slicer's master, 1.77 mV to 2.30 mV rms) and 300 fs rms of clock
+jitter. doc/signoff_rows.rst lists every row of the configuration with its figure at every
+corner and case from the same run.
 
 Lane and model
 ~~~~~~~~~~~~~~
@@ -131,7 +132,7 @@ Lane and model
      - 72.5 (72.5, 78.4, 73.2) mV
      - 75.1 (75.1, 82.9, 76.7) mV
      - 67.9 (67.9, 73.6, 69.3) mV
-     - 55.8 (55.8, 58.1, 58.7) mV
+     - 55.7 (55.7, 58.1, 58.7) mV
      - lane
    * - Width of the smallest eye (stretch)
      - at least 0.35 UI
@@ -151,36 +152,50 @@ Lane and model
      - at most 20 %
      - 10.1 %
      - 12.8 %
-     - 15.7 %
-     - 10.2 %
+     - 15.8 %
+     - 10.1 %
      - model and lane
    * - Training from reset (symbols simulated)
      - at most 50 us
-     - 4.84 us (77 512)
-     - 4.55 us (72 856)
-     - 4.81 us (77 032)
-     - 4.81 us (77 032)
+     - 4.48 us (71 720)
+     - 4.29 us (68 600)
+     - 4.82 us (77 064)
+     - 4.88 us (78 120)
      - model
+   * - Rounds of DAC probes at the trained codes
+     -
+     - 2
+     - 3
+     - 3
+     - 2
+     - model bench
    * - Trained trip points, bank A (lower, middle, upper)
      -
-     - -117.1, 0.1, 117.1 mV
-     - -122.2, 1.3, 118.5 mV
-     - -124.6, 0.4, 123.0 mV
-     - -127.9, -3.5, 129.9 mV
-     - model
+     - -112.8, -3.6, 110.0 mV
+     - -118.6, 1.3, 112.9 mV
+     - -130.8, -3.1, 120.8 mV
+     - -126.4, 2.0, 119.3 mV
+     - model, each at a probe measured on the schematic
    * - Trained trip points, bank B (lower, middle, upper)
      -
-     - -114.7, 1.8, 115.9 mV
-     - -122.2, 1.3, 118.5 mV
-     - -124.6, 1.9, 127.2 mV
-     - -120.8, 5.1, 125.2 mV
-     - model
+     - -113.9, 0.3, 113.5 mV
+     - -121.0, -2.8, 118.1 mV
+     - -124.0, 3.5, 124.0 mV
+     - -121.3, -2.7, 118.5 mV
+     - model, each at a probe measured on the schematic
+   * - Model's DAC curve two codes off the trained codes, against decisions
+     - at most 2 mV
+     - 1.50 mV
+     - 1.52 mV
+     - 0.97 mV
+     - 1.02 mV
+     - model bench
    * - Energy, clock buffers and clock input included (clock input alone)
      - at most 1.0 pJ/bit (tt)
-     - 0.222 (0.024) pJ/bit
-     - 0.177 (0.024) pJ/bit
-     - 0.176 (0.024) pJ/bit
-     - 0.284 (0.023) pJ/bit
+     - 0.214 (0.024) pJ/bit
+     - 0.171 (0.024) pJ/bit
+     - 0.170 (0.024) pJ/bit
+     - 0.272 (0.023) pJ/bit
      - lane
    * - Vertical margin at 1e-12 (stretch)
      - at least 15 mV
@@ -198,10 +213,10 @@ Lane and model
      - model
    * - Demultiplexer setup and hold, worst capture flop (R7)
      - at least 20 ps
-     - 63.9, 57.1 ps
-     - 61.3, 55.3 ps
-     - 64.7, 53.6 ps
-     - 63.1, 57.6 ps
+     - 62.6, 57.5 ps
+     - 62.4, 56.4 ps
+     - 65.0, 54.7 ps
+     - 61.9, 58.5 ps
      - lane
    * - da and db setup and hold at clk2g
      -
@@ -212,10 +227,10 @@ Lane and model
      - lane
    * - Die supply, peak to peak over the compared symbols
      -
-     - 0.61 mV
+     - 0.60 mV
      - 0.40 mV
      - 0.42 mV
-     - 1.01 mV
+     - 0.95 mV
      - lane
    * - Boost code, bench clock delay
      -
@@ -238,137 +253,136 @@ Lane and model
      - 1.86 mV rms
      - 1.77 mV rms
      - model bench, .noise
-   * - DAC full scale and largest mean step at the slicer input (R10)
+   * - DAC full scale and largest step at the slicer input, mean between probes and single
+       about code 0 (R10)
      - at least 300 mV, at most 2 mV
-     - 358.5, 1.95 mV
-     - 387.9, 2.20 mV (step missed)
-     - 310.3, 1.62 mV
-     - 354.3, 1.91 mV
+     - 362.4, 1.97 and 2.82 mV (step missed)
+     - 387.9, 2.20 and 4.06 mV (step missed)
+     - 310.3, 1.62 and 2.82 mV (step missed)
+     - 358.1, 1.93 and 1.83 mV
      - model bench, from decisions
 
 The energy counts every rail of the slice and the power into the die's clock pins. It leaves
-out the clock source's own dissipation. The trained trip points are those of the model's DAC
-curve at the codes the logic found, and the lane ran the transistors with the same codes.
+out the clock source's own dissipation. At tt it divides over the blocks as the README's table
+shows, from a 0 V source in each block's supply pin in the same lane run: the six slicers take
+47 %, the CTLE 12 %, the clock input 11 %, rx_idac with every bias 10 %, the six converters 9 %,
+rx_clkbuf 8.5 %, the demultiplexers and the termination 1 % together. The trained trip points
+are the model's at the codes the logic found, and each of those codes has a probe of its own,
+the mean of a rising and a falling ramp of decisions on the schematic. The lane ran the
+transistors with the same codes.
 
-Blocks
-~~~~~~
+Slicer offset after calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The block benches' rows, with the range of each figure over the corners that the row names.
+The offset bench draws a threshold offset for each transistor of rx_idac, rx_clkbuf and the six
+slicers, scaled to exactly 12.0 mV over each seed, measures the raw trip points and the DAC's bit
+currents on transistors, lets the logic calibrate on the link model with those, and measures the
+residual trip points on transistors with the codes it found (method in the measurement notes).
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
+   * - Figure
      - Limit
-     - Range over the corners
-     - Status
-   * - Return loss at the pads to 8 GHz
-     - at least 10 dB
-     - 12.6 to 15.0 dB
-     - met
-   * - CTLE peaking at 8 GHz, smallest and largest code
-     - at most 4 dB, at least 9 dB
-     - 1.7 to 3.4 dB, 9.7 to 11.3 dB
-     - met
-   * - CTLE output common mode
-     - 0.40 V to 0.50 V
-     - 0.468 V to 0.487 V
-     - met
-   * - CTLE supply current
-     - at most 3 mA
-     - 0.92 mA to 1.65 mA
-     - met
-   * - CTLE headroom, V_DS - V_DSAT on outer runs (R8)
-     - at least 30 mV
-     - -72 mV to -66 mV (ss_hot, ss_cold)
-     - missed
-   * - CTLE outer over inner level spacing (R8)
-     - at least 0.9
-     - 0.930 to 0.936
-     - met
-   * - Slicer off-phase switch current (R1)
-     - at most 5 %
-     - 0.0002 % to 0.017 %
-     - met
-   * - Slicer decision memory (R1)
-     - 0 errors
-     - 0
-     - met
-   * - Slicer swing, loop gain, time constant
-     - 0.4 Vppd, 2, 8 ps
-     - 0.62 to 0.72 Vppd, 2.61 to 3.60, 2.1 to 4.3 ps
-     - met
-   * - Slicer at ss_hot with rspread 0.85 and cspread 0.90: loop gain, swing (L2)
-     - 2, 0.4 Vppd
-     - 2.16, 0.59 Vppd
-     - met
-   * - Slicer at ff_cold with rspread 1.15 and cspread 1.10: aperture (L2)
-     - at most 15 ps
-     - 14.1 ps
-     - met
-   * - Slicer at ff_cold, 105 °C, 0.665 V: swing, loop gain, time constant, aperture, current
-     - 0.4 Vppd, 2, 8 ps, 15 ps, 1.3 mA
-     - 0.68 Vppd, 2.76, 2.9 ps, 11.0 ps, 0.83 mA
-     - met
-   * - Slave output peak above vdd (L8)
+     - ss_hot
+     - ss_cold
+   * - Largest residual after calibration
      - at most 10 mV
-     - 4.6 to 9.1 mV, 16.7 mV at ss_cold
-     - missed at ss_cold
-   * - Slicer aperture (bench input edge taken out)
-     - at most 15 ps
-     - 10.5 to 13.6 ps
-     - met
-   * - Slicer mean current
-     - at most 1.3 mA
-     - 0.56 mA to 0.88 mA
-     - met
-   * - Slicer with its own offset sources: step, full scale, hold (R2)
-     - 2 mV, 300 mV, 0.15 V
-     - 1.25 to 1.50 mV, 311 to 430 mV, 0.31 to 0.37 V
-     - met
-   * - DAC full scale over the track current
-     - at most 0.7
-     - 0.88 to 0.96
-     - missed
-   * - DAC INL at the major carries
-     - at most 2 LSB
-     - 0.75 to 4.94 LSB
-     - missed at ss_hot
-   * - DAC step error, DNL, side match, leakage, bias outputs, current
-     - 5 %, 0.5 LSB, 1 %, 0.25 uA, 5 %, 2 mA
-     - 4.0 %, 0.04 LSB, 0 %, 0.006 uA, 2.6 %, 1.80 mA (worst)
-     - met
-   * - Switch clock low level, high-level drop, edge, duty error
-     - 100 mV, 100 mV, 15 ps, 1.5 ps
-     - 1.9 mV, 9.1 mV, 13.0 ps, 0.74 ps (worst)
-     - met
-   * - Clock buffer current
-     - at most 4 mA
-     - 0.74 mA to 1.05 mA
-     - met
-   * - Reset release at 16 offsets (R5)
-     - 16 held, within 2 ps
-     - 16, 0.39 to 0.50 ps
-     - met
-   * - CML-to-CMOS duty error (wire loads doubled), current, input capacitance
-     - 5 ps, 400 uA, 1.5 fF
-     - 3.1 (3.3) ps, 310 uA, 0.53 fF (worst)
-     - met
-   * - Demultiplexer flop setup and hold requirement (wire loads doubled)
-     - at most 20 ps each
-     - 14.9 (18.2) ps, 5.6 (8.8) ps (worst)
-     - met
-   * - Demultiplexer function (wire loads doubled)
-     - 0 errors
-     - 0 (0)
-     - met
+     - 15.9 mV (missed)
+     - 14.3 mV (missed)
+   * - Slicers measured, of five seeds of six
+     - at least 30
+     - 29 (missed)
+     - 29 (missed)
+   * - Threshold sigma read back from the simulated deck
+     - at least 12 mV
+     - 12.0 mV
+     - 12.0 mV
+   * - Raw offset sigma
+     -
+     - 33.0 mV
+     - 29.0 mV
+   * - Largest difference of the model's residual from the transistors'
+     -
+     - 4.2 mV
+     - 4.5 mV
+   * - Worst DAC INL under mismatch
+     -
+     - 38.9 LSB
+     - 50.7 LSB
+
+The worst residual at both corners is that of one slicer whose calibration on the model itself
+ended 10 mV to 12 mV from zero, because each DAC bit is one device of 2^j fins in weak
+inversion, so one draw moves a whole bit's current by tens of percent. One slicer trips nowhere
+within +-160 mV at code 0 at both corners. Both rows stand open in signoff/pending with what was
+tried.
+
+Supply ripple
+~~~~~~~~~~~~~
+
+The ripple bench carries the lane's pattern into the termination, CTLE, DAC, clock buffer and
+both banks' slicers in transistors, and takes the eye at bank A's switch-clock edges with and
+without 20 mVpp on the die rail (method in the measurement notes). Each frequency's eye takes
+each pair's bounds over all of its phase runs. The windows hold 12 and 20 of bank A's symbols.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hot
+     - ss_cold
+   * - Shrink of the smallest eye, worst frequency
+     - at most 20 %
+     - 3.97 % (4 GHz)
+     - 4.95 % (4 GHz)
+   * - Least ripple on the die rail
+     - at least 20 mVpp
+     - 22.5 mVpp
+     - 22.6 mVpp
+   * - Baseline eye over that window
+     -
+     - 78.8 mV
+     - 72.1 mV
+
+Wire loads doubled
+~~~~~~~~~~~~~~~~~~
+
+doc/wire_doubling.rst gives every margin of the block benches, the model and the lane at tt,
+ss_hot and ss_cold with the wire loads as locked and doubled, from ``make wire-doubling`` on
+commit 7278f91, which has the circuits of the sign-off run. Three rows that hold at wire 1 fail
+at wire 2: the model's DAC full scale at ss_cold (290.5 mV), slicer_dac's full scale at ss_cold
+(271 mV) and the model's DAC curve at ss_hot (3.5 mV). The lane at ss_cold with doubled wire
+loads is a row of the sign-off run: 0 symbol errors in 128, a smallest eye of 68.0 mV and a demultiplexer margin of 54.2 ps.
+
+Plots
+~~~~~
+
+doc/plots/eye_tt.png, eye_ss_hot.png and eye_ss_cold.png fold the slicer input of the lane runs
+above at every switch-clock edge of both banks. doc/plots/bathtub_ss_cold.png is the model's
+symbol error estimate against sampling phase at ss_cold, the chance that a slicer reads the
+wrong side for the pattern at the eye's edge, with 1.86 mV rms of input noise and 300 fs rms of
+clock jitter, and with the two lane runs of ``make phase-sweep`` at 0.1 UI either side marked
+(0 errors in 128 symbols each, commit e35b95a). doc/plots/training_ss_cold.png is the training
+of the logic on the model at ss_cold in the sign-off run. All of them were drawn by the scripts
+in scripts/ from that run's output.
+
+Blocks
+~~~~~~
+
+Every block bench's rows, at every corner and case, stand with their figures in
+doc/signoff_rows.rst, generated by scripts/signoff_rows.py from the same sign-off run. The
+notes of each block in doc/blocks give the design and the figures of its own benches.
 
 Sampling phase (R6, L4)
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
-0.1 UI (6.25 ps) either side of the model's phase. It was run on commit 834f019, whose circuits,
-benches and model are those of the sign-off run above. The target's own reading of the symbol
+0.1 UI (6.25 ps) either side of the model's phase. The table below is from commit 834f019, before
+the converter's new tail and the DAC probes at the trained codes of the sign-off run above, and
+its middle line is from that commit's own sign-off run. On commit e35b95a,
+``make -j2 phase-sweep PHASE_CORNERS=ss_cold`` gave 0 symbol errors in 128 at both offsets at
+ss_cold, with smallest eyes of 74.4 mV (-0.1 UI) and 68.6 mV (+0.1 UI). The target's own reading of the symbol
 counts was wrong on that commit (it read signoff's summary line, which shortens a long list), so
 the figures below were read from each run's bench output, and the reading was mended after.
 
