@@ -54,7 +54,7 @@ The remaining 0.8 % flows in no block's pin: it is the logic's input loads of th
 
 Every block has its own benches and rows, and every row of the sign-off configuration stands with its figure at every corner in doc/signoff_rows.rst, generated from the same run. The rows that miss stand open in signoff/pending with their best figures and attempts. The largest are these. The slicer offset after calibration misses at both slow corners, because each DAC bit is a single device in weak inversion and one 12 mV draw moves its current by tens of percent, and one slicer of the thirty trips nowhere at code 0. The DAC's single steps about code 0 reach 4.1 mV at ss_hot against 2 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), the slave latch's peak above vdd at ss_cold (16.6 mV against 10), and several crossed cases of the CTLE, the DAC and the slicer. With every wire load doubled, the DAC's full scale falls below 300 mV at ss_cold (doc/wire_doubling.rst). The logic's flow and the planted faults are not built yet.
 
-The run took 46 minutes of wall time on four of the machine's eight cores (`taskset -c 0-3`), while two lanes of `make phase-sweep` ran on two others, and 158.7 CPU minutes against the budget of 160. The lane costs about 8 CPU minutes a corner with its model there and 13 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 5.2 to 6.6, the ripple bench 12 and the offset bench 8.6 to 10 a corner.
+The run took 46 minutes of wall time on four of the machine's eight cores (`taskset -c 0-3`), while `make phase-sweep` at ss_cold ran on two others, and 158.7 CPU minutes against the budget of 160. The lane costs about 8 CPU minutes a corner with its model there and 13 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 5.2 to 6.6, the ripple bench 12 and the offset bench 8.6 to 10 a corner.
 
 `make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase at ss_cold on commit e35b95a: no symbol errors in 128 symbols at either. The other corners were swept on commit 834f019 with the same result (figures in the datasheet).
 
