@@ -541,7 +541,8 @@ void check_model_dac(const Corner& corner, const Model& model)
         const double mean = 0.5 * (trips.rising[k] + trips.falling[k]);
         const double expected = model.curves[k].trip_at(codes[k]) + model.latch_trip_mv;
         std::cout << figure("check_code" + std::to_string(k), codes[k]) << "\n"
-                  << figure("check_trip" + std::to_string(k) + "_mv", mean) << "\n";
+                  << figure("check_trip" + std::to_string(k) + "_mv", mean) << "\n"
+                  << figure("check_model_trip" + std::to_string(k) + "_mv", expected) << "\n";
         error = std::max(error, std::abs(mean - expected));
         memory = std::max(memory, 0.5 * std::abs(trips.rising[k] - trips.falling[k]));
     }
