@@ -1,8 +1,8 @@
 * rx_idac: bias mirrors and six signed offset DACs from one 50 uA reference
 
-* One signed 8-bit DAC. Each bit is an always-on PMOS source of 2^j unit fins (0.5 uA a fin)
-* under its own cascode, and the bit is switched by taking the cascode gate to vdd. The bits
-* join at one node that a pair of PMOS switches steers to outp or outn by the sign.
+* One signed 8-bit DAC. Each bit is an always-on PMOS source of 2^j fins (0.5 uA a fin), built
+* from separate units under its own cascode, and the bit is switched by taking the cascode gate
+* to vdd. The bits join at one node that a pair of PMOS switches steers to outp or outn by the sign.
 .subckt rx_idac_dac b0 b1 b2 b3 b4 b5 b6 b7 s outp outn vbp vcas vdd vss
 
 * cascode gate switches
@@ -25,27 +25,104 @@ Npass7 gate7 b7 vcas vss nmos_rvt l=20n nfin=1
 Npull7 gate7 b7 vdd vdd pmos_rvt l=20n nfin=1
 
 * bit sources
-* one unit fin per 0.5 uA, the density of the reference source
-Nsource0 drain0 vbp vdd vdd pmos_rvt l=20n nfin=1
-Nsource1 drain1 vbp vdd vdd pmos_rvt l=20n nfin=2
-Nsource2 drain2 vbp vdd vdd pmos_rvt l=20n nfin=4
-Nsource3 drain3 vbp vdd vdd pmos_rvt l=20n nfin=8
-Nsource4 drain4 vbp vdd vdd pmos_rvt l=20n nfin=16
-Nsource5 drain5 vbp vdd vdd pmos_rvt l=20n nfin=32
-Nsource6 drain6 vbp vdd vdd pmos_rvt l=20n nfin=64
-Nsource7 drain7 vbp vdd vdd pmos_rvt l=20n nfin=128
+* Every fin carries 0.5 uA, the density of the reference source, and a bit is built from
+* separate units because each instance draws its own threshold offset. In weak inversion one
+* 12 mV draw moves a unit by about 31 %, so a bit of M units is off by 31 %/sqrt(M) of itself.
+* Two-fin units up to bit 6 keep each major carry's step within a few LSB over the codes
+* that calibration uses. Bit 7 only serves offsets beyond 150 mV and takes 16-fin units.
+Nsource0u0 drain0 vbp vdd vdd pmos_rvt l=20n nfin=1 ; the LSB, one fin
+Nsource1u0 drain1 vbp vdd vdd pmos_rvt l=20n nfin=2 ; one 2-fin unit
+Nsource2u0 drain2 vbp vdd vdd pmos_rvt l=20n nfin=2 ; 2 units of 2 fins
+Nsource2u1 drain2 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource3u0 drain3 vbp vdd vdd pmos_rvt l=20n nfin=2 ; 4 units of 2 fins
+Nsource3u1 drain3 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource3u2 drain3 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource3u3 drain3 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u0 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2 ; 8 units of 2 fins
+Nsource4u1 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u2 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u3 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u4 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u5 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u6 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource4u7 drain4 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u0 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2 ; 16 units of 2 fins
+Nsource5u1 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u2 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u3 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u4 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u5 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u6 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u7 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u8 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u9 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u10 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u11 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u12 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u13 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u14 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource5u15 drain5 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u0 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2 ; 32 units of 2 fins
+Nsource6u1 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u2 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u3 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u4 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u5 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u6 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u7 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u8 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u9 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u10 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u11 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u12 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u13 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u14 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u15 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u16 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u17 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u18 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u19 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u20 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u21 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u22 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u23 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u24 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u25 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u26 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u27 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u28 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u29 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u30 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource6u31 drain6 vbp vdd vdd pmos_rvt l=20n nfin=2
+Nsource7u0 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16 ; 8 units of 16 fins
+Nsource7u1 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u2 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u3 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u4 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u5 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u6 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
+Nsource7u7 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
 
 * bit cascodes
 * 1 uA a fin as in the reference cascode, so each source sits at the reference's drain voltage.
 * Bit 0 can't go below one fin and runs at half density, which moves it by a few % of an LSB.
-Ncasc0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
-Ncasc1 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
-Ncasc2 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
-Ncasc3 common gate3 drain3 vdd pmos_rvt l=20n nfin=4
-Ncasc4 common gate4 drain4 vdd pmos_rvt l=20n nfin=8
-Ncasc5 common gate5 drain5 vdd pmos_rvt l=20n nfin=16
-Ncasc6 common gate6 drain6 vdd pmos_rvt l=20n nfin=32
-Ncasc7 common gate7 drain7 vdd pmos_rvt l=20n nfin=64
+* A cascode's own draw moves its source's drain voltage by as much, and the bit by a few %, so
+* the upper bits' cascodes are parallel pieces whose draws average on the shared drain.
+Ncasc0u0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
+Ncasc1u0 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
+Ncasc2u0 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
+Ncasc3u0 common gate3 drain3 vdd pmos_rvt l=20n nfin=4
+Ncasc4u0 common gate4 drain4 vdd pmos_rvt l=20n nfin=8
+Ncasc5u0 common gate5 drain5 vdd pmos_rvt l=20n nfin=8 ; 2 pieces of 8 fins
+Ncasc5u1 common gate5 drain5 vdd pmos_rvt l=20n nfin=8
+Ncasc6u0 common gate6 drain6 vdd pmos_rvt l=20n nfin=8 ; 4 pieces of 8 fins
+Ncasc6u1 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
+Ncasc6u2 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
+Ncasc6u3 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
+Ncasc7u0 common gate7 drain7 vdd pmos_rvt l=20n nfin=16 ; 4 pieces of 16 fins
+Ncasc7u1 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
+Ncasc7u2 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
+Ncasc7u3 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
 
 * sign switches
 * minimum inverter, the sign is static

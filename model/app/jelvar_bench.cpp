@@ -23,6 +23,7 @@
 #include "jelvar/prbs.hpp"
 #include "jelvar/pwl.hpp"
 #include "jelvar/ripple.hpp"
+#include "jelvar/units.hpp"
 #include "jelvar/wave.hpp"
 #include "logic_link.hpp"
 
@@ -1049,7 +1050,8 @@ int main(int argc, char** argv)
         const std::string mode = argc == 2 ? argv[1] : "";
         if (mode != "model" && mode != "lane" && mode != "ripple")
             throw std::runtime_error("usage: jelvar_bench model|lane|ripple");
-        const Corner corner = corner_from_env();
+        // no mismatch here, so rx_idac's parallel units are folded to save CPU
+        const Corner corner = with_merged_units(corner_from_env());
         const auto pattern = prbs7_pam4();
         if (mode == "ripple") {
             run_ripple(corner, pattern);

@@ -19,6 +19,7 @@
 #include "jelvar/linksim.hpp"
 #include "jelvar/mismatch.hpp"
 #include "jelvar/offset.hpp"
+#include "jelvar/units.hpp"
 #include "jelvar/wave.hpp"
 #include "logic_link.hpp"
 
@@ -66,6 +67,9 @@ constexpr int residual_tests = 5;
 constexpr double residual_range_mv = 8.0;
 constexpr double wide_range_mv = 40.0;
 constexpr double hysteresis_range_mv = 10.0;
+
+// Without mismatch the folded and the unit netlists differ only by ngspice's relative tolerance.
+constexpr double merged_tolerance_pct = 0.1;
 
 const std::vector<InstanceCopy> instance_copies{
     {"xidac", "rx_idac", "rx_idac_0"},       {"xclk", "rx_clkbuf", "rx_clkbuf_0"},
@@ -236,11 +240,27 @@ std::string setting_alters(const Setting& setting, double vdd, double common_mod
     return out.str();
 }
 
-// One operating point for each setting, every slicer tracking
+// The source units of every DAC bit in the draw's netlist, e.g. xidac.xdac0.nsource6u3
+std::vector<std::string> bit_sources(const Draw& draw)
+{
+    static const std::regex unit("^xidac\\.xdac[0-5]\\.nsource[0-7](u[0-9]+)?$");
+    std::vector<std::string> out;
+    for (const auto& device : draw.mismatch.draws)
+        if (std::regex_match(device.device, unit))
+            out.push_back(device.device);
+    if (out.size() < 48)
+        throw std::runtime_error(draw.name + ": only " + std::to_string(out.size()) +
+                                 " DAC bit sources in the netlist");
+    return out;
+}
+
+// One operating point for each setting, every slicer tracking. A bit's current is the sum of
+// its source units.
 std::vector<Point> operating_points(const Corner& corner, const Draw& draw, double common_mode,
                                     const std::vector<Setting>& settings, const std::string& name)
 {
     static const std::array<const char*, 4> devices{"ndiodep", "ndioden", "noffsetp", "noffsetn"};
+    const auto sources = bit_sources(draw);
     // the values go to a file of their own, because ngspice's notes interleave with them in the log
     const std::string values = path(corner, name + ".txt");
     std::ostringstream analyses;
@@ -252,11 +272,10 @@ std::vector<Point> operating_points(const Corner& corner, const Draw& draw, doub
             analyses << "print";
             for (const char* device : devices)
                 analyses << " @n.xsl" << k << "." << device << "[ids]";
-            analyses << " v(xsl" << k << ".masterp)-v(xsl" << k << ".mastern) >> " << values << "\nprint";
-            for (int j = 0; j < 8; ++j)
-                analyses << " @n.xidac.xdac" << k << ".nsource" << j << "[ids]";
-            analyses << " >> " << values << "\n";
+            analyses << " v(xsl" << k << ".masterp)-v(xsl" << k << ".mastern) >> " << values << "\n";
         }
+        for (const auto& source : sources)
+            analyses << "print @n." << source << "[ids] >> " << values << "\n";
     }
     auto fields = draw_fields(corner, draw);
     fields["CODES"] = code_sources(0, {});
@@ -271,7 +290,7 @@ std::vector<Point> operating_points(const Corner& corner, const Draw& draw, doub
     static const std::regex marker("^operating point ([0-9]+)$");
     static const std::regex current("^@n\\.xsl([0-5])\\.(ndiodep|ndioden|noffsetp|noffsetn)\\[ids\\] = (\\S+)$");
     static const std::regex master("^v\\(xsl([0-5])\\.masterp\\)-v\\(xsl[0-5]\\.mastern\\) = (\\S+)$");
-    static const std::regex source("^@n\\.xidac\\.xdac([0-5])\\.nsource([0-7])\\[ids\\] = (\\S+)$");
+    static const std::regex source("^@n\\.xidac\\.xdac([0-5])\\.nsource([0-7])(u[0-9]+)?\\[ids\\] = (\\S+)$");
     std::vector<Point> out(settings.size());
     std::vector<int> seen(settings.size(), 0);
     long at = -1;
@@ -306,14 +325,16 @@ std::vector<Point> operating_points(const Corner& corner, const Draw& draw, doub
             out[std::size_t(at)][std::stoi(match[1])].master_v = volts;
         } else if (std::regex_match(line, match, source)) {
             // PMOS, so the drain current comes out negative
-            const double amps = -read(match[3]);
-            out[std::size_t(at)][std::stoi(match[1])].bit_a[std::stoi(match[2])] = amps;
+            const double amps = -read(match[4]);
+            out[std::size_t(at)][std::stoi(match[1])].bit_a[std::stoi(match[2])] += amps;
         }
     }
+    const int expected = int(6 * 5 + sources.size());
     for (std::size_t i = 0; i < settings.size(); ++i)
-        if (seen[i] != 78)
+        if (seen[i] != expected)
             throw std::runtime_error(name + ": operating point " + std::to_string(i) + " gave " +
-                                     std::to_string(seen[i]) + " of 78 values; see " + values);
+                                     std::to_string(seen[i]) + " of " + std::to_string(expected) +
+                                     " values; see " + values);
     return out;
 }
 
@@ -765,6 +786,35 @@ Nominal run_nominal(const Corner& corner, const Netlist& library, double common_
     return nominal;
 }
 
+// Without mismatch the folded netlist of the mismatch-free runs must give every bit the current
+// of its separate units. Codes 127 and -128 turn every bit on once.
+double check_merged_units(const Corner& corner, const Netlist& library, const Corner& merged_corner,
+                          const Netlist& merged_library, double common_mode)
+{
+    std::vector<Setting> settings(2);
+    settings[0].codes.fill(127);
+    settings[1].codes.fill(-128);
+    const auto units = operating_points(corner, write_draw(corner, library, "units", 0, MismatchMode::off),
+                                        common_mode, settings, "units_dc");
+    const auto merged =
+        operating_points(merged_corner, write_draw(merged_corner, merged_library, "merged", 0, MismatchMode::off),
+                         common_mode, settings, "merged_dc");
+    double worst = 0.0;
+    for (std::size_t i = 0; i < settings.size(); ++i)
+        for (std::size_t k = 0; k < 6; ++k)
+            for (std::size_t j = i ? 7 : 0; j < (i ? 8 : 7); ++j) {
+                const double a = units[i][k].bit_a[j], b = merged[i][k].bit_a[j];
+                if (!(a > 0.0 && b > 0.0))
+                    throw std::runtime_error("units: bit " + std::to_string(j) + " of DAC " + std::to_string(k) +
+                                             " carries no current");
+                worst = std::max(worst, 100.0 * std::abs(b / a - 1.0));
+            }
+    std::cerr << "units: the folded bits' currents differ from their units' by at most " << worst << " %\n";
+    if (worst > merged_tolerance_pct)
+        throw std::runtime_error("units: the folded netlist moves a bit's current by " + number(worst) + " %");
+    return worst;
+}
+
 // One seed
 
 struct SeedResult {
@@ -915,10 +965,15 @@ int main()
         const Netlist library = Netlist::parse(read_file(corner.netlist), corner.netlist);
         check_delvtrand(corner);
 
-        const Front front = characterise_front(corner);
-        const LatchTable latch = characterise_latch(corner, front);
+        // The runs without mismatch take the DAC units folded, the seeds take them apart.
+        const Corner merged_corner = with_merged_units(corner);
+        const Netlist merged_library = Netlist::parse(read_file(merged_corner.netlist), merged_corner.netlist);
+        const Front front = characterise_front(merged_corner);
+        const LatchTable latch = characterise_latch(merged_corner, front);
         const FrequencyResponse response = reference_chain();
-        const Nominal nominal = run_nominal(corner, library, front.common_mode);
+        const double merge_error =
+            check_merged_units(corner, library, merged_corner, merged_library, front.common_mode);
+        const Nominal nominal = run_nominal(merged_corner, merged_library, front.common_mode);
 
         std::vector<double> raw;
         double offset_max = 0.0, model_diff = 0.0, hysteresis = 0.0, inl = 0.0, superposition = 0.0;
@@ -976,6 +1031,7 @@ int main()
                   << figure("nominal_offset_a_mv", nominal.offset_mv[0]) << "\n"
                   << figure("nominal_offset_b_mv", nominal.offset_mv[1]) << "\n"
                   << figure("dac_inl_lsb", inl) << "\n"
+                  << figure("units_merge_error_pct", merge_error) << "\n"
                   << figure("dac_superposition_pct", superposition) << "\n"
                   << figure("model_residual_diff_mv", model_diff) << "\n"
                   << figure("hysteresis_max_mv", hysteresis) << "\n"
