@@ -254,6 +254,16 @@ std::vector<std::string> bit_sources(const Draw& draw)
     return out;
 }
 
+// xidac.xdac0.nsource6 of xidac.xdac0.nsource6u3
+std::string bit_of(const std::string& source)
+{
+    static const std::regex unit("^(.*\\.nsource[0-7])(u[0-9]+)?$");
+    std::smatch match;
+    if (!std::regex_match(source, match, unit))
+        throw std::runtime_error(source + " is no DAC bit source");
+    return match[1];
+}
+
 // One operating point for each setting, every slicer tracking. A bit's current is the sum of
 // its source units.
 std::vector<Point> operating_points(const Corner& corner, const Draw& draw, double common_mode,
@@ -274,8 +284,14 @@ std::vector<Point> operating_points(const Corner& corner, const Draw& draw, doub
                 analyses << " @n.xsl" << k << "." << device << "[ids]";
             analyses << " v(xsl" << k << ".masterp)-v(xsl" << k << ".mastern) >> " << values << "\n";
         }
-        for (const auto& source : sources)
-            analyses << "print @n." << source << "[ids] >> " << values << "\n";
+        // one print a DAC bit, which ngspice writes one value a line
+        for (std::size_t first = 0; first < sources.size();) {
+            const std::string bit = bit_of(sources[first]);
+            analyses << "print";
+            for (; first < sources.size() && bit_of(sources[first]) == bit; ++first)
+                analyses << " @n." << sources[first] << "[ids]";
+            analyses << " >> " << values << "\n";
+        }
     }
     auto fields = draw_fields(corner, draw);
     fields["CODES"] = code_sources(0, {});
