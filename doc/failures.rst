@@ -165,6 +165,18 @@ Large trip-point steps about code 0
    with a replica of the common node on the unselected pin brought the steps to 1.1 mV and
    1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot.
 
+Bits of one transistor under mismatch
+   Each bit was one PMOS of 2^j fins. A threshold draw is taken once per instance, and at 0.5 uA a
+   fin the sources run at a gm/ID of about 26/V, so a 12 mV draw moved a whole bit by about 31 %
+   (bit 6 by some 20 LSB). In the offset bench the DAC's INL reached 51 LSB at ss_cold, a
+   slicer's code-to-trip curve had gaps wider than 20 mV near the code it needed, and the
+   residual after calibration was 14.3 mV at ss_cold and 15.9 mV at ss_hot against 10 mV. Fix:
+   bits 2 to 6 built from separate two-fin units, bit 7 from eight 16-fin units and the
+   cascodes of bits 5 to 7 split into parallel pieces, which brought the INL under mismatch to
+   16.5 LSB and the residual to 8.15 mV at ss_cold and 6.06 mV at ss_hot. The mismatch-free
+   benches fold the units back into one instance per bit, so only the offset bench and idac_dc
+   pay for them.
+
 rx_clkbuf
 ---------
 

@@ -363,9 +363,9 @@ its value for NMOS and PMOS alike. At the start of every run the bench checks th
 deck at the corner (``bench/offset_delvtrand.sp``): 12 mV must move ``@n[vth]`` of an 8-fin
 nmos_lvt and of an 8-fin pmos_rvt by 12 mV, within 5 %. The bench writes a copy of each cell for each instance, and of
 every subcircuit below it, from the corner's netlist (``rx_slicer_0`` to ``rx_slicer_5``,
-``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 737 transistors in
-all. Each draw is standard normal from the seed and the transistor's own instance path in the
-deck, so a transistor added or taken away elsewhere leaves the other draws
+``rx_idac_0``, ``rx_clkbuf_0``, then ``rx_slicer_0_xmaster`` and so on), 1163 transistors in
+all, with the DAC bits' units apart. Each draw is standard normal from the seed and the
+transistor's own instance path in the deck, so a transistor added or taken away elsewhere leaves the other draws
 as they were. The draws are scaled so that their sample sigma over those transistors is 12.0 mV,
 one part in 1e12 over, so that rounding never leaves it below. The rx_cml2cmos loads have no
 mismatch.
@@ -392,13 +392,19 @@ code moves the trip point by far more than its current alone (3.0 mV either way 
 sides, which is why the sides are kept apart. This run also gives the time of each bank's clock edges for the approximations
 below.
 
+The runs without mismatch take rx_idac with the units of each DAC bit folded into one
+transistor of their summed fins, as the model bench does, which is the same circuit without
+mismatch at less CPU. Every run checks that at the start: without mismatch, codes 127 and
+-128 on the folded and on the unit netlist must give every bit of every DAC the same current
+within 0.1 %, ngspice's relative tolerance, or the bench fails (``units_merge_error_pct``).
+
 Each seed
 ~~~~~~~~~
 
 1. Operating points with all six DACs at code 0, then at 6, 20, 60, 127 and 128 on either
    side. At 127 and 128 every bit source carries its current into the DAC once, so the eight
-   bit currents of each side are read from the sources themselves. The other codes give each
-   slicer's offset mirror, from the DAC's current to the offset-current difference. A code's
+   bit currents of each side are read from the sources themselves, each the sum of its
+   bit's units. The other codes give each slicer's offset mirror, from the DAC's current to the offset-current difference. A code's
    trip point is then its bits' current, through that slicer's mirror and the curve of the
    mismatch-free run. ``dac_inl_lsb`` is the worst end-point INL of the bit currents, over
    the DACs and sides of the seed.
@@ -445,6 +451,8 @@ model_residual_diff_mv     largest difference between the model's residual and t
                            transistors' residual after a 0
 hysteresis_max_mv          largest difference between the residuals after a 0 and after a 1
 dac_inl_lsb                worst end-point INL of the DAC bit currents over the seeds
+units_merge_error_pct      largest difference between a bit's current with its units
+                           folded and apart, without mismatch
 seedN_...                  each seed's figures, with each slicer's raw trip point, code,
                            model residual and both transistor residuals
 cpu_s                      CPU of the bench and every ngspice run it made
@@ -458,29 +466,48 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit 09e3e31 with ``signoff sim signoff/jelvar.toml offset --corner
-CORNER``, on the schematic, with each draw taken from the seed and the device's own path:
+Both corners ran on commit 5eb9668 with ``signoff sim -j 1 signoff/jelvar.toml offset
+--corner CORNER``, on the schematic, with each draw taken from the seed and the device's own
+path. Commit 8918971, with the same DAC, gave the same figures in 648 CPU s at ss_hot and 734
+at ss_cold. The column before the DAC's units is the same command at ss_cold on commit
+3925c7b, where each bit was one transistor. Every run shared the machine with other
+simulations, at a load of six to eight on its eight cores:
 
-===========================  ==========  ==========
-Figure                       ss_hot      ss_cold
-===========================  ==========  ==========
-offset_max_mv                15.87       14.31
-vth_sigma_mv                 12          12
-raw_sigma_mv                 33.0        29.0
-slicers_measured             29          29
-model_residual_diff_mv       4.20        4.48
-hysteresis_max_mv            4.74        4.76
-dac_inl_lsb                  38.9        50.7
-cpu_s                        340         400
-===========================  ==========  ==========
+===========================  ==========  ==========  ===============
+Figure                       ss_hot      ss_cold     ss_cold before
+===========================  ==========  ==========  ===============
+offset_max_mv                6.06        8.15        14.31
+vth_sigma_mv                 12          12          12
+raw_sigma_mv                 33.6        29.4        29.0
+slicers_measured             29          29          29
+model_residual_diff_mv       5.04        6.37        4.48
+hysteresis_max_mv            4.74        5.40        4.76
+dac_inl_lsb                  11.7        16.5        50.7
+units_merge_error_pct        0.0063      0.0056
+cpu_s                        676         734         511
+===========================  ==========  ==========  ===============
 
-The largest residual at both corners is that of seed 1, slicer 1 (raw -36.9 mV at ss_hot and
--33.2 mV at ss_cold), whose calibration on the model itself ended at code 31 with 11.6 mV and
-10.2 mV left. Each DAC bit is one transistor of 2^j fins at 0.5 uA a fin, deep in weak inversion,
-so one 12 mV draw moves a whole bit's current by tens of percent, and the curve of that slicer's
-DAC has gaps wider than the limit. Slicer 0 of seed 4 trips nowhere within +-160 mV at code 0 at
-both corners. The raw sigma is above the plan's 25 mV budget at both corners. offset_cal and
-offset_slicers stand open in signoff/pending.
+The largest residual at both corners is that of seed 3, slicer 1 (raw 50.6 mV at ss_hot and
+43.1 mV at ss_cold), after a 1: -6.06 mV at ss_hot and -8.15 mV at ss_cold, where the model
+put it at 1.16 mV and 0.40 mV. Its error is the model's, not the DAC's. The largest
+residual of the model itself is now 3.1 mV, on a slicer that stays at code 0. Before the
+units the worst was seed 1, slicer 1, whose calibration on the model ended at code 31 with
+10.2 mV left at ss_cold, because one 12 mV draw moved a whole bit by tens of percent and
+left gaps in the slicer's curve wider than the limit (rx_idac, section Offset DACs). That
+slicer now ends 3.5 mV from zero after a 0. The end-point INL under mismatch is dominated by
+bit 7, whose eight units leave it about 14 LSB sigma. Slicer 0 of seed 4 still trips nowhere
+within +-160 mV at code 0 at both corners, and the raw sigma is above the plan's 25 mV budget
+at both corners. offset_slicers stands open in signoff/pending.
+
+We also ran four-fin units for bits 2 to 6 at ss_cold (41 sources a DAC instead of 72, on a
+copy of commit 8918971). It took 627 CPU s, but offset_max_mv came to 9.68 mV, with the model's
+own calibration of seed 1, slicer 5 ending 8.6 mV from zero at code -31, next to the carry
+into bit 5, so the two-fin units were kept.
+
+The units cost CPU in every seed's decks, which simulate 1163 transistors instead of 737. At
+ss_cold each seed's operating-point deck takes 12 to 22 s instead of 7 to 8 s, and each
+transient about 1.55 times as long. The runs without mismatch are unchanged, because they fold
+the units.
 
 The draws used to follow the netlist's order. On those draws (commit 69ac9bb) offset_max_mv was
 8.38 mV at ss_hot and 9.81 mV at ss_cold, and slicers 3 and 5 of seed 1 tripped nowhere at
@@ -490,15 +517,16 @@ transistor to every slave, and with the draws in netlist order that changed ever
 run with the keeper carrying no current gave 11.98 mV at ss_cold. The keeper was taken out again
 (see the failure notes), and the draws now depend on the device's path alone.
 
-On commit 09e3e31 the model's residual missed the transistors' by up to 4.5 mV at ss_cold and
-4.2 mV at ss_hot (5.3 mV and 7.9 mV on the draws of commit 69ac9bb). The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
+On commit 5eb9668 the model's residual missed the transistors' by up to 6.4 mV at ss_cold and
+5.0 mV at ss_hot (4.5 mV and 4.2 mV on commit 09e3e31, with one transistor a bit, and 5.3 mV
+and 7.9 mV on the draws of commit 69ac9bb). The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
 curve. In slicer 2 of seed 1 at ss_cold, code 14 moved the trip point from -23.1 mV to -5.2 mV
 where the model put it at -0.9 mV, so this slicer's trip point moves about a fifth less per uA
 of offset current than a matched one. We have not found the cause. One candidate is that the
 offset pins take a kick at every clock edge and settle at a rate set by their own mirror's
-current, which the operating points cannot see. The DAC bit currents themselves are far from
-binary under this mismatch (bit 7 of that slicer's DAC gave 13.8 uA for 64), so a code step
-can be several mV and a calibrated residual up to half of it.
+current, which the operating points cannot see. With one transistor a bit, the DAC bit currents
+were far from binary under this mismatch (bit 7 of that slicer's DAC gave 13.8 uA for 64), so a
+code step could be several mV and a calibrated residual up to half of it.
 
 Checks of the mismatch itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -13,9 +13,28 @@ Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibs
 Offset DACs
 -----------
 
-Each DAC is binary weighted from unit fins. Bit j is a source of 2^j fins that is always on, under its own cascode of 2^(j-1) fins (one fin for bits 0 and 1). A bit is switched off by taking its cascode gate from vcas to vdd, so the source itself never changes state and its drain is never left floating. The cascodes of all eight bits meet at one node, and two PMOS switches (slvt, 64 fins) steer that node to ioffp when the sign is 0 or to ioffn when it is 1. The other pin then carries only leakage, at most 6 nA at ss_hot.
+Each DAC is binary weighted. Bit j carries 2^j fins of source that is always on, under its own cascode of 2^(j-1) fins (one fin for bits 0 and 1). A bit is switched off by taking its cascode gate from vcas to vdd, so the source itself never changes state and its drain is never left floating. The cascodes of all eight bits meet at one node, and two PMOS switches (slvt, 64 fins) steer that node to ioffp when the sign is 0 or to ioffn when it is 1. The other pin then carries only leakage, at most 6 nA at ss_hot.
 
-Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB. Note that the upper bits are built from unit fins but are binary weighted, not thermometer coded. With per-device mismatch the major carries (127 to 128 in particular) are therefore not guaranteed monotonic, and the offset bench must measure each bit's current on transistors before the model calibrates (R3). We chose binary weighting because every instance is evaluated at every time step of the lane. A thermometer upper segment with its decoder would have added well over 100 instances per DAC, while the whole block now has 259.
+Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB.
+
+Mismatch sets how the sources are cut up. The specification's threshold offset of 12 mV sigma applies to each transistor whatever its fin count, and at 0.5 uA a fin the sources sit in weak inversion with a gm/ID of about 26/V. One draw therefore moves a transistor's current by about 31 %, and a bit made of M separate transistors is off by about 31 %/sqrt(M) of itself. The bits are built as follows:
+
+=====  ====================  ======================  ==============================
+Bit    Source                Cascode                 Bit error under mismatch (LSB)
+=====  ====================  ======================  ==============================
+0      one 1-fin device      one 1-fin device        0.3
+1      one 2-fin device      one 1-fin device        0.6
+2..4   2^(j-1) 2-fin units   one 2^(j-1)-fin device  0.9, 1.2, 1.8
+5      16 2-fin units        2 pieces of 8 fins      2.5
+6      32 2-fin units        4 pieces of 8 fins      3.5
+7      8 units of 16 fins    4 pieces of 16 fins     14
+=====  ====================  ======================  ==============================
+
+The last column is the estimate from the 31 % alone. A cascode's own draw moves its source's drain voltage by as much and the bit by a few %, so the cascodes of bits 5 to 7 are parallel pieces whose draws average on the shared drain. The error of a major carry is the bit's own error against the sum of those below it, so the worst step near code 64 is about 0.31 x sqrt(2 x 127), or 5 LSB sigma. A slicer whose calibration ends next to such a step is left up to half the step from zero. Bit 7 only serves offsets beyond about 150 mV, five sigma of the raw spread, so it takes coarser units. One-fin units all through would take the carry near code 64 to 3.5 LSB sigma for 63 more transistors a DAC, and one transistor a bit, as the DAC was first built, gave 20 LSB sigma on bit 6. The bits stay binary weighted rather than thermometer coded, because a decoder would add well over 100 instances a DAC to every transient, so with mismatch the major carries are not guaranteed monotonic.
+
+In the offset bench the DAC's end-point INL under mismatch came to 16.5 LSB at ss_cold and 11.7 LSB at ss_hot, against 50.7 LSB and 38.9 LSB with one transistor a bit, and the largest residual after calibration to 8.15 mV and 6.06 mV (schematic, Measurement and decoding, section Slicer offset after calibration). Bit 7 dominates that INL. Over the codes that calibration used, up to 80, the model's own residual was at most 3.1 mV.
+
+The offset bench measures every bit's current on transistors before the model calibrates (R3), as the sum of its units. The units of one bit share all four terminals, so without mismatch they are one transistor of the summed fins. The model, lane and ripple benches fold them that way before they simulate, which leaves those benches' instance count at 259 for the block, as before the units. The offset bench keeps the units apart in every deck that draws mismatch and checks on each run that the folded netlist gives every bit the current of its units (Measurement and decoding, section Slicer offset after calibration). Unfolded, the block has 685 instances.
 
 Headroom sets the compliance. At ss the supply is 0.665 V, so an output at 0.45 V leaves 0.215 V for the source, the cascode and the sign switch. At 105 C a weak-inversion device wants about 4 kT/q (0.13 V) to saturate, so the cascode runs near its knee at the top of the range. Between 0.30 V and 0.45 V a bias output moves by 1.0 % at tt and 2.2 % at ss_hot (schematic, idac_dc below). A DAC output moves a little more, because the sign switch adds 20 mV to 50 mV at full scale.
 
@@ -43,16 +62,16 @@ Results
 
 The DC testbench drives iref from a 50 uA/rspread source with a 1 Meg shunt and drives the codes from sources through 1 kohm. Every offset output is loaded by an NMOS diode like the slicer's (lvt, 8 fins), and the bias outputs are held at 0.30 V and then 0.45 V by sources to read their compliance. DNL and INL are taken at the codes on either side of each major carry, where a binary array has its largest steps. The LSB error is against a hundredth of the measured iref.
 
-Schematic, ``signoff sim signoff/jelvar.toml idac_dc`` at each corner:
+Schematic, ``signoff sim signoff/jelvar.toml idac_dc --corner CORNER`` on commit 8918971, with the bits' units apart. Every figure but the CPU is the same as with one transistor a bit, to the digits shown, as it must be without mismatch:
 
-=======  ========  =============  =======  =========  =========  =================  =================  ===========
-Corner   LSB (uA)  LSB error (%)  FS (uA)  DNL (LSB)  INL (LSB)  Bias, 0.30 V (uA)  Bias, 0.45 V (uA)  Supply (mA)
-=======  ========  =============  =======  =========  =========  =================  =================  ===========
-tt       0.497     1.1            126.8    0.04       1.05       50.35              49.84              1.52
-ss_hot   0.420     4.0            107.0    0.02       4.94       43.96              43.00              1.31
-ss_cold  0.423     3.3            107.8    0.03       1.70       43.05              42.59              1.30
-ff_cold  0.590     0.2            150.5    0.04       0.75       59.63              59.04              1.80
-=======  ========  =============  =======  =========  =========  =================  =================  ===========
+=======  ========  =============  =======  =========  =========  =================  =================  ===========  =======
+Corner   LSB (uA)  LSB error (%)  FS (uA)  DNL (LSB)  INL (LSB)  Bias, 0.30 V (uA)  Bias, 0.45 V (uA)  Supply (mA)  CPU (s)
+=======  ========  =============  =======  =========  =========  =================  =================  ===========  =======
+tt       0.497     1.1            126.8    0.04       1.05       50.35              49.84              1.52         11.4
+ss_hot   0.420     4.0            107.0    0.02       4.94       43.96              43.00              1.31         12.0
+ss_cold  0.423     3.3            107.8    0.03       1.70       43.05              42.59              1.30         28.0
+ff_cold  0.590     0.2            150.5    0.04       0.75       59.63              59.04              1.80         14.7
+=======  ========  =============  =======  =========  =========  =================  =================  ===========  =======
 
 Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst of the fourteen bias outputs is within 2.6 % of iref. The supply current is taken with all six DACs at full scale and includes the six slicer bias outputs (0.3 mA at tt).
 
@@ -86,4 +105,4 @@ We tried a standing current of four series unit fins (0.12 uA to 0.19 uA) into e
 Simulation cost
 ---------------
 
-idac_dc takes about 12 s a corner. The 259 instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, which is why the block was kept small.
+idac_dc simulates the units apart, since a deck bench takes the cell list as it is, and costs 11 s to 28 s of CPU a run (table above) against 7.0 s for the same command at ss_cold on commit 3925c7b, with one transistor a bit. The crossed cases that run with ss_cold took 24 s and 13 s against 7.8 s and 6.8 s. The instances of rx_idac are static in a transient, but ngspice still evaluates every one at each time step. A scratch transient of 200 static ASAP7 instances cost about 7 CPU s per simulated ns on this machine, and a scratch copy of an offset bench transient at ss_cold with 908 static instances added took 0.0165 CPU s more per instance and simulated ns. That is why the mismatch-free benches fold the units and why the upper bits take two-fin rather than one-fin units.
