@@ -468,8 +468,9 @@ Results
 
 Both corners ran on commit 5eb9668 with ``signoff sim -j 1 signoff/jelvar.toml offset
 --corner CORNER``, on the schematic, with each draw taken from the seed and the device's own
-path. Commit 8918971, with the same DAC, gave the same figures in 648 CPU s at ss_hot and 734
-at ss_cold. The column before the DAC's units is the same command at ss_cold on commit
+path. The same DAC gave the same figures in 648 CPU s at ss_hot on commit 8918971 and in 734
+at ss_cold on its working copy, which differed only in comments and in the folding check's
+tolerance. The column before the DAC's units is the same command at ss_cold on commit
 3925c7b, where each bit was one transistor. Every run shared the machine with other
 simulations, at a load of six to eight on its eight cores:
 
