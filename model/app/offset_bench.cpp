@@ -251,6 +251,15 @@ std::vector<std::string> bit_sources(const Draw& draw)
     if (out.size() < 48)
         throw std::runtime_error(draw.name + ": only " + std::to_string(out.size()) +
                                  " DAC bit sources in the netlist");
+
+    // A seed deck written from the folded netlist would give each bit one draw, not one a unit.
+    std::map<std::string, int> units;
+    for (const auto& source : out)
+        ++units[source.substr(0, source.find(".nsource"))];
+    for (const auto& [dac, count] : units)
+        if (count <= 8)
+            throw std::runtime_error(draw.name + ": " + dac + " has " + std::to_string(count) +
+                                     " bit sources, so its units were folded before the draw");
     return out;
 }
 

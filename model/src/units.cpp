@@ -35,20 +35,25 @@ std::vector<std::string> words(const std::string& line)
     return out;
 }
 
-// physical lines with each continuation joined onto the line it continues
+// Physical lines with each continuation joined onto the line it continues. As in ngspice, a
+// comment or blank line between them does not end the line being continued.
 std::vector<std::string> joined_lines(const std::string& text)
 {
     std::vector<std::string> lines;
+    std::size_t continued = std::string::npos;
     std::istringstream in(text);
     std::string line;
     while (std::getline(in, line)) {
         if (!line.empty() && line.back() == '\r')
             line.pop_back();
         const std::size_t start = line.find_first_not_of(" \t");
-        if (start != std::string::npos && line[start] == '+' && !lines.empty())
-            lines.back() += " " + line.substr(start + 1);
-        else
-            lines.push_back(line);
+        if (start != std::string::npos && line[start] == '+' && continued != std::string::npos) {
+            lines[continued] += " " + line.substr(start + 1);
+            continue;
+        }
+        if (start != std::string::npos && line[start] != '*')
+            continued = lines.size();
+        lines.push_back(line);
     }
     return lines;
 }

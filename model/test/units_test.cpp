@@ -94,13 +94,26 @@ TEST(Units, RefusesADrawnThreshold)
     EXPECT_THROW(merge_parallel_units(drawn), std::runtime_error);
 }
 
-TEST(Units, FoldsTheProjectDacWithoutChangingItsFins)
+TEST(Units, ContinuesPastACommentAsNgspiceDoes)
 {
-    const std::string path = "spice/rx_idac.sp";
-    const Netlist plain = Netlist::parse(read_file(path), path);
-    const Netlist merged = Netlist::parse(merge_parallel_units(read_file(path)).text, path);
+    const std::string text = ".subckt a d g vdd\nNa d g vdd vdd pmos_rvt l=20n\n* four fins\n\n+ nfin=4\n"
+                             "Nb d g vdd vdd pmos_rvt l=20n nfin=2\n.ends a\n";
+    const MergedNetlist merged = merge_parallel_units(text);
+    EXPECT_EQ(merged.folded, 1);
+    EXPECT_EQ(line_of(parsed(merged.text), "a", "Na"), "Na d g vdd vdd pmos_rvt l=20n nfin=6");
+}
+
+TEST(Units, FoldsTheProjectCellsWithoutChangingTheirFins)
+{
+    std::string text;
+    for (const char* cell : {"rx_term", "rx_ctle", "rx_idac", "rx_slicer", "rx_cml2cmos", "rx_demux", "rx_clkbuf"})
+        text += read_file(std::string("spice/") + cell + ".sp") + "\n";
+    const Netlist plain = Netlist::parse(text, "cells");
+    const Netlist merged = Netlist::parse(merge_parallel_units(text).text, "cells");
+    // fins a terminal set, with a fin count given by a parameter expression kept as written
     const auto fins = [](const Netlist& netlist, const std::string& cell) {
         std::map<std::string, long> total;
+        std::map<std::string, int> expressions;
         for (const auto& line : netlist.subckts.at(cell).lines) {
             std::istringstream in(line);
             std::vector<std::string> parts;
@@ -109,12 +122,19 @@ TEST(Units, FoldsTheProjectDacWithoutChangingItsFins)
             if (parts.size() < 6 || (parts[0][0] != 'N' && parts[0][0] != 'n'))
                 continue;
             for (const auto& word : parts)
-                if (word.rfind("nfin=", 0) == 0)
-                    total[parts[1] + " " + parts[2] + " " + parts[3] + " " + parts[5]] += std::stol(word.substr(5));
+                if (word.rfind("nfin=", 0) == 0) {
+                    const std::string terminals = parts[1] + " " + parts[2] + " " + parts[3] + " " + parts[5];
+                    if (word.size() > 5 && word[5] == '{')
+                        ++expressions[terminals + " " + word];
+                    else
+                        total[terminals] += std::stol(word.substr(5));
+                }
         }
+        for (const auto& [expression, count] : expressions)
+            total[expression] += count;
         return total;
     };
-    for (const char* cell : {"rx_idac", "rx_idac_dac", "rx_idac_bias"})
+    for (const auto& [cell, subckt] : plain.subckts)
         EXPECT_EQ(fins(plain, cell), fins(merged, cell)) << cell;
     EXPECT_LT(merged.subckts.at("rx_idac_dac").lines.size(), plain.subckts.at("rx_idac_dac").lines.size());
 }
