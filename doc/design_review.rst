@@ -523,3 +523,63 @@ by reading and arithmetic on the recorded runs, by a reviewer who had no part in
      - The read-back sigma was 11.999999999999996 mV and met 12 only by the figure's rounding.
      - The scale carries one part in 1e12 more.
      - Unit test: the read-back sigma is at least 12 mV.
+
+Review of the DAC built from units
+----------------------------------
+
+The offset DAC rebuilt from separate units, the folding of parallel units for the benches that
+draw no mismatch, and the offset bench's reading of the units were reviewed by a reviewer who had
+no part in them, on a clean checkout of commit c27a6ee. The reviewer ran the offset bench at
+ss_cold, idac_dc at ss_cold and ff_cold, copies of idac_dc with single draws, and small decks of
+folded against unfolded units. The fold was found exact (26.6048 uA against 26.6049 uA for one
+64-fin device against 32 two-fin units, and the same AC to 1e-6), and offset_cal at ss_cold came
+out at 8.147 mV as recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - X1
+     - medium
+     - The reference source and each bias output are still one 100-fin transistor. With a 12 mV
+       draw on the reference source alone, full scale at ss_cold moves from 107.8 uA to 79.8 uA or
+       136.2 uA. With the offset bench's draws the bias outputs span 35.5 uA to 84.7 uA against
+       43.0 uA, and a slicer's trip point per code spans 0.39 mV to 1.39 mV against 0.69 mV. No
+       bench runs the thresholds or the full scale under mismatch.
+     - @X1FIX@
+     - @X1TEST@
+   * - X2
+     - low
+     - Bit 7's 16-fin units are within the calibration's reach: code 128 is about 88 mV in the
+       offset bench (63 mV at seed 2's gain), and the step from 127 to 128 spans -31.3 LSB to
+       +16.2 LSB over the 30 DACs, worked by hand. A slicer of seed 2 that needed code 128 could
+       be left about 4 mV from zero by the DAC alone. No slicer of the five seeds went past code 80.
+     - The claim in the block's notes was corrected. Smaller units for bit 7 would add 144
+       transistors to every seed deck and were not built.
+     - Open in signoff/pending (``offset_bit7``).
+   * - X3
+     - low
+     - The fold joined a continuation line onto a comment before it, where ngspice joins it to
+       the device: a 2-fin device folded with a split ``+ nfin=4`` gave 3 fins in place of 6. No
+       netlist had that pattern.
+     - A continuation joins the last line that is neither a comment nor blank.
+     - Unit tests: a continuation past a comment, and the fin totals of every cell of the project
+       equal before and after folding.
+   * - X4
+     - low
+     - The seed decks did not check that their DAC was unfolded, so a seed deck written from the
+       folded netlist would have passed with one draw a bit.
+     - A seed whose DAC has at most eight bit sources stops the bench.
+     - The offset bench's seed decks.
+   * - X5
+     - low
+     - The block's notes did not say that the units help only because the specification draws
+       12 mV per transistor whatever its size. The spread over 372 two-fin units of seed 1 at
+       ss_cold is 27.4 %, a slope of 23.1/V, a little below the 26/V the notes use.
+     - Said in the block's notes.
+     - None needed.

@@ -17,7 +17,7 @@ Each DAC is binary weighted. Bit j carries 2^j fins of source that is always on,
 
 Because every switch acts on a gate or sits outside the cascodes, the code only changes which currents reach the common node, never the drain voltage of a source. That keeps the nominal DNL under 0.05 LSB.
 
-Mismatch sets how the sources are cut up. The specification's threshold offset of 12 mV sigma applies to each transistor whatever its fin count, and at 0.5 uA a fin the sources sit in weak inversion with a gm/ID of about 26/V. One draw therefore moves a transistor's current by about 31 %, and a bit made of M separate transistors is off by about 31 %/sqrt(M) of itself. The bits are built as follows:
+Mismatch sets how the sources are cut up. The specification's threshold offset of 12 mV sigma applies to each transistor whatever its fin count, and at 0.5 uA a fin the sources sit in weak inversion with a gm/ID of about 26/V. One draw therefore moves a transistor's current by about 31 %, and a bit made of M separate transistors is off by about 31 %/sqrt(M) of itself. Over the 372 two-fin units of one seed at ss_cold the spread was 27.4 %, a slope of 23.1/V. Note that the units help only because the draw is per transistor. In silicon the same fins would match no better cut up than whole, since matching follows the gate area. The bits are built as follows:
 
 =====  ====================  ======================  ==============================
 Bit    Source                Cascode                 Bit error under mismatch (LSB)
@@ -30,7 +30,7 @@ Bit    Source                Cascode                 Bit error under mismatch (L
 7      8 units of 16 fins    4 pieces of 16 fins     14
 =====  ====================  ======================  ==============================
 
-The last column is the estimate from the 31 % alone. A cascode's own draw moves its source's drain voltage by as much and the bit by a few %, so the cascodes of bits 5 to 7 are parallel pieces whose draws average on the shared drain. The error of a major carry is the bit's own error against the sum of those below it, so the worst step near code 64 is about 0.31 x sqrt(2 x 127), or 5 LSB sigma. A slicer whose calibration ends next to such a step is left up to half the step from zero. Bit 7 only serves offsets beyond about 150 mV, five sigma of the raw spread, so it takes coarser units. One-fin units all through would take the carry near code 64 to 3.5 LSB sigma for 63 more transistors a DAC, and one transistor a bit, as the DAC was first built, gave 20 LSB sigma on bit 6. The bits stay binary weighted rather than thermometer coded, because a decoder would add well over 100 instances a DAC to every transient, so with mismatch the major carries are not guaranteed monotonic.
+The last column is the estimate from the 31 % alone. A cascode's own draw moves its source's drain voltage by as much and the bit by a few %, so the cascodes of bits 5 to 7 are parallel pieces whose draws average on the shared drain. The error of a major carry is the bit's own error against the sum of those below it, so the worst step near code 64 is about 0.31 x sqrt(2 x 127), or 5 LSB sigma. A slicer whose calibration ends next to such a step is left up to half the step from zero. Bit 7 takes coarser units to keep the seed decks small. It is not out of the calibration's reach, though: in the offset bench code 128 lies at about 88 mV (63 mV at the lowest gain of the five seeds), three sigma of the raw spread, and the step from 127 to 128 spans -31 LSB to +16 LSB over the 30 DACs (worked by hand from the bench's bit currents). A slicer that needed code 128 could be left about 4 mV from zero by the DAC alone. No slicer of the five seeds went past code 80. One-fin units all through would take the carry near code 64 to 3.5 LSB sigma for 63 more transistors a DAC, and one transistor a bit, as the DAC was first built, gave 20 LSB sigma on bit 6. The bits stay binary weighted rather than thermometer coded, because a decoder would add well over 100 instances a DAC to every transient, so with mismatch the major carries are not guaranteed monotonic.
 
 In the offset bench the DAC's end-point INL under mismatch came to 16.5 LSB at ss_cold and 11.7 LSB at ss_hot, against 50.7 LSB and 38.9 LSB with one transistor a bit, and the largest residual after calibration to 8.15 mV and 6.06 mV (schematic, Measurement and decoding, section Slicer offset after calibration). Bit 7 dominates that INL. Over the codes that calibration used, up to 80, the model's own residual was at most 3.1 mV.
 
