@@ -174,20 +174,85 @@ Cwdrain drain vss {0.15f*wire*cspread}
 + ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd vss
 
 * reference input
-* 8 lvt fins put the diode within 0.1 V of vbp, and the stacks give the mirror enough output
-* resistance for the rest.
-Nrefdiodetop iref iref refdiodemid vss nmos_lvt l=20n nfin=8
-Nrefdiodebottom refdiodemid iref vss vss nmos_lvt l=20n nfin=8
-Nrefsinktop vbp iref refsinkmid vss nmos_lvt l=20n nfin=8
-Nrefsinkbottom refsinkmid iref vss vss nmos_lvt l=20n nfin=8
+* 8 lvt fins a device put the diode within 0.1 V of vbp, and the stacks give the mirror enough
+* output resistance for the rest. Each device is four 2-fin units, so a draw of the
+* specification's 12 mV per transistor moves the gain of every DAC by half as much.
+Nrefdiodetopu0 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
+Nrefdiodetopu1 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
+Nrefdiodetopu2 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
+Nrefdiodetopu3 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
+Nrefdiodebottomu0 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
+Nrefdiodebottomu1 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
+Nrefdiodebottomu2 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
+Nrefdiodebottomu3 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
+Nrefsinktopu0 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
+Nrefsinktopu1 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
+Nrefsinktopu2 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
+Nrefsinktopu3 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
+Nrefsinkbottomu0 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
+Nrefsinkbottomu1 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
+Nrefsinkbottomu2 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
+Nrefsinkbottomu3 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
 
 * PMOS reference
 * The cascode's drain feeds the source gate, so the reference source sits at the same drain
-* voltage as every DAC bit and bias output.
-* 100 unit fins for 50 uA
-Nrefsource refdrain vbp vdd vdd pmos_rvt l=20n nfin=100
-* 50 fins, the cascode density of the DACs
-Nrefcasc vbp vcas refdrain vdd pmos_rvt l=20n nfin=50
+* voltage as every DAC bit and bias output. The source is cut into units like the bits, because
+* one draw on a single 100-fin device would move every DAC's full scale by about 27 %.
+Nrefsourceu0 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2 ; 50 units of 2 fins for 50 uA
+Nrefsourceu1 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu2 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu3 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu4 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu5 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu6 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu7 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu8 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu9 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu10 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu11 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu12 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu13 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu14 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu15 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu16 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu17 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu18 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu19 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu20 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu21 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu22 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu23 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu24 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu25 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu26 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu27 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu28 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu29 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu30 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu31 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu32 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu33 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu34 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu35 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu36 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu37 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu38 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu39 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu40 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu41 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu42 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu43 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu44 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu45 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu46 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu47 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu48 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefsourceu49 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
+Nrefcascu0 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10 ; 5 pieces, the cascode density of the DACs
+Nrefcascu1 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
+Nrefcascu2 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
+Nrefcascu3 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
+Nrefcascu4 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
 
 * cascode bias
 * An eighth of the reference through one diode fin, six times the cascodes' density, leaves
