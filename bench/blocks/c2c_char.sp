@@ -87,8 +87,9 @@ foreach wmul 1 2
     reset
   end
   * uic: the dynamic flip-flops of the demux load leave ngspice no operating point, and the
-  * outputs settle from 0 V within 100 ps, before the first edge that is timed
-  tran 1p 4n uic
+  * outputs settle from 0 V within 100 ps, before the first edge that is timed. A 2 ps maximum
+  * step moves the duty error by 0.02 ps against 1 ps (ff_cold).
+  tran 1p 4n 0 2p uic
   if $wmul = 1
     let wire0[0] = v(wire_ref)[0]
   end

@@ -20,7 +20,9 @@ Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 c
 
 .control
 set num_threads=1
-tran 1p 1.9n uic
+* A 1.5 ps maximum step moves the slowest edge by 0.12 ps against 1 ps (ss_hot, wire doubled).
+* A 2 ps step moved it by 0.24 ps, too much against its 1.4 ps margin.
+tran 1p 1.9n 0 1.5p uic
 
 * levels relative to the corner's supply
 let supply = v(vdd)[length(time)-1]

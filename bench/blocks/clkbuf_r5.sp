@@ -43,7 +43,9 @@ Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 c
 
 .control
 set num_threads=1
-tran 1p 16.7n uic
+* A 2 ps maximum step moves the phase deviation by under 0.05 ps against 1 ps at ss_cold and
+* ff_cold, for 55 % of the CPU. At 3 ps the run stops with a time step too small at ff_cold.
+tran 1p 16.7n 0 2p uic
 
 * A release holds when phb0 rises 62.5 ps after pha0 and pha1..pha3 follow pha0 by
 * 125, 250 and 375 ps, each within 2 ps.

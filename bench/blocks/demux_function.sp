@@ -60,8 +60,9 @@ foreach wmul 1 2
     alterparam wire = $&wtwice
     reset
   end
-  * uic: the dynamic flip-flops and the kit's cell leave ngspice no operating point
-  tran 1p 2.4n uic
+  * uic: the dynamic flip-flops and the kit's cell leave ngspice no operating point. At a 2 ps
+  * maximum step the outputs still land 0.05 ps from where they do at 1 ps (ss_hot).
+  tran 1p 2.4n 0 2p uic
   if $wmul = 1
     let wire0[0] = v(wire_ref)[0]
   end
