@@ -54,7 +54,7 @@ xlane padp padn ckp ckn rst_n iref boost0 boost1 boost2
 * converge. Gear integration, because with trapezoids the reference node stalls the first
 * clock edges at ff_cold. The dividers leave Newton and gmin stepping without a solution,
 * so the operating point goes straight to source stepping (a second or two, not half a minute).
-* KLU factors this matrix in half the sparse solver's time, about 9 % of the run.
+* KLU factors and solves this matrix in half the sparse solver's time, about 5 % of the run.
 .option klu rshunt=1e9 method=gear gminsteps=0 noopiter
 
 .control

@@ -313,6 +313,13 @@ Longer time step aborts
    A 5 ps maximum time step aborted both the lane and the DAC deck with a time step too small.
    Fix: the decks keep a 2 ps maximum step.
 
+Coarser steps in the block benches
+   Going from a 1 ps to a 2 ps maximum step to save CPU, clkbuf_r5 stopped with a time step too
+   small at 3 ps at ff_cold, clkbuf_levels' slowest edge moved by 0.24 ps, demux_timing's setup
+   moved by a whole bisection step (0.78 ps) and slicer_dac's trip error by 0.46 mV. Fix:
+   clkbuf_r5, c2c_char and demux_function run at 2 ps, clkbuf_levels at 1.5 ps, and
+   demux_timing and slicer_dac stay at 1 ps.
+
 Package rang after the ripple's ramp
    A plain 0.2 GHz ripple current ramped in over 1 ns rang the package resonance (about 300 MHz,
    Q about 2), and the die rail was still 9 % off its steady sinusoid at 4.5 ns, so each ripple

@@ -66,18 +66,22 @@ ss_hot     41.9      13.0       0.50       0.20      2.0       9.1         0.77
 ff_cold    25.5      8.1        0.49       0.12      0.7       2.2         1.05
 =========  ========  =========  =========  ========  ========  ==========  =======
 
-The limits are those of the plan for the switch clocks: low level at most 100 mV, high level at least vdd - 100 mV, edges within 15 ps, duty error at most 1.5 ps, and at most 4 mA. The slowest edge is the rise of cka_b and ckb_b at ss_hot. The table was taken with the slicers that draw their hold current from a bias reference (84 switch fins on ckt, 44 on ckr).
+The limits are those of the plan for the switch clocks: low level at most 100 mV, high level at least vdd - 100 mV, edges within 15 ps, duty error at most 1.5 ps, and at most 4 mA. The slowest edge is the rise of cka_b and ckb_b at ss_hot. The table was taken with the slicers that draw their hold current from a bias reference (84 switch fins on ckt, 44 on ckr), at a 1 ps maximum time step.
+
+clkbuf_levels now runs at a 1.5 ps maximum step. At ss_hot with every wire load doubled, the slowest edge went from 13.59 ps to 13.71 ps, the duty error from 0.56 ps to 0.59 ps and the largest high-level drop from 10.4 mV to 8.8 mV, and the run took 33 CPU seconds instead of 48 (``signoff sim signoff/jelvar.toml clkbuf_levels --corner ss_hot --at wire=2``, decks of commits 3925c7b and a5f9a70). A 2 ps step moved that edge by 0.24 ps, which is too much of its 1.4 ps margin.
 
 The reset test ``signoff sim signoff/jelvar.toml clkbuf_r5`` runs at ss_cold and ff_cold. One transient releases rst_n 16 times, each time 7.8125 ps later within the 125 ps clock period, with 850 ps of running and 143 ps of reset between releases. A release holds when phb0 rises 62.5 ps after pha0 and pha1, pha2 and pha3 rise 125, 250 and 375 ps after pha0, each within 2 ps.
 
 =========  ==============  ===============  ======================
 Corner     Releases held   Worst deviation  pha0 after rst_n rises
 =========  ==============  ===============  ======================
-ss_cold    16 of 16        0.50 ps          320 to 437 ps
-ff_cold    16 of 16        0.39 ps          302 to 419 ps
+ss_cold    16 of 16        0.48 ps          320 to 437 ps
+ff_cold    16 of 16        0.43 ps          302 to 419 ps
 =========  ==============  ===============  ======================
 
-With the present slicers the run gives 16 of 16 releases at both corners, a worst deviation of 0.50 ps (ss_cold) and 0.39 ps (ff_cold), and pha0 at most 437 ps and 419 ps after rst_n. phb0 followed pha0 by 62.3 ps at ss_cold and 62.4 ps at ff_cold for every release in the earlier run. The start time spans one 125 ps period, as the release point moves through it, and includes the two synchroniser flops, the ring's first step and the phase driver. The run takes 13 to 14 minutes a corner on a shared machine (cpu_s 788 at ff_cold and 849 at ss_cold), because the twelve loads are real blocks, so its time-out is 45 minutes.
+The table comes from ``signoff sim signoff/jelvar.toml clkbuf_r5 --corner CORNER`` with the deck of commit a5f9a70 (schematic). Every release holds at both corners, and phb0 follows pha0 by 62.3 ps to 62.6 ps. The start time spans one 125 ps period, as the release point moves through it, and includes the two synchroniser flops, the ring's first step and the phase driver.
+
+The run uses a 2 ps maximum time step. At 1 ps, in the sign-off run of commit e35b95a, the worst deviation was 0.50 ps at ss_cold and 0.39 ps at ff_cold, and pha0 came at most 436.9 ps and 418.8 ps after rst_n, so the coarser step moves the row's figure by 0.04 ps at most. It takes 4.5 CPU minutes at ss_cold against 7.4 at 1 ps (both on the same shared machine) and 4.7 at ff_cold. At a 3 ps step the run stops with a time step too small at ff_cold.
 
 Testbench notes
 ---------------

@@ -66,8 +66,12 @@ The transient is run at the corner's wire load and again with the wire scale
 doubled by alterparam. It starts with uic because ngspice finds no operating
 point at every corner with the demultiplexer's dynamic flip-flops in the load.
 No edge is timed in the first 100 ps, by which time the outputs have settled.
-The testbench's cpu_s, the elapsed time of the whole ngspice run, is about
-22 s a corner on a quiet machine.
+The transient runs at a 2 ps maximum time step. At ff_cold, against the 1 ps
+step of the sign-off run of commit e35b95a, the duty error went from 1.153 ps
+to 1.172 ps (1.379 ps to 1.400 ps with doubled wire), the delay by 0.01 ps and
+the input capacitance by 0.0001 fF, while cpu_s fell from 28 s to 15 s on the
+same shared machine (``signoff sim signoff/jelvar.toml c2c_char --corner
+ff_cold``, decks of commits 3925c7b and a5f9a70).
 
 Results
 -------

@@ -118,3 +118,11 @@ others per demultiplexer.
 ngspice restarts its analysis time at every reset, so cpu_s shows the last
 transient only. The whole of demux_timing takes about 90 CPU seconds a corner
 and demux_function about 60.
+
+demux_function runs at a 2 ps maximum time step and demux_timing at 1 ps. At
+ss_hot, 2 ps left the errors at 0 and moved the q delay from 31.37 ps to
+31.41 ps and the q skew from 4.16 ps to 4.20 ps, and demux_function's cpu_s fell
+from 31 s to 15 s (``signoff sim signoff/jelvar.toml demux_function --corner
+ss_hot``, decks of commits 3925c7b and a5f9a70). In demux_timing the same step
+flipped one bisection step and moved the setup time by 0.78 ps, so that bench
+keeps 1 ps.
