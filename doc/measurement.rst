@@ -205,6 +205,43 @@ of 1/32 UI from the start of the sent symbol at the transmitter, modulo one
 UI. A pure delay of the channel therefore moves the best phase by exactly
 that delay modulo the UI.
 
+Time step and solver of the lane
+--------------------------------
+
+The lane deck runs on KLU, with a 2 ps maximum time step at tt and the slow
+corners and 1 ps at ff_cold. KLU factors and solves the lane's matrix in about
+half the sparse solver's time. The tt lane deck of the sign-off run of commit
+e35b95a, run alone with each solver, took 287 and 236 CPU seconds on the same
+shared machine. Only 17 s of that is the solver's own saving (30 s against
+13 s), and the rest is the machine's load, since the device evaluations take
+85 % of the run and are the same work. Every lane figure stayed within
+0.003 mV, 0.00001 UI and 0.00001 pJ/bit of the sparse run at tt, and within
+0.0003 mV at ss_cold and ff_cold (``signoff sim signoff/jelvar.toml lane
+--corner CORNER --at wire=1`` with the deck of commit 59963f5, against the
+sign-off run of commit e35b95a).
+
+The fast corner keeps its 1 ps step for accuracy. With the present blocks the
+ff_cold lane also completes at coarser steps, but the eye moves:
+
+===========  ==========  ==============  =============  ===========
+Step         eye_min_mv  eye_agree_pct   demux margin   lane CPU s
+===========  ==========  ==============  =============  ===========
+1 ps         55.75       10.13           58.52 ps       548
+1.5 ps       55.05       9.00            58.50 ps       355
+2 ps         54.25       7.66            58.48 ps       326
+===========  ==========  ==============  =============  ===========
+
+The 1 ps row is the sign-off run of commit e35b95a. The others ran with
+``signoff sim signoff/jelvar.toml lane --corner ff_cold --at wire=1`` on commit
+59963f5 with the lane's step at ff_cold set to 1.5 ps or 2 ps in jelvar_bench,
+a change that was not kept. The model part gave the same codes and clock phase,
+so only the step differs. The CPU figures come from runs under different loads
+of the machine. A 2 ps step with ``trtol=1``, which shortens the step around
+the edges, gave 55.17 mV in 335 s. The shift goes with the square of the step,
+so by extrapolation the eye at 1 ps still reads about 0.5 mV below a converged
+one, and the eyes at 2 ps may read low by more. We have not measured that at
+the other corners.
+
 Supply ripple
 -------------
 
