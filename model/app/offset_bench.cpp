@@ -251,16 +251,19 @@ std::vector<std::string> bit_sources(const Draw& draw)
     if (out.size() < 48)
         throw std::runtime_error(draw.name + ": only " + std::to_string(out.size()) +
                                  " DAC bit sources in the netlist");
+    return out;
+}
 
-    // A seed deck written from the folded netlist would give each bit one draw, not one a unit.
+// A seed deck written from the folded netlist would give each bit one draw, not one a unit.
+void require_units(const Draw& draw)
+{
     std::map<std::string, int> units;
-    for (const auto& source : out)
+    for (const auto& source : bit_sources(draw))
         ++units[source.substr(0, source.find(".nsource"))];
     for (const auto& [dac, count] : units)
         if (count <= 8)
             throw std::runtime_error(draw.name + ": " + dac + " has " + std::to_string(count) +
                                      " bit sources, so its units were folded before the draw");
-    return out;
 }
 
 // xidac.xdac0.nsource6 of xidac.xdac0.nsource6u3
@@ -885,6 +888,7 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
     SeedResult result;
     const std::string name = "seed" + std::to_string(seed);
     const Draw draw = write_draw(corner, library, name, seed, mode);
+    require_units(draw);
 
     // the DAC's bit currents and the offset mirrors on both sides
     const auto dacs = read_dacs(operating_points(corner, draw, common_mode, dac_settings(), name + "_dc"));
