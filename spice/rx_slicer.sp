@@ -56,13 +56,16 @@ Ntrackn outp inn tail vss nmos_slvt l=20n nfin=8
 * 4-fin device, half the pair's size as two overlaps face the gate (0.09 fF at tt).
 Cneutralp outp inp {0.09f*cspread}
 Cneutraln outn inn {0.09f*cspread}
-Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=20
-Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=120 ; 6 times the reference
+Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=30 ; scaled with its source
+Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=180 ; 9 times the reference, so the slave enters hold with more of the master's decision
 
 * regeneration pair
 Nregenp outp outn regen vss nmos_slvt l=20n nfin=64 ; as in the master
 Nregenn outn outp regen vss nmos_slvt l=20n nfin=64
-Nswitchr regen ckr regensource vss nmos_lvt l=20n nfin=24
+* The regeneration switch is slvt so that it conducts before the track switch opens. With
+* an lvt switch both were nearly off where the clocks cross, and in that gap both outputs
+* drifted up to vdd and lost a third of the held difference.
+Nswitchr regen ckr regensource vss nmos_slvt l=20n nfin=24 ; the master's size
 Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144
 * When the regeneration switch opens, the regeneration node floats up and its step reaches the
 * high output through the on device's gate capacitance, 20 mV above vdd. 6 fF slows the step
