@@ -31,8 +31,8 @@ rckr ckrsrc ckr 1k
 * inputs about the common mode through the CTLE's output resistance
 vinp insp 0 @VCM@
 vinn insn 0 @VCM@
-rinp insp sinp {370*rspread}
-rinn insn sinn {370*rspread}
+rinp insp sinp 250
+rinn insn sinn 250
 
 xsl0 sinp sinn ckt ckr ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 @SLICER0@
 xsl1 sinp sinn ckt ckr ioffp1 ioffn1 ibsl1 so1p so1n vdd 0 @SLICER1@

@@ -34,8 +34,7 @@ xclk ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 c
 * phase outputs loaded
 @PHASELOADS@
 
-* the CTLE's output behind its output resistance, shared by the six slicers, and each slicer's
-* own input in series
+* input ramps about the CTLE's output common mode, through the CTLE's output resistance
 @RAMPS@
 
 xsl0 inp0 inn0 cka_b cka ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 @SLICER0@

@@ -376,31 +376,19 @@ void check_draws(const std::string& file, const Draw& draw)
     }
 }
 
-// The CTLE's output as the six slicers see it in the lane: one source at its output common
-// mode behind its output resistance, so that every slicer's kick reaches the others' inputs.
-// Each slicer's own input is a source in series between this node and its pins.
-std::string ctle_output(double common_mode)
-{
-    std::ostringstream out;
-    out << "vctle ctle 0 " << number(common_mode) << "\n";
-    for (const char* pin : {"p", "n"})
-        out << "rctle" << pin << " ctle ctle" << pin << " {370*rspread}\ncwctle" << pin << " ctle" << pin
-            << " 0 {1f*wire*cspread}\n";
-    return out.str();
-}
-
-// The six slicers with codes[k] decide on the inputs that the given sources add between the
-// CTLE's output ctle{p,n} and in{p,n}{k}, once a clock period from ramp_start to stop.
+// The six slicers with codes[k] decide on the inputs that the given sources drive at
+// ins{p,n}{k}, once a clock period from ramp_start to stop.
 DecisionRun run_decisions(const Corner& corner, const Draw& draw, const std::array<int, 6>& codes,
-                          double common_mode, const std::string& inputs, double stop,
-                          const std::string& name, bool print_draws)
+                          const std::string& inputs, double stop, const std::string& name,
+                          bool print_draws)
 {
     std::ostringstream sources, outputs;
-    sources << ctle_output(common_mode) << inputs;
+    sources << inputs;
     for (std::size_t k = 0; k < 6; ++k) {
         const std::string id = std::to_string(k);
         for (const char* pin : {"p", "n"})
-            sources << "cwin" << pin << id << " in" << pin << id << " 0 {1f*wire*cspread}\n";
+            sources << "rin" << pin << id << " ins" << pin << id << " in" << pin << id
+                    << " 250\ncwin" << pin << id << " in" << pin << id << " 0 {1f*wire*cspread}\n";
         outputs << " v(inp" << id << ")-v(inn" << id << ") v(so" << id << "p)-v(so" << id << "n)";
     }
 
@@ -474,16 +462,14 @@ DecisionRun decision_run(const Corner& corner, const Draw& draw, double common_m
     for (std::size_t k = 0; k < 6; ++k)
         for (const bool positive : {true, false}) {
             const double sign = positive ? 0.5e-3 : -0.5e-3;
-            const auto level = [&](double mv) { return number(sign * mv); };
-            const char* pin = positive ? "p" : "n";
-            sources << "vin" << pin << k << " in" << pin << k << " ctle" << pin << " pwl(0 "
-                    << level(ramps[k].low_mv - settle_below_mv) << " "
+            const auto level = [&](double mv) { return number(common_mode + sign * mv); };
+            sources << "vin" << (positive ? "p" : "n") << k << " ins" << (positive ? "p" : "n") << k
+                    << " 0 pwl(0 " << level(ramps[k].low_mv - settle_below_mv) << " "
                     << number(settle_start) << " " << level(ramps[k].low_mv - settle_below_mv) << " "
                     << number(ramp_start) << " " << level(ramps[k].low_mv) << " " << number(stop) << " "
                     << level(ramps[k].high_mv) << ")\n";
         }
-    const DecisionRun run =
-        run_decisions(corner, draw, codes, common_mode, sources.str(), stop, name, print_draws);
+    const DecisionRun run = run_decisions(corner, draw, codes, sources.str(), stop, name, print_draws);
     for (std::size_t k = 0; k < 6; ++k)
         if (run.decisions[k].size() + 1 < std::size_t(decisions))
             throw std::runtime_error(name + ": slicer " + std::to_string(k) + " made " +
@@ -573,11 +559,10 @@ DecisionRun sar_run(const Corner& corner, const Draw& draw, double common_mode,
         sources << "cx" << id << " x" << id << " 0 1p\n"
                 << "bx" << id << " 0 x" << id << " i=(" << steps.str() << ")*(-tanh((v(so" << id << "p)-v(so"
                 << id << "n))/0.02))\n"
-                << "binp" << id << " inp" << id << " ctlep v=0.5*(" << input << ")\n"
-                << "binn" << id << " inn" << id << " ctlen v=-0.5*(" << input << ")\n";
+                << "binp" << id << " insp" << id << " 0 v=" << number(common_mode) << "+0.5*(" << input << ")\n"
+                << "binn" << id << " insn" << id << " 0 v=" << number(common_mode) << "-0.5*(" << input << ")\n";
     }
-    const DecisionRun run =
-        run_decisions(corner, draw, codes, common_mode, sources.str(), stop, name, print_draws);
+    const DecisionRun run = run_decisions(corner, draw, codes, sources.str(), stop, name, print_draws);
     for (int bank = 0; bank < 2; ++bank) {
         const auto& edges = run.edges[std::size_t(bank)];
         if (int(edges.size()) < decisions)
