@@ -1,4 +1,4 @@
-rx_slicer switch off-state currents and memory of the last decision
+rx_slicer off-phase currents of the switches and the slave's pairs, and memory of the last decision
 
 .param cm=0.45
 
@@ -58,6 +58,7 @@ Cqn qn 0 {1f*wire*cspread}
 .control
 set num_threads=1
 save all @n.xdut.xmaster.nswitcht[ids] @n.xdut.xmaster.nswitchr[ids] @n.xdut.xslave.nswitcht[ids] @n.xdut.xslave.nswitchr[ids]
++ @n.xdut.xslave.ntrackp[ids] @n.xdut.xslave.ntrackn[ids] @n.xdut.xslave.nregenp[ids] @n.xdut.xslave.nregenn[ids]
 tran 0.5p 1.25n
 
 meas tran vddv avg v(vdd) from=0.2n to=1.2n > /dev/null
@@ -90,7 +91,12 @@ end
 echo "memory_errors = $&errors"
 
 * branch currents late in each phase, periods 3 to 8
+* The slave's pairs are read at their drains as well as through the switches, so that current
+* reaching a pair's outputs by any other path in its off phase counts too.
+let strack = @n.xdut.xslave.ntrackp[ids] + @n.xdut.xslave.ntrackn[ids]
+let sregen = @n.xdut.xslave.nregenp[ids] + @n.xdut.xslave.nregenn[ids]
 let worst = 0
+let worstslave = 0
 let k = 3
 while k < 9
   let kk = k + 1
@@ -107,13 +113,21 @@ while k < 9
   meas tran stoff avg @n.xdut.xslave.nswitcht[ids] from=$&ta to=$&tb > /dev/null
   meas tran sron avg @n.xdut.xslave.nswitchr[ids] from=$&ta to=$&tb > /dev/null
   meas tran sroff avg @n.xdut.xslave.nswitchr[ids] from=$&tc to=$&td > /dev/null
+  meas tran ptrackon avg strack from=$&tc to=$&td > /dev/null
+  meas tran ptrackoff avg strack from=$&ta to=$&tb > /dev/null
+  meas tran pregenon avg sregen from=$&ta to=$&tb > /dev/null
+  meas tran pregenoff avg sregen from=$&tc to=$&td > /dev/null
   let worst = max(worst, abs(mtoff/mton))
   let worst = max(worst, abs(mroff/mron))
   let worst = max(worst, abs(stoff/ston))
   let worst = max(worst, abs(sroff/sron))
+  let worstslave = max(worstslave, abs(ptrackoff/ptrackon))
+  let worstslave = max(worstslave, abs(pregenoff/pregenon))
   let k = k + 1
 end
-let worstpct = worst*100
+let slavepct = worstslave*100
+echo "slave_offphase_pct = $&slavepct"
+let worstpct = max(worst, worstslave)*100
 echo "offphase_pct = $&worstpct"
 
 rusage totalcputime
