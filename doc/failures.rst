@@ -81,8 +81,9 @@ Hold current set by a switch at vdd
 
 Slave output above vdd
    When ckt fell, the slave's regeneration node floated up and pushed the high output 20 mV to
-   61 mV above vdd through the on device's gate capacitance. Fix: 6 fF on that node, which holds
-   the peak within 10 mV of vdd except at ss_cold (16.6 mV, open).
+   61 mV above vdd through the on device's gate capacitance. Fix: 6 fF on that node, which held
+   the peak within 10 mV of vdd except at ss_cold (16.6 mV, on the ckr edge). The fix for the
+   slave that turned its decision over (below) brought ss_cold down to 5.1 mV as well.
 
 Offset switch in the drain
    With the offset device's switch moved into its drain, the offset current faded before the
@@ -116,8 +117,8 @@ Offset full scale fell with the wire loads doubled
 
 Slave output peak with slow devices and fast passives
    At ss_cold with rspread 0.85 and cspread 0.90 the slave output reached 18.5 mV above vdd, more
-   than at ss_cold alone. It is the edge described under "Slave output above vdd". Not fixed
-   (open).
+   than at ss_cold alone. It is the edge described under "Slave output above vdd". The slave's
+   hand-over fix brought it to 10.6 mV. Not fixed (open).
 
 Slave turned the held decision over
    At ss_cold the offset bench found two slicers of seed 1 that tripped nowhere within +-160 mV
@@ -125,11 +126,20 @@ Slave turned the held decision over
    crossing both slave switches are off, the regeneration node has floated up in track and must
    be pulled down before the pair conducts, and the loads meanwhile shrink the held difference to
    a few tens of mV. One slave's regeneration pair was 31.7 mV apart, and the other only 18.6 mV.
-   Not fixed (open). A 12-fin keeper on the bias line held the regeneration node through track and
+   A 12-fin keeper on the bias line held the regeneration node through track and
    gave 30 of 30 slicers on other draws, but it carries 7.7 % of the pair's on-phase current while
    the slave tracks, against the 5 % of R1, and it was never run on the two failing slicers'
    own draws, so it was taken out again. A 20-fin keeper stopped the transient of the model
    bench's latch sweeps at ss_cold, where every slave sits with both switches off.
+   On the draws by device path, slicer 0 of seed 4 tripped nowhere at ss_cold and ss_hot. Its
+   slave's regeneration pair is 36.3 mV apart, and its bias reference and slave sources, all in
+   weak inversion, leave the slave about 0.4 of its nominal current. It tracked the master with
+   165 mV of difference, the lvt switches were both nearly off where the clocks cross, and the
+   difference was down to about 60 mV when the regeneration pair took over. Fix: an slvt
+   regeneration switch in the slave, which conducts from the crossing on, and 9 times the
+   reference in its track branch instead of 6. In a cut-down deck of that slicer, the largest
+   regeneration-pair difference that still holds rose from 25 mV to 45 mV at ss_cold and ss_hot,
+   and the offset bench found 30 of 30 slicers at both corners.
 
 rx_idac
 -------

@@ -56,8 +56,8 @@ Ntrackn outp inn tail vss nmos_slvt l=20n nfin=8
 * 4-fin device, half the pair's size as two overlaps face the gate (0.09 fF at tt).
 Cneutralp outp inp {0.09f*cspread}
 Cneutraln outn inn {0.09f*cspread}
-Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=30 ; scaled with its source
-Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=180 ; 9 times the reference, so the slave enters hold with more of the master's decision
+Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=20
+Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=120 ; 6 times the reference
 
 * regeneration pair
 Nregenp outp outn regen vss nmos_slvt l=20n nfin=64 ; as in the master

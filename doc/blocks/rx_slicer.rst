@@ -18,8 +18,8 @@ The reference is one diode fed by a current, so it has a single operating point 
 Branch                  Switch     Source               Current at rspread 1
 ======================  =========  ===================  ====================
 master regeneration     24 lvt     144 lvt (7.2x)       0.36 mA
-slave regeneration      24 lvt     144 lvt (7.2x)       0.36 mA
-slave track             20 lvt     120 lvt (6x)         0.30 mA
+slave regeneration      24 slvt    144 lvt (7.2x)       0.36 mA
+slave track             30 lvt     180 lvt (9x)         0.45 mA
 ======================  =========  ===================  ====================
 
 The regeneration pairs are slvt so that their common source sits about 70 mV higher than with lvt, which pays for the source. At ss and the balance point the regeneration node is near 0.23 V to 0.25 V, the switch drops about 0.1 V and the source keeps 0.14 V to 0.16 V.
@@ -49,7 +49,11 @@ Master and slave
 
 The two latches differ in their track pairs. The slave's input is the master's full swing, so 8 plain fins switch it. A slave with the master's 32-fin pair read a +3 mV sample after a +200 mV one as 1 at tt. When ckr rises the slave starts tracking, its outputs swing back from the last decision, and the Miller charge of its track pair pushes the master towards that last decision while the master is still within a few mV of balance. The smaller pair alone brought the kick to about 1 mV. Two cross capacitors of 0.09 fF, each from a slave output to the master node on the same side, cancel the rest, so the +3 mV decisions after +200 mV and after -200 mV regenerate at the same rate. They stand for the overlap charge of half-size dummy transistors. Real dummies with drain and source on one net stalled the transient at ff_cold.
 
-When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step, and the output now stays within 10 mV of vdd at tt, ss_hot, ff_cold and the three crossed cases. At ss_cold it still reaches 16.7 mV, on the other edge: as ckr falls the master's high node is pushed about 0.1 V above vdd and the slave, which is just closing, follows it (see open items).
+The hand-over from track to hold is where a slave with mismatch loses its decision. The slave's track switch takes ckr and its regeneration switch ckt, and the two clocks cross low, near 0.28 V at ss_cold. With lvt devices both switches were nearly off there for about 5 ps. Both outputs then drifted up towards vdd through their loads, the low one much more than the high one, which is already near vdd, so the held difference shrank by a third before the regeneration pair took over. The master's common-mode step as it starts to track adds to the loss. A slave whose regeneration pair is far enough apart then settles by its own offset. So the slave's regeneration switch is slvt, which conducts from the crossing on, and its track branch carries 9 times the reference instead of 6, so it enters hold with more of the master's decision. The track current only flows while the slave tracks, and it adds about 0.03 mA to the mean.
+
+To find the margin we take the worst slicer that the offset bench has met, slicer 0 of seed 4, in a cut-down deck: that slicer with every one of its own draws, its neighbours, rx_idac and rx_clkbuf as in the offset bench, and its input stepped between +-150 mV, +-50 mV and +-20 mV. Its bias reference and slave sources are drawn so that its slave carries about 0.4 of the nominal current (155 uA in hold at ss_cold, where the other slicers carry about 400 uA), because every source runs in weak inversion. We then set the slave's regeneration pair to +-d/2 and look for the largest d at which every decision is still right, in 5 mV steps. The committed slave holds up to 45 mV at ss_cold and at ss_hot, where the previous one held up to 25 mV at both. That slicer's own pair is 36.3 mV apart. At ss_hot the deck keeps ss_cold's input common mode (0.479 V, where the CTLE gives 0.467 V at ss_hot). These are schematic figures from decks outside the committed testbenches.
+
+When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step. The other edge did the same at ss_cold: as ckr fell, the master's high node was pushed about 0.1 V above vdd and the slave, which was just closing, followed it, to 16.7 mV. The larger track current and the earlier regeneration switch brought that edge down to 5.1 mV, and the output now stays within 10 mV of vdd at every corner. It still reaches 10.6 mV at ss_cold with fast passives (see open items).
 
 Offset current
 --------------
@@ -92,12 +96,13 @@ master track pair      slvt, 32 fins       7 uA a fin, on at a 0.40 V input comm
 master degeneration    500 ohm             linear to 300 mV for the offset range
 master track switch    lvt, 60 fins        40 mV at tt, little gate drive lost by the offset mirror
 regeneration pairs     slvt, 64 fins       weak inversion at balance, room for the source below
-regeneration switches  lvt, 24 fins        0.1 V at ss, leaves 0.14 V for the source
+master regen. switch   lvt, 24 fins        0.1 V at ss, leaves 0.14 V for the source
+slave regen. switch    slvt, 24 fins       conducts where the clocks cross, before the track switch opens
 regeneration sources   lvt, 144 fins       7.2 times the reference, 0.36 mA at rspread 1
 slave track pair       slvt, 8 fins        full-swing input, light load on the master
 slave neutralisation   0.09 fF             overlap charge of a 4-fin device, cancels the pair's kick
-slave track switch     lvt, 20 fins        0.1 V at ss
-slave track source     lvt, 120 fins       6 times the reference
+slave track switch     lvt, 30 fins        scaled with its source
+slave track source     lvt, 180 fins       9 times the reference, more of the decision into hold
 slave hand-over        6 fF                slows the regeneration node's step when ckt falls
 bias reference         lvt, 20 fins        2.5 uA a fin, the density of every source
 bias level shift       3 kohm              reference V_DS near the sources' V_DS
