@@ -480,8 +480,12 @@ by reading and arithmetic on the recorded runs, by a reviewer who had no part in
      - high
      - The keeper was never run on the two failing slicers' own draws, and one of them failed with
        only 18.6 mV on its slave pair, far inside the 64 mV margin that a one-pair testbench gave.
-     - The keeper was taken out (see W3). The stuck slaves stay open.
-     - ``offset_slicers`` in signoff/pending.
+     - The keeper was taken out (see W3). The slave's regeneration switch is slvt, so it
+       conducts where the clocks cross. On the failing slicer's own draws (seed 4, slicer 0) in a
+       cut-down deck the slave holds a 35 mV pair difference at ss_cold, against 25 mV before,
+       and the offset bench measures it at both corners, but at ss_hot it still turns one decision
+       over after calibration.
+     - ``offset_slicers`` at ss_hot and ss_cold, open at ss_hot in signoff/pending.
    * - W2
      - medium
      - Draws followed the order of the netlist, so one added transistor per slave reshuffled every
@@ -493,8 +497,9 @@ by reading and arithmetic on the recorded runs, by a reviewer who had no part in
      - medium
      - The keeper carries about 30 uA through the slave's regeneration pair while it tracks, 7.7 %
        of its on-phase current against R1's 5 %, and ``slicer_r1`` reads only the switches.
-     - The keeper was taken out. ``slicer_r1`` reading branch currents is not built.
-     - Open with the stuck slaves.
+     - The keeper was taken out. ``slicer_r1`` reads the currents of the slave's track and
+       regeneration pairs in their off phases as well as the four switches.
+     - ``slicer_offphase`` (``slicer_r1``, also printed alone as ``slave_offphase_pct``).
    * - W4
      - medium
      - A seed whose calibration ended in a time-out or a saturated status still counted its
@@ -510,7 +515,8 @@ by reading and arithmetic on the recorded runs, by a reviewer who had no part in
      - low
      - The offset and DAC decks drive each slicer through 250 ohm, while the CTLE's output is
        about 370 ohm times rspread per side and is shared by all six slicers.
-     - Not fixed.
+     - Not fixed. One shared source on the offset decks was tried and gave a larger hysteresis
+       for a cause not found (measurement notes, One shared source).
      - Open in signoff/pending (``offset_source``).
    * - W7
      - low

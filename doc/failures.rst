@@ -82,8 +82,9 @@ Hold current set by a switch at vdd
 Slave output above vdd
    When ckt fell, the slave's regeneration node floated up and pushed the high output 20 mV to
    61 mV above vdd through the on device's gate capacitance. Fix: 6 fF on that node, which held
-   the peak within 10 mV of vdd except at ss_cold (16.6 mV, on the ckr edge). The fix for the
-   slave that turned its decision over (below) brought ss_cold down to 5.1 mV as well.
+   the peak within 10 mV of vdd except at ss_cold (16.6 mV, on the ckr edge). The slvt
+   regeneration switch that the slave got for its hand-over (below) brought ss_cold down to
+   9.5 mV as well.
 
 Offset switch in the drain
    With the offset device's switch moved into its drain, the offset current faded before the
@@ -117,8 +118,8 @@ Offset full scale fell with the wire loads doubled
 
 Slave output peak with slow devices and fast passives
    At ss_cold with rspread 0.85 and cspread 0.90 the slave output reached 18.5 mV above vdd, more
-   than at ss_cold alone. It is the edge described under "Slave output above vdd". The slave's
-   hand-over fix brought it to 10.6 mV. Not fixed (open).
+   than at ss_cold alone. It is the edge described under "Slave output above vdd". Fix: the
+   slave's slvt regeneration switch (below) brought it to 9.6 mV.
 
 Slave turned the held decision over
    At ss_cold the offset bench found two slicers of seed 1 that tripped nowhere within +-160 mV
@@ -135,11 +136,13 @@ Slave turned the held decision over
    slave's regeneration pair is 36.3 mV apart, and its bias reference and slave sources, all in
    weak inversion, leave the slave about 0.4 of its nominal current. It tracked the master with
    165 mV of difference, the lvt switches were both nearly off where the clocks cross, and the
-   difference was down to about 60 mV when the regeneration pair took over. Fix: an slvt
-   regeneration switch in the slave, which conducts from the crossing on, and 9 times the
-   reference in its track branch instead of 6. In a cut-down deck of that slicer, the largest
-   regeneration-pair difference that still holds rose from 25 mV to 45 mV at ss_cold and ss_hot,
-   and the offset bench found 30 of 30 slicers at both corners.
+   difference was down to about 60 mV when the regeneration pair took over. Fix, in part: an
+   slvt regeneration switch in the slave, which conducts from the crossing on. In a cut-down
+   deck of that slicer the largest regeneration-pair difference that still holds at ss_cold rose
+   from 25 mV to 35 mV, and the offset bench found 30 of 30 slicers at ss_cold and 29 of 30 at
+   ss_hot, where the same slicer turned one decision over after calibration (open). 9 times the
+   reference in the slave's track branch as well held 45 mV and gave 30 of 30 at both corners,
+   but it cost the DAC 10 mV of full scale in decisions at ss_cold, so it was left out.
 
 rx_idac
 -------

@@ -458,29 +458,34 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit 09e3e31 with ``signoff sim signoff/jelvar.toml offset --corner
-CORNER``, on the schematic, with each draw taken from the seed and the device's own path:
+Both corners ran on commit d1146a7 with ``signoff sim -j 1 signoff/jelvar.toml offset --corner
+CORNER``, on the schematic, with each draw taken from the seed and the device's own path. The
+previous slicer (commit 09e3e31) is in the last columns:
 
-===========================  ==========  ==========
-Figure                       ss_hot      ss_cold
-===========================  ==========  ==========
-offset_max_mv                15.87       14.31
-vth_sigma_mv                 12          12
-raw_sigma_mv                 33.0        29.0
-slicers_measured             29          29
-model_residual_diff_mv       4.20        4.48
-hysteresis_max_mv            4.74        4.76
-dac_inl_lsb                  38.9        50.7
-cpu_s                        340         400
-===========================  ==========  ==========
+===========================  ==========  ==========  ==========  ==========
+Figure                       ss_hot      ss_cold     ss_hot      ss_cold
+                                                     09e3e31     09e3e31
+===========================  ==========  ==========  ==========  ==========
+offset_max_mv                15.90       14.30       15.87       14.31
+vth_sigma_mv                 12          12          12          12
+raw_sigma_mv                 32.7        28.5        33.0        29.0
+slicers_measured             29          30          29          29
+model_residual_diff_mv       5.00        4.48        4.20        4.48
+hysteresis_max_mv            4.74        5.39        4.74        4.76
+dac_inl_lsb                  38.9        50.7        38.9        50.7
+cpu_s                        437         440         340         400
+===========================  ==========  ==========  ==========  ==========
 
-The largest residual at both corners is that of seed 1, slicer 1 (raw -36.9 mV at ss_hot and
--33.2 mV at ss_cold), whose calibration on the model itself ended at code 31 with 11.6 mV and
+The largest residual at both corners is that of seed 1, slicer 1 (raw -35.7 mV at ss_hot and
+-33.2 mV at ss_cold), whose calibration on the model itself ended at code 31 with 10.3 mV and
 10.2 mV left. Each DAC bit is one transistor of 2^j fins at 0.5 uA a fin, deep in weak inversion,
 so one 12 mV draw moves a whole bit's current by tens of percent, and the curve of that slicer's
-DAC has gaps wider than the limit. Slicer 0 of seed 4 trips nowhere within +-160 mV at code 0 at
-both corners. The raw sigma is above the plan's 25 mV budget at both corners. offset_cal and
-offset_slicers stand open in signoff/pending.
+DAC has gaps wider than the limit. On commit 09e3e31 slicer 0 of seed 4 tripped nowhere within
++-160 mV at code 0 at both corners, because its slave turned the held decision over (see
+rx_slicer, section Master and slave). With the slave's slvt regeneration switch it is measured at
+both corners, but at ss_hot it still turned one decision over in the block after a 1, so it ends
+outside its ranges after calibration and counts as not measured. The raw sigma is above the plan's 25 mV budget at both corners. offset_cal at both
+corners and offset_slicers at ss_hot stand open in signoff/pending.
 
 The draws used to follow the netlist's order. On those draws (commit 69ac9bb) offset_max_mv was
 8.38 mV at ss_hot and 9.81 mV at ss_cold, and slicers 3 and 5 of seed 1 tripped nowhere at
@@ -499,6 +504,20 @@ offset pins take a kick at every clock edge and settle at a rate set by their ow
 current, which the operating points cannot see. The DAC bit currents themselves are far from
 binary under this mismatch (bit 7 of that slicer's DAC gave 13.8 uA for 64), so a code step
 can be several mV and a calibrated residual up to half of it.
+
+One shared source
+~~~~~~~~~~~~~~~~~
+
+In the lane the six slicers share the CTLE's output, about 370 ohm times rspread per side, so
+a slicer's kick at its clock edge reaches the others' inputs. We tried this on the offset decks
+of commit f12e71d: one source at the common mode behind 370 ohm times rspread and 1 fF per side,
+and each slicer's input as a source in series from that node to its pins. Read at the pins, the
+inputs jumped by about 2 mV whenever another slicer of the bank flipped at the same edge, and
+the mismatch-free search did not close in six passes at either corner. With each input read at
+its own source (not committed), ss_cold gave 29 of 30 slicers, offset_max_mv 19.1 mV and
+hysteresis_max_mv 9.1 mV, and ss_hot 23 of 30 slicers with 20.3 mV, at 699 and 607 CPU s. We
+have not found why the hysteresis grows, so the decks keep a source per slicer, and the case
+stands open in signoff/pending (``offset_source``).
 
 Checks of the mismatch itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

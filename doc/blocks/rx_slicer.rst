@@ -19,7 +19,7 @@ Branch                  Switch     Source               Current at rspread 1
 ======================  =========  ===================  ====================
 master regeneration     24 lvt     144 lvt (7.2x)       0.36 mA
 slave regeneration      24 slvt    144 lvt (7.2x)       0.36 mA
-slave track             30 lvt     180 lvt (9x)         0.45 mA
+slave track             20 lvt     120 lvt (6x)         0.30 mA
 ======================  =========  ===================  ====================
 
 The regeneration pairs are slvt so that their common source sits about 70 mV higher than with lvt, which pays for the source. At ss and the balance point the regeneration node is near 0.23 V to 0.25 V, the switch drops about 0.1 V and the source keeps 0.14 V to 0.16 V.
@@ -49,11 +49,11 @@ Master and slave
 
 The two latches differ in their track pairs. The slave's input is the master's full swing, so 8 plain fins switch it. A slave with the master's 32-fin pair read a +3 mV sample after a +200 mV one as 1 at tt. When ckr rises the slave starts tracking, its outputs swing back from the last decision, and the Miller charge of its track pair pushes the master towards that last decision while the master is still within a few mV of balance. The smaller pair alone brought the kick to about 1 mV. Two cross capacitors of 0.09 fF, each from a slave output to the master node on the same side, cancel the rest, so the +3 mV decisions after +200 mV and after -200 mV regenerate at the same rate. They stand for the overlap charge of half-size dummy transistors. Real dummies with drain and source on one net stalled the transient at ff_cold.
 
-The hand-over from track to hold is where a slave with mismatch loses its decision. The slave's track switch takes ckr and its regeneration switch ckt, and the two clocks cross low, near 0.28 V at ss_cold. With lvt devices both switches were nearly off there for about 5 ps. Both outputs then drifted up towards vdd through their loads, the low one much more than the high one, which is already near vdd, so the held difference shrank by a third before the regeneration pair took over. The master's common-mode step as it starts to track adds to the loss. A slave whose regeneration pair is far enough apart then settles by its own offset. So the slave's regeneration switch is slvt, which conducts from the crossing on, and its track branch carries 9 times the reference instead of 6, so it enters hold with more of the master's decision. The track current only flows while the slave tracks, and it adds about 0.03 mA to the mean.
+The hand-over from track to hold is where a slave with mismatch loses its decision. The slave's track switch takes ckr and its regeneration switch ckt, and the two clocks cross low, near 0.28 V at ss_cold. With lvt devices both switches were nearly off there for about 5 ps. Both outputs then drifted up towards vdd through their loads, the low one much more than the high one, which is already near vdd, so the held difference shrank by a third before the regeneration pair took over. The master's common-mode step as it starts to track adds to the loss. A slave whose regeneration pair is far enough apart then settles by its own offset. So the slave's regeneration switch is slvt, which conducts from the crossing on. A track branch of 9 times the reference instead of 6, so that the slave enters hold with more of the master's decision, raised the margin below by another 10 mV, but it loaded the master at full-scale offset and the DAC's full scale in decisions fell from 310.7 mV to 300.8 mV at ss_cold (slicer_dac), so it was left out.
 
-To find the margin we take the worst slicer that the offset bench has met, slicer 0 of seed 4, in a cut-down deck: that slicer with every one of its own draws, its neighbours, rx_idac and rx_clkbuf as in the offset bench, and its input stepped between +-150 mV, +-50 mV and +-20 mV. Its bias reference and slave sources are drawn so that its slave carries about 0.4 of the nominal current (155 uA in hold at ss_cold, where the other slicers carry about 400 uA), because every source runs in weak inversion. We then set the slave's regeneration pair to +-d/2 and look for the largest d at which every decision is still right, in 5 mV steps. The committed slave holds up to 45 mV at ss_cold and at ss_hot, where the previous one held up to 25 mV at both. That slicer's own pair is 36.3 mV apart. At ss_hot the deck keeps ss_cold's input common mode (0.479 V, where the CTLE gives 0.467 V at ss_hot). These are schematic figures from decks outside the committed testbenches.
+To find the margin we take the worst slicer that the offset bench has met, slicer 0 of seed 4, in a cut-down deck: that slicer with every one of its own draws, its neighbours, rx_idac and rx_clkbuf as in the offset bench, and its input stepped between +-150 mV, +-50 mV and +-20 mV. Its bias reference and slave sources are drawn so that its slave carries about 0.4 of the nominal current (155 uA in hold at ss_cold, where the other slicers carry about 400 uA), because every source runs in weak inversion. We then set the slave's regeneration pair to +-d/2 and look for the largest d at which every decision is still right, in 5 mV steps. The committed slave holds up to 35 mV at ss_cold and at ss_hot with the pair favouring a 1 (40 mV at ss_cold the other way), where the lvt switch held up to 25 mV at both. With the 9-times track branch it held 45 mV at both corners. That slicer's own pair is 36.3 mV apart, so the committed slave holds its own draws at code 0 with little to spare, and at ss_hot, after calibration, it still turned one decision over (see open items). At ss_hot the deck keeps ss_cold's input common mode (0.479 V, where the CTLE gives 0.467 V at ss_hot). These are schematic figures from decks outside the committed testbenches.
 
-When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step. The other edge did the same at ss_cold: as ckr fell, the master's high node was pushed about 0.1 V above vdd and the slave, which was just closing, followed it, to 16.7 mV. The larger track current and the earlier regeneration switch brought that edge down to 5.1 mV, and the output now stays within 10 mV of vdd at every corner. It still reaches 10.6 mV at ss_cold with fast passives (see open items).
+When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step. The other edge did the same at ss_cold: as ckr fell, the master's high node was pushed about 0.1 V above vdd and the slave, which was just closing, followed it, to 16.7 mV. The slvt regeneration switch brought that edge down to 9.5 mV, and the output now stays within 10 mV of vdd at every corner and crossed case (9.6 mV at ss_cold with fast passives).
 
 Offset current
 --------------
@@ -101,8 +101,8 @@ slave regen. switch    slvt, 24 fins       conducts where the clocks cross, befo
 regeneration sources   lvt, 144 fins       7.2 times the reference, 0.36 mA at rspread 1
 slave track pair       slvt, 8 fins        full-swing input, light load on the master
 slave neutralisation   0.09 fF             overlap charge of a 4-fin device, cancels the pair's kick
-slave track switch     lvt, 30 fins        scaled with its source
-slave track source     lvt, 180 fins       9 times the reference, more of the decision into hold
+slave track switch     lvt, 20 fins        0.1 V at ss
+slave track source     lvt, 120 fins       6 times the reference
 slave hand-over        6 fF                slows the regeneration node's step when ckt falls
 bias reference         lvt, 20 fins        2.5 uA a fin, the density of every source
 bias level shift       3 kohm              reference V_DS near the sources' V_DS
@@ -114,30 +114,30 @@ offset outputs         lvt, 62 fins        300 mV of range in operation at every
 Results
 -------
 
-Schematic, from the sign-off run on commit 1032314, with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
+Schematic, from ``signoff sim -j 1 signoff/jelvar.toml BENCH --corner CORNER`` on commit d1146a7, with rx_cml2cmos on both outputs, 1 fF of wire on every port and a clock driver of kit inverters behind 50 ohm for each slicer. rx_cml2cmos and the slicer take their 50 uA/rspread biases from current sources with a 1 Meg shunt. The figures below come from the committed testbenches run on this netlist with each corner's models, temperature, supply and passive spread, one ngspice run per corner and case.
 
-Latch, ``slicer_char`` at every corner and at the crossed cases, and ``slicer_r1`` at the three corners it covers:
+Latch, ``slicer_char`` at every corner and at the crossed cases, and ``slicer_r1``:
 
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
 Figure                    tt       ss_hot   ss_cold  ff_cold  ss_hot,      ff_cold,     ff_cold,     Budget
                                                               R 0.85       R 1.15       105 C,
                                                               C 0.90       C 1.10       0.665 V
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
-swing_vppd (V)            0.687    0.621    0.648    0.719    0.585        0.723        0.677        >= 0.4
+swing_vppd (V)            0.701    0.648    0.667    0.728    0.618        0.732        0.693        >= 0.4
 loop_gain                 3.26     2.61     3.28     3.60     2.16         4.17         2.76         >= 2
-tau_ps                    2.74     4.27     3.13     2.12     4.12         2.33         2.94         <= 8
+tau_ps                    2.74     4.22     3.10     2.13     4.10         2.33         2.96         <= 8
 aperture_ps               12.0     13.6     13.0     10.5     10.8         14.1         11.0         <= 15
 aperture_raw_ps           15.6     16.9     16.4     14.5     14.7         17.3         14.9
-current_ma                0.701    0.560    0.555    0.876    0.650        0.705        0.831        <= 1.3
-slave_peak_mv             9.06     4.56     16.7     5.57     9.54         5.46         0            <= 10
-delay_ps                  14.5     18.4     15.5     12.3     15.7         14.5         15.1
-out_cm_v                  0.553    0.534    0.532    0.576    0.552        0.565        0.522
-clock_rise_ps             9.6      13.3     11.2     7.8      12.7         8.2          9.7
-offphase_pct              not run  0.017    0.0002   0.0004   not run      not run      not run      <= 5
-memory_errors             not run  0        0        0        not run      not run      not run      0
+current_ma                0.710    0.572    0.566    0.885    0.668        0.712        0.844        <= 1.3
+slave_peak_mv             0        0        9.48     0        2.52         0            0            <= 10
+delay_ps                  15.1     19.3     16.3     12.8     16.7         15.0         15.8
+out_cm_v                  0.548    0.527    0.525    0.572    0.545        0.561        0.516
+clock_rise_ps             9.6      13.3     11.2     7.9      12.7         8.2          9.7
+offphase_pct              2.16     4.04     3.10     1.53     not run      not run      not run      <= 5
+memory_errors             0        0        0        0        not run      not run      not run      0
 ========================  =======  =======  =======  =======  ===========  ===========  ===========  ========
 
-R and C in the headings are rspread and cspread. clock_rise_ps is the testbench's own clock at the slicer pin, 10 to 90 %. slicer_r1 runs at the three corners where the off switches leak most, not at tt.
+R and C in the headings are rspread and cspread. clock_rise_ps is the testbench's own clock at the slicer pin, 10 to 90 %. At ss_cold with rspread 0.85 and cspread 0.90, slave_peak_mv is 9.58 mV. slicer_r1 is locked at the three corners where the off switches leak most, and was run at tt as well. Its worst branch is now the slave's regeneration pair while the slave tracks, which carries the charge of its floating regeneration node: with the lvt regeneration switch the same testbench gives 1.66, 3.16, 2.37 and 1.74 % at tt, ss_hot, ss_cold and ff_cold, and the switches alone stay below 0.02 %.
 
 Offset current, ``slicer_dac`` at every corner:
 
@@ -145,12 +145,12 @@ Offset current, ``slicer_dac`` at every corner:
 Figure                    tt       ss_hot   ss_cold  ff_cold  Limit
 ========================  =======  =======  =======  =======  ========
 mv_per_ua (small codes)   1.07     1.09     0.80     1.12
-step_mv                   1.25     1.50     1.25     1.50     <= 2
-code_133                  111      113      126      108
-trip_error_mv             0.70     0.28     0.73     0.33     <= 2
-fullscale_mv              400      351      311      430      >= 300
+step_mv                   1.25     1.50     1.25     1.25     <= 2
+code_133                  111      113      125      106
+trip_error_mv             0.20     0.22     0.26     0.17     <= 2
+fullscale_mv              400      361      311      430      >= 300
 fullscale_ratio           0.93     0.88     0.96     0.93     <= 0.7
-hold_min_v                0.343    0.315    0.329    0.368    >= 0.15
+hold_min_v                0.348    0.315    0.329    0.367    >= 0.15
 ========================  =======  =======  =======  =======  ========
 
 How the figures are measured:
@@ -162,7 +162,7 @@ How the figures are measured:
 - current_ma: mean supply current over twelve periods with the decision toggling every period. The 50 uA of bias comes from its own source and is not included.
 - slave_peak_mv: the highest of outp and outn above vdd over the same twelve periods, 0 when both stay below vdd.
 - delay_ps: ckr at vdd/2 to the output crossing, the worse of a rising and a falling output.
-- offphase_pct and memory_errors (slicer_r1): switch currents late in each phase, and eight decisions in the sequence +200, -200, +3, +200, -3, -200, +3, +200, -3 mV.
+- offphase_pct and memory_errors (slicer_r1): the currents of the four switches and of the slave's two pairs late in each off phase, over the same in the on phase, and eight decisions in the sequence +200, -200, +3, +200, -3, -200, +3, +200, -3 mV.
 - mv_per_ua, step_mv, fullscale_mv, trip_error_mv, hold_min_v (slicer_dac): trip points from decisions, with the slicer clocked, as described under Offset current. mv_per_ua is the trip at four codes over their current. step_mv is the larger of that step and the step near ±133 mV. fullscale_mv is the last input read as 0 in a ramp from 250 mV to 570 mV in 10 mV steps, so it errs low. fullscale_ratio is a DC figure, the offset current at full scale over the track switch current at code 0, with the master held in track and +300 mV at its input.
 
 Open items
@@ -177,6 +177,6 @@ Open items
   With 68-fin outputs on this latch the full-scale trip point reached 420 mV to 510 mV and came within reach of the track pair's whole current, so the decisions at full scale depended on the ones before (30 mV to 40 mV apart on rising ramps of different steps) and, at ss_hot, a slicer at code -255 still read 1 at -600 mV. 56 fins gave 278 mV of full scale at ss_cold in the model bench. 62 fins gives 311 mV there, at the cost of a 2.2 mV mean step between codes 144 and 255 at ss_hot.
 
   Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path.
-- slave_peak_mv is 16.7 mV at ss_cold against 10. 6 fF and 12 fF on the slave's regeneration node, 6 fF and 12 fF on the master's, 3 fF on the slave tail and a 2 fF cross capacitor from the slave tail to its clock left it between 15.7 mV and 51.5 mV there. The committed slicer reached 43 mV at ss_cold in the same testbench.
+- The slave of slicer 0 of seed 4 in the offset bench still turns a decision over at ss_hot, after a 1 and with 0.89 mV at its input, so that slicer is not measured after calibration there. Its margin at code 0 is 35 mV against its own 36.3 mV. The 9-times track branch held 45 mV but cost 10 mV of DAC full scale at ss_cold.
 - The master's track current follows the input common mode (about 20 % for 50 mV). The testbenches hold 0.45 V; the CTLE delivers 0.468 V to 0.487 V.
 - No committed testbench measures the input-referred offset before calibration. A one-off sensitivity run at tt on the earlier latch (schematic, 12 mV of threshold shift on one master device at a time, trip point from a clocked input ramp in 1.25 mV steps) moved the trip point by 11.3 mV for a track device and 13.8 mV for a regeneration device. Over the four devices that gives about 25 mV sigma.
