@@ -566,6 +566,20 @@ current, which the operating points cannot see. With one transistor a bit, the D
 were far from binary under this mismatch (bit 7 of that slicer's DAC gave 13.8 uA for 64), so a
 code step could be several mV and a calibrated residual up to half of it.
 
+One shared source
+~~~~~~~~~~~~~~~~~
+
+In the lane the six slicers share the CTLE's output, about 370 ohm times rspread per side, so
+a slicer's kick at its clock edge reaches the others' inputs. We tried this on the offset decks
+of commit f12e71d: one source at the common mode behind 370 ohm times rspread and 1 fF per side,
+and each slicer's input as a source in series from that node to its pins. Read at the pins, the
+inputs jumped by about 2 mV whenever another slicer of the bank flipped at the same edge, and
+the mismatch-free search did not close in six passes at either corner. With each input read at
+its own source (not committed), ss_cold gave 29 of 30 slicers, offset_max_mv 19.1 mV and
+hysteresis_max_mv 9.1 mV, and ss_hot 23 of 30 slicers with 20.3 mV, at 699 and 607 CPU s. We
+have not found why the hysteresis grows, so the decks keep a source per slicer, and the case
+stands open in signoff/pending (``offset_source``).
+
 Checks of the mismatch itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
