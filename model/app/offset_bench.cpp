@@ -618,12 +618,27 @@ DecisionRun sar_run(const Corner& corner, const Draw& draw, double common_mode,
             throw std::runtime_error(name + ": bank " + std::to_string(bank) + " made " +
                                      std::to_string(edges.size()) + " decisions, not " +
                                      std::to_string(decisions));
-        for (int n = 0; n < decisions; ++n)
-            if (std::abs(edges[std::size_t(n)] - (first_edge[bank] + n * clock_period)) > 5e-12)
-                throw std::runtime_error(name + ": bank " + std::to_string(bank) + " clock edge " +
-                                         std::to_string(n) + " is more than 5 ps off the gates");
     }
     return run;
+}
+
+// Each bank's switch-clock edges against the gates: the mean shift and the largest deviation
+struct EdgeShift {
+    std::array<double, 2> mean{};
+    double worst = 0.0;
+};
+
+EdgeShift edge_shift(const DecisionRun& run, const std::array<double, 2>& first_edge, int decisions)
+{
+    EdgeShift shift;
+    for (std::size_t bank = 0; bank < 2; ++bank) {
+        for (int n = 0; n < decisions; ++n) {
+            const double off = run.edges[bank][std::size_t(n)] - (first_edge[bank] + n * clock_period);
+            shift.mean[bank] += off / decisions;
+            shift.worst = std::max(shift.worst, std::abs(off));
+        }
+    }
+    return shift;
 }
 
 // Each block's trip point of every slicer, NaN where a preset failed or every test decision
@@ -857,12 +872,28 @@ struct SeedResult {
     std::array<double, 6> residual_high_mv{};  // after a 1
 };
 
+// The gates open 35 ps after each bank's clock edge, and a seed's clock buffer can run a few ps
+// off the nominal one. When its edges are more than 5 ps off, the run is made again once with
+// the gates moved by each bank's mean shift, which the seed's later runs keep.
 Approximated approximate(const Corner& corner, const Draw& draw, double common_mode,
                          const std::array<int, 6>& codes, const Approximation& plan,
-                         const Nominal& nominal, const std::string& name, bool print_draws)
+                         std::array<double, 2>& first_edge, const std::string& name, bool print_draws)
 {
-    return read_blocks(sar_run(corner, draw, common_mode, codes, plan, nominal.first_edge, name, print_draws),
-                       plan);
+    const int decisions = plan.decisions();
+    DecisionRun run = sar_run(corner, draw, common_mode, codes, plan, first_edge, name, print_draws);
+    EdgeShift shift = edge_shift(run, first_edge, decisions);
+    if (shift.worst > 5e-12) {
+        std::cerr << name << ": clock edges up to " << shift.worst * 1e12 << " ps off the gates, run again with bank 0 "
+                  << shift.mean[0] * 1e12 << " ps and bank 1 " << shift.mean[1] * 1e12 << " ps later\n";
+        for (std::size_t bank = 0; bank < 2; ++bank)
+            first_edge[bank] += shift.mean[bank];
+        run = sar_run(corner, draw, common_mode, codes, plan, first_edge, name + "_moved", false);
+        shift = edge_shift(run, first_edge, decisions);
+        if (shift.worst > 5e-12)
+            throw std::runtime_error(name + ": clock edges " + number(shift.worst * 1e12) +
+                                     " ps off the gates after moving them");
+    }
+    return read_blocks(run, plan);
 }
 
 std::array<SlicerDac, 6> read_dacs(const std::vector<Point>& points)
@@ -899,7 +930,8 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
     low.range_mv.fill(raw_range_mv);
     plan.blocks = {low};
     const std::array<int, 6> zero{};
-    const Approximated raw = approximate(corner, draw, common_mode, zero, plan, nominal, name + "_raw", true);
+    std::array<double, 2> first_edge = nominal.first_edge;
+    const Approximated raw = approximate(corner, draw, common_mode, zero, plan, first_edge, name + "_raw", true);
     result.raw_mv = raw.trip_mv[0];
     result.measured = raw.found[0];
 
@@ -947,7 +979,7 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
     }
     plan.blocks = {after_low, after_high};
     Approximated residual = approximate(corner, draw, common_mode, result.calibration.codes, plan,
-                                        nominal, name + "_residual", false);
+                                        first_edge, name + "_residual", false);
     const auto missed = [&] {
         for (std::size_t k = 0; k < 6; ++k)
             if (result.measured[k] && !(residual.found[0][k] && residual.found[1][k]))
@@ -959,7 +991,7 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
                   << wide_range_mv << " mV\n";
         plan.blocks[0].range_mv.fill(wide_range_mv);
         plan.blocks[0].tests = residual_tests + 2;
-        residual = approximate(corner, draw, common_mode, result.calibration.codes, plan, nominal,
+        residual = approximate(corner, draw, common_mode, result.calibration.codes, plan, first_edge,
                                name + "_residual_wide", false);
     }
     for (std::size_t k = 0; k < 6; ++k) {
