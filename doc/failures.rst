@@ -163,7 +163,15 @@ Large trip-point steps about code 0
    0.7 mV. The common node loads only the selected pin as well, so the pins take different clock
    kicks and the trip point jumps with the sign. Open: a small standing current into both pins
    with a replica of the common node on the unselected pin brought the steps to 1.1 mV and
-   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot.
+   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot. The selected
+   switch's gate at vcas instead of vss took the common node off the pin and the steps to 0.30 mV
+   and 0.12 mV, but the clock kick then pumps both pins below conduction, the trip point hardly
+   moves over the first few codes, and the probes of the model bench did not converge at ss_hot.
+   A gate level of about 100 mV at ss_hot and 50 mV at ss_cold keeps the curve smooth. A bias
+   made as the difference of an slvt diode and an lvt follower gives it and brought the steps to
+   1.26 mV to 1.36 mV, but the pin's kick then swings the switch gates at full scale and the
+   model bench stopped at ss_hot, and the gate capacitors that hold them (6 fF and 20 fF) cut the
+   full scale at ss_cold to 298.0 mV and 293.9 mV. Not fixed (open).
 
 Bits of one transistor under mismatch
    Each bit was one PMOS of 2^j fins. A threshold draw is taken once per instance, and at 0.5 uA a

@@ -100,7 +100,36 @@ The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slo
 
 The single trip-point steps about code 0 miss the 2 mV of the dac_step row: 4.06 mV at ss_hot and 2.82 mV at ss_cold (schematic, model bench at commit b036f8e, ``signoff sim signoff/jelvar.toml model`` with ``--corner ss_hot`` and ``--corner ss_cold``). Two effects add up there. The first LSB into an offset mirror that carries no current moves the trip point by 3.4 mV at ss_hot, and the next LSB by only 0.7 mV. The common node and its off cascodes also load only the selected pin, so the clock kick differs between the two pins and the trip point jumps when the sign changes. With a standing unit of current in both mirrors, that jump alone is 7.4 mV at ss_hot.
 
-We tried a standing current of four series unit fins (0.12 uA to 0.19 uA) into each pin, with a replica of the common node (64-fin switches and 128 off fins) switched to the unselected pin. On commit b036f8e with the change in the working copy, the single steps came down to 1.53 mV at ss_cold (model bench) and 1.05 mV at ss_hot (the bench's code-0 deck run again on the changed netlist, because the bench itself stopped in its first probe round). Full scale fell, though, from 310.3 mV to 300.1 mV at ss_cold and from about 388 mV to 352 mV at ss_hot. The loss comes with the replica, since the standing current alone kept the positive full scale at ss_hot above 387 mV in the same fine ramp. We take it that the extra load on the unselected pin keeps that side's mirror conducting in track. A half-size replica left a 3.4 mV step, and the standing current without a replica left 6.1 mV to 7.6 mV. The change was not adopted, so the step about code 0 stays open with the row.
+We tried a standing current of four series unit fins (0.12 uA to 0.19 uA) into each pin, with a replica of the common node (64-fin switches and 128 off fins) switched to the unselected pin. On commit b036f8e with the change in the working copy, the single steps came down to 1.53 mV at ss_cold (model bench) and 1.05 mV at ss_hot (the bench's code-0 deck run again on the changed netlist, because the bench itself stopped in its first probe round). Full scale fell, though, from 310.3 mV to 300.1 mV at ss_cold and from about 388 mV to 352 mV at ss_hot. The loss comes with the replica, since the standing current alone kept the positive full scale at ss_hot above 387 mV in the same fine ramp. We take it that the extra load on the unselected pin keeps that side's mirror conducting in track. A half-size replica left a 3.4 mV step, and the standing current without a replica left 6.1 mV to 7.6 mV. The change was not adopted.
+
+The pin voltages show what happens at small codes (schematic, a scratch copy of the model bench's code-0 deck at ss_hot on commit c27a6ee). The offset pin is the gate of a device whose source swings by 0.3 V at every clock edge, and the diode only conducts when the pin is kicked upwards, so the kick pumps a pin with little current below ground. The unselected pin sits at about -0.21 V in track. The selected pin at code 1 stays at 0.09 V to 0.11 V in track, because the common node hangs on it through the on switch, and at code 0 it sits between the two. That is where the first LSB gets its 3.4 mV.
+
+We then took the selected switch's gate to vcas instead of vss, with a pass and pull pair from the sign for each switch (four transistors a DAC). The switch then runs saturated at small codes and the pin no longer sees the common node. On commit c27a6ee with the change in the working copy, the model bench gave these figures (schematic, ``signoff sim signoff/jelvar.toml model --corner CORNER -j 1``):
+
+=======  ==============  ==============  ===============  ================  =========
+Corner   Zero step (mV)  dac_step (mV)   Full scale (mV)  Model error (mV)  Converged
+=======  ==============  ==============  ===============  ================  =========
+ss_hot   0.30 (4.06)     2.07 (4.06)     371.9 (387.9)    1.00 (1.52)       no (yes)
+ss_cold  0.12 (2.82)     1.62 (2.82)     314.5 (310.3)    1.50 (0.97)       yes (yes)
+tt       0.14            2.02            368.6            1.50              yes
+=======  ==============  ==============  ===============  ================  =========
+
+The figures in parentheses are those of commit c27a6ee itself, from the same command. At ff_cold the bench stopped in its second probe round (slicer 1 at code 4 outside its 16 mV ramp). The jump at the sign change is gone, but both pins are now pumped below conduction at small codes, and the trip point hardly moves over the first few codes. At ss_hot the model bench read -0.02 mV at code 0 and 1.00 mV at code 4, and at ss_cold 0.06 mV at code 3 and -1.14 mV at code -5. The middle slicers' trained codes then moved in every probe round (-4, -1, -1 and 1, then -2, for slicer 1 at ss_hot), so the probes did not converge in four rounds at ss_hot. A unit of standing current into both pins as well left the curve as flat. Four units moved the rising and falling trip points 4.6 mV apart, and eight took them outside a ramp of 8 mV. A 5 fF capacitor on each pin restored a slope of about 0.25 mV a code at ss_hot but cut the full scale at ss_cold from 338 mV to 267 mV (both in the scratch deck, whose slower ramp reads the full scale higher than the bench).
+
+The gate level between these two ends sets the trade. In the scratch deck, with the level held by an ideal source, the largest single step over codes -3 to 2 was as follows (64 decisions, 0.31 mV apart):
+
+=======  ======  ======  ======  ======  =============  ==============
+Corner   25 mV   50 mV   100 mV  140 mV  180 mV         vcas
+=======  ======  ======  ======  ======  =============  ==============
+ss_hot           2.38    1.16    0.94    not monotonic  flat (0.234 V)
+ss_cold  2.07    1.09    flat                           flat (0.211 V)
+=======  ======  ======  ======  ======  =============  ==============
+
+About 100 mV suits ss_hot and about 50 mV ss_cold. So the level has to rise with temperature, while every diode we looked at on this kit falls. We made it as the difference of two V_GS, an slvt diode at 1 uA a fin less an lvt follower at about a fortieth of that density (six transistors shared by the six DACs, with 50 fF on the line). It gives 99 mV at ss_hot, 61 mV at ss_cold, 72 mV at tt and 63 mV at ff_cold (operating point). In the scratch deck the largest single step over codes -3 to 2 was then 1.16 mV at ss_hot, 0.94 mV at ss_cold, 0.78 mV at tt and 0.53 mV at ff_cold, monotonic at every corner though flatter near code 0 at tt and ff_cold.
+
+With this bias the model bench met every row at ss_cold (zero step 1.26 mV, full scale 316.5 mV, model error 0.53 mV). At ss_hot it stopped in its fine full-scale ramp, because the trip point at code 255 fell more than 24 mV from where the coarse ramp had put it (485 mV). The switch gates hang on vsel through single-fin pass devices, and the pin's clock kick reaches a gate through the switch's overlap, so at full scale the gate swung between 55 mV and 141 mV over each period. The full scale at ss_hot rose to 417 mV and 453 mV on the two sides in the scratch deck. With a 20 fF capacitor on each switch gate to hold it, the model bench met every row at ss_hot, dac_step included (1.83 mV, zero step 1.31 mV, full scale 349.3 mV, model error 0.62 mV), but the full scale at ss_cold fell to 293.9 mV against 300.
+
+With 6 fF on each gate the model bench met every row at ss_hot (dac_step 1.89 mV, zero step 1.36 mV, full scale 353.4 mV, model error 0.50 mV), and at ss_cold every row but the full scale, 298.0 mV (zero step 1.27 mV). These model-bench figures come from commit c27a6ee with each change in the working copy, by the command above. None of these designs was adopted. With the bias the step about code 0 met the row in every model run (1.26 mV to 1.36 mV), but the full scale at ss_cold needs the switch gates free to follow the pin, and the model bench at ss_hot needs them held. A gate that follows the kick without spreading the trip point at full scale, or a fine full-scale ramp that does not depend on where the coarse ramp lands, is what remains to be tried. The step about code 0 stays open with the row.
 
 Simulation cost
 ---------------
