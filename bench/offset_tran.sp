@@ -60,7 +60,7 @@ cwckbb ckb_b 0 {1f*wire*cspread}
 
 * 1 Gohm from every node to ground lets the operating point of the latches and dividers
 * converge, with Gear integration as in the clock delay run. The bench first goes straight to
-* source stepping under KLU, and retries with gmin stepping if that fails.
+* source stepping under KLU, then with the sparse solver, then gmin stepping, until one converges.
 .option rshunt=1e9 method=gear @OPTIONS@
 
 .control

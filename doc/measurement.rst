@@ -469,6 +469,13 @@ from 35 ps to 55 ps after the slicer's clock edge, when the slave holds the deci
 master has not yet started to track, and the presets switch in the same windows. The trip
 point is midway between the last test decision that read 0 and the last that read 1.
 
+The gates are timed from the nominal run's clock edges. A seed's own clock buffer can run a few
+ps off those (5.6 ps on bank B of seed 1 at ss_cold). When any edge is more than 5 ps off its
+gate, the run is made again once with each bank's gates moved by the mean shift of its edges,
+and the seed's later runs keep the moved gates. The operating point at the start of each
+transient is found by source stepping under KLU, then by source stepping with the sparse solver,
+then by gmin stepping, because one seed's dividers at ss_cold converged only the second way.
+
 Figures
 ~~~~~~~
 

@@ -466,18 +466,24 @@ DecisionRun run_decisions(const Corner& corner, const Draw& draw, const std::arr
         outputs_expected.push_back(printed);
 
     // Source stepping under KLU finds the operating point in about a third of the time that
-    // gmin stepping takes, but at ss_hot it failed once on the mismatched dividers.
+    // gmin stepping takes, but on some seeds' mismatched dividers it fails. One seed at ss_cold
+    // failed under both KLU and gmin stepping and converged by source stepping with the sparse
+    // solver, so the three are tried in turn.
     const std::string deck = path(corner, name + ".sp");
     const std::string text = read_file(corner.root + "/bench/offset_tran.sp");
-    fields["OPTIONS"] = "gminsteps=0 noopiter klu";
-    write_file(deck, fill_template(text, fields));
-    try {
-        run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
-    } catch (const std::exception& error) {
-        std::cerr << name << ": " << error.what() << "; run again with gmin stepping\n";
-        fields["OPTIONS"] = "";
+    const std::array<const char*, 3> attempts{"gminsteps=0 noopiter klu", "gminsteps=0 noopiter", ""};
+    for (std::size_t attempt = 0;; ++attempt) {
+        fields["OPTIONS"] = attempts[attempt];
         write_file(deck, fill_template(text, fields));
-        run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
+        try {
+            run_ngspice(deck, path(corner, name + ".log"), outputs_expected);
+            break;
+        } catch (const std::exception& error) {
+            if (attempt + 1 == attempts.size())
+                throw;
+            std::cerr << name << ": " << error.what() << "; run again with options \""
+                      << attempts[attempt + 1] << "\"\n";
+        }
     }
     if (print_draws)
         check_draws(printed, draw);
