@@ -54,7 +54,7 @@ cwsinn sinn 0 {1f*wire*cspread}
 * 1 Gohm from every node to ground lets the operating point of the latches converge. Each
 * point needs gmin stepping, and KLU takes a quarter off its CPU (ss_cold). noopiter skips the
 * plain Newton attempt that fails first at every point.
-.option rshunt=1e9 klu noopiter
+.option rshunt=1e9 klu noopiter @OPTIONS@
 
 .control
 @OSDI@

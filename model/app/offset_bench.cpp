@@ -279,7 +279,8 @@ std::string bit_of(const std::string& source)
 // One operating point for each setting, every slicer tracking. A bit's current is the sum of
 // its source units.
 std::vector<Point> operating_points(const Corner& corner, const Draw& draw, double common_mode,
-                                    const std::vector<Setting>& settings, const std::string& name)
+                                    const std::vector<Setting>& settings, const std::string& name,
+                                    const std::string& options = "")
 {
     static const std::array<const char*, 4> devices{"ndiodep", "ndioden", "noffsetp", "noffsetn"};
     const auto sources = bit_sources(draw);
@@ -309,6 +310,7 @@ std::vector<Point> operating_points(const Corner& corner, const Draw& draw, doub
     fields["CODES"] = code_sources(0, {});
     fields["VCM"] = number(common_mode);
     fields["ANALYSES"] = analyses.str();
+    fields["OPTIONS"] = options;
     const std::string deck = path(corner, name + ".sp");
     const std::string log = path(corner, name + ".log");
     write_file(deck, fill_template(read_file(corner.root + "/bench/offset_dc.sp"), fields));
@@ -843,11 +845,13 @@ double check_merged_units(const Corner& corner, const Netlist& library, const Co
     std::vector<Setting> settings(2);
     settings[0].codes.fill(127);
     settings[1].codes.fill(-128);
+    // The solver's default tolerance lets two equal currents differ by up to 0.1 %.
+    const std::string tight = "reltol=1e-6";
     const auto units = operating_points(corner, write_draw(corner, library, "units", 0, MismatchMode::off),
-                                        common_mode, settings, "units_dc");
+                                        common_mode, settings, "units_dc", tight);
     const auto merged =
         operating_points(merged_corner, write_draw(merged_corner, merged_library, "merged", 0, MismatchMode::off),
-                         common_mode, settings, "merged_dc");
+                         common_mode, settings, "merged_dc", tight);
     double worst = 0.0;
     for (std::size_t i = 0; i < settings.size(); ++i)
         for (std::size_t k = 0; k < 6; ++k)
