@@ -557,8 +557,11 @@ out at 8.147 mV as recorded.
        136.2 uA. With the offset bench's draws the bias outputs span 35.5 uA to 84.7 uA against
        43.0 uA, and a slicer's trip point per code spans 0.39 mV to 1.39 mV against 0.69 mV. No
        bench runs the thresholds or the full scale under mismatch.
-     - @X1FIX@
-     - @X1TEST@
+     - The reference mirror and source are cut into units: four 2-fin units for each transistor of the
+       input mirror, fifty 2-fin units for the source and five pieces for its cascode. The bias
+       outputs stay one transistor each, and no bench runs the thresholds under mismatch.
+     - The offset bench at ss_hot and ss_cold (its seed decks draw every unit). The bias outputs and
+       the thresholds under mismatch are open in signoff/pending (``mismatch_bias``).
    * - X2
      - low
      - Bit 7's 16-fin units are within the calibration's reach: code 128 is about 88 mV in the
