@@ -442,6 +442,18 @@ Operating point at ss_hot
    the mismatched dividers). Fix: source stepping under KLU, 5 s against 15.5 s for gmin
    stepping on the same deck, with gmin stepping as the retry.
 
+Operating point at ss_cold
+   With the reference in units, seed 5's residual deck at ss_cold failed both source stepping
+   under KLU and gmin stepping (timestep too small at the divider's first node). Source stepping
+   with the sparse solver found it. Fix: the three ways are tried in turn.
+
+Gates off a seed's own clock
+   With the reference in units, seed 1's bank B clock edges ran 3.0 ps to 6.0 ps later than the
+   nominal run's at ss_cold, and the bench stopped because its gates are timed from the nominal
+   edges with 5 ps allowed. A seed's clock buffer and its bias draw their own offsets, so its
+   delay is its own. Fix: such a run is made again once with each bank's gates moved by the mean
+   shift of its edges, and the seed's later runs keep the moved gates.
+
 Logic
 -----
 
