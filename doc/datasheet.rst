@@ -267,8 +267,10 @@ out the clock source's own dissipation. At tt it divides over the blocks as the 
 shows, from a 0 V source in each block's supply pin in the same lane run: the six slicers take
 47 %, the CTLE 12 %, the clock input 11 %, rx_idac with every bias 10 %, the six converters 9 %,
 rx_clkbuf 8.5 %, the demultiplexers and the termination 1 % together. The trained trip points
-are the model's at the codes the logic found, and each of those codes has a probe of its own,
-the mean of a rising and a falling ramp of decisions on the schematic. The lane ran the
+are the model's at the codes the logic found, and each of those codes has a probe on its
+slicer's curve, the mean of a rising and a falling ramp of decisions on the schematic. Codes -1,
+0 and 1 are probed on each bank before training, because the trip point jumps where the sign
+side changes. The lane ran the
 transistors with the same codes.
 
 Slicer offset after calibration

@@ -381,6 +381,15 @@ Trained codes missed the model's trip points
    (at most twice). A falling ramp then showed that a decision leans towards the last one by
    about a mV, so every probe is the mean of a rising and a falling ramp.
 
+Model's DAC curve straight across the sign change
+   With the slave's slvt switch and the reference in units, the middle slicers trained at code
+   -1 at tt and ss_hot, and the check two codes up, at code 1, read 4.75 mV at ss_hot where the
+   model's curve said -0.77 mV (dac_model_error 5.5 mV, and 2.5 mV at tt, in the clean-clone
+   run of commit 9916ed1). Codes -1 and 0 send the offset current to different pins, so the trip
+   point jumps there, and the model's curve ran straight from the trained code's probe to the
+   next probe at 72. Fix: each bank is probed at codes -1, 0 and 1 before training, and every
+   slicer of the bank takes those probes. The jump itself stays open with dac_step.
+
 Trip point read outside the wave
    The first check with falling ramps read the input at the run's stop time to tell the ramp's
    direction, and the linearised wave ended a rounding before it, so the model bench stopped.

@@ -420,6 +420,7 @@ struct Model {
     double margin_1e12_mv = 0.0;
     double latch_trip_mv = 0.0;   // where the tables read 1 and 0 equally often
     std::array<DacCurve, 6> curves;
+    std::array<double, 6> zero_trip_mv{};  // each bank at codes -1, 0 and 1
     int probe_rounds = 0;
     bool probes_converged = false;
     TrainingResult training;
@@ -454,6 +455,9 @@ constexpr int max_probe_rounds = 4;
 
 // Trip points at the given codes on transistors: one decision a mV up over 16 mV about the
 // trip point that the model's curves expect there, and down again
+// each bank's three slicers about the sign change
+constexpr std::array<int, 6> zero_codes{-1, 0, 1, -1, 0, 1};
+
 Trips trained_trips(const Corner& corner, const Model& model, const std::array<int, 6>& codes,
                     const std::string& name)
 {
@@ -503,6 +507,18 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     const DacCurve probes{std::vector<int>(dac_probes.begin(), dac_probes.end()),
                           std::vector<double>(model.dac.trip_mv.begin(), model.dac.trip_mv.end())};
     model.curves = same_dac(probes);
+
+    // Codes -1 and 0 send the offset current to different pins, and the trip point jumps
+    // there by up to 5 mV (ss_hot), which no straight line through the probes shows. Each
+    // bank's slicers, alike without mismatch, are probed at -1, 0 and 1 before training, and
+    // every slicer of the bank takes all three probes.
+    const Trips zero = trained_trips(corner, model, zero_codes, "dac_zero");
+    for (std::size_t k = 0; k < 6; ++k)
+        model.zero_trip_mv[k] = 0.5 * (zero.rising[k] + zero.falling[k]);
+    for (std::size_t k = 0; k < 6; ++k)
+        for (std::size_t j = 3 * (k / 3); j < 3 * (k / 3) + 3; ++j)
+            model.curves[k] = model.curves[k].with_probe(zero_codes[j], model.zero_trip_mv[j]);
+
     model.training = train(corner, model, latch, model.curves);
     const auto probed = [&] {
         for (std::size_t k = 0; k < 6; ++k) {
@@ -552,20 +568,15 @@ void check_model_dac(const Corner& corner, const Model& model)
               << figure("decision_memory_mv", memory) << "\n";
 }
 
-// Single steps about code 0, where the sign side changes and the middle slicers train: bank A
-// at codes -1, 0 and 1, bank B at -2, -1 and 0, each step within one bank
-double zero_step_max_mv(const Corner& corner, const Model& model)
+// Single steps about code 0, where the sign side changes and the middle slicers train, from
+// the probes at -1, 0 and 1 of each bank, each step within one bank
+double zero_step_max_mv(const Model& model)
 {
-    const std::array<int, 6> codes{-1, 0, 1, -2, -1, 0};
-    const Trips trips = trained_trips(corner, model, codes, "dac_zero");
-    std::array<double, 6> mean{};
-    for (std::size_t k = 0; k < 6; ++k)
-        mean[k] = 0.5 * (trips.rising[k] + trips.falling[k]);
     double step = 0.0;
     for (std::size_t k : {1, 2, 4, 5})
-        step = std::max(step, std::abs(mean[k] - mean[k - 1]));
+        step = std::max(step, std::abs(model.zero_trip_mv[k] - model.zero_trip_mv[k - 1]));
     for (std::size_t k = 0; k < 6; ++k)
-        std::cout << figure("zero_trip" + std::to_string(k) + "_mv", mean[k]) << "\n";
+        std::cout << figure("zero_trip" + std::to_string(k) + "_mv", model.zero_trip_mv[k]) << "\n";
     return step;
 }
 
@@ -1063,7 +1074,7 @@ int main(int argc, char** argv)
         print_model(model);
         if (mode == "model") {
             check_model_dac(corner, model);
-            const double zero_step = zero_step_max_mv(corner, model);
+            const double zero_step = zero_step_max_mv(model);
             std::cout << figure("dac_zero_step_mv", zero_step) << "\n"
                       << figure("dac_step_mv", std::max(zero_step, model.dac.step_max_mv())) << "\n";
         }
