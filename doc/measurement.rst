@@ -510,46 +510,49 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners ran on commit 5eb9668 with ``signoff sim -j 1 signoff/jelvar.toml offset
---corner CORNER``, on the schematic, with each draw taken from the seed and the device's own
-path. The same DAC gave the same figures in 648 CPU s at ss_hot on commit 8918971 and in 734
-at ss_cold on its working copy, which differed only in comments and in the folding check's
-tolerance. The column before the DAC's units is the same command at ss_cold on commit
-3925c7b, where each bit was one transistor. Every run shared the machine with other
-simulations, at a load of six to eight on its eight cores:
+Both corners below are from the clean-clone sign-off run of commit 9e41f98 (``.ci/run``), on
+the schematic, with each draw taken from the seed and the device's own path, the DAC's bits and
+the reference in units and the slave's slvt regeneration switch. The column before the units is
+``signoff sim signoff/jelvar.toml offset --corner ss_cold`` on commit 3925c7b, where each bit was
+one transistor, on a machine shared with other simulations:
 
 ===========================  ==========  ==========  ===============
 Figure                       ss_hot      ss_cold     ss_cold before
 ===========================  ==========  ==========  ===============
-offset_max_mv                6.06        8.15        14.31
+offset_max_mv                6.02        7.75        14.31
 vth_sigma_mv                 12          12          12
-raw_sigma_mv                 33.6        29.4        29.0
+raw_sigma_mv                 34.4        30.2        29.0
 slicers_measured             29          29          29
-model_residual_diff_mv       5.04        6.37        4.48
-hysteresis_max_mv            4.74        5.40        4.76
-dac_inl_lsb                  11.7        16.5        50.7
-units_merge_error_pct        0.0063      0.0056
-cpu_s                        676         734         511
+model_residual_diff_mv       5.08        4.66        4.48
+hysteresis_max_mv            4.03        3.49        4.76
+dac_inl_lsb                  12.3        17.6        50.7
+units_merge_error_pct        0.067       0.071
+cpu_s                        626         669         511
 ===========================  ==========  ==========  ===============
 
-The largest residual at both corners is that of seed 3, slicer 1 (raw 50.6 mV at ss_hot and
-43.1 mV at ss_cold), after a 1: -6.06 mV at ss_hot and -8.15 mV at ss_cold, where the model
-put it at 1.16 mV and 0.40 mV. Its error is the model's, not the DAC's. The largest
-residual of the model itself is now 3.1 mV, on a slicer that stays at code 0. Before the
-units the worst was seed 1, slicer 1, whose calibration on the model ended at code 31 with
-10.2 mV left at ss_cold, because one 12 mV draw moved a whole bit by tens of percent and
-left gaps in the slicer's curve wider than the limit (rx_idac, section Offset DACs). That
-slicer now ends 3.5 mV from zero after a 0. The end-point INL under mismatch is dominated by
-bit 7, whose eight units leave it about 14 LSB sigma. Slicer 0 of seed 4 still trips nowhere
-within +-160 mV at code 0 at both corners, and the raw sigma is above the plan's 25 mV budget
-at both corners. offset_slicers stands open in signoff/pending.
+The largest residual at ss_cold is that of seed 1, slicer 1 (raw -35.7 mV), which calibration
+left at code 63, next to the carry into bit 6: -7.75 mV after a 1, where the model put it at
+-3.03 mV. At ss_hot it is seed 5, slicer 0 (raw -41.9 mV, code 85): -6.02 mV after a 1 against
+the model's -0.17 mV. In both the larger part of the error is the model's. Before the units the
+worst was the same seed 1, slicer 1, whose calibration on the model ended at code 31 with 10.2 mV
+left at ss_cold, because one 12 mV draw moved a whole bit by tens of percent and left gaps in
+the slicer's curve wider than the limit (rx_idac, section Offset DACs). The end-point INL under
+mismatch is dominated by bit 7, whose eight units leave it about 14 LSB sigma. Slicer 0 of seed
+4 ends outside its ranges after calibration at both corners, because its slave turns the held
+decision over (rx_slicer, section Master and slave), and the raw sigma is above the plan's 25 mV
+budget at both corners. offset_slicers stands open in signoff/pending.
+
+The folded and unfolded bit currents differ by up to 0.07 % since the reference was cut into
+units, against 0.006 % before, with the operating points solved to a relative tolerance of 1e-6.
+That is the device model's own dependence on the fin count (fifty 2-fin transistors against one
+of 100 fins), well inside the check's 0.1 %.
 
 We also ran four-fin units for bits 2 to 6 at ss_cold (41 sources a DAC instead of 72, on a
 copy of commit 8918971). It took 627 CPU s, but offset_max_mv came to 9.68 mV, with the model's
 own calibration of seed 1, slicer 5 ending 8.6 mV from zero at code -31, next to the carry
 into bit 5, so the two-fin units were kept.
 
-The units cost CPU in every seed's decks, which simulate 1163 transistors instead of 737. At
+The units cost CPU in every seed's decks, which simulate 1228 transistors instead of 737. At
 ss_cold each seed's operating-point deck takes 12 to 22 s instead of 7 to 8 s, and each
 transient about 1.55 times as long. The runs without mismatch are unchanged, because they fold
 the units.
@@ -562,9 +565,10 @@ transistor to every slave, and with the draws in netlist order that changed ever
 run with the keeper carrying no current gave 11.98 mV at ss_cold. The keeper was taken out again
 (see the failure notes), and the draws now depend on the device's path alone.
 
-On commit 5eb9668 the model's residual missed the transistors' by up to 6.4 mV at ss_cold and
-5.0 mV at ss_hot (4.5 mV and 4.2 mV on commit 09e3e31, with one transistor a bit, and 5.3 mV
-and 7.9 mV on the draws of commit 69ac9bb). The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
+In the sign-off run of commit 9e41f98 the model's residual missed the transistors' by up to
+4.7 mV at ss_cold and 5.1 mV at ss_hot (6.4 mV and 5.0 mV on commit 5eb9668, before the
+reference was cut into units, 4.5 mV and 4.2 mV on commit 09e3e31, with one transistor a bit,
+and 5.3 mV and 7.9 mV on the draws of commit 69ac9bb). The DAC curve of a slicer rests on its DC offset current, through the mismatch-free run's
 curve. In slicer 2 of seed 1 at ss_cold, code 14 moved the trip point from -23.1 mV to -5.2 mV
 where the model put it at -0.9 mV, so this slicer's trip point moves about a fifth less per uA
 of offset current than a matched one. We have not found the cause. One candidate is that the
