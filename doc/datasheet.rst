@@ -99,7 +99,7 @@ Results
 -------
 
 Every figure below comes from the schematic (or from the model where the table says so), in one
-whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit e35b95a, the run that CI makes
+whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 9e41f98, the run that CI makes
 on a clean clone. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
 11 ns), so it shows that these symbols decode right and proves no low error rate. The model's
 figures are estimates that assume the input-referred noise of each corner's .noise run (the
@@ -131,8 +131,8 @@ Lane and model
      - at least 45 mV
      - 72.5 (72.5, 78.4, 73.2) mV
      - 75.1 (75.1, 82.9, 76.7) mV
-     - 67.9 (67.9, 73.6, 69.3) mV
-     - 55.7 (55.7, 58.1, 58.7) mV
+     - 67.8 (67.8, 73.6, 69.3) mV
+     - 55.8 (55.8, 58.2, 58.7) mV
      - lane
    * - Width of the smallest eye (stretch)
      - at least 0.35 UI
@@ -144,64 +144,64 @@ Lane and model
    * - Smallest eye, model
      -
      - 65.1 mV
-     - 65.5 mV
+     - 65.4 mV
      - 57.2 mV
      - 50.1 mV
      - model
    * - Model against transistors
      - at most 20 %
      - 10.1 %
-     - 12.8 %
-     - 15.8 %
-     - 10.1 %
+     - 12.9 %
+     - 15.7 %
+     - 10.2 %
      - model and lane
    * - Training from reset (symbols simulated)
      - at most 50 us
-     - 4.48 us (71 720)
+     - 4.69 us (74 968)
      - 4.29 us (68 600)
-     - 4.82 us (77 064)
-     - 4.88 us (78 120)
+     - 4.81 us (77 032)
+     - 5.08 us (81 352)
      - model
    * - Rounds of DAC probes at the trained codes
      -
-     - 2
-     - 3
+     - 1
+     - 1
      - 3
      - 2
      - model bench
    * - Trained trip points, bank A (lower, middle, upper)
      -
-     - -112.8, -3.6, 110.0 mV
-     - -118.6, 1.3, 112.9 mV
-     - -130.8, -3.1, 120.8 mV
-     - -126.4, 2.0, 119.3 mV
+     - -112.1, -3.1, 111.4 mV
+     - -117.4, 1.3, 116.0 mV
+     - -123.3, -3.1, 126.3 mV
+     - -120.2, -4.2, 122.6 mV
      - model, each at a probe measured on the schematic
    * - Trained trip points, bank B (lower, middle, upper)
      -
-     - -113.9, 0.3, 113.5 mV
-     - -121.0, -2.8, 118.1 mV
-     - -124.0, 3.5, 124.0 mV
-     - -121.3, -2.7, 118.5 mV
+     - -117.1, -1.9, 114.1 mV
+     - -114.6, -4.1, 114.0 mV
+     - -130.9, 3.5, 125.0 mV
+     - -125.9, -3.1, 118.8 mV
      - model, each at a probe measured on the schematic
    * - Model's DAC curve two codes off the trained codes, against decisions
      - at most 2 mV
-     - 1.50 mV
-     - 1.52 mV
-     - 0.97 mV
-     - 1.02 mV
+     - 0.47 mV
+     - 0.50 mV
+     - 1.60 mV
+     - 0.52 mV
      - model bench
    * - Energy, clock buffers and clock input included (clock input alone)
      - at most 1.0 pJ/bit (tt)
      - 0.214 (0.024) pJ/bit
-     - 0.171 (0.024) pJ/bit
+     - 0.172 (0.024) pJ/bit
      - 0.170 (0.024) pJ/bit
-     - 0.272 (0.023) pJ/bit
+     - 0.273 (0.023) pJ/bit
      - lane
    * - Vertical margin at 1e-12 (stretch)
      - at least 15 mV
      - 19.9 mV
      - 17.6 mV
-     - 15.9 mV
+     - 15.8 mV
      - 13.7 mV (missed)
      - model estimate
    * - Phase margin early and late of the chosen phase
@@ -213,10 +213,10 @@ Lane and model
      - model
    * - Demultiplexer setup and hold, worst capture flop (R7)
      - at least 20 ps
-     - 62.6, 57.5 ps
-     - 62.4, 56.4 ps
-     - 65.0, 54.7 ps
-     - 61.9, 58.5 ps
+     - 62.3, 58.0 ps
+     - 62.0, 57.1 ps
+     - 64.8, 55.2 ps
+     - 61.4, 59.0 ps
      - lane
    * - da and db setup and hold at clk2g
      -
@@ -256,10 +256,10 @@ Lane and model
    * - DAC full scale and largest step at the slicer input, mean between probes and single
        about code 0 (R10)
      - at least 300 mV, at most 2 mV
-     - 362.4, 1.97 and 2.82 mV (step missed)
-     - 387.9, 2.20 and 4.06 mV (step missed)
-     - 310.3, 1.62 and 2.82 mV (step missed)
-     - 358.1, 1.93 and 1.83 mV
+     - 362.2, 1.98 and 2.86 mV (step missed)
+     - 395.8, 2.25 and 3.90 mV (step missed)
+     - 310.3, 1.62 and 3.28 mV (step missed)
+     - 361.7, 1.95 and 1.85 mV
      - model bench, from decisions
 
 The energy counts every rail of the slice and the power into the die's clock pins. It leaves
@@ -290,8 +290,8 @@ residual trip points on transistors with the codes it found (method in the measu
      - ss_cold
    * - Largest residual after calibration
      - at most 10 mV
-     - 15.9 mV (missed)
-     - 14.3 mV (missed)
+     - 6.0 mV
+     - 7.7 mV
    * - Slicers measured, of five seeds of six
      - at least 30
      - 29 (missed)
@@ -302,22 +302,24 @@ residual trip points on transistors with the codes it found (method in the measu
      - 12.0 mV
    * - Raw offset sigma
      -
-     - 33.0 mV
-     - 29.0 mV
+     - 34.4 mV
+     - 30.2 mV
    * - Largest difference of the model's residual from the transistors'
      -
-     - 4.2 mV
-     - 4.5 mV
+     - 5.1 mV
+     - 4.7 mV
    * - Worst DAC INL under mismatch
      -
-     - 38.9 LSB
-     - 50.7 LSB
+     - 12.3 LSB
+     - 17.6 LSB
 
-The worst residual at both corners is that of one slicer whose calibration on the model itself
-ended 10 mV to 12 mV from zero, because each DAC bit is one device of 2^j fins in weak
-inversion, so one draw moves a whole bit's current by tens of percent. One slicer trips nowhere
-within +-160 mV at code 0 at both corners. Both rows stand open in signoff/pending with what was
-tried.
+The DAC's bits and its reference are built from separate unit transistors, because the
+specification draws 12 mV for each transistor whatever its size, and one draw on a single
+transistor of 2^j fins moved a whole bit by about 31 % (rx_idac, section Offset DACs). The worst
+residuals are now mostly the model's error, not the DAC's gaps. Slicer 0 of seed 4 ends outside
+its ranges after calibration at both corners, because its slave, whose own draws leave it with
+about 0.4 of its nominal current and 36 mV across its regeneration pair, turns the held decision
+over. offset_slicers stands open in signoff/pending with its three attempts.
 
 Supply ripple
 ~~~~~~~~~~~~~
@@ -336,8 +338,8 @@ each pair's bounds over all of its phase runs. The windows hold 12 and 20 of ban
      - ss_cold
    * - Shrink of the smallest eye, worst frequency
      - at most 20 %
-     - 3.97 % (4 GHz)
-     - 4.95 % (4 GHz)
+     - 3.99 % (4 GHz)
+     - 4.97 % (4 GHz)
    * - Least ripple on the die rail
      - at least 20 mVpp
      - 22.5 mVpp
@@ -345,7 +347,7 @@ each pair's bounds over all of its phase runs. The windows hold 12 and 20 of ban
    * - Baseline eye over that window
      -
      - 78.8 mV
-     - 72.1 mV
+     - 72.0 mV
 
 Wire loads doubled
 ~~~~~~~~~~~~~~~~~~
@@ -354,8 +356,10 @@ doc/wire_doubling.rst gives every margin of the block benches, the model and the
 ss_hot and ss_cold with the wire loads as locked and doubled, from ``make wire-doubling`` on
 commit 7278f91, which has the circuits of the sign-off run. Three rows that hold at wire 1 fail
 at wire 2: the model's DAC full scale at ss_cold (290.5 mV), slicer_dac's full scale at ss_cold
-(271 mV) and the model's DAC curve at ss_hot (3.5 mV). The lane at ss_cold with doubled wire
-loads is a row of the sign-off run: 0 symbol errors in 128, a smallest eye of 68.0 mV and a demultiplexer margin of 54.2 ps.
+(271 mV) and the model's DAC curve at ss_hot (3.5 mV, across the jump at the sign change, which
+the model's curve now carries at wire 1 but was not run again at wire 2). The lane at ss_cold
+with doubled wire loads is a row of the sign-off run: 0 symbol errors in 128, a smallest eye of
+68.0 mV and a demultiplexer margin of 54.7 ps.
 
 Plots
 ~~~~~
@@ -365,9 +369,11 @@ above at every switch-clock edge of both banks. doc/plots/bathtub_ss_cold.png is
 symbol error estimate against sampling phase at ss_cold, the chance that a slicer reads the
 wrong side for the pattern at the eye's edge, with 1.86 mV rms of input noise and 300 fs rms of
 clock jitter, and with the two lane runs of ``make phase-sweep`` at 0.1 UI either side marked
-(0 errors in 128 symbols each, commit e35b95a). doc/plots/training_ss_cold.png is the training
-of the logic on the model at ss_cold in the sign-off run. All of them were drawn by the scripts
-in scripts/ from that run's output.
+(0 errors in 128 symbols each). The bathtub and its marks are from commit e35b95a, whose sign-off
+run and phase sweep had the slicer and the DAC before the changes above, and it was not drawn
+again. doc/plots/training_ss_cold.png is the training of the logic on the model at ss_cold in
+the sign-off run of commit 9e41f98, and the eyes are from the same run. All of them were drawn
+by the scripts in scripts/ from the runs' output.
 
 Blocks
 ~~~~~~
@@ -381,8 +387,9 @@ Sampling phase (R6, L4)
 
 ``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
 0.1 UI (6.25 ps) either side of the model's phase. The table below is from commit 834f019, before
-the converter's new tail and the DAC probes at the trained codes of the sign-off run above, and
-its middle line is from that commit's own sign-off run. On commit e35b95a,
+the converter's new tail, the DAC probes at the trained codes, the DAC in units and the slave's
+slvt switch of the sign-off run above, and its middle line is from that commit's own sign-off
+run. The sweep was not run again on commit 9e41f98. On commit e35b95a,
 ``make -j2 phase-sweep PHASE_CORNERS=ss_cold`` gave 0 symbol errors in 128 at both offsets at
 ss_cold, with smallest eyes of 74.4 mV (-0.1 UI) and 68.6 mV (+0.1 UI). The target's own reading of the symbol
 counts was wrong on that commit (it read signoff's summary line, which shortens a long list), so
@@ -457,7 +464,9 @@ Not built yet
 
 The logic's flow and the four planted faults are not built. Each stands in signoff/pending with
 what it must do, beside the open rows and the parts of benches that are not built (the ripple
-eye over every symbol, the DAC decks clocked by rx_clkbuf).
+eye over every symbol, the DAC decks clocked by rx_clkbuf, the offset decks driven from one
+shared source, the bias outputs of rx_idac cut into units, and any bench of the thresholds
+under mismatch).
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -659,10 +668,10 @@ commit.
      - 1.00 mA
    * - Slicer swing
      - at least 0.4 Vppd
-     - 0.68 Vppd
-     - 0.59 Vppd
-     - 0.63 Vppd
-     - 0.72 Vppd
+     - 0.69 Vppd
+     - 0.62 Vppd
+     - 0.66 Vppd
+     - 0.73 Vppd
    * - Slicer loop gain
      - at least 2
      - 2.76
@@ -671,7 +680,7 @@ commit.
      - 4.17
    * - Slicer time constant
      - at most 8 ps
-     - 2.9 ps
+     - 3.0 ps
      - 4.1 ps
      - 2.9 ps
      - 2.3 ps
@@ -683,18 +692,18 @@ commit.
      - 14.1 ps
    * - Slicer current
      - at most 1.3 mA
-     - 0.83 mA
-     - 0.65 mA
-     - 0.66 mA
+     - 0.84 mA
+     - 0.67 mA
+     - 0.68 mA
      - 0.71 mA
    * - Slave output peak above vdd
      - at most 10 mV
      - 0.0 mV
-     - 9.5 mV
-     - 18.5 mV, missed
-     - 5.6 mV
+     - 2.5 mV
+     - 9.6 mV
+     - 0.0 mV
 
-Four blocks missed rows at these cases, and one of them was mended.
+Four blocks missed rows at these cases, and two of them were mended.
 
 - rx_cml2cmos had 6.9 ps of duty-cycle error in case 2 and 5.9 ps in case 3 (7.9 ps and 6.4 ps
   with doubled wire) while its tail mirrored ibias by three (commit 1ebcda9). ibias grows with
@@ -713,7 +722,10 @@ Four blocks missed rows at these cases, and one of them was mended.
   reference puts the slicer-like diode at about 0.51 V at full scale, above what the cascoded
   bits can follow at 0.665 V. Larger cascodes and sign switches narrow the misses but take the
   full scale in decisions at ss_cold down to the 300 mV limit.
-- rx_slicer's slave output peak misses in case 3, as it does at ss_cold.
+- rx_slicer's slave output peak missed in case 3 (18.5 mV), as it did at ss_cold (16.6 mV). The
+  slave's slvt regeneration switch, which holds its decision through the hand-over, also
+  brought the peak to 9.6 mV in case 3 and 9.5 mV at ss_cold. The slicer rows of the table are
+  from the sign-off run of commit 9e41f98.
 
 The misses stand open in signoff/pending with their analysis and the attempts made. Each missed
 case, and each figure within about 10 % of its limit that no locked corner already shows, is now
@@ -768,12 +780,12 @@ a row of its own with ``at`` on the matching locked corner:
      - met
    * - slicer_slave_peak_ss_fast_passives
      - 2
-     - 9.5 mV
+     - 2.5 mV
      - met
    * - slicer_slave_peak_ss_cold_fast_passives
      - 3
-     - 18.5 mV
-     - missed
+     - 9.6 mV
+     - met
 
 These rows add eight bench runs to CI: ctle_ac and idac_dc in cases 1, 2 and 3, c2c_char in
 cases 2 and 3, and slicer_char in case 3. The slicer's case 2 row shares a run that CI already
