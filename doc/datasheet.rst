@@ -29,7 +29,9 @@ mid-bit. clk2g, a buffered copy of bank A's third phase, clocks the logic.
 The hold currents of both latches and the slave's track current come from current sources
 mirrored from a bias reference in each slicer, which rx_idac feeds with 50 uA over rspread, so
 the swing and the loop gain hold over process, supply, temperature and passive spread. The
-master's track current is set by its degeneration and the input common mode.
+master's track current is set by its degeneration and the input common mode. Each offset DAC is
+a signed 8-bit binary current DAC whose bits are built from separate unit transistors, so that
+one transistor's threshold offset moves only its own unit and not a whole bit by about a third.
 
 After reset the logic trains the slice by itself. It calibrates every slicer's offset with the
 line idle, synchronises its PRBS13Q checker on the middle slicers' decisions, tracks the outer
