@@ -18,49 +18,49 @@ Bank A samples on the rising edge of the 8 GHz clock and bank B on the falling e
 
 ## Results
 
-The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit e35b95a (the run that `.ci/run` makes on a clean clone), on the schematic at every corner unless the row says model. The lane simulates 128 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates with the input-referred noise of each corner's .noise run (1.77 mV to 2.30 mV rms) and an assumed 300 fs rms of clock jitter. The offset and ripple runs are noiseless transients of a few hundred decisions and say nothing about an error rate either.
+The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 9e41f98 (the run that `.ci/run` makes on a clean clone), on the schematic at every corner unless the row says model. The lane simulates 128 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates with the input-referred noise of each corner's .noise run (1.77 mV to 2.30 mV rms) and an assumed 300 fs rms of clock jitter. The offset and ripple runs are noiseless transients of a few hundred decisions and say nothing about an error rate either.
 
 | Specification | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7-based PAM4, symbol errors (symbols compared) | 0 (at least 127) | 0 (128) | 0 (128) | 0 (128) | 0 (128) | transistor lane |
-| Smallest eye at the slicer inputs | at least 45 mV | 72.5 mV | 75.1 mV | 67.9 mV | 55.7 mV | transistor lane |
+| Smallest eye at the slicer inputs | at least 45 mV | 72.5 mV | 75.1 mV | 67.8 mV | 55.8 mV | transistor lane |
 | Width of the smallest eye (stretch) | at least 0.35 UI | 0.77 UI | 0.72 UI | 0.73 UI | 0.78 UI | transistor lane |
 | The same lane with every wire load doubled: errors, smallest eye | 0, at least 45 mV | | | 0 (128), 68.0 mV | | transistor lane |
-| Model against transistors on the smallest eye | at most 20 % | 10.1 % | 12.8 % | 15.8 % | 10.1 % | model and transistor lane |
-| Training from reset | at most 50 us | 4.48 us | 4.29 us | 4.82 us | 4.88 us | model (logic in Verilator on the link simulator) |
-| Energy, clock buffers and clock input included | at most 1.0 pJ/bit at tt | 0.214 pJ/bit | 0.171 | 0.170 | 0.272 | transistor lane |
-| Vertical margin at 1e-12 (stretch) | at least 15 mV | 19.9 mV | 17.6 mV | 15.9 mV | 13.7 mV (missed) | model estimate |
-| Slicer offset after calibration, five seeds of mismatch (slicers measured) | at most 10 mV (30) | | 15.9 mV (29), missed | 14.3 mV (29), missed | | offset bench, transistors with the model's codes |
-| Eye shrink under 20 mVpp supply ripple (ripple on the die) | at most 20 % (at least 20 mVpp) | | 3.97 % (22.5 mVpp) | 4.95 % (22.6 mVpp) | | ripple bench, transistors |
+| Model against transistors on the smallest eye | at most 20 % | 10.1 % | 12.9 % | 15.7 % | 10.2 % | model and transistor lane |
+| Training from reset | at most 50 us | 4.69 us | 4.29 us | 4.81 us | 5.08 us | model (logic in Verilator on the link simulator) |
+| Energy, clock buffers and clock input included | at most 1.0 pJ/bit at tt | 0.214 pJ/bit | 0.172 | 0.170 | 0.273 | transistor lane |
+| Vertical margin at 1e-12 (stretch) | at least 15 mV | 19.9 mV | 17.6 mV | 15.8 mV | 13.7 mV (missed) | model estimate |
+| Slicer offset after calibration, five seeds of mismatch (slicers measured) | at most 10 mV (30) | | 6.0 mV (29, missed) | 7.7 mV (29, missed) | | offset bench, transistors with the model's codes |
+| Eye shrink under 20 mVpp supply ripple (ripple on the die) | at most 20 % (at least 20 mVpp) | | 3.99 % (22.5 mVpp) | 4.97 % (22.6 mVpp) | | ripple bench, transistors |
 | Logic bench failures (cases), outputs unknown after reset | 0 (at least 6), 0 | 0 (17), 0 | | | | logic bench, Icarus |
 | Logic routed, slack at slow and fast with 5 % derate | no violation, no negative slack | | | | | not built |
 
-The model bench finds the boost code and the sampling phase from the eye's height and width together (boost 1 at tt and both slow corners, 2 at ff_cold), and the logic then trains the six DAC codes on the link simulator. Each slicer's trip point at its trained code is then measured on transistors, rising and falling, and becomes a probe of that slicer's DAC curve, and the logic trains again until every trained code has a probe (two or three rounds). The lane runs the transistors with exactly those codes.
+The model bench finds the boost code and the sampling phase from the eye's height and width together (boost 1 at tt and both slow corners, 2 at ff_cold), and the logic then trains the six DAC codes on the link simulator. Each slicer's trip point at its trained code is then measured on transistors, rising and falling, and becomes a probe of that slicer's DAC curve, and the logic trains again until every trained code has a probe (one to three rounds). Each bank is also probed at codes -1, 0 and 1 before training, because the trip point jumps where the DAC's sign side changes. The lane runs the transistors with exactly those codes.
 
 The energy at tt divides over the blocks as follows, from a 0 V source in each block's supply pin in the same lane run:
 
 | Block | pJ/bit | Share |
 |---|---|---|
-| rx_slicer (six) | 0.100 | 46.8 % |
-| rx_ctle | 0.026 | 12.1 % |
-| clock input (on-die termination) | 0.024 | 11.1 % |
+| rx_slicer (six) | 0.101 | 47.1 % |
+| rx_ctle | 0.026 | 12.0 % |
+| clock input (on-die termination) | 0.024 | 11.0 % |
 | rx_idac, biases included | 0.022 | 10.2 % |
-| rx_cml2cmos (six) | 0.020 | 9.3 % |
+| rx_cml2cmos (six) | 0.020 | 9.2 % |
 | rx_clkbuf | 0.018 | 8.5 % |
 | rx_demux (six) | 0.0015 | 0.7 % |
 | rx_term | 0.0010 | 0.5 % |
 
 The remaining 0.8 % flows in no block's pin: it is the logic's input loads of the bench and the charge of the decoupling over the window.
 
-Every block has its own benches and rows, and every row of the sign-off configuration stands with its figure at every corner in doc/signoff_rows.rst, generated from the same run. The rows that miss stand open in signoff/pending with their best figures and attempts. The largest are these. The slicer offset after calibration misses at both slow corners, because each DAC bit is a single device in weak inversion and one 12 mV draw moves its current by tens of percent, and one slicer of the thirty trips nowhere at code 0. The DAC's single steps about code 0 reach 4.1 mV at ss_hot against 2 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), the slave latch's peak above vdd at ss_cold (16.6 mV against 10), and several crossed cases of the CTLE, the DAC and the slicer. With every wire load doubled, the DAC's full scale falls below 300 mV at ss_cold (doc/wire_doubling.rst). The logic's flow and the planted faults are not built yet.
+Every block has its own benches and rows, and every row of the sign-off configuration stands with its figure at every corner in doc/signoff_rows.rst, generated from the same run. The rows that miss stand open in signoff/pending with their best figures and attempts. The largest are these. One slicer of the thirty in the offset bench ends outside its ranges after calibration at both slow corners, because its slave, whose own draws leave it with about 0.4 of its current, turns the held decision over; the slicer offset after calibration itself is met (7.7 mV at ss_cold) since the DAC's bits are built from units. The DAC's single steps about code 0 reach 3.9 mV at ss_hot against 2 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), and several crossed cases of the CTLE and the DAC. With every wire load doubled, the DAC's full scale falls below 300 mV at ss_cold (doc/wire_doubling.rst). The logic's flow and the planted faults are not built yet.
 
-The run took 46 minutes of wall time on four of the machine's eight cores (`taskset -c 0-3`), while `make phase-sweep` at ss_cold ran on two others, and 158.7 CPU minutes against the budget of 160. The lane costs about 8 CPU minutes a corner with its model there and 13 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 5.2 to 6.6, the ripple bench 12 and the offset bench 8.6 to 10 a corner.
+The run took 26 minutes of wall time on six of the machine's eight cores (`taskset -c 0-5`) with nothing else running, and 117.9 CPU minutes against the budget of 160. CPU time on this machine depends on its load: identical bench runs differed by up to 30 % between a quiet and a busy machine. The lane costs 6 to 7 CPU minutes a corner with its model there and 10 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 2.8 to 4.8, the ripple bench 7.7 and the offset bench 10.4 to 11.2 a corner.
 
-`make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase at ss_cold on commit e35b95a: no symbol errors in 128 symbols at either. The other corners were swept on commit 834f019 with the same result (figures in the datasheet).
+`make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase at ss_cold on commit e35b95a: no symbol errors in 128 symbols at either. It was not run again on commit 9e41f98. The other corners were swept on commit 834f019 with the same result (figures in the datasheet).
 
 ![Slicer input eye at tt](doc/plots/eye_tt.png)
 
-The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks. The same eye at the slow corners is in doc/plots/eye_ss_hot.png and doc/plots/eye_ss_cold.png, the model's symbol error estimate against sampling phase at ss_cold in doc/plots/bathtub_ss_cold.png, the training of the logic on the model at ss_cold in doc/plots/training_ss_cold.png and the channel's loss in doc/plots/channel_loss.png.
+The eye above is the differential slicer input of the same run at tt, folded at every switch-clock edge of both banks. The same eye at the slow corners is in doc/plots/eye_ss_hot.png and doc/plots/eye_ss_cold.png, the model's symbol error estimate against sampling phase at ss_cold in doc/plots/bathtub_ss_cold.png (from the run of commit e35b95a, not drawn again), the training of the logic on the model at ss_cold in doc/plots/training_ss_cold.png and the channel's loss in doc/plots/channel_loss.png.
 
 ## Running it
 
