@@ -1,4 +1,5 @@
 #include "jelvar/latch_sweep.hpp"
+#include "jelvar/text.hpp"
 
 #include <algorithm>
 #include <array>
@@ -24,12 +25,6 @@ namespace {
 [[noreturn]] void bad_input(const std::string& name, int line, const std::string& what)
 {
     throw std::runtime_error(name + ":" + std::to_string(line) + ": " + what);
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
 }
 
 // corners of the walk: vin, vd, drop below vdd
@@ -88,20 +83,11 @@ std::vector<std::string> statements(const std::string& path)
     return result;
 }
 
-std::vector<std::string> words_of(const std::string& text)
-{
-    std::istringstream in(text);
-    std::vector<std::string> words;
-    std::string word;
-    while (in >> word) words.push_back(word);
-    return words;
-}
-
 // ports of a sub-cell as declared in a netlist
 std::vector<std::string> subckt_ports(const std::string& path, const std::string& cell)
 {
     for (const std::string& text : statements(path)) {
-        const std::vector<std::string> words = words_of(lower(text));
+        const std::vector<std::string> words = split_words(lower_case(text));
         if (words.size() < 2 || words[0] != ".subckt" || words[1] != cell) continue;
         std::vector<std::string> ports;
         for (std::size_t i = 2; i < words.size() && words[i] != "params:" && words[i].find('=') == std::string::npos; ++i)
@@ -119,10 +105,10 @@ std::vector<std::vector<std::string>> master_loads(const std::string& path)
     std::vector<std::vector<std::string>> body;
     bool inside = false, found = false;
     for (const std::string& text : statements(path)) {
-        std::vector<std::string> words = words_of(text);
+        std::vector<std::string> words = split_words(text);
         if (words.empty()) continue;
-        const std::string keyword = lower(words[0]);
-        if (keyword == ".subckt" && words.size() > 1 && lower(words[1]) == "rx_slicer") inside = found = true;
+        const std::string keyword = lower_case(words[0]);
+        if (keyword == ".subckt" && words.size() > 1 && lower_case(words[1]) == "rx_slicer") inside = found = true;
         else if (keyword == ".ends") inside = false;
         else if (inside && keyword[0] != '*') body.push_back(words);
     }
@@ -130,14 +116,14 @@ std::vector<std::vector<std::string>> master_loads(const std::string& path)
 
     std::vector<std::pair<std::string, std::string>> roles;  // net, role
     for (const auto& words : body) {
-        const std::string cell = lower(words.back());
-        if (lower(words[0])[0] != 'x' || words.size() != 12) continue;
+        const std::string cell = lower_case(words.back());
+        if (lower_case(words[0])[0] != 'x' || words.size() != 12) continue;
         if (cell == "rx_slicer_latch") {
-            roles.push_back({lower(words[5]), "p"});
-            roles.push_back({lower(words[6]), "n"});
-            roles.push_back({lower(words[7]), "tail"});
+            roles.push_back({lower_case(words[5]), "p"});
+            roles.push_back({lower_case(words[6]), "n"});
+            roles.push_back({lower_case(words[7]), "tail"});
         } else if (cell == "rx_slicer_slave") {
-            roles.push_back({lower(words[7]), "stail"});
+            roles.push_back({lower_case(words[7]), "stail"});
         }
     }
     if (roles.size() != 4) fail(__LINE__, "rx_slicer must hold one rx_slicer_latch and one rx_slicer_slave");
@@ -150,7 +136,7 @@ std::vector<std::vector<std::string>> master_loads(const std::string& path)
         bool touches = false;
         for (std::size_t i = 1; i <= nodes; ++i)
             for (const auto& role : roles)
-                if (lower(words[i]) == role.first) {
+                if (lower_case(words[i]) == role.first) {
                     words[i] = "@" + role.second;
                     touches = true;
                 }
@@ -171,7 +157,7 @@ void write_loads(std::ostream& out, const std::vector<std::vector<std::string>>&
             std::string word = words[i];
             if (i <= nodes) {
                 if (word[0] == '@') word = prefix + word.substr(1);
-                else if (lower(word) != "vdd") word = "0";
+                else if (lower_case(word) != "vdd") word = "0";
             }
             out << ' ' << word;
         }
@@ -520,7 +506,7 @@ std::string latch_sweep_deck(const std::string& header, const std::string& netli
 
 std::size_t SweepBlock::column(const std::string& wanted, const std::string& file) const
 {
-    const std::string key = lower(wanted);
+    const std::string key = lower_case(wanted);
     for (std::size_t i = 0; i < names.size(); ++i)
         if (names[i] == key) return i;
     bad_input(file, line, "block " + kind + " has no column " + wanted);
@@ -561,7 +547,7 @@ SweepFile read_sweep(std::istream& in, const std::string& name)
         if (!std::getline(in, text)) bad_input(name, line + 1, "block " + kind + " has no column names");
         ++line;
         block->line = line;
-        std::istringstream words(lower(text));
+        std::istringstream words(lower_case(text));
         std::string word;
         while (words >> word) block->names.push_back(word);
         if (block->names.empty() || starts_numeric(text)) bad_input(name, line, "block " + kind + " has no column names");

@@ -10,6 +10,7 @@
 #include <stdexcept>
 
 #include "jelvar/linksim.hpp"
+#include "jelvar/text.hpp"
 
 namespace jelvar {
 
@@ -18,23 +19,6 @@ namespace {
 [[noreturn]] void fail(const std::string& what)
 {
     throw std::runtime_error("mismatch: " + what);
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = char(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> out;
-    std::string word;
-    while (in >> word)
-        out.push_back(word);
-    return out;
 }
 
 std::string join(const std::vector<std::string>& parts, std::size_t from = 0)
@@ -81,7 +65,7 @@ std::vector<std::string> logical_lines(const std::string& text, bool title)
 
 bool is_parameter(const std::string& word)
 {
-    return word.find('=') != std::string::npos || lower(word) == "params:";
+    return word.find('=') != std::string::npos || lower_case(word) == "params:";
 }
 
 // index of the cell name in the words of an X line
@@ -104,9 +88,9 @@ char kind(const std::string& name)
 std::string pair_class(const std::vector<std::string>& parts)
 {
     if (kind(parts[0]) == 'n' && parts.size() > 5)
-        return "n " + lower(parts[5]);
+        return "n " + lower_case(parts[5]);
     if (kind(parts[0]) == 'x')
-        return "x " + lower(parts[cell_index(parts)]);
+        return "x " + lower_case(parts[cell_index(parts)]);
     return "";
 }
 
@@ -114,13 +98,13 @@ std::string pair_class(const std::vector<std::string>& parts)
 // same subcircuit with the same model or cell ends in * instead.
 std::string pair_key(const Subckt& subckt, const std::string& name, const std::string& cls)
 {
-    const std::string own = lower(name);
+    const std::string own = lower_case(name);
     if (cls.empty() || own.size() < 2 || (own.back() != 'p' && own.back() != 'n'))
         return own;
     const std::string partner = own.substr(0, own.size() - 1) + (own.back() == 'p' ? 'n' : 'p');
     for (const auto& line : subckt.lines) {
-        const auto parts = words(line);
-        if (lower(parts[0]) == partner && pair_class(parts) == cls)
+        const auto parts = split_words(line);
+        if (lower_case(parts[0]) == partner && pair_class(parts) == cls)
             return own.substr(0, own.size() - 1) + "*";
     }
     return own;
@@ -141,8 +125,8 @@ Netlist Netlist::parse(const std::string& text, const std::string& source, bool 
     Subckt* open = nullptr;
     bool control = false;
     for (const auto& line : logical_lines(text, deck)) {
-        const auto parts = words(line);
-        const std::string first = lower(parts[0]);
+        const auto parts = split_words(line);
+        const std::string first = lower_case(parts[0]);
         if (control) {
             control = first != ".endc";
             continue;
@@ -155,7 +139,7 @@ Netlist Netlist::parse(const std::string& text, const std::string& source, bool 
                      open->name);
             if (parts.size() < 2)
                 fail(source + ": .subckt without a name");
-            const std::string name = lower(parts[1]);
+            const std::string name = lower_case(parts[1]);
             if (netlist.subckts.count(name))
                 fail(source + ": subcircuit " + name + " defined twice");
             open = &netlist.subckts[name];
@@ -242,7 +226,7 @@ public:
     {
         if (depth > 32)
             fail("subcircuits nest deeper than 32 levels under " + path);
-        const auto found = library_.subckts.find(lower(cell));
+        const auto found = library_.subckts.find(lower_case(cell));
         if (found == library_.subckts.end())
             fail("no subcircuit " + cell + " for " + path);
         const Subckt& subckt = found->second;
@@ -252,14 +236,14 @@ public:
         lines_.push_back({".subckt " + name + " " + join(subckt.header), -1});
         std::vector<std::pair<std::string, std::string>> children;
         for (const auto& line : subckt.lines) {
-            auto parts = words(line);
-            const std::string element = lower(parts[0]);
+            auto parts = split_words(line);
+            const std::string element = lower_case(parts[0]);
             const std::string element_key = mode_ == MismatchMode::shared_pairs
                                                 ? pair_key(subckt, parts[0], pair_class(parts))
                                                 : element;
             if (kind(element) == 'n') {
                 for (const auto& word : parts)
-                    if (lower(word).rfind("delvtrand", 0) == 0)
+                    if (lower_case(word).rfind("delvtrand", 0) == 0)
                         fail(path + "." + element + " already has a delvtrand");
                 devices_.push_back(path + "." + element);
                 const std::string device_key = key + "." + element_key;
@@ -335,10 +319,10 @@ Mismatch draw_mismatch(const Netlist& library, const std::vector<InstanceCopy>& 
         fail("no instance to copy");
     Copier copier(library, mode, seed);
     for (const auto& request : copies) {
-        const std::string instance = lower(request.instance);
+        const std::string instance = lower_case(request.instance);
         if (instance.empty() || kind(instance) != 'x')
             fail("instance '" + request.instance + "' is not a subcircuit instance");
-        copier.copy(request.cell, lower(request.copy), instance, instance, 0);
+        copier.copy(request.cell, lower_case(request.copy), instance, instance, 0);
     }
     Mismatch mismatch = copier.finish(sigma_v);
     mismatch.netlist = "* Threshold mismatch, one delvtrand per transistor, written by the offset bench\n" +
@@ -384,12 +368,12 @@ void flatten(const Netlist& netlist, const std::string& cell, const std::string&
 {
     if (depth > 32)
         fail("subcircuits nest deeper than 32 levels under " + path);
-    const auto found = netlist.subckts.find(lower(cell));
+    const auto found = netlist.subckts.find(lower_case(cell));
     if (found == netlist.subckts.end())
         fail("no subcircuit " + cell + " for " + path);
     for (const auto& line : found->second.lines) {
-        const auto parts = words(line);
-        const std::string element = lower(parts[0]);
+        const auto parts = split_words(line);
+        const std::string element = lower_case(parts[0]);
         if (kind(element) == 'x') {
             flatten(netlist, parts[cell_index(parts)], path + "." + element, depth + 1, out);
             continue;
@@ -397,7 +381,7 @@ void flatten(const Netlist& netlist, const std::string& cell, const std::string&
         if (kind(element) != 'n')
             continue;
         for (const auto& word : parts) {
-            const std::string low = lower(word);
+            const std::string low = lower_case(word);
             if (low.rfind("delvtrand", 0) != 0)
                 continue;
             const std::string text = low.rfind("delvtrand=", 0) == 0 ? low.substr(10) : "";
@@ -421,9 +405,9 @@ std::vector<DeviceDraw> read_delvtrand(const std::string& deck_path)
 
     std::vector<DeviceDraw> draws;
     for (const auto& line : deck.top) {
-        const auto parts = words(line);
+        const auto parts = split_words(line);
         if (kind(parts[0]) == 'x')
-            flatten(netlist, parts[cell_index(parts)], lower(parts[0]), 0, draws);
+            flatten(netlist, parts[cell_index(parts)], lower_case(parts[0]), 0, draws);
         else if (kind(parts[0]) == 'n' && line.find("delvtrand") != std::string::npos)
             fail(deck_path + ": top-level transistor " + parts[0] + " carries a delvtrand");
     }

@@ -1,5 +1,7 @@
 #include "jelvar/units.hpp"
 
+#include "jelvar/text.hpp"
+
 #include <algorithm>
 #include <cctype>
 #include <cstdlib>
@@ -16,23 +18,6 @@ namespace {
 [[noreturn]] void fail(const std::string& what)
 {
     throw std::runtime_error("units: " + what);
-}
-
-std::string lower(std::string text)
-{
-    for (char& c : text)
-        c = char(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::vector<std::string> words(const std::string& line)
-{
-    std::istringstream in(line);
-    std::vector<std::string> out;
-    std::string word;
-    while (in >> word)
-        out.push_back(word);
-    return out;
 }
 
 // Physical lines with each continuation joined onto the line it continues. As in ngspice, a
@@ -73,13 +58,13 @@ bool read_unit(const std::string& line, Unit& unit)
     const std::size_t semicolon = text.find(';');
     if (semicolon != std::string::npos)
         text.erase(semicolon);
-    unit.parts = words(text);
+    unit.parts = split_words(text);
     if (unit.parts.size() < 6 || std::tolower(static_cast<unsigned char>(unit.parts[0][0])) != 'n')
         return false;
 
     std::vector<std::string> parameters;
     for (std::size_t i = 6; i < unit.parts.size(); ++i) {
-        const std::string word = lower(unit.parts[i]);
+        const std::string word = lower_case(unit.parts[i]);
         const std::size_t equals = word.find('=');
         if (equals == std::string::npos || equals == 0)
             return false;
@@ -100,7 +85,7 @@ bool read_unit(const std::string& line, Unit& unit)
     std::sort(parameters.begin(), parameters.end());
     unit.key.clear();
     for (std::size_t i = 1; i < 6; ++i)
-        unit.key += lower(unit.parts[i]) + " ";
+        unit.key += lower_case(unit.parts[i]) + " ";
     for (const auto& parameter : parameters)
         unit.key += parameter + " ";
     return true;
@@ -143,10 +128,10 @@ MergedNetlist merge_parallel_units(const std::string& text)
     };
 
     for (std::size_t i = 0; i < lines.size(); ++i) {
-        const auto parts = words(lines[i]);
+        const auto parts = split_words(lines[i]);
         if (parts.empty())
             continue;
-        const std::string first = lower(parts[0]);
+        const std::string first = lower_case(parts[0]);
         if (control) {
             control = first != ".endc";
             continue;
