@@ -453,11 +453,11 @@ TrainingResult train(const Corner& corner, const Model& model, const LatchTable&
 
 constexpr int max_probe_rounds = 4;
 
-// Trip points at the given codes on transistors: one decision a mV up over 16 mV about the
-// trip point that the model's curves expect there, and down again
 // each bank's three slicers about the sign change
 constexpr std::array<int, 6> zero_codes{-1, 0, 1, -1, 0, 1};
 
+// Trip points at the given codes on transistors: one decision a mV up over 16 mV about the
+// trip point that the model's curves expect there, and down again
 Trips trained_trips(const Corner& corner, const Model& model, const std::array<int, 6>& codes,
                     const std::string& name)
 {
