@@ -358,8 +358,10 @@ doc/wire_doubling.rst gives every margin of the block benches, the model and the
 ss_hot and ss_cold with the wire loads as locked and doubled, from ``make wire-doubling`` on
 commit 7278f91, which has the circuits of the sign-off run. Three rows that hold at wire 1 fail
 at wire 2: the model's DAC full scale at ss_cold (290.5 mV), slicer_dac's full scale at ss_cold
-(271 mV) and the model's DAC curve at ss_hot (3.5 mV, across the jump at the sign change, which
-the model's curve now carries at wire 1 but was not run again at wire 2). The lane at ss_cold
+(271 mV) and the model's DAC curve at ss_hot (3.5 mV, across the jump at the sign change). With
+each bank probed at codes -1, 0 and 1, the model bench with doubled wire loads gave 0.51 mV at
+ss_hot and 1.43 mV at ss_cold for the DAC curve and 292.5 mV of full scale at ss_cold
+(signoff sim with --at wire=2 on commit 49d00d7, the circuits of the sign-off run). The lane at ss_cold
 with doubled wire loads is a row of the sign-off run: 0 symbol errors in 128, a smallest eye of
 68.0 mV and a demultiplexer margin of 54.7 ps.
 
