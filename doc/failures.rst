@@ -451,6 +451,15 @@ Operating point at ss_hot
    the mismatched dividers). Fix: source stepping under KLU, 5 s against 15.5 s for gmin
    stepping on the same deck, with gmin stepping as the retry.
 
+A slave turned its decision over under mismatch
+   After the slave's slvt regeneration switch, slicer 0 of seed 4 still ended outside its ranges
+   after calibration at ss_cold and ss_hot (29 of 30 slicers). Its bias reference and slave
+   sources had drawn +15 mV and -13 mV, which left its slave at about 0.4 of its current, and its
+   regeneration pair was 36.3 mV apart against the 35 mV that the slave holds. Each of those was
+   one transistor, so one draw moved all of it. Fix: the shared bias reference and the slave's
+   pair and sources are cut into units, which leaves the circuit as it was without mismatch and
+   gave 30 of 30 at both corners.
+
 Operating point at ss_cold
    With the reference in units, seed 5's residual deck at ss_cold failed both source stepping
    under KLU and gmin stepping (timestep too small at the divider's first node). Source stepping

@@ -51,7 +51,9 @@ The two latches differ in their track pairs. The slave's input is the master's f
 
 The hand-over from track to hold is where a slave with mismatch loses its decision. The slave's track switch takes ckr and its regeneration switch ckt, and the two clocks cross low, near 0.28 V at ss_cold. With lvt devices both switches were nearly off there for about 5 ps. Both outputs then drifted up towards vdd through their loads, the low one much more than the high one, which is already near vdd, so the held difference shrank by a third before the regeneration pair took over. The master's common-mode step as it starts to track adds to the loss. A slave whose regeneration pair is far enough apart then settles by its own offset. So the slave's regeneration switch is slvt, which conducts from the crossing on. A track branch of 9 times the reference instead of 6, so that the slave enters hold with more of the master's decision, raised the margin below by another 10 mV, but it loaded the master at full-scale offset and the DAC's full scale in decisions fell from 310.7 mV to 300.8 mV at ss_cold (slicer_dac), so it was left out.
 
-To find the margin we take the worst slicer that the offset bench has met, slicer 0 of seed 4, in a cut-down deck: that slicer with every one of its own draws, its neighbours, rx_idac and rx_clkbuf as in the offset bench, and its input stepped between +-150 mV, +-50 mV and +-20 mV. Its bias reference and slave sources are drawn so that its slave carries about 0.4 of the nominal current (155 uA in hold at ss_cold, where the other slicers carry about 400 uA), because every source runs in weak inversion. We then set the slave's regeneration pair to +-d/2 and look for the largest d at which every decision is still right, in 5 mV steps. The committed slave holds up to 35 mV at ss_cold and at ss_hot with the pair favouring a 1 (40 mV at ss_cold the other way), where the lvt switch held up to 25 mV at both. With the 9-times track branch it held 45 mV at both corners, while 9 times the reference in the regeneration branch (a 180-fin source and a 30-fin switch) left it at 35 mV at ss_hot, so the difference the slave enters hold with sets the margin, not its hold current. That slicer's own pair is 36.3 mV apart, so the committed slave holds its own draws at code 0 with little to spare, and at ss_hot, after calibration, it still turned one decision over (see open items). At ss_hot the deck keeps ss_cold's input common mode (0.479 V, where the CTLE gives 0.467 V at ss_hot). These are schematic figures from decks outside the committed testbenches.
+To find the margin we take the worst slicer that the offset bench has met, slicer 0 of seed 4, in a cut-down deck: that slicer with every one of its own draws, its neighbours, rx_idac and rx_clkbuf as in the offset bench, and its input stepped between +-150 mV, +-50 mV and +-20 mV. Its bias reference and slave sources are drawn so that its slave carries about 0.4 of the nominal current (155 uA in hold at ss_cold, where the other slicers carry about 400 uA), because every source runs in weak inversion. We then set the slave's regeneration pair to +-d/2 and look for the largest d at which every decision is still right, in 5 mV steps. The committed slave holds up to 35 mV at ss_cold and at ss_hot with the pair favouring a 1 (40 mV at ss_cold the other way), where the lvt switch held up to 25 mV at both. With the 9-times track branch it held 45 mV at both corners, while 9 times the reference in the regeneration branch (a 180-fin source and a 30-fin switch) left it at 35 mV at ss_hot, so the difference the slave enters hold with sets the margin, not its hold current. That slicer's pair was 36.3 mV apart, so the slave held its own draws at code 0 with little to spare, and after calibration it still turned one decision over at both slow corners.
+
+Under the specification's mismatch every transistor draws its own threshold offset, whatever its size, so a pair or a source made of several units is off by the average of their draws. The slave's regeneration pair is therefore eight 8-fin units a side, its two sources twelve units each, and the bias reference that the master and the slave share ten 2-fin units, as rx_idac's bits are. Without mismatch this is the same circuit: slicer_char at ss_cold and slicer_r1 at ss_hot gave the committed figures to within 0.01 mV and 0.001 % (``signoff sim`` on the change before it was committed). With those units the offset bench found a trip point for all 30 slicers at ss_cold and ss_hot, with offset_max_mv 6.44 mV and 6.71 mV (same command on a copy of commit 49d00d7 with the change). The master's pairs and sources stay whole, because the calibration takes up their offset. At ss_hot the deck keeps ss_cold's input common mode (0.479 V, where the CTLE gives 0.467 V at ss_hot). These are schematic figures from decks outside the committed testbenches.
 
 When ckt falls the slave's regeneration switch opens, its regeneration node floats up, and the step reaches the high output through the on device's gate capacitance. That lifted the output 20 mV to 43 mV above vdd on every cycle. 6 fF on the slave's regeneration node slows the step. The other edge did the same at ss_cold: as ckr fell, the master's high node was pushed about 0.1 V above vdd and the slave, which was just closing, followed it, to 16.7 mV. The slvt regeneration switch brought that edge down to 9.5 mV, and the output now stays within 10 mV of vdd at every corner and crossed case (9.6 mV at ss_cold with fast passives).
 
