@@ -101,8 +101,9 @@ Results
 -------
 
 Every figure below comes from the schematic (or from the model where the table says so), in one
-whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 9e41f98, the run that CI makes
-on a clean clone. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
+whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 3deb3af, the run that CI makes
+on a clean clone. Its lane, model and ripple figures are the same to every digit printed as in
+the run of commit 9e41f98, before the slave latch was cut into units. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
 11 ns), so it shows that these symbols decode right and proves no low error rate. The model's
 figures are estimates that assume the input-referred noise of each corner's .noise run (the
 termination, the CTLE and a slicer's master, 1.77 mV to 2.30 mV rms) and 300 fs rms of clock
@@ -292,36 +293,36 @@ residual trip points on transistors with the codes it found (method in the measu
      - ss_cold
    * - Largest residual after calibration
      - at most 10 mV
-     - 6.0 mV
-     - 7.7 mV
+     - 6.7 mV
+     - 6.4 mV
    * - Slicers measured, of five seeds of six
      - at least 30
-     - 29 (missed)
-     - 29 (missed)
+     - 30
+     - 30
    * - Threshold sigma read back from the simulated deck
      - at least 12 mV
      - 12.0 mV
      - 12.0 mV
    * - Raw offset sigma
      -
-     - 34.4 mV
-     - 30.2 mV
+     - 33.9 mV
+     - 29.9 mV
    * - Largest difference of the model's residual from the transistors'
      -
      - 5.1 mV
      - 4.7 mV
    * - Worst DAC INL under mismatch
      -
-     - 12.3 LSB
-     - 17.6 LSB
+     - 12.4 LSB
+     - 17.7 LSB
 
 The DAC's bits and its reference are built from separate unit transistors, because the
 specification draws 12 mV for each transistor whatever its size, and one draw on a single
-transistor of 2^j fins moved a whole bit by about 31 % (rx_idac, section Offset DACs). The worst
-residuals are now mostly the model's error, not the DAC's gaps. Slicer 0 of seed 4 ends outside
-its ranges after calibration at both corners, because its slave, whose own draws leave it with
-about 0.4 of its nominal current and 36 mV across its regeneration pair, turns the held decision
-over. offset_slicers stands open in signoff/pending with its three attempts.
+transistor of 2^j fins moved a whole bit by about 31 % (rx_idac, section Offset DACs). For the
+same reason the slave latch's regeneration pair and sources and the slicer's bias reference are
+units too: with each of them one transistor, one slicer's slave turned the held decision over at
+both corners (rx_slicer, section Master and slave). The worst residuals are now mostly the
+model's error, not the DAC's gaps (offset_model in signoff/pending).
 
 Supply ripple
 ~~~~~~~~~~~~~

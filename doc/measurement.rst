@@ -510,37 +510,41 @@ about a low error rate.
 Results
 ~~~~~~~
 
-Both corners below are from the clean-clone sign-off run of commit 9e41f98 (``.ci/run``), on
-the schematic, with each draw taken from the seed and the device's own path, the DAC's bits and
-the reference in units and the slave's slvt regeneration switch. The column before the units is
-``signoff sim signoff/jelvar.toml offset --corner ss_cold`` on commit 3925c7b, where each bit was
-one transistor, on a machine shared with other simulations:
+Both corners below are from the clean-clone sign-off run of commit 3deb3af (``.ci/run``), on the
+schematic, with each draw taken from the seed and the device's own path. The DAC's bits and
+reference, the slave latch's pair and sources and the slicer's bias reference are all in units.
+The middle columns are the sign-off run of commit 9e41f98, with the slave's pair and sources
+each one transistor, and the last column is ``signoff sim signoff/jelvar.toml offset --corner
+ss_cold`` on commit 3925c7b, where each DAC bit was one transistor, on a machine shared with
+other simulations:
 
-===========================  ==========  ==========  ===============
-Figure                       ss_hot      ss_cold     ss_cold before
-===========================  ==========  ==========  ===============
-offset_max_mv                6.02        7.75        14.31
-vth_sigma_mv                 12          12          12
-raw_sigma_mv                 34.4        30.2        29.0
-slicers_measured             29          29          29
-model_residual_diff_mv       5.08        4.66        4.48
-hysteresis_max_mv            4.03        3.49        4.76
-dac_inl_lsb                  12.3        17.6        50.7
-units_merge_error_pct        0.067       0.071
-cpu_s                        626         669         511
-===========================  ==========  ==========  ===============
+===========================  ======  =======  =======  =======  ===============
+Figure                       ss_hot  ss_cold  ss_hot   ss_cold  ss_cold
+                                              9e41f98  9e41f98  3925c7b
+===========================  ======  =======  =======  =======  ===============
+offset_max_mv                6.71    6.44     6.02     7.75     14.31
+vth_sigma_mv                 12      12       12       12       12
+raw_sigma_mv                 33.9    29.9     34.4     30.2     29.0
+slicers_measured             30      30       29       29       29
+model_residual_diff_mv       5.08    4.75     5.08     4.66     4.48
+hysteresis_max_mv            5.28    2.87     4.03     3.49     4.76
+dac_inl_lsb                  12.4    17.7     12.3     17.6     50.7
+units_merge_error_pct        0.067   0.071    0.067    0.071
+cpu_s                        702     750      626      669      511
+===========================  ======  =======  =======  =======  ===============
 
-The largest residual at ss_cold is that of seed 1, slicer 1 (raw -35.7 mV), which calibration
-left at code 63, next to the carry into bit 6: -7.75 mV after a 1, where the model put it at
--3.03 mV. At ss_hot it is seed 5, slicer 0 (raw -41.9 mV, code 85): -6.02 mV after a 1 against
-the model's -0.17 mV. In both the larger part of the error is the model's. Before the units the
-worst was the same seed 1, slicer 1, whose calibration on the model ended at code 31 with 10.2 mV
-left at ss_cold, because one 12 mV draw moved a whole bit by tens of percent and left gaps in
-the slicer's curve wider than the limit (rx_idac, section Offset DACs). The end-point INL under
-mismatch is dominated by bit 7, whose eight units leave it about 14 LSB sigma. Slicer 0 of seed
-4 ends outside its ranges after calibration at both corners, because its slave turns the held
-decision over (rx_slicer, section Master and slave), and the raw sigma is above the plan's 25 mV
-budget at both corners. offset_slicers stands open in signoff/pending.
+On commit 9e41f98 the largest residual at ss_cold was that of seed 1, slicer 1 (raw -35.7 mV),
+which calibration left at code 63, next to the carry into bit 6: -7.75 mV after a 1, where the
+model put it at -3.03 mV. At ss_hot it was seed 5, slicer 0 (raw -41.9 mV, code 85): -6.02 mV
+after a 1 against the model's -0.17 mV. In both the larger part of the error is the model's.
+Before the units the worst was the same seed 1, slicer 1, whose calibration on the model ended at
+code 31 with 10.2 mV left at ss_cold, because one 12 mV draw moved a whole bit by tens of percent
+and left gaps in the slicer's curve wider than the limit (rx_idac, section Offset DACs). The
+end-point INL under mismatch is dominated by bit 7, whose eight units leave it about 14 LSB
+sigma. On commit 9e41f98 slicer 0 of seed 4 ended outside its ranges after calibration at both
+corners, because its slave turned the held decision over (rx_slicer, section Master and slave),
+and with the slave in units all 30 slicers are measured. The raw sigma is above the plan's 25 mV
+budget at both corners.
 
 The folded and unfolded bit currents differ by up to 0.07 % since the reference was cut into
 units, against 0.006 % before, with the operating points solved to a relative tolerance of 1e-6.
@@ -552,7 +556,7 @@ copy of commit 8918971). It took 627 CPU s, but offset_max_mv came to 9.68 mV, w
 own calibration of seed 1, slicer 5 ending 8.6 mV from zero at code -31, next to the carry
 into bit 5, so the two-fin units were kept.
 
-The units cost CPU in every seed's decks, which simulate 1228 transistors instead of 737. At
+The units cost CPU in every seed's decks, which simulate 1498 transistors instead of 737. At
 ss_cold each seed's operating-point deck takes 12 to 22 s instead of 7 to 8 s, and each
 transient about 1.55 times as long. The runs without mismatch are unchanged, because they fold
 the units.

@@ -18,7 +18,7 @@ Bank A samples on the rising edge of the 8 GHz clock and bank B on the falling e
 
 ## Results
 
-The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 9e41f98 (the run that `.ci/run` makes on a clean clone), on the schematic at every corner unless the row says model. The lane simulates 128 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates with the input-referred noise of each corner's .noise run (1.77 mV to 2.30 mV rms) and an assumed 300 fs rms of clock jitter. The offset and ripple runs are noiseless transients of a few hundred decisions and say nothing about an error rate either.
+The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` on commit 3deb3af (the run that `.ci/run` makes on a clean clone; the lane, model and ripple figures are the same to every digit printed as in the run of commit 9e41f98, before the slave latch was cut into units), on the schematic at every corner unless the row says model. The lane simulates 128 symbols after the supply has settled, so it shows that these symbols decode right and says nothing about a low error rate. The model's figures are estimates with the input-referred noise of each corner's .noise run (1.77 mV to 2.30 mV rms) and an assumed 300 fs rms of clock jitter. The offset and ripple runs are noiseless transients of a few hundred decisions and say nothing about an error rate either.
 
 | Specification | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures come from one whole sign-off run, `signoff run signoff/jelvar.toml` 
 | Training from reset | at most 50 us | 4.69 us | 4.29 us | 4.81 us | 5.08 us | model (logic in Verilator on the link simulator) |
 | Energy, clock buffers and clock input included | at most 1.0 pJ/bit at tt | 0.214 pJ/bit | 0.172 | 0.170 | 0.273 | transistor lane |
 | Vertical margin at 1e-12 (stretch) | at least 15 mV | 19.9 mV | 17.6 mV | 15.8 mV | 13.7 mV (missed) | model estimate |
-| Slicer offset after calibration, five seeds of mismatch (slicers measured) | at most 10 mV (30) | | 6.0 mV (29, missed) | 7.7 mV (29, missed) | | offset bench, transistors with the model's codes |
+| Slicer offset after calibration, five seeds of mismatch (slicers measured) | at most 10 mV (30) | | 6.7 mV (30) | 6.4 mV (30) | | offset bench, transistors with the model's codes |
 | Eye shrink under 20 mVpp supply ripple (ripple on the die) | at most 20 % (at least 20 mVpp) | | 3.99 % (22.5 mVpp) | 4.97 % (22.6 mVpp) | | ripple bench, transistors |
 | Logic bench failures (cases), outputs unknown after reset | 0 (at least 6), 0 | 0 (17), 0 | | | | logic bench, Icarus |
 | Logic routed, slack at slow and fast with 5 % derate | no violation, no negative slack | | | | | not built |
@@ -52,9 +52,9 @@ The energy at tt divides over the blocks as follows, from a 0 V source in each b
 
 The remaining 0.8 % flows in no block's pin: it is the logic's input loads of the bench and the charge of the decoupling over the window.
 
-Every block has its own benches and rows, and every row of the sign-off configuration stands with its figure at every corner in doc/signoff_rows.rst, generated from the same run. The rows that miss stand open in signoff/pending with their best figures and attempts. The largest are these. One slicer of the thirty in the offset bench ends outside its ranges after calibration at both slow corners, because its slave, whose own draws leave it with about 0.4 of its current, turns the held decision over; the slicer offset after calibration itself is met (7.7 mV at ss_cold) since the DAC's bits are built from units. The DAC's single steps about code 0 reach 3.9 mV at ss_hot against 2 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), and several crossed cases of the CTLE and the DAC. With every wire load doubled, the DAC's full scale falls below 300 mV at ss_cold (doc/wire_doubling.rst). The logic's flow and the planted faults are not built yet.
+Every block has its own benches and rows, and every row of the sign-off configuration stands with its figure at every corner in doc/signoff_rows.rst, generated from the same run. The rows that miss stand open in signoff/pending with their best figures and attempts. The largest are these. The DAC's single steps about code 0 reach 3.9 mV at ss_hot against 2 mV. The slicer offset after calibration is met (6.7 mV at ss_hot, all 30 slicers) since the DAC's bits and the slave latch's pair and sources are built from units, but the model's residual still misses the transistors' by up to 5.1 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.9 LSB against 2), and several crossed cases of the CTLE and the DAC. With every wire load doubled, the DAC's full scale falls below 300 mV at ss_cold (doc/wire_doubling.rst). The logic's flow and the planted faults are not built yet.
 
-The run took 26 minutes of wall time on six of the machine's eight cores (`taskset -c 0-5`) with nothing else running, and 117.9 CPU minutes against the budget of 160. CPU time on this machine depends on its load: identical bench runs differed by up to 30 % between a quiet and a busy machine. The lane costs 6 to 7 CPU minutes a corner with its model there and 10 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 2.8 to 4.8, the ripple bench 7.7 and the offset bench 10.4 to 11.2 a corner.
+The run took 28 minutes of wall time on six of the machine's eight cores (`taskset -c 0-5`) with nothing else running, and 127.7 CPU minutes against the budget of 160. CPU time on this machine depends on its load: identical bench runs differed by up to 30 % between a quiet and a busy machine. The lane costs 5.7 to 6.6 CPU minutes a corner with its model there and 9.8 at ff_cold, where the fast devices need a 1 ps time step; the model bench costs 2.7 to 4.4, the ripple bench 7.4 and the offset bench 11.7 to 12.5 a corner.
 
 `make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase at ss_cold on commit e35b95a: no symbol errors in 128 symbols at either. It was not run again on commit 9e41f98. The other corners were swept on commit 834f019 with the same result (figures in the datasheet).
 
