@@ -483,9 +483,11 @@ by reading and arithmetic on the recorded runs, by a reviewer who had no part in
      - The keeper was taken out (see W3). The slave's regeneration switch is slvt, so it
        conducts where the clocks cross. On the failing slicer's own draws (seed 4, slicer 0) in a
        cut-down deck the slave holds a 35 mV pair difference at ss_cold, against 25 mV before,
-       and the offset bench measures it at both corners, but at ss_hot it still turns one decision
-       over after calibration.
-     - ``offset_slicers`` at ss_hot and ss_cold, open at ss_hot in signoff/pending.
+       and the offset bench measures it at both corners, but after calibration it still turned
+       one decision over. The slave's regeneration pair and sources and the slicer's bias
+       reference are now cut into units, so no one draw moves them whole.
+     - ``offset_slicers`` at ss_hot and ss_cold: 30 of 30 in the clean-clone sign-off run of
+       commit 3deb3af.
    * - W2
      - medium
      - Draws followed the order of the netlist, so one added transistor per slave reshuffled every
