@@ -68,7 +68,8 @@ constexpr double residual_range_mv = 8.0;
 constexpr double wide_range_mv = 40.0;
 constexpr double hysteresis_range_mv = 10.0;
 
-// Without mismatch the folded and the unit netlists differ only by ngspice's relative tolerance.
+// Without mismatch the folded and the unit netlists differ only by the device model's own
+// dependence on the fin count (up to 0.07 %, the reference's fifty units against one transistor).
 constexpr double merged_tolerance_pct = 0.1;
 
 const std::vector<InstanceCopy> instance_copies{
