@@ -15,7 +15,11 @@ TEST_OBJ := $(TEST_SRC:model/test/%.cpp=$(BUILD)/obj/test/%.o)
 APPS     := $(APP_SRC:model/app/%.cpp=$(BUILD)/bin/%)
 LIB      := $(BUILD)/lib/libjelvar.a
 
-.PHONY: all unit lane test phase-sweep wire-doubling wire-doubling-test clean FORCE
+.PHONY: all unit lane test test-steps packages-lane packages-test phase-sweep wire-doubling wire-doubling-test clean FORCE
+
+# Debian packages that the lane and the whole test build from
+PACKAGES_LANE := g++
+PACKAGES_TEST := $(PACKAGES_LANE) libgtest-dev python3
 
 all: $(APPS) $(BUILD)/bin/unit_tests
 
@@ -48,11 +52,19 @@ unit: $(BUILD)/bin/unit_tests
 	  echo "unit: $${passed:-0} passed, $$(( $${ran:-0} - $${passed:-0} )) failed of $${ran:-0}"; \
 	  [ -n "$$ran" ] || status=1; exit $$status
 
-lane: all
+packages-lane packages-test: packages-%:
+	sh scripts/install_packages.sh $(PACKAGES_$(shell echo $* | tr a-z A-Z))
+
+# the lane needs only its bench driver, so it builds without the unit tests
+lane: packages-lane
+	$(MAKE) $(BUILD)/bin/jelvar_bench
 	signoff sim $(CONFIG) lane --corner tt
 
 # whole sign-off; SIGNOFF FAIL and ERROR exit non-zero
-test: all unit wire-doubling-test rtl-lint rtl-bench
+test: packages-test
+	$(MAKE) test-steps
+
+test-steps: all unit wire-doubling-test rtl-lint rtl-bench
 	@echo "Open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
