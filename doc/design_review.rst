@@ -594,3 +594,148 @@ out at 8.147 mV as recorded.
        ss_cold is 27.4 %, a slope of 23.1/V, a little below the 26/V the notes use.
      - Said in the block's notes.
      - None needed.
+
+Review of the corners
+---------------------
+
+The slice after the corners work (offset and ripple benches, crossed corners and doubled wires)
+was reviewed at commit 9d5273e by reading the netlists, benches, logic and documents, by a
+clean-clone CI run on all eight cores, by the lane at ss_cold and ff_cold run again with about
+400 inner nodes saved, by scratch decks of the slicer and its DAC at ss_hot and ss_cold, and by
+the lane at crossings of the corners that no row names. A trial of the kit's stock flow on the
+logic belonged to the same review. The findings on the logic, the CPU budget and the commands of
+the README are fixed below. The analog findings wait for the redesign of the slicer's offset
+path, its slave latch and the biases, and each names what that work must run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - M1
+     - high
+     - At full scale the offset current overpowers the master's track pair. Held in track, the
+       master cannot be balanced above code 210 at ss_hot (222 at ss_cold), and at code 255 the
+       track device sits 97 mV into triode. The 300 mV range rests on the offset current fading
+       at the clock edge before the pair's. At ff and 105 °C, at 0.665 V and at 0.735 V, the
+       model bench stops because slicer 0 never flips at code -255.
+     - Open. The offset injection is to be redesigned so that full scale is at most 0.7 of the
+       track current with the track pair saturated at its DC trip point, and the trip point is
+       linear in code.
+     - To come: slicer_dac printing V_DS - V_DSAT of the track devices at codes +-255 at every
+       corner and crossing; lane runs at ff, 105 °C at both supply limits. Until then
+       ``dac_step``, ``slicer_dac_ratio``, ``idac_inl`` and ``slicer_dac_fullscale_wire2`` stay
+       in signoff/pending.
+   * - M2
+     - high
+     - The outer thresholds are trained 15 to 19 mV off the eye's centre, because the trip point
+       per code grows with the code and the threshold is set at the midpoint in codes. At
+       ss_cold slicer 0 trips at -123.3 mV, 14.9 mV from the -3 level and 53.9 mV from the -1
+       level.
+     - Open, with M1 (a trip point linear in code).
+     - To come: the lane printing each slicer's trip point against the centre of its eye, with a
+       row, and margin_1e12 taken at the trained trip points.
+   * - M3
+     - high
+     - The slave's pair and sources and the slicer's bias reference were cut into units only so
+       that their draws average, while the master's pair stays whole. A whole slave pair differs
+       by 17 mV sigma, and the slave holds 35 mV at the hand-over (seed 4, slicer 0).
+     - Open. A group of parallel units that would be drawn as one matched device is to take one
+       shared draw, and the slave's hand-over must hold at least 70 mV.
+     - To come: the offset bench under that rule, and a slicer bench row of the slave's held
+       margin.
+   * - M4
+     - medium
+     - In the lane the slave output rises 31.8 mV (ss_cold) and 39.5 mV (ff_cold) above vdd
+       after every rising ckr, while slicer_slave_peak reads 9.49 mV on a slicer toggling at
+       +-10 mV with slow clock edges.
+     - Open, with M3.
+     - To come: slicer_slave_peak on held +-200 mV inputs at rx_clkbuf's edge rate, and the peak
+       printed by the lane.
+   * - M5
+     - medium
+     - ctle_level_spacing reads 0.936 at ss_cold on held levels, while the lane's samples at the
+       symbol rate give 0.864 to 0.880 against 0.9.
+     - Open.
+     - To come: ctle_level_spacing on the PRBS at the symbol rate, with ctle_headroom (open in
+       signoff/pending).
+   * - M6
+     - high
+     - A clean-clone .ci/run on all eight cores used 197.4 CPU minutes against 160. The offset
+       bench's time-out was 2.0 times its CPU time there and clkbuf_r5's 2.9 times.
+     - The offset bench's time-out is now 60 minutes (19.7 CPU minutes) and clkbuf_r5's 25
+       (about 7). The CPU cuts come with the redesign of the offset path and slave.
+     - Open in signoff/pending (``ci_cpu_budget``); .ci/run prints the total.
+   * - M7
+     - medium
+     - The offset bench reads a mismatch test mode from the environment, and an environment
+       variable moves the lane's clock in a sign-off run without a row judging it.
+     - Open. The test modes are to leave the product as patches or unit tests of the draw, and
+       the phase offset becomes a configuration variable printed by the lane.
+     - To come.
+   * - M8
+     - medium
+     - doc/wire_doubling.rst comes from commit 7278f91, before the slave's switch and the DAC's
+       units, and ff_cold was never doubled.
+     - Open. One run is to regenerate every figure page, with ff_cold doubled.
+     - To come: ``make wire-doubling`` with ff_cold.
+   * - M9
+     - medium
+     - At ss_hot a -12 mV draw on a slicer's bias output lowers its loop gain from 2.63 to 2.36,
+       and with fast passives the loop gain crosses 2 at about -14 mV.
+     - Open. Bias mirrors whose current barely moves with one device's draw.
+     - To come: a slicer bench row of loop gain at -36 mV on its bias output at the crossed
+       corner. Listed as ``mismatch_bias`` in signoff/pending.
+   * - M10
+     - high
+     - In a trial of the stock flow, thr_adapt's vote, tally, step, target, compare and code write
+       ran in one 1 ns cycle (107 cells, 6.2 ns), for -4706 ps at the slow corner with the 5 %
+       derate, and prbs13q's error count, offset_cal, train_seq and rx_regs missed too.
+     - The loops are pipelined (doc/logic.rst gives the stages and latencies).
+     - The flow bench's ``setup_slack`` and ``hold_slack`` rows.
+   * - M11
+     - high
+     - clk1g, a divider flop's output, clocked about 700 flops and reached them about one clk2g
+       period late, so rx_decode's hand-over to clk1g failed setup and hold.
+     - Every register runs on clk2g. The 1 GHz registers take an enable from the divide-by-two
+       flop, with two-cycle multicycle constraints, and clk1g reaches its port from that flop.
+     - The flow bench's rows, and no register clocked by clk1g in the logic.
+   * - M12
+     - medium
+     - rx_valid stayed high with slicer 2 out of reach (status 12) while about a quarter of the
+       symbols were wrong.
+     - rx_valid is high only once training has passed and while the checker is locked.
+     - The logic bench's cases that fail training check rx_valid low, and the logic's own
+       testbench checks it.
+   * - M13
+     - medium
+     - slicer_char and clkdelay drive their slicers from ideal sources, and ctle_ac and ctle_r8
+       hold their slicer loads static, so the CTLE's output never takes the slicers' clock kick.
+     - Open. The slicers are to be driven through the CTLE's output impedance, shared, with
+       clocked slicers as the CTLE's load.
+     - To come: the benches as changed, their rows met.
+   * - M14
+     - low
+     - The demultiplexer's retiming flop has 17.0 and 10.7 ps of hold at ss_cold and ff_cold with
+       no row, and several device lines and the slicer's notes lag the netlists.
+     - Open.
+     - To come: demux_timing printing the retiming hold with a row of at least 20 ps.
+   * - M15
+     - medium
+     - The raw offset's sample sigma is 29.9 mV at ss_cold and 33.9 mV at ss_hot against the
+       plan's 25 mV, so tracking the -3 level with a 4-sigma offset needs about 305 mV of range.
+     - Open, with M1: the range is to be sized from the measured raw sigma.
+     - To come: a row comparing the full scale with the outer level plus four times the raw sigma.
+   * - M16
+     - low
+     - ``make lane`` linked the unit tests against GoogleTest, and only .ci/run installed the
+       Debian packages that the build uses.
+     - ``make lane`` builds only the bench driver, and ``make lane`` and ``make test`` install
+       the Debian packages they use when they are missing (scripts/install_packages.sh).
+     - Run on a clone of commit 3b5fa90 with libgtest-dev removed from the machine:
+       ``make packages-lane build/bin/jelvar_bench`` built the lane's driver without it, and
+       ``make packages-test`` then installed it. The lane itself was not run from that clone.
