@@ -11,6 +11,7 @@ module offset_cal #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        start,
     input  logic        run,
     input  logic [15:0] low_word,
@@ -46,7 +47,7 @@ module offset_cal #(
         logic move, last, finished, sat;
 
         sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
-            .clk, .rst_n, .start, .run(run && !finished && !sat), .vote, .code, .move, .last, .target
+            .clk, .rst_n, .enable, .start, .run(run && !finished && !sat), .vote, .code, .move, .last, .target
         );
 
         always_ff @(posedge clk or negedge rst_n)
@@ -54,11 +55,11 @@ module offset_cal #(
                 code     <= '0;
                 finished <= 1'b0;
                 sat      <= 1'b0;
-            end else if (start) begin
+            end else if (enable && start) begin
                 code     <= '0;
                 finished <= 1'b0;
                 sat      <= 1'b0;
-            end else if (move) begin
+            end else if (enable && move) begin
                 if (last) finished <= 1'b1;
 
                 // full scale

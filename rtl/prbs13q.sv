@@ -1,4 +1,4 @@
-// PRBS13Q generator and checker, 16 PAM4 symbols a clk1g cycle.
+// PRBS13Q generator and checker, 16 PAM4 symbols a 1 GHz cycle.
 // Both use PRBS13 (x^13 + x^12 + x^2 + x + 1), two bits a symbol with the first as MSB, Gray coded.
 // The checker hunts on the middle slicers' bits alone, because the MSB stream is itself a PRBS13.
 // After a run of clean words it seeds the full state from the MSB state and then runs free, so an
@@ -9,6 +9,7 @@ module prbs13q #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic [31:0] rx_word,
     input  logic [15:0] rx_msb,
     input  logic        hunt,
@@ -106,7 +107,7 @@ module prbs13q #(
         if (!rst_n) begin
             gen_state <= SEED;
             gen_word  <= '0;
-        end else begin
+        end else if (enable) begin
             gen_state <= gen_next[44:32];
             gen_word  <= gen_next[31:0];
         end
@@ -143,7 +144,7 @@ module prbs13q #(
             clean_words <= '0;
             locked      <= 1'b0;
             full_state  <= '0;
-        end else begin
+        end else if (enable) begin
             msb_state <= msb_next;
             if (restart) begin
                 locked      <= 1'b0;
@@ -165,9 +166,9 @@ module prbs13q #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             err_count <= '0;
-        else if (count_clear || restart)
+        else if (enable && (count_clear || restart))
             err_count <= '0;
-        else if (locked && count_enable)
+        else if (enable && locked && count_enable)
             err_count <= err_sum[32] ? '1 : err_sum[31:0];
 
 endmodule

@@ -1,13 +1,12 @@
 // Bank interleave, thermometer decode and 2:1 word assembly.
 // Each clk2g cycle both banks deliver four symbols, which we put in time order for one of eight
 // alignments (bank order and word phase), and a slip request moves to the next alignment. Two
-// clk2g cycles make one clk1g word. The word is assembled on the clk2g edge where clk1g falls, so
-// it is stable for a whole clk2g period around the clk1g rising edge that samples it.
+// clk2g cycles make one word: the older half is held on the cycle before the enable and the word
+// registers take both halves when it is high. Only the word_ registers run at 1 GHz.
 module rx_decode (
     input  logic        clk2g,
-    input  logic        clk1g,
-    input  logic        rst2_n,
-    input  logic        rst1_n,
+    input  logic        rst_n,
+    input  logic        enable,
     input  logic [11:0] da,
     input  logic [11:0] db,
     input  logic        slip,
@@ -39,8 +38,8 @@ module rx_decode (
 
     // capture
     logic [11:0] a_q, b_q;
-    always_ff @(posedge clk2g or negedge rst2_n)
-        if (!rst2_n) begin
+    always_ff @(posedge clk2g or negedge rst_n)
+        if (!rst_n) begin
             a_q <= '0;
             b_q <= '0;
         end else begin
@@ -48,33 +47,30 @@ module rx_decode (
             b_q <= db;
         end
 
-    // two cycles to one word, older half low
+    // older half, then the word, older half low
     logic [23:0] current, older;
-    logic [47:0] pair;
-    assign current = order_bits(a_q, b_q, align);
+    logic [15:0] word_low, word_mid, word_up;
+    logic [2:0] word_align;
+    assign current = order_bits(a_q, b_q, word_align);
 
-    always_ff @(posedge clk2g or negedge rst2_n)
-        if (!rst2_n) begin
-            older <= '0;
-            pair  <= '0;
-        end else if (!clk1g) begin
-            older <= current;
-        end else begin
-            for (int k = 0; k < 3; k++)
-                pair[16*k +: 16] <= {current[8*k +: 8], older[8*k +: 8]};
+    always_ff @(posedge clk2g or negedge rst_n)
+        if (!rst_n)       older <= '0;
+        else if (!enable) older <= current;
+
+    always_ff @(posedge clk2g or negedge rst_n)
+        if (!rst_n) begin
+            word_low <= '0;
+            word_mid <= '0;
+            word_up  <= '0;
+        end else if (enable) begin
+            word_low <= {current[7:0], older[7:0]};
+            word_mid <= {current[15:8], older[15:8]};
+            word_up  <= {current[23:16], older[23:16]};
         end
 
-    // clk1g side
-    always_ff @(posedge clk1g or negedge rst1_n)
-        if (!rst1_n) begin
-            low_word <= '0;
-            mid_word <= '0;
-            up_word  <= '0;
-        end else begin
-            low_word <= pair[15:0];
-            mid_word <= pair[31:16];
-            up_word  <= pair[47:32];
-        end
+    assign low_word = word_low;
+    assign mid_word = word_mid;
+    assign up_word  = word_up;
 
     // count of slicers reading 1, which also absorbs a single bubble
     always_comb
@@ -82,8 +78,10 @@ module rx_decode (
             sym_word[2*i +: 2] = {1'b0, low_word[i]} + {1'b0, mid_word[i]} + {1'b0, up_word[i]};
 
     // alignment slip
-    always_ff @(posedge clk1g or negedge rst1_n)
-        if (!rst1_n)     align <= '0;
-        else if (slip)   align <= align + 3'd1;
+    always_ff @(posedge clk2g or negedge rst_n)
+        if (!rst_n)              word_align <= '0;
+        else if (enable && slip) word_align <= word_align + 3'd1;
+
+    assign align = word_align;
 
 endmodule

@@ -1,7 +1,8 @@
 // Receiver logic of the Jelvar slice.
-// We divide clk2g down to clk1g, put both demux banks in time order and decode them, and train
-// the six slicer codes after reset: offset calibration, checker synchronisation, level tracking
-// and a whole-symbol check. Registers can override the codes and the boost and restart training.
+// We put both demux banks in time order and decode them, and train the six slicer codes after
+// reset: offset calibration, checker synchronisation, level tracking and a whole-symbol check.
+// Registers can override the codes and the boost and restart training. Every register runs on
+// clk2g, and the 1 GHz ones load only on the enable from the divider, which also drives clk1g.
 module rx_logic #(
     parameter logic [2:0] BOOST_RESET = 3'd2
 ) (
@@ -24,22 +25,21 @@ module rx_logic #(
     output logic [3:0]  train_status
 );
 
-    // clk2g reset synchroniser
-    logic rst2_meta, rst2_n;
+    // reset, asserted at once and released on clk2g
+    logic reset_meta, reset_n;
     always_ff @(posedge clk2g or negedge rst_n)
-        if (!rst_n) {rst2_n, rst2_meta} <= 2'b00;
-        else        {rst2_n, rst2_meta} <= {rst2_meta, 1'b1};
+        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
-    // divide by two
-    always_ff @(posedge clk2g or negedge rst2_n)
-        if (!rst2_n) clk1g <= 1'b0;
-        else         clk1g <= ~clk1g;
+    // Divide by two. The 1 GHz registers load on the clk2g edges where clk1g rises, and the
+    // paths between them are two-cycle multicycle paths.
+    logic divider, enable;
+    always_ff @(posedge clk2g or negedge reset_n)
+        if (!reset_n) divider <= 1'b0;
+        else          divider <= ~divider;
 
-    // clk1g reset synchroniser
-    logic rst1_meta, rst1_n;
-    always_ff @(posedge clk1g or negedge rst_n)
-        if (!rst_n) {rst1_n, rst1_meta} <= 2'b00;
-        else        {rst1_n, rst1_meta} <= {rst1_meta, 1'b1};
+    assign enable = !divider;
+    assign clk1g = divider;
 
     // decode
     logic slip;
@@ -48,7 +48,7 @@ module rx_logic #(
     logic [15:0] low_word, mid_word, up_word;
 
     rx_decode u_decode (
-        .clk2g, .clk1g, .rst2_n, .rst1_n, .da, .db, .slip,
+        .clk2g, .rst_n(reset_n), .enable, .da, .db, .slip,
         .align, .sym_word, .low_word, .mid_word, .up_word
     );
 
@@ -65,7 +65,7 @@ module rx_logic #(
     logic [31:0] err_count;
 
     rx_regs #(.BOOST_RESET(BOOST_RESET)) u_regs (
-        .clk(clk1g), .rst_n(rst1_n),
+        .clk(clk2g), .rst_n(reset_n), .enable,
         .reg_sel, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
         .restart, .loopback, .count_clear, .boost(ctle_boost),
         .override_enable, .override_codes,
@@ -86,13 +86,14 @@ module rx_logic #(
     assign check_word = loopback ? gen_word : sym_word;
 
     prbs13q u_prbs (
-        .clk(clk1g), .rst_n(rst1_n),
+        .clk(clk2g), .rst_n(reset_n), .enable,
         .rx_word(check_word), .rx_msb(check_msb),
         .hunt, .restart(checker_restart), .count_enable(counting), .count_clear,
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
 
-    assign rx_valid = locked && !loopback;
+    // valid data only after a passed training
+    assign rx_valid = locked && !loopback && train_status == 4'd1;
 
     // calibration and tracking
     logic cal_start, cal_run, cal_done, use_cal_codes;
@@ -102,13 +103,13 @@ module rx_logic #(
     logic [53:0] track_codes, trained_codes, trained_codes_cal;
 
     offset_cal u_cal (
-        .clk(clk1g), .rst_n(rst1_n), .start(cal_start), .run(cal_run),
+        .clk(clk2g), .rst_n(reset_n), .enable, .start(cal_start), .run(cal_run),
         .low_word, .mid_word, .up_word, .b_first(align[2]),
         .codes(trained_codes_cal), .done(cal_done), .saturated(cal_saturated)
     );
 
     thr_adapt u_track (
-        .clk(clk1g), .rst_n(rst1_n), .load(track_load), .offsets(trained_codes_cal),
+        .clk(clk2g), .rst_n(reset_n), .enable, .load(track_load), .offsets(trained_codes_cal),
         .start(track_start), .low_word, .mid_word, .up_word, .b_first(align[2]),
         .pred_word, .codes(track_codes), .done(track_done),
         .saturated(track_saturated), .slicer(track_slicer)
@@ -116,7 +117,7 @@ module rx_logic #(
 
     // sequence
     train_seq u_seq (
-        .clk(clk1g), .rst_n(rst1_n), .restart,
+        .clk(clk2g), .rst_n(reset_n), .enable, .restart,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .cal_done, .cal_saturated, .locked,
         .track_done, .track_saturated, .track_slicer, .sym_errors,

@@ -1,4 +1,4 @@
-// Register block on clk1g: control, status, boost, code overrides, read-back and time-outs.
+// Register block at 1 GHz: control, status, boost, code overrides, read-back and time-outs.
 module rx_regs #(
     parameter logic [2:0] BOOST_RESET = 3'd2,
     parameter logic [15:0] CAL_TIMEOUT_RESET = 16'd4096,
@@ -9,6 +9,7 @@ module rx_regs #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        reg_sel,
     input  logic        reg_write,
     input  logic [5:0]  reg_addr,
@@ -73,7 +74,7 @@ module rx_regs #(
             track_timeout   <= TRACK_TIMEOUT_RESET;
             check_words     <= CHECK_WORDS_RESET;
             check_limit     <= CHECK_LIMIT_RESET;
-        end else begin
+        end else if (enable) begin
             restart     <= write && reg_addr == A_CONTROL && reg_wdata[0];
             count_clear <= write && reg_addr == A_CONTROL && reg_wdata[2];
             if (write) begin
@@ -124,6 +125,6 @@ module rx_regs #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)    reg_rdata <= '0;
-        else if (read) reg_rdata <= value;
+        else if (enable && read) reg_rdata <= value;
 
 endmodule

@@ -10,6 +10,7 @@ module sign_search #(
 ) (
     input  logic              clk,
     input  logic              rst_n,
+    input  logic              enable,
     input  logic              start,
     input  logic              run,
     input  logic signed [4:0] vote,
@@ -43,14 +44,14 @@ module sign_search #(
             reversals <= '0;
             last_up   <= 1'b0;
             moved     <= 1'b0;
-        end else if (start) begin
+        end else if (enable && start) begin
             step      <= 6'(FIRST_STEP);
             tally     <= '0;
             settle    <= 4'(SETTLE);
             reversals <= '0;
             last_up   <= 1'b0;
             moved     <= 1'b0;
-        end else if (run) begin
+        end else if (enable && run) begin
             if (settle != 0) begin
                 settle <= settle - 4'd1;
             end else if (!passed) begin

@@ -11,6 +11,7 @@ module thr_adapt #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        load,
     input  logic [53:0] offsets,
     input  logic        start,
@@ -68,7 +69,7 @@ module thr_adapt #(
 
     // load takes precedence over start and a running search
     sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
-        .clk, .rst_n, .start(start && !load), .run(busy && !load), .vote, .code(active),
+        .clk, .rst_n, .enable, .start(start && !load), .run(busy && !load), .vote, .code(active),
         .move, .last(level_done), .target
     );
 
@@ -81,18 +82,18 @@ module thr_adapt #(
             busy      <= 1'b0;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (load) begin
+        end else if (enable && load) begin
             for (int s = 0; s < 6; s++) code[s] <= 10'(signed'(offsets[9*s +: 9]));
             busy      <= 1'b0;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (start) begin
+        end else if (enable && start) begin
             slicer    <= '0;
             far       <= 1'b0;
             busy      <= 1'b1;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (move) begin
+        end else if (enable && move) begin
             // level reached, full scale or a step
             if (level_done) begin
                 if (!far) begin

@@ -1,5 +1,5 @@
 // Training sequencer: offset calibration, checker synchronisation, level tracking, symbol check.
-// Each step has its own time-out in clk1g cycles and ends training with a status code when it
+// Each step has its own time-out in 1 GHz cycles and ends training with a status code when it
 // fails, and a saturated code names its slicer. During synchronisation the alignment slips to
 // the next of the eight every SYNC_WINDOW cycles until the checker locks.
 module train_seq #(
@@ -9,6 +9,7 @@ module train_seq #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic        restart,
     input  logic [15:0] cal_timeout,
     input  logic [15:0] sync_timeout,
@@ -93,7 +94,7 @@ module train_seq #(
             checker_restart <= 1'b0;
             track_load      <= 1'b0;
             track_start     <= 1'b0;
-        end else begin
+        end else if (enable) begin
             cal_start       <= 1'b0;
             slip            <= 1'b0;
             checker_restart <= 1'b0;

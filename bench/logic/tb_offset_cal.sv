@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module tb_offset_cal;
 
-    logic clk = 1'b0;
+    logic clk = 1'b0, clk1g = 1'b0, enable;
     logic rst_n;
     logic start = 1'b0, run = 1'b0;
     logic [15:0] low_word = '0, mid_word = '0, up_word = '0;
@@ -13,7 +13,10 @@ module tb_offset_cal;
 
     offset_cal dut (.*);
 
-    always #500 clk = ~clk;
+    // clk2g with the 1 GHz enable, and the 1 GHz reference of the stimulus
+    always #250 clk = ~clk;
+    always @(posedge clk) clk1g <= ~clk1g;
+    assign enable = !clk1g;
 
     `include "tb_common.svh"
 
@@ -28,7 +31,7 @@ module tb_offset_cal;
 
     // words three cycles behind the codes, as through the demux and decoder
     logic [47:0] delay [3];
-    always @(posedge clk) begin
+    always @(posedge clk) if (enable) begin
         logic [47:0] bits;
         for (int i = 0; i < 16; i++) begin
             int bank;
@@ -47,14 +50,14 @@ module tb_offset_cal;
 
     int cycles;
     task automatic calibrate(input int cap);
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) begin
+        @(negedge clk1g) start = 1'b1;
+        @(negedge clk1g) begin
             start = 1'b0;
             run = 1'b1;
         end
         cycles = 0;
         while (!done && saturated == '0 && cycles < cap) begin
-            @(negedge clk);
+            @(negedge clk1g);
             cycles++;
         end
         run = 1'b0;

@@ -2,7 +2,7 @@
 `timescale 1ns/1ps
 module tb_prbs13q;
 
-    logic clk = 1'b0;
+    logic clk = 1'b0, clk1g = 1'b0, enable;
     logic rst_n = 1'b0;
     logic [31:0] rx_word = '0;
     logic [15:0] rx_msb = '0;
@@ -13,7 +13,10 @@ module tb_prbs13q;
 
     prbs13q dut (.*);
 
-    always #0.5 clk = ~clk;
+    // clk2g with the 1 GHz enable, and the 1 GHz reference of the stimulus
+    always #0.25 clk = ~clk;
+    always @(posedge clk) clk1g <= ~clk1g;
+    assign enable = !clk1g;
 
     `include "tb_common.svh"
 
@@ -28,7 +31,7 @@ module tb_prbs13q;
         return bits;
     endfunction
 
-    always @(posedge clk) begin
+    always @(posedge clk) if (enable) begin
         logic [31:0] word;
         case (source)
             FROM_GEN:    word = gen_word;
@@ -51,9 +54,9 @@ module tb_prbs13q;
 
     initial begin
         int seed_words;
-        repeat (3) @(posedge clk);
+        repeat (3) @(posedge clk1g);
         rst_n = 1'b1;
-        @(posedge clk);
+        @(posedge clk1g);
         #0.1;
         first_word = gen_word;
         first_repeat = 0;
@@ -65,7 +68,7 @@ module tb_prbs13q;
                 all_bits.push_back(symbol[1]);
                 all_bits.push_back(symbol[1] ^ symbol[0]);
             end
-            @(posedge clk);
+            @(posedge clk1g);
             #0.1;
         end
         msb_ok = 1;
@@ -100,45 +103,45 @@ module tb_prbs13q;
         hunt = 1'b1;
         seed_words = 0;
         while (!locked && seed_words < 100) begin
-            @(posedge clk);
+            @(posedge clk1g);
             seed_words++;
         end
         check("checker locks on the generator", locked);
-        repeat (2) @(posedge clk);
+        repeat (2) @(posedge clk1g);
         #0.1;
         check("prediction equals the received word", pred_word == rx_word);
-        repeat (200) @(posedge clk);
+        repeat (200) @(posedge clk1g);
         check("no errors while locked", err_count == 0);
 
         // one injected symbol error, counted once
-        @(negedge clk) flip_symbol = 5;
-        repeat (20) @(posedge clk);
+        @(negedge clk1g) flip_symbol = 5;
+        repeat (20) @(posedge clk1g);
         check("one injected error counted once", err_count == 1);
-        @(negedge clk) flip_symbol = 0;
-        @(negedge clk) flip_symbol = 15;
-        repeat (20) @(posedge clk);
+        @(negedge clk1g) flip_symbol = 0;
+        @(negedge clk1g) flip_symbol = 15;
+        repeat (20) @(posedge clk1g);
         check("two more errors counted", err_count == 3);
-        @(negedge clk) count_clear = 1'b1;
-        @(negedge clk) count_clear = 1'b0;
+        @(negedge clk1g) count_clear = 1'b1;
+        @(negedge clk1g) count_clear = 1'b0;
         check("counter clears", err_count == 0);
 
         // no lock on random data or on zeros
-        @(negedge clk) begin
+        @(negedge clk1g) begin
             restart = 1'b1;
             source = FROM_RANDOM;
         end
-        @(negedge clk) restart = 1'b0;
-        repeat (2000) @(posedge clk);
+        @(negedge clk1g) restart = 1'b0;
+        repeat (2000) @(posedge clk1g);
         check("no lock on random words", !locked);
         source = FROM_ZERO;
-        repeat (200) @(posedge clk);
+        repeat (200) @(posedge clk1g);
         check("no lock on an all-zero stream", !locked);
 
         // lock again after the source returns
         source = FROM_GEN;
-        repeat (40) @(posedge clk);
+        repeat (40) @(posedge clk1g);
         check("locks again on the generator", locked);
-        repeat (100) @(posedge clk);
+        repeat (100) @(posedge clk1g);
         check("no errors after the second lock", err_count == 0);
 
         finish_bench("prbs13q");

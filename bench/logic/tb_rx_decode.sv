@@ -2,8 +2,8 @@
 `timescale 1ps/1ps
 module tb_rx_decode;
 
-    logic clk2g = 1'b0, clk1g = 1'b0;
-    logic rst2_n, rst1_n;
+    logic clk2g = 1'b0, clk1g = 1'b0, enable;
+    logic rst_n;
     logic [11:0] da = '0, db = '0;
     logic slip = 1'b0;
     logic [2:0] align;
@@ -14,6 +14,7 @@ module tb_rx_decode;
 
     always #250 clk2g = ~clk2g;
     always @(posedge clk2g) clk1g <= ~clk1g;
+    assign enable = !clk1g;
 
     // checker behind the decoder
     logic hunt = 1'b0, restart = 1'b0;
@@ -21,7 +22,7 @@ module tb_rx_decode;
     logic locked;
     logic [4:0] sym_errors;
     prbs13q u_checker (
-        .clk(clk1g), .rst_n(rst1_n), .rx_word(sym_word), .rx_msb(mid_word),
+        .clk(clk2g), .rst_n, .enable, .rx_word(sym_word), .rx_msb(mid_word),
         .hunt, .restart, .count_enable(1'b1), .count_clear(1'b0),
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
@@ -68,11 +69,9 @@ module tb_rx_decode;
     end
 
     task automatic reset_all();
-        #1 rst2_n = 1'b0;
-        rst1_n = 1'b0;
+        #1 rst_n = 1'b0;
         repeat (4) @(posedge clk2g);
-        #10 rst2_n = 1'b1;
-        rst1_n = 1'b1;
+        #10 rst_n = 1'b1;
     endtask
 
     initial begin

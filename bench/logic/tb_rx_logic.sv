@@ -87,6 +87,38 @@ module tb_rx_logic;
         db <= #50 bank[1];
     end
 
+    // The enable must be high on exactly the clk2g edges where clk1g rises, and the sequencer's
+    // timer, which counts every 1 GHz cycle, must change on no other edge.
+    int enable_edges = 0, enable_misses = 0, enabled_loads = 0, stray_loads = 0;
+    always @(posedge clk2g) begin
+        logic enabled, running;
+        logic [15:0] timer;
+        enabled = dut.enable;
+        running = dut.reset_n;
+        timer = dut.u_seq.timer;
+        if (running === 1'b1) begin
+            enable_edges++;
+            if (enabled !== !clk1g) enable_misses++;
+        end
+        #1;
+        if (running === 1'b1 && dut.u_seq.timer !== timer) begin
+            if (enabled) enabled_loads++;
+            else         stray_loads++;
+        end
+    end
+
+    // clk1g period while out of reset
+    int clk1g_periods = 0, clk1g_misses = 0;
+    realtime clk1g_rise = 0;
+    always @(posedge clk1g) begin
+        if (clk1g_rise > 0) begin
+            clk1g_periods++;
+            if ($realtime - clk1g_rise != 1000) clk1g_misses++;
+        end
+        clk1g_rise = $realtime;
+    end
+    always @(negedge rst_n) clk1g_rise = 0;
+
     // register access on clk1g
     task automatic reg_write_word(input logic [5:0] address, input logic [15:0] data);
         @(negedge clk1g);
@@ -109,13 +141,13 @@ module tb_rx_logic;
         data = reg_rdata;
     endtask
 
-    // clk1g cycles until training ends
+    // clk1g cycles until training ends, outputs read just after the edge
     int cycles;
     task automatic count_cycles(input int cap);
         cycles = 0;
         while (!train_done && cycles < cap) begin
             @(posedge clk1g);
-            cycles++;
+            #1 cycles++;
         end
     endtask
 
@@ -208,6 +240,7 @@ module tb_rx_logic;
         train(50000);
         $display("  calibration saturation: %0d cycles, status %0d", cycles, train_status);
         check("calibration saturation on slicer 4", train_done && train_status == 4'd14);
+        check("rx_valid low after calibration saturation", !rx_valid);
         reg_read_word(6'h01, value);
         check("saturation reported in the calibration step", value[12:10] == 3'd1);
 
@@ -217,6 +250,7 @@ module tb_rx_logic;
         train(50000);
         $display("  tracking saturation: %0d cycles, status %0d", cycles, train_status);
         check("tracking saturation on slicer 2", train_done && train_status == 4'd12);
+        check("rx_valid low after tracking saturation", !rx_valid);
         reg_read_word(6'h01, value);
         check("saturation reported in the tracking step", value[12:10] == 3'd3);
         lsb_mv = nominal_lsb_mv;
@@ -228,6 +262,7 @@ module tb_rx_logic;
         $display("  20 mV rms noise: %0d cycles, status %0d, %0d symbol errors counted", cycles,
                  train_status, value);
         check("noisy line fails the symbol check", train_done && train_status == 4'd5 && value > 0);
+        check("rx_valid low after a failed symbol check", !rx_valid);
         noise_mv = 2.0;
 
         // no data: synchronisation times out
@@ -259,11 +294,20 @@ module tb_rx_logic;
         retrain(16'h0001);
         $display("  tracking time-out of 100 cycles: %0d cycles, status %0d", cycles, train_status);
         check("forced tracking time-out", train_done && train_status == 4'd4);
+        check("rx_valid low after a tracking time-out", !rx_valid);
         reg_write_word(6'h22, 16'd16384);
         reg_write_word(6'h20, 16'd50);
         retrain(16'h0001);
         $display("  calibration time-out of 50 cycles: %0d cycles, status %0d", cycles, train_status);
         check("forced calibration time-out", train_done && train_status == 4'd2);
+        check("rx_valid low after a calibration time-out", !rx_valid);
+
+        // one clock
+        $display("  enable: %0d edges checked, %0d 1 GHz loads, %0d clk1g periods", enable_edges,
+                 enabled_loads, clk1g_periods);
+        check("enable high exactly where clk1g rises", enable_misses == 0 && enable_edges > 10000);
+        check("1 GHz registers load only on the enable", stray_loads == 0 && enabled_loads > 10000);
+        check("clk1g runs at 1000 ps after reset", clk1g_misses == 0 && clk1g_periods > 10000);
 
         finish_bench("rx_logic");
     end

@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 module tb_thr_adapt;
 
-    logic clk = 1'b0;
+    logic clk = 1'b0, clk1g = 1'b0, enable;
     logic rst_n;
     logic load = 1'b0, start = 1'b0;
     logic [53:0] offsets = '0;
@@ -15,7 +15,10 @@ module tb_thr_adapt;
 
     thr_adapt dut (.*);
 
-    always #500 clk = ~clk;
+    // clk2g with the 1 GHz enable, and the 1 GHz reference of the stimulus
+    always #250 clk = ~clk;
+    always @(posedge clk) clk1g <= ~clk1g;
+    assign enable = !clk1g;
 
     `include "tb_common.svh"
 
@@ -41,7 +44,7 @@ module tb_thr_adapt;
     // random symbols; decisions reach thr_adapt three cycles later with their prediction
     logic [31:0] symbols [4];
     logic [47:0] delay [3];
-    always @(posedge clk) begin
+    always @(posedge clk) if (enable) begin
         logic [47:0] bits;
         logic [31:0] word;
         word = $random(seed);
@@ -68,17 +71,17 @@ module tb_thr_adapt;
     task automatic load_offsets();
         for (int s = 0; s < 6; s++)
             offsets[9*s +: 9] = 9'($rtoi(-offset_mv[s] / lsb_mv));
-        @(negedge clk) load = 1'b1;
-        @(negedge clk) load = 1'b0;
+        @(negedge clk1g) load = 1'b1;
+        @(negedge clk1g) load = 1'b0;
     endtask
 
     int cycles;
     task automatic track(input int cap);
-        @(negedge clk) start = 1'b1;
-        @(negedge clk) start = 1'b0;
+        @(negedge clk1g) start = 1'b1;
+        @(negedge clk1g) start = 1'b0;
         cycles = 0;
         while (!done && !saturated && cycles < cap) begin
-            @(negedge clk);
+            @(negedge clk1g);
             cycles++;
         end
     endtask

@@ -240,8 +240,15 @@ int main()
             std::string miss;
             TrainingResult result;
             try {
-                result = train_logic(item.setup, latch);
+                bool valid = false;
+                result = train_logic(item.setup, latch, &valid);
                 miss = item.miss(result);
+
+                // rx_valid follows a passed training only
+                const bool trained = result.done && result.status == passed;
+                if (miss.empty() && valid != trained)
+                    miss = trained ? "rx_valid low after a passed training"
+                                   : "rx_valid high after a failed training";
             } catch (const std::exception& error) {
                 miss = error.what();
             }

@@ -66,7 +66,7 @@ void LogicLink::cycle()
     link_.set_idle(logic_->cal_idle);
 }
 
-// held over two clk2g cycles, so exactly one clk1g edge takes it
+// held over two clk2g cycles, so exactly one 1 GHz enable takes it
 void LogicLink::write_register(int address, int data)
 {
     logic_->reg_sel = 1;
@@ -94,7 +94,7 @@ int LogicLink::boost() const
     return logic_->ctle_boost;
 }
 
-TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table)
+TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table, bool* rx_valid)
 {
     if (setup.boost < 0 || std::size_t(setup.boost) >= setup.response.size() ||
         setup.response.size() != setup.compression.size())
@@ -109,7 +109,7 @@ TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table)
     LogicLink link(config, table);
     link.reset();
 
-    // a few clk1g cycles for the reset synchronisers, then the boost
+    // a few cycles for the reset synchroniser, then the boost
     for (int n = 0; n < 8; ++n)
         link.cycle();
     link.write_register(boost_register, setup.boost);
@@ -141,6 +141,8 @@ TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table)
     for (int s = 0; s < 6; ++s)
         result.trip_mv[s] = link.link().trip_mv(s);
     result.symbols = link.link().symbols();
+    if (rx_valid)
+        *rx_valid = link.logic().rx_valid;
     return result;
 }
 

@@ -47,7 +47,9 @@ private:
     std::uint64_t cycles_ = 0;
 };
 
-TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table);
+// rx_valid, where given, takes the logic's rx_valid as training ends or the cap is reached
+TrainingResult train_logic(const TrainingSetup& setup, const LatchTable& table,
+                           bool* rx_valid = nullptr);
 
 struct OffsetCalibration {
     bool calibrated = false;     // cal_idle fell with training still running
