@@ -2,7 +2,8 @@
 // Each slicer has its own loop, in which a 1 votes the code up and a 0 votes it down, and the code
 // steps once the votes pass a majority. The step halves at each reversal, and the slicer is done
 // after a few reversals at one code step, when its output toggles evenly. A slicer that wants to
-// go past full scale is reported as saturated at once rather than left to time out.
+// go past full scale is reported as saturated at once rather than left to time out. The votes of
+// each word are counted as a tree and registered before the search sums them.
 module offset_cal #(
     parameter int VOTE = 16,
     parameter int SETTLE = 8,
@@ -23,12 +24,23 @@ module offset_cal #(
     output logic [5:0]  saturated
 );
 
-    function automatic logic signed [4:0] votes(input logic [15:0] bits, input logic [15:0] mask);
-        logic signed [4:0] sum;
-        sum = -5'sd8;
-        for (int i = 0; i < 16; i++)
-            if (mask[i]) sum = sum + (bits[i] ? 5'sd2 : 5'sd0);
-        return sum;
+    // the eight symbols of one bank
+    function automatic logic [7:0] bank_bits(input logic [15:0] bits, input logic odd);
+        logic [7:0] own;
+        for (int i = 0; i < 8; i++)
+            own[i] = odd ? bits[2*i + 1] : bits[2*i];
+        return own;
+    endfunction
+
+    // ones minus zeros of eight decisions
+    function automatic logic signed [4:0] votes(input logic [7:0] bits);
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        logic [3:0] ones;
+        for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i + 1]};
+        for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i + 1]};
+        ones = {1'b0, quads[0]} + {1'b0, quads[1]};
+        return signed'(5'({ones, 1'b0}) - 5'd8);
     endfunction
 
     logic [5:0] slicer_done;
@@ -37,40 +49,61 @@ module offset_cal #(
         localparam int BANK = s / 3;
         localparam int K = s % 3;
 
-        logic [15:0] bits, mask;
+        logic [15:0] bits;
         logic signed [4:0] vote;
         assign bits = K == 0 ? low_word : (K == 1 ? mid_word : up_word);
-        assign mask = (BANK != 0) ^ b_first ? 16'haaaa : 16'h5555;
-        assign vote = votes(bits, mask);
+
+        (* keep *) logic signed [4:0] vote_next;
+        assign vote_next = votes(bank_bits(bits, (BANK != 0) ^ b_first));
+
+        always_ff @(posedge clk or negedge rst_n)
+            if (!rst_n)      vote <= '0;
+            else if (enable) vote <= vote_next;
 
         logic signed [9:0] code, target;
         logic move, last, finished, sat;
 
         sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
-            .clk, .rst_n, .enable, .start, .run(run && !finished && !sat), .vote, .code, .move, .last, .target
+            .clk, .rst_n, .enable, .start, .run(run && !finished && !sat), .vote, .code, .move, .last,
+            .target
         );
+
+        // next state, kept apart so that the enable stays last before the registers
+        (* keep *) logic signed [9:0] code_next;
+        (* keep *) logic finished_next, sat_next;
+
+        always_comb begin
+            code_next     = code;
+            finished_next = finished;
+            sat_next      = sat;
+            if (start) begin
+                code_next     = '0;
+                finished_next = 1'b0;
+                sat_next      = 1'b0;
+            end else if (move) begin
+                if (last) finished_next = 1'b1;
+
+                // full scale
+                if (target > 10'sd255)
+                    if (code == 10'sd255) sat_next = 1'b1;
+                    else                  code_next = 10'sd255;
+                else if (target < -10'sd255)
+                    if (code == -10'sd255) sat_next = 1'b1;
+                    else                   code_next = -10'sd255;
+                else
+                    code_next = target;
+            end
+        end
 
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n) begin
                 code     <= '0;
                 finished <= 1'b0;
                 sat      <= 1'b0;
-            end else if (enable && start) begin
-                code     <= '0;
-                finished <= 1'b0;
-                sat      <= 1'b0;
-            end else if (enable && move) begin
-                if (last) finished <= 1'b1;
-
-                // full scale
-                if (target > 10'sd255)
-                    if (code == 10'sd255) sat <= 1'b1;
-                    else                  code <= 10'sd255;
-                else if (target < -10'sd255)
-                    if (code == -10'sd255) sat <= 1'b1;
-                    else                   code <= -10'sd255;
-                else
-                    code <= target;
+            end else if (enable) begin
+                code     <= code_next;
+                finished <= finished_next;
+                sat      <= sat_next;
             end
 
         assign codes[9*s +: 9] = code[8:0];

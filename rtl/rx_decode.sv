@@ -1,8 +1,8 @@
 // Bank interleave, thermometer decode and 2:1 word assembly.
 // Each clk2g cycle both banks deliver four symbols, which we put in time order for one of eight
 // alignments (bank order and word phase), and a slip request moves to the next alignment. Two
-// clk2g cycles make one word: the older half is held on the cycle before the enable and the word
-// registers take both halves when it is high. Only the word_ registers run at 1 GHz.
+// clk2g cycles make one word: the older half is held for one cycle, and the word registers take
+// both halves on the enable. Only the word_ registers run at 1 GHz.
 module rx_decode (
     input  logic        clk2g,
     input  logic        rst_n,
@@ -11,6 +11,7 @@ module rx_decode (
     input  logic [11:0] db,
     input  logic        slip,
     output logic [2:0]  align,
+    output logic        b_first,
     output logic [31:0] sym_word,
     output logic [15:0] low_word,
     output logic [15:0] mid_word,
@@ -54,8 +55,8 @@ module rx_decode (
     assign current = order_bits(a_q, b_q, word_align);
 
     always_ff @(posedge clk2g or negedge rst_n)
-        if (!rst_n)       older <= '0;
-        else if (!enable) older <= current;
+        if (!rst_n) older <= '0;
+        else        older <= current;
 
     always_ff @(posedge clk2g or negedge rst_n)
         if (!rst_n) begin
@@ -77,11 +78,23 @@ module rx_decode (
         for (int i = 0; i < 16; i++)
             sym_word[2*i +: 2] = {1'b0, low_word[i]} + {1'b0, mid_word[i]} + {1'b0, up_word[i]};
 
-    // alignment slip
+    // Alignment slip. The bank order is kept twice, because the copy for the loops would
+    // otherwise load the select of the word order, which has only one clk2g period. The copy
+    // is stored inverted so that synthesis does not merge it with the original.
+    logic [2:0] align_next;
+    logic word_a_first;
+    assign align_next = word_align + 3'd1;
+
     always_ff @(posedge clk2g or negedge rst_n)
-        if (!rst_n)              word_align <= '0;
-        else if (enable && slip) word_align <= word_align + 3'd1;
+        if (!rst_n) begin
+            word_align   <= '0;
+            word_a_first <= 1'b1;
+        end else if (enable && slip) begin
+            word_align   <= align_next;
+            word_a_first <= !align_next[2];
+        end
 
     assign align = word_align;
+    assign b_first = !word_a_first;
 
 endmodule

@@ -32,46 +32,53 @@ module rx_logic #(
         else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
     // Divide by two. The 1 GHz registers load on the clk2g edges where clk1g rises, and the
-    // paths between them are two-cycle multicycle paths.
-    logic divider, enable;
+    // paths between them are two-cycle multicycle paths. Each block takes its enable from its own
+    // copy of the divider to keep the fanout low, and every copy toggles from reset with the
+    // divider, high where clk1g is low. Bits 0 to 5 serve decode, registers, checker, calibration,
+    // tracking and sequencer.
+    logic divider;
+    logic [5:0] enable;
     always_ff @(posedge clk2g or negedge reset_n)
-        if (!reset_n) divider <= 1'b0;
-        else          divider <= ~divider;
+        if (!reset_n) begin
+            divider <= 1'b0;
+            enable  <= '1;
+        end else begin
+            divider <= ~divider;
+            enable  <= ~enable;
+        end
 
-    assign enable = !divider;
     assign clk1g = divider;
 
     // decode
     logic slip;
     logic [2:0] align;
+    logic b_first;
     logic [31:0] sym_word;
     logic [15:0] low_word, mid_word, up_word;
 
     rx_decode u_decode (
-        .clk2g, .rst_n(reset_n), .enable, .da, .db, .slip,
-        .align, .sym_word, .low_word, .mid_word, .up_word
+        .clk2g, .rst_n(reset_n), .enable(enable[0]), .da, .db, .slip,
+        .align, .b_first, .sym_word, .low_word, .mid_word, .up_word
     );
 
     assign rx_word = sym_word;
 
     // registers
     logic restart, loopback, count_clear;
-    logic [5:0] override_enable;
-    logic [53:0] override_codes, offset_codes;
     logic [15:0] cal_timeout, sync_timeout, track_timeout, check_words, check_limit;
     logic [15:0] train_cycles;
     logic [2:0] step;
     logic locked;
     logic [31:0] err_count;
+    logic [53:0] trained_codes, trained_codes_cal;
 
     rx_regs #(.BOOST_RESET(BOOST_RESET)) u_regs (
-        .clk(clk2g), .rst_n(reset_n), .enable,
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[1]),
         .reg_sel, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
         .restart, .loopback, .count_clear, .boost(ctle_boost),
-        .override_enable, .override_codes,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .train_status, .train_done, .locked, .rx_valid, .align, .step,
-        .dac_code, .offset_codes, .err_count, .train_cycles
+        .dac_code, .trained_codes, .offset_codes(trained_codes_cal), .err_count, .train_cycles
     );
 
     // checker, fed by its own generator in loopback
@@ -86,7 +93,7 @@ module rx_logic #(
     assign check_word = loopback ? gen_word : sym_word;
 
     prbs13q u_prbs (
-        .clk(clk2g), .rst_n(reset_n), .enable,
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[2]),
         .rx_word(check_word), .rx_msb(check_msb),
         .hunt, .restart(checker_restart), .count_enable(counting), .count_clear,
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
@@ -100,24 +107,24 @@ module rx_logic #(
     logic [5:0] cal_saturated;
     logic track_load, track_start, track_done, track_saturated;
     logic [2:0] track_slicer;
-    logic [53:0] track_codes, trained_codes, trained_codes_cal;
+    logic [53:0] track_codes;
 
     offset_cal u_cal (
-        .clk(clk2g), .rst_n(reset_n), .enable, .start(cal_start), .run(cal_run),
-        .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[3]), .start(cal_start), .run(cal_run),
+        .low_word, .mid_word, .up_word, .b_first,
         .codes(trained_codes_cal), .done(cal_done), .saturated(cal_saturated)
     );
 
     thr_adapt u_track (
-        .clk(clk2g), .rst_n(reset_n), .enable, .load(track_load), .offsets(trained_codes_cal),
-        .start(track_start), .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[4]), .load(track_load), .offsets(trained_codes_cal),
+        .start(track_start), .low_word, .mid_word, .up_word, .b_first,
         .pred_word, .codes(track_codes), .done(track_done),
         .saturated(track_saturated), .slicer(track_slicer)
     );
 
     // sequence
     train_seq u_seq (
-        .clk(clk2g), .rst_n(reset_n), .enable, .restart,
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[5]), .restart,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .cal_done, .cal_saturated, .locked,
         .track_done, .track_saturated, .track_slicer, .sym_errors,
@@ -125,19 +132,6 @@ module rx_logic #(
         .track_load, .track_start, .counting, .train_done, .train_status, .step, .train_cycles
     );
 
-    // codes to the DAC, sign and magnitude
-    function automatic logic [8:0] sign_magnitude(input logic [8:0] code);
-        logic [7:0] magnitude;
-        magnitude = code[8] ? 8'(-code) : code[7:0];
-        return {code[8], magnitude};
-    endfunction
-
     assign trained_codes = use_cal_codes ? trained_codes_cal : track_codes;
-
-    for (genvar s = 0; s < 6; s++) begin : g_dac
-        assign offset_codes[9*s +: 9] = sign_magnitude(trained_codes_cal[9*s +: 9]);
-        assign dac_code[9*s +: 9] = override_enable[s] ? override_codes[9*s +: 9]
-                                                       : sign_magnitude(trained_codes[9*s +: 9]);
-    end
 
 endmodule

@@ -1,4 +1,5 @@
 // Register block at 1 GHz: control, status, boost, code overrides, read-back and time-outs.
+// The DAC codes leave from registers here, in sign and magnitude, one cycle after the loops write them.
 module rx_regs #(
     parameter logic [2:0] BOOST_RESET = 3'd2,
     parameter logic [15:0] CAL_TIMEOUT_RESET = 16'd4096,
@@ -20,13 +21,12 @@ module rx_regs #(
     output logic        loopback,
     output logic        count_clear,
     output logic [2:0]  boost,
-    output logic [5:0]  override_enable,
-    output logic [53:0] override_codes,
     output logic [15:0] cal_timeout,
     output logic [15:0] sync_timeout,
     output logic [15:0] track_timeout,
     output logic [15:0] check_words,
     output logic [15:0] check_limit,
+    output logic [53:0] dac_code,
 
     input  logic [3:0]  train_status,
     input  logic        train_done,
@@ -34,7 +34,7 @@ module rx_regs #(
     input  logic        rx_valid,
     input  logic [2:0]  align,
     input  logic [2:0]  step,
-    input  logic [53:0] dac_code,
+    input  logic [53:0] trained_codes,
     input  logic [53:0] offset_codes,
     input  logic [31:0] err_count,
     input  logic [15:0] train_cycles
@@ -56,11 +56,44 @@ module rx_regs #(
     localparam logic [5:0] A_CHECK_WORDS = 6'h23;
     localparam logic [5:0] A_CHECK_LIMIT = 6'h24;
 
+    function automatic logic [8:0] sign_magnitude(input logic [8:0] code);
+        logic [7:0] magnitude;
+        magnitude = code[8] ? 8'(-code) : code[7:0];
+        return {code[8], magnitude};
+    endfunction
+
+    logic [5:0] override_enable;
+    logic [53:0] override_codes;
     logic write, read;
     assign write = reg_sel && reg_write;
     assign read  = reg_sel && !reg_write;
 
+    // Next state, kept as its own net so that synthesis puts the enable last, right before
+    // each register.
+    (* keep *) logic restart_next, count_clear_next, loopback_next;
+    (* keep *) logic [2:0] boost_next;
+    (* keep *) logic [5:0] override_enable_next;
+    (* keep *) logic [53:0] override_codes_next, dac_code_next;
+    (* keep *) logic [15:0] cal_timeout_next, sync_timeout_next, track_timeout_next;
+    (* keep *) logic [15:0] check_words_next, check_limit_next, reg_rdata_next;
+
     // writable registers
+    assign restart_next         = write && reg_addr == A_CONTROL && reg_wdata[0];
+    assign count_clear_next     = write && reg_addr == A_CONTROL && reg_wdata[2];
+    assign loopback_next        = write && reg_addr == A_CONTROL ? reg_wdata[1] : loopback;
+    assign boost_next           = write && reg_addr == A_BOOST ? reg_wdata[2:0] : boost;
+    assign override_enable_next = write && reg_addr == A_OVERRIDE ? reg_wdata[5:0] : override_enable;
+    assign cal_timeout_next     = write && reg_addr == A_CAL_TIME ? reg_wdata : cal_timeout;
+    assign sync_timeout_next    = write && reg_addr == A_SYNC_TIME ? reg_wdata : sync_timeout;
+    assign track_timeout_next   = write && reg_addr == A_TRACK_TIME ? reg_wdata : track_timeout;
+    assign check_words_next     = write && reg_addr == A_CHECK_WORDS ? reg_wdata : check_words;
+    assign check_limit_next     = write && reg_addr == A_CHECK_LIMIT ? reg_wdata : check_limit;
+
+    for (genvar s = 0; s < 6; s++) begin : g_code_set
+        assign override_codes_next[9*s +: 9] = write && reg_addr == A_CODE_SET + 6'(s)
+                                               ? reg_wdata[8:0] : override_codes[9*s +: 9];
+    end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             restart         <= 1'b0;
@@ -75,27 +108,25 @@ module rx_regs #(
             check_words     <= CHECK_WORDS_RESET;
             check_limit     <= CHECK_LIMIT_RESET;
         end else if (enable) begin
-            restart     <= write && reg_addr == A_CONTROL && reg_wdata[0];
-            count_clear <= write && reg_addr == A_CONTROL && reg_wdata[2];
-            if (write) begin
-                case (reg_addr)
-                    A_CONTROL:     loopback        <= reg_wdata[1];
-                    A_BOOST:       boost           <= reg_wdata[2:0];
-                    A_OVERRIDE:    override_enable <= reg_wdata[5:0];
-                    A_CAL_TIME:    cal_timeout     <= reg_wdata;
-                    A_SYNC_TIME:   sync_timeout    <= reg_wdata;
-                    A_TRACK_TIME:  track_timeout   <= reg_wdata;
-                    A_CHECK_WORDS: check_words     <= reg_wdata;
-                    A_CHECK_LIMIT: check_limit     <= reg_wdata;
-                    default: ;
-                endcase
-                for (int s = 0; s < 6; s++)
-                    if (reg_addr == A_CODE_SET + 6'(s))
-                        override_codes[9*s +: 9] <= reg_wdata[8:0];
-            end
+            restart         <= restart_next;
+            count_clear     <= count_clear_next;
+            loopback        <= loopback_next;
+            boost           <= boost_next;
+            override_enable <= override_enable_next;
+            override_codes  <= override_codes_next;
+            cal_timeout     <= cal_timeout_next;
+            sync_timeout    <= sync_timeout_next;
+            track_timeout   <= track_timeout_next;
+            check_words     <= check_words_next;
+            check_limit     <= check_limit_next;
         end
 
     // read mux
+    logic [53:0] offset_magnitudes;
+    for (genvar s = 0; s < 6; s++) begin : g_offset
+        assign offset_magnitudes[9*s +: 9] = sign_magnitude(offset_codes[9*s +: 9]);
+    end
+
     logic [15:0] value, err_low, err_high;
     assign {err_high, err_low} = err_count;
 
@@ -119,12 +150,27 @@ module rx_regs #(
         for (int s = 0; s < 6; s++) begin
             if (reg_addr == A_CODE_SET + 6'(s)) value = {7'd0, override_codes[9*s +: 9]};
             if (reg_addr == A_CODE + 6'(s))     value = {7'd0, dac_code[9*s +: 9]};
-            if (reg_addr == A_OFFSET + 6'(s))   value = {7'd0, offset_codes[9*s +: 9]};
+            if (reg_addr == A_OFFSET + 6'(s))   value = {7'd0, offset_magnitudes[9*s +: 9]};
         end
     end
 
+    // codes to the DAC, and the read data
+    logic [53:0] trained_magnitudes;
+    for (genvar s = 0; s < 6; s++) begin : g_trained
+        assign trained_magnitudes[9*s +: 9] = sign_magnitude(trained_codes[9*s +: 9]);
+        assign dac_code_next[9*s +: 9] = override_enable[s] ? override_codes[9*s +: 9]
+                                                            : trained_magnitudes[9*s +: 9];
+    end
+
+    assign reg_rdata_next = read ? value : reg_rdata;
+
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)    reg_rdata <= '0;
-        else if (enable && read) reg_rdata <= value;
+        if (!rst_n) begin
+            dac_code  <= '0;
+            reg_rdata <= '0;
+        end else if (enable) begin
+            dac_code  <= dac_code_next;
+            reg_rdata <= reg_rdata_next;
+        end
 
 endmodule

@@ -35,14 +35,24 @@ module thr_adapt #(
         endcase
     endfunction
 
-    function automatic logic signed [4:0] votes(input logic [15:0] bits, input logic [15:0] mask,
-                                                input logic [31:0] predicted, input logic [1:0] symbol);
-        logic signed [4:0] sum;
-        sum = '0;
-        for (int i = 0; i < 16; i++)
-            if (mask[i] && predicted[2*i +: 2] == symbol)
-                sum = sum + (bits[i] ? 5'sd1 : -5'sd1);
-        return sum;
+    // decisions of the own bank on the symbols predicted at the level
+    function automatic logic [15:0] level_hits(input logic [15:0] bits, input logic odd,
+                                               input logic [31:0] predicted, input logic [1:0] symbol);
+        logic [7:0] ups, downs;
+        for (int i = 0; i < 8; i++) begin
+            ups[i]   = predicted[2*(2*i + int'(odd)) +: 2] == symbol && bits[2*i + int'(odd)];
+            downs[i] = predicted[2*(2*i + int'(odd)) +: 2] == symbol && !bits[2*i + int'(odd)];
+        end
+        return {downs, ups};
+    endfunction
+
+    // count of ones as a tree
+    function automatic logic [3:0] ones(input logic [7:0] bits);
+        logic [1:0] pairs [4];
+        logic [2:0] quads [2];
+        for (int i = 0; i < 4; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i + 1]};
+        for (int i = 0; i < 2; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i + 1]};
+        return {1'b0, quads[0]} + {1'b0, quads[1]};
     endfunction
 
     logic signed [9:0] code [6];
@@ -52,12 +62,25 @@ module thr_adapt #(
     assign bank = slicer >= 3'd3;
     assign k = bank ? 2'(slicer - 3'd3) : slicer[1:0];
 
-    // votes of the active slicer
-    logic [15:0] bits, mask;
+    // Votes of the active slicer in two registered steps: the decisions on the symbols at the
+    // level, then up votes less down votes.
+    logic [15:0] bits, hits;
     logic signed [4:0] vote;
     assign bits = k == 2'd0 ? low_word : (k == 2'd1 ? mid_word : up_word);
-    assign mask = bank ^ b_first ? 16'haaaa : 16'h5555;
-    assign vote = votes(bits, mask, pred_word, target_symbol(k, far));
+
+    (* keep *) logic [15:0] hits_next;
+    (* keep *) logic signed [4:0] vote_next;
+    assign hits_next = level_hits(bits, bank ^ b_first, pred_word, target_symbol(k, far));
+    assign vote_next = signed'(5'(ones(hits[7:0])) - 5'(ones(hits[15:8])));
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            hits <= '0;
+            vote <= '0;
+        end else if (enable) begin
+            hits <= hits_next;
+            vote <= vote_next;
+        end
 
     // search of the active level
     logic signed [9:0] active, near_code, target, middle;
@@ -73,6 +96,62 @@ module thr_adapt #(
         .move, .last(level_done), .target
     );
 
+    // Next state, kept as its own net so that synthesis puts the enable last, right before
+    // each register, and keeps it off the two-cycle logic.
+    (* keep *) logic signed [9:0] code_next [6];
+    (* keep *) logic signed [9:0] near_code_next;
+    (* keep *) logic [2:0] slicer_next;
+    (* keep *) logic far_next, busy_next, done_next, saturated_next;
+
+    always_comb begin
+        for (int s = 0; s < 6; s++) code_next[s] = code[s];
+        near_code_next = near_code;
+        slicer_next    = slicer;
+        far_next       = far;
+        busy_next      = busy;
+        done_next      = done;
+        saturated_next = saturated;
+
+        if (load) begin
+            for (int s = 0; s < 6; s++) code_next[s] = 10'(signed'(offsets[9*s +: 9]));
+            busy_next      = 1'b0;
+            done_next      = 1'b0;
+            saturated_next = 1'b0;
+        end else if (start) begin
+            slicer_next    = '0;
+            far_next       = 1'b0;
+            busy_next      = 1'b1;
+            done_next      = 1'b0;
+            saturated_next = 1'b0;
+        end else if (move) begin
+            // level reached, full scale or a step
+            if (level_done) begin
+                if (!far) begin
+                    near_code_next = active;
+                    far_next       = 1'b1;
+                end else begin
+                    code_next[slicer] = middle;
+                    far_next          = 1'b0;
+                    if (slicer == 3'd5) begin
+                        busy_next = 1'b0;
+                        done_next = 1'b1;
+                    end else begin
+                        slicer_next = slicer + 3'd1;
+                    end
+                end
+            end else if (target > 10'sd255 || target < -10'sd255) begin
+                if (active == 10'sd255 || active == -10'sd255) begin
+                    busy_next      = 1'b0;
+                    saturated_next = 1'b1;
+                end else begin
+                    code_next[slicer] = target > 0 ? 10'sd255 : -10'sd255;
+                end
+            end else begin
+                code_next[slicer] = target;
+            end
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             for (int s = 0; s < 6; s++) code[s] <= '0;
@@ -82,43 +161,14 @@ module thr_adapt #(
             busy      <= 1'b0;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (enable && load) begin
-            for (int s = 0; s < 6; s++) code[s] <= 10'(signed'(offsets[9*s +: 9]));
-            busy      <= 1'b0;
-            done      <= 1'b0;
-            saturated <= 1'b0;
-        end else if (enable && start) begin
-            slicer    <= '0;
-            far       <= 1'b0;
-            busy      <= 1'b1;
-            done      <= 1'b0;
-            saturated <= 1'b0;
-        end else if (enable && move) begin
-            // level reached, full scale or a step
-            if (level_done) begin
-                if (!far) begin
-                    near_code <= active;
-                    far       <= 1'b1;
-                end else begin
-                    code[slicer] <= middle;
-                    far          <= 1'b0;
-                    if (slicer == 3'd5) begin
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                    end else begin
-                        slicer <= slicer + 3'd1;
-                    end
-                end
-            end else if (target > 10'sd255 || target < -10'sd255) begin
-                if (active == 10'sd255 || active == -10'sd255) begin
-                    busy      <= 1'b0;
-                    saturated <= 1'b1;
-                end else begin
-                    code[slicer] <= target > 0 ? 10'sd255 : -10'sd255;
-                end
-            end else begin
-                code[slicer] <= target;
-            end
+        end else if (enable) begin
+            for (int s = 0; s < 6; s++) code[s] <= code_next[s];
+            slicer    <= slicer_next;
+            far       <= far_next;
+            near_code <= near_code_next;
+            busy      <= busy_next;
+            done      <= done_next;
+            saturated <= saturated_next;
         end
 
     for (genvar s = 0; s < 6; s++) begin : g_codes

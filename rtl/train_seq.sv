@@ -54,12 +54,14 @@ module train_seq #(
         S_SYNC,
         S_TRACK,
         S_CHECK,
+        S_JUDGE,
         S_DONE
     } state_t;
 
-    state_t state;
+    (* fsm_encoding = "none" *) state_t state;
     logic [15:0] timer, window, words, errors;
-    logic [16:0] errors_sum;
+    logic [7:0] errors_low, errors_high, low_sum;
+    logic low_carry, errors_carry, errors_full;
     logic first_cycle;
 
     function automatic logic [2:0] first_set(input logic [5:0] bits);
@@ -68,7 +70,10 @@ module train_seq #(
         return 3'd0;
     endfunction
 
-    assign errors_sum = {1'b0, errors} + {12'd0, sym_errors};
+    // Error sum of the symbol check, saturating. The carry from the low half reaches the high
+    // half a cycle later, so the check is judged one cycle after its last word.
+    assign {low_carry, low_sum} = {1'b0, errors_low} + {4'd0, sym_errors};
+    assign errors = errors_full ? '1 : {errors_high, errors_low};
 
     // step outputs
     assign cal_idle        = state == S_IDLE_LINE || state == S_CAL;
@@ -76,7 +81,156 @@ module train_seq #(
     assign use_cal_codes   = state == S_IDLE_LINE || state == S_CAL;
     assign hunt            = state == S_SYNC;
     assign train_done      = state == S_DONE;
-    assign counting        = (state == S_CHECK && timer >= 16'(CHECK_SETTLE)) || state == S_DONE;
+    assign counting        = (state == S_CHECK && timer >= 16'(CHECK_SETTLE)) || state == S_JUDGE
+                             || state == S_DONE;
+
+    // Next state, kept as its own net so that synthesis puts the enable last, right before
+    // each register, and keeps it off the two-cycle logic.
+    (* keep *) state_t state_next;
+    (* keep *) logic [2:0] step_next;
+    (* keep *) logic [3:0] train_status_next;
+    (* keep *) logic [15:0] timer_next;
+    (* keep *) logic [15:0] window_next;
+    (* keep *) logic [15:0] words_next;
+    (* keep *) logic [7:0] errors_low_next, errors_high_next;
+    (* keep *) logic errors_carry_next, errors_full_next;
+    (* keep *) logic [15:0] train_cycles_next;
+    (* keep *) logic first_cycle_next;
+    (* keep *) logic cal_start_next;
+    (* keep *) logic slip_next;
+    (* keep *) logic checker_restart_next;
+    (* keep *) logic track_load_next;
+    (* keep *) logic track_start_next;
+
+    always_comb begin
+        state_next        = state;
+        step_next         = step;
+        train_status_next = train_status;
+        window_next       = window;
+        words_next        = words;
+        errors_low_next   = errors_low;
+        errors_high_next  = errors_high;
+        errors_full_next  = errors_full;
+        errors_carry_next = 1'b0;
+        train_cycles_next = train_cycles;
+
+        cal_start_next       = 1'b0;
+        slip_next            = 1'b0;
+        checker_restart_next = 1'b0;
+        track_load_next      = 1'b0;
+        track_start_next     = 1'b0;
+        first_cycle_next     = 1'b0;
+        timer_next           = timer + 16'd1;
+
+        if (errors_carry) begin
+            if (errors_high == '1) errors_full_next = 1'b1;
+            else                   errors_high_next = errors_high + 8'd1;
+        end
+
+        if (state != S_DONE && train_cycles != '1)
+            train_cycles_next = train_cycles + 16'd1;
+
+        if (restart) begin
+            state_next           = S_IDLE_LINE;
+            step_next            = 3'd1;
+            train_status_next    = RUNNING;
+            timer_next           = '0;
+            train_cycles_next    = '0;
+            first_cycle_next     = 1'b1;
+            checker_restart_next = 1'b1;
+        end else begin
+            case (state)
+                // line to idle, calibration cleared
+                S_IDLE_LINE: begin
+                    if (first_cycle) begin
+                        cal_start_next       = 1'b1;
+                        checker_restart_next = 1'b1;
+                    end
+                    if (timer == 16'(LINE_SETTLE - 1)) state_next = S_CAL;
+                end
+
+                S_CAL: begin
+                    if (cal_saturated != '0) begin
+                        state_next        = S_DONE;
+                        train_status_next = SATURATED_BASE + {1'b0, first_set(cal_saturated)};
+                    end else if (cal_done) begin
+                        state_next      = S_DATA_LINE;
+                        step_next       = 3'd2;
+                        timer_next      = '0;
+                        track_load_next = 1'b1;
+                    end else if (timer >= cal_timeout) begin
+                        state_next        = S_DONE;
+                        train_status_next = CAL_TIMEOUT;
+                    end
+                end
+
+                // data back on the line
+                S_DATA_LINE: begin
+                    if (timer == 16'(LINE_SETTLE - 1)) begin
+                        state_next  = S_SYNC;
+                        window_next = '0;
+                    end
+                end
+
+                S_SYNC: begin
+                    window_next = window + 16'd1;
+                    if (locked) begin
+                        state_next       = S_TRACK;
+                        step_next        = 3'd3;
+                        timer_next       = '0;
+                        track_start_next = 1'b1;
+                    end else if (timer >= sync_timeout) begin
+                        state_next        = S_DONE;
+                        train_status_next = SYNC_TIMEOUT;
+                    end else if (window == 16'(SYNC_WINDOW - 1)) begin
+                        window_next = '0;
+                        slip_next   = 1'b1;
+                    end
+                end
+
+                S_TRACK: begin
+                    if (track_saturated) begin
+                        state_next        = S_DONE;
+                        train_status_next = SATURATED_BASE + {1'b0, track_slicer};
+                    end else if (track_done && !track_start) begin
+                        state_next        = S_CHECK;
+                        step_next         = 3'd4;
+                        timer_next        = '0;
+                        words_next        = '0;
+                        errors_low_next   = '0;
+                        errors_high_next  = '0;
+                        errors_full_next  = '0;
+                    end else if (timer >= track_timeout) begin
+                        state_next        = S_DONE;
+                        train_status_next = TRACK_TIMEOUT;
+                    end
+                end
+
+                // The last threshold moves from the far level to the midpoint at the end of
+                // tracking, so words still in the decoder are skipped before counting.
+                S_CHECK: begin
+                    if (timer >= 16'(CHECK_SETTLE)) begin
+                        words_next        = words + 16'd1;
+                        errors_low_next   = low_sum;
+                        errors_carry_next = low_carry;
+                        if (words == check_words - 16'd1) begin
+                            state_next = S_JUDGE;
+                            timer_next = '0;
+                        end
+                    end
+                end
+
+                // one cycle for the last carry
+                S_JUDGE:
+                    if (timer != '0) begin
+                        state_next        = S_DONE;
+                        train_status_next = errors > check_limit ? CHECK_FAILED : PASSED;
+                    end
+
+                default: ;
+            endcase
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -86,7 +240,10 @@ module train_seq #(
             timer           <= '0;
             window          <= '0;
             words           <= '0;
-            errors          <= '0;
+            errors_low      <= '0;
+            errors_high     <= '0;
+            errors_carry    <= 1'b0;
+            errors_full     <= 1'b0;
             train_cycles    <= '0;
             first_cycle     <= 1'b1;
             cal_start       <= 1'b0;
@@ -95,107 +252,23 @@ module train_seq #(
             track_load      <= 1'b0;
             track_start     <= 1'b0;
         end else if (enable) begin
-            cal_start       <= 1'b0;
-            slip            <= 1'b0;
-            checker_restart <= 1'b0;
-            track_load      <= 1'b0;
-            track_start     <= 1'b0;
-            first_cycle     <= 1'b0;
-            timer           <= timer + 16'd1;
-
-            if (state != S_DONE && train_cycles != '1)
-                train_cycles <= train_cycles + 16'd1;
-
-            if (restart) begin
-                state           <= S_IDLE_LINE;
-                step            <= 3'd1;
-                train_status    <= RUNNING;
-                timer           <= '0;
-                train_cycles    <= '0;
-                first_cycle     <= 1'b1;
-                checker_restart <= 1'b1;
-            end else begin
-                case (state)
-                    // line to idle, calibration cleared
-                    S_IDLE_LINE: begin
-                        if (first_cycle) begin
-                            cal_start       <= 1'b1;
-                            checker_restart <= 1'b1;
-                        end
-                        if (timer == 16'(LINE_SETTLE - 1)) state <= S_CAL;
-                    end
-
-                    S_CAL: begin
-                        if (cal_saturated != '0) begin
-                            state        <= S_DONE;
-                            train_status <= SATURATED_BASE + {1'b0, first_set(cal_saturated)};
-                        end else if (cal_done) begin
-                            state      <= S_DATA_LINE;
-                            step       <= 3'd2;
-                            timer      <= '0;
-                            track_load <= 1'b1;
-                        end else if (timer >= cal_timeout) begin
-                            state        <= S_DONE;
-                            train_status <= CAL_TIMEOUT;
-                        end
-                    end
-
-                    // data back on the line
-                    S_DATA_LINE: begin
-                        if (timer == 16'(LINE_SETTLE - 1)) begin
-                            state  <= S_SYNC;
-                            window <= '0;
-                        end
-                    end
-
-                    S_SYNC: begin
-                        window <= window + 16'd1;
-                        if (locked) begin
-                            state       <= S_TRACK;
-                            step        <= 3'd3;
-                            timer       <= '0;
-                            track_start <= 1'b1;
-                        end else if (timer >= sync_timeout) begin
-                            state        <= S_DONE;
-                            train_status <= SYNC_TIMEOUT;
-                        end else if (window == 16'(SYNC_WINDOW - 1)) begin
-                            window <= '0;
-                            slip   <= 1'b1;
-                        end
-                    end
-
-                    S_TRACK: begin
-                        if (track_saturated) begin
-                            state        <= S_DONE;
-                            train_status <= SATURATED_BASE + {1'b0, track_slicer};
-                        end else if (track_done && !track_start) begin
-                            state  <= S_CHECK;
-                            step   <= 3'd4;
-                            timer  <= '0;
-                            words  <= '0;
-                            errors <= '0;
-                        end else if (timer >= track_timeout) begin
-                            state        <= S_DONE;
-                            train_status <= TRACK_TIMEOUT;
-                        end
-                    end
-
-                    // The last threshold moves from the far level to the midpoint at the end of
-                    // tracking, so words still in the decoder are skipped before counting.
-                    S_CHECK: begin
-                        if (timer >= 16'(CHECK_SETTLE)) begin
-                            words  <= words + 16'd1;
-                            errors <= errors_sum[16] ? '1 : errors_sum[15:0];
-                            if (words == check_words - 16'd1) begin
-                                state        <= S_DONE;
-                                train_status <= errors_sum > {1'b0, check_limit} ? CHECK_FAILED : PASSED;
-                            end
-                        end
-                    end
-
-                    default: ;
-                endcase
-            end
+            state           <= state_next;
+            step            <= step_next;
+            train_status    <= train_status_next;
+            timer           <= timer_next;
+            window          <= window_next;
+            words           <= words_next;
+            errors_low      <= errors_low_next;
+            errors_high     <= errors_high_next;
+            errors_carry    <= errors_carry_next;
+            errors_full     <= errors_full_next;
+            train_cycles    <= train_cycles_next;
+            first_cycle     <= first_cycle_next;
+            cal_start       <= cal_start_next;
+            slip            <= slip_next;
+            checker_restart <= checker_restart_next;
+            track_load      <= track_load_next;
+            track_start     <= track_start_next;
         end
 
 endmodule

@@ -7,6 +7,7 @@ module tb_rx_decode;
     logic [11:0] da = '0, db = '0;
     logic slip = 1'b0;
     logic [2:0] align;
+    logic b_first;
     logic [31:0] sym_word;
     logic [15:0] low_word, mid_word, up_word;
 
@@ -31,7 +32,7 @@ module tb_rx_decode;
 
     // transmitted pattern, packed for the alignment under test
     logic [12:0] tx_state = 13'h1234;
-    bit b_first = 0;
+    bit tx_b_first = 0;
     int word_phase = 0;
     bit fixed_word = 0;
     logic [2:0] fixed_thermo = 3'b000;
@@ -61,7 +62,7 @@ module tb_rx_decode;
         for (int t = 0; t < 8; t++) begin
             thermo = fixed_word ? fixed_thermo : thermometer(tx_symbol());
             q = (word_phase + t / 2) % 4;
-            bank_index = (t % 2) ^ int'(b_first);
+            bank_index = (t % 2) ^ int'(tx_b_first);
             for (int k = 0; k < 3; k++) bank[bank_index][4*k + q] = thermo[k];
         end
         da <= #50 bank[0];
@@ -77,7 +78,7 @@ module tb_rx_decode;
     initial begin
         int slips;
         for (int alignment = 0; alignment < 8; alignment++) begin
-            b_first = alignment[2];
+            tx_b_first = alignment[2];
             word_phase = alignment % 4;
             reset_all();
             @(negedge clk1g) begin

@@ -92,13 +92,15 @@ module tb_rx_logic;
     int enable_edges = 0, enable_misses = 0, enabled_loads = 0, stray_loads = 0;
     always @(posedge clk2g) begin
         logic enabled, running;
+        logic [5:0] enables;
         logic [15:0] timer;
-        enabled = dut.enable;
+        enables = dut.enable;
+        enabled = dut.enable[5];
         running = dut.reset_n;
         timer = dut.u_seq.timer;
         if (running === 1'b1) begin
             enable_edges++;
-            if (enabled !== !clk1g) enable_misses++;
+            if (enables !== {6{!clk1g}}) enable_misses++;
         end
         #1;
         if (running === 1'b1 && dut.u_seq.timer !== timer) begin
@@ -279,7 +281,8 @@ module tb_rx_logic;
         check("boost register drives ctle_boost", ctle_boost == 3'd5);
         reg_write_word(6'h09, 16'h0123);
         reg_write_word(6'h03, 16'h0002);
-        check("override drives slicer 1", dac_code[17:9] == 9'h123);
+        @(negedge clk1g);
+        check("override drives slicer 1 a cycle after the write", dac_code[17:9] == 9'h123);
         reg_read_word(6'h11, value);
         check("code read back", value == 16'h0123);
         reg_write_word(6'h03, 16'h0000);
