@@ -68,32 +68,19 @@ module offset_cal #(
             .target
         );
 
-        // next state, kept apart so that the enable stays last before the registers
-        (* keep *) logic signed [9:0] code_next;
-        (* keep *) logic finished_next, sat_next;
+        // Load values and conditions, kept as their own nets so that synthesis puts the enable
+        // last, right before the registers. A target past full scale is clamped, and the slicer
+        // is saturated when its code already sits at that end.
+        logic beyond;
+        (* keep *) logic signed [9:0] code_value;
+        (* keep *) logic code_load, finished_load, sat_load;
 
-        always_comb begin
-            code_next     = code;
-            finished_next = finished;
-            sat_next      = sat;
-            if (start) begin
-                code_next     = '0;
-                finished_next = 1'b0;
-                sat_next      = 1'b0;
-            end else if (move) begin
-                if (last) finished_next = 1'b1;
-
-                // full scale
-                if (target > 10'sd255)
-                    if (code == 10'sd255) sat_next = 1'b1;
-                    else                  code_next = 10'sd255;
-                else if (target < -10'sd255)
-                    if (code == -10'sd255) sat_next = 1'b1;
-                    else                   code_next = -10'sd255;
-                else
-                    code_next = target;
-            end
-        end
+        assign beyond = target > 10'sd255 || target < -10'sd255;
+        assign code_value = start ? '0 : (target > 10'sd255 ? 10'sd255
+                                         : (target < -10'sd255 ? -10'sd255 : target));
+        assign code_load = start || move;
+        assign finished_load = start || (move && last);
+        assign sat_load = start || (move && beyond && (code == 10'sd255 || code == -10'sd255));
 
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n) begin
@@ -101,9 +88,9 @@ module offset_cal #(
                 finished <= 1'b0;
                 sat      <= 1'b0;
             end else if (enable) begin
-                code     <= code_next;
-                finished <= finished_next;
-                sat      <= sat_next;
+                if (code_load)     code     <= code_value;
+                if (finished_load) finished <= !start;
+                if (sat_load)      sat      <= !start;
             end
 
         assign codes[9*s +: 9] = code[8:0];

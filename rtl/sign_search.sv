@@ -47,73 +47,58 @@ module sign_search #(
 
     assign move = run && phase == S_WRITE;
 
-    // Next state, kept as its own net so that synthesis puts the enable last, right before
-    // each register, and keeps it off the two-cycle logic.
-    (* keep *) phase_t phase_next;
-    (* keep *) logic [5:0] step_next;
-    (* keep *) logic signed [7:0] tally_next;
-    (* keep *) logic [3:0] settle_next;
-    (* keep *) logic [2:0] reversals_next;
-    (* keep *) logic last_up_next, moved_next, up_next, last_next;
-    (* keep *) logic signed [9:0] target_next;
+    // Each register takes a value when its load is high on the enable. Both are kept as their
+    // own nets so that synthesis puts the enable last, right before the registers, and keeps it
+    // off the two-cycle logic.
+    logic counting, deciding, writing, waiting;
+    assign counting = run && phase == S_COUNT;
+    assign deciding = run && phase == S_DECIDE;
+    assign writing  = run && phase == S_WRITE;
+    assign waiting  = counting && settle != 0;
+
+    (* keep *) phase_t phase_value;
+    (* keep *) logic [5:0] step_value;
+    (* keep *) logic signed [7:0] tally_value;
+    (* keep *) logic [3:0] settle_value;
+    (* keep *) logic [2:0] reversals_value;
+    (* keep *) logic last_up_value, moved_value, up_value, last_value;
+    (* keep *) logic signed [9:0] target_value;
+    (* keep *) logic phase_load, step_load, tally_load, settle_load, reversals_load;
+    (* keep *) logic last_up_load, moved_load, up_load, last_load, target_load;
+
+    // count
+    assign tally_load  = start || (counting && !waiting);
+    assign tally_value = start || passed ? '0 : tally_sum;
+    assign up_load     = !start && counting && !waiting && passed;
+    assign up_value    = tally_sum > 0;
+
+    // decide
+    assign target_load     = !start && deciding;
+    assign target_value    = up ? code + 10'(step_half) : code - 10'(step_half);
+    assign step_load       = start || deciding;
+    assign step_value      = start || final_reversal ? 6'(FIRST_STEP) : step_half;
+    assign reversals_load  = start || (deciding && (final_reversal || (reverse && step == 6'd1)));
+    assign reversals_value = start || final_reversal ? '0 : reversals + 3'd1;
+    assign moved_load      = start || deciding;
+    assign moved_value     = !start && !final_reversal;
+    assign last_up_load    = start || deciding;
+    assign last_up_value   = !start && up;
+
+    // write, then settle
+    assign last_load    = start || deciding || writing;
+    assign last_value   = !start && deciding && final_reversal;
+    assign settle_load  = start || waiting || writing;
+    assign settle_value = start || writing ? 4'(SETTLE) : settle - 4'd1;
 
     always_comb begin
-        phase_next     = phase;
-        step_next      = step;
-        tally_next     = tally;
-        settle_next    = settle;
-        reversals_next = reversals;
-        last_up_next   = last_up;
-        moved_next     = moved;
-        up_next        = up;
-        last_next      = last;
-        target_next    = target;
-
-        if (start) begin
-            phase_next     = S_COUNT;
-            step_next      = 6'(FIRST_STEP);
-            tally_next     = '0;
-            settle_next    = 4'(SETTLE);
-            reversals_next = '0;
-            last_up_next   = 1'b0;
-            moved_next     = 1'b0;
-            last_next      = 1'b0;
-        end else if (run) begin
+        phase_load  = start || run;
+        phase_value = S_COUNT;
+        if (!start)
             case (phase)
-                S_COUNT:
-                    if (settle != 0) begin
-                        settle_next = settle - 4'd1;
-                    end else if (!passed) begin
-                        tally_next = tally_sum;
-                    end else begin
-                        tally_next = '0;
-                        up_next    = tally_sum > 0;
-                        phase_next = S_DECIDE;
-                    end
-
-                S_DECIDE: begin
-                    target_next  = up ? code + 10'(step_half) : code - 10'(step_half);
-                    last_next    = final_reversal;
-                    last_up_next = up;
-                    phase_next   = S_WRITE;
-                    if (final_reversal) begin
-                        step_next      = 6'(FIRST_STEP);
-                        reversals_next = '0;
-                        moved_next     = 1'b0;
-                    end else begin
-                        step_next  = step_half;
-                        moved_next = 1'b1;
-                        if (reverse && step == 6'd1) reversals_next = reversals + 3'd1;
-                    end
-                end
-
-                default: begin
-                    settle_next = 4'(SETTLE);
-                    last_next   = 1'b0;
-                    phase_next  = S_COUNT;
-                end
+                S_COUNT:  if (!waiting && passed) phase_value = S_DECIDE;
+                S_DECIDE: phase_value = S_WRITE;
+                default:  ;
             endcase
-        end
     end
 
     always_ff @(posedge clk or negedge rst_n)
@@ -129,16 +114,16 @@ module sign_search #(
             last      <= 1'b0;
             target    <= '0;
         end else if (enable) begin
-            phase     <= phase_next;
-            step      <= step_next;
-            tally     <= tally_next;
-            settle    <= settle_next;
-            reversals <= reversals_next;
-            last_up   <= last_up_next;
-            moved     <= moved_next;
-            up        <= up_next;
-            last      <= last_next;
-            target    <= target_next;
+            if (phase_load)     phase     <= phase_value;
+            if (step_load)      step      <= step_value;
+            if (tally_load)     tally     <= tally_value;
+            if (settle_load)    settle    <= settle_value;
+            if (reversals_load) reversals <= reversals_value;
+            if (last_up_load)   last_up   <= last_up_value;
+            if (moved_load)     moved     <= moved_value;
+            if (up_load)        up        <= up_value;
+            if (last_load)      last      <= last_value;
+            if (target_load)    target    <= target_value;
         end
 
 endmodule

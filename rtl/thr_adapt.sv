@@ -96,61 +96,43 @@ module thr_adapt #(
         .move, .last(level_done), .target
     );
 
-    // Next state, kept as its own net so that synthesis puts the enable last, right before
-    // each register, and keeps it off the two-cycle logic.
-    (* keep *) logic signed [9:0] code_next [6];
-    (* keep *) logic signed [9:0] near_code_next;
-    (* keep *) logic [2:0] slicer_next;
-    (* keep *) logic far_next, busy_next, done_next, saturated_next;
+    // Each register takes a value when its load is high on the enable. Both are kept as their
+    // own nets so that synthesis puts the enable last, right before the registers. A target past
+    // full scale is clamped, and the search stops saturated when the code already sits there.
+    logic beyond, at_end, write_code;
+    assign beyond = target > 10'sd255 || target < -10'sd255;
+    assign at_end = active == 10'sd255 || active == -10'sd255;
+    assign write_code = move && (level_done ? far : !(beyond && at_end));
 
-    always_comb begin
-        for (int s = 0; s < 6; s++) code_next[s] = code[s];
-        near_code_next = near_code;
-        slicer_next    = slicer;
-        far_next       = far;
-        busy_next      = busy;
-        done_next      = done;
-        saturated_next = saturated;
+    (* keep *) logic signed [9:0] code_value [6];
+    (* keep *) logic signed [9:0] step_code;
+    (* keep *) logic [5:0] code_load;
+    (* keep *) logic [2:0] slicer_value;
+    (* keep *) logic slicer_load, far_value, far_load, near_code_load;
+    (* keep *) logic busy_value, busy_load, done_value, done_load, saturated_value, saturated_load;
 
-        if (load) begin
-            for (int s = 0; s < 6; s++) code_next[s] = 10'(signed'(offsets[9*s +: 9]));
-            busy_next      = 1'b0;
-            done_next      = 1'b0;
-            saturated_next = 1'b0;
-        end else if (start) begin
-            slicer_next    = '0;
-            far_next       = 1'b0;
-            busy_next      = 1'b1;
-            done_next      = 1'b0;
-            saturated_next = 1'b0;
-        end else if (move) begin
-            // level reached, full scale or a step
-            if (level_done) begin
-                if (!far) begin
-                    near_code_next = active;
-                    far_next       = 1'b1;
-                end else begin
-                    code_next[slicer] = middle;
-                    far_next          = 1'b0;
-                    if (slicer == 3'd5) begin
-                        busy_next = 1'b0;
-                        done_next = 1'b1;
-                    end else begin
-                        slicer_next = slicer + 3'd1;
-                    end
-                end
-            end else if (target > 10'sd255 || target < -10'sd255) begin
-                if (active == 10'sd255 || active == -10'sd255) begin
-                    busy_next      = 1'b0;
-                    saturated_next = 1'b1;
-                end else begin
-                    code_next[slicer] = target > 0 ? 10'sd255 : -10'sd255;
-                end
-            end else begin
-                code_next[slicer] = target;
-            end
-        end
+    assign step_code = level_done ? middle
+                                  : (target > 10'sd255 ? 10'sd255
+                                                      : (target < -10'sd255 ? -10'sd255 : target));
+
+    for (genvar s = 0; s < 6; s++) begin : g_load
+        assign code_value[s] = load ? 10'(signed'(offsets[9*s +: 9])) : step_code;
+        assign code_load[s]  = load || (!start && write_code && slicer == 3'(s));
     end
+
+    // level order, then done or saturated
+    assign near_code_load  = !load && !start && move && level_done && !far;
+    assign far_load        = !load && (start || (move && level_done));
+    assign far_value       = !start && !far;
+    assign slicer_load     = !load && (start || (move && level_done && far && slicer != 3'd5));
+    assign slicer_value    = start ? '0 : slicer + 3'd1;
+    assign busy_load       = load || start || (move && ((level_done && far && slicer == 3'd5)
+                                                        || (!level_done && beyond && at_end)));
+    assign busy_value      = !load && start;
+    assign done_load       = load || start || (move && level_done && far && slicer == 3'd5);
+    assign done_value      = !load && !start;
+    assign saturated_load  = load || start || (move && !level_done && beyond && at_end);
+    assign saturated_value = !load && !start;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -162,13 +144,14 @@ module thr_adapt #(
             done      <= 1'b0;
             saturated <= 1'b0;
         end else if (enable) begin
-            for (int s = 0; s < 6; s++) code[s] <= code_next[s];
-            slicer    <= slicer_next;
-            far       <= far_next;
-            near_code <= near_code_next;
-            busy      <= busy_next;
-            done      <= done_next;
-            saturated <= saturated_next;
+            for (int s = 0; s < 6; s++)
+                if (code_load[s]) code[s] <= code_value[s];
+            if (slicer_load)    slicer    <= slicer_value;
+            if (far_load)       far       <= far_value;
+            if (near_code_load) near_code <= active;
+            if (busy_load)      busy      <= busy_value;
+            if (done_load)      done      <= done_value;
+            if (saturated_load) saturated <= saturated_value;
         end
 
     for (genvar s = 0; s < 6; s++) begin : g_codes

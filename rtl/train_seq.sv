@@ -89,11 +89,8 @@ module train_seq #(
     (* keep *) state_t state_next;
     (* keep *) logic [2:0] step_next;
     (* keep *) logic [3:0] train_status_next;
+    (* keep *) logic train_status_load;
     (* keep *) logic [15:0] timer_next;
-    (* keep *) logic [15:0] window_next;
-    (* keep *) logic [15:0] words_next;
-    (* keep *) logic [7:0] errors_low_next, errors_high_next;
-    (* keep *) logic errors_carry_next, errors_full_next;
     (* keep *) logic [15:0] train_cycles_next;
     (* keep *) logic first_cycle_next;
     (* keep *) logic cal_start_next;
@@ -102,16 +99,39 @@ module train_seq #(
     (* keep *) logic track_load_next;
     (* keep *) logic track_start_next;
 
+    // Alignment window, word count and error sum take a value when their load is high, kept
+    // apart for the same reason.
+    logic checking, check_start;
+    assign checking    = !restart && state == S_CHECK && timer >= 16'(CHECK_SETTLE);
+    assign check_start = !restart && state == S_TRACK && !track_saturated && track_done
+                         && !track_start;
+
+    (* keep *) logic [15:0] window_value, words_value;
+    (* keep *) logic [7:0] errors_low_value, errors_high_value;
+    (* keep *) logic window_load, words_load, errors_low_load, errors_high_load;
+    (* keep *) logic errors_carry_value, errors_full_value, errors_full_load;
+
+    assign window_load  = !restart && (state == S_SYNC
+                                       || (state == S_DATA_LINE && timer == 16'(LINE_SETTLE - 1)));
+    assign window_value = state == S_SYNC && window != 16'(SYNC_WINDOW - 1) ? window + 16'd1 : '0;
+    assign words_load   = check_start || checking;
+    assign words_value  = checking ? words + 16'd1 : '0;
+
+    assign errors_low_load    = check_start || checking;
+    assign errors_low_value   = checking ? low_sum : '0;
+    assign errors_carry_value = checking && low_carry;
+    assign errors_high_load   = check_start || (errors_carry && errors_high != '1);
+    assign errors_high_value  = check_start ? '0 : errors_high + 8'd1;
+    assign errors_full_load   = check_start || (errors_carry && errors_high == '1);
+    assign errors_full_value  = !check_start;
+
+    // the status changes only on a restart and as training ends
+    assign train_status_load = restart || (state != S_DONE && state_next == S_DONE);
+
     always_comb begin
         state_next        = state;
         step_next         = step;
-        train_status_next = train_status;
-        window_next       = window;
-        words_next        = words;
-        errors_low_next   = errors_low;
-        errors_high_next  = errors_high;
-        errors_full_next  = errors_full;
-        errors_carry_next = 1'b0;
+        train_status_next = RUNNING;
         train_cycles_next = train_cycles;
 
         cal_start_next       = 1'b0;
@@ -121,11 +141,6 @@ module train_seq #(
         track_start_next     = 1'b0;
         first_cycle_next     = 1'b0;
         timer_next           = timer + 16'd1;
-
-        if (errors_carry) begin
-            if (errors_high == '1) errors_full_next = 1'b1;
-            else                   errors_high_next = errors_high + 8'd1;
-        end
 
         if (state != S_DONE && train_cycles != '1)
             train_cycles_next = train_cycles + 16'd1;
@@ -166,14 +181,10 @@ module train_seq #(
 
                 // data back on the line
                 S_DATA_LINE: begin
-                    if (timer == 16'(LINE_SETTLE - 1)) begin
-                        state_next  = S_SYNC;
-                        window_next = '0;
-                    end
+                    if (timer == 16'(LINE_SETTLE - 1)) state_next = S_SYNC;
                 end
 
                 S_SYNC: begin
-                    window_next = window + 16'd1;
                     if (locked) begin
                         state_next       = S_TRACK;
                         step_next        = 3'd3;
@@ -183,8 +194,7 @@ module train_seq #(
                         state_next        = S_DONE;
                         train_status_next = SYNC_TIMEOUT;
                     end else if (window == 16'(SYNC_WINDOW - 1)) begin
-                        window_next = '0;
-                        slip_next   = 1'b1;
+                        slip_next = 1'b1;
                     end
                 end
 
@@ -196,10 +206,6 @@ module train_seq #(
                         state_next        = S_CHECK;
                         step_next         = 3'd4;
                         timer_next        = '0;
-                        words_next        = '0;
-                        errors_low_next   = '0;
-                        errors_high_next  = '0;
-                        errors_full_next  = '0;
                     end else if (timer >= track_timeout) begin
                         state_next        = S_DONE;
                         train_status_next = TRACK_TIMEOUT;
@@ -210,9 +216,6 @@ module train_seq #(
                 // tracking, so words still in the decoder are skipped before counting.
                 S_CHECK: begin
                     if (timer >= 16'(CHECK_SETTLE)) begin
-                        words_next        = words + 16'd1;
-                        errors_low_next   = low_sum;
-                        errors_carry_next = low_carry;
                         if (words == check_words - 16'd1) begin
                             state_next = S_JUDGE;
                             timer_next = '0;
@@ -254,14 +257,14 @@ module train_seq #(
         end else if (enable) begin
             state           <= state_next;
             step            <= step_next;
-            train_status    <= train_status_next;
+            if (train_status_load) train_status <= train_status_next;
             timer           <= timer_next;
-            window          <= window_next;
-            words           <= words_next;
-            errors_low      <= errors_low_next;
-            errors_high     <= errors_high_next;
-            errors_carry    <= errors_carry_next;
-            errors_full     <= errors_full_next;
+            if (window_load)      window      <= window_value;
+            if (words_load)       words       <= words_value;
+            if (errors_low_load)  errors_low  <= errors_low_value;
+            if (errors_high_load) errors_high <= errors_high_value;
+            if (errors_full_load) errors_full <= errors_full_value;
+            errors_carry    <= errors_carry_value;
             train_cycles    <= train_cycles_next;
             first_cycle     <= first_cycle_next;
             cal_start       <= cal_start_next;
