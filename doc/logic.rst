@@ -5,35 +5,91 @@ The logic turns the 24 demultiplexer outputs of the two slicer banks into 32-bit
 symbols at 1 GHz, and it trains the six slicer codes after every reset. It is synthesisable
 SystemVerilog in ``rtl/``, one module a file, under the top ``rx_logic``:
 
-============  ============  ==============================================================
-Module        Clock         Function
-============  ============  ==============================================================
-rx_decode     clk2g, clk1g  capture, bank interleave, thermometer decode, alignment slip,
-                            two clk2g cycles to one word
-prbs13q       clk1g         PRBS13Q generator, checker with MSB hunt, error counter
-offset_cal    clk1g         offset calibration of all six slicers at once, line idle
-thr_adapt     clk1g         level tracking and threshold placement, one slicer at a time
-train_seq     clk1g         training steps, time-outs and status codes
-rx_regs       clk1g         control, status, boost, code overrides, read-back, time-outs
-============  ============  ==============================================================
+============  ================  ==========================================================
+Module        Registers         Function
+============  ================  ==========================================================
+rx_decode     clk2g, 1 GHz      capture, bank interleave, thermometer decode, alignment
+                                slip, two clk2g cycles to one word
+prbs13q       1 GHz             PRBS13Q generator, checker with MSB hunt, error counter
+offset_cal    1 GHz             offset calibration of all six slicers at once, line idle
+thr_adapt     1 GHz             level tracking and threshold placement, one slicer at a time
+train_seq     1 GHz             training steps, time-outs and status codes
+rx_regs       1 GHz             control, status, boost, code overrides, DAC codes, read-back,
+                                time-outs
+============  ================  ==========================================================
 
 Clocks and reset
 ----------------
 
 clk2g is a buffered copy of bank A's pha2, so da and db are both in the middle of their valid
-windows at its rising edge, where we capture them. clk1g is clk2g divided by two by a flop inside
-the logic. rst_n is synchronised into the clk2g domain to reset that divider (clk1g is low while
-reset is asserted) and into the clk1g domain for everything else. Both synchronisers assert
-asynchronously and release on their own clock, and the clk1g domain is released two clk1g cycles
-after the divider starts. The logic drives no reset or control into the analog dividers, and
-training starts by itself once reset is released.
+windows at its rising edge, where we capture them. Every register in the logic is clocked by
+clk2g. A divide-by-two flop (``divider``) toggles on every clk2g edge, and the registers that
+run at 1 GHz load only on the clk2g edges where the divider is low beforehand, that is, where
+clk1g rises. The divider drives the clk1g port directly and clocks nothing, so clk1g is an output
+for the lane and no clock inside the logic. To keep the fanout of the enable low, each of the six
+blocks takes it from its own copy of the divider (``enable[0]`` to ``enable[5]`` for decode,
+registers, checker, calibration, tracking and sequencer). Every copy resets high with the
+divider low and toggles with it.
 
-The decoder assembles a word on the clk2g edge where clk1g falls, and the clk1g domain samples it
-one clk2g period later. The alignment goes the other way, from a clk1g flop to the word
-assembly, and it too has one clk2g period. Neither crossing races in simulation, and the flow
-must declare clk1g as a generated clock of clk2g divided by two. Note for simulation that the resets are edge triggered in the model, so a testbench must
-show rst_n falling (from 1 or from X) for the clk1g domain to reset, since clk1g is stopped while
-reset is asserted.
+Between two 1 GHz registers a path therefore has two clk2g periods (1000 ps), while a path from or
+to a register that loads on every clk2g edge has one (500 ps). The registers that load on every
+edge are the reset synchroniser, the divider and its copies, the capture registers ``a_q`` and
+``b_q`` and the older half ``older`` in ``rx_decode``, 57 flops in all. ``flow/multicycle.sdc``
+declares the two-cycle paths (setup 2, hold 1) from and to every register whose name, in the
+flattened netlist, begins with ``u_regs.``, ``u_prbs.``, ``u_cal.``, ``u_track.``, ``u_seq.`` or
+``u_decode.word_``. Those five instances hold only 1 GHz registers, and ``rx_decode`` names its
+1 GHz registers ``word_*``. The file stops with an error when a pattern selects no register, so a
+renamed register cannot silently leave its paths at one cycle. A register added to the logic must
+follow the same rule: it belongs in one of these instances or prefixes exactly when it loads on
+the enable.
+
+Synthesis may fold a register's hold condition into its enable and then mix the enable into the
+logic before it, which puts the 500 ps enable path through the whole two-cycle cone. We avoid
+this by computing every 1 GHz register's next value (or its load value and load condition) on
+its own net with the ``keep`` attribute, so that synthesis keeps those nets and the enable is
+the last gate before each register. The sequencer's state and the search phase carry
+``fsm_encoding = "none"``, because a re-encoded state machine would leave flops with generated
+names that the patterns cannot select.
+
+rst_n is synchronised into clk2g by two flops that assert at once and release on clk2g. The
+synchroniser resets every other register asynchronously, and its release starts the divider, so
+the first 1 GHz load and the first rise of clk1g come on the third clk2g edge after rst_n rises.
+clk1g is low while reset is asserted. The logic drives no reset or control into the analog
+dividers, and training starts by itself once reset is released.
+
+Latencies
+---------
+
+All latencies are counted in 1 GHz cycles (edges where clk1g rises) unless stated otherwise.
+
+==========================================  ===============================================
+Path                                        Latency
+==========================================  ===============================================
+da, db to ``a_q``, ``b_q``                  the next clk2g edge
+captured half to the word registers         one clk2g period (newer half), two (older half)
+word to rx_word, low, middle and upper      none (decode after the word registers)
+word to the checker's misses                none (prediction from the checker's state)
+word to the error counter                   3 (misses, their count, then the counter)
+carry of the error counter to its high      1 more (the halves are 16 bits each)
+half
+word to a calibration vote in the search    2 (vote registered, then summed into the tally)
+word to a tracking vote in the search       3 (hits registered, vote registered, tally)
+tally past the limit to the code write      2 (step decision and target, then the write)
+code write to dac_code                      1 (dac_code is a register)
+dac_code to the first whole word with it    2
+code write to the first vote that counts    SETTLE + 1 = 9
+register write to its effect                the 1 GHz edge that samples reg_sel
+override or trained code to dac_code        1 after the write
+read to reg_rdata                           the 1 GHz edge that samples the read
+last checked word to train_done             2 (the error sum's carry, then the verdict)
+==========================================  ===============================================
+
+The searches wait SETTLE = 8 cycles after each code write before they count votes again. The
+first word that was wholly decided with the new code reaches the calibration tally 5 cycles after
+the write and the tracking tally 6 cycles after it, so SETTLE leaves 4 and 3 cycles for the DAC and
+the line to settle. One step of a search takes SETTLE cycles, the cycles needed to collect the
+votes (at least 2 in calibration, at least 1 in tracking) and 2 cycles for the decision and the
+write.
 
 Ports
 -----
@@ -46,12 +102,13 @@ rst_n         in    1      chip reset, asserted low, asynchronous
 da            in    12     bank A demux word, bit 4k+j is slicer k (0 lower, 1 middle,
                            2 upper) at demux output q_j
 db            in    12     bank B, same packing
-reg_sel       in    1      register access this clk1g cycle
+reg_sel       in    1      register access this 1 GHz cycle
 reg_write     in    1      write (1) or read (0)
 reg_addr      in    6      word address
 reg_wdata     in    16     write data
 reg_rdata     out   16     read data, registered, valid the cycle after the read
-clk1g         out   1      clk2g divided by two
+clk1g         out   1      clk2g divided by two, from the divider flop, rising where the
+                           1 GHz registers load
 ctle_boost    out   3      CTLE boost code from the boost register
 dac_code      out   54     six 9-bit codes, slicer s = 3 bank + k (bank A = 0) at [9s+8:9s],
                            bit 9s+8 the sign (1 negative), [9s+7:9s] the magnitude 0 to 255,
@@ -59,7 +116,8 @@ dac_code      out   54     six 9-bit codes, slicer s = 3 bank + k (bank A = 0) a
 cal_idle      out   1      high while the line must be idle for offset calibration
 rx_word       out   32     16 symbols, symbol i in [2i+1:2i], oldest in [1:0], each 0 to 3
                            (the count of slicers reading 1)
-rx_valid      out   1      checker locked, so rx_word holds aligned data
+rx_valid      out   1      training passed (status 1) and the checker locked, so rx_word
+                           holds aligned and checked data, low in loopback
 train_done    out   1      training has ended, passed or failed
 train_status  out   4      0 while running, 1 passed, failure codes below
 ============  ====  =====  ==================================================================
@@ -120,7 +178,7 @@ Training
 --------
 
 Training runs the four steps below in order after reset release and after every restart
-through the control register. The time-out of each step is counted in clk1g cycles from the
+through the control register. The time-out of each step is counted in 1 GHz cycles from the
 start of the step.
 
 ====  ====================  =================================================  ============  ==========
@@ -142,8 +200,9 @@ model's 50 us cap.
    idle. Each slicer has its own loop, which counts its decisions as votes (a 1 votes the code
    up, a 0 votes it down) and steps the code once the tally reaches 16. The first step is 32
    codes, and the step halves at every change of direction. A slicer is done after 4 changes of
-   direction at a step of one code, and 8 cycles are left after each step for the code to reach
-   the slicer and the decoder. Thresholds start at 0, so the codes found here are the offset
+   direction at a step of one code. After each code write the loop waits SETTLE = 8 cycles,
+   which covers the 5 cycles from the write to its first vote on a word decided with the new
+   code (see Latencies). Thresholds start at 0, so the codes found here are the offset
    codes, and they are kept as the starting point of level tracking.
 
 2. Checker synchronisation. cal_idle falls, and the first 32 cycles are left for data to
@@ -160,8 +219,10 @@ model's 50 us cap.
    28 mV off still toggles evenly on data). The checker keeps running free meanwhile, so the
    wrong decisions of the slicer being tracked do not lose lock.
 
-4. Symbol check. After 16 cycles for the last threshold to settle, the checker compares whole
-   symbols over the set number of words. Training passes if the errors are within the limit.
+4. Symbol check. After 16 cycles for the last threshold to settle (its word reaches the error
+   sum 6 cycles after the write), the checker compares whole symbols over the set number of
+   words. Training passes if the errors are within the limit, and it is judged 2 cycles after
+   the last word, once the error sum's carry has settled.
 
 A code that would go past +-255 (offset and threshold together) ends training with status 10
 + s, naming slicer s, in calibration or in tracking. The step field of the status register
@@ -180,13 +241,13 @@ Status  Meaning
 10..15  code saturated on slicer 0..5 (step field says where)
 ======  ==============================================================
 
-The model's train_time_us is the count of clk1g cycles from reset release to train_done with
+The model's train_time_us is the count of 1 GHz cycles from reset release to train_done with
 status 1, times 1 ns. The same count is readable as the cycles register.
 
 Registers
 ---------
 
-Registers are 16 bits wide on clk1g, one access a cycle. Unlisted addresses read 0 and ignore
+Registers are 16 bits wide at 1 GHz, one access a cycle. Unlisted addresses read 0 and ignore
 writes. Codes in the registers use the dac_code format (sign and magnitude).
 
 =========  ==============  ====  ==================================================================
@@ -201,7 +262,7 @@ Address    Name            Type  Contents
 0x03       override        RW    [5:0] one bit a slicer, 1 drives dac_code from its code register
 0x04       errors low      R     symbol error counter [15:0]
 0x05       errors high     R     symbol error counter [31:16]
-0x06       cycles          R     clk1g cycles from reset release or restart to train_done,
+0x06       cycles          R     1 GHz cycles from reset release or restart to train_done,
                                  saturating at 65535
 0x08-0x0D  code set s      RW    [8:0] override code of slicer s
 0x10-0x15  code s          R     [8:0] code on dac_code for slicer s, overrides included
@@ -214,9 +275,15 @@ Address    Name            Type  Contents
 =========  ==============  ====  ==================================================================
 
 The error counter counts whole-symbol errors from the start of the symbol check on, including
-after training has ended, and saturates. It is cleared by a restart or by control bit 2.
-Overrides act on the dac_code output only. Training keeps running on its own codes underneath,
-so an override on a slicer that is being tracked will drive its loop to full scale.
+after training has ended, and saturates. It is cleared by a restart or by control bit 2. It is
+kept in two 16-bit halves, and the carry from the low half reaches the high half one cycle
+later, so a read of the high half in the cycle after the low half wraps is one count short.
+Overrides act on the dac_code register only, from the cycle after the write. Training keeps
+running on its own codes underneath, so an override on a slicer that is being tracked will
+drive its loop to full scale.
+
+rx_valid is high once training has ended with status 1 and while the checker is locked. It is
+low during training, after any failed training, and in loopback.
 
 In loopback (control bit 1) the checker is fed by the generator instead of the decoder, which
 tests the checker and the sequencer without a line. rx_valid stays low in loopback, and the
@@ -246,12 +313,14 @@ make rtl-bench-verilator  the whole-logic testbench again, built with Verilator
                           (``--binary --timing``)
 ========================  =================================================================
 
-The lint is clean with no waivers, and Yosys maps the logic to 6799 generic cells including 797
-flops (no cell library yet). The reset test holds rst_n low for 10 clk2g cycles with clk2g
-running and random da and db, releases it between clock edges, and counts the output bits that
-are X or Z four clk1g cycles later. It exits non-zero if it cannot run, if clk1g does not start
-or if any bit is unknown. It gave ``reset_unknowns = 0``. On a copy with the reset of reg_rdata
-removed it gave 16, and on a copy that never asserts reset it failed on clk1g.
+The figures below are from commit bfd6917 (``make rtl-lint``, ``make reset-test``,
+``make rtl-bench``, ``make rtl-bench-verilator`` and ``make logic-bench``). The lint is clean with
+no waivers, and Yosys maps the logic to 6369 generic cells including 972 flops (no cell library
+yet). The reset test holds rst_n low for 10 clk2g cycles with clk2g running and random da and db,
+releases it between clock edges, and counts the output bits that are X or Z four clk1g cycles
+later. It exits non-zero if it cannot run, if clk1g does not start or if any bit is unknown. It
+gave ``reset_unknowns = 0``. On a copy with the reset of reg_rdata removed it gave 16, and on a
+copy whose testbench never asserts reset it failed on clk1g.
 
 ==============  =======  =============================================================================
 Testbench       Checks   Cases
@@ -265,41 +334,90 @@ tb_rx_decode    24       all 8 alignments found by slipping and decoded without 
                          thermometer codes (bubbles included) decoded as the count of ones
 tb_offset_cal   8        offsets from -80 to +150 mV in both bank orders with 3 cycles of loop
                          latency, residual within 2 codes, offsets of +-400 mV reported as
-                         saturated on their own slicers within 90 cycles
+                         saturated on their own slicers within 1024 cycles
 tb_thr_adapt    6        thresholds within 2 codes of the level midpoints after a clean calibration
                          and with middle offsets of 28 mV left in, +3 level out of reach of slicer 5
                          and -3 level out of reach of slicer 0 reported on those slicers
-tb_rx_logic     33       whole training from reset, failure codes and registers (below)
+tb_rx_logic     41       whole training from reset, failure codes, rx_valid, registers and the
+                         1 GHz enable (below)
 ==============  =======  =============================================================================
+
+The module testbenches run each module on clk2g with the 1 GHz enable from their own divider and
+drive their stimulus on the enabled edges, so the loops see the same stimulus as they did at
+1 GHz. The pipelined loops take more cycles to converge and end as close to their targets as
+before:
+
+==========================================  ==========================  ==========================
+Module case                                 Before (commit 9d5273e)     Commit bfd6917
+==========================================  ==========================  ==========================
+offset_cal, bank A first                    606 cycles, 1.08 mV         508 cycles, 1.37 mV
+offset_cal, bank B first                    400 cycles, 1.08 mV         419 cycles, 1.08 mV
+offset_cal, +-400 mV saturated              90 cycles                   108 cycles
+thr_adapt, clean calibration                2606 cycles, 1.16 mV        2845 cycles, 2.34 mV
+thr_adapt, middle offsets left in           2356 cycles, 2.14 mV        2700 cycles, 2.14 mV
+thr_adapt, +3 level out of reach            2081 cycles                 2544 cycles
+==========================================  ==========================  ==========================
 
 The whole-logic testbench packs the symbols into da and db for a chosen alignment, idles the
 line while cal_idle is high (except where noted), and reads the trip points back through the
 comparators. The DAC step is 1.37 mV (350 mV full scale) unless noted. In the case of 100 mV
 offsets each offset has the sign that takes the most range from its slicer's outer level (for
-example +100 mV on a lower slicer, which must then reach -300 mV).
+example +100 mV on a lower slicer, which must then reach -300 mV). Every case that ends
+training checks rx_valid, high after a pass and low after every failure.
 
 ==========================================  ========  ============  ========================
-Case                                        Status    clk1g cycles  Worst trip point error
+Case                                        Status    1 GHz cycles  Worst trip point error
 ==========================================  ========  ============  ========================
-offsets -45 to +35 mV, B first, phase 1     1         3419          1.36 mV
-DAC step 0.7 times, A first, phase 3        1         3748          0.96 mV
-DAC step 1.4 times, B first, phase 0        1         3254          2.69 mV
-offsets of +-100 mV against the range       1         3328          1.36 mV
-data during calibration, middles +-28 mV    1         3877          1.16 mV
-offset 400 mV on slicer 4                   14        126           (calibration step)
-+3 level out of reach of slicer 2           12        1866          (tracking step)
-20 mV rms noise                             5         5061          6 symbol errors counted
-no data after calibration                   3         2706
-tracking time-out set to 100                4         621
-calibration time-out set to 50              2         49
+offsets -45 to +35 mV, B first, phase 1     1         3669          1.36 mV
+DAC step 0.7 times, A first, phase 3        1         4235          1.16 mV
+DAC step 1.4 times, B first, phase 0        1         3658          1.92 mV
+offsets of +-100 mV against the range       1         3801          1.36 mV
+data during calibration, middles +-28 mV    1         4317          1.16 mV
+offset 400 mV on slicer 4                   14        141           (calibration step)
++3 level out of reach of slicer 2           12        2104          (tracking step)
+20 mV rms noise                             5         5164          5 symbol errors counted
+no data after calibration                   3         2560
+tracking time-out set to 100                4         615
+calibration time-out set to 50              2         48
 ==========================================  ========  ============  ========================
 
 The same testbench also checks the cycles, status and error registers, the boost register,
-a code override and its read-back, a restart, and a passing loopback run. Under Verilator all
-33 checks pass as well. Its cycle counts differ somewhat from these, because the noise draws
-differ between the simulators.
+a code override on dac_code a cycle after its write and its read-back, a restart, and a passing
+loopback run with rx_valid low. On every clk2g edge out of reset it checks that the enable of
+every block is high exactly where clk1g rises (73 000 edges in the Icarus run) and that the
+sequencer's timer, which counts every 1 GHz cycle, changes on no other edge, and it checks that
+clk1g has a period of 1000 ps throughout. Under Verilator all 41 checks pass as well. Its cycle
+counts differ somewhat from these, because the noise draws differ between the simulators.
 
-Not yet run: the logic closed around the link model (the logic bench of the sign-off, with its
-own cases), the flow at the kit's corners, and any timing analysis. The 1 GHz paths with the
-most logic are the PRBS prediction and error count in ``prbs13q`` and the vote tally in
-``thr_adapt``.
+The logic bench (``make logic-bench``, the sign-off's logic bench) closes the logic around the
+link model with a closed-form latch and runs 17 cases: two DAC scales, an offset past full
+scale, data from reset with a middle offset of 28 mV, offsets of four sigma of both signs, no
+data, a noisy line, the eight alignments, and the offset calibration alone. Each case that
+trains checks that rx_valid is high at its end, and each case that fails training checks that
+it is low. It gave ``failures = 0``, ``cases = 17`` and ``reset_unknowns = 0``, and the passing
+cases trained in 4.72 to 5.53 us (4.07 to 5.03 us on commit 9d5273e, before the pipelining).
+The model bench at ss_cold (``signoff sim signoff/jelvar.toml model --corner ss_cold`` on commit
+bfd6917) trained with status 1 in 5.41 us and 86 520 symbols, against 4.81 us and 77 032 symbols
+in the sign-off run of commit 3deb3af.
+
+Timing
+------
+
+The flow reads ``flow/multicycle.sdc`` after it creates clk2g. Before placement we time the logic
+with the kit's slow (SS, RVT) NLDM libraries: Yosys ``read_slang``, ``synth -flatten``, the
+stock flow's register renaming, ``dfflibmap`` and ``abc`` with the stock flow's speed script,
+then OpenROAD with clk2g at 500 ps, the multicycle file, a derate of 0.95 early and 1.05 late,
+and ``repair_design`` to buffer the high fanouts (there are no wires and no clock tree yet). On
+commit bfd6917 this gave 8845 cells including 972 flops, of which the file selects 915, and:
+
+==========================================  =========  ==================================================
+Paths                                       Slack      Worst path
+==========================================  =========  ==================================================
+from the enables (500 ps)                   +34 ps     ``enable[3]`` to a search target in ``u_cal``
+between 1 GHz registers (1000 ps)           +92 ps     ``u_track.slicer`` to ``u_track.code``
+hold                                        +63 ps     reset synchroniser
+==========================================  =========  ==================================================
+
+The remaining depth is mostly buffering of fanouts of about ten and ripple carry chains that
+abc maps without knowing the two-cycle budget. The figures of the routed flow are the flow
+bench's.
