@@ -12,7 +12,7 @@ module offset_cal #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic        enable,
+    input  logic [5:0]  enable,
     input  logic        start,
     input  logic        run,
     input  logic [15:0] low_word,
@@ -58,13 +58,13 @@ module offset_cal #(
 
         always_ff @(posedge clk or negedge rst_n)
             if (!rst_n)      vote <= '0;
-            else if (enable) vote <= vote_next;
+            else if (enable[s]) vote <= vote_next;
 
         logic signed [9:0] code, target;
         logic move, last, finished, sat;
 
         sign_search #(.VOTE(VOTE), .SETTLE(SETTLE), .DITHER(DITHER), .FIRST_STEP(FIRST_STEP)) search (
-            .clk, .rst_n, .enable, .start, .run(run && !finished && !sat), .vote, .code, .move, .last,
+            .clk, .rst_n, .enable(enable[s]), .start, .run(run && !finished && !sat), .vote, .code, .move, .last,
             .target
         );
 
@@ -87,7 +87,7 @@ module offset_cal #(
                 code     <= '0;
                 finished <= 1'b0;
                 sat      <= 1'b0;
-            end else if (enable) begin
+            end else if (enable[s]) begin
                 if (code_load)     code     <= code_value;
                 if (finished_load) finished <= !start;
                 if (sat_load)      sat      <= !start;

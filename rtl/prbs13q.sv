@@ -116,8 +116,9 @@ module prbs13q #(
         return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
 
-    // Next state of every register below is kept as its own net so that synthesis puts the
-    // enable last, right before each register, and keeps it off the two-cycle logic.
+    // The next value of every register below, or its load value and load condition, is kept as
+    // its own net so that synthesis puts the enable last, right before each register, and keeps
+    // it off the two-cycle logic.
 
     // generator
     logic [12:0] gen_state;
@@ -175,26 +176,15 @@ module prbs13q #(
     assign lock_now = hunt && !locked && word_clean && msb_next != '0
                       && clean_words == CLEAN_WIDTH'(SYNC_WORDS - 1);
 
-    (* keep *) logic [CLEAN_WIDTH-1:0] clean_words_next;
-    (* keep *) logic [12:0] full_state_next;
-    (* keep *) logic locked_next;
+    (* keep *) logic [CLEAN_WIDTH-1:0] clean_words_value;
+    (* keep *) logic [12:0] full_state_value;
+    (* keep *) logic clean_words_load, full_state_load, locked_load;
 
-    always_comb begin
-        clean_words_next = clean_words;
-        full_state_next  = full_state;
-        locked_next      = locked;
-        if (restart) begin
-            locked_next      = 1'b0;
-            clean_words_next = '0;
-        end else if (lock_now) begin
-            locked_next     = 1'b1;
-            full_state_next = seed_state;
-        end else if (locked) begin
-            full_state_next = full_advanced;
-        end else if (hunt) begin
-            clean_words_next = word_clean ? clean_words + 1'b1 : '0;
-        end
-    end
+    assign clean_words_load  = restart || (!lock_now && !locked && hunt);
+    assign clean_words_value = !restart && word_clean ? clean_words + 1'b1 : '0;
+    assign locked_load       = restart || lock_now;
+    assign full_state_load   = !restart && (lock_now || locked);
+    assign full_state_value  = lock_now ? seed_state : full_advanced;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -203,56 +193,52 @@ module prbs13q #(
             locked      <= 1'b0;
             full_state  <= '0;
         end else if (enable) begin
-            msb_state   <= msb_next;
-            clean_words <= clean_words_next;
-            locked      <= locked_next;
-            full_state  <= full_state_next;
+            msb_state <= msb_next;
+            if (clean_words_load) clean_words <= clean_words_value;
+            if (locked_load)      locked      <= !restart;
+            if (full_state_load)  full_state  <= full_state_value;
         end
 
-    // Error counter, saturating. The carry from the low half reaches the high half a cycle
-    // later, so a read in that cycle sees the low half wrapped and the high half not yet counted.
-    logic [15:0] count_low, count_high;
-    logic [15:0] low_sum;
-    logic low_carry, carry, saturated;
-    assign {low_carry, low_sum} = {1'b0, count_low} + {12'd0, sym_errors};
+    // Error counter, saturating, in parts of 8, 12 and 12 bits. Each carry reaches the next part
+    // a cycle later, so a read in the cycle or two after a part wraps sees the parts above it not
+    // yet counted.
+    logic [7:0] count_low, low_sum;
+    logic [11:0] count_middle, count_high;
+    logic low_carry, carry_low, carry_middle, saturated;
+    assign {low_carry, low_sum} = {1'b0, count_low} + {4'd0, sym_errors};
 
-    (* keep *) logic [15:0] count_low_next, count_high_next;
-    (* keep *) logic carry_next, saturated_next;
+    (* keep *) logic [7:0] count_low_value;
+    (* keep *) logic [11:0] count_middle_value, count_high_value;
+    (* keep *) logic count_low_load, count_middle_load, count_high_load, saturated_load;
+    (* keep *) logic carry_low_value, carry_middle_value;
 
-    always_comb begin
-        count_low_next  = count_low;
-        count_high_next = count_high;
-        carry_next      = 1'b0;
-        saturated_next  = saturated;
-        if (count_clear || restart) begin
-            count_low_next  = '0;
-            count_high_next = '0;
-            saturated_next  = 1'b0;
-        end else begin
-            if (locked && count_enable) begin
-                count_low_next = low_sum;
-                carry_next     = low_carry;
-            end
-            if (carry) begin
-                if (count_high == '1) saturated_next = 1'b1;
-                else                  count_high_next = count_high + 16'd1;
-            end
-        end
-    end
+    assign count_low_load     = count_clear || restart || (locked && count_enable);
+    assign count_low_value    = count_clear || restart ? '0 : low_sum;
+    assign carry_low_value    = !count_clear && !restart && locked && count_enable && low_carry;
+    assign count_middle_load  = count_clear || restart || carry_low;
+    assign count_middle_value = count_clear || restart ? '0 : count_middle + 12'd1;
+    assign carry_middle_value = !count_clear && !restart && carry_low && count_middle == '1;
+    assign count_high_load    = count_clear || restart || (carry_middle && count_high != '1);
+    assign count_high_value   = count_clear || restart ? '0 : count_high + 12'd1;
+    assign saturated_load     = count_clear || restart || (carry_middle && count_high == '1);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            count_low  <= '0;
-            count_high <= '0;
-            carry      <= 1'b0;
-            saturated  <= 1'b0;
+            count_low    <= '0;
+            count_middle <= '0;
+            count_high   <= '0;
+            carry_low    <= 1'b0;
+            carry_middle <= 1'b0;
+            saturated    <= 1'b0;
         end else if (enable) begin
-            count_low  <= count_low_next;
-            count_high <= count_high_next;
-            carry      <= carry_next;
-            saturated  <= saturated_next;
+            if (count_low_load)    count_low    <= count_low_value;
+            if (count_middle_load) count_middle <= count_middle_value;
+            if (count_high_load)   count_high   <= count_high_value;
+            if (saturated_load)    saturated    <= !count_clear && !restart;
+            carry_low    <= carry_low_value;
+            carry_middle <= carry_middle_value;
         end
 
-    assign err_count = saturated ? '1 : {count_high, count_low};
+    assign err_count = saturated ? '1 : {count_high, count_middle, count_low};
 
 endmodule

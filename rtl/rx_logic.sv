@@ -34,10 +34,10 @@ module rx_logic #(
     // Divide by two. The 1 GHz registers load on the clk2g edges where clk1g rises, and the
     // paths between them are two-cycle multicycle paths. Each block takes its enable from its own
     // copy of the divider to keep the fanout low, and every copy toggles from reset with the
-    // divider, high where clk1g is low. Bits 0 to 5 serve decode, registers, checker, calibration,
-    // tracking and sequencer.
+    // divider, high where clk1g is low. Bits 0 to 2 serve decode, registers and checker, bits 3
+    // to 8 the calibration of slicers 0 to 5, bit 9 tracking and bit 10 the sequencer.
     logic divider;
-    logic [5:0] enable;
+    logic [10:0] enable;
     always_ff @(posedge clk2g or negedge reset_n)
         if (!reset_n) begin
             divider <= 1'b0;
@@ -110,13 +110,13 @@ module rx_logic #(
     logic [53:0] track_codes;
 
     offset_cal u_cal (
-        .clk(clk2g), .rst_n(reset_n), .enable(enable[3]), .start(cal_start), .run(cal_run),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[8:3]), .start(cal_start), .run(cal_run),
         .low_word, .mid_word, .up_word, .b_first,
         .codes(trained_codes_cal), .done(cal_done), .saturated(cal_saturated)
     );
 
     thr_adapt u_track (
-        .clk(clk2g), .rst_n(reset_n), .enable(enable[4]), .load(track_load), .offsets(trained_codes_cal),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[9]), .load(track_load), .offsets(trained_codes_cal),
         .start(track_start), .low_word, .mid_word, .up_word, .b_first,
         .pred_word, .codes(track_codes), .done(track_done),
         .saturated(track_saturated), .slicer(track_slicer)
@@ -124,7 +124,7 @@ module rx_logic #(
 
     // sequence
     train_seq u_seq (
-        .clk(clk2g), .rst_n(reset_n), .enable(enable[5]), .restart,
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[10]), .restart,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .cal_done, .cal_saturated, .locked,
         .track_done, .track_saturated, .track_slicer, .sym_errors,

@@ -98,11 +98,12 @@ module thr_adapt #(
 
     // Each register takes a value when its load is high on the enable. Both are kept as their
     // own nets so that synthesis puts the enable last, right before the registers. A target past
-    // full scale is clamped, and the search stops saturated when the code already sits there.
+    // full scale is clamped, and the search stops saturated when the code already sits there,
+    // where writing the clamped code again changes nothing.
     logic beyond, at_end, write_code;
     assign beyond = target > 10'sd255 || target < -10'sd255;
     assign at_end = active == 10'sd255 || active == -10'sd255;
-    assign write_code = move && (level_done ? far : !(beyond && at_end));
+    assign write_code = move && (!level_done || far);
 
     (* keep *) logic signed [9:0] code_value [6];
     (* keep *) logic signed [9:0] step_code;

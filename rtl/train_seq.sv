@@ -91,7 +91,8 @@ module train_seq #(
     (* keep *) logic [3:0] train_status_next;
     (* keep *) logic train_status_load;
     (* keep *) logic [15:0] timer_next;
-    (* keep *) logic [15:0] train_cycles_next;
+    (* keep *) logic [15:0] train_cycles_value;
+    (* keep *) logic train_cycles_load;
     (* keep *) logic first_cycle_next;
     (* keep *) logic cal_start_next;
     (* keep *) logic slip_next;
@@ -125,14 +126,16 @@ module train_seq #(
     assign errors_full_load   = check_start || (errors_carry && errors_high == '1);
     assign errors_full_value  = !check_start;
 
-    // the status changes only on a restart and as training ends
+    // cycle count, saturating, and the status, which changes only on a restart and as training
+    // ends
+    assign train_cycles_load  = restart || (state != S_DONE && train_cycles != '1);
+    assign train_cycles_value = restart ? '0 : train_cycles + 16'd1;
     assign train_status_load = restart || (state != S_DONE && state_next == S_DONE);
 
     always_comb begin
         state_next        = state;
         step_next         = step;
         train_status_next = RUNNING;
-        train_cycles_next = train_cycles;
 
         cal_start_next       = 1'b0;
         slip_next            = 1'b0;
@@ -142,15 +145,11 @@ module train_seq #(
         first_cycle_next     = 1'b0;
         timer_next           = timer + 16'd1;
 
-        if (state != S_DONE && train_cycles != '1)
-            train_cycles_next = train_cycles + 16'd1;
-
         if (restart) begin
             state_next           = S_IDLE_LINE;
             step_next            = 3'd1;
             train_status_next    = RUNNING;
             timer_next           = '0;
-            train_cycles_next    = '0;
             first_cycle_next     = 1'b1;
             checker_restart_next = 1'b1;
         end else begin
@@ -265,7 +264,7 @@ module train_seq #(
             if (errors_high_load) errors_high <= errors_high_value;
             if (errors_full_load) errors_full <= errors_full_value;
             errors_carry    <= errors_carry_value;
-            train_cycles    <= train_cycles_next;
+            if (train_cycles_load) train_cycles <= train_cycles_value;
             first_cycle     <= first_cycle_next;
             cal_start       <= cal_start_next;
             slip            <= slip_next;

@@ -2,7 +2,8 @@
 `timescale 1ps/1ps
 module tb_offset_cal;
 
-    logic clk = 1'b0, clk1g = 1'b0, enable;
+    logic clk = 1'b0, clk1g = 1'b0;
+    logic [5:0] enable;
     logic rst_n;
     logic start = 1'b0, run = 1'b0;
     logic [15:0] low_word = '0, mid_word = '0, up_word = '0;
@@ -16,7 +17,7 @@ module tb_offset_cal;
     // clk2g with the 1 GHz enable, and the 1 GHz reference of the stimulus
     always #250 clk = ~clk;
     always @(posedge clk) clk1g <= ~clk1g;
-    assign enable = !clk1g;
+    assign enable = {6{!clk1g}};
 
     `include "tb_common.svh"
 
@@ -31,7 +32,7 @@ module tb_offset_cal;
 
     // words three cycles behind the codes, as through the demux and decoder
     logic [47:0] delay [3];
-    always @(posedge clk) if (enable) begin
+    always @(posedge clk) if (!clk1g) begin
         logic [47:0] bits;
         for (int i = 0; i < 16; i++) begin
             int bank;

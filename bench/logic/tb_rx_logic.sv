@@ -92,15 +92,15 @@ module tb_rx_logic;
     int enable_edges = 0, enable_misses = 0, enabled_loads = 0, stray_loads = 0;
     always @(posedge clk2g) begin
         logic enabled, running;
-        logic [5:0] enables;
+        logic [10:0] enables;
         logic [15:0] timer;
         enables = dut.enable;
-        enabled = dut.enable[5];
+        enabled = dut.enable[10];
         running = dut.reset_n;
         timer = dut.u_seq.timer;
         if (running === 1'b1) begin
             enable_edges++;
-            if (enables !== {6{!clk1g}}) enable_misses++;
+            if (enables !== {11{!clk1g}}) enable_misses++;
         end
         #1;
         if (running === 1'b1 && dut.u_seq.timer !== timer) begin
