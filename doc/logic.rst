@@ -26,15 +26,16 @@ windows at its rising edge, where we capture them. Every register in the logic i
 clk2g. A divide-by-two flop (``divider``) toggles on every clk2g edge, and the registers that
 run at 1 GHz load only on the clk2g edges where the divider is low beforehand, that is, where
 clk1g rises. The divider drives the clk1g port directly and clocks nothing, so clk1g is an output
-for the lane and no clock inside the logic. To keep the fanout of the enable low, each of the six
-blocks takes it from its own copy of the divider (``enable[0]`` to ``enable[5]`` for decode,
-registers, checker, calibration, tracking and sequencer). Every copy resets high with the
-divider low and toggles with it.
+for the lane and no clock inside the logic. To keep the fanout of the enable low, each block
+takes it from its own copy of the divider: ``enable[0]`` to ``enable[2]`` for decode, registers
+and checker, ``enable[3]`` to ``enable[8]`` for the calibration of slicers 0 to 5, ``enable[9]``
+for tracking and ``enable[10]`` for the sequencer. Every copy resets high with the divider low
+and toggles with it.
 
 Between two 1 GHz registers a path therefore has two clk2g periods (1000 ps), while a path from or
 to a register that loads on every clk2g edge has one (500 ps). The registers that load on every
 edge are the reset synchroniser, the divider and its copies, the capture registers ``a_q`` and
-``b_q`` and the older half ``older`` in ``rx_decode``, 57 flops in all. ``flow/multicycle.sdc``
+``b_q`` and the older half ``older`` in ``rx_decode``, 62 flops in all. ``flow/multicycle.sdc``
 declares the two-cycle paths (setup 2, hold 1) from and to every register whose name, in the
 flattened netlist, begins with ``u_regs.``, ``u_prbs.``, ``u_cal.``, ``u_track.``, ``u_seq.`` or
 ``u_decode.word_``. Those five instances hold only 1 GHz registers, and ``rx_decode`` names its
@@ -70,8 +71,8 @@ captured half to the word registers         one clk2g period (newer half), two (
 word to rx_word, low, middle and upper      none (decode after the word registers)
 word to the checker's misses                none (prediction from the checker's state)
 word to the error counter                   3 (misses, their count, then the counter)
-carry of the error counter to its high      1 more (the halves are 16 bits each)
-half
+carry of the error counter to its next      1 more for each part (8, 12 and 12 bits)
+part
 word to a calibration vote in the search    2 (vote registered, then summed into the tally)
 word to a tracking vote in the search       3 (hits registered, vote registered, tally)
 tally past the limit to the code write      2 (step decision and target, then the write)
@@ -276,8 +277,8 @@ Address    Name            Type  Contents
 
 The error counter counts whole-symbol errors from the start of the symbol check on, including
 after training has ended, and saturates. It is cleared by a restart or by control bit 2. It is
-kept in two 16-bit halves, and the carry from the low half reaches the high half one cycle
-later, so a read of the high half in the cycle after the low half wraps is one count short.
+kept in parts of 8, 12 and 12 bits, and each carry reaches the next part one cycle later, so a
+read in the cycle or two after a part wraps is short by the carry still on its way.
 Overrides act on the dac_code register only, from the cycle after the write. Training keeps
 running on its own codes underneath, so an override on a slicer that is being tracked will
 drive its loop to full scale.
@@ -294,10 +295,11 @@ Verification
 ------------
 
 All of the following were run on this machine with Verilator 5.046, Icarus Verilog 13.0 and
-Yosys 0.69. The slicers in the testbenches are behavioural comparators (a trip point of offset
-plus code times the DAC step, 2 mV rms Gaussian noise per decision, ideal levels of +-66.7 and
-+-200 mV, no intersymbol interference). No analog block and no model of the link is involved,
-so the training times below come from those comparators and not from the model.
+Yosys 0.69. The slicers in the module and whole-logic testbenches are behavioural comparators (a
+trip point of offset plus code times the DAC step, 2 mV rms Gaussian noise per decision, ideal
+levels of +-66.7 and +-200 mV, no intersymbol interference). No analog block and no model of the
+link is involved in them, so their training times come from those comparators and not from the
+model.
 
 ========================  =================================================================
 Command                   What it does
@@ -311,11 +313,13 @@ make rtl-bench            the five Icarus testbenches below, each ending with it
                           fail counts
 make rtl-bench-verilator  the whole-logic testbench again, built with Verilator
                           (``--binary --timing``)
+make logic-bench          the sign-off's logic bench, the logic in Verilator on the link
+                          model, and the reset test
 ========================  =================================================================
 
-The figures below are from commit bfd6917 (``make rtl-lint``, ``make reset-test``,
+The figures below are from commit 8b5c0c3 (``make rtl-lint``, ``make reset-test``,
 ``make rtl-bench``, ``make rtl-bench-verilator`` and ``make logic-bench``). The lint is clean with
-no waivers, and Yosys maps the logic to 6369 generic cells including 972 flops (no cell library
+no waivers, and Yosys maps the logic to 6353 generic cells including 978 flops (no cell library
 yet). The reset test holds rst_n low for 10 clk2g cycles with clk2g running and random da and db,
 releases it between clock edges, and counts the output bits that are X or Z four clk1g cycles
 later. It exits non-zero if it cannot run, if clk1g does not start or if any bit is unknown. It
@@ -348,7 +352,7 @@ drive their stimulus on the enabled edges, so the loops see the same stimulus as
 before:
 
 ==========================================  ==========================  ==========================
-Module case                                 Before (commit 9d5273e)     Commit bfd6917
+Module case                                 Before (commit 9d5273e)     Commit 8b5c0c3
 ==========================================  ==========================  ==========================
 offset_cal, bank A first                    606 cycles, 1.08 mV         508 cycles, 1.37 mV
 offset_cal, bank B first                    400 cycles, 1.08 mV         419 cycles, 1.08 mV
@@ -384,7 +388,7 @@ calibration time-out set to 50              2         48
 The same testbench also checks the cycles, status and error registers, the boost register,
 a code override on dac_code a cycle after its write and its read-back, a restart, and a passing
 loopback run with rx_valid low. On every clk2g edge out of reset it checks that the enable of
-every block is high exactly where clk1g rises (73 000 edges in the Icarus run) and that the
+every block is high exactly where clk1g rises (79 353 edges in the Icarus run) and that the
 sequencer's timer, which counts every 1 GHz cycle, changes on no other edge, and it checks that
 clk1g has a period of 1000 ps throughout. Under Verilator all 41 checks pass as well. Its cycle
 counts differ somewhat from these, because the noise draws differ between the simulators.
@@ -397,8 +401,12 @@ trains checks that rx_valid is high at its end, and each case that fails trainin
 it is low. It gave ``failures = 0``, ``cases = 17`` and ``reset_unknowns = 0``, and the passing
 cases trained in 4.72 to 5.53 us (4.07 to 5.03 us on commit 9d5273e, before the pipelining).
 The model bench at ss_cold (``signoff sim signoff/jelvar.toml model --corner ss_cold`` on commit
-bfd6917) trained with status 1 in 5.41 us and 86 520 symbols, against 4.81 us and 77 032 symbols
-in the sign-off run of commit 3deb3af.
+8b5c0c3) trained with status 1 in 5.41 us and 86 520 symbols, against 4.81 us and 77 032 symbols
+in the sign-off run of commit 3deb3af. The offset bench at ss_cold, which runs the logic's offset
+calibration on the transistor slicers (``signoff sim signoff/jelvar.toml offset --corner
+ss_cold`` on commit bfd6917, whose calibration gives the same codes as that of 8b5c0c3 in the
+logic bench), measured all 30 slicers with offset_max_mv 6.44 mV, as in the run of commit
+3deb3af.
 
 Timing
 ------
@@ -407,17 +415,20 @@ The flow reads ``flow/multicycle.sdc`` after it creates clk2g. Before placement 
 with the kit's slow (SS, RVT) NLDM libraries: Yosys ``read_slang``, ``synth -flatten``, the
 stock flow's register renaming, ``dfflibmap`` and ``abc`` with the stock flow's speed script,
 then OpenROAD with clk2g at 500 ps, the multicycle file, a derate of 0.95 early and 1.05 late,
-and ``repair_design`` to buffer the high fanouts (there are no wires and no clock tree yet). On
-commit bfd6917 this gave 8845 cells including 972 flops, of which the file selects 915, and:
+``remove_buffers`` as the stock flow's floorplan does, and ``repair_design`` to buffer the high
+fanouts (there are no wires and no clock tree yet). On commit 8b5c0c3 this gave 8759 cells
+including 978 flops, of which the file selects 916, and:
 
 ==========================================  =========  ==================================================
 Paths                                       Slack      Worst path
 ==========================================  =========  ==================================================
-from the enables (500 ps)                   +34 ps     ``enable[3]`` to a search target in ``u_cal``
-between 1 GHz registers (1000 ps)           +92 ps     ``u_track.slicer`` to ``u_track.code``
+from the enables (500 ps)                   +90 ps     ``enable[8]`` to ``reversals`` of the search of
+                                                       calibration slicer 5
+between 1 GHz registers (1000 ps)           +146 ps    ``u_seq.train_cycles`` through its increment to
+                                                       its own load
 hold                                        +63 ps     reset synchroniser
 ==========================================  =========  ==================================================
 
-The remaining depth is mostly buffering of fanouts of about ten and ripple carry chains that
-abc maps without knowing the two-cycle budget. The figures of the routed flow are the flow
-bench's.
+The enable paths are mostly buffering of the enable and of each load condition to about ten
+registers, and the longest two-cycle paths are carry chains that abc maps without knowing the
+two-cycle budget. The figures of the routed flow are the flow bench's.

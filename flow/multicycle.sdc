@@ -1,13 +1,9 @@
 # Two-cycle paths between the 1 GHz registers of rx_logic
-#
-# Every register of these instances loads only on the divider's enable, one clk2g edge in two,
-# so a path between two of them has two clk2g periods. The stock synthesis flattens the design
-# and names each flop after its register (u_track.code[0][3]$_DFFE_PN0P_), so the dot in these
-# patterns is part of the cell name, not a hierarchy divider. rx_decode keeps its 1 GHz
-# registers under the word_ prefix. No register that loads on every clk2g edge may match.
-# A pattern that selects no register is an error, because the paths would silently stay at one
-# cycle.
 
+# The stock synthesis flattens the design and names each flop after its register
+# (u_track.code[0][3]$_DFFE_PN0P_), so the dot in these patterns is part of the cell name, not a
+# hierarchy divider. These instances hold only registers that load on the divider's enable, and
+# rx_decode keeps its own under word_. No register that loads on every clk2g edge may match.
 set slow_patterns {
     u_regs.*
     u_prbs.*
@@ -17,6 +13,8 @@ set slow_patterns {
     u_decode.word_*
 }
 
+# A pattern that selects no register would leave its paths at one cycle without a word, so it
+# stops the constraints instead.
 set slow_registers {}
 set register_cells [all_registers -cells]
 foreach pattern $slow_patterns {
