@@ -46,9 +46,10 @@ the enable.
 
 Synthesis may fold a register's hold condition into its enable and then mix the enable into the
 logic before it, which puts the 500 ps enable path through the whole two-cycle cone. We avoid
-this by computing every 1 GHz register's next value (or its load value and load condition) on
-its own net with the ``keep`` attribute, so that synthesis keeps those nets and the enable is
-the last gate before each register. The sequencer's state and the search phase carry
+this by computing the next value of the 1 GHz registers behind the loops, the checker, the
+sequencer and the register block (or their load value and load condition) on nets of their own
+with the ``keep`` attribute, so that synthesis keeps those nets and the enable stays the last
+gate before each register. The sequencer's state and the search phase carry
 ``fsm_encoding = "none"``, because a re-encoded state machine would leave flops with generated
 names that the patterns cannot select.
 
