@@ -1,4 +1,4 @@
-// PRBS13Q generator and checker, 16 PAM4 symbols a clk1g cycle.
+// PRBS13Q generator and checker, 16 PAM4 symbols a 1 GHz cycle.
 // Both use PRBS13 (x^13 + x^12 + x^2 + x + 1), two bits a symbol with the first as MSB, Gray coded.
 // The checker hunts on the middle slicers' bits alone, because the MSB stream is itself a PRBS13.
 // After a run of clean words it seeds the full state from the MSB state and then runs free, so an
@@ -9,6 +9,7 @@ module prbs13q #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    input  logic        enable,
     input  logic [31:0] rx_word,
     input  logic [15:0] rx_msb,
     input  logic        hunt,
@@ -46,21 +47,36 @@ module prbs13q #(
         return ^{oldest, newest};
     endfunction
 
+    // Every bit of a word of symbols, and of the state after it, is the parity of some bits of
+    // the state before it. We find those masks at elaboration by running the register on masks,
+    // so that each bit is a shallow XOR tree rather than 32 steps of the recurrence.
+    function automatic logic [45*13-1:0] word_masks();
+        logic [12:0] state [13];
+        logic [12:0] msb, lsb;
+        logic [45*13-1:0] masks;
+        for (int j = 0; j < 13; j++) state[j] = 13'd1 << j;
+        for (int i = 0; i < 16; i++) begin
+            msb = state[12] ^ state[11] ^ state[1] ^ state[0];
+            for (int j = 12; j > 0; j--) state[j] = state[j - 1];
+            state[0] = msb;
+            lsb = state[12] ^ state[11] ^ state[1] ^ state[0];
+            for (int j = 12; j > 0; j--) state[j] = state[j - 1];
+            state[0] = lsb;
+            masks[13*(2*i + 1) +: 13] = msb;
+            masks[13*2*i +: 13] = msb ^ lsb;
+        end
+        for (int j = 0; j < 13; j++) masks[13*(32 + j) +: 13] = state[j];
+        return masks;
+    endfunction
+
+    localparam logic [45*13-1:0] WORD_MASKS = word_masks();
+
     // one word of symbols, next state in [44:32]
     function automatic logic [44:0] symbols(input logic [12:0] start);
-        logic [12:0] state;
-        logic [31:0] word;
-        logic msb, lsb;
-        state = start;
-        word = '0;
-        for (int i = 0; i < 16; i++) begin
-            msb = feedback(state[12:11], state[1:0]);
-            state = {state[11:0], msb};
-            lsb = feedback(state[12:11], state[1:0]);
-            state = {state[11:0], lsb};
-            word[2*i +: 2] = {msb, msb ^ lsb};
-        end
-        return {state, word};
+        logic [44:0] next;
+        for (int b = 0; b < 45; b++)
+            next[b] = ^(start & WORD_MASKS[13*b +: 13]);
+        return next;
     endfunction
 
     // misses of the received MSBs, next state in [28:16]
@@ -89,24 +105,31 @@ module prbs13q #(
         return miss;
     endfunction
 
+    // count of ones as a tree
     function automatic logic [4:0] ones(input logic [15:0] bits);
-        logic [4:0] count;
-        count = '0;
-        for (int i = 0; i < 16; i++)
-            count = count + {4'd0, bits[i]};
-        return count;
+        logic [1:0] pairs [8];
+        logic [2:0] quads [4];
+        logic [3:0] octets [2];
+        for (int i = 0; i < 8; i++) pairs[i] = {1'b0, bits[2*i]} + {1'b0, bits[2*i + 1]};
+        for (int i = 0; i < 4; i++) quads[i] = {1'b0, pairs[2*i]} + {1'b0, pairs[2*i + 1]};
+        for (int i = 0; i < 2; i++) octets[i] = {1'b0, quads[2*i]} + {1'b0, quads[2*i + 1]};
+        return {1'b0, octets[0]} + {1'b0, octets[1]};
     endfunction
+
+    // The next value of every register below, or its load value and load condition, is kept as
+    // its own net so that synthesis puts the enable last, right before each register, and keeps
+    // it off the two-cycle logic.
 
     // generator
     logic [12:0] gen_state;
-    logic [44:0] gen_next;
+    (* keep *) logic [44:0] gen_next;
     assign gen_next = symbols(gen_state);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             gen_state <= SEED;
             gen_word  <= '0;
-        end else begin
+        end else if (enable) begin
             gen_state <= gen_next[44:32];
             gen_word  <= gen_next[31:0];
         end
@@ -120,13 +143,29 @@ module prbs13q #(
     // prediction once locked
     logic [12:0] full_state;
     logic [44:0] full_next;
+    logic [12:0] full_advanced;
     logic [15:0] sym_miss;
     assign full_next = symbols(full_state);
     assign pred_word = full_next[31:0];
+    assign full_advanced = full_next[44:32];
 
     assign sym_miss = locked ? misses(rx_word, pred_word) : '0;
 
-    assign sym_errors = ones(sym_miss);
+    // misses of each word and their count, registered before the counters
+    logic [15:0] word_misses;
+    (* keep *) logic [15:0] word_misses_next;
+    (* keep *) logic [4:0] sym_errors_next;
+    assign word_misses_next = sym_miss;
+    assign sym_errors_next = ones(word_misses);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            word_misses <= '0;
+            sym_errors  <= '0;
+        end else if (enable) begin
+            word_misses <= word_misses_next;
+            sym_errors  <= sym_errors_next;
+        end
 
     // lock
     localparam int unsigned CLEAN_WIDTH = $clog2(SYNC_WORDS + 1);
@@ -137,37 +176,69 @@ module prbs13q #(
     assign lock_now = hunt && !locked && word_clean && msb_next != '0
                       && clean_words == CLEAN_WIDTH'(SYNC_WORDS - 1);
 
+    (* keep *) logic [CLEAN_WIDTH-1:0] clean_words_value;
+    (* keep *) logic [12:0] full_state_value;
+    (* keep *) logic clean_words_load, full_state_load, locked_load;
+
+    assign clean_words_load  = restart || (!lock_now && !locked && hunt);
+    assign clean_words_value = !restart && word_clean ? clean_words + 1'b1 : '0;
+    assign locked_load       = restart || lock_now;
+    assign full_state_load   = !restart && (lock_now || locked);
+    assign full_state_value  = lock_now ? seed_state : full_advanced;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             msb_state   <= '0;
             clean_words <= '0;
             locked      <= 1'b0;
             full_state  <= '0;
-        end else begin
+        end else if (enable) begin
             msb_state <= msb_next;
-            if (restart) begin
-                locked      <= 1'b0;
-                clean_words <= '0;
-            end else if (lock_now) begin
-                locked     <= 1'b1;
-                full_state <= seed_state;
-            end else if (locked) begin
-                full_state <= full_next[44:32];
-            end else if (hunt) begin
-                clean_words <= word_clean ? clean_words + 1'b1 : '0;
-            end
+            if (clean_words_load) clean_words <= clean_words_value;
+            if (locked_load)      locked      <= !restart;
+            if (full_state_load)  full_state  <= full_state_value;
         end
 
-    // error counter, saturating
-    logic [32:0] err_sum;
-    assign err_sum = {1'b0, err_count} + {28'd0, sym_errors};
+    // Error counter, saturating, in parts of 8, 12 and 12 bits. Each carry reaches the next part
+    // a cycle later, so a read in the cycle or two after a part wraps sees the parts above it not
+    // yet counted.
+    logic [7:0] count_low, low_sum;
+    logic [11:0] count_middle, count_high;
+    logic low_carry, carry_low, carry_middle, saturated;
+    assign {low_carry, low_sum} = {1'b0, count_low} + {4'd0, sym_errors};
+
+    (* keep *) logic [7:0] count_low_value;
+    (* keep *) logic [11:0] count_middle_value, count_high_value;
+    (* keep *) logic count_low_load, count_middle_load, count_high_load, saturated_load;
+    (* keep *) logic carry_low_value, carry_middle_value;
+
+    assign count_low_load     = count_clear || restart || (locked && count_enable);
+    assign count_low_value    = count_clear || restart ? '0 : low_sum;
+    assign carry_low_value    = !count_clear && !restart && locked && count_enable && low_carry;
+    assign count_middle_load  = count_clear || restart || carry_low;
+    assign count_middle_value = count_clear || restart ? '0 : count_middle + 12'd1;
+    assign carry_middle_value = !count_clear && !restart && carry_low && count_middle == '1;
+    assign count_high_load    = count_clear || restart || (carry_middle && count_high != '1);
+    assign count_high_value   = count_clear || restart ? '0 : count_high + 12'd1;
+    assign saturated_load     = count_clear || restart || (carry_middle && count_high == '1);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            err_count <= '0;
-        else if (count_clear || restart)
-            err_count <= '0;
-        else if (locked && count_enable)
-            err_count <= err_sum[32] ? '1 : err_sum[31:0];
+        if (!rst_n) begin
+            count_low    <= '0;
+            count_middle <= '0;
+            count_high   <= '0;
+            carry_low    <= 1'b0;
+            carry_middle <= 1'b0;
+            saturated    <= 1'b0;
+        end else if (enable) begin
+            if (count_low_load)    count_low    <= count_low_value;
+            if (count_middle_load) count_middle <= count_middle_value;
+            if (count_high_load)   count_high   <= count_high_value;
+            if (saturated_load)    saturated    <= !count_clear && !restart;
+            carry_low    <= carry_low_value;
+            carry_middle <= carry_middle_value;
+        end
+
+    assign err_count = saturated ? '1 : {count_high, count_middle, count_low};
 
 endmodule

@@ -1,7 +1,8 @@
 // Receiver logic of the Jelvar slice.
-// We divide clk2g down to clk1g, put both demux banks in time order and decode them, and train
-// the six slicer codes after reset: offset calibration, checker synchronisation, level tracking
-// and a whole-symbol check. Registers can override the codes and the boost and restart training.
+// We put both demux banks in time order and decode them, and train the six slicer codes after
+// reset: offset calibration, checker synchronisation, level tracking and a whole-symbol check.
+// Registers can override the codes and the boost and restart training. Every register runs on
+// clk2g, and the 1 GHz ones load only on the enable from the divider, which also drives clk1g.
 module rx_logic #(
     parameter logic [2:0] BOOST_RESET = 3'd2
 ) (
@@ -24,54 +25,60 @@ module rx_logic #(
     output logic [3:0]  train_status
 );
 
-    // clk2g reset synchroniser
-    logic rst2_meta, rst2_n;
+    // reset, asserted at once and released on clk2g
+    logic reset_meta, reset_n;
     always_ff @(posedge clk2g or negedge rst_n)
-        if (!rst_n) {rst2_n, rst2_meta} <= 2'b00;
-        else        {rst2_n, rst2_meta} <= {rst2_meta, 1'b1};
+        if (!rst_n) {reset_n, reset_meta} <= 2'b00;
+        else        {reset_n, reset_meta} <= {reset_meta, 1'b1};
 
-    // divide by two
-    always_ff @(posedge clk2g or negedge rst2_n)
-        if (!rst2_n) clk1g <= 1'b0;
-        else         clk1g <= ~clk1g;
+    // Divide by two. The 1 GHz registers load on the clk2g edges where clk1g rises, and the
+    // paths between them are two-cycle multicycle paths. Each block takes its enable from its own
+    // copy of the divider to keep the fanout low, and every copy toggles from reset with the
+    // divider, high where clk1g is low. Bits 0 to 2 serve decode, registers and checker, bits 3
+    // to 8 the calibration of slicers 0 to 5, bit 9 tracking and bit 10 the sequencer.
+    logic divider;
+    logic [10:0] enable;
+    always_ff @(posedge clk2g or negedge reset_n)
+        if (!reset_n) begin
+            divider <= 1'b0;
+            enable  <= '1;
+        end else begin
+            divider <= ~divider;
+            enable  <= ~enable;
+        end
 
-    // clk1g reset synchroniser
-    logic rst1_meta, rst1_n;
-    always_ff @(posedge clk1g or negedge rst_n)
-        if (!rst_n) {rst1_n, rst1_meta} <= 2'b00;
-        else        {rst1_n, rst1_meta} <= {rst1_meta, 1'b1};
+    assign clk1g = divider;
 
     // decode
     logic slip;
     logic [2:0] align;
+    logic b_first;
     logic [31:0] sym_word;
     logic [15:0] low_word, mid_word, up_word;
 
     rx_decode u_decode (
-        .clk2g, .clk1g, .rst2_n, .rst1_n, .da, .db, .slip,
-        .align, .sym_word, .low_word, .mid_word, .up_word
+        .clk2g, .rst_n(reset_n), .enable(enable[0]), .da, .db, .slip,
+        .align, .b_first, .sym_word, .low_word, .mid_word, .up_word
     );
 
     assign rx_word = sym_word;
 
     // registers
     logic restart, loopback, count_clear;
-    logic [5:0] override_enable;
-    logic [53:0] override_codes, offset_codes;
     logic [15:0] cal_timeout, sync_timeout, track_timeout, check_words, check_limit;
     logic [15:0] train_cycles;
     logic [2:0] step;
     logic locked;
     logic [31:0] err_count;
+    logic [53:0] trained_codes, trained_codes_cal;
 
     rx_regs #(.BOOST_RESET(BOOST_RESET)) u_regs (
-        .clk(clk1g), .rst_n(rst1_n),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[1]),
         .reg_sel, .reg_write, .reg_addr, .reg_wdata, .reg_rdata,
         .restart, .loopback, .count_clear, .boost(ctle_boost),
-        .override_enable, .override_codes,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .train_status, .train_done, .locked, .rx_valid, .align, .step,
-        .dac_code, .offset_codes, .err_count, .train_cycles
+        .dac_code, .trained_codes, .offset_codes(trained_codes_cal), .err_count, .train_cycles
     );
 
     // checker, fed by its own generator in loopback
@@ -86,37 +93,38 @@ module rx_logic #(
     assign check_word = loopback ? gen_word : sym_word;
 
     prbs13q u_prbs (
-        .clk(clk1g), .rst_n(rst1_n),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[2]),
         .rx_word(check_word), .rx_msb(check_msb),
         .hunt, .restart(checker_restart), .count_enable(counting), .count_clear,
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
 
-    assign rx_valid = locked && !loopback;
+    // valid data only after a passed training
+    assign rx_valid = locked && !loopback && train_status == 4'd1;
 
     // calibration and tracking
     logic cal_start, cal_run, cal_done, use_cal_codes;
     logic [5:0] cal_saturated;
     logic track_load, track_start, track_done, track_saturated;
     logic [2:0] track_slicer;
-    logic [53:0] track_codes, trained_codes, trained_codes_cal;
+    logic [53:0] track_codes;
 
     offset_cal u_cal (
-        .clk(clk1g), .rst_n(rst1_n), .start(cal_start), .run(cal_run),
-        .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[8:3]), .start(cal_start), .run(cal_run),
+        .low_word, .mid_word, .up_word, .b_first,
         .codes(trained_codes_cal), .done(cal_done), .saturated(cal_saturated)
     );
 
     thr_adapt u_track (
-        .clk(clk1g), .rst_n(rst1_n), .load(track_load), .offsets(trained_codes_cal),
-        .start(track_start), .low_word, .mid_word, .up_word, .b_first(align[2]),
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[9]), .load(track_load), .offsets(trained_codes_cal),
+        .start(track_start), .low_word, .mid_word, .up_word, .b_first,
         .pred_word, .codes(track_codes), .done(track_done),
         .saturated(track_saturated), .slicer(track_slicer)
     );
 
     // sequence
     train_seq u_seq (
-        .clk(clk1g), .rst_n(rst1_n), .restart,
+        .clk(clk2g), .rst_n(reset_n), .enable(enable[10]), .restart,
         .cal_timeout, .sync_timeout, .track_timeout, .check_words, .check_limit,
         .cal_done, .cal_saturated, .locked,
         .track_done, .track_saturated, .track_slicer, .sym_errors,
@@ -124,19 +132,6 @@ module rx_logic #(
         .track_load, .track_start, .counting, .train_done, .train_status, .step, .train_cycles
     );
 
-    // codes to the DAC, sign and magnitude
-    function automatic logic [8:0] sign_magnitude(input logic [8:0] code);
-        logic [7:0] magnitude;
-        magnitude = code[8] ? 8'(-code) : code[7:0];
-        return {code[8], magnitude};
-    endfunction
-
     assign trained_codes = use_cal_codes ? trained_codes_cal : track_codes;
-
-    for (genvar s = 0; s < 6; s++) begin : g_dac
-        assign offset_codes[9*s +: 9] = sign_magnitude(trained_codes_cal[9*s +: 9]);
-        assign dac_code[9*s +: 9] = override_enable[s] ? override_codes[9*s +: 9]
-                                                       : sign_magnitude(trained_codes[9*s +: 9]);
-    end
 
 endmodule

@@ -2,11 +2,12 @@
 `timescale 1ps/1ps
 module tb_rx_decode;
 
-    logic clk2g = 1'b0, clk1g = 1'b0;
-    logic rst2_n, rst1_n;
+    logic clk2g = 1'b0, clk1g = 1'b0, enable;
+    logic rst_n;
     logic [11:0] da = '0, db = '0;
     logic slip = 1'b0;
     logic [2:0] align;
+    logic b_first;
     logic [31:0] sym_word;
     logic [15:0] low_word, mid_word, up_word;
 
@@ -14,6 +15,7 @@ module tb_rx_decode;
 
     always #250 clk2g = ~clk2g;
     always @(posedge clk2g) clk1g <= ~clk1g;
+    assign enable = !clk1g;
 
     // checker behind the decoder
     logic hunt = 1'b0, restart = 1'b0;
@@ -21,7 +23,7 @@ module tb_rx_decode;
     logic locked;
     logic [4:0] sym_errors;
     prbs13q u_checker (
-        .clk(clk1g), .rst_n(rst1_n), .rx_word(sym_word), .rx_msb(mid_word),
+        .clk(clk2g), .rst_n, .enable, .rx_word(sym_word), .rx_msb(mid_word),
         .hunt, .restart, .count_enable(1'b1), .count_clear(1'b0),
         .gen_word, .locked, .pred_word, .sym_errors, .err_count
     );
@@ -30,7 +32,7 @@ module tb_rx_decode;
 
     // transmitted pattern, packed for the alignment under test
     logic [12:0] tx_state = 13'h1234;
-    bit b_first = 0;
+    bit tx_b_first = 0;
     int word_phase = 0;
     bit fixed_word = 0;
     logic [2:0] fixed_thermo = 3'b000;
@@ -60,7 +62,7 @@ module tb_rx_decode;
         for (int t = 0; t < 8; t++) begin
             thermo = fixed_word ? fixed_thermo : thermometer(tx_symbol());
             q = (word_phase + t / 2) % 4;
-            bank_index = (t % 2) ^ int'(b_first);
+            bank_index = (t % 2) ^ int'(tx_b_first);
             for (int k = 0; k < 3; k++) bank[bank_index][4*k + q] = thermo[k];
         end
         da <= #50 bank[0];
@@ -68,17 +70,15 @@ module tb_rx_decode;
     end
 
     task automatic reset_all();
-        #1 rst2_n = 1'b0;
-        rst1_n = 1'b0;
+        #1 rst_n = 1'b0;
         repeat (4) @(posedge clk2g);
-        #10 rst2_n = 1'b1;
-        rst1_n = 1'b1;
+        #10 rst_n = 1'b1;
     endtask
 
     initial begin
         int slips;
         for (int alignment = 0; alignment < 8; alignment++) begin
-            b_first = alignment[2];
+            tx_b_first = alignment[2];
             word_phase = alignment % 4;
             reset_all();
             @(negedge clk1g) begin
