@@ -90,7 +90,7 @@ Interfaces
      - training ended, and how (1 passed, other values are failure codes)
    * - reg_sel, reg_write, reg_addr[5:0], reg_wdata[15:0], reg_rdata[15:0]
      - in, out (logic)
-     - register access on clk1g, one access a cycle
+     - register access in the 1 GHz enable's cycle of clk2g, one access a cycle
 
 Slicer k of a bank is 0 for the lower threshold, 1 for the middle and 2 for the upper one. DAC
 channel k serves bank A's slicer k for k = 0 to 2 and bank B's slicer k - 3 for k = 3 to 5. The

@@ -485,3 +485,43 @@ Reset never reached the clk1g side in Icarus
    clk1g is stopped while rst_n is low, and Icarus only acts on an asynchronous reset at its edge,
    so a testbench whose rst_n started at 0 left the clk1g flops unknown. This is a simulation
    effect only. Fix: the testbenches drive a falling edge of rst_n after time zero.
+
+Loops too deep for 1 GHz
+   A trial of the kit's stock flow on the logic of commit 9d5273e left 401 setup endpoints
+   failing, -4706 ps at the slow corner with the 5 % derate. Level tracking ran its slicer
+   select, a 16-term vote added one term after another, the tally, the step, the target, the
+   +-255 compare and the code write in one 1 ns cycle, and the error counters and the sequencer's
+   error sum were chains as long. Fix: votes counted as trees and registered, the step decision
+   and target registered, the code written a cycle later, symbol misses registered before split
+   counters with registered carries.
+
+Generated clock late after the tree
+   clk1g came from a divider flop and clocked about 700 flops, so after the tree it reached them
+   about one clk2g period after clk2g, and the decoder's hand-over to clk1g failed setup and hold
+   by hundreds of picoseconds. Fix: every register on clk2g, the 1 GHz registers on an enable from
+   the divider, with two-cycle multicycle constraints.
+
+rx_valid high on a failed training
+   rx_valid followed the checker's lock alone, so with slicer 2 out of reach (status 12) it stayed
+   high while a quarter of the symbols were wrong. Fix: rx_valid also needs status 1.
+
+Enable buried in the two-cycle logic
+   Synthesis folded each register's hold condition into its enable and abc then mixed the enable
+   into the register's logic, so a path from the 1 GHz enable, which has 500 ps, ran through logic
+   timed for 1000 ps (-500 ps in the pre-placement check). Fix: each register's next value is
+   computed on a kept net, so the enable stays the last gate before the register.
+
+Register names lost in synthesis
+   Yosys re-encoded the sequencer's and the searches' state machines, and the new flops had
+   generated names that the multicycle patterns could not select, and it merged the bank-order
+   copy with a decoder flop of equal value. Fix: fsm_encoding "none" on those state registers, and
+   the copy stored inverted.
+
+PRBS prediction as a chain
+   Predicting 32 bits ahead by stepping the recurrence 32 times made a 30-level XOR chain. Fix:
+   each predicted bit is one XOR tree over the state, with its mask computed at elaboration.
+
+Testbench read outputs at the enable's edge
+   On one clock the outputs change at the same instant as clk1g rises, so the whole-logic
+   testbench read rx_valid before it had moved. This is a testbench race only. Fix: the testbench
+   reads 1 ps after the edge.

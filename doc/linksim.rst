@@ -107,7 +107,7 @@ cap.
 
 The result holds the final ``train_status``, whether ``train_done`` was seen, the six codes, the
 trip points they give, the count of symbols simulated and the trace. ``train_time_us`` is the
-time from reset release to ``train_done`` with a passing status, counted in clk1g cycles of 1 ns.
+time from reset release to ``train_done`` with a passing status, counted in 1 GHz cycles (two clk2g periods, 1 ns each).
 A training that fails or runs into the cap reports the cap, so it can never pass a time limit by
 ending early. ``write_trace_csv`` writes the trace as ``time_ns``, ``code0`` to ``code5`` and
 ``status``, and ``scripts/plot_training.py TRACE.csv OUT.png`` plots it.
