@@ -703,14 +703,17 @@ path, its slave latch and the biases, and each names what that work must run.
        period late, so rx_decode's hand-over to clk1g failed setup and hold.
      - Every register runs on clk2g. The 1 GHz registers take an enable from the divide-by-two
        flop, with two-cycle multicycle constraints, and clk1g reaches its port from that flop.
-     - The flow bench's rows, and no register clocked by clk1g in the logic.
+     - The flow bench's rows; the logic's own testbench checks that every enable is high exactly
+       where clk1g rises and that a 1 GHz register changes on no other edge. No register in the
+       logic is clocked by clk1g.
    * - M12
      - medium
      - rx_valid stayed high with slicer 2 out of reach (status 12) while about a quarter of the
        symbols were wrong.
      - rx_valid is high only once training has passed and while the checker is locked.
-     - The logic bench's cases that fail training check rx_valid low, and the logic's own
-       testbench checks it.
+     - The logic bench fails any case whose rx_valid does not match the outcome of its training,
+       and the logic's own testbench checks rx_valid low after every failed training and in
+       loopback, and high after a pass.
    * - M13
      - medium
      - slicer_char and clkdelay drive their slicers from ideal sources, and ctle_ac and ctle_r8
