@@ -130,6 +130,25 @@ module rx_regs #(
     logic [15:0] value, err_low, err_high;
     assign {err_high, err_low} = err_count;
 
+    // The code registers sit at three bases eight apart, so the low address bits pick the
+    // slicer in parallel with the decode of the base, which keeps the read short.
+    logic [8:0] set_field, code_field, offset_field;
+    logic [2:0] addr_base, addr_slicer;
+    assign addr_base   = reg_addr[5:3];
+    assign addr_slicer = reg_addr[2:0];
+
+    always_comb begin
+        set_field    = '0;
+        code_field   = '0;
+        offset_field = '0;
+        for (int s = 0; s < 6; s++)
+            if (addr_slicer == 3'(s)) begin
+                set_field    = override_codes[9*s +: 9];
+                code_field   = dac_code[9*s +: 9];
+                offset_field = offset_magnitudes[9*s +: 9];
+            end
+    end
+
     always_comb begin
         value = '0;
         case (reg_addr)
@@ -147,11 +166,12 @@ module rx_regs #(
             A_CHECK_LIMIT: value = check_limit;
             default: ;
         endcase
-        for (int s = 0; s < 6; s++) begin
-            if (reg_addr == A_CODE_SET + 6'(s)) value = {7'd0, override_codes[9*s +: 9]};
-            if (reg_addr == A_CODE + 6'(s))     value = {7'd0, dac_code[9*s +: 9]};
-            if (reg_addr == A_OFFSET + 6'(s))   value = {7'd0, offset_magnitudes[9*s +: 9]};
-        end
+        case (addr_base)
+            A_CODE_SET[5:3]: value = {7'd0, set_field};
+            A_CODE[5:3]:     value = {7'd0, code_field};
+            A_OFFSET[5:3]:   value = {7'd0, offset_field};
+            default: ;
+        endcase
     end
 
     // codes to the DAC, and the read data

@@ -83,10 +83,12 @@ module thr_adapt #(
         end
 
     // search of the active level
+    // The active slicer's code is registered, so neither the slicer select nor the code write
+    // sits ahead of the adders. It lags a write or a change of slicer by one cycle, which the
+    // search's settling wait covers.
     logic signed [9:0] active, near_code, target, middle;
     logic signed [10:0] sum;
     logic move, level_done;
-    assign active = code[slicer];
     assign sum = {near_code[9], near_code} + {active[9], active};
     assign middle = 10'(sum >>> 1);
 
@@ -138,6 +140,7 @@ module thr_adapt #(
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             for (int s = 0; s < 6; s++) code[s] <= '0;
+            active    <= '0;
             slicer    <= '0;
             far       <= 1'b0;
             near_code <= '0;
@@ -147,6 +150,7 @@ module thr_adapt #(
         end else if (enable) begin
             for (int s = 0; s < 6; s++)
                 if (code_load[s]) code[s] <= code_value[s];
+            active    <= code[slicer];
             if (slicer_load)    slicer    <= slicer_value;
             if (far_load)       far       <= far_value;
             if (near_code_load) near_code <= active;

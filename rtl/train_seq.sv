@@ -59,7 +59,7 @@ module train_seq #(
     } state_t;
 
     (* fsm_encoding = "none" *) state_t state;
-    logic [15:0] timer, window, words, errors;
+    logic [15:0] timer, window, words, errors, check_last;
     logic [7:0] errors_low, errors_high, low_sum;
     logic low_carry, errors_carry, errors_full;
     logic first_cycle;
@@ -101,7 +101,8 @@ module train_seq #(
     (* keep *) logic track_start_next;
 
     // Alignment window, word count and error sum take a value when their load is high, kept
-    // apart for the same reason.
+    // apart for the same reason. The last word's count is registered from the word register, so
+    // the check's end is an equality and no subtraction sits in the sequencer's next state.
     logic checking, check_start;
     assign checking    = !restart && state == S_CHECK && timer >= 16'(CHECK_SETTLE);
     assign check_start = !restart && state == S_TRACK && !track_saturated && track_done
@@ -215,7 +216,7 @@ module train_seq #(
                 // tracking, so words still in the decoder are skipped before counting.
                 S_CHECK: begin
                     if (timer >= 16'(CHECK_SETTLE)) begin
-                        if (words == check_words - 16'd1) begin
+                        if (words == check_last) begin
                             state_next = S_JUDGE;
                             timer_next = '0;
                         end
@@ -242,6 +243,7 @@ module train_seq #(
             timer           <= '0;
             window          <= '0;
             words           <= '0;
+            check_last      <= '0;
             errors_low      <= '0;
             errors_high     <= '0;
             errors_carry    <= 1'b0;
@@ -260,6 +262,7 @@ module train_seq #(
             timer           <= timer_next;
             if (window_load)      window      <= window_value;
             if (words_load)       words       <= words_value;
+            check_last      <= check_words - 16'd1;
             if (errors_low_load)  errors_low  <= errors_low_value;
             if (errors_high_load) errors_high <= errors_high_value;
             if (errors_full_load) errors_full <= errors_full_value;
