@@ -134,3 +134,4 @@ clean:
 	rm -rf build
 -include mk/rtl.mk
 -include mk/linksim.mk
+-include mk/flow.mk

@@ -1,0 +1,35 @@
+# rx_logic on asap7 through the stock flow
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export PLATFORM           = asap7
+export DESIGN_NAME        = rx_logic
+export DESIGN_NICKNAME    = rx_logic
+export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE          ?= $(FLOW_DIR)/constraint.sdc
+
+# post-tree timing repair sources the SDC again, after SDC_FILE is gone
+export JELVAR_SDC        := $(SDC_FILE)
+export JELVAR_FLOW_DIR    = $(FLOW_DIR)
+
+# corners
+export CORNER             = WC
+export CORNERS            = slow fast
+export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN ?= 15
+export SETUP_SLACK_MARGIN ?= 0
+
+# floorplan
+export CORE_UTILIZATION  ?= 30
+export CORE_ASPECT_RATIO ?= 1
+export CORE_MARGIN        = 2
+export PLACE_DENSITY     ?= 0.45
+
+# repair after the tree with propagated clocks
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
+
+export NUM_CORES         ?= 4
