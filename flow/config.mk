@@ -28,8 +28,15 @@ export CORE_ASPECT_RATIO ?= 1
 export CORE_MARGIN        = 2
 export PLACE_DENSITY     ?= 0.45
 
+# The floorplan's setup repair sizes gates on the unbuffered netlist and only burned CPU time,
+# so the synthesis buffers are dropped there instead and placement buffers afresh.
+export REMOVE_ABC_BUFFERS = 1
+
 # repair after the tree with propagated clocks
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 
 export NUM_CORES         ?= 4
+
+# our own timing replaces the stock reports
+export SKIP_REPORT_METRICS = 1

@@ -7,10 +7,11 @@ foreach lib $::env(JELVAR_LIBS) {
   read_liberty $lib
 }
 read_db [file join $results 6_final.odb]
+read_spef [file join $results 6_final.spef]
 
+# the SDC after the parasitics, because its port budgets measure the tree
 set ::clock_tree_built 1
 source $::env(JELVAR_SDC)
-read_spef [file join $results 6_final.spef]
 
 # every routed net annotated
 report_parasitic_annotation
