@@ -8,9 +8,9 @@ export DESIGN_NAME        = rx_logic
 export DESIGN_NICKNAME    = rx_logic
 export VERILOG_FILES      = $(sort $(wildcard $(RTL_DIR)/*.sv))
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE          ?= $(FLOW_DIR)/constraint.sdc
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
 
-# post-tree timing repair sources the SDC again, after SDC_FILE is gone
+# post-tree repair reads the SDC again, when the flow no longer exports SDC_FILE
 export JELVAR_SDC        := $(SDC_FILE)
 export JELVAR_FLOW_DIR    = $(FLOW_DIR)
 
@@ -19,14 +19,14 @@ export CORNER             = WC
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
-export HOLD_SLACK_MARGIN ?= 15
-export SETUP_SLACK_MARGIN ?= 0
+export HOLD_SLACK_MARGIN  = 15
+export SETUP_SLACK_MARGIN = 0
 
 # floorplan
-export CORE_UTILIZATION  ?= 30
-export CORE_ASPECT_RATIO ?= 1
+export CORE_UTILIZATION   = 30
+export CORE_ASPECT_RATIO  = 1
 export CORE_MARGIN        = 2
-export PLACE_DENSITY     ?= 0.45
+export PLACE_DENSITY      = 0.45
 
 # The floorplan's setup repair sizes gates on the unbuffered netlist and only burned CPU time,
 # so the synthesis buffers are dropped there instead and placement buffers afresh.
@@ -36,7 +36,7 @@ export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 
-export NUM_CORES         ?= 4
+export NUM_CORES          = 2
 
-# our own timing replaces the stock reports
+# flow/timing.tcl times the routed layout instead of the stock reports
 export SKIP_REPORT_METRICS = 1
