@@ -53,20 +53,23 @@ worst() { awk -v a="$1" -v b="$2" 'BEGIN { print (a + 0 < b + 0) ? a : b }'; }
 figure setup_slack_ps "$(worst "${slack[setup.slow]}" "${slack[setup.fast]}")"
 figure hold_slack_ps "$(worst "${slack[hold.slow]}" "${slack[hold.fast]}")"
 
-# derate as the timer held it, the smaller of early and late over cell and net delays
+# derate as the timer held it: the smaller of early and late, and both must be there
 derate=$(awk '
   /^set_timing_derate/ {
+    early = 0; late = 0
     for (i = 2; i <= NF; i++) {
       if ($i == "-early") early = 1
       if ($i == "-late") late = 1
     }
-    factor = $NF
-    if (early == late) { print "unread: " $0; exit 1 }
-    pct = early ? (1 - factor) * 100 : (factor - 1) * 100
-    if (!seen || pct < least) least = pct
-    seen = 1; early = 0; late = 0
+    if (early == late) { bad = 1; exit }
+    pct = early ? (1 - $NF) * 100 : ($NF - 1) * 100
+    if (early) seen_early = 1; else seen_late = 1
+    if (!counted++ || pct < least) least = pct
   }
-  END { if (seen) printf "%.1f\n", least }' "$work/constraints_slow.sdc") || fail "derate: $derate"
+  END {
+    if (bad || !seen_early || !seen_late) exit 1
+    printf "%.1f\n", least
+  }' "$work/constraints_slow.sdc") || fail "no early and late derate read back from $work/constraints_slow.sdc"
 figure derate_pct "$derate"
 
 # layout

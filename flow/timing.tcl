@@ -13,7 +13,7 @@ read_spef [file join $results 6_final.spef]
 set ::clock_tree_built 1
 source $::env(JELVAR_SDC)
 
-# every routed net annotated
+# parasitic annotation, for the log
 report_parasitic_annotation
 
 # constraints as applied, with the derate that the figure is read back from

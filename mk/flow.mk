@@ -7,6 +7,6 @@ FLOW_WORK := build/flow
 flow:
 	flow/run.sh
 
-# the plot of the last flow run, which make flow must have left
+# the routed layout of a fresh run
 layout-plot: flow
 	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_WORK) doc/plots/layout.png

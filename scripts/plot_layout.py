@@ -18,16 +18,11 @@ with open(run_file) as text:
 if not run:
     sys.exit(f"plot_layout: {run_file} is empty")
 
-# stock layer colours
-platform = os.path.join(os.environ["FLOW_HOME"], "platforms/asap7/KLayout")
+# KLayout's own layer colours, because the platform's layer file hides most drawn layers
 view = lay.LayoutView()
 view.load_layout(gds)
-view.load_layer_props(os.path.join(platform, "asap7.lyp"))
-view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "false")
-view.zoom_fit()
 
 # caption with the run below the die
 layout = view.active_cellview().layout()
@@ -37,8 +32,8 @@ caption = layout.layer(db.LayerInfo(10000, 0, "caption"))
 height = box.height() * 0.035
 top.shapes(caption).insert(db.DText(f"rx_logic, {run}", box.left, box.bottom - 1.5 * height))
 view.add_missing_layers()
-view.set_config("text-visible", "true")
+view.max_hier()
 view.zoom_box(db.DBox(box.left - 1, box.bottom - 3 * height, box.right + 1, box.top + 1))
 
-view.save_image_with_options(out, 500, 520, 0, 0, 0, db.DBox(), True)
+view.save_image(out, 500, 520)
 print(f"plot_layout: {out} from {gds}, {run}")

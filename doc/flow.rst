@@ -1,0 +1,199 @@
+Logic flow
+==========
+
+The receiver logic (``rx_logic``) is taken from its RTL to a routed layout by the kit's stock
+OpenROAD flow, the asap7 platform of the flow installed in ``$FLOW_HOME``. One script,
+``flow/run.sh``, runs the stock Makefile with ``flow/config.mk`` and ``flow/constraint.sdc``,
+keeps every result, log and report under ``build/flow``, and then times the routed layout
+itself at the slow and fast corners. The sign-off bench ``flow`` runs that script, and
+``make flow`` does the same by hand. ``make layout-plot`` runs the flow and then draws
+``doc/plots/layout.png`` from its GDS with ``scripts/plot_layout.py``.
+
+.. image:: plots/layout.png
+
+Settings
+--------
+
+=========================  ====================================================================
+Setting                    Value
+=========================  ====================================================================
+Synthesis                  Yosys with its built-in read_slang, at the slow library (CORNER = WC)
+Repair corners             CORNERS = slow fast, with the WC and BC NLDM lists of the platform
+Hold margin                HOLD_SLACK_MARGIN = 15 ps, setup margin 0
+Timing repair              after the clock tree, with the tree propagated (see below)
+Floorplan repair           none: the synthesis buffers are removed (REMOVE_ABC_BUFFERS = 1)
+Threads                    NUM_CORES = 2 for every OpenROAD step of the flow, one for the timing
+Stock reports              skipped (SKIP_REPORT_METRICS = 1), the script times the layout
+=========================  ====================================================================
+
+The stock flow repairs timing after the clock tree with ideal clocks unless told otherwise, so
+we skip its own repair there (SKIP_CTS_REPAIR_TIMING = 1) and ``flow/post_cts.tcl`` does it:
+it sets ``clock_tree_built``, reads the SDC again, so that the clock is propagated and the port
+budgets see the tree, and then repairs and legalises. The stock flow no longer knows the SDC's
+path at that point, so the configuration passes it on as ``JELVAR_SDC``.
+
+The floorplan's setup repair in the stock flow runs on the netlist as Yosys left it, where the
+reset and enable nets still drive hundreds of loads unbuffered. On the one-clock logic it spent
+over 200 CPU seconds for nothing, because placement buffers those nets afresh, so the
+synthesis buffers are removed there instead.
+
+Floorplan
+---------
+
+The core is square (CORE_ASPECT_RATIO = 1) at 30 % utilisation with a 2 um margin, and global
+placement aims at a density of 0.45. The pins are placed by the stock pin placer after global
+placement, the horizontal ones on M4 and the vertical ones on M5. We route on M2 to M7 and the
+clock on M4 to M7, as the platform sets.
+
+A denser floorplan did not route faster. On the one-clock logic with a relaxed trial clock,
+45 % utilisation at a density of 0.6 left 1779 violations after the first pass of the detailed
+router against 1452 at 30 % and 0.45, and the first pass cost the same 16.6 CPU minutes at
+both.
+
+Constraints
+-----------
+
+The SDC is in ps and fF. clk2g has a period of 500 ps and is propagated once the tree is built.
+``flow/multicycle.sdc``, which the logic brings along, gives two clk2g periods to the paths
+between the registers that load on the divider's enable, and the SDC sources it right after
+the clock. Every input but the clock is driven by a BUFx2 and every output carries 2 fF.
+
+====================  ============================  =================================================
+Ports                 Constraint                    Reason
+====================  ============================  =================================================
+da, db                input -max 345.8 ps,          the lane's window at the clk2g port (below)
+                      -min 265.1 ps at clk2g
+reg_sel, reg_write,   input -max 500 ps, -min 0     driven by the host once per 1 GHz enable cycle
+reg_addr, reg_wdata   from the mean clock arrival,  and taken only by 1 GHz registers, so two
+                      two cycles                    clk2g periods, half of them left to the host
+reg_rdata,            output -max 500 ps, -min 0    each comes from a 1 GHz register and is read
+ctle_boost,           from the mean clock arrival,  by the die's logic on the 1 GHz enable, so two
+dac_code, cal_idle,   two cycles                    clk2g periods, half of them left to the die
+rx_word, rx_valid,
+train_done,
+train_status
+clk1g                 output -max 250 ps, -min 0    toggles on every clk2g edge, so one period,
+                      from the mean clock arrival,  half of it left to the die
+                      one cycle
+rst_n                 max delay 500 ps, no hold     asynchronous, and it only reaches the reset
+                      check                         synchroniser
+====================  ============================  =================================================
+
+The da and db windows come from the transistor lane in the clean-clone sign-off run of commit
+3deb3af (Jelvar datasheet, row "da and db setup and hold at clk2g"). Their worst setup over the
+24 outputs was 154.2 ps (ss_hot), so the data arrive at most 500 - 154.2 = 345.8 ps after the
+clock edge, and their worst hold was 265.1 ps (ff_cold), so they change no earlier than 265.1
+ps after it. Both are measured at the logic's clk2g port, so these delays count from the port
+and the clock tree inside the logic is timed against them.
+
+The register bus and the outputs meet logic of the die that hangs on the same clk2g tree, so
+their budgets count from the mean clock arrival at our registers (``at_mean_arrival`` of the
+sign-off helper ``/opt/signoff/sdc.tcl``). Before the tree that is the clk2g port itself, and
+after it the SDC names the register nearest the mean at each corner as ``-reference_pin``.
+
+The 5 % on-chip variation derate is in the SDC (``set_timing_derate -early 0.95`` and
+``-late 1.05``), so the flow's own repair sees it as well as the final timing.
+
+Timing after routing
+--------------------
+
+Once the stock flow has finished, ``flow/run.sh`` times the routed layout with
+``flow/timing.tcl``, one OpenROAD session for each corner with only that corner's Liberty
+loaded. With both corners in one session the fast corner's hold miss read twice as large in an
+earlier trial. Each session reads the final database and the parasitics that the flow extracted
+from the routed layout, then the SDC with the tree marked as built, and reports the worst setup
+and hold slack. The derate figure is read back from the SDC that the timer writes out, so it
+shows what was applied. The script prints one figure a line:
+
+=====================  ==============================================================
+Figure                 Meaning
+=====================  ==============================================================
+route_violations       violations in the detailed router's final report
+setup_slack_ps         worst setup slack of the slow and fast corners
+hold_slack_ps          worst hold slack of the slow and fast corners
+derate_pct             smaller of the early and late derates as applied, in %
+setup_slack_slow_ps    and the same for hold and the fast corner, for the reader
+cells                  standard cells without fill and tap cells
+core_area_um2          core area
+utilisation_pct        standard-cell area over the core area
+cpu_s                  CPU seconds of the whole script and every tool it ran
+=====================  ==============================================================
+
+A step that fails, a missing report or a figure that does not read as a number stops the script
+with a non-zero exit before that figure is printed.
+
+Results
+-------
+
+These figures come from ``flow/run.sh`` on commit 0ed6b2b (the logic of commit bfd6917), run
+by hand as the bench would run it:
+
+=======================  ==========  ==========
+Figure                   slow        fast
+=======================  ==========  ==========
+Worst setup slack        -252.7 ps   +146.4 ps
+Worst hold slack         +47.2 ps    +18.7 ps
+=======================  ==========  ==========
+
+The detailed router ended with no violation (1606 after its first pass, 93, 45, then 0), and the
+derate read back was 5.0 %. The routed logic has 9138 cells on a core of 3347.9 um2 at 33.8 %
+utilisation.
+
+Setup fails at the slow corner. The worst paths run from the decoder's word registers
+(``u_decode.mid_word[9]`` to ``u_prbs.full_state[1]``, -252.7 ps) and stay at one clk2g period,
+because in the flattened netlist of the stock synthesis these registers are named after the
+decoder's outputs (``u_decode.low_word``, ``mid_word``, ``up_word`` and ``align``) and the
+``u_decode.word_*`` pattern of ``flow/multicycle.sdc`` selects only ``u_decode.word_a_first``.
+With those four names added to the patterns, in a trial copy of the file, the same flow gave
+-201.8 ps at the slow corner, now on a two-cycle path from ``u_regs.check_words`` through a
+16-stage ripple chain of half adders into ``u_seq.train_status``. The fast corner passes setup
+either way, and hold passes at both corners.
+
+CPU time
+--------
+
+The whole bench took 4203 CPU seconds and 40 minutes of wall time with two threads, against the
+ten CPU minutes that were aimed at. The detailed router alone took 3000 CPU seconds:
+
+==============================  ============
+Step                            CPU seconds
+==============================  ============
+Synthesis                       56
+Floorplan and power grid        45
+Placement                       152
+Clock tree and timing repair    233
+Global route and repair         567
+Detailed route                  2999
+Fill and final report           82
+Routed timing, both corners     about 70
+==============================  ============
+
+In the detailed router, pin access took 324 CPU seconds and the first two passes 1095 and 1135,
+and 172 s of the global route step's wall time went to its own pin access. These passes cost about
+the same whatever the floorplan, as the trials below show, so the count of first-pass
+violations, which the floorplan does move, was not what set the time.
+
+==========================================================  ===========================================
+Trial                                                       Cost
+==========================================================  ===========================================
+two-clock logic of commit 9d5273e, 30 %, 0.45, four         first pass 1063 CPU s, 1378 violations
+threads, 4000 ps trial clock
+one-clock logic of commit f2a5f53, 30 %, 0.45, two          first pass 994 CPU s, 1452 violations
+threads, 3000 ps trial clock
+same, 45 %, 0.6                                             first pass 1000 CPU s, 1779 violations
+floorplan setup repair on the unbuffered netlist,           floorplan step 228 CPU s, 14 s without it
+commit f2a5f53                                              (REMOVE_ABC_BUFFERS)
+==========================================================  ===========================================
+
+Not done
+--------
+
+- Setup at the slow corner is not met (see Results). The names in ``flow/multicycle.sdc`` and the
+  ripple chain into ``u_seq`` belong to the logic.
+- The ten-CPU-minute aim is not met. Fewer routing layers, other pin-access settings and a
+  single thread were not tried.
+- ``rst_n`` has no input delay, so the timer's ``check_setup`` lists it as unconstrained. Its
+  only bound is the 500 ps maximum delay to the synchroniser.
+- clk1g leaves as data with a one-cycle budget. If the die clocks its own logic from it, that
+  forwarded clock is not timed here.
+- The flow's LVS (``make lvs``) and the kit's DRC deck were not run on the layout.
