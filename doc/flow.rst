@@ -26,10 +26,10 @@ Threads                    NUM_CORES = 2 for every OpenROAD step of the flow, on
 Stock reports              skipped (SKIP_REPORT_METRICS = 1), the script times the layout
 =========================  ====================================================================
 
-The stock flow repairs timing after the clock tree with ideal clocks unless told otherwise, so
-we skip its own repair there (SKIP_CTS_REPAIR_TIMING = 1) and ``flow/post_cts.tcl`` does it:
-it sets ``clock_tree_built``, reads the SDC again, so that the clock is propagated and the port
-budgets see the tree, and then repairs and legalises. The stock flow no longer knows the SDC's
+The port budgets depend on the clock tree, so the stock repair after the tree is skipped
+(SKIP_CTS_REPAIR_TIMING = 1) and ``flow/post_cts.tcl`` repairs instead: it sets
+``clock_tree_built``, reads the SDC again, so that the clock is propagated and the budgets
+measure the tree, and then repairs and legalises. The stock flow no longer knows the SDC's
 path at that point, so the configuration passes it on as ``JELVAR_SDC``.
 
 The floorplan's setup repair in the stock flow runs on the netlist as Yosys left it, where the
@@ -145,15 +145,15 @@ because in the flattened netlist of the stock synthesis these registers are name
 decoder's outputs (``u_decode.low_word``, ``mid_word``, ``up_word`` and ``align``) and the
 ``u_decode.word_*`` pattern of ``flow/multicycle.sdc`` selects only ``u_decode.word_a_first``.
 With those four names added to the patterns, in a trial copy of the file, the same flow gave
--201.8 ps at the slow corner, now on a two-cycle path from ``u_regs.check_words`` through a
-16-stage ripple chain of half adders into ``u_seq.train_status``. The fast corner passes setup
+-201.8 ps at the slow corner, now on a two-cycle path from ``u_regs.check_words[1]`` through a
+ripple chain of 13 half adders into ``u_seq.train_status[2]``. The fast corner passes setup
 either way, and hold passes at both corners.
 
 CPU time
 --------
 
-The whole bench took 4203 CPU seconds and 40 minutes of wall time with two threads, against the
-ten CPU minutes that were aimed at. The detailed router alone took 3000 CPU seconds:
+The whole bench took 4203 CPU seconds and 40 minutes of wall time with two threads, against an
+aim of about ten CPU minutes. The detailed router alone took 3000 CPU seconds:
 
 ==============================  ============
 Step                            CPU seconds
@@ -169,8 +169,8 @@ Routed timing, both corners     about 70
 ==============================  ============
 
 In the detailed router, pin access took 324 CPU seconds and the first two passes 1095 and 1135,
-and 172 s of the global route step's wall time went to its own pin access. These passes cost about
-the same whatever the floorplan, as the trials below show, so the count of first-pass
+and 172 s of the global route step's wall time went to its own pin access. The first pass cost
+about the same whatever the floorplan, as the trials below show, so the count of first-pass
 violations, which the floorplan does move, was not what set the time.
 
 ==========================================================  ===========================================
