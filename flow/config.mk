@@ -20,7 +20,7 @@ export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES     = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 15
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 40
 
 # floorplan
 export CORE_UTILIZATION   = 30
