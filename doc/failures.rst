@@ -525,3 +525,44 @@ Testbench read outputs at the enable's edge
    On one clock the outputs change at the same instant as clk1g rises, so the whole-logic
    testbench read rx_valid before it had moved. This is a testbench race only. Fix: the testbench
    reads 1 ps after the edge.
+
+Logic flow
+----------
+
+Multicycle patterns missed the decoder's word registers
+   The stock synthesis names rx_decode's word registers after the outputs they drive
+   (``u_decode.low_word``, ``mid_word``, ``up_word``, ``align``), so the ``u_decode.word_*``
+   pattern selected only one of its 52 flops. On the first one-clock logic it selected none and
+   the constraint file's own check stopped the flow; on the next it left 51 registers at one
+   cycle, and setup missed by -252.7 ps at the slow corner. Fix: both names are listed, and the
+   decoder's group must come to exactly 52 flops.
+
+Symbol check's word count ran through a subtraction
+   With the patterns mended the slow corner still missed by -201.8 ps on a two-cycle path from
+   the check-words register through a chain of 13 half adders (check_words - 1) into the
+   sequencer's status and timer. Two more paths missed by -53.8 ps (the slicer select of level
+   tracking ahead of the midpoint's adder) and -5.6 ps (the register read's chain of address
+   compares). Fix: the last word's count is registered, the active slicer's code is registered,
+   and the code registers are read through a select on the low address bits.
+
+Floorplan repair on the unbuffered netlist
+   The stock floorplan step repaired setup on the netlist as synthesis left it, with the reset
+   and enable nets still driving hundreds of loads, and spent 228 CPU s to no effect because
+   placement buffers those nets again. Fix: REMOVE_ABC_BUFFERS = 1, so the floorplan step takes
+   14 s.
+
+Output budgets counted from the clock port
+   With the outputs' delays counted from the clk2g port, the clock tree's 190 ps at the slow
+   corner failed every output by 100 to 330 ps, although the die's logic that reads them hangs on
+   the same tree. Fix: the budgets of the register bus and the outputs count from the mean clock
+   arrival at the registers, with two cycles for those of the 1 GHz registers.
+
+Derate in one command
+   ``set_timing_derate -early 0.95 -late 1.05`` in one command stops OpenSTA (STA-0110). Fix: one
+   command for each edge, and the flow bench reads both back.
+
+Detailed routing too slow
+   The detailed router takes about 3000 of the flow's 4200 CPU s. Its first pass cost about
+   1000 CPU s at 30 % and at 45 % utilisation alike (1452 and 1779 violations after it), so the
+   floorplan does not set the time. Not fixed: fewer routing layers, other pin-access settings
+   and a single thread were not tried (open, with the whole run's CPU budget).
