@@ -5,8 +5,8 @@ Jelvar is a 16 GBd PAM4 receiver slice (32 Gb/s) on the ASAP7 predictive FinFET 
 from a 0.70 V supply (0.665 V to 0.735 V) at a die temperature of -5 °C to 105 °C, and takes the
 host-facing electrical input from the pads down to 16-symbol words at 1 GHz. This edition of the
 datasheet covers the schematic of the analog slice, its model and the logic, which is simulated
-in Verilator and Icarus but not yet taken through a flow. Nothing is drawn yet, so no figure comes
-from an extracted layout.
+in Verilator and Icarus and routed by the kit's stock flow. No analog block is drawn, so no
+analog figure comes from an extracted layout; the logic's timing comes from its routed layout.
 
 Operation
 ---------
@@ -433,10 +433,11 @@ sits near the centre of the transistors' eye.
 Logic
 ~~~~~
 
-The logic bench (``logic``, ``signoff run`` on commit 1032314) trains the Verilator model of
-rx_logic on the link simulator with a closed-form latch of 1 mV rms noise, because the logic's
-sequences do not depend on process and the closed form keeps the bench free of ngspice. All 16
-cases passed, and the Icarus reset test found no output bit unknown after reset.
+The logic bench (``logic``, in the clean-clone sign-off run of commit c553216) trains the
+Verilator model of rx_logic on the link simulator with a closed-form latch of 1 mV rms noise,
+because the logic's sequences do not depend on process and the closed form keeps the bench free
+of ngspice. All 17 cases passed, each case whose training fails also checked rx_valid low, and
+the Icarus reset test found no output bit unknown after reset.
 
 .. list-table::
    :header-rows: 1
@@ -444,30 +445,73 @@ cases passed, and the Icarus reset test found no output bit unknown after reset.
    * - Case
      - Outcome
    * - DAC scale 0.7 and 1.4 times nominal (R4)
-     - passed in 4.68 us and 4.14 us
+     - passed in 5.41 us and 4.89 us
    * - An offset beyond full scale
-     - saturated slicer 4 reported (status 14) after 2008 symbols
+     - saturated slicer 4 reported (status 14) after 2264 symbols
    * - Data present from reset, middle slicers 28 mV off
-     - passed in 5.71 us, middle trip points at -2 mV and 0 mV
+     - passed in 5.41 us, middle trip points at 3 mV and -1 mV
    * - Four sigma of offset of either sign
-     - passed in 4.29 us each
+     - passed in 5.52 us and 4.72 us
    * - No data after calibration
      - checker time-out (status 3)
    * - A noisy line
      - symbol check failed (status 5)
    * - Every bank and word alignment (8 cases)
-     - passed in 4.06 us to 4.80 us
+     - passed in 4.72 us to 5.53 us
+   * - Calibration alone
+     - residuals within 1.06 mV after 0.23 us
 
 The lint, synthesis and module testbenches of the logic run in ``make test`` before the sign-off:
 Verilator with -Wall, Icarus with -g2012 and Yosys with read_slang accept every module, and the
-five module testbenches pass their 84 checks. ``make linksim-speed`` gave 2.6 million symbols a
+five module testbenches pass their 92 checks. ``make linksim-speed`` gave 2.6 million symbols a
 CPU second for the link alone and 2.1 million with the logic in the loop (2 million symbols, on
-commit 51f81ce of the link simulator).
+commit 51f81ce of the link simulator, before the logic moved to one clock; not run since).
+
+Every register of the logic runs on clk2g, and the 1 GHz registers load on an enable from the
+divide-by-two flop that also drives clk1g (Receiver logic, section Clocks and reset). The
+training loops are pipelined, so training takes about 0.5 us longer than on the logic of commit
+9d5273e, whose loops ran in one 1 GHz cycle.
+
+Logic flow
+~~~~~~~~~~
+
+The logic goes through the kit's stock OpenROAD flow for asap7 by one script (Logic flow
+document), which then times the routed layout with its extracted parasitics at the slow and
+fast corners, one corner at a time, with a 5 % derate early and late. clk2g is 500 ps, the 1 GHz
+paths have two cycles, and da and db arrive in the windows that the lane measures at clk2g
+(setup 154.2 ps, hold 265.1 ps at worst). The figures come from the flow bench in the clean-clone
+sign-off run of commit c553216, on the routed layout:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow
+     - fast
+   * - Routing violations
+     - 0
+     - 0
+     - 0
+   * - Worst setup slack, 5 % derate
+     - at least 0 ps
+     - +7.2 ps
+     - +178.1 ps
+   * - Worst hold slack, 5 % derate
+     - at least 0 ps
+     - +41.2 ps
+     - +14.4 ps
+
+The routed logic has 8928 cells on a core of 3388.6 um2 at 33.1 % utilisation. The flow took
+72.6 CPU minutes, most of them in the detailed router. The layout below is drawn from that run's
+GDS by ``scripts/plot_layout.py``; no DRC deck or LVS was run on it.
+
+.. image:: plots/layout.png
 
 Not built yet
 ~~~~~~~~~~~~~
 
-The logic's flow and the four planted faults are not built. Each stands in signoff/pending with
+The four planted faults are not built. Each stands in signoff/pending with
 what it must do, beside the open rows and the parts of benches that are not built (the ripple
 eye over every symbol, the DAC decks clocked by rx_clkbuf, the offset decks driven from one
 shared source, the bias outputs of rx_idac cut into units, and any bench of the thresholds

@@ -667,8 +667,12 @@ path, its slave latch and the biases, and each names what that work must run.
      - high
      - A clean-clone .ci/run on all eight cores used 197.4 CPU minutes against 160. The offset
        bench's time-out was 2.0 times its CPU time there and clkbuf_r5's 2.9 times.
-     - The offset bench's time-out is now 60 minutes (19.7 CPU minutes) and clkbuf_r5's 25
-       (about 7). The CPU cuts come with the redesign of the offset path and slave.
+     - Every time-out is at least three times its bench's largest CPU time in a clean-clone run
+       of commit c553216 on all eight cores: the offset bench's is now 100 minutes (32.7 CPU
+       minutes there), the ripple bench's 65, clkbuf_r5's 40, the model bench's 35 and slicer_dac's
+       20. That run used 420.3 CPU minutes with the flow, which the budget row in signoff/pending
+       records. The CPU
+       cuts come with the redesign of the offset path and slave.
      - Open in signoff/pending (``ci_cpu_budget``); .ci/run prints the total.
    * - M7
      - medium

@@ -19,7 +19,7 @@ Setting                    Value
 =========================  ====================================================================
 Synthesis                  Yosys with its built-in read_slang, at the slow library (CORNER = WC)
 Repair corners             CORNERS = slow fast, with the WC and BC NLDM lists of the platform
-Hold margin                HOLD_SLACK_MARGIN = 15 ps, setup margin 0
+Repair margins             HOLD_SLACK_MARGIN = 15 ps, SETUP_SLACK_MARGIN = 40 ps
 Timing repair              after the clock tree, with the tree propagated (see below)
 Floorplan repair           none: the synthesis buffers are removed (REMOVE_ABC_BUFFERS = 1)
 Threads                    NUM_CORES = 2 for every OpenROAD step of the flow, one for the timing
@@ -125,35 +125,39 @@ with a non-zero exit before that figure is printed.
 Results
 -------
 
-These figures come from ``flow/run.sh`` on commit 0ed6b2b (the logic of commit bfd6917), run
-by hand as the bench would run it:
+These figures come from the flow bench in the clean-clone sign-off run of commit c553216 (the
+run that ``.ci/run`` makes), on the routed layout with the parasitics the flow extracted:
 
 =======================  ==========  ==========
 Figure                   slow        fast
 =======================  ==========  ==========
-Worst setup slack        -252.7 ps   +146.4 ps
-Worst hold slack         +47.2 ps    +18.7 ps
+Worst setup slack        +7.2 ps     +178.1 ps
+Worst hold slack         +41.2 ps    +14.4 ps
 =======================  ==========  ==========
 
-The detailed router ended with no violation (1606 after its first pass, 93, 45, then 0), and the
-derate read back was 5.0 %. The routed logic has 9138 cells on a core of 3347.9 um2 at 33.8 %
-utilisation.
+The detailed router ended with no violation (1781 after its first pass, then 1293, 88, 43 and
+0), and the derate read back was 5.0 %. The routed logic has 8928 cells on a core of 3388.6 um2
+at 33.1 % utilisation. Setup at the slow corner is met by little: the flow repairs to a margin
+of 40 ps in its own view after global routing, and the paths that stay closest are the searches'
+targets in offset_cal and thr_adapt (the code plus or minus the step) and the register read.
 
-Setup fails at the slow corner. The worst paths run from the decoder's word registers
-(``u_decode.mid_word[9]`` to ``u_prbs.full_state[1]``, -252.7 ps) and stay at one clk2g period,
-because in the flattened netlist of the stock synthesis these registers are named after the
-decoder's outputs (``u_decode.low_word``, ``mid_word``, ``up_word`` and ``align``) and the
-``u_decode.word_*`` pattern of ``flow/multicycle.sdc`` selects only ``u_decode.word_a_first``.
-With those four names added to the patterns, in a trial copy of the file, the same flow gave
--201.8 ps at the slow corner, now on a two-cycle path from ``u_regs.check_words[1]`` through a
-ripple chain of 13 half adders into ``u_seq.train_status[2]``. The fast corner passes setup
-either way, and hold passes at both corners.
+Two earlier runs missed setup at the slow corner. On commit 0ed6b2b (the logic of commit bfd6917)
+``flow/multicycle.sdc`` selected only one of the decoder's 52 word registers, because the stock
+synthesis names them after the outputs they drive, and the slow corner missed by -252.7 ps on a
+path from ``u_decode.mid_word[9]`` left at one cycle. With the names added in a trial copy of the
+file the same layout missed by -201.8 ps on the two-cycle path from ``u_regs.check_words[1]``
+through a chain of 13 half adders (check_words - 1) into ``u_seq.train_status``, with further
+misses of -53.8 ps (level tracking's slicer select ahead of the midpoint's adder) and -5.6 ps
+(the register read). The logic now registers the last word's count and the active slicer's
+code, and reads the code registers through a select on the low address bits, and the flow
+repairs to a 40 ps setup margin.
 
 CPU time
 --------
 
-The whole bench took 4203 CPU seconds and 40 minutes of wall time with two threads, against an
-aim of about ten CPU minutes. The detailed router alone took 3000 CPU seconds:
+The flow bench took 4356 CPU seconds in the sign-off run of commit c553216, and about 48
+minutes of wall time with two threads beside the other benches, against an aim of about ten
+CPU minutes. In the run of commit 0ed6b2b (4203 CPU s) the steps took:
 
 ==============================  ============
 Step                            CPU seconds
@@ -168,10 +172,9 @@ Fill and final report           82
 Routed timing, both corners     about 70
 ==============================  ============
 
-In the detailed router, pin access took 324 CPU seconds and the first two passes 1095 and 1135,
-and 172 s of the global route step's wall time went to its own pin access. The first pass cost
-about the same whatever the floorplan, as the trials below show, so the count of first-pass
-violations, which the floorplan does move, was not what set the time.
+In the detailed router, pin access took 324 CPU seconds and the first two passes 1095 and 1135.
+The first pass cost about the same whatever the floorplan, as the trials below show, so the
+count of first-pass violations, which the floorplan does move, was not what set the time.
 
 ==========================================================  ===========================================
 Trial                                                       Cost
@@ -188,10 +191,8 @@ commit f2a5f53                                              (REMOVE_ABC_BUFFERS)
 Not done
 --------
 
-- Setup at the slow corner is not met (see Results). The names in ``flow/multicycle.sdc`` and the
-  ripple chain into ``u_seq`` belong to the logic.
-- The ten-CPU-minute aim is not met. Fewer routing layers, other pin-access settings and a
-  single thread were not tried.
+- The ten-CPU-minute aim is not met, and the whole run's CPU budget is open in signoff/pending.
+  Fewer routing layers, other pin-access settings and a single thread were not tried.
 - ``rst_n`` has no input delay, so the timer's ``check_setup`` lists it as unconstrained. Its
   only bound is the 500 ps maximum delay to the synchroniser.
 - clk1g leaves as data with a one-cycle budget. If the die clocks its own logic from it, that
