@@ -433,3 +433,16 @@ hold                                        +63 ps     reset synchroniser
 The enable paths are mostly buffering of the enable and of each load condition to about ten
 registers, and the longest two-cycle paths are carry chains that abc maps without knowing the
 two-cycle budget. The figures of the routed flow are the flow bench's.
+
+The routed layout showed three paths that the check before placement did not, and commit 1bf6d0b
+mends them. The symbol check's end compared the word count with ``check_words - 1``, a chain of
+13 half adders into the sequencer's next state (-201.8 ps at the slow corner), so the last
+word's count is now a register of its own, loaded from ``check_words`` every 1 GHz cycle. Level
+tracking selected the active slicer's code ahead of the midpoint's adder (-53.8 ps), so that code
+is now a register too; it lags a write or a change of slicer by one cycle, which the settling
+wait covers. The read of the code registers ran through a chain of address compares (-5.6 ps),
+so the low address bits now pick the slicer in parallel with the decode of the base. None of
+the three changes a cycle count of training: the logic bench gave the same codes, trip points
+and training times on both commits. Routed, with these changes and the stock synthesis' names in
+the multicycle file, the worst setup slack at the slow corner is +7.2 ps (flow bench in the
+clean-clone sign-off run of commit c553216).
