@@ -441,8 +441,8 @@ word's count is now a register of its own, loaded from ``check_words`` every 1 G
 tracking selected the active slicer's code ahead of the midpoint's adder (-53.8 ps), so that code
 is now a register too; it lags a write or a change of slicer by one cycle, which the settling
 wait covers. The read of the code registers ran through a chain of address compares (-5.6 ps),
-so the low address bits now pick the slicer in parallel with the decode of the base. None of
-the three changes a cycle count of training: the logic bench gave the same codes, trip points
-and training times on both commits. Routed, with these changes and the stock synthesis' names in
+so the low address bits now pick the slicer in parallel with the decode of the base. The logic
+bench's passing cases trained in 4.72 us to 5.53 us on both commits, and the model bench at
+ss_cold gave 5.4075 us on both. Routed, with these changes and the stock synthesis' names in
 the multicycle file, the worst setup slack at the slow corner is +7.2 ps (flow bench in the
 clean-clone sign-off run of commit c553216).
