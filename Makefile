@@ -52,8 +52,11 @@ unit: $(BUILD)/bin/unit_tests
 	  echo "unit: $${passed:-0} passed, $$(( $${ran:-0} - $${passed:-0} )) failed of $${ran:-0}"; \
 	  [ -n "$$ran" ] || status=1; exit $$status
 
-packages-lane packages-test: packages-%:
-	sh scripts/install_packages.sh $(PACKAGES_$(shell echo $* | tr a-z A-Z))
+packages-lane:
+	sh scripts/install_packages.sh $(PACKAGES_LANE)
+
+packages-test:
+	sh scripts/install_packages.sh $(PACKAGES_TEST)
 
 # the lane needs only its bench driver, so it builds without the unit tests
 lane: packages-lane
