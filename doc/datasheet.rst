@@ -3,10 +3,10 @@ Jelvar datasheet
 
 Jelvar is a 16 GBd PAM4 receiver slice (32 Gb/s) on the ASAP7 predictive FinFET models. It runs
 from a 0.70 V supply (0.665 V to 0.735 V) at a die temperature of -5 °C to 105 °C, and takes the
-host-facing electrical input from the pads down to 16-symbol words at 1 GHz. This edition of the
-datasheet covers the schematic of the analog slice, its model and the logic, which is simulated
-in Verilator and Icarus and routed by the kit's stock flow. No analog block is drawn, so no
-analog figure comes from an extracted layout; the logic's timing comes from its routed layout.
+host-facing electrical input from the pads down to 16-symbol words at 1 GHz. The analog slice is
+a schematic with estimated wire loads, and no analog block is drawn, so no analog figure comes
+from an extracted layout. The logic is simulated in Verilator and Icarus and routed by the kit's
+stock OpenROAD flow, so its timing comes from its routed layout.
 
 Operation
 ---------
@@ -31,25 +31,26 @@ mirrored from a bias reference in each slicer, which rx_idac feeds with 50 uA ov
 the swing and the loop gain hold over process, supply, temperature and passive spread. The
 master's track current is set by its degeneration and the input common mode. Each offset DAC is
 a signed 8-bit binary current DAC whose bits are built from separate unit transistors, so that
-one transistor's threshold offset moves only its own unit and not a whole bit by about a third.
+one transistor's threshold offset moves only its own unit and not a whole bit.
 
 After reset the logic trains the slice by itself. It calibrates every slicer's offset with the
 line idle, synchronises its PRBS13Q checker on the middle slicers' decisions, tracks the outer
-levels with the pattern known and sets each threshold between them, and then checks whole
-symbols. The steps, time-outs, status codes and registers are in the logic's own document
-(Receiver logic).
+levels with the pattern known, sets each threshold halfway between them, and then checks 512
+words of whole symbols. The steps and their time-outs are in the logic's own document (Receiver
+logic, section Training).
 
 For example, at tt the model bench picks boost code 1 and a bench clock delay of 52.1 ps, the
 centre of the region where the model's smallest eye keeps half of its best height. The logic then
-trains bank A's codes to -120, -2 and 117, which put its trip points at -117.1, 0.1 and 117.1 mV
-on the model's DAC curve, halfway between the levels that it tracked (the sign-off run on commit
-1032314).
+trains bank A's codes to -118, 0 and 115, which put its trip points at -113.3, 0.7 and 110.2 mV on
+the model's DAC curve, and training ends with status 1 after 4.72 us (the clean-clone sign-off run
+of commit c553216).
 
 Interfaces
 ----------
 
 .. list-table::
    :header-rows: 1
+   :widths: 24 10 66
 
    * - Signal
      - Direction
@@ -62,7 +63,7 @@ Interfaces
      - 8 GHz CML, 0.45 V common mode, 300 mV per side, from a 50 ohm per side source
    * - rst_n
      - in
-     - chip reset, asynchronous, active low; resets the dividers
+     - chip reset, asynchronous, active low, resets the dividers and the logic
    * - iref
      - in
      - 50 uA sunk by the slice, from a bandgap over an on-die resistor
@@ -71,11 +72,11 @@ Interfaces
      - CTLE boost code, static
    * - code{k}b7..b0, code{k}s
      - in
-     - offset DAC of slicer k, magnitude and sign, static; a positive code raises the trip point
+     - offset DAC of slicer k, magnitude and sign, static (a positive code raises the trip point)
    * - da[11:0], db[11:0]
      - out
-     - rail-to-rail; da[4k+j] is slicer k of bank A captured on phase j, db likewise for bank B;
-       retimed on pha0 and phb0
+     - rail to rail, da[4k+j] is slicer k of bank A captured on phase j, db likewise for bank
+       B, retimed on pha0 and phb0
    * - clk2g
      - out
      - 2 GHz, rail to rail, a buffered copy of pha2
@@ -87,461 +88,277 @@ Interfaces
      - clk2g divided by two
    * - train_done, train_status[3:0]
      - out (logic)
-     - training ended, and how (1 passed, other values are failure codes)
+     - training ended, and how (status table below)
    * - reg_sel, reg_write, reg_addr[5:0], reg_wdata[15:0], reg_rdata[15:0]
      - in, out (logic)
-     - register access in the 1 GHz enable's cycle of clk2g, one access a cycle
+     - register access in the 1 GHz enable's cycle of clk2g, one access a cycle, read data
+       valid the cycle after the read
 
 Slicer k of a bank is 0 for the lower threshold, 1 for the middle and 2 for the upper one. DAC
 channel k serves bank A's slicer k for k = 0 to 2 and bank B's slicer k - 3 for k = 3 to 5. The
-logic drives the boost and the six codes, which are static between trainings, and its register
-map is in the Receiver logic document.
+logic drives the boost and the six codes, which are static between trainings.
+
+Registers
+---------
+
+Registers are 16 bits wide and are accessed at 1 GHz. Unlisted addresses read 0 and ignore
+writes. Codes use the format of the DAC's pins, a sign bit (1 negative) above an 8-bit magnitude.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 8 64
+
+   * - Address
+     - Name
+     - Access
+     - Contents
+   * - 0x00
+     - control
+     - W
+     - bit 0 restarts training (self-clearing), bit 1 selects loopback, bit 2 clears the error
+       counter (self-clearing), bit 1 reads back
+   * - 0x01
+     - status
+     - R
+     - [3:0] train_status, [4] train_done, [5] checker locked, [6] rx_valid, [9:7] alignment,
+       [12:10] step (1 to 4, the step that ended training once done)
+   * - 0x02
+     - boost
+     - RW
+     - [2:0] CTLE boost code, reset 2
+   * - 0x03
+     - override
+     - RW
+     - [5:0] one bit a slicer, 1 drives its code from its code set register
+   * - 0x04, 0x05
+     - errors low, high
+     - R
+     - symbol error counter [15:0] and [31:16], saturating
+   * - 0x06
+     - cycles
+     - R
+     - 1 GHz cycles from reset release or restart to train_done, saturating at 65535
+   * - 0x08 to 0x0D
+     - code set s
+     - RW
+     - [8:0] override code of slicer s
+   * - 0x10 to 0x15
+     - code s
+     - R
+     - [8:0] code driven to slicer s, overrides included
+   * - 0x18 to 0x1D
+     - offset s
+     - R
+     - [8:0] offset code found by calibration for slicer s
+   * - 0x20
+     - cal time-out
+     - RW
+     - cycles, reset 4096
+   * - 0x21
+     - sync time-out
+     - RW
+     - cycles, reset 2048
+   * - 0x22
+     - track time-out
+     - RW
+     - cycles, reset 16384
+   * - 0x23
+     - check words
+     - RW
+     - words in the symbol check, reset 512, at least 1
+   * - 0x24
+     - check limit
+     - RW
+     - largest passing count of symbol errors, reset 0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 88
+
+   * - Status
+     - Meaning
+   * - 0
+     - training running
+   * - 1
+     - passed
+   * - 2
+     - offset calibration timed out
+   * - 3
+     - checker did not lock in any alignment before its time-out
+   * - 4
+     - level tracking timed out
+   * - 5
+     - symbol check found more errors than the limit
+   * - 10 to 15
+     - code saturated on slicer 0 to 5 (the step field says in which step)
+
+With the reset values every failure ends training within about 23 us. An override acts on the
+slicer's code from the cycle after the write while training keeps running underneath, and the
+error counter is kept in parts whose carries arrive a cycle apart (Receiver logic, section
+Registers).
 
 Results
 -------
 
-Every figure below comes from the schematic (or from the model where the table says so), in one
-whole sign-off run, ``signoff run signoff/jelvar.toml`` on commit 3deb3af, the run that CI makes
-on a clean clone. Its lane, model and ripple figures are the same to every digit printed as in
-the run of commit 9e41f98, before the slave latch was cut into units. The lane compares 128 symbols after the supply has settled (from 2.5 ns to
-11 ns), so it shows that these symbols decode right and proves no low error rate. The model's
-figures are estimates that assume the input-referred noise of each corner's .noise run (the
-termination, the CTLE and a slicer's master, 1.77 mV to 2.30 mV rms) and 300 fs rms of clock
-jitter. doc/signoff_rows.rst lists every row of the configuration with its figure at every
-corner and case from the same run.
+.. include:: datasheet_run.inc
+
+Specification
+~~~~~~~~~~~~~
+
+The rows of the specification, at the four locked corners. The PRBS rows give the symbol errors
+with the symbols compared in parentheses, the offset row the slicers measured and the ripple row
+the least ripple on the die rail. The width of the smallest eye and the vertical margin at 1e-12
+are stretch figures, which gate nothing. The vertical margin misses at ff_cold, where the model
+puts its smallest eye (50.1 mV) and the estimate assumes 1.77 mV rms of noise.
+
+.. include:: datasheet_spec.inc
+
+The logic's rows have no corner of the slice. The logic bench runs on a closed-form latch of
+1 mV rms noise, because the logic's sequences do not depend on process, and the flow times the
+routed layout at its own slow and fast corners.
+
+.. include:: datasheet_logic.inc
 
 Lane and model
 ~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
+The model bench finds the boost code and the sampling phase from the eye's height and width
+together, and the logic then trains the six DAC codes on the link simulator. Each slicer's trip
+point at its trained code is measured on the schematic, rising and falling, and becomes a probe
+of that slicer's DAC curve, and the logic trains again until every trained code has a probe. Each
+bank is also probed at codes -1, 0 and 1 before training, because the trip point jumps where the
+DAC's sign side changes. The lane then runs the transistors with exactly those codes.
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - Source
-   * - Symbol errors (symbols compared)
-     - 0 (at least 127)
-     - 0 (128)
-     - 0 (128)
-     - 0 (128)
-     - 0 (128)
-     - lane
-   * - Smallest eye at the slicer inputs (lower, middle, upper)
-     - at least 45 mV
-     - 72.5 (72.5, 78.4, 73.2) mV
-     - 75.1 (75.1, 82.9, 76.7) mV
-     - 67.8 (67.8, 73.6, 69.3) mV
-     - 55.8 (55.8, 58.2, 58.7) mV
-     - lane
-   * - Width of the smallest eye (stretch)
-     - at least 0.35 UI
-     - 0.77 UI
-     - 0.72 UI
-     - 0.73 UI
-     - 0.78 UI
-     - lane
-   * - Smallest eye, model
-     -
-     - 65.1 mV
-     - 65.4 mV
-     - 57.2 mV
-     - 50.1 mV
-     - model
-   * - Model against transistors
-     - at most 20 %
-     - 10.1 %
-     - 12.9 %
-     - 15.7 %
-     - 10.2 %
-     - model and lane
-   * - Training from reset (symbols simulated)
-     - at most 50 us
-     - 4.69 us (74 968)
-     - 4.29 us (68 600)
-     - 4.81 us (77 032)
-     - 5.08 us (81 352)
-     - model
-   * - Rounds of DAC probes at the trained codes
-     -
-     - 1
-     - 1
-     - 3
-     - 2
-     - model bench
-   * - Trained trip points, bank A (lower, middle, upper)
-     -
-     - -112.1, -3.1, 111.4 mV
-     - -117.4, 1.3, 116.0 mV
-     - -123.3, -3.1, 126.3 mV
-     - -120.2, -4.2, 122.6 mV
-     - model, each at a probe measured on the schematic
-   * - Trained trip points, bank B (lower, middle, upper)
-     -
-     - -117.1, -1.9, 114.1 mV
-     - -114.6, -4.1, 114.0 mV
-     - -130.9, 3.5, 125.0 mV
-     - -125.9, -3.1, 118.8 mV
-     - model, each at a probe measured on the schematic
-   * - Model's DAC curve two codes off the trained codes, against decisions
-     - at most 2 mV
-     - 0.47 mV
-     - 0.50 mV
-     - 1.60 mV
-     - 0.52 mV
-     - model bench
-   * - Energy, clock buffers and clock input included (clock input alone)
-     - at most 1.0 pJ/bit (tt)
-     - 0.214 (0.024) pJ/bit
-     - 0.172 (0.024) pJ/bit
-     - 0.170 (0.024) pJ/bit
-     - 0.273 (0.023) pJ/bit
-     - lane
-   * - Vertical margin at 1e-12 (stretch)
-     - at least 15 mV
-     - 19.9 mV
-     - 17.6 mV
-     - 15.8 mV
-     - 13.7 mV (missed)
-     - model estimate
-   * - Phase margin early and late of the chosen phase
-     - at least 0.15 UI each
-     - 0.33, 0.33 UI
-     - 0.29, 0.30 UI
-     - 0.31, 0.31 UI
-     - 0.34, 0.34 UI
-     - model
-   * - Demultiplexer setup and hold, worst capture flop (R7)
-     - at least 20 ps
-     - 62.3, 58.0 ps
-     - 62.0, 57.1 ps
-     - 64.8, 55.2 ps
-     - 61.4, 59.0 ps
-     - lane
-   * - da and db setup and hold at clk2g
-     -
-     - 162.9, 269.2 ps
-     - 154.2, 275.6 ps
-     - 157.4, 273.5 ps
-     - 168.2, 265.1 ps
-     - lane
-   * - Die supply, peak to peak over the compared symbols
-     -
-     - 0.60 mV
-     - 0.40 mV
-     - 0.42 mV
-     - 0.95 mV
-     - lane
-   * - Boost code, bench clock delay
-     -
-     - 1, 52.1 ps
-     - 1, 43.6 ps
-     - 1, 45.0 ps
-     - 2, 55.8 ps
-     - model
-   * - Clock delay to the slicers, cka 10-90 % edge
-     -
-     - 32.3, 8.9 ps
-     - 42.7, 11.5 ps
-     - 39.4, 9.9 ps
-     - 26.0, 7.6 ps
-     - model bench
-   * - Input-referred noise
-     -
-     - 1.92 mV rms
-     - 2.30 mV rms
-     - 1.86 mV rms
-     - 1.77 mV rms
-     - model bench, .noise
-   * - DAC full scale and largest step at the slicer input, mean between probes and single
-       about code 0 (R10)
-     - at least 300 mV, at most 2 mV
-     - 362.2, 1.98 and 2.86 mV (step missed)
-     - 395.8, 2.25 and 3.90 mV (step missed)
-     - 310.3, 1.62 and 3.28 mV (step missed)
-     - 361.7, 1.95 and 1.85 mV
-     - model bench, from decisions
+.. include:: datasheet_lane.inc
 
-The energy counts every rail of the slice and the power into the die's clock pins. It leaves
-out the clock source's own dissipation. At tt it divides over the blocks as the README's table
-shows, from a 0 V source in each block's supply pin in the same lane run: the six slicers take
-47 %, the CTLE 12 %, the clock input 11 %, rx_idac with every bias 10 %, the six converters 9 %,
-rx_clkbuf 8.5 %, the demultiplexers and the termination 1 % together. The trained trip points
-are the model's at the codes the logic found, and each of those codes has a probe on its
-slicer's curve, the mean of a rising and a falling ramp of decisions on the schematic. Codes -1,
-0 and 1 are probed on each bank before training, because the trip point jumps where the sign
-side changes. The lane ran the
-transistors with the same codes.
+Energy
+~~~~~~
+
+The energy counts every rail of the slice and the power into the die's clock pins, and it leaves
+out the clock source's own dissipation. Each block's share is read from a 0 V source in its supply
+pin in the lane run at tt. What flows in no block's pin is the bench's logic input loads and the
+charge of the decoupling over the window.
+
+.. include:: datasheet_energy.inc
 
 Slicer offset after calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The offset bench draws a threshold offset for each transistor of rx_idac, rx_clkbuf and the six
-slicers, scaled to exactly 12.0 mV over each seed, measures the raw trip points and the DAC's bit
-currents on transistors, lets the logic calibrate on the link model with those, and measures the
-residual trip points on transistors with the codes it found (method in the measurement notes).
+slicers, scaled to exactly 12.0 mV over each seed. It measures the raw trip points and the DAC's
+bit currents on transistors, lets the logic calibrate on the link model with those, and measures
+the residual trip points on transistors with the codes that the logic found (method in the
+measurement notes). The worst residuals are now mostly the model's error rather than the DAC's
+gaps (see Unmet).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss_hot
-     - ss_cold
-   * - Largest residual after calibration
-     - at most 10 mV
-     - 6.7 mV
-     - 6.4 mV
-   * - Slicers measured, of five seeds of six
-     - at least 30
-     - 30
-     - 30
-   * - Threshold sigma read back from the simulated deck
-     - at least 12 mV
-     - 12.0 mV
-     - 12.0 mV
-   * - Raw offset sigma
-     -
-     - 33.9 mV
-     - 29.9 mV
-   * - Largest difference of the model's residual from the transistors'
-     -
-     - 5.1 mV
-     - 4.7 mV
-   * - Worst DAC INL under mismatch
-     -
-     - 12.4 LSB
-     - 17.7 LSB
-
-The DAC's bits and its reference are built from separate unit transistors, because the
-specification draws 12 mV for each transistor whatever its size, and one draw on a single
-transistor of 2^j fins moved a whole bit by about 31 % (rx_idac, section Offset DACs). For the
-same reason the slave latch's regeneration pair and sources and the slicer's bias reference are
-units too: with each of them one transistor, one slicer's slave turned the held decision over at
-both corners (rx_slicer, section Master and slave). The worst residuals are now mostly the
-model's error, not the DAC's gaps (offset_model in signoff/pending).
+.. include:: datasheet_offset.inc
 
 Supply ripple
 ~~~~~~~~~~~~~
 
 The ripple bench carries the lane's pattern into the termination, CTLE, DAC, clock buffer and
 both banks' slicers in transistors, and takes the eye at bank A's switch-clock edges with and
-without 20 mVpp on the die rail (method in the measurement notes). Each frequency's eye takes
-each pair's bounds over all of its phase runs. The windows hold 12 and 20 of bank A's symbols.
+without 20 mVpp on the die rail. Each frequency's eye takes each pair's bounds over all of its
+phase runs, and the windows hold 12 (1 and 4 GHz) and 20 (0.2 GHz) of bank A's symbols.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - ss_hot
-     - ss_cold
-   * - Shrink of the smallest eye, worst frequency
-     - at most 20 %
-     - 3.99 % (4 GHz)
-     - 4.97 % (4 GHz)
-   * - Least ripple on the die rail
-     - at least 20 mVpp
-     - 22.5 mVpp
-     - 22.6 mVpp
-   * - Baseline eye over that window
-     -
-     - 78.8 mV
-     - 72.0 mV
-
-Wire loads doubled
-~~~~~~~~~~~~~~~~~~
-
-doc/wire_doubling.rst gives every margin of the block benches, the model and the lane at tt,
-ss_hot and ss_cold with the wire loads as locked and doubled, from ``make wire-doubling`` on
-commit 7278f91, which has the circuits of the sign-off run. Three rows that hold at wire 1 fail
-at wire 2: the model's DAC full scale at ss_cold (290.5 mV), slicer_dac's full scale at ss_cold
-(271 mV) and the model's DAC curve at ss_hot (3.5 mV, across the jump at the sign change). With
-each bank probed at codes -1, 0 and 1, the model bench with doubled wire loads gave 0.51 mV at
-ss_hot and 1.43 mV at ss_cold for the DAC curve and 292.5 mV of full scale at ss_cold
-(signoff sim with --at wire=2 on commit 49d00d7, the circuits of the sign-off run). The lane at ss_cold
-with doubled wire loads is a row of the sign-off run: 0 symbol errors in 128, a smallest eye of
-68.0 mV and a demultiplexer margin of 54.7 ps.
-
-Plots
-~~~~~
-
-doc/plots/eye_tt.png, eye_ss_hot.png and eye_ss_cold.png fold the slicer input of the lane runs
-above at every switch-clock edge of both banks. doc/plots/bathtub_ss_cold.png is the model's
-symbol error estimate against sampling phase at ss_cold, the chance that a slicer reads the
-wrong side for the pattern at the eye's edge, with 1.86 mV rms of input noise and 300 fs rms of
-clock jitter, and with the two lane runs of ``make phase-sweep`` at 0.1 UI either side marked
-(0 errors in 128 symbols each). The bathtub and its marks are from commit e35b95a, whose sign-off
-run and phase sweep had the slicer and the DAC before the changes above, and it was not drawn
-again. doc/plots/training_ss_cold.png is the training of the logic on the model at ss_cold in
-the sign-off run of commit 9e41f98, and the eyes are from the same run. All of them were drawn
-by the scripts in scripts/ from the runs' output.
-
-Blocks
-~~~~~~
-
-Every block bench's rows, at every corner and case, stand with their figures in
-doc/signoff_rows.rst, generated by scripts/signoff_rows.py from the same sign-off run. The
-notes of each block in doc/blocks give the design and the figures of its own benches.
-
-Sampling phase (R6, L4)
-~~~~~~~~~~~~~~~~~~~~~~~
-
-``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
-0.1 UI (6.25 ps) either side of the model's phase. The table below is from commit 834f019, before
-the converter's new tail, the DAC probes at the trained codes, the DAC in units and the slave's
-slvt switch of the sign-off run above, and its middle line is from that commit's own sign-off
-run. The sweep was not run again on commit 9e41f98. On commit e35b95a,
-``make -j2 phase-sweep PHASE_CORNERS=ss_cold`` gave 0 symbol errors in 128 at both offsets at
-ss_cold, with smallest eyes of 74.4 mV (-0.1 UI) and 68.6 mV (+0.1 UI). The target's own reading of the symbol
-counts was wrong on that commit (it read signoff's summary line, which shortens a long list), so
-the figures below were read from each run's bench output, and the reading was mended after.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Offset from the model's phase
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - -0.1 UI: symbol errors (compared), smallest eye
-     - 0 (128), 73.8 mV
-     - 0 (128), 82.1 mV
-     - 0 (128), 74.4 mV
-     - 0 (128), 56.1 mV
-   * - 0, from the sign-off run
-     - 0 (128), 72.5 mV
-     - 0 (128), 75.1 mV
-     - 0 (128), 67.9 mV
-     - 0 (128), 55.8 mV
-   * - +0.1 UI: symbol errors (compared), smallest eye
-     - 0 (128), 76.4 mV
-     - 0 (128), 73.6 mV
-     - 0 (128), 68.6 mV
-     - 0 (128), 60.5 mV
-
-The phase is now the centre of the region where the model's smallest eye keeps half of its best
-height, not the tallest point. On the first lane the tallest point sat about 15 ps early, and
-0.1 UI early gave 26 symbol errors in 136 at tt (commit 8f6a4a4). Now the transistor eye
-shrinks by at most 1.5 mV for a step of 0.1 UI either way, at every corner, so the model's phase
-sits near the centre of the transistors' eye.
+.. include:: datasheet_ripple.inc
 
 Logic
 ~~~~~
 
-The logic bench (``logic``, in the clean-clone sign-off run of commit c553216) trains the
-Verilator model of rx_logic on the link simulator with a closed-form latch of 1 mV rms noise,
-because the logic's sequences do not depend on process and the closed form keeps the bench free
-of ngspice. All 17 cases passed, each case whose training fails also checked rx_valid low, and
-the Icarus reset test found no output bit unknown after reset.
+The logic bench trains the Verilator model of rx_logic on the link simulator in 17 cases, and
+the Icarus reset test counts the outputs that are unknown after reset. Each case whose training
+fails also checks that rx_valid stays low.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_cases.inc
 
-   * - Case
-     - Outcome
-   * - DAC scale 0.7 and 1.4 times nominal (R4)
-     - passed in 5.41 us and 4.89 us
-   * - An offset beyond full scale
-     - saturated slicer 4 reported (status 14) after 2264 symbols
-   * - Data present from reset, middle slicers 28 mV off
-     - passed in 5.41 us, middle trip points at 3 mV and -1 mV
-   * - Four sigma of offset of either sign
-     - passed in 5.52 us and 4.72 us
-   * - No data after calibration
-     - checker time-out (status 3)
-   * - A noisy line
-     - symbol check failed (status 5)
-   * - Every bank and word alignment (8 cases)
-     - passed in 4.72 us to 5.53 us
-   * - Calibration alone
-     - residuals within 1.06 mV after 0.23 us
-
-The lint, synthesis and module testbenches of the logic run in ``make test`` before the sign-off:
-Verilator with -Wall, Icarus with -g2012 and Yosys with read_slang accept every module, and the
-five module testbenches pass their 92 checks. ``make linksim-speed`` gave 2.6 million symbols a
-CPU second for the link alone and 2.1 million with the logic in the loop (2 million symbols, on
-commit 51f81ce of the link simulator, before the logic moved to one clock; not run since).
-
-Every register of the logic runs on clk2g, and the 1 GHz registers load on an enable from the
-divide-by-two flop that also drives clk1g (Receiver logic, section Clocks and reset). The
-training loops are pipelined, so training takes about 0.5 us longer than on the logic of commit
-9d5273e, whose loops ran in one 1 GHz cycle.
-
-Logic flow
-~~~~~~~~~~
+The lint, synthesis and module testbenches of the logic run in ``make test`` before the sign-off.
+In the same ``.ci/run`` of commit c553216, Verilator with -Wall, Icarus with -g2012 and Yosys with
+read_slang accepted every module, and the five module testbenches passed their 92 checks.
 
 The logic goes through the kit's stock OpenROAD flow for asap7 by one script (Logic flow
-document), which then times the routed layout with its extracted parasitics at the slow and
-fast corners, one corner at a time, with a 5 % derate early and late. clk2g is 500 ps, the 1 GHz
-paths have two cycles, and da and db arrive in the windows that the lane measures at clk2g
-(setup 154.2 ps, hold 265.1 ps at worst). The figures come from the flow bench in the clean-clone
-sign-off run of commit c553216, on the routed layout:
+document), which then times the routed layout with its extracted parasitics at the slow and fast
+corners with a 5 % derate early and late. clk2g is 500 ps, the 1 GHz paths have two cycles, and
+da and db arrive in the windows that the lane measures at clk2g (setup 154.2 ps and hold 265.1 ps
+at worst in the run above). No DRC deck or LVS was run on the layout.
 
-.. list-table::
-   :header-rows: 1
+.. include:: datasheet_flow.inc
 
-   * - Figure
-     - Limit
-     - slow
-     - fast
-   * - Routing violations
-     - 0
-     - 0
-     - 0
-   * - Worst setup slack, 5 % derate
-     - at least 0 ps
-     - +7.2 ps
-     - +178.1 ps
-   * - Worst hold slack, 5 % derate
-     - at least 0 ps
-     - +41.2 ps
-     - +14.4 ps
+Blocks
+~~~~~~
 
-The routed logic has 8928 cells on a core of 3388.6 um2 at 33.1 % utilisation. The flow took
-72.6 CPU minutes, most of them in the detailed router. The layout below is drawn from that run's
-GDS by ``scripts/plot_layout.py``; no DRC deck or LVS was run on it.
+Every block bench's rows at the locked corners follow. doc/signoff_rows.rst lists every row of
+the configuration again with its full description, and the notes of each block in doc/blocks give
+its design and the figures of its own benches.
 
-.. image:: plots/layout.png
+.. include:: datasheet_own.inc
 
-Not built yet
-~~~~~~~~~~~~~
+Plots
+~~~~~
 
-The four planted faults are not built. Each stands in signoff/pending with
-what it must do, beside the open rows and the parts of benches that are not built (the ripple
-eye over every symbol, the DAC decks clocked by rx_clkbuf, the offset decks driven from one
-shared source, the bias outputs of rx_idac cut into units, and any bench of the thresholds
-under mismatch).
+Every plot below was drawn from the clean-clone sign-off run of commit c553216 by the scripts in
+scripts/, except the channel's loss and the layout, whose sources are named under them.
+
+.. figure:: plots/training_ss_cold.png
+
+   Training of the logic on the model at ss_cold, the six DAC codes against time from reset
+   release (model). After calibration each slicer in turn follows its nearer level, then its
+   farther one, and is then set halfway between them.
+
+.. figure:: plots/bathtub_ss_cold.png
+
+   The model's symbol error estimate against sampling phase at ss_cold, the chance that a slicer
+   reads the wrong side for the pattern at the eye's edge, with 1.86 mV rms of input noise and
+   300 fs rms of clock jitter (model estimate).
+
+.. figure:: plots/eye_tt.png
+
+   Differential slicer input in the transistor lane at tt, folded at every switch-clock edge of
+   both banks. The same eye at the other corners is in doc/plots/eye_ss_hot.png,
+   eye_ss_cold.png and eye_ff_cold.png.
+
+.. figure:: plots/eye_ff_cold.png
+
+   The same at ff_cold, the corner with the smallest eye (55.8 mV).
+
+.. figure:: plots/channel_loss.png
+
+   Insertion and return loss of the channel model, 6 dB at 8 GHz (model, ``channel_gen`` on
+   commit 0870209). The unit tests of every sign-off run check that the committed channel is
+   what the generator writes.
+
+.. figure:: plots/layout.png
+
+   The routed rx_logic, drawn by ``scripts/plot_layout.py`` from the flow of the clean-clone
+   sign-off run of commit c553216.
 
 Crossed corners
-~~~~~~~~~~~~~~~
+---------------
 
 The locked corners tie the passive spread and the supply to the process: slow devices come with
-high resistors and the low supply, fast devices with low resistors and the high supply. We also
-ran each block's shortest bench once, outside CI, at four crossings that the specification's
-ranges allow:
+high resistors and the low supply, fast devices with low resistors and the high supply. The
+specification's ranges also allow crossings, and the configuration holds a row for each crossed
+case that missed once or came within about 10 % of its limit:
 
 1. fast devices at 105 °C and 0.665 V (ff_cold with ``--at temp=105 --at vdd=0.665``);
 2. slow devices hot with fast passives (ss_hot with ``--at rspread=0.85 --at cspread=0.90``);
 3. slow devices cold with fast passives (ss_cold with the same two settings);
 4. fast devices with slow passives (ff_cold with ``--at rspread=1.15 --at cspread=1.10``).
 
-Every figure is from the schematic, made by ``signoff sim signoff/jelvar.toml BENCH --corner
-CORNER --at NAME=VALUE ...`` on commit 2a070a2 with the settings above. rx_demux has no resistor,
-so its decks never read rspread and signoff refuses a case that sets it. Its two benches ran
-cases 2 to 4 with cspread alone. Both were run, because demux_function is the shorter and
-demux_timing holds the setup and hold margins. The slicer's cases 1, 2 and 4 were rows already,
-and their figures here come from ``signoff sim signoff/jelvar.toml slicer_char`` on the same
-commit.
+.. include:: datasheet_crossed.inc
+
+Each block's shortest bench was first run once at all four crossings, outside CI, by ``signoff
+sim signoff/jelvar.toml BENCH --corner CORNER --at NAME=VALUE ...`` on commit 2a070a2 (the slicer
+rows from the sign-off run of commit 9e41f98). Those runs chose the rows above, and their figures
+are kept here because the sign-off run makes only the rows. rx_demux has no resistor, so its
+decks never read rspread, and its benches ran cases 2 to 4 with cspread alone. The circuits have
+changed since in rx_cml2cmos (tail mirror) and rx_slicer (slave switch), as described below the
+table.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench)
+   * - Figure (commit 2a070a2)
      - Limit
      - 1: ff, 105 °C, 0.665 V
      - 2: ss_hot, fast passives
@@ -625,18 +442,12 @@ commit.
      - 1.68 mA
      - 1.70 mA
      - 1.35 mA
-   * - Converter duty error
+   * - Converter duty error (wire doubled)
      - at most 5 ps
-     - 1.3 ps
-     - 1.2 ps
-     - 1.9 ps
-     - 1.7 ps
-   * - Converter duty error, wire doubled
-     - at most 5 ps
-     - 1.5 ps
-     - 1.3 ps
-     - 1.9 ps
-     - 2.0 ps
+     - 1.3 (1.5) ps
+     - 1.2 (1.3) ps
+     - 1.9 (1.9) ps
+     - 1.7 (2.0) ps
    * - Converter current
      - at most 400 uA
      - 205 uA
@@ -649,42 +460,24 @@ commit.
      - 0.38 fF
      - 0.39 fF
      - 0.47 fF
-   * - Demultiplexer setup
+   * - Demultiplexer setup (wire doubled)
      - at most 20 ps
-     - 9.4 ps
-     - 13.4 ps
-     - 12.5 ps
-     - 8.7 ps
-   * - Demultiplexer hold
+     - 9.4 (11.0) ps
+     - 13.4 (16.7) ps
+     - 12.5 (15.7) ps
+     - 8.7 (11.1) ps
+   * - Demultiplexer hold (wire doubled)
      - at most 20 ps
-     - 3.8 ps
-     - 5.0 ps
-     - 4.8 ps
-     - 3.8 ps
-   * - Demultiplexer setup, wire doubled
-     - at most 20 ps
-     - 11.0 ps
-     - 16.7 ps
-     - 15.7 ps
-     - 11.1 ps
-   * - Demultiplexer hold, wire doubled
-     - at most 20 ps
-     - 5.4 ps
-     - 7.4 ps
-     - 7.2 ps
-     - 4.8 ps
-   * - Demultiplexer wrong bits
+     - 3.8 (5.4) ps
+     - 5.0 (7.4) ps
+     - 4.8 (7.2) ps
+     - 3.8 (4.8) ps
+   * - Demultiplexer wrong bits (wire doubled)
      - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Demultiplexer wrong bits, wire doubled
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
    * - Switch clock low level
      - at most 100 mV
      - 0.7 mV
@@ -752,91 +545,163 @@ commit.
      - 9.6 mV
      - 0.0 mV
 
-Four blocks missed rows at these cases, and two of them were mended.
+Four blocks missed at these cases, and two of them were mended.
 
-- rx_cml2cmos had 6.9 ps of duty-cycle error in case 2 and 5.9 ps in case 3 (7.9 ps and 6.4 ps
-  with doubled wire) while its tail mirrored ibias by three (commit 1ebcda9). ibias grows with
-  1/rspread, so the pair ran at about 176 uA. The tail now mirrors by two, and the table shows
-  the figures after that change. Over the four locked corners the error went from 0.2 ps to
-  3.1 ps down to 0.6 ps to 1.2 ps. With the converter as its load, slicer_char's swing moved by
-  less than 1 mV, its slave peak by less than 0.2 mV and its time constant and aperture by less
-  than 0.01 ps. slicer_dac and slicer_r1 gave the same figures as before to 0.1 mV and 0.1 %.
-  The transistor lane (``signoff sim signoff/jelvar.toml lane --corner CORNER`` on commit
-  2a070a2) decoded all 128 symbols at every locked corner, and its smallest eye was within
-  0.1 mV of the sign-off run above (72.4, 75.1, 67.9 and 55.8 mV).
+- rx_cml2cmos had 6.9 ps of duty-cycle error in case 2 and 5.9 ps in case 3 while its tail
+  mirrored ibias by three (commit 1ebcda9). ibias grows with 1/rspread, so the tail now mirrors
+  by two, and the table shows the figures after that change.
+- rx_slicer's slave output peaked 18.5 mV above vdd in case 3. The slave's slvt regeneration
+  switch brought it to 9.6 mV, and the slicer rows of the table are from that circuit.
 - rx_ctle misses its top-code peaking in case 2, because gm times the degeneration resistor
   falls to about 0.85 of its ss_hot value, and its output common mode in case 3, because the
   supply-tracking share of its bias grows by less than 1/rspread.
 - rx_idac misses its step error and INL in cases 2 and 3 and its INL in case 1. The higher
   reference puts the slicer-like diode at about 0.51 V at full scale, above what the cascoded
-  bits can follow at 0.665 V. Larger cascodes and sign switches narrow the misses but take the
-  full scale in decisions at ss_cold down to the 300 mV limit.
-- rx_slicer's slave output peak missed in case 3 (18.5 mV), as it did at ss_cold (16.6 mV). The
-  slave's slvt regeneration switch, which holds its decision through the hand-over, also
-  brought the peak to 9.6 mV in case 3 and 9.5 mV at ss_cold. The slicer rows of the table are
-  from the sign-off run of commit 9e41f98.
+  bits can follow at 0.665 V.
 
-The misses stand open in signoff/pending with their analysis and the attempts made. Each missed
-case, and each figure within about 10 % of its limit that no locked corner already shows, is now
-a row of its own with ``at`` on the matching locked corner:
+Wire loads doubled
+------------------
+
+Nothing of the slice is drawn, so doubled wire loads stand in for the layout. Every capacitor that
+stands for a wire is C times wire times cspread, and the corners set wire to 1. The configuration
+holds rows at wire 2 for the lane at ss_cold and for five block figures that were thin or failed
+at wire 2 in the runs named below the table, and the demultiplexer and converter decks run a
+second pass with doubled wire loads themselves. The table gives each of them beside the same
+figure at wire 1 from the same run.
+
+.. include:: datasheet_wire.inc
+
+doc/wire_doubling.rst gives every margin of the block benches, the model and the lane at tt,
+ss_hot and ss_cold with the wire loads as locked and doubled, from ``make wire-doubling`` on
+commit 7278f91. Three rows that hold at wire 1 failed at wire 2 there: the model's DAC full scale
+at ss_cold (290.5 mV), slicer_dac's full scale at ss_cold (271 mV) and the model's DAC curve at
+ss_hot (3.5 mV, across the jump at the sign change). Since each bank is probed at codes -1, 0 and
+1, the model bench with doubled wire loads gave 0.51 mV at ss_hot and 1.43 mV at ss_cold for the
+DAC curve, but still 292.5 mV of full scale at ss_cold (``signoff sim`` with ``--at wire=2`` on
+commit 49d00d7).
+
+Sampling phase
+--------------
+
+``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
+0.1 UI (6.25 ps) either side of the model's phase. It was not run on commit c553216. The table
+below is from commit 834f019 with the ss_cold line from commit e35b95a (``make -j2 phase-sweep
+PHASE_CORNERS=ss_cold``), both before the converter's new tail, the DAC probes at the trained
+codes, the DAC in units and the slave's slvt switch. The figures were read from each run's bench
+output.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Case
-     - Figure
-     - Status
-   * - ctle_peaking_high_ss_fast_passives
-     - 2
-     - 8.62 dB
-     - missed
-   * - ctle_output_cm_ss_fast_passives
-     - 2
-     - 0.496 V
-     - met
-   * - ctle_output_cm_ss_cold_fast_passives
-     - 3
-     - 0.503 V
-     - missed
-   * - ctle_peaking_high_ss_cold_fast_passives
-     - 3
-     - 9.78 dB
-     - met
-   * - ctle_peaking_high_ff_hot
-     - 1
-     - 9.68 dB
-     - met
-   * - idac_lsb_ss_fast_passives, idac_inl_ss_fast_passives
-     - 2
-     - 12.5 %, 14.5 LSB
-     - missed
-   * - idac_lsb_ss_cold_fast_passives, idac_inl_ss_cold_fast_passives
-     - 3
-     - 8.3 %, 6.83 LSB
-     - missed
-   * - idac_inl_ff_hot, idac_supply_ff_hot
-     - 1
-     - 2.40 LSB, 1.80 mA
-     - INL missed, current met
-   * - c2c_duty_ss_fast_passives, c2c_duty_wire2_ss_fast_passives
-     - 2
-     - 1.2 ps, 1.3 ps
-     - met
-   * - c2c_duty_ss_cold_fast_passives, c2c_duty_wire2_ss_cold_fast_passives
-     - 3
-     - 1.9 ps, 1.9 ps
-     - met
-   * - slicer_slave_peak_ss_fast_passives
-     - 2
-     - 2.5 mV
-     - met
-   * - slicer_slave_peak_ss_cold_fast_passives
-     - 3
-     - 9.6 mV
-     - met
+   * - Offset from the model's phase
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - -0.1 UI: symbol errors (compared), smallest eye
+     - 0 (128), 73.8 mV
+     - 0 (128), 82.1 mV
+     - 0 (128), 74.4 mV
+     - 0 (128), 56.1 mV
+   * - +0.1 UI: symbol errors (compared), smallest eye
+     - 0 (128), 76.4 mV
+     - 0 (128), 73.6 mV
+     - 0 (128), 68.6 mV
+     - 0 (128), 60.5 mV
 
-These rows add eight bench runs to CI: ctle_ac and idac_dc in cases 1, 2 and 3, c2c_char in
-cases 2 and 3, and slicer_char in case 3. The slicer's case 2 row shares a run that CI already
-makes. Their cpu_s came to 86 s in all on a quiet machine and 103 s with it busy. The switch
-clock edge in case 2 (13.1 ps against 15 ps) is the closest of the figures left without a row.
+The phase is the centre of the region where the model's smallest eye keeps half of its best
+height, not the tallest point. On the first lane the tallest point sat about 15 ps early, and
+0.1 UI early gave 26 symbol errors in 136 at tt (commit 8f6a4a4).
+
+Unmet
+-----
+
+Every row that the sign-off run missed stands in signoff/pending with its analysis and the
+attempts made, and no release is cut while one does.
+
+.. include:: datasheet_unmet.inc
+
+The causes, and the best figures that the recorded attempts reached, are these (each attempt
+with its run in signoff/pending).
+
+- dac_step: the first LSB into an offset mirror with no current moves the trip point by about
+  3.4 mV and the next by 0.7 mV, and the pins take different clock kicks, so the trip point
+  jumps at the sign change. A switch gate bias with 6 fF on each gate met every row at ss_hot
+  (1.89 mV) but took the DAC's full scale at ss_cold to 298.0 mV, below its 300 mV (model bench
+  on commit c27a6ee with the change in the working copy).
+- ctle_headroom: an input device leaves saturation in the first symbol after a -1 to +3 step.
+  With the levels held the margin is 25 mV at ss_hot, and meeting the row needs about 100 mV more
+  output common mode than the slicer inputs allow.
+- slicer_dac_ratio: 46-fin offset outputs gave 0.74 to 0.80 of the track current but less than
+  250 mV of full scale, so the 62-fin outputs stay.
+- slicer_dac_fullscale_wire2: the offset device's current fades at the clock edge before the
+  track pair's, and slower edges and more charge on the offset pins leave less of it in the
+  decision. Its mend belongs with the offset mirror that slicer_dac_ratio waits for.
+- idac_inl and the crossed DAC rows: the slicer's offset diode climbs above the DAC's 0.45 V
+  compliance at full scale. A 12-fin diode gave 1.7 LSB at ss_hot but only 281 mV of full scale at
+  ss_cold, and 128-fin sign switches with half-density cascodes gave 1.74 LSB in case 1 at the
+  cost of the full scale's margin (300.1 mV).
+- ctle_peaking_high_ss_fast_passives: boost capacitors and switches 1.5 times larger gave 9.05 dB,
+  but the level spacing fell from 0.930 to 0.901 at ss_hot.
+- ctle_output_cm_ss_cold_fast_passives: every fix lowers the common mode at the slow corners,
+  where ctle_headroom already needs it higher (best 0.482 V with ss_hot at 0.444 V).
+- margin_1e12, a stretch row, misses at ff_cold only.
+
+The model's DAC full scale at ss_cold with doubled wire loads (292.5 mV against 300 mV, commit
+49d00d7, see Wire loads doubled) is open too (wire_doubling_rows). The other open items are parts
+not built and the CPU budget:
+
+- three of the four planted faults (see Planted faults);
+- the ripple eye over all 127 symbols of the pattern instead of windows of 12 and 20 symbols;
+- DAC decks clocked by rx_clkbuf in place of pulse sources fitted to its edges;
+- offset decks driven from one shared source at the CTLE's output impedance;
+- the model's residual after calibration, which misses the transistors' by up to 5.12 mV at
+  ss_hot and 4.75 mV at ss_cold against the 1 mV aimed at;
+- the offset bench's CPU time and its load of flops in place of the demultiplexers;
+- bit 7 of each DAC under mismatch, which no seed reaches;
+- rx_idac's bias outputs cut into units, and any bench of the thresholds under mismatch;
+- the two environment switches that still reach sign-off benches (JELVAR_MISMATCH and
+  JELVAR_PHASE_OFFSET_UI), which are unset in CI;
+- the CPU budget of CI.
+
+The whole run took 420.3 CPU minutes on all eight cores, against the 160 CPU minutes that let CI
+land within two hours on a two-core machine (``.ci/run`` of commit c553216, as it printed).
+signoff ran about twice as many simulations as there are cores, and every bench's CPU time there
+was about 1.6 times its figure in the run of commit 9d5273e. The project's own benches printed
+these CPU times in that run, and the block benches, the build and the tests make up the rest:
+
+.. include:: datasheet_cpu.inc
+
+Planted faults
+--------------
+
+Each planted fault is a patch with a deliberate slip that a designer could make. The faults check
+of ``signoff run`` applies it to a copy of the project, builds and runs the bench, and requires
+the named row to fail. No design is made weaker so that a fault gets caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 18 16
+
+   * - Fault
+     - Slip
+     - Row that catches it
+     - Result
+   * - logic_vote_order
+     - The threshold search's level votes are packed in the wrong order, so each slicer's code
+       steps away from the level that it tracks (tests/cases/faults/logic_vote_order.patch)
+     - logic_failures
+     - not yet run
+   * - circuit fault on the model
+     - A circuit slip that moves a row of the model bench
+     - a row of the model bench
+     - not yet run
+   * - rx_term legs at 50 ohm
+     - Each half of rx_term's legs at 50 ohm instead of 25 ohm, so the pads see about 200 ohm
+       differential
+     - term_return_loss
+     - not yet run
+   * - layout fault in the logic's flow
+     - A slip in the logic's flow that the routed layout shows
+     - a row of the flow bench
+     - not yet run

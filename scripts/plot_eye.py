@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # Generates doc/plots/eye_<corner>.png from the lane bench's eye_traces.csv
-# usage: plot_eye.py RUN_DIR CORNER OUT.png
+# usage: plot_eye.py RUN_DIR CORNER OUT.png [RUN]
 import csv
 import sys
 from collections import defaultdict
@@ -10,7 +10,10 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+if len(sys.argv) not in (4, 5):
+    sys.exit("usage: plot_eye.py RUN_DIR CORNER OUT.png [RUN]")
 run_dir, corner, out = sys.argv[1:4]
+run = sys.argv[4] if len(sys.argv) == 5 else ""
 traces = defaultdict(lambda: ([], []))
 with open(f"{run_dir}/eye_traces.csv") as table:
     for row in csv.DictReader(table):
@@ -26,7 +29,8 @@ for t, v in traces.values():
 axes.axvline(0, color="tab:red", linewidth=0.8)
 axes.set_xlabel("time from the switch-clock edge at the slicer (ps)")
 axes.set_ylabel("slicer input, differential (mV)")
-axes.set_title(f"Slicer input eye, transistor lane, {corner}, {len(traces)} samples")
+axes.set_title(f"Slicer input eye, transistor lane, {corner}, {len(traces)} samples"
+               + (f"\n{run}" if run else ""), fontsize=9)
 axes.grid(alpha=0.3)
 figure.tight_layout()
 figure.savefig(out)

@@ -43,10 +43,7 @@ def holds(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def main():
-    if len(sys.argv) != 5:
-        sys.exit(__doc__)
-    config, values_csv, out, run = sys.argv[1:]
+def write_page(config, values_csv, out, run):
     rows = load_rows(Path(config))
     pending = pending_keys(Path(config).parent / "pending")
 
@@ -91,6 +88,12 @@ def main():
     lines.append("")
     Path(out).write_text("\n".join(lines))
     print(f"signoff_rows: {len(rows)} rows, {unmeasured} not measured, wrote {out}")
+
+
+def main():
+    if len(sys.argv) != 5:
+        sys.exit(__doc__)
+    write_page(*sys.argv[1:])
 
 
 if __name__ == "__main__":
