@@ -205,8 +205,8 @@ Results
 Specification
 ~~~~~~~~~~~~~
 
-The rows of the specification, at the four locked corners. The PRBS rows give the symbol errors
-with the symbols compared in parentheses, the offset row the slicers measured and the ripple row
+The table gives the specification's rows at the four locked corners. The PRBS rows give the
+symbol errors with the symbols compared in parentheses, the offset row the slicers measured and the ripple row
 the least ripple on the die rail. The width of the smallest eye and the vertical margin at 1e-12
 are stretch figures, which gate nothing. The vertical margin misses at ff_cold, where the model
 puts its smallest eye (50.1 mV) and the estimate assumes 1.77 mV rms of noise.
@@ -287,9 +287,9 @@ at worst in the run above). No DRC deck or LVS was run on the layout.
 Blocks
 ~~~~~~
 
-Every block bench's rows at the locked corners follow. doc/signoff_rows.rst lists every row of
-the configuration again with its full description, and the notes of each block in doc/blocks give
-its design and the figures of its own benches.
+The project's own rows at the locked corners follow, by block. doc/signoff_rows.rst lists every
+row of the configuration again with its figure at every corner and case, and the notes of each
+block in doc/blocks give its design and the figures of its own benches.
 
 .. include:: datasheet_own.inc
 
@@ -297,7 +297,7 @@ Plots
 ~~~~~
 
 Every plot below was drawn from the clean-clone sign-off run of commit c553216 by the scripts in
-scripts/, except the channel's loss and the layout, whose sources are named under them.
+scripts/, except the channel's loss, whose source is named under it.
 
 .. figure:: plots/training_ss_cold.png
 
@@ -324,8 +324,7 @@ scripts/, except the channel's loss and the layout, whose sources are named unde
 .. figure:: plots/channel_loss.png
 
    Insertion and return loss of the channel model, 6 dB at 8 GHz (model, ``channel_gen`` on
-   commit 0870209). The unit tests of every sign-off run check that the committed channel is
-   what the generator writes.
+   commit 0870209). The channel has not changed since that commit.
 
 .. figure:: plots/layout.png
 

@@ -105,6 +105,8 @@ def load_config(path, group=None):
 
 
 def load_values(path):
+    if not path.is_file():
+        fail(f"no {path}")
     values = {}
     with open(path) as table:
         reader = csv.DictReader(table)
@@ -415,9 +417,9 @@ def lane_table(run):
         + each(lane, lambda f: f"{number(f['model_eye_min_mv'])} mV"),
         ["Energy with the clock input (clock input alone)", "lane"]
         + each(lane, lambda f: f"{number(f['energy_pj_bit'])} ({number(f['clock_input_pj_bit'])}) pJ/bit"),
-        ["Demultiplexer setup, hold at the worst capture flop", "lane"]
+        ["Demultiplexer setup and hold at the worst capture flop", "lane"]
         + each(lane, lambda f: f"{number(f['demux_setup_ps'])}, {number(f['demux_hold_ps'])} ps"),
-        ["da and db setup, hold at clk2g", "lane"]
+        ["da and db setup and hold at clk2g", "lane"]
         + each(lane, lambda f: f"{number(f['clk2g_setup_ps'])}, {number(f['clk2g_hold_ps'])} ps"),
         ["Die supply, peak to peak over the compared symbols", "lane"]
         + each(lane, lambda f: f"{number(f['supply_ripple_mv'])} mV"),
@@ -605,8 +607,14 @@ def run_sentence(run):
     noise = [run.figure("model", corner, "input_noise_uv") / 1000 for corner in CORNERS]
     jitter = set()
     for corner in CORNERS:
-        with open(run.folder / "spec" / "model" / corner / "bathtub.csv") as table:
-            jitter |= {float(entry["jitter_fs"]) for entry in csv.DictReader(table)}
+        path = run.folder / "spec" / "model" / corner / "bathtub.csv"
+        if not path.is_file():
+            fail(f"no {path}")
+        with open(path) as table:
+            try:
+                jitter |= {float(entry["jitter_fs"]) for entry in csv.DictReader(table)}
+            except (KeyError, TypeError, ValueError):
+                fail(f"{path} has no column of jitter figures")
     if len(jitter) != 1:
         fail(f"the bathtubs assume {len(jitter)} jitter figures")
     compared = {run.figure("lane", corner, "symbols_compared") for corner in CORNERS}
