@@ -675,8 +675,9 @@ Planted faults
 --------------
 
 Each planted fault is a patch with a deliberate slip that a designer could make. The faults check
-of ``signoff run`` applies it to a copy of the project, builds and runs the bench, and requires
-the named row to fail. No design is made weaker so that a fault gets caught.
+of ``signoff run`` applies each patch to a copy of the project, and the named row must fail there.
+No design is made weaker so that a fault gets caught. The final sign-off run will fill in the
+results.
 
 .. list-table::
    :header-rows: 1
