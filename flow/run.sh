@@ -15,12 +15,43 @@ fail() { echo "flow: $*" >&2; exit 1; }
 figure() { [[ $2 =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "$1: '$2' is not a number"; echo "$1 = $2"; }
 setting() { "${orfs[@]}" -s "print-$1" | sed -n "s|^$1: ||p"; }
 
+# CPU time of this script and every child it waited for; times must run in this shell
+cpu_figure() {
+  times > "$work/times.txt"
+  cpu=$(awk 'NR == 2 {
+    for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
+    printf "%.0f\n", total }' "$work/times.txt")
+  figure cpu_s "$cpu"
+}
+
+# A global route that ends in congestion is a measured result: the layout does not route.
+# The router's total overflow then stands for the routing violations, no slack is printed, and
+# the slack rows fail as not measured. Any other failure of the stock flow is a crash.
+congestion_stop() {
+  local log=$work/logs/asap7/rx_logic/base/5_1_grt.log
+  [ -f "$log" ] && grep -q '^\[ERROR GRT-0116\] Global routing finished with congestion' "$log" \
+    || fail "stock flow failed, see $work/flow.log"
+  local overflow
+  overflow=$(awk '
+    /GRT-0096\] Final congestion report/ { table = 1; total = ""; next }
+    table && $1 == "Total" { total = $NF; table = 0 }
+    END { print total }' "$log")
+  [[ $overflow =~ ^[0-9]+$ ]] && [ "$overflow" -gt 0 ] \
+    || fail "global route stopped on congestion but no overflow was read from $log"
+  echo "flow: global route ended in congestion, see $log" >&2
+  figure route_violations "$overflow"
+  cpu_figure
+  exit 0
+}
+
 # stock flow from scratch, so that every figure comes from this run
 rm -rf "$work"
 mkdir -p "$work"
 commit=$(git -C "$root" describe --always --dirty)
 echo "flow/run.sh at commit $commit" > "$work/run.txt"
-"${orfs[@]}" finish > "$work/flow.log" 2>&1 || fail "stock flow failed, see $work/flow.log"
+if ! "${orfs[@]}" finish > "$work/flow.log" 2>&1; then
+  congestion_stop
+fi
 for file in 6_final.odb 6_final.spef 6_final.gds; do
   [ -s "$results/$file" ] || fail "no $file in $results"
 done
@@ -78,9 +109,4 @@ for name in cells core_area_um2 utilisation_pct; do
   figure "$name" "$value"
 done
 
-# CPU time of this script and every child it waited for; times must run in this shell
-times > "$work/times.txt"
-cpu=$(awk 'NR == 2 {
-  for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
-  printf "%.0f\n", total }' "$work/times.txt")
-figure cpu_s "$cpu"
+cpu_figure
