@@ -108,7 +108,7 @@ shows what was applied. The script prints one figure a line:
 =====================  ==============================================================
 Figure                 Meaning
 =====================  ==============================================================
-route_violations       violations in the detailed router's final report
+route_violations       violations in the detailed router's final report (see below)
 setup_slack_ps         worst setup slack of the slow and fast corners
 hold_slack_ps          worst hold slack of the slow and fast corners
 derate_pct             smaller of the early and late derates as applied, in %
@@ -120,7 +120,22 @@ cpu_s                  CPU seconds of the whole script and every tool it ran
 =====================  ==============================================================
 
 A step that fails, a missing report or a figure that does not read as a number stops the script
-with a non-zero exit before that figure is printed.
+with a non-zero exit before that figure is printed. The one exception is a global route that ends
+in congestion, described next.
+
+Congestion stop
+---------------
+
+When the global router cannot route the design without overflow, the stock flow stops in its
+global route step with GRT-0116 and no detailed routing is run. The layout does not route, and
+that is a measured result, so ``flow/run.sh`` prints ``route_violations`` as the total overflow
+of the global router's final congestion report (the last column of its Total line, in routing
+tracks summed over every GCell edge and layer), then ``cpu_s``, and exits with 0. It prints no
+slack, derate or layout figure, so those rows fail as not measured. Any other failure of the
+stock flow, or a congestion stop whose overflow does not read as a positive count, still ends the
+script with a non-zero exit and no figure. On commit 720f0e9, which added this stop,
+``flow/run.sh`` gave every figure of the results below again, in 3624 CPU s and 33 minutes of
+wall time.
 
 Results
 -------
@@ -188,9 +203,49 @@ floorplan setup repair on the unbuffered netlist,           floorplan step 228 C
 commit f2a5f53                                              (REMOVE_ABC_BUFFERS)
 ==========================================================  ===========================================
 
+Planted layout fault
+--------------------
+
+The sign-off configuration plants one layout fault, ``layout_packed_core``
+(``tests/cases/faults/layout_packed_core.patch``), and expects the route_violations row to
+catch it. The patch packs the core to 84 % utilisation at a placement density of 0.97, and holds
+the logic's routing, clock included, to M2 and M3, as a floorplan that left M4 and above to the
+slice's supply and clock would. The cells still place and the tree is built, but the global
+router ends in congestion, so the flow stops before detailed routing. In
+``signoff run signoff/jelvar.toml --only faults`` on commit d797cfb, with the faults file
+included, the flow bench printed ``route_violations = 97`` and ``cpu_s = 983`` and took about
+10 minutes of wall time. In the trial of the same settings (last row below) pin access, which
+the stock global route step runs before routing, took 515 of its 982 CPU seconds.
+
+Neither half of the slip congests on its own. The logic leaves the global router plenty of room
+(23 % of M2 and 17 % of M3 in use in the run of commit c553216), and at 90 % the cells no longer
+fit. We ran the stock flow's ``grt`` target with ``flow/config.mk`` as on commit 720f0e9 and the
+settings below, and, where the table names a database, OpenROAD's ``global_route
+-allow_congestion`` alone on that saved database, one thread:
+
+====================================  ============================================================
+Trial                                 Result
+====================================  ============================================================
+90 %, density 0.95                    global placement stops at 101.3 % (GPL-0301), a crash,
+                                      after 126 CPU s
+70 %, density 0.80                    no overflow, M2 at 40 %
+80 %, density 0.92                    no overflow, M2 at 44 %
+30 %, aspect ratio 10 or 0.1          no overflow (on the placed database)
+30 %, M2 and M3 only                  no overflow, M2 at 29 % (on the clock-tree database of
+                                      the run of commit c553216)
+80 %, density 0.92, M2 and M3 only    overflow 44 (on the clock-tree database of the 80 % trial)
+80 %, density 0.92, M2 and M3 only    overflow 10 in the flow, 1048 CPU s
+84 %, density 0.97, M2 and M3 only    cells at 95.8 %, overflow 97 (85 on M2, 12 on M3),
+                                      982 CPU s, the planted fault
+====================================  ============================================================
+
+An overflow of 10 is too close to zero to rely on, so the fault uses the tighter core.
+
 Not done
 --------
 
+- The layout fault's run takes about 16 CPU minutes against the ten aimed at, more than half
+  of it in pin access ahead of the global route.
 - The ten-CPU-minute aim is not met, and the whole run's CPU budget is open in signoff/pending.
   Fewer routing layers, other pin-access settings and a single thread were not tried.
 - ``rst_n`` has no input delay, so the timer's ``check_setup`` lists it as unconstrained. Its
