@@ -566,3 +566,29 @@ Detailed routing too slow
    1000 CPU s at 30 % and at 45 % utilisation alike (1452 and 1779 violations after it), so the
    floorplan does not set the time. Not fixed: fewer routing layers, other pin-access settings
    and a single thread were not tried (open, with the whole run's CPU budget).
+
+Planted faults
+--------------
+
+CTLE degeneration capacitor typed in pF
+   The first slip tried for the model's fault was rx_ctle's fixed degeneration capacitor at 30p
+   for 30f. The flat gain, about 4.5 times, pushed the outer thresholds past the DAC's full
+   scale, training ran to its 60 us cap, and at ss_hot the model bench stopped in its DAC check
+   (slicer 0 at code -253), which the faults check counts as a crash and not a catch. A cross
+   resistor of 260 ohm for 2600 closed the eye to 17 mV and would stop the same way. Fix: the
+   fault is the source nodes' wire loads in pF (0.15p for 0.15f), which narrows the eye against
+   phase while training still converges, so phase_late fails at ss_cold (0.041 UI) and the bench
+   finishes at every corner.
+
+Layout fault that did not congest
+   A floorplan packed to 90 % at a placement density of 0.95 stopped global placement (GPL-0301,
+   101.3 % utilisation), a crash. At 70 % and 80 % the global router found no overflow, and
+   neither did routing on M2 and M3 alone at 30 %, since the logic is sparse in the router's view.
+   At 80 % on M2 and M3 the overflow was 10, too near zero to rely on. Fix: the fault packs the
+   core to 84 % at a density of 0.97 and holds the routing to M2 and M3, which leaves an
+   overflow of 97 (85 on M2, 12 on M3).
+
+Faults check run on its own
+   ``signoff run --only faults`` has no spec results of its own run to compare with, so it runs
+   the whole spec group on a clean copy first, every bench at every corner. Fix: the faults are
+   judged only in the whole sign-off run, whose spec check gives the clean side.
