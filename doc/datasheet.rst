@@ -650,7 +650,6 @@ The model's DAC full scale at ss_cold with doubled wire loads (292.5 mV against 
 49d00d7, see Wire loads doubled) is open too (wire_doubling_rows). The other open items are parts
 not built and the CPU budget:
 
-- three of the four planted faults (see Planted faults);
 - the ripple eye over all 127 symbols of the pattern instead of windows of 12 and 20 symbols;
 - DAC decks clocked by rx_clkbuf in place of pulse sources fitted to its edges;
 - offset decks driven from one shared source at the CTLE's output impedance;
@@ -687,21 +686,25 @@ results.
      - Slip
      - Row that catches it
      - Result
+   * - circuit_ctle_source_wire
+     - rx_ctle's wire loads on its two source nodes typed as 0.15p for 0.15f, which moves the
+       degeneration zero at boost code 0 from about 8 GHz to about 2.3 GHz and narrows the
+       model's eye against phase (tests/cases/faults/circuit_ctle_source_wire.patch)
+     - phase_late (model)
+     - not yet run
+   * - circuit_term_legs
+     - rx_term's four split legs at 50 ohm instead of 25 ohm, so the pads see 200 ohm
+       differential (tests/cases/faults/circuit_term_legs.patch)
+     - term_return_loss (term_rl)
+     - not yet run
    * - logic_vote_order
      - The threshold search's level votes are packed in the wrong order, so each slicer's code
        steps away from the level that it tracks (tests/cases/faults/logic_vote_order.patch)
-     - logic_failures
+     - logic_failures (logic bench)
      - not yet run
-   * - circuit fault on the model
-     - A circuit slip that moves a row of the model bench
-     - a row of the model bench
-     - not yet run
-   * - rx_term legs at 50 ohm
-     - Each half of rx_term's legs at 50 ohm instead of 25 ohm, so the pads see about 200 ohm
-       differential
-     - term_return_loss
-     - not yet run
-   * - layout fault in the logic's flow
-     - A slip in the logic's flow that the routed layout shows
-     - a row of the flow bench
+   * - layout_packed_core
+     - The logic's core packed to 84 % utilisation at a placement density of 0.97, with its
+       routing held to M2 and M3 to leave the upper layers to the slice, so the stock flow's
+       global router ends in congestion (tests/cases/faults/layout_packed_core.patch)
+     - route_violations (flow)
      - not yet run

@@ -49,7 +49,7 @@ The figures below come from the clean-clone sign-off run of commit c553216 (`.ci
 
 The model bench finds the boost code and the sampling phase from the eye's height and width together, and the logic then trains the six DAC codes on the link simulator. Each slicer's trip point at its trained code is then measured on the schematic, rising and falling, and becomes a probe of that slicer's DAC curve, and the logic trains again until every trained code has a probe. Each bank is also probed at codes -1, 0 and 1 before training, because the trip point jumps where the DAC's sign side changes. The lane runs the transistors with exactly those codes. The datasheet (doc/datasheet.rst) gives the lane's and the model's figures in full, the energy by block, the offset, ripple and logic benches, the crossed corners, the wire-doubled rows and the plots, and doc/signoff_rows.rst every row of the configuration at every corner, all from the same run.
 
-The rows that miss stand open in signoff/pending with their best figures and attempts, and the datasheet lists them under Unmet. The largest are these. The DAC's single steps about code 0 reach 3.9 mV at ss_hot against 2 mV. The slicer offset after calibration is met (6.44 mV at ss_cold, all 30 slicers), but the model's residual still misses the transistors' by up to 5.12 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72.2 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.94 LSB against 2), and several crossed cases of the CTLE and the DAC. With every wire load doubled, slicer_dac's full scale falls to 271 mV at ss_cold. The logic goes through the kit's stock flow clean (doc/flow.rst), and its setup slack at the slow corner is small (+7.2 ps). One of the four planted faults is built (logic_vote_order), and the other three are open.
+The rows that miss stand open in signoff/pending with their best figures and attempts, and the datasheet lists them under Unmet. The largest are these. The DAC's single steps about code 0 reach 3.9 mV at ss_hot against 2 mV. The slicer offset after calibration is met (6.44 mV at ss_cold, all 30 slicers), but the model's residual still misses the transistors' by up to 5.12 mV. Also open are the CTLE's headroom on long outer runs at the slow corners (-72.2 mV against 30 mV), the DAC's full-scale current against the master's track current (0.88 to 0.96 against 0.7), the DAC's INL at ss_hot (4.94 LSB against 2), and several crossed cases of the CTLE and the DAC. With every wire load doubled, slicer_dac's full scale falls to 271 mV at ss_cold. The logic goes through the kit's stock flow clean (doc/flow.rst), and its setup slack at the slow corner is small (+7.2 ps). The four planted faults are built (doc/datasheet.rst, Planted faults).
 
 The run took 420.3 CPU minutes on all eight cores against the budget of 160, which is missed and open in signoff/pending. signoff ran about twice as many simulations as there are cores, and every bench took about 1.6 times its CPU time of the run of commit 9d5273e. The logic's flow took 72.6 CPU minutes, the offset bench 30.1 and 32.7 a corner, the lane 15.6 to 24.2 (ff_cold the most, with its 1 ps time step), the ripple bench 20.2 and 20.1 and the model bench 8.1 to 11.1.
 
