@@ -91,5 +91,5 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 | mk/ | the make rules of the logic and of the link simulator |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the datasheet, the design notes of each block, the logic, the link simulator, the model, the design review and the failure notes |
-| scripts/ | the plot generators |
+| scripts/ | the plot and datasheet table generators, and the package installer |
 | tests/ | cases written for the unit tests |
