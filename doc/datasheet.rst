@@ -43,7 +43,7 @@ For example, at tt the model bench picks boost code 1 and a bench clock delay of
 centre of the region where the model's smallest eye keeps half of its best height. The logic then
 trains bank A's codes to -118, 0 and 115, which put its trip points at -113.3, 0.7 and 110.2 mV on
 the model's DAC curve, and training ends with status 1 after 4.72 us (the clean-clone sign-off run
-of commit c553216).
+of commit ec4f020).
 
 Interfaces
 ----------
@@ -273,7 +273,7 @@ fails also checks that rx_valid stays low.
 .. include:: datasheet_cases.inc
 
 The lint, synthesis and module testbenches of the logic run in ``make test`` before the sign-off.
-In the same ``.ci/run`` of commit c553216, Verilator with -Wall, Icarus with -g2012 and Yosys with
+In the same ``.ci/run`` of commit ec4f020, Verilator with -Wall, Icarus with -g2012 and Yosys with
 read_slang accepted every module, and the five module testbenches passed their 92 checks.
 
 The logic goes through the kit's stock OpenROAD flow for asap7 by one script (Logic flow
@@ -296,7 +296,7 @@ block in doc/blocks give its design and the figures of its own benches.
 Plots
 ~~~~~
 
-Every plot below was drawn from the clean-clone sign-off run of commit c553216 by the scripts in
+Every plot below was drawn from the clean-clone sign-off run of commit ec4f020 by the scripts in
 scripts/, except the channel's loss, whose source is named under it.
 
 .. figure:: plots/training_ss_cold.png
@@ -329,7 +329,7 @@ scripts/, except the channel's loss, whose source is named under it.
 .. figure:: plots/layout.png
 
    The routed rx_logic, drawn by ``scripts/plot_layout.py`` from the flow of the clean-clone
-   sign-off run of commit c553216.
+   sign-off run of commit ec4f020.
 
 Crossed corners
 ---------------
@@ -583,7 +583,7 @@ Sampling phase
 --------------
 
 ``make -j8 phase-sweep`` runs the transistor lane at every corner with the bench clock moved
-0.1 UI (6.25 ps) either side of the model's phase. It was not run on commit c553216. The table
+0.1 UI (6.25 ps) either side of the model's phase. It was not run on commit ec4f020. The table
 below is from commit 834f019 with the ss_cold line from commit e35b95a (``make -j2 phase-sweep
 PHASE_CORNERS=ss_cold``), both before the converter's new tail, the DAC probes at the trained
 codes, the DAC in units and the slave's slvt switch. The figures were read from each run's bench
@@ -662,11 +662,13 @@ not built and the CPU budget:
   JELVAR_PHASE_OFFSET_UI), which are unset in CI;
 - the CPU budget of CI.
 
-The whole run took 420.3 CPU minutes on all eight cores, against the 160 CPU minutes that let CI
-land within two hours on a two-core machine (``.ci/run`` of commit c553216, as it printed).
-signoff ran about twice as many simulations as there are cores, and every bench's CPU time there
-was about 1.6 times its figure in the run of commit 9d5273e. The project's own benches printed
-these CPU times in that run, and the block benches, the build and the tests make up the rest:
+The whole run took 376.8 CPU minutes and 69 minutes of wall time on all eight cores, against the
+160 CPU minutes that let CI land within two hours on a two-core machine (``.ci/run`` of commit
+ec4f020, as it printed). The planted faults take part of it: under circuit_ctle_source_wire the
+model bench printed 25.1 CPU minutes over its four corners, and under layout_packed_core the flow
+printed 14.5. The logic fault's rebuild of the Verilator model was not timed. The project's own
+benches printed these CPU times in that run, and the block benches, the build, the tests and the
+faults make up the rest:
 
 .. include:: datasheet_cpu.inc
 
@@ -674,9 +676,10 @@ Planted faults
 --------------
 
 Each planted fault is a patch with a deliberate slip that a designer could make. The faults check
-of ``signoff run`` applies each patch to a copy of the project, and the named row must fail there.
-No design is made weaker so that a fault gets caught. The final sign-off run will fill in the
-results.
+of ``signoff run`` applies each patch to a copy of the project, runs the named row there, and
+counts the fault as caught when an item that passed in the run itself fails in the copy. No design
+is made weaker so that a fault gets caught. All four were caught in the clean-clone sign-off run of
+commit ec4f020 (the faults check took 812 s of wall time):
 
 .. list-table::
    :header-rows: 1
@@ -691,20 +694,20 @@ results.
        degeneration zero at boost code 0 from about 8 GHz to about 2.3 GHz and narrows the
        model's eye against phase (tests/cases/faults/circuit_ctle_source_wire.patch)
      - phase_late (model)
-     - not yet run
+     - caught: phase_late 0.041 UI at ss_cold (0.310 UI without it), three of four corners outside; model bench
    * - circuit_term_legs
      - rx_term's four split legs at 50 ohm instead of 25 ohm, so the pads see 200 ohm
        differential (tests/cases/faults/circuit_term_legs.patch)
      - term_return_loss (term_rl)
-     - not yet run
+     - caught: 6.46 dB at ss_cold (12.6 dB without it), every corner outside; schematic
    * - logic_vote_order
      - The threshold search's level votes are packed in the wrong order, so each slicer's code
        steps away from the level that it tracks (tests/cases/faults/logic_vote_order.patch)
      - logic_failures (logic bench)
-     - not yet run
+     - caught: 13 failed checks of 17 cases (0 without it)
    * - layout_packed_core
      - The logic's core packed to 84 % utilisation at a placement density of 0.97, with its
        routing held to M2 and M3 to leave the upper layers to the slice, so the stock flow's
        global router ends in congestion (tests/cases/faults/layout_packed_core.patch)
      - route_violations (flow)
-     - not yet run
+     - caught: global routing ends in congestion with an overflow of 97 (0 violations without it)

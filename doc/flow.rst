@@ -140,7 +140,7 @@ wall time.
 Results
 -------
 
-These figures come from the flow bench in the clean-clone sign-off run of commit c553216 (the
+These figures come from the flow bench in the clean-clone sign-off run of commit ec4f020 (the
 run that ``.ci/run`` makes), on the routed layout with the parasitics the flow extracted:
 
 =======================  ==========  ==========
@@ -150,9 +150,9 @@ Worst setup slack        +7.2 ps     +178.1 ps
 Worst hold slack         +41.2 ps    +14.4 ps
 =======================  ==========  ==========
 
-The detailed router ended with no violation (1781 after its first pass, then 1293, 88, 43 and
-0), and the derate read back was 5.0 %. The routed logic has 8928 cells on a core of 3388.6 um2
-at 33.1 % utilisation. Setup at the slow corner is met by little: the flow repairs to a margin
+The detailed router ended with no violation (1781 after its first pass, then 88, 43 and 0), and
+the derate read back was 5.0 %. The routed logic has 8928 cells on a core of 3388.6 um2 at
+33.1 % utilisation. Setup at the slow corner is met by little: the flow repairs to a margin
 of 40 ps in its own view after global routing, and the paths that stay closest are the searches'
 targets in offset_cal and thr_adapt (the code plus or minus the step) and the register read.
 
@@ -170,9 +170,9 @@ repairs to a 40 ps setup margin.
 CPU time
 --------
 
-The flow bench took 4356 CPU seconds in the sign-off run of commit c553216, and about 48
-minutes of wall time with two threads beside the other benches, against an aim of about ten
-CPU minutes. In the run of commit 0ed6b2b (4203 CPU s) the steps took:
+The flow bench took 3121 CPU seconds in the sign-off run of commit ec4f020, and 32 minutes of
+wall time with two threads beside the other benches, against an aim of about ten CPU minutes
+(4356 CPU seconds and about 48 minutes in the run of commit c553216). In the run of commit 0ed6b2b (4203 CPU s) the steps took:
 
 ==============================  ============
 Step                            CPU seconds
@@ -207,15 +207,16 @@ Planted layout fault
 --------------------
 
 The sign-off configuration plants one layout fault, ``layout_packed_core``
-(``tests/cases/faults/layout_packed_core.patch``), and expects the route_violations row to
-catch it. The patch packs the core to 84 % utilisation at a placement density of 0.97, and holds
-the logic's routing, clock included, to M2 and M3, as a floorplan that left M4 and above to the
+(``tests/cases/faults/layout_packed_core.patch``), and expects the route_violations row to catch
+it. The patch packs the core to 84 % utilisation at a placement density of 0.97, and holds the
+logic's routing, clock included, to M2 and M3, as a floorplan that left M4 and above to the
 slice's supply and clock would. The cells still place and the tree is built, but the global
-router ends in congestion, so the flow stops before detailed routing. In
-``signoff run signoff/jelvar.toml --only faults`` on commit d797cfb, with the faults file
-included, the flow bench printed ``route_violations = 97`` and ``cpu_s = 983`` and took about
-10 minutes of wall time. In the trial of the same settings (last row below) pin access, which
-the stock global route step runs before routing, took 515 of its 982 CPU seconds.
+router ends in congestion, so the flow stops before detailed routing. In the faults check of the
+clean-clone sign-off run of commit ec4f020 the flow bench printed ``route_violations = 97`` and
+``cpu_s = 871``, and the fault was caught (in a run of ``signoff run signoff/jelvar.toml --only
+faults`` on commit d797cfb it printed the same overflow and ``cpu_s = 983``). In the trial of
+the same settings (last row below) pin access, which the stock global route step runs before
+routing, took 515 of its 982 CPU seconds.
 
 Neither half of the slip congests on its own. The logic leaves the global router plenty of room
 (23 % of M2 and 17 % of M3 in use in the run of commit c553216), and at 90 % the cells no longer
@@ -244,8 +245,9 @@ An overflow of 10 is too close to zero to rely on, so the fault uses the tighter
 Not done
 --------
 
-- The layout fault's run takes about 16 CPU minutes against the ten aimed at, more than half
-  of it in pin access ahead of the global route.
+- The layout fault's run takes 14.5 to 16 CPU minutes (871 CPU s in the run of commit ec4f020,
+  983 on commit d797cfb) against the ten aimed at, more than half of it in pin access ahead of
+  the global route.
 - The ten-CPU-minute aim is not met, and the whole run's CPU budget is open in signoff/pending.
   Fewer routing layers, other pin-access settings and a single thread were not tried.
 - ``rst_n`` has no input delay, so the timer's ``check_setup`` lists it as unconstrained. Its
