@@ -108,16 +108,8 @@ def load_values(path):
     if not path.is_file():
         fail(f"no {path}")
     values = {}
-    with open(path) as table:
-        reader = csv.DictReader(table)
-        if reader.fieldnames[:4] != ["row", "where", "value", "unit"]:
-            fail(f"{path} has columns {reader.fieldnames}")
-        for line, entry in enumerate(reader, start=2):
-            try:
-                value = float(entry["value"])
-            except ValueError:
-                fail(f"{path}:{line}: '{entry['value']}' is not a number")
-            values.setdefault(entry["row"], {})[entry["where"]] = value
+    for name, where, value, _ in signoff_rows.read_values(path, "datasheet_tables"):
+        values.setdefault(name, {})[where] = value
     return values
 
 
@@ -136,10 +128,6 @@ def printed(path):
     if not figures:
         fail(f"{path} prints no figures")
     return figures
-
-
-def pending_keys():
-    return {line.split()[0] for line in PENDING.read_text().splitlines() if line.strip()}
 
 
 # Formatting
@@ -175,10 +163,6 @@ def limit_text(row):
         parts.append(f"at most {row['max']:g}")
     text = ", ".join(parts) + (f" {unit}" if unit else "")
     return text + (" (stretch)" if row.get("stretch") else "")
-
-
-def holds(row, value):
-    return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
 def case_text(where):
@@ -228,7 +212,7 @@ class Run:
         self.rows = load_config(CONFIG)
         self.locked = {row["name"] for row in load_config(LIMITS)}
         self.by_name = {row["name"]: row for row in self.rows}
-        self.pending = pending_keys()
+        self.pending = signoff_rows.pending_keys(PENDING)
         self.logs = {}
 
     def log(self, bench, corner):
@@ -255,7 +239,7 @@ class Run:
             other = self.value(paired, where)
             text = f"{number(value)} ({number(other)})" if row.get("unit", "") == "" else \
                 f"{text} ({with_unit(other, self.by_name[paired].get('unit', ''))})"
-        if not holds(row, value):
+        if not signoff_rows.holds(row, value):
             text += ", missed"
         return text
 
@@ -352,7 +336,7 @@ def crossed_table(run):
         for where, value in run.values.get(row["name"], {}).items():
             body.append([f"``{row['name']}``", case_text(where), limit_text(row),
                          with_unit(value, row.get("unit", "")),
-                         "met" if holds(row, value) else "missed", source(row)])
+                         "met" if signoff_rows.holds(row, value) else "missed", source(row)])
     lines = run.header_line("the rows on crossed corners", visible=True)
     return lines + list_table(["Row", "Case", "Limit", "Figure", "Status", "Source"], body,
                               [30, 24, 14, 10, 8, 14])
@@ -372,7 +356,7 @@ def wire_table(run):
             change = "" if single is None else f"{signed(value - single)} {row.get('unit', '')}".strip()
             body.append([f"``{row['name']}``", corner, limit_text(row),
                          with_unit(single, row.get("unit", "")), with_unit(value, row.get("unit", "")),
-                         change, "met" if holds(row, value) else "missed", source(row)])
+                         change, "met" if signoff_rows.holds(row, value) else "missed", source(row)])
     lines = run.header_line("every row with the wire loads doubled, beside its row at wire 1", visible=True)
     return lines + list_table(["Row", "Corner", "Limit", "Wire 1", "Wire 2", "Change", "Status",
                                "Source"], body, [26, 8, 12, 10, 10, 8, 8, 14])
@@ -582,7 +566,7 @@ def unmet_table(run):
     body = []
     for row in run.rows:
         missed = [(where, value) for where, value in run.values.get(row["name"], {}).items()
-                  if not holds(row, value)]
+                  if not signoff_rows.holds(row, value)]
         if not missed:
             continue
         figures = "; ".join(f"{with_unit(value, row.get('unit', ''))} at {case_text(where)}"
@@ -708,7 +692,7 @@ def main():
             if not row.get("stretch"):
                 fail(f"report.json judges no row {row['name']}")
             continue
-        met = all(holds(row, value) for value in run.values[row["name"]].values())
+        met = all(signoff_rows.holds(row, value) for value in run.values[row["name"]].values())
         if met != (item["status"] == "pass"):
             fail(f"report.json has {row['name']} {item['status']}, values.csv says otherwise")
 
