@@ -15,13 +15,11 @@ fail() { echo "flow: $*" >&2; exit 1; }
 figure() { [[ $2 =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "$1: '$2' is not a number"; echo "$1 = $2"; }
 setting() { "${orfs[@]}" -s "print-$1" | sed -n "s|^$1: ||p"; }
 
-# CPU time of this script and every child it waited for; times must run in this shell
+# CPU time of every child this script waited for; times must run in this shell
 cpu_figure() {
   times > "$work/times.txt"
-  cpu=$(awk 'NR == 2 {
-    for (i = 1; i <= 2; i++) { split($i, part, "m"); total += part[1] * 60 + part[2] }
-    printf "%.0f\n", total }' "$work/times.txt")
-  figure cpu_s "$cpu"
+  cpu=$(sh "$root/scripts/times_cpu.sh" "$work/times.txt") || fail "no CPU time read from $work/times.txt"
+  figure cpu_s "$(printf '%.0f' "$cpu")"
 }
 
 # A global route that ends in congestion is a measured result: the layout does not route.
