@@ -36,7 +36,12 @@ export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 
-export NUM_CORES          = 2
+# One thread: the detailed router's first pass took 874 CPU s alone against 981 with two.
+export NUM_CORES          = 1
+
+# The global route step has already run pin access and saved its access points in the
+# database, so the detailed router takes them from there instead of running it again.
+export DETAILED_ROUTE_ARGS = -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
 
 # flow/timing.tcl times the routed layout instead of the stock reports
 export SKIP_REPORT_METRICS = 1
