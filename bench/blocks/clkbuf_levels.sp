@@ -18,6 +18,9 @@ Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 c
 
 .include clkbuf_loads.sp
 
+* KLU gives the same figures as the sparse solver for less CPU.
+.option klu
+
 .control
 set num_threads=1
 * A 1.5 ps maximum step moves the slowest edge by 0.12 ps against 1 ps (ss_hot, wire doubled).

@@ -41,6 +41,9 @@ Xdut ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 c
 
 .include clkbuf_loads.sp
 
+* KLU gives the same figures as the sparse solver for less CPU.
+.option klu
+
 .control
 set num_threads=1
 * A 2 ps maximum step moves the phase deviation by under 0.05 ps against 1 ps at ss_cold and
