@@ -22,7 +22,9 @@ Repair corners             CORNERS = slow fast, with the WC and BC NLDM lists of
 Repair margins             HOLD_SLACK_MARGIN = 15 ps, SETUP_SLACK_MARGIN = 40 ps
 Timing repair              after the clock tree, with the tree propagated (see below)
 Floorplan repair           none: the synthesis buffers are removed (REMOVE_ABC_BUFFERS = 1)
-Threads                    NUM_CORES = 2 for every OpenROAD step of the flow, one for the timing
+Threads                    one for every step of the flow (NUM_CORES = 1) and for the timing
+Detailed routing           stock settings, with the access points that the global route step
+                           saved (``-no_pin_access`` in DETAILED_ROUTE_ARGS)
 Stock reports              skipped (SKIP_REPORT_METRICS = 1), the script times the layout
 =========================  ====================================================================
 
@@ -171,25 +173,47 @@ CPU time
 --------
 
 The flow bench took 3121 CPU seconds in the sign-off run of commit ec4f020, and 32 minutes of
-wall time with two threads beside the other benches, against an aim of about ten CPU minutes
-(4356 CPU seconds and about 48 minutes in the run of commit c553216). In the run of commit 0ed6b2b (4203 CPU s) the steps took:
+wall time with two threads beside the other benches, against an aim of about ten CPU minutes.
+The table gives its steps from the stage logs, beside ``make flow`` on commit 770a19d, which runs
+every step on one thread and lets the detailed router take the saved access points. That run
+took 3557 CPU seconds and 63 minutes of wall time, with the machine's load average at 7 to 10 on
+its eight cores, and gave the same layout and the same slacks to 0.1 ps.
 
-==============================  ============
-Step                            CPU seconds
-==============================  ============
-Synthesis                       56
-Floorplan and power grid        45
-Placement                       152
-Clock tree and timing repair    233
-Global route and repair         567
-Detailed route                  2999
-Fill and final report           82
-Routed timing, both corners     about 70
-==============================  ============
+======================================  ===============  ===============
+Step                                    ec4f020, CPU s   770a19d, CPU s
+======================================  ===============  ===============
+Synthesis                               47               46
+Floorplan and power grid                43               42
+Placement                               145              100
+Clock tree and timing repair            136              94
+Global route and repair                 394              408
+(of it pin access)                      (277)            (303)
+Detailed route                          2247             2721
+(of it pin access)                      (257)            (none)
+(passes 1 to 4)                         (981, 745,       (1068, 1207,
+                                        194, 30)         335, 53)
+Fill, final report and GDS              50               79
+Routed timing, both corners             58               67
+======================================  ===============  ===============
 
-In the detailed router, pin access took 324 CPU seconds and the first two passes 1095 and 1135.
-The first pass cost about the same whatever the floorplan, as the trials below show, so the
-count of first-pass violations, which the floorplan does move, was not what set the time.
+The CPU seconds of a step move by a fifth or more with the load on the machine, so the two runs
+only compare where a step was dropped. The global route step runs pin access before it routes
+and saves the access points in the database. The stock detailed route step ran it again, and
+with ``-no_pin_access`` in DETAILED_ROUTE_ARGS it takes them from the database instead. On the
+global route database of the run of commit ec4f020 the first pass then left exactly the same
+1781 violations, layer by layer, so about 260 CPU seconds go for nothing.
+
+One thread costs no more than two. Placement and the clock tree step ran at 118 % and 135 % of one
+core with two threads, and took 79 and 136 CPU seconds there against 47 and 94 on one. In the
+detailed router the thread count made no difference. Its first pass on the same database, started
+one after the other on a machine at a load average of 9 to 10, took 1187 CPU seconds with two
+threads and 1171 with one.
+
+In the sign-off run the detailed router's second pass cost 745 CPU seconds against 981 for the
+first, although the first had left only 1781 violations, and the first pass cost about the same
+at 30 % and at 45 % utilisation (trials below), so the size of the logic rather than its
+violations sets the time. Routing on M2 to M5 alone did not speed the first pass either (M6 and
+M7 carried no wire). The stock flow has no setting for the passes' effort.
 
 ==========================================================  ===========================================
 Trial                                                       Cost
@@ -201,6 +225,11 @@ threads, 3000 ps trial clock
 same, 45 %, 0.6                                             first pass 1000 CPU s, 1779 violations
 floorplan setup repair on the unbuffered netlist,           floorplan step 228 CPU s, 14 s without it
 commit f2a5f53                                              (REMOVE_ABC_BUFFERS)
+detailed router alone on the global route database of      pin access skipped, first pass 874 CPU s,
+the run of commit ec4f020, one thread, ``-no_pin_access``   the same 1781 violations by layer
+same, two threads, then one thread                          first pass 1187 and 1171 CPU s
+same, one thread, routing held to M2 to M5                  30 % of the first pass after 307 s of wall
+                                                            time against 227 s on M2 to M7, stopped
 ==========================================================  ===========================================
 
 Planted layout fault
@@ -216,7 +245,11 @@ clean-clone sign-off run of commit ec4f020 the flow bench printed ``route_violat
 ``cpu_s = 871``, and the fault was caught (in a run of ``signoff run signoff/jelvar.toml --only
 faults`` on commit d797cfb it printed the same overflow and ``cpu_s = 983``). In the trial of
 the same settings (last row below) pin access, which the stock global route step runs before
-routing, took 515 of its 982 CPU seconds.
+routing, took 515 of its 982 CPU seconds. With the settings of commit 770a19d (one thread, the
+detailed router on the saved access points) the patch still applies, and ``flow/run.sh`` on a
+patched copy printed ``route_violations = 97`` and ``cpu_s = 962`` and exited with 0, pin access
+taking 630 of them. The detailed router's settings do not reach this run, since it stops in the
+global route step.
 
 Neither half of the slip congests on its own. The logic leaves the global router plenty of room
 (23 % of M2 and 17 % of M3 in use in the run of commit c553216), and at 90 % the cells no longer
@@ -246,10 +279,10 @@ Not done
 --------
 
 - The layout fault's run takes 14.5 to 16 CPU minutes (871 CPU s in the run of commit ec4f020,
-  983 on commit d797cfb) against the ten aimed at, more than half of it in pin access ahead of
-  the global route.
+  962 on commit 770a19d) against the ten aimed at, more than half of it in pin access ahead of
+  the global route. The stock settings of that pin access (the via-in-pin layers) were not tried.
 - The ten-CPU-minute aim is not met, and the whole run's CPU budget is open in signoff/pending.
-  Fewer routing layers, other pin-access settings and a single thread were not tried.
+  The two full passes of the detailed router stay at about 1750 CPU seconds between them.
 - ``rst_n`` has no input delay, so the timer's ``check_setup`` lists it as unconstrained. Its
   only bound is the 500 ps maximum delay to the synchroniser.
 - clk1g leaves as data with a one-cycle budget. If the die clocks its own logic from it, that

@@ -36,7 +36,8 @@ export REMOVE_ABC_BUFFERS = 1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL       = $(FLOW_DIR)/post_cts.tcl
 
-# One thread: the detailed router's first pass took 874 CPU s alone against 981 with two.
+# One thread: with two, placement and the clock tree step took more CPU time and the detailed
+# router the same.
 export NUM_CORES          = 1
 
 # The global route step has already run pin access and saved its access points in the
