@@ -106,23 +106,16 @@ Nsource7u7 drain7 vbp vdd vdd pmos_rvt l=20n nfin=16
 * bit cascodes
 * 1 uA a fin as in the reference cascode, so each source sits at the reference's drain voltage.
 * Bit 0 can't go below one fin and runs at half density, which moves it by a few % of an LSB.
-* A cascode's own draw moves its source's drain voltage by as much, and the bit by a few %, so
-* the upper bits' cascodes are parallel pieces whose draws average on the shared drain.
-Ncasc0u0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
-Ncasc1u0 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
-Ncasc2u0 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
-Ncasc3u0 common gate3 drain3 vdd pmos_rvt l=20n nfin=4
-Ncasc4u0 common gate4 drain4 vdd pmos_rvt l=20n nfin=8
-Ncasc5u0 common gate5 drain5 vdd pmos_rvt l=20n nfin=8 ; 2 pieces of 8 fins
-Ncasc5u1 common gate5 drain5 vdd pmos_rvt l=20n nfin=8
-Ncasc6u0 common gate6 drain6 vdd pmos_rvt l=20n nfin=8 ; 4 pieces of 8 fins
-Ncasc6u1 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
-Ncasc6u2 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
-Ncasc6u3 common gate6 drain6 vdd pmos_rvt l=20n nfin=8
-Ncasc7u0 common gate7 drain7 vdd pmos_rvt l=20n nfin=16 ; 4 pieces of 16 fins
-Ncasc7u1 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
-Ncasc7u2 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
-Ncasc7u3 common gate7 drain7 vdd pmos_rvt l=20n nfin=16
+* Each cascode is one device with one draw, which moves its bit by a few % at most, because the
+* source below it sets the current.
+Ncasc0 common gate0 drain0 vdd pmos_rvt l=20n nfin=1
+Ncasc1 common gate1 drain1 vdd pmos_rvt l=20n nfin=1
+Ncasc2 common gate2 drain2 vdd pmos_rvt l=20n nfin=2
+Ncasc3 common gate3 drain3 vdd pmos_rvt l=20n nfin=4
+Ncasc4 common gate4 drain4 vdd pmos_rvt l=20n nfin=8
+Ncasc5 common gate5 drain5 vdd pmos_rvt l=20n nfin=16
+Ncasc6 common gate6 drain6 vdd pmos_rvt l=20n nfin=32
+Ncasc7 common gate7 drain7 vdd pmos_rvt l=20n nfin=64
 
 * sign switches
 * minimum inverter, the sign is static
@@ -175,84 +168,18 @@ Cwdrain drain vss {0.15f*wire*cspread}
 
 * reference input
 * 8 lvt fins a device put the diode within 0.1 V of vbp, and the stacks give the mirror enough
-* output resistance for the rest. Each device is four 2-fin units, so a draw of the
-* specification's 12 mV per transistor moves the gain of every DAC by half as much.
-Nrefdiodetopu0 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
-Nrefdiodetopu1 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
-Nrefdiodetopu2 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
-Nrefdiodetopu3 iref iref refdiodemid vss nmos_lvt l=20n nfin=2
-Nrefdiodebottomu0 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
-Nrefdiodebottomu1 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
-Nrefdiodebottomu2 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
-Nrefdiodebottomu3 refdiodemid iref vss vss nmos_lvt l=20n nfin=2
-Nrefsinktopu0 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
-Nrefsinktopu1 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
-Nrefsinktopu2 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
-Nrefsinktopu3 vbp iref refsinkmid vss nmos_lvt l=20n nfin=2
-Nrefsinkbottomu0 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
-Nrefsinkbottomu1 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
-Nrefsinkbottomu2 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
-Nrefsinkbottomu3 refsinkmid iref vss vss nmos_lvt l=20n nfin=2
+* output resistance for the rest.
+Nrefdiodetop iref iref refdiodemid vss nmos_lvt l=20n nfin=8
+Nrefdiodebottom refdiodemid iref vss vss nmos_lvt l=20n nfin=8
+Nrefsinktop vbp iref refsinkmid vss nmos_lvt l=20n nfin=8
+Nrefsinkbottom refsinkmid iref vss vss nmos_lvt l=20n nfin=8
 
 * PMOS reference
 * The cascode's drain feeds the source gate, so the reference source sits at the same drain
-* voltage as every DAC bit and bias output. The source is cut into units like the bits, because
-* one draw on a single 100-fin device would move every DAC's full scale by about 27 %.
-Nrefsourceu0 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2 ; 50 units of 2 fins for 50 uA
-Nrefsourceu1 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu2 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu3 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu4 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu5 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu6 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu7 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu8 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu9 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu10 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu11 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu12 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu13 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu14 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu15 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu16 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu17 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu18 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu19 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu20 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu21 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu22 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu23 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu24 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu25 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu26 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu27 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu28 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu29 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu30 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu31 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu32 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu33 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu34 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu35 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu36 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu37 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu38 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu39 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu40 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu41 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu42 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu43 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu44 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu45 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu46 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu47 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu48 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefsourceu49 refdrain vbp vdd vdd pmos_rvt l=20n nfin=2
-Nrefcascu0 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10 ; 5 pieces, the cascode density of the DACs
-Nrefcascu1 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
-Nrefcascu2 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
-Nrefcascu3 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
-Nrefcascu4 vbp vcas refdrain vdd pmos_rvt l=20n nfin=10
+* voltage as every DAC bit and bias output. The source is one matched device, so its draw moves
+* the full scale of all six DACs together (about 27 % a sigma).
+Nrefsource refdrain vbp vdd vdd pmos_rvt l=20n nfin=100 ; 50 uA at the units' 0.5 uA a fin
+Nrefcasc vbp vcas refdrain vdd pmos_rvt l=20n nfin=50 ; the cascode density of the DACs
 
 * cascode bias
 * An eighth of the reference through one diode fin, six times the cascodes' density, leaves

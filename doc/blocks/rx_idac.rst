@@ -6,7 +6,7 @@ rx_idac turns the 50 uA reference into every bias current of the slice and into 
 Reference and bias
 ------------------
 
-iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). Like the DAC's bits, the reference is cut into units: each NMOS of the stacks is four 2-fin units, the source fifty 2-fin units and its cascode five pieces. A single 12 mV draw on a 100-fin reference source moved every DAC's full scale at ss_cold from 107.8 uA to 79.8 uA or 136.2 uA (review finding X1), and the calibration cannot take up a gain error shared by the thresholds. The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
+iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). Like the DAC's bits, the reference is cut into units: each NMOS of the stacks is four 2-fin units and the source fifty 2-fin units. Its cascode is one 50-fin device. A single 12 mV draw on a 100-fin reference source moved every DAC's full scale at ss_cold from 107.8 uA to 79.8 uA or 136.2 uA (review finding X1), and the calibration cannot take up a gain error shared by the thresholds. The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
 
 Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibsl5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode. The outputs stay one transistor each, so under the per-transistor draw a block's bias can move by about a quarter. Cutting them into units would add about 700 transistors to every seed deck of the offset bench, and this stands open. The six ibsl outputs feed the slicers' own bias references, whose pins sit at 0.28 V to 0.32 V.
 
@@ -25,16 +25,16 @@ Bit    Source                Cascode                 Bit error under mismatch (L
 0      one 1-fin device      one 1-fin device        0.3
 1      one 2-fin device      one 1-fin device        0.6
 2..4   2^(j-1) 2-fin units   one 2^(j-1)-fin device  0.9, 1.2, 1.8
-5      16 2-fin units        2 pieces of 8 fins      2.5
-6      32 2-fin units        4 pieces of 8 fins      3.5
-7      8 units of 16 fins    4 pieces of 16 fins     14
+5      16 2-fin units        one 16-fin device       2.5
+6      32 2-fin units        one 32-fin device       3.5
+7      8 units of 16 fins    one 64-fin device       14
 =====  ====================  ======================  ==============================
 
-The last column is the estimate from the 31 % alone. A cascode's own draw moves its source's drain voltage by as much and the bit by a few %, so the cascodes of bits 5 to 7 are parallel pieces whose draws average on the shared drain. The error of a major carry is the bit's own error against the sum of those below it, so the worst step near code 64 is about 0.31 x sqrt(2 x 127), or 5 LSB sigma. A slicer whose calibration ends next to such a step is left up to half the step from zero. Bit 7 takes coarser units to keep the seed decks small. It is not out of the calibration's reach, though: in the offset bench code 128 lies at about 88 mV (63 mV at the lowest gain of the five seeds), three sigma of the raw spread, and the step from 127 to 128 spans -31 LSB to +16 LSB over the 30 DACs (worked by hand from the bench's bit currents). A slicer that needed code 128 could be left about 4 mV from zero by the DAC alone. No slicer of the five seeds went past code 80. One-fin units all through would take the carry near code 64 to 3.5 LSB sigma for 63 more transistors a DAC, and one transistor a bit, as the DAC was first built, gave 20 LSB sigma on bit 6. The bits stay binary weighted rather than thermometer coded, because a decoder would add well over 100 instances a DAC to every transient, so with mismatch the major carries are not guaranteed monotonic.
+The last column is the estimate from the 31 % alone. A cascode's own draw moves its source's drain voltage by as much and the bit by a few %. Each cascode is drawn as the one matched device it is, with one draw. The error of a major carry is the bit's own error against the sum of those below it, so the worst step near code 64 is about 0.31 x sqrt(2 x 127), or 5 LSB sigma. A slicer whose calibration ends next to such a step is left up to half the step from zero. Bit 7 takes coarser units to keep the seed decks small. It is not out of the calibration's reach, though: in the offset bench code 128 lies at about 88 mV (63 mV at the lowest gain of the five seeds), three sigma of the raw spread, and the step from 127 to 128 spans -31 LSB to +16 LSB over the 30 DACs (worked by hand from the bench's bit currents). A slicer that needed code 128 could be left about 4 mV from zero by the DAC alone. No slicer of the five seeds went past code 80. One-fin units all through would take the carry near code 64 to 3.5 LSB sigma for 63 more transistors a DAC, and one transistor a bit, as the DAC was first built, gave 20 LSB sigma on bit 6. The bits stay binary weighted rather than thermometer coded, because a decoder would add well over 100 instances a DAC to every transient, so with mismatch the major carries are not guaranteed monotonic.
 
 In the offset bench the DAC's end-point INL under mismatch came to 16.5 LSB at ss_cold and 11.7 LSB at ss_hot, against 50.7 LSB and 38.9 LSB with one transistor a bit, and the largest residual after calibration to 8.15 mV and 6.06 mV (schematic, Measurement and decoding, section Slicer offset after calibration). Bit 7 dominates that INL. Over the codes that calibration used, up to 80, the model's own residual was at most 3.1 mV.
 
-The offset bench measures every bit's current on transistors before the model calibrates (R3), as the sum of its units. The units of one bit share all four terminals, so without mismatch they are one transistor of the summed fins. The model, lane and ripple benches fold them that way before they simulate, which leaves those benches' instance count at 259 for the block, as before the units. The offset bench keeps the units apart in every deck that draws mismatch and checks on each run that the folded netlist gives every bit the current of its units (Measurement and decoding, section Slicer offset after calibration). Unfolded, the block has 744 transistors. The fold is exact for the bits to about 0.006 %, while the reference's fifty units and the single 100-fin transistor they fold into differ by up to 0.07 % in the bit currents (the offset bench's check at ss_cold and ss_hot, with the operating points solved to a relative tolerance of 1e-6), which is the model's own dependence on the fin count.
+The offset bench measures every bit's current on transistors before the model calibrates (R3), as the sum of its units. The units of one bit share all four terminals, so without mismatch they are one transistor of the summed fins. The model, lane and ripple benches fold them that way before they simulate, which leaves those benches' instance count at 259 for the block, as before the units. The offset bench keeps the units apart in every deck that draws mismatch and checks on each run that the folded netlist gives every bit the current of its units (Measurement and decoding, section Slicer offset after calibration). Unfolded, the block has 698 transistors. The fold is exact for the bits to about 0.006 %, while the reference's fifty units and the single 100-fin transistor they fold into differ by up to 0.07 % in the bit currents (the offset bench's check at ss_cold and ss_hot, with the operating points solved to a relative tolerance of 1e-6), which is the model's own dependence on the fin count.
 
 Headroom sets the compliance. At ss the supply is 0.665 V, so an output at 0.45 V leaves 0.215 V for the source, the cascode and the sign switch. At 105 C a weak-inversion device wants about 4 kT/q (0.13 V) to saturate, so the cascode runs near its knee at the top of the range. Between 0.30 V and 0.45 V a bias output moves by 1.0 % at tt and 2.2 % at ss_hot (schematic, idac_dc below). A DAC output moves a little more, because the sign switch adds 20 mV to 50 mV at full scale.
 

@@ -66,6 +66,30 @@ The calibration must therefore work on the decisions, as the logic does. The tes
 
 Full scale is 127.5 uA/rspread into the pin, which the mirror turns into 0.92 to 1.01 times the master's track current, against the 0.7 of the architecture. Meeting the 300 mV range in operation needs this much current. A mirror in which both devices sit on vss with the switch in the drain keeps its gain at the fin ratio, but the offset current then fades before the track pair at the clock edge, and the trip points in operation came out at 100 mV to 140 mV (see open items). The master still holds more than 0.31 V in both states with full scale flowing in track (slicer_dac, hold_min_v), which is what the 0.7 was meant to protect.
 
+At full scale the track pair is out of saturation at its DC trip point, and at codes beyond about 210 it has no DC trip point at all: no input up to 0.6 V balances the master held in track. slicer_dac reads this as track_vds_mv, the smaller V_DS - V_DSAT of the two track devices at the DC balance with full scale on either pin, at 0.45 V and at 0.50 V of input common mode. With no balance the figure is not printed and its rows fail.
+
+Limits of the offset injection
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We looked for an injection that keeps the track pair saturated at full scale, stays linear in code and holds 300 mV of range in decisions. Each candidate was sized in scratch DC decks of the whole slicer held in track, with ideal code currents, and then run in a scratch transient of one slicer_dac cell at ss_cold and ss_hot. Three limits stand in the way at 0.665 V.
+
+First, at a full-scale trip point the higher input sits at the common mode plus 0.17 V, 0.61 V to 0.67 V. No device can source current into it, so a level shift in front of the track gates has to draw its current from the CTLE's shared output. In the scratch deck a 2.7 kohm shift with its return source at the input drew 86 uA to 108 uA from the CTLE at full scale, 37 mV to 46 mV across the CTLE's output resistance. Injection into the pair's own source nodes keeps the pair balanced, but the lower gate then sits at 0.27 V to 0.33 V and its source near 0.03 V, with no room for the switch and degeneration. The latch's sub-cell ports, which the model's latch sweep fixes, do not reach those nodes either.
+
+Second, with injection at the master's outputs the heavy track device's gate stands 0.17 V above the common mode while its drain stays at the output level, so its drain must sit above cm + 0.17 V - V_th. With a sink into one output and a PMOS source into the other, the output level does not move with the code. At the present gain, with the injection set to 0.7 of each corner's own track current, the DC trip points came out at 303 mV to 371 mV and the margins at -36 mV to +24 mV over the corners and the crossed cases. The margin is worst at ff_cold with 105 C and 0.665 V. A track gain of about 0.33 (64 slvt fins on 2.4 kohm) gives 40 mV to 171 mV of margin at a 0.45 V input. But its outputs then sit 0.58 V to 0.62 V, which leaves the PMOS source no room, and the load noise at the input about triples.
+
+Third, a trip point balanced at DC does not carry over into decisions unless the offset current fades through the clock edge exactly as the degenerated pair's does. These are the full-scale trip points in decisions, with the DC trip at 0.45 V in brackets:
+
+=============================================================  ================  ================
+Offset path                                                    ss_cold (mV)      ss_hot (mV)
+=============================================================  ================  ================
+committed, 62-fin sink with its source on the tail             313 to 326        351 to 363
+sink and PMOS source, both steered in their drains             101 to 114 (305)  114 to 126 (326)
+the same, each half switched at its supply end                 189 to 201 (337)  201 to 214 (365)
+degenerated sink on the tail (1 kohm, diode on 2.5 kohm)       164 to 176 (232)  164 to 176 (253)
+=============================================================  ================  ================
+
+The steered versions were linear at DC (1.6 mV to 1.9 mV for the first code and 1.35 mV to 1.6 mV a code beyond), and their pins stayed below 0.39 V. But their current stops before the pair's does at the clock edge, because a drain switch opens as soon as ckt falls below the output level plus a threshold. In what is left of the edge the pair alone drives the master nodes (about 7 ps), so the decision follows the input. The degenerated sink on the tail fades more like the pair but has a dead zone at small codes (0.25 mV to 0.37 mV for code 1) and takes its pin to 0.65 V. Only the committed path reaches 300 mV in decisions, because its undegenerated device starts from far more current than the pair can balance. We keep it, with the misses listed under Open items. These figures come from scratch decks of commit 7ae885e with each change in the working copy, and none of them is a committed testbench.
+
 Ports
 -----
 
@@ -165,7 +189,7 @@ How the figures are measured:
 - slave_peak_mv: the highest of outp and outn above vdd over the same twelve periods, 0 when both stay below vdd.
 - delay_ps: ckr at vdd/2 to the output crossing, the worse of a rising and a falling output.
 - offphase_pct and memory_errors (slicer_r1): the currents of the four switches and of the slave's two pairs late in each off phase, over the same in the on phase, and eight decisions in the sequence +200, -200, +3, +200, -3, -200, +3, +200, -3 mV.
-- mv_per_ua, step_mv, fullscale_mv, trip_error_mv, hold_min_v (slicer_dac): trip points from decisions, with the slicer clocked, as described under Offset current. mv_per_ua is the trip at four codes over their current. step_mv is the larger of that step and the step near ±133 mV. fullscale_mv is the last input read as 0 in a ramp from 250 mV to 570 mV in 10 mV steps, so it errs low. fullscale_ratio is a DC figure, the offset current at full scale over the track switch current at code 0, with the master held in track and +300 mV at its input.
+- mv_per_ua, step_mv, fullscale_mv, trip_error_mv, hold_min_v (slicer_dac): trip points from decisions, with the slicer clocked, as described under Offset current. mv_per_ua is the trip at four codes over their current. step_mv is the larger of that step and the step near ±133 mV. fullscale_mv is the last input read as 0 in a ramp from 250 mV to 570 mV in 10 mV steps, so it errs low. fullscale_ratio is a DC figure, the offset current at full scale over the track switch current at code 0, with the master held in track and +300 mV at its input. track_vds_mv is a DC figure too, read from the operating point at the master's balance with full scale on ioffp and then on ioffn, at 0.45 V and at 0.50 V of input common mode, and the smallest of the four is printed.
 
 Open items
 ----------
@@ -178,7 +202,8 @@ Open items
 
   With 68-fin outputs on this latch the full-scale trip point reached 420 mV to 510 mV and came within reach of the track pair's whole current, so the decisions at full scale depended on the ones before (30 mV to 40 mV apart on rising ramps of different steps) and, at ss_hot, a slicer at code -255 still read 1 at -600 mV. 56 fins gave 278 mV of full scale at ss_cold in the model bench. 62 fins gives 311 mV there, at the cost of a 2.2 mV mean step between codes 144 and 255 at ss_hot.
 
-  Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path.
+  Earlier versions gave 0.63 with slvt outputs (5.2 mV a step at tt) and 0.70 with 38 lvt fins (256 mV of range). A ratio at or below 0.7 with 300 mV of range needs the offset to act through the hand-over as the input does, for example a current that fades with the track pair's own degenerated path. Three more attempts with the gain off the tail (steered sink and source, the same switched at the supply ends, a degenerated sink on the tail) are under Limits of the offset injection. They gave 101 mV to 214 mV in decisions.
+- track_vds_mv is not printed at any corner, because the master held in track has no DC balance with full scale on either pin (slicer_dac). Under Limits of the offset injection, a saturated track pair at full scale needs either a lower track gain, which leaves the source half of a neutral injection no room, or an offset that fades with the pair, which we have not found.
 - The slave of slicer 0 of seed 4 in the offset bench still turns a decision over at ss_hot, after a 1 and with 0.89 mV at its input, so that slicer is not measured after calibration there. Its margin at code 0 is 35 mV against its own 36.3 mV. The 9-times track branch held 45 mV but cost 10 mV of DAC full scale at ss_cold.
 - The master's track current follows the input common mode (about 20 % for 50 mV). The testbenches hold 0.45 V; the CTLE delivers 0.468 V to 0.487 V.
 - No committed testbench measures the input-referred offset before calibration. A one-off sensitivity run at tt on the earlier latch (schematic, 12 mV of threshold shift on one master device at a time, trip point from a clocked input ramp in 1.25 mV steps) moved the trip point by 11.3 mV for a track device and 13.8 mV for a regeneration device. Over the four devices that gives about 25 mV sigma.
