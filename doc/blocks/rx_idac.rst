@@ -6,7 +6,7 @@ rx_idac turns the 50 uA reference into every bias current of the slice and into 
 Reference and bias
 ------------------
 
-iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). Like the DAC's bits, the reference is cut into units: each NMOS of the stacks is four 2-fin units and the source fifty 2-fin units. Its cascode is one 50-fin device. A single 12 mV draw on a 100-fin reference source moved every DAC's full scale at ss_cold from 107.8 uA to 79.8 uA or 136.2 uA (review finding X1), and the calibration cannot take up a gain error shared by the thresholds. The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
+iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). Each of these is one device, drawn once under the specification's mismatch, because a designer would draw each as one matched device. Only the DAC's weighted unit cells take a draw each. One 12 mV draw on the 100-fin reference source moves every DAC's full scale at ss_cold from 107.8 uA to 79.8 uA or 136.2 uA (review finding X1), and the calibration cannot take up a gain error shared by the thresholds. The reference was cut into units for a while to average that draw away, which the per-transistor draw allowed but silicon would not, so the range under mismatch has to carry it (see Open items). The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
 
 Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibsl5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode. The outputs stay one transistor each, so under the per-transistor draw a block's bias can move by about a quarter. Cutting them into units would add about 700 transistors to every seed deck of the offset bench, and this stands open. The six ibsl outputs feed the slicers' own bias references, whose pins sit at 0.28 V to 0.32 V.
 
@@ -34,7 +34,7 @@ The last column is the estimate from the 31 % alone. A cascode's own draw moves 
 
 In the offset bench the DAC's end-point INL under mismatch came to 16.5 LSB at ss_cold and 11.7 LSB at ss_hot, against 50.7 LSB and 38.9 LSB with one transistor a bit, and the largest residual after calibration to 8.15 mV and 6.06 mV (schematic, Measurement and decoding, section Slicer offset after calibration). Bit 7 dominates that INL. Over the codes that calibration used, up to 80, the model's own residual was at most 3.1 mV.
 
-The offset bench measures every bit's current on transistors before the model calibrates (R3), as the sum of its units. The units of one bit share all four terminals, so without mismatch they are one transistor of the summed fins. The model, lane and ripple benches fold them that way before they simulate, which leaves those benches' instance count at 259 for the block, as before the units. The offset bench keeps the units apart in every deck that draws mismatch and checks on each run that the folded netlist gives every bit the current of its units (Measurement and decoding, section Slicer offset after calibration). Unfolded, the block has 698 transistors. The fold is exact for the bits to about 0.006 %, while the reference's fifty units and the single 100-fin transistor they fold into differ by up to 0.07 % in the bit currents (the offset bench's check at ss_cold and ss_hot, with the operating points solved to a relative tolerance of 1e-6), which is the model's own dependence on the fin count.
+The offset bench measures every bit's current on transistors before the model calibrates (R3), as the sum of its units. The units of one bit share all four terminals, so without mismatch they are one transistor of the summed fins. The model, lane and ripple benches fold them that way before they simulate, which leaves those benches' instance count at 259 for the block, as before the units. The offset bench keeps the units apart in every deck that draws mismatch and checks on each run that the folded netlist gives every bit the current of its units (Measurement and decoding, section Slicer offset after calibration). Unfolded, the block has 637 transistors. The fold is exact for the bits to about 0.006 % (the offset bench's check at ss_cold and ss_hot, with the operating points solved to a relative tolerance of 1e-6).
 
 Headroom sets the compliance. At ss the supply is 0.665 V, so an output at 0.45 V leaves 0.215 V for the source, the cascode and the sign switch. At 105 C a weak-inversion device wants about 4 kT/q (0.13 V) to saturate, so the cascode runs near its knee at the top of the range. Between 0.30 V and 0.45 V a bias output moves by 1.0 % at tt and 2.2 % at ss_hot (schematic, idac_dc below). A DAC output moves a little more, because the sign switch adds 20 mV to 50 mV at full scale.
 
@@ -75,6 +75,8 @@ ff_cold  0.590     0.2            150.5    0.04       0.75       59.63          
 
 Every corner is monotonic at the major carries, full scale towards ioffn equals full scale towards ioffp, and the worst of the fourteen bias outputs is within 2.6 % of iref. The supply current is taken with all six DACs at full scale and includes the six slicer bias outputs (0.3 mA at tt).
 
+The same command on commit e26cffe, with the cascodes and the reference as one device each, gives every figure of the table again to the digits shown, at 16.7 s to 43.9 s of CPU. The offset bench on that commit (``signoff sim signoff/jelvar.toml offset --corner ss_cold``, 1771 CPU s) measured all 30 slicers, with offset_max_mv 6.82 mV (6.44 mV in the clean-clone sign-off run of commit ec4f020), a raw sigma of 29.1 mV, hysteresis up to 6.66 mV, a largest DAC INL of 16.1 LSB and the model's residual 6.31 mV off the transistors' (4.75 mV before). It was not run at ss_hot.
+
 The range and step referred to the slicer input (R10) are taken by the model bench, from the
 slicers' decisions on a slow input ramp at the CTLE's output common mode, with rx_idac, the
 slicers and the clock buffer all in transistors. The rows dac_full_scale (at least 300 mV) and
@@ -96,7 +98,9 @@ The slicer's offset mirror returns its current through the master's track switch
 Open items
 ----------
 
-The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). In the slicer, a 12-fin diode with 102-fin outputs (the same fin ratio) cut the full scale in operation to 281 mV at ss_cold (slicer_dac), below the 300 mV of the range row, so the diode stays at 8 fins. The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
+The reference source is one device under the mismatch rule, so its draw scales every DAC's full scale together, by about 27 % a sigma at ss_cold. At one sigma low every DAC's full-scale current is the nominal current of code 186. The trip point there has not been measured, and the 305 mV that the outer level and four sigmas of raw offset need at ss_cold is only 5 mV under the nominal full scale. The calibration takes up each slicer's offset on the slicer's own measured currents, so the offset rows do not see this. The thresholds' range does, and no bench runs the thresholds under mismatch. Degenerating the mirror, or running the reference and the units at a higher current density, would shrink the draw's effect. Neither has been tried.
+
+The slicer's offset diode (8 lvt fins) reaches 0.467 V at full scale at both slow corners, above the 0.45 V the DAC is built for. At ss_hot that costs 4 % of full scale and gives an INL of 4.9 LSB, which misses our 2 LSB row. The same testbench with a 12-fin diode gives 1.7 LSB and an LSB error of 1.2 % at ss_hot (schematic, a scratch copy of idac_dc at ss_hot). In the slicer, a 12-fin diode with 102-fin outputs (the same fin ratio) cut the full scale in operation to 281 mV at ss_cold (slicer_dac), below the 300 mV of the range row, so the diode stays at 8 fins. A stacked slvt diode of two 24-fin devices held the pin at most 0.389 V at full scale over the corners and the crossed cases, inside the compliance, but the slicer path it came with lost its range in decisions and was not adopted (rx_slicer, Limits of the offset injection). The DAC is monotonic in every case, and the offset calibration and threshold tracking close their loops around it, so the INL does not limit the slice.
 
 The single trip-point steps about code 0 miss the 2 mV of the dac_step row: 4.06 mV at ss_hot and 2.82 mV at ss_cold (schematic, model bench at commit b036f8e, ``signoff sim signoff/jelvar.toml model`` with ``--corner ss_hot`` and ``--corner ss_cold``). Two effects add up there. The first LSB into an offset mirror that carries no current moves the trip point by 3.4 mV at ss_hot, and the next LSB by only 0.7 mV. The common node and its off cascodes also load only the selected pin, so the clock kick differs between the two pins and the trip point jumps when the sign changes. With a standing unit of current in both mirrors, that jump alone is 7.4 mV at ss_hot.
 

@@ -165,19 +165,39 @@ memory_errors             0        0        0        0        not run      not r
 
 R and C in the headings are rspread and cspread. clock_rise_ps is the testbench's own clock at the slicer pin, 10 to 90 %. At ss_cold with rspread 0.85 and cspread 0.90, slave_peak_mv is 9.58 mV. slicer_r1 is locked at the three corners where the off switches leak most, and was run at tt as well. Its worst branch is now the slave's regeneration pair while the slave tracks, which carries the charge of its floating regeneration node: with the lvt regeneration switch the same testbench gives 1.66, 3.16, 2.37 and 1.74 % at tt, ss_hot, ss_cold and ff_cold, and the switches alone stay below 0.02 %.
 
-Offset current, ``slicer_dac`` at every corner:
+Offset current, ``slicer_dac`` at every corner. The figures are from ``signoff sim -j 1 signoff/jelvar.toml slicer_dac`` with each corner and crossed case on commit e26cffe, whose slicer is that of commit d1146a7. They repeat the older figures to the digits shown.
 
-========================  =======  =======  =======  =======  ========
+========================  =======  =======  =======  =======  ============
 Figure                    tt       ss_hot   ss_cold  ff_cold  Limit
-========================  =======  =======  =======  =======  ========
+========================  =======  =======  =======  =======  ============
 mv_per_ua (small codes)   1.07     1.09     0.80     1.12
 step_mv                   1.25     1.50     1.25     1.25     <= 2
 code_133                  111      113      125      106
 trip_error_mv             0.20     0.22     0.26     0.17     <= 2
 fullscale_mv              400      361      311      430      >= 300
 fullscale_ratio           0.93     0.88     0.96     0.93     <= 0.7
+track_vds_mv              none     none     none     none     >= 0
 hold_min_v                0.348    0.315    0.329    0.367    >= 0.15
-========================  =======  =======  =======  =======  ========
+CPU (s)                   368      319      313      361
+========================  =======  =======  =======  =======  ============
+
+The crossed cases, run on the same commit:
+
+========================  ===========  ===========  ========  ===========  ===========  ===========
+Figure                    ss_hot,      ss_cold,     ss_cold,  ff_cold,     ff_cold,     ff_cold,
+                          R 0.85       R 0.85       wire 2    105 C,       105 C        R 1.15
+                          C 0.90       C 0.90                 0.665 V                   C 1.10
+========================  ===========  ===========  ========  ===========  ===========  ===========
+fullscale_mv              321          311          271       470          no flip      450
+fullscale_ratio           0.94         1.02         0.96      0.81         0.89         0.85
+track_vds_mv              none         none         none      none         none         none
+step_mv                   1.50         1.50         1.25      1.50         1.75         1.25
+trip_error_mv             0.72         0.27         0.22      0.60         0.88         0.15
+hold_min_v                0.288        0.309        0.324     0.329        0.365        0.368
+CPU (s)                   362          355          288       337          433          435
+========================  ===========  ===========  ========  ===========  ===========  ===========
+
+"none" means that the master held in track did not balance within 0.6 V with full scale on either pin, at either common mode, so the figure was not printed and its row failed. "no flip" means that the slicer at full scale read 0 over the whole ramp to 570 mV, so fullscale_mv was not printed either. That is the fast, hot case in which the model bench also stops (slicer 0 at code -255 never flips in its coarse ramp, ``signoff sim signoff/jelvar.toml model --corner ff_cold --at temp=105`` with and without ``--at vdd=0.665`` on commit e26cffe).
 
 How the figures are measured:
 
