@@ -66,7 +66,7 @@ The calibration must therefore work on the decisions, as the logic does. The tes
 
 Full scale is 127.5 uA/rspread into the pin, which the mirror turns into 0.92 to 1.01 times the master's track current, against the 0.7 of the architecture. Meeting the 300 mV range in operation needs this much current. A mirror in which both devices sit on vss with the switch in the drain keeps its gain at the fin ratio, but the offset current then fades before the track pair at the clock edge, and the trip points in operation came out at 100 mV to 140 mV (see open items). The master still holds more than 0.31 V in both states with full scale flowing in track (slicer_dac, hold_min_v), which is what the 0.7 was meant to protect.
 
-At full scale the track pair is out of saturation at its DC trip point, and at codes beyond about 210 it has no DC trip point at all: no input up to 0.6 V balances the master held in track. slicer_dac reads this as track_vds_mv, the smaller V_DS - V_DSAT of the two track devices at the DC balance with full scale on either pin, at 0.45 V and at 0.50 V of input common mode. With no balance the figure is not printed and its rows fail.
+At full scale the track pair is out of saturation at its DC trip point, and beyond about code 210 at ss_hot (222 at ss_cold, review finding M1) it has no DC trip point at all, since no input up to 0.6 V balances the master held in track. slicer_dac reads this as track_vds_mv, the smaller V_DS - V_DSAT of the two track devices at the DC balance with full scale on either pin, at 0.45 V and at 0.50 V of input common mode. With no balance the figure is not printed and its rows fail.
 
 Limits of the offset injection
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
