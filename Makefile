@@ -72,11 +72,14 @@ test-steps: all unit wire-doubling-test rtl-lint rtl-bench
 	signoff run $(CONFIG)
 
 # The transistor lane with the bench clock 0.1 UI either side of the model's phase, at each
-# corner of PHASE_CORNERS, one run a target so that make -j runs them side by side. Each run
-# stays in build/phase_sweep/CORNER/OFFSET with its log beside it, and its figures are read from
-# the bench's own output there, because signoff's summary line shortens a long list. A run that
-# prints no symbol count (the bench failed) or has a symbol error fails the target. signoff's exit status is
-# not used, because a row missed elsewhere sets it too.
+# corner of PHASE_CORNERS, one run a target so that make -j runs them side by side. The offset
+# goes in as the configuration's phase_offset_ui, and wire=1 keeps each run to the lane's plain
+# case (the doubled-wire rows would add a second lane at ss_cold). Each run stays in
+# build/phase_sweep/CORNER/OFFSET with its log beside it, and its figures are read from the
+# bench's own output there, because signoff's summary line shortens a long list. A run that
+# prints no symbol count (the bench failed), another phase offset than asked for, or a symbol
+# error fails the target. signoff's exit status is not used, because a row missed elsewhere sets
+# it too.
 PHASE_CORNERS ?= tt ss_hot ss_cold ff_cold
 PHASE_RUNS    := $(foreach corner,$(PHASE_CORNERS),$(foreach offset,-0.1 0.1,$(BUILD)/phase_sweep/$(corner)/$(offset).result))
 
@@ -87,14 +90,16 @@ phase-sweep: $(PHASE_RUNS)
 $(BUILD)/phase_sweep/%.result: all FORCE
 	@mkdir -p $(@D)
 	@out=$(BUILD)/phase_sweep/$*; \
-	JELVAR_PHASE_OFFSET_UI=$(*F) signoff sim $(CONFIG) lane --corner $(*D) --out $$out > $$out.log 2>&1; \
-	figures=$$out/spec/lane/$(*D)/command.log; \
+	signoff sim $(CONFIG) lane --corner $(*D) --at wire=1 -D phase_offset_ui=$(*F) --out $$out > $$out.log 2>&1; \
+	figures=$$out/spec/lane/$(*D)_wire_1.0/command.log; \
+	offset=$$(sed -n 's/^phase_offset_ui = \([-0-9.eE+]*\)$$/\1/p' $$figures 2>/dev/null | head -1); \
 	errors=$$(sed -n 's/^symbol_errors = \([0-9][0-9]*\)$$/\1/p' $$figures 2>/dev/null | head -1); \
 	compared=$$(sed -n 's/^symbols_compared = \([0-9][0-9]*\)$$/\1/p' $$figures 2>/dev/null | head -1); \
-	if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ]; then \
+	if [ -n "$$errors" ] && [ -n "$$compared" ] && [ "$$errors" -eq 0 ] && \
+	   $(PYTHON) -c "import sys; sys.exit(abs(float(sys.argv[1]) - float(sys.argv[2])) > 1e-9)" "$$offset" "$(*F)" 2>/dev/null; then \
 	  echo "phase-sweep $(*D) $(*F) UI: $$errors errors in $$compared symbols" > $@; \
 	else \
-	  echo "phase-sweep $(*D) $(*F) UI: FAILED ('$$errors' errors in '$$compared' symbols), see $$out.log" > $@; \
+	  echo "phase-sweep $(*D) $(*F) UI: FAILED ('$$errors' errors in '$$compared' symbols at '$$offset' UI), see $$out.log" > $@; \
 	fi
 
 # Every block bench and the lane at wire 1 and wire 2, at each corner of WIRE_CORNERS where the

@@ -68,5 +68,6 @@ wrdata @OUT@/demux_b.txt v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3)
 wrdata @OUT@/words.txt @WORDS@
 wrdata @OUT@/clock_in.txt v(ckp) v(ckn) v(xclkgen.srcp) v(xclkgen.srcn)
 wrdata @OUT@/blocks.txt @BLOCKS@
+wrdata @OUT@/slaves.txt v(xlane.so0p) v(xlane.so0n) v(xlane.so1p) v(xlane.so1n) v(xlane.so2p) v(xlane.so2n) v(xlane.so3p) v(xlane.so3n) v(xlane.so4p) v(xlane.so4n) v(xlane.so5p) v(xlane.so5n) v(vdd)
 .endc
 .end

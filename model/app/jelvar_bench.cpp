@@ -9,6 +9,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "jelvar/bench.hpp"
@@ -339,12 +340,15 @@ Trips dac_trips(const Corner& corner, double common_mode, const ClockTiming& clo
 // over 48 mV about it measures it.
 Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming& clock)
 {
-    // full scale reaches about 510 mV at ff_cold
-    const double span_mv = 600.0;
+    // Full scale reaches about 510 mV at ff_cold, and code 72 lies at least 85 mV from zero
+    // on its own side at every corner. Each coarse ramp covers its probe's side and 40 mV of
+    // the other, which halves the run, on the same 40 mV grid as a ramp over both sides.
+    const double span_mv = 600.0, step_mv = 40.0;
     std::array<Ramp, 6> coarse;
-    coarse.fill({-span_mv, span_mv});
+    for (std::size_t k = 0; k < 6; ++k)
+        coarse[k] = dac_probes[k] < 0 ? Ramp{-span_mv, step_mv} : Ramp{-step_mv, span_mv};
     const auto found = dac_trips(corner, common_mode, clock, dac_probes, coarse,
-                                 int(std::ceil(2 * span_mv / 40.0)), "dac_coarse").rising;
+                                 int(std::ceil((span_mv + step_mv) / step_mv)), "dac_coarse").rising;
 
     std::array<Ramp, 6> fine;
     for (std::size_t k = 0; k < 6; ++k)
@@ -417,7 +421,8 @@ struct Model {
     ClockTiming clock;
     Choice choice;
     double noise_in = 0.0;
-    double margin_1e12_mv = 0.0;
+    double margin_1e12_mv = 0.0;           // at the trained trip points
+    double margin_1e12_centred_mv = 0.0;   // with each trip point at its eye's centre
     double latch_trip_mv = 0.0;   // where the tables read 1 and 0 equally often
     std::array<DacCurve, 6> curves;
     std::array<double, 6> zero_trip_mv{};  // each bank at codes -1, 0 and 1
@@ -495,8 +500,6 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
     model.choice = scan(model.chain, model.dac, model.clock.delay, pattern, eyes);
     model.noise_in = characterise_noise(corner, model.choice.boost);
     const LatchTable latch = characterise_latch(corner, model.chain.common_mode, model.noise_in);
-    model.margin_1e12_mv =
-        margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui);
     write_bathtub(corner, model, eyes, latch);
     model.latch_trip_mv = 1e3 * latch_trip_v(latch, model.clock.slew);
     // The curve between the probe codes bends by up to 5 mV (ss_hot), so each slicer's trip
@@ -538,6 +541,16 @@ Model run_model(const Corner& corner, const std::vector<int>& pattern)
         model.training = train(corner, model, latch, model.curves);
     }
     model.probes_converged = probed();
+
+    // vertical margin at the trip points that the logic trained, and with every slicer at the
+    // centre of its eye for comparison
+    std::array<double, 6> centres{};
+    for (std::size_t k = 0; k < 6; ++k)
+        centres[k] = eyes[model.choice.phase_index].centre_mv[k % 3];
+    model.margin_1e12_mv = margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew,
+                                          ui, model.training.trip_mv);
+    model.margin_1e12_centred_mv =
+        margin_1e12_mv(eyes, model.choice.phase_index, latch, model.clock.slew, ui, centres);
     std::cerr << "model: common mode " << model.chain.common_mode << " V, DAC full scale "
               << model.dac.full_scale_mv() << " mV, clock delay " << model.clock.delay * 1e12
               << " ps\n";
@@ -593,6 +606,7 @@ void print_model(const Model& model)
               << figure("clock_slew_ps", model.clock.slew * 1e12) << "\n"
               << figure("input_noise_uv", model.noise_in * 1e6) << "\n"
               << figure("margin_1e12_mv", model.margin_1e12_mv) << "\n"
+              << figure("margin_1e12_centred_mv", model.margin_1e12_centred_mv) << "\n"
               << figure("train_time_us", model.training.train_time_us) << "\n"
               << figure("train_status", model.training.status) << "\n"
               << figure("train_symbols", double(model.training.symbols)) << "\n"
@@ -636,25 +650,21 @@ std::string lane_loads()
     return out.str();
 }
 
-// JELVAR_PHASE_OFFSET_UI moves the bench clock from the model's phase, for the sweep
-// around the chosen phase; unset, the lane runs at the model's phase.
-double phase_offset_ui()
+// The bench clock's shift from the model's phase, in UI, for the sweep about the chosen
+// phase. Sign-off runs it at 0.
+double parse_phase_offset_ui(const std::string& text)
 {
-    const char* text = std::getenv("JELVAR_PHASE_OFFSET_UI");
-    if (!text || !*text)
-        return 0.0;
     char* end = nullptr;
-    const double offset = std::strtod(text, &end);
-    if (*end != '\0' || !std::isfinite(offset) || std::abs(offset) > 0.5)
-        throw std::runtime_error("JELVAR_PHASE_OFFSET_UI = '" + std::string(text) +
-                                 "' is not a number within +-0.5");
+    const double offset = std::strtod(text.c_str(), &end);
+    if (text.empty() || *end != '\0' || !std::isfinite(offset) || std::abs(offset) > 0.5)
+        throw std::runtime_error("phase offset '" + text + "' is not a number of UI within +-0.5");
     return offset;
 }
 
-void run_lane(const Corner& corner, const Model& model, const std::vector<int>& pattern)
+void run_lane(const Corner& corner, const Model& model, const std::vector<int>& pattern,
+              double offset_ui)
 {
     const Choice& choice = model.choice;
-    const double offset_ui = phase_offset_ui();
     TxSpec tx;
     tx.repeat = int(std::ceil(lane_stop / (ui * double(pattern.size())))) + 1;
     write_tx_pwl(pattern, tx, path(corner, "txp.sp"), path(corner, "txn.sp"));
@@ -676,7 +686,6 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     fields["LOADS"] = lane_loads();
     fields["TSTEP"] = "1p";
     fields["TSTOP"] = number(lane_stop);
-    fields["TMAX"] = max_step(corner);
     fields["WORDS"] = words;
     const ProbedNetlist probed =
         probe_supplies(read_file(corner.root + "/spice/rx_lane.sp"), "rx_lane");
@@ -687,12 +696,29 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
         block_currents += " i(v.xlane.vm_" + cell + ")";
     fields["BLOCKS"] = block_currents;
 
+    // The lane runs at a 2 ps maximum step at every corner, for about half the CPU of 1 ps at
+    // ff_cold. Should it stop with a time step too small, it runs again at the DAC decks' step.
     const std::string deck = path(corner, "lane.sp");
-    write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
-    run_ngspice(deck, path(corner, "lane.log"),
-                {path(corner, "analog.txt"), path(corner, "demux_a.txt"),
-                 path(corner, "demux_b.txt"), path(corner, "words.txt"),
-                 path(corner, "clock_in.txt"), path(corner, "blocks.txt")});
+    const std::vector<std::string> outputs{
+        path(corner, "analog.txt"), path(corner, "demux_a.txt"), path(corner, "demux_b.txt"),
+        path(corner, "words.txt"),  path(corner, "clock_in.txt"), path(corner, "blocks.txt"),
+        path(corner, "slaves.txt")};
+    std::string lane_step = "2p";
+    const auto run_deck = [&] {
+        fields["TMAX"] = lane_step;
+        write_file(deck, fill_template(read_file(corner.root + "/bench/lane.sp"), fields));
+        run_ngspice(deck, path(corner, "lane.log"), outputs);
+    };
+    try {
+        run_deck();
+    } catch (const std::runtime_error& error) {
+        if (read_file(path(corner, "lane.log")).find("too small") == std::string::npos ||
+            max_step(corner) == lane_step)
+            throw;
+        std::cerr << "lane: " << error.what() << "; again at " << max_step(corner) << "\n";
+        lane_step = max_step(corner);
+        run_deck();
+    }
 
     const auto analog = read_wrdata(path(corner, "analog.txt"), 6);
     const Wave& input = analog[0];
@@ -701,15 +727,31 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
                                  number(input.t.empty() ? 0.0 : input.t.back()) + " s");
 
     // slicer input at each bank's switch-clock edge, both banks in time order
-    std::vector<double> times;
-    for (const Wave* clock : {&analog[1], &analog[2]})
-        for (double edge : crossings(*clock, 0.5 * corner.vdd, Edge::rising))
+    std::vector<std::pair<double, std::size_t>> edges;
+    for (std::size_t bank = 0; bank < 2; ++bank)
+        for (double edge : crossings(analog[1 + bank], 0.5 * corner.vdd, Edge::rising))
             if (edge >= compare_start && edge <= lane_stop - ui)
-                times.push_back(edge);
-    std::sort(times.begin(), times.end());
+                edges.emplace_back(edge, bank);
+    std::sort(edges.begin(), edges.end());
+    std::vector<double> times;
+    for (const auto& edge : edges)
+        times.push_back(edge.first);
     const auto volts = values_at(input, times);
     const auto levels = align_levels(volts, pattern);
     const Eye eye = eye_from_samples(levels, volts);
+
+    // each bank's eyes at its own edges
+    std::array<Eye, 2> bank_eyes;
+    for (std::size_t bank = 0; bank < 2; ++bank) {
+        std::vector<int> bank_levels;
+        std::vector<double> bank_volts;
+        for (std::size_t i = 0; i < edges.size(); ++i)
+            if (edges[i].second == bank) {
+                bank_levels.push_back(levels[i]);
+                bank_volts.push_back(volts[i]);
+            }
+        bank_eyes[bank] = eye_from_samples(bank_levels, bank_volts);
+    }
     // a shift of a whole UI samples the neighbours, so the scan always closes
     const int steps = 32;
     const double width_ui = eye_width_ui(eye_scan_mv(input, times, levels, ui / 32, steps), steps);
@@ -783,8 +825,37 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
                                             {compare_start, lane_stop, word_period});
     const Comparison comparison = compare_pattern(bank_a, bank_b, pattern);
 
+    // The trip points that the logic trained, each the mean of a rising and a falling ramp's
+    // decisions at exactly the trained code in the model bench's DAC decks, once the probes
+    // have converged. A figure that cannot be measured is left unprinted, so its row fails.
+    try {
+        double worst = 0.0;
+        for (std::size_t bank = 0; bank < 2; ++bank) {
+            const std::array<double, 3> trips{model.training.trip_mv[3 * bank],
+                                              model.training.trip_mv[3 * bank + 1],
+                                              model.training.trip_mv[3 * bank + 2]};
+            const auto offcentre = threshold_offcentre_pct(bank_eyes[bank], trips);
+            for (std::size_t p = 0; p < 3; ++p) {
+                std::cout << figure("threshold_offcentre" + std::to_string(3 * bank + p) + "_pct",
+                                    offcentre[p]) << "\n"
+                          << figure("eye_centre" + std::to_string(3 * bank + p) + "_mv",
+                                    bank_eyes[bank].centre_mv[p]) << "\n";
+                worst = std::max(worst, std::abs(offcentre[p]));
+            }
+        }
+        std::cout << figure("threshold_offcentre_pct", worst) << "\n";
+    } catch (const std::exception& error) {
+        std::cerr << "lane: no threshold_offcentre_pct: " << error.what() << "\n";
+    }
+
+    // slave outputs against the die's vdd once the clock start has settled
+    const auto slaves = read_wrdata(path(corner, "slaves.txt"), 13);
+    const std::vector<Wave> slave_outputs(slaves.begin(), slaves.begin() + 12);
+    const double slave_peak = peak_above_mv(slave_outputs, slaves[12], compare_start, lane_stop);
+
     const double agree = 100.0 * std::abs(choice.eye_min_mv - eye.min_mv) / std::abs(eye.min_mv);
     std::cout << figure("phase_offset_ui", offset_ui) << "\n"
+              << figure("lane_max_step_ps", std::stod(lane_step)) << "\n"
               << figure("symbol_errors", double(comparison.symbol_errors)) << "\n"
               << figure("symbols_compared", double(comparison.symbols_compared)) << "\n"
               << figure("eye_min_mv", eye.min_mv) << "\n"
@@ -792,6 +863,8 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("eye_middle_mv", eye.height_mv[1]) << "\n"
               << figure("eye_upper_mv", eye.height_mv[2]) << "\n"
               << figure("eye_width_ui", width_ui) << "\n"
+              << figure("level_spacing_ratio", level_spacing_ratio(eye)) << "\n"
+              << figure("slave_peak_mv", slave_peak) << "\n"
               << figure("energy_pj_bit", energy) << "\n"
               << figure("clock_input_pj_bit", clock_energy) << "\n"
               << figure("supply_ripple_mv", 1e3 * (supply_high - supply_low)) << "\n"
@@ -1059,9 +1132,12 @@ void run_ripple(const Corner& corner, const std::vector<int>& pattern)
 int main(int argc, char** argv)
 {
     try {
-        const std::string mode = argc == 2 ? argv[1] : "";
-        if (mode != "model" && mode != "lane" && mode != "ripple")
-            throw std::runtime_error("usage: jelvar_bench model|lane|ripple");
+        const std::string mode = argc >= 2 ? argv[1] : "";
+        const bool shifted = mode == "lane" && argc == 4 && std::string(argv[2]) == "--phase-offset-ui";
+        if ((mode != "model" && mode != "lane" && mode != "ripple") || (argc != 2 && !shifted))
+            throw std::runtime_error("usage: jelvar_bench model|lane|ripple, or jelvar_bench lane "
+                                     "--phase-offset-ui UI");
+        const double offset_ui = shifted ? parse_phase_offset_ui(argv[3]) : 0.0;
         // no mismatch here, so rx_idac's parallel units are folded to save CPU
         const Corner corner = with_merged_units(corner_from_env());
         const auto pattern = prbs7_pam4();
@@ -1079,7 +1155,7 @@ int main(int argc, char** argv)
                       << figure("dac_step_mv", std::max(zero_step, model.dac.step_max_mv())) << "\n";
         }
         if (mode == "lane")
-            run_lane(corner, model, pattern);
+            run_lane(corner, model, pattern, offset_ui);
         std::cout << figure("cpu_s", cpu_seconds()) << std::endl;
         return 0;
     } catch (const std::exception& error) {

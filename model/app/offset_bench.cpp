@@ -1019,21 +1019,12 @@ SeedResult run_seed(const Corner& corner, const Netlist& library, std::uint64_t 
     return result;
 }
 
-std::string mode_from_env()
-{
-    const char* text = std::getenv("JELVAR_MISMATCH");
-    return text ? text : "";
-}
-
 }  // namespace
 
 int main()
 {
     try {
         const Corner corner = corner_from_env();
-        const std::string mode_text = mode_from_env();
-        const MismatchMode mode = mismatch_mode(mode_text);
-        std::cerr << "offset: mismatch " << (mode_text.empty() ? "full" : mode_text) << "\n";
         const Netlist library = Netlist::parse(read_file(corner.netlist), corner.netlist);
         check_delvtrand(corner);
 
@@ -1049,12 +1040,12 @@ int main()
 
         std::vector<double> raw;
         double offset_max = 0.0, model_diff = 0.0, hysteresis = 0.0, inl = 0.0, superposition = 0.0;
-        double vth_sigma = INFINITY;
+        double sigma_read_mv = INFINITY;
         int measured = 0, not_measured = 0;
         std::ostringstream table;
         table << "seed,slicer,raw_mv,code,model_residual_mv,residual_low_mv,residual_high_mv\n";
         for (const std::uint64_t seed : seeds) {
-            const SeedResult result = run_seed(corner, library, seed, mode, front.common_mode,
+            const SeedResult result = run_seed(corner, library, seed, MismatchMode::full, front.common_mode,
                                                nominal, latch, response);
             const std::string prefix = "seed" + std::to_string(seed) + "_";
             // A calibration that ended in a time-out or a saturated status leaves codes that the
@@ -1092,7 +1083,7 @@ int main()
                 ++measured;
             }
             not_measured += missing;
-            vth_sigma = std::min(vth_sigma, result.vth_sigma_mv);
+            sigma_read_mv = std::min(sigma_read_mv, result.vth_sigma_mv);
             inl = std::max(inl, result.dac_inl_lsb);
             superposition = std::max(superposition, result.superposition_pct);
         }
@@ -1107,12 +1098,15 @@ int main()
                   << figure("dac_superposition_pct", superposition) << "\n"
                   << figure("model_residual_diff_mv", model_diff) << "\n"
                   << figure("hysteresis_max_mv", hysteresis) << "\n"
-                  << figure("raw_sigma_mv", sample_sigma(raw)) << "\n"
-                  << figure("vth_sigma_mv", vth_sigma) << "\n"
+                  << figure("raw_sigma_mv", raw.size() >= 2 ? sample_sigma(raw) : 0.0) << "\n"
+                  << figure("vth_sigma_mv", sigma_read_mv) << "\n"
                   << figure("slicers_measured", measured) << "\n"
                   << figure("slicers_not_measured", not_measured) << "\n"
                   << figure("offset_max_mv", offset_max) << "\n"
                   << figure("cpu_s", cpu_seconds()) << std::endl;
+
+        // every figure above is printed first, so a run whose draws missed the pairs shows them
+        checked_raw_sigma_mv(raw, 1e3 * vth_sigma);
         return 0;
     } catch (const std::exception& error) {
         std::cerr << "offset_bench: " << error.what() << "\n";

@@ -77,6 +77,7 @@ Corner corner_from_env()
     if (!getcwd(root, sizeof root))
         throw std::runtime_error("bench: cannot read the working folder");
     corner.root = root;
+    // PDK_ROOT and SPICE_USERINIT_DIR only locate the kit's models and ngspice's init file
     corner.osdi = env("PDK_ROOT") + "/asap7/models/osdi/bsimcmg.osdi";
     if (!std::ifstream(corner.osdi))
         throw std::runtime_error("bench: no " + corner.osdi);

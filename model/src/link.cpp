@@ -233,18 +233,38 @@ std::vector<double> eye_min_mv(const std::vector<Eye>& eyes)
     return heights;
 }
 
-double input_at_1e12(const LatchTable& table, double slope, double slew)
+namespace {
+
+// distance from 0 at which the latch reads the other side with probability 1e-12, on the
+// positive side (a 0 read) or the negative side (a 1 read)
+double input_for_1e12(const LatchTable& table, double slope, double slew, bool positive)
 {
     if (!std::isfinite(slope) || !(slew > 0.0))
         throw std::runtime_error("input_at_1e12: bad slope or slew");
+    const auto wrong = [&](double x) {
+        const Decision d = table.decide(positive ? x : -x, slope, slew, 0.0);
+        return positive ? d.p0 : d.p1;
+    };
     double low = 0.0, high = 0.1;
-    if (table.decide(high, slope, slew, 0.0).p0 > 1e-12)
+    if (wrong(high) > 1e-12)
         throw std::runtime_error("input_at_1e12: error rate above 1e-12 even at 100 mV");
     for (int step = 0; step < 60; ++step) {
         const double mid = 0.5 * (low + high);
-        (table.decide(mid, slope, slew, 0.0).p0 > 1e-12 ? low : high) = mid;
+        (wrong(mid) > 1e-12 ? low : high) = mid;
     }
     return high;
+}
+
+}  // namespace
+
+double input_at_1e12(const LatchTable& table, double slope, double slew)
+{
+    return input_for_1e12(table, slope, slew, true);
+}
+
+double input_below_1e12(const LatchTable& table, double slope, double slew)
+{
+    return input_for_1e12(table, slope, slew, false);
 }
 
 double latch_trip_v(const LatchTable& table, double slew)
@@ -289,13 +309,21 @@ double edge_slope(const std::vector<Eye>& eyes, std::size_t phase, std::size_t p
 }  // namespace
 
 double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
-                      double slew, double ui_s)
+                      double slew, double ui_s, const std::array<double, 6>& trip_mv)
 {
     check_phase(eyes, phase, ui_s, "margin_1e12_mv");
     double margin = 1e9;
-    for (std::size_t p = 0; p < 3; ++p) {
-        const double half = 0.5 * eyes[phase].height_mv[p];
-        margin = std::min(margin, half - 1e3 * input_at_1e12(table, edge_slope(eyes, phase, p, ui_s), slew));
+    for (std::size_t k = 0; k < trip_mv.size(); ++k) {
+        if (!std::isfinite(trip_mv[k]))
+            throw std::runtime_error("margin_1e12_mv: trip point of slicer " + std::to_string(k) +
+                                     " is not finite");
+        const std::size_t p = k % 3;
+        const Eye& eye = eyes[phase];
+        const double slope = edge_slope(eyes, phase, p, ui_s);
+        const double top = eye.centre_mv[p] + 0.5 * eye.height_mv[p];
+        const double bottom = eye.centre_mv[p] - 0.5 * eye.height_mv[p];
+        margin = std::min({margin, top - trip_mv[k] - 1e3 * input_at_1e12(table, slope, slew),
+                           trip_mv[k] - bottom - 1e3 * input_below_1e12(table, slope, slew)});
     }
     return margin;
 }

@@ -62,6 +62,56 @@ Eye eye_from_samples(const std::vector<int>& levels, const std::vector<double>& 
     return eye;
 }
 
+double level_spacing_ratio(const Eye& eye)
+{
+    const auto& mean = eye.mean_mv;
+    const double inner = mean[2] - mean[1];
+    if (!(inner > 0.0) || !std::isfinite(mean[0]) || !std::isfinite(mean[3]))
+        throw std::runtime_error("level_spacing_ratio: the inner levels are not in order");
+    return std::min(mean[3] - mean[2], mean[1] - mean[0]) / inner;
+}
+
+std::array<double, 3> threshold_offcentre_pct(const Eye& bank, const std::array<double, 3>& trip_mv)
+{
+    std::array<double, 3> offcentre{};
+    for (std::size_t p = 0; p < 3; ++p) {
+        if (!(bank.height_mv[p] > 0.0))
+            throw std::runtime_error("threshold_offcentre_pct: eye " + std::to_string(p) +
+                                     " is closed");
+        if (!std::isfinite(trip_mv[p]))
+            throw std::runtime_error("threshold_offcentre_pct: trip point " + std::to_string(p) +
+                                     " is not finite");
+        offcentre[p] = 100.0 * (trip_mv[p] - bank.centre_mv[p]) / bank.height_mv[p];
+    }
+    return offcentre;
+}
+
+double peak_above_mv(const std::vector<Wave>& waves, const Wave& rail, double t_start, double t_stop)
+{
+    if (waves.empty() || !(t_stop > t_start))
+        throw std::runtime_error("peak_above_mv: no waves or an empty window");
+    if (rail.t.empty() || rail.t.front() > t_start || rail.t.back() < t_stop)
+        throw std::runtime_error("peak_above_mv: the rail does not cover the window");
+    double peak = -std::numeric_limits<double>::infinity();
+    for (std::size_t k = 0; k < waves.size(); ++k) {
+        std::size_t points = 0;
+        for (std::size_t i = 0; i < waves[k].t.size(); ++i) {
+            const double t = waves[k].t[i];
+            if (t < t_start || t > t_stop)
+                continue;
+            if (!std::isfinite(waves[k].v[i]))
+                throw std::runtime_error("peak_above_mv: wave " + std::to_string(k) +
+                                         " is not finite at " + std::to_string(t) + " s");
+            peak = std::max(peak, waves[k].v[i] - value_at(rail, t));
+            ++points;
+        }
+        if (points == 0)
+            throw std::runtime_error("peak_above_mv: wave " + std::to_string(k) +
+                                     " has no point in the window");
+    }
+    return 1e3 * peak;
+}
+
 std::vector<int> align_levels(const std::vector<double>& volts, const std::vector<int>& pattern,
                               std::size_t stride)
 {

@@ -182,17 +182,6 @@ void Netlist::merge(const Netlist& other, const std::string& source)
     top.insert(top.end(), other.top.begin(), other.top.end());
 }
 
-MismatchMode mismatch_mode(const std::string& text)
-{
-    if (text.empty() || text == "full")
-        return MismatchMode::full;
-    if (text == "shared_pairs")
-        return MismatchMode::shared_pairs;
-    if (text == "off")
-        return MismatchMode::off;
-    fail("mode '" + text + "' is none of full, shared_pairs and off");
-}
-
 namespace {
 
 // Each device's draw comes from the seed and the device's own path, so a transistor added or

@@ -1,5 +1,7 @@
 #include "jelvar/offset.hpp"
 
+#include "jelvar/mismatch.hpp"
+
 #include <algorithm>
 #include <cstdlib>
 #include <stdexcept>
@@ -174,6 +176,19 @@ DacCurve dac_curve(const SlicerDac& dac, const TripCurve& mapping)
         curve.trip_mv.push_back(mapping.at(dac.difference(code)) - zero);
     }
     return curve;
+}
+
+double checked_raw_sigma_mv(const std::vector<double>& raw_mv, double device_sigma_mv)
+{
+    if (raw_mv.size() < 2)
+        throw std::runtime_error("raw sigma: " + std::to_string(raw_mv.size()) +
+                                 " raw trip points, fewer than two");
+    const double sigma = sample_sigma(raw_mv);
+    if (!(sigma >= device_sigma_mv))
+        throw std::runtime_error("raw sigma: the raw trip points spread by " + std::to_string(sigma) +
+                                 " mV, less than the " + std::to_string(device_sigma_mv) +
+                                 " mV drawn for each device, so the draws did not reach the pairs");
+    return sigma;
 }
 
 }  // namespace jelvar

@@ -4,6 +4,7 @@
 
 #include <cmath>
 #include <stdexcept>
+#include <utility>
 
 using namespace jelvar;
 
@@ -279,4 +280,101 @@ TEST(Pulse, NoWholePulseFails)
                  std::runtime_error);
     EXPECT_THROW(fit_pulse(pulse_wave(26e-12, 12e-12, 8.7e-12, 52e-12), 0.7, 0.0, 125e-12),
                  std::runtime_error);
+}
+
+namespace {
+
+// two samples a level, in volts: -3 near -310 mV, -1 near -100, +1 near 100, +3 near 310
+Eye four_levels(double upper_shift_mv = 0.0)
+{
+    const std::vector<int> levels{-3, -3, -1, -1, 1, 1, 3, 3};
+    std::vector<double> volts{-0.320, -0.300, -0.110, -0.090, 0.090, 0.110, 0.300, 0.320};
+    volts[6] += 1e-3 * upper_shift_mv;
+    volts[7] += 1e-3 * upper_shift_mv;
+    return eye_from_samples(levels, volts);
+}
+
+Wave line(double t0, double v0, double t1, double v1)
+{
+    return Wave{{t0, t1}, {v0, v1}};
+}
+
+}  // namespace
+
+TEST(Spacing, SmallerOuterSpacingOverTheInner)
+{
+    // inner 200 mV, lower outer 210, upper outer 210 less the shift
+    EXPECT_NEAR(level_spacing_ratio(four_levels()), 1.05, 1e-9);
+    EXPECT_NEAR(level_spacing_ratio(four_levels(-40.0)), 0.85, 1e-9);
+    // the same spacings with the levels mirrored
+    const std::vector<int> levels{3, 3, 1, 1, -1, -1, -3, -3};
+    const std::vector<double> volts{0.320, 0.300, 0.110, 0.090, -0.090, -0.110, -0.260, -0.280};
+    EXPECT_NEAR(level_spacing_ratio(eye_from_samples(levels, volts)), 0.85, 1e-9);
+}
+
+TEST(Spacing, LevelsOutOfOrderFail)
+{
+    Eye eye = four_levels();
+    std::swap(eye.mean_mv[1], eye.mean_mv[2]);
+    EXPECT_THROW(level_spacing_ratio(eye), std::runtime_error);
+    eye = four_levels();
+    eye.mean_mv[3] = std::nan("");
+    EXPECT_THROW(level_spacing_ratio(eye), std::runtime_error);
+}
+
+TEST(Offcentre, TripAgainstTheCentreOverTheHeight)
+{
+    // eyes: centre -205 mV and 190 mV high, centre 0 and 180 high, centre 205 and 190 high
+    const Eye eye = four_levels();
+    const auto offcentre = threshold_offcentre_pct(eye, {-186.0, -9.0, 205.0});
+    EXPECT_NEAR(offcentre[0], 10.0, 1e-9);
+    EXPECT_NEAR(offcentre[1], -5.0, 1e-9);
+    EXPECT_NEAR(offcentre[2], 0.0, 1e-9);
+    const auto mirrored = threshold_offcentre_pct(eye, {-224.0, 9.0, 185.0});
+    EXPECT_NEAR(mirrored[0], -10.0, 1e-9);
+    EXPECT_NEAR(mirrored[1], 5.0, 1e-9);
+    EXPECT_NEAR(mirrored[2], -100.0 * 20.0 / 190.0, 1e-9);
+}
+
+TEST(Offcentre, ClosedEyeOrMissingTripFails)
+{
+    Eye eye = four_levels();
+    EXPECT_THROW(threshold_offcentre_pct(eye, {-200.0, std::nan(""), 200.0}), std::runtime_error);
+    eye.height_mv[2] = -3.0;
+    EXPECT_THROW(threshold_offcentre_pct(eye, {-200.0, 0.0, 200.0}), std::runtime_error);
+}
+
+TEST(Peak, LargestExcessOverTheRailInTheWindow)
+{
+    const Wave rail = line(0.0, 0.70, 10e-9, 0.70);
+    // 20 mV over at 3 ns, and 50 mV over at 0.5 ns, before the window
+    const Wave first{{0.0, 0.5e-9, 1e-9, 3e-9, 5e-9}, {0.70, 0.75, 0.69, 0.72, 0.60}};
+    const Wave second{{0.0, 4e-9, 9e-9}, {0.50, 0.731, 0.55}};
+    EXPECT_NEAR(peak_above_mv({first}, rail, 2e-9, 8e-9), 20.0, 1e-9);
+    EXPECT_NEAR(peak_above_mv({first, second}, rail, 2e-9, 8e-9), 31.0, 1e-9);
+    EXPECT_NEAR(peak_above_mv({second, first}, rail, 2e-9, 8e-9), 31.0, 1e-9);
+    // below the rail everywhere reads negative
+    const Wave low{{0.0, 5e-9, 10e-9}, {0.65, 0.65, 0.65}};
+    EXPECT_NEAR(peak_above_mv({low}, rail, 2e-9, 8e-9), -50.0, 1e-9);
+}
+
+TEST(Peak, TheRailMovesUnderTheWave)
+{
+    // the rail falls from 0.70 to 0.68 V over 10 ns under a wave held at 0.70 V
+    const Wave rail = line(0.0, 0.70, 10e-9, 0.68);
+    const Wave held{{0.0, 2e-9, 4e-9, 6e-9, 8e-9, 10e-9}, {0.70, 0.70, 0.70, 0.70, 0.70, 0.70}};
+    EXPECT_NEAR(peak_above_mv({held}, rail, 2e-9, 8e-9), 16.0, 1e-9);
+}
+
+TEST(Peak, MissingInputsFail)
+{
+    const Wave rail = line(0.0, 0.70, 10e-9, 0.70);
+    const Wave wave{{0.0, 5e-9, 10e-9}, {0.70, 0.70, 0.70}};
+    EXPECT_NEAR(peak_above_mv({wave}, rail, 2e-9, 8e-9), 0.0, 1e-9);
+    EXPECT_THROW(peak_above_mv({}, rail, 2e-9, 8e-9), std::runtime_error);
+    EXPECT_THROW(peak_above_mv({wave}, line(3e-9, 0.7, 10e-9, 0.7), 2e-9, 8e-9), std::runtime_error);
+    EXPECT_THROW(peak_above_mv({wave, line(0.0, 0.7, 1e-9, 0.7)}, rail, 2e-9, 8e-9), std::runtime_error);
+    EXPECT_THROW(peak_above_mv({wave}, rail, 8e-9, 2e-9), std::runtime_error);
+    const Wave broken{{0.0, 5e-9, 10e-9}, {0.7, std::nan(""), 0.7}};
+    EXPECT_THROW(peak_above_mv({broken}, rail, 2e-9, 8e-9), std::runtime_error);
 }

@@ -1,4 +1,5 @@
 #include "jelvar/mismatch.hpp"
+#include "jelvar/offset.hpp"
 
 #include <gtest/gtest.h>
 
@@ -173,9 +174,6 @@ TEST(Mismatch, ReadBackFollowsTheDeckThroughItsIncludes)
 
 TEST(Mismatch, GarbledInputsFail)
 {
-    EXPECT_THROW(mismatch_mode("on"), std::runtime_error);
-    EXPECT_EQ(mismatch_mode(""), MismatchMode::full);
-    EXPECT_EQ(mismatch_mode("shared_pairs"), MismatchMode::shared_pairs);
     EXPECT_THROW(sample_sigma({1.0}), std::runtime_error);
     EXPECT_THROW(Netlist::parse(".subckt a x\nR1 x 0 1\n", "open"), std::runtime_error);
     EXPECT_THROW(Netlist::parse(".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested"),
@@ -197,4 +195,58 @@ TEST(Mismatch, GarbledInputsFail)
     write(deck, "* title\n.include " + temp_path("absent.sp") + "\nx1 a d\n");
     EXPECT_THROW(read_delvtrand(deck), std::runtime_error);
     EXPECT_THROW(read_delvtrand(temp_path("no_deck.sp")), std::runtime_error);
+}
+
+namespace {
+
+// Thirty copies of the top cell, as the offset bench's five seeds of six slicers. Each copy's
+// raw offset stands in as the difference of its master's input pair, the first-order part
+// of a slicer's trip point.
+std::vector<double> pair_offsets_mv(MismatchMode mode)
+{
+    std::vector<InstanceCopy> copies;
+    for (int k = 0; k < 30; ++k)
+        copies.push_back({"x" + std::to_string(k), "top", "top_" + std::to_string(k)});
+    const auto draws = by_device(draw_mismatch(library(), copies, 3, 12e-3, mode).draws);
+    std::vector<double> offsets;
+    for (int k = 0; k < 30; ++k) {
+        const std::string master = "x" + std::to_string(k) + ".xmaster.";
+        offsets.push_back(1e3 * (draws.at(master + "ntrackp") - draws.at(master + "ntrackn")));
+    }
+    return offsets;
+}
+
+}  // namespace
+
+TEST(RawSpread, FullDrawsSpreadThePairs)
+{
+    // sqrt(2) times 12 mV, within the spread of a 30-sample sigma
+    const double sigma = checked_raw_sigma_mv(pair_offsets_mv(MismatchMode::full), 12.0);
+    EXPECT_GT(sigma, 13.0);
+    EXPECT_LT(sigma, 22.0);
+}
+
+TEST(RawSpread, MismatchOffFailsTheCheck)
+{
+    const auto offsets = pair_offsets_mv(MismatchMode::off);
+    EXPECT_NEAR(sample_sigma(offsets), 0.0, 1e-12);
+    EXPECT_THROW(checked_raw_sigma_mv(offsets, 12.0), std::runtime_error);
+}
+
+TEST(RawSpread, SharedPairsFailTheCheck)
+{
+    // every device still draws 12 mV, but the two halves of each pair draw alike
+    const auto offsets = pair_offsets_mv(MismatchMode::shared_pairs);
+    EXPECT_NEAR(sample_sigma(offsets), 0.0, 1e-12);
+    EXPECT_THROW(checked_raw_sigma_mv(offsets, 12.0), std::runtime_error);
+}
+
+TEST(RawSpread, TheFloorIsTheDeviceSigma)
+{
+    // sample sigma of -1, 0, 1 times s is s
+    EXPECT_NEAR(checked_raw_sigma_mv({-12.5, 0.0, 12.5}, 12.0), 12.5, 1e-12);
+    EXPECT_THROW(checked_raw_sigma_mv({-11.5, 0.0, 11.5}, 12.0), std::runtime_error);
+    EXPECT_THROW(checked_raw_sigma_mv({30.0}, 12.0), std::runtime_error);
+    EXPECT_THROW(checked_raw_sigma_mv({}, 12.0), std::runtime_error);
+    EXPECT_THROW(checked_raw_sigma_mv({-20.0, std::nan(""), 20.0}, 12.0), std::runtime_error);
 }

@@ -1,6 +1,7 @@
 // Linear link model: static compression, then the response to the slicer inputs
 #pragma once
 
+#include <array>
 #include <cstddef>
 #include <vector>
 
@@ -52,11 +53,17 @@ double input_at_1e12(const LatchTable& table, double slope, double slew);
 // a fair coin, by bisection over +-50 mV. Throws when that range does not hold it.
 double latch_trip_v(const LatchTable& table, double slew);
 
-// Smallest vertical margin at 1e-12 at one phase of eyes that cover one UI: half of each
-// eye less the latch's input for 1e-12, with the slope of the eye's edges taken between the
-// neighbouring phases.
+// The same below a negative input: the distance under 0 at which the latch reads 1 with
+// probability 1e-12
+double input_below_1e12(const LatchTable& table, double slope, double slew);
+
+// Smallest vertical margin at 1e-12 at one phase of eyes that cover one UI. Slicer k of each
+// bank decides on eye k % 3 at its own trip point, and the latch sees the input less that
+// trip point, as in the link simulator. Each side's margin runs from the trip point to that
+// edge of the eye, less the latch's input for 1e-12 on that side, with the slope of the eye's
+// edges taken between the neighbouring phases.
 double margin_1e12_mv(const std::vector<Eye>& eyes, std::size_t phase, const LatchTable& table,
-                      double slew, double ui_s);
+                      double slew, double ui_s, const std::array<double, 6>& trip_mv);
 
 // Symbol error estimate at one phase: the largest chance over the three eyes that the latch
 // reads the wrong side for the pattern at the eye's edge, with the threshold at its centre

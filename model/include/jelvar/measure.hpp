@@ -20,6 +20,19 @@ struct Eye {
 // samples in volts, levels in {-3, -1, 1, 3}, every level present
 Eye eye_from_samples(const std::vector<int>& levels, const std::vector<double>& volts);
 
+// Smaller outer level spacing over the inner one, from the level means
+double level_spacing_ratio(const Eye& eye);
+
+// Trip point of slicer k of a bank against the centre of eye k of that bank's samples, in
+// percent of the eye's height, positive above the centre. Throws on a closed eye or a trip
+// point that is not finite.
+std::array<double, 3> threshold_offcentre_pct(const Eye& bank, const std::array<double, 3>& trip_mv);
+
+// Largest excess in mV of any wave over the rail within [t_start, t_stop], each wave at its
+// own time points there. Throws when a wave holds no point in the window or the rail does
+// not cover it.
+double peak_above_mv(const std::vector<Wave>& waves, const Wave& rail, double t_start, double t_stop);
+
 // Sent level of each sample. Sample i belongs to pattern symbol
 // (i * stride + shift) mod size, with the shift of largest correlation.
 // With both banks merged in time order the stride is 1.

@@ -28,14 +28,12 @@ struct Netlist {
     void merge(const Netlist& other, const std::string& source);
 };
 
+// Sign-off draws in full. The mismatch-free runs take off, and the unit tests shared_pairs.
 enum class MismatchMode {
     full,          // one draw per transistor
     shared_pairs,  // the two halves of a differential pair share one draw
     off,           // every delvtrand at zero
 };
-
-// "full" (or empty), "shared_pairs" or "off"; throws on anything else
-MismatchMode mismatch_mode(const std::string& text);
 
 // Top-level instance whose cell gets its own copy, e.g. xsl0 of rx_slicer as rx_slicer_0
 struct InstanceCopy {

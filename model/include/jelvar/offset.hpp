@@ -88,4 +88,10 @@ SlicerDac read_slicer_dac(const std::vector<SlicerPoint>& points, const std::vec
 // Trip point against code, -255 to 255, zero at code 0
 DacCurve dac_curve(const SlicerDac& dac, const TripCurve& mapping);
 
+// Sample sigma of the raw trip points. Under a threshold sigma drawn for each device, the two
+// devices of an input pair alone spread the trip points by sqrt(2) times that sigma, so a
+// spread below the device sigma means the draws did not reach the pairs (all at zero, or
+// shared within each pair), and this throws. Throws on fewer than two trip points too.
+double checked_raw_sigma_mv(const std::vector<double>& raw_mv, double device_sigma_mv);
+
 }  // namespace jelvar
