@@ -75,6 +75,43 @@ the scan the measurement fails, since the scan did not find the edge.
 For example, a scan of -10, 10, 30, 20, -20 mV around the centre entry 30 mV
 gives crossings at -1.5 and +1.5 steps, so the width is 3/32 UI.
 
+Trip points against the eyes
+----------------------------
+
+Each slicer decides on one eye of its own bank. Slicer k of bank A (k = 0, 1, 2) decides on
+pair k at rising ``cka``, and slicer 3 + k of bank B on pair k at rising ``ckb``. For each bank
+the eye is measured as above on that bank's samples alone, and its centre is the midpoint between
+the highest sample of the lower level and the lowest sample of the upper level.
+``threshold_offcentreK_pct`` is slicer K's trip point less that centre, in percent of the eye's
+height and positive above the centre, and ``threshold_offcentre_pct`` is the largest magnitude of
+the six (row ``lane_threshold_offcentre``). A closed eye or a missing trip point leaves the figure
+unprinted, so the row fails. With the samples of the example above, pair 0 is 160 mV high about
+-200 mV, so a trip point at -184 mV reads +10 %.
+
+The trip point is the one the logic trained, the model bench's DAC curve at the trained code.
+Once the probes have converged (``dac_probes_converged``), every trained code is a probe itself,
+so this is the mean of a rising and a falling ramp's decisions on the transistors at exactly that
+code, from the DAC decks, where each slicer is driven from a source at the CTLE's output common
+mode. We take it from there because the lane's slicers see only the data, which holds no ramp to
+read a trip point from. The lane also prints each bank's eye centres (``eye_centreK_mv``).
+
+Level spacing
+-------------
+
+``level_spacing_ratio`` is the smaller of the two outer level spacings over the inner one, from
+the level means of both banks' samples. It is ctle_r8's ``spacing_ratio`` taken at the lane's
+sampling instants instead of on held levels, and no row judges it. The example above has means of
+-290, -105, 115 and 290 mV, so the ratio is 175/220 = 0.795.
+
+Slave output above the rail
+---------------------------
+
+``slave_peak_mv`` is the highest of the twelve slave outputs (the slicers' output ports, so0p to
+so5n) above the die's vdd node, at any point of the lane's 1 ps grid from 2.5 ns, where the
+compared window opens and the clock start has settled, to the end of the run (row
+``lane_slave_peak``). It reads the slicers through their ports only, so any slicer netlist with
+today's ports serves. A slave that stays below vdd reads negative.
+
 Energy
 ------
 
@@ -598,13 +635,23 @@ stands open in signoff/pending (``offset_source``).
 Checks of the mismatch itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``JELVAR_MISMATCH`` is a setting of the bench, read by it alone: ``full`` (the default), ``off``
-(every ``delvtrand`` at zero) or ``shared_pairs`` (the two halves of each differential pair
-share their draws, which are still scaled to 12.0 mV). Two elements of one subcircuit whose
-names differ only in a final p and n, with the same model or cell, are a pair, and so is every
-transistor below a pair of instances. Both checks ran once at ss_cold on commit 3d65797, with
-``JELVAR_MISMATCH=off`` and ``JELVAR_MISMATCH=shared_pairs`` set ahead of
-``signoff sim signoff/jelvar.toml offset --corner ss_cold``:
+The bench always draws every transistor on its own, and its last step checks that the draws
+reached the pairs. The raw trip points of the measured slicers must spread by at least the 12 mV
+drawn for each device, because the two devices of an input pair alone spread them by sqrt(2)
+times that. A smaller spread makes the bench exit with an error once it has printed its figures,
+so every row of the bench fails. The sign-off runs above give 29.9 to 34.4 mV.
+
+The two ways in which draws can miss the pairs are unit tests of the draw and the check
+(``RawSpread`` in ``model/test/mismatch_test.cpp``), so no test needs ngspice. Thirty copies of
+a small latch cell stand in for five seeds of six slicers, and each copy's raw offset is the
+difference of its input pair's draws. With a draw per device they spread by 15.4 mV (the test
+accepts 13 to 22 mV) and pass.
+With every draw at zero, and with the two halves of each pair sharing one draw (two elements of
+one subcircuit whose names differ only in a final p and n, with the same model or cell), they
+spread by 0 and the check throws.
+
+Both modes once ran through the whole bench as a setting of it, at ss_cold on commit 3d65797
+(``signoff sim signoff/jelvar.toml offset --corner ss_cold``), before the check existed:
 
 =============  ============  ============  ==============  ===========  ======
 Setting        vth_sigma_mv  raw_sigma_mv  offset_max_mv   measured     cpu_s
@@ -613,10 +660,11 @@ off            0             0.0002        2.36            30           499
 shared_pairs   12            0.069         3.54            27           509
 =============  ============  ============  ==============  ===========  ======
 
-With the mismatch off the row ``offset_sigma`` fails, as it must, and every raw trip point is
-the matched slicer's own (0.63 mV after a 0). With shared draws the raw trip points spread by
-0.07 mV, against 26.4 mV in the full run at ss_cold above, so what spreads them is the
-difference within the pairs. In the shared run three residuals fell outside the +-4 mV ranges
-of that commit and were counted as not measured; the ranges are wider now. Note that even
-without mismatch the residual reaches 2.4 mV, because the first code moves a slicer by about
-3 mV at ss_cold and calibration ends on code 0 or -1.
+With the mismatch off the row ``offset_sigma`` failed, and every raw trip point was the matched
+slicer's own (0.63 mV after a 0). With shared draws ``offset_cal``, ``offset_sigma`` and
+``offset_slicers`` all passed at a raw sigma of 0.069 mV, against 26.4 mV in the full run at
+ss_cold of that time, so what spreads the trip points is the difference within the pairs. The
+check above fails both runs. In the shared run three residuals fell outside the +-4 mV ranges of
+that commit and were counted as not measured; the ranges are wider now. Note that even without
+mismatch the residual reaches 2.4 mV, because the first code moves a slicer by about 3 mV at
+ss_cold and calibration ends on code 0 or -1.

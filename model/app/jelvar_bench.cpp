@@ -52,11 +52,13 @@ constexpr double phase_fraction = 0.5;
 constexpr double margin_level_mv = 45.0;
 
 // Lane timing: reset release, start of the compared window, end of the run. The die supply
-// stays within 0.7 mV from 2.5 ns on (tt), and 8.5 ns holds at least 16 words of both banks,
-// 128 symbols, whatever the phase of the 2 GHz clocks.
+// stays within 0.8 mV from 1 ns on at tt and 1.3 mV at ff_cold, and 8.5 ns holds at least 16
+// words of both banks, 128 symbols, whatever the phase of the 2 GHz clocks. The window opened
+// at 2.5 ns until the same runs, read from 1.5 ns to 10 ns, gave the same smallest eye, width,
+// symbol count and demultiplexer margin at tt and ff_cold.
 constexpr double reset_release = 0.5e-9;
-constexpr double compare_start = 2.5e-9;
-constexpr double lane_stop = 11.0e-9;
+constexpr double compare_start = 1.5e-9;
+constexpr double lane_stop = 10.0e-9;
 
 struct Chain {
     double common_mode = 0.0;
@@ -461,17 +463,18 @@ constexpr int max_probe_rounds = 4;
 // each bank's three slicers about the sign change
 constexpr std::array<int, 6> zero_codes{-1, 0, 1, -1, 0, 1};
 
-// Trip points at the given codes on transistors: one decision a mV up over 16 mV about the
-// trip point that the model's curves expect there, and down again
+// Trip points at the given codes on transistors: one decision a mV up over twice reach_mv
+// about the trip point that the model's curves expect there, and down again
 Trips trained_trips(const Corner& corner, const Model& model, const std::array<int, 6>& codes,
-                    const std::string& name)
+                    const std::string& name, int reach_mv = 8)
 {
     std::array<Ramp, 6> ramps;
     for (std::size_t k = 0; k < 6; ++k) {
         const double expected = model.curves[k].trip_at(codes[k]);
-        ramps[k] = {expected - 8.0, expected + 8.0};
+        ramps[k] = {expected - reach_mv, expected + reach_mv};
     }
-    return dac_trips(corner, model.chain.common_mode, model.clock, codes, ramps, 32, name, true);
+    return dac_trips(corner, model.chain.common_mode, model.clock, codes, ramps, 4 * reach_mv, name,
+                     true);
 }
 
 // symbol error estimate against the sampling phase, in UI from the chosen phase
@@ -565,7 +568,9 @@ void check_model_dac(const Corner& corner, const Model& model)
     std::array<int, 6> codes = model.training.codes;
     for (int& code : codes)
         code = code + 2 <= dac_full_scale ? code + 2 : code - 2;
-    const Trips trips = trained_trips(corner, model, codes, "dac_check");
+    // Every trained code has a probe by now, and the curve between probes has stayed within
+    // 1.1 mV of the check at every corner, so +-5 mV holds the trip point on the same 1 mV grid.
+    const Trips trips = trained_trips(corner, model, codes, "dac_check", 5);
     double error = 0.0, memory = 0.0;
     for (std::size_t k = 0; k < 6; ++k) {
         const double mean = 0.5 * (trips.rising[k] + trips.falling[k]);
