@@ -61,6 +61,8 @@ xlane padp padn ckp ckn rst_n iref boost0 boost1 boost2
 @OSDI@
 set num_threads=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
+* time points and iterations, which do not depend on the machine's load as CPU does
+rusage tranpoints traniter trantime
 linearize
 wrdata @OUT@/analog.txt v(xlane.sinp)-v(xlane.sinn) v(xlane.cka) v(xlane.ckb) i(vsup) v(vdd)-v(vss) v(clk2g)
 wrdata @OUT@/demux_a.txt v(xlane.pha0) v(xlane.pha1) v(xlane.pha2) v(xlane.pha3) v(xlane.d0) v(xlane.d1) v(xlane.d2)

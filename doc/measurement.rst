@@ -245,8 +245,7 @@ that delay modulo the UI.
 Time step and solver of the lane
 --------------------------------
 
-The lane deck runs on KLU, with a 2 ps maximum time step at tt and the slow
-corners and 1 ps at ff_cold. KLU factors and solves the lane's matrix in about
+The lane deck runs on KLU, with a 2 ps maximum time step. KLU factors and solves the lane's matrix in about
 half the sparse solver's time. The tt lane deck of the sign-off run of commit
 e35b95a, run alone with each solver, took 287 and 236 CPU seconds on the same
 shared machine. Only 17 s of that is the solver's own saving (30 s against
@@ -257,8 +256,10 @@ shared machine. Only 17 s of that is the solver's own saving (30 s against
 --corner CORNER --at wire=1`` with the deck of commit 59963f5, against the
 sign-off run of commit e35b95a).
 
-The fast corner keeps its 1 ps step for accuracy. With the present blocks the
-ff_cold lane also completes at coarser steps, but the eye moves:
+Every corner now runs the lane at a 2 ps maximum step, and ff_cold gave up its 1 ps step to save
+CPU. The DAC decks keep 1 ps at ff_cold, where they stop with a time step too small at 2 ps.
+Should the lane stop that way, the bench runs it again at the DAC decks' step, and the lane prints
+the step it used (``lane_max_step_ps``). At ff_cold the coarser step costs the eye about 1.5 mV:
 
 ===========  ==========  ==============  =============  ===========
 Step         eye_min_mv  eye_agree_pct   demux margin   lane CPU s
@@ -269,15 +270,24 @@ Step         eye_min_mv  eye_agree_pct   demux margin   lane CPU s
 ===========  ==========  ==============  =============  ===========
 
 The 1 ps row is the sign-off run of commit e35b95a. The others ran with
-``signoff sim signoff/jelvar.toml lane --corner ff_cold --at wire=1`` on commit
-59963f5 with the lane's step at ff_cold set to 1.5 ps or 2 ps in jelvar_bench,
-a change that was not kept. The model part gave the same codes and clock phase,
-so only the step differs. The CPU figures come from runs under different loads
-of the machine. A 2 ps step with ``trtol=1``, which shortens the step around
-the edges, gave 55.17 mV in 335 s. The shift goes with the square of the step,
-so by extrapolation the eye at 1 ps still reads about 0.5 mV below a converged
-one, and the eyes at 2 ps may read low by more. We have not measured that at
-the other corners.
+``signoff sim signoff/jelvar.toml lane --corner ff_cold --at wire=1`` on commit 59963f5 with the
+lane's step at ff_cold set to 1.5 ps or 2 ps. The model part gave the same codes and clock phase,
+so only the step differs. The CPU figures come from runs under different loads of the machine. A
+2 ps step with ``trtol=1``, which shortens the step around the edges, gave 55.17 mV in 335 s. The
+shift goes with the square of the step, so by extrapolation the eye at 1 ps still reads about
+0.5 mV below a converged one. The eye at 2 ps reads low, which is the safe side of the eye rows,
+and the smallest eye at ff_cold (54.25 mV) keeps 9 mV above its 45 mV. The same 2 ps run again
+on commit 363b0fd gave 54.25 mV, 7.66 % and 58.95 ps.
+
+The compared window runs from 1.5 ns to 10 ns. The die supply stays within 0.8 mV of its settled
+value from 1 ns on at tt and within 1.3 mV at ff_cold, and the lane runs of commits 7ae885e (tt)
+and 363b0fd (ff_cold), which ran to 11 ns, read over 1.5 ns to 10 ns instead of 2.5 ns to 11 ns
+gave the same smallest eye, eye width, symbol count and demultiplexer margin, and energies
+within 0.0002 pJ/bit. Only the middle eye at ff_cold moved, by 0.06 mV. Opening the window at
+1.25 ns moved the middle eye at tt by 0.08 mV.
+
+The deck prints its transient time points and iterations (``rusage``), which do not depend on
+the machine's load as its CPU seconds do.
 
 Supply ripple
 -------------
