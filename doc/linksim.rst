@@ -112,6 +112,35 @@ A training that fails or runs into the cap reports the cap, so it can never pass
 ending early. ``write_trace_csv`` writes the trace as ``time_ns``, ``code0`` to ``code5`` and
 ``status``, and ``scripts/plot_training.py TRACE.csv OUT.png`` plots it.
 
+Vertical margin at 1e-12
+------------------------
+
+The model bench's ``margin_1e12_mv`` is the smallest vertical margin at an error rate of 1e-12
+on the model's eye at the chosen boost and phase, with every slicer at the trip point that the
+logic trained on the link simulator (the result's ``trip_mv``). Slicer k of each bank decides on
+eye k mod 3, and the latch tables see the input less the trip point, as in the link simulator.
+Above the trip point the margin runs to the lowest sample of the upper level, less the input at
+which the tables read a 0 with probability 1e-12. Below it the margin runs from the highest
+sample of the lower level, less the input at which they read a 1. Both take the slope of the
+eye's edges between the neighbouring phases, so the clock jitter counts. The figure is the
+smallest of the twelve margins, and row ``margin_1e12`` is a stretch row, which gates nothing.
+
+The margin used to be taken with every trip point at the centre of its eye, and the bench still
+prints that figure as ``margin_1e12_centred_mv``. The trained trip points are not centred,
+because the logic sets each outer threshold halfway between its two tracked codes while the
+trip point per code grows with the code, so the outer slicers lose most of their margin:
+
+=========  =======================  ==============  ==========================
+Corner     margin_1e12_centred_mv   margin_1e12_mv  run
+=========  =======================  ==============  ==========================
+ss_cold    15.83                    2.06            lane, commit 65340a4
+ff_cold    13.71                    -2.83           lane, commit 363b0fd
+=========  =======================  ==============  ==========================
+
+Both runs are ``signoff sim signoff/jelvar.toml lane --corner CORNER --at wire=1``, whose model
+part is the model bench's, and the centred figures equal those of the sign-off run of commit
+ec4f020. The lane measures the same offset on transistors (``threshold_offcentre_pct``).
+
 Logic bench
 -----------
 

@@ -201,6 +201,15 @@ in height between two boost codes moved it by 13.7 ps.
 phase back and on to where the model's smallest eye falls below 45 mV, the
 specification's smallest eye on transistors.
 
+The lane runs its bench clock at the chosen phase plus ``phase_offset_ui``, a
+variable of the configuration's ``[vars]`` that is 0 in sign-off and reaches
+the bench on its command line. ``make phase-sweep`` sets it with ``signoff sim
+signoff/jelvar.toml lane --corner CORNER --at wire=1 -D phase_offset_ui=0.1``
+(and -0.1), and the lane prints it as ``phase_offset_ui``. Apart from the
+corner in signoff's ``SIGNOFF_`` variables, the benches read only ``PDK_ROOT``
+and ``SPICE_USERINIT_DIR`` from the environment, which locate the kit's models
+and ngspice's init file.
+
 Link eye
 --------
 
