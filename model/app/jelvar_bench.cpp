@@ -53,9 +53,9 @@ constexpr double margin_level_mv = 45.0;
 
 // Lane timing: reset release, start of the compared window, end of the run. The die supply
 // stays within 0.8 mV from 1 ns on at tt and 1.3 mV at ff_cold, and 8.5 ns holds at least 16
-// words of both banks, 128 symbols, whatever the phase of the 2 GHz clocks. The window opened
-// at 2.5 ns until the same runs, read from 1.5 ns to 10 ns, gave the same smallest eye, width,
-// symbol count and demultiplexer margin at tt and ff_cold.
+// words of both banks, 128 symbols, whatever the phase of the 2 GHz clocks. Opening the window
+// at 1.5 ns instead of 2.5 ns left the smallest eye, its width, the symbol count and the
+// demultiplexer margin unchanged at tt and ff_cold.
 constexpr double reset_release = 0.5e-9;
 constexpr double compare_start = 1.5e-9;
 constexpr double lane_stop = 10.0e-9;
@@ -342,9 +342,9 @@ Trips dac_trips(const Corner& corner, double common_mode, const ClockTiming& clo
 // over 48 mV about it measures it.
 Dac characterise_dac(const Corner& corner, double common_mode, const ClockTiming& clock)
 {
-    // Full scale reaches about 510 mV at ff_cold, and code 72 lies at least 85 mV from zero
-    // on its own side at every corner. Each coarse ramp covers its probe's side and 40 mV of
-    // the other, which halves the run, on the same 40 mV grid as a ramp over both sides.
+    // Full scale stays below 600 mV, and code 72 trips at least 85 mV from zero on its own side
+    // at every corner. Each coarse ramp covers its probe's side and 40 mV of the other, which
+    // halves the run, on the same 40 mV grid as a ramp over both sides.
     const double span_mv = 600.0, step_mv = 40.0;
     std::array<Ramp, 6> coarse;
     for (std::size_t k = 0; k < 6; ++k)
