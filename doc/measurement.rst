@@ -298,6 +298,54 @@ within 0.0002 pJ/bit. Only the middle eye at ff_cold moved, by 0.06 mV. Opening 
 The deck prints its transient time points and iterations (``rusage``), which do not depend on
 the machine's load as its CPU seconds do.
 
+Cost of the lane and the model bench
+------------------------------------
+
+The lane runs the model bench's characterisation and training before its own transient, so the
+two benches share most of their decks. In the sign-off run of commit ec4f020 the lane took 13.0
+to 20.4 CPU minutes a corner and the model bench 7.8 to 9.5. Of the 722 CPU s of the tt lane of
+commit 7ae885e, the lane's transient took 402 s, the DAC decks 239 s (the coarse ramp 65 s, the
+fine one 35 s, the probes at codes -1, 0 and 1 58 s and one round of probes at the trained codes
+81 s), the clock deck 36 s, the chain 19 s, the noise and latch sweeps 7 s and the rest, most of
+it training on the link simulator, 19 s. At ff_cold every DAC deck costs about half as much again
+at its 1 ps step.
+
+Four cuts were made, and the first three leave every figure that a row reads as it was:
+
+* Each coarse DAC ramp covers only its probe's side and 40 mV of the other, 16 decisions instead
+  of 30, on the same 40 mV grid, because code 72 trips at least 85 mV from zero at every corner.
+* The lane's compared window opens at 1.5 ns and the run ends at 10 ns instead of 11 ns (see
+  above).
+* The model bench's check of its DAC curve ramps over +-5 mV instead of +-8 mV, 20 decisions
+  instead of 32 on the same 1 mV grid, because the curve has stayed within 1.1 mV of the check.
+* The lane runs at a 2 ps step at ff_cold too, which lowers the smallest eye there by 1.5 mV.
+
+The CPU seconds of one deck on this shared machine moved by up to 1.7 times between runs (the
+same fine DAC deck at tt took 34.7 s and 58.6 s), so the runs below show the figures unchanged
+but cannot show the saving by their CPU alone. The saving follows from the simulated time: about
+30 s of the coarse ramp and 37 s of the lane's transient at tt, about 50 s and 30 s at ff_cold,
+where the 2 ps step also takes the transient from about 550 s to about 330 s, and about 20 s of
+the model bench's check. That is about 70 s a corner of the lane at tt and the slow corners and
+about 300 s at ff_cold, and about 50 s a corner of the model bench, some 15 CPU minutes of a
+whole sign-off run.
+
+These runs were made one at a time with ``signoff sim signoff/jelvar.toml BENCH --corner CORNER
+--at wire=1`` while other simulations loaded the machine:
+
+=====  =======  =======  =====  ===========  ===========  ============================
+Bench  Corner   Commit   CPU s  lane deck s  time points  Row figures against ec4f020
+=====  =======  =======  =====  ===========  ===========  ============================
+lane   tt       7ae885e  722    402                       the same
+lane   tt       0928064  831    476          7205         the same
+lane   ss_cold  65340a4  890    463          7085         the same
+lane   ff_cold  363b0fd  1055   580                       eye 1.5 mV lower (2 ps step)
+model  tt       bebbbf8  449                              dac_model_error 0.503 mV
+                                                          against 0.499 mV
+=====  =======  =======  =====  ===========  ===========  ============================
+
+The ff_cold run still compared from 2.5 ns to 11 ns, and the first tt run is the one before the
+cuts. The time points are the lane deck's own count over its 10 ns.
+
 Supply ripple
 -------------
 
