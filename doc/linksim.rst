@@ -134,6 +134,7 @@ trip point per code grows with the code, so the outer slicers lose most of their
 Corner     margin_1e12_centred_mv   margin_1e12_mv  run
 =========  =======================  ==============  ==========================
 tt         19.90                    10.70           lane, commit 0928064
+ss_hot     17.57                    7.63            lane, commit 69c2be6
 ss_cold    15.83                    2.06            lane, commit 65340a4
 ff_cold    13.71                    -2.83           lane, commit 363b0fd
 =========  =======================  ==============  ==========================

@@ -112,6 +112,21 @@ compared window opens and the clock start has settled, to the end of the run (ro
 ``lane_slave_peak``). It reads the slicers through their ports only, so any slicer netlist with
 today's ports serves. A slave that stays below vdd reads negative.
 
+The three figures at each corner, from ``signoff sim signoff/jelvar.toml lane --corner CORNER
+--at wire=1`` on commits 0928064 (tt), 69c2be6 (ss_hot), 65340a4 (ss_cold) and 363b0fd
+(ff_cold), all with the circuits of the sign-off run of commit ec4f020:
+
+==========================  ======  ======  =======  =======
+Figure                      tt      ss_hot  ss_cold  ff_cold
+==========================  ======  ======  =======  =======
+threshold_offcentre_pct     19.8    15.5    25.4     30.3
+level_spacing_ratio         0.906   0.872   0.847    0.935
+slave_peak_mv               32.9    27.1    31.5     37.2
+==========================  ======  ======  =======  =======
+
+The worst trip point is an outer one at every corner, slicer 2 at tt and slicer 0 elsewhere,
+while the middle slicers stay within 7.5 %. Both rows miss, and stand open in signoff/pending.
+
 Energy
 ------
 
@@ -337,6 +352,7 @@ Bench  Corner   Commit   CPU s  lane deck s  time points  Row figures against ec
 =====  =======  =======  =====  ===========  ===========  ============================
 lane   tt       7ae885e  722    402                       the same
 lane   tt       0928064  831    476          7205         the same
+lane   ss_hot   69c2be6  915    484          7225         the same
 lane   ss_cold  65340a4  890    463          7085         the same
 lane   ff_cold  363b0fd  1055   580                       eye 1.5 mV lower (2 ps step)
 model  tt       bebbbf8  449                              dac_model_error 0.503 mV
