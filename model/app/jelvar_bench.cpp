@@ -856,7 +856,13 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
     // slave outputs against the die's vdd once the clock start has settled
     const auto slaves = read_wrdata(path(corner, "slaves.txt"), 13);
     const std::vector<Wave> slave_outputs(slaves.begin(), slaves.begin() + 12);
-    const double slave_peak = peak_above_mv(slave_outputs, slaves[12], compare_start, lane_stop);
+    try {
+        std::cout << figure("slave_peak_mv",
+                            peak_above_mv(slave_outputs, slaves[12], compare_start, lane_stop))
+                  << "\n";
+    } catch (const std::exception& error) {
+        std::cerr << "lane: no slave_peak_mv: " << error.what() << "\n";
+    }
 
     const double agree = 100.0 * std::abs(choice.eye_min_mv - eye.min_mv) / std::abs(eye.min_mv);
     std::cout << figure("phase_offset_ui", offset_ui) << "\n"
@@ -869,7 +875,6 @@ void run_lane(const Corner& corner, const Model& model, const std::vector<int>& 
               << figure("eye_upper_mv", eye.height_mv[2]) << "\n"
               << figure("eye_width_ui", width_ui) << "\n"
               << figure("level_spacing_ratio", level_spacing_ratio(eye)) << "\n"
-              << figure("slave_peak_mv", slave_peak) << "\n"
               << figure("energy_pj_bit", energy) << "\n"
               << figure("clock_input_pj_bit", clock_energy) << "\n"
               << figure("supply_ripple_mv", 1e3 * (supply_high - supply_low)) << "\n"
