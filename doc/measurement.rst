@@ -88,7 +88,8 @@ the six (row ``lane_threshold_offcentre``). A closed eye or a missing trip point
 unprinted, so the row fails. With the samples of the example above, pair 0 is 160 mV high about
 -200 mV, so a trip point at -184 mV reads +10 %.
 
-The trip point is the one the logic trained, the model bench's DAC curve at the trained code.
+The trip point is the one the logic trained, the DAC curve at the trained code, which the lane
+measures in its own run of the model bench's characterisation before its transient.
 Once the probes have converged (``dac_probes_converged``), every trained code is a probe itself,
 so this is the mean of a rising and a falling ramp's decisions on the transistors at exactly that
 code, from the DAC decks, where each slicer is driven from a source at the CTLE's output common
