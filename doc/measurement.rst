@@ -723,7 +723,10 @@ The bench always draws every transistor on its own, and its last step checks tha
 reached the pairs. The raw trip points of the measured slicers must spread by at least the 12 mV
 drawn for each device, because the two devices of an input pair alone spread them by sqrt(2)
 times that. A smaller spread makes the bench exit with an error once it has printed its figures,
-so every row of the bench fails. The sign-off runs above give 29.9 to 34.4 mV.
+so every row of the bench fails. The sign-off runs above give 29.9 to 34.4 mV, and the bench
+with the check gave 33.85 mV at ss_hot, with offset_max_mv 5.96 mV over all 30 slicers as in the
+sign-off run of commit ec4f020 (``signoff sim signoff/jelvar.toml offset --corner ss_hot`` on
+commit 83ce5ff, 1857 CPU s on a loaded machine).
 
 The two ways in which draws can miss the pairs are unit tests of the draw and the check
 (``RawSpread`` in ``model/test/mismatch_test.cpp``), so no test needs ngspice. Thirty copies of
