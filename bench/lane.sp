@@ -61,6 +61,8 @@ xlane padp padn ckp ckn rst_n iref boost0 boost1 boost2
 @OSDI@
 set num_threads=1
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
+* time points and iterations, which do not depend on the machine's load as CPU does
+rusage tranpoints traniter trantime
 linearize
 wrdata @OUT@/analog.txt v(xlane.sinp)-v(xlane.sinn) v(xlane.cka) v(xlane.ckb) i(vsup) v(vdd)-v(vss) v(clk2g)
 wrdata @OUT@/demux_a.txt v(xlane.pha0) v(xlane.pha1) v(xlane.pha2) v(xlane.pha3) v(xlane.d0) v(xlane.d1) v(xlane.d2)
@@ -68,5 +70,6 @@ wrdata @OUT@/demux_b.txt v(xlane.phb0) v(xlane.phb1) v(xlane.phb2) v(xlane.phb3)
 wrdata @OUT@/words.txt @WORDS@
 wrdata @OUT@/clock_in.txt v(ckp) v(ckn) v(xclkgen.srcp) v(xclkgen.srcn)
 wrdata @OUT@/blocks.txt @BLOCKS@
+wrdata @OUT@/slaves.txt v(xlane.so0p) v(xlane.so0n) v(xlane.so1p) v(xlane.so1n) v(xlane.so2p) v(xlane.so2n) v(xlane.so3p) v(xlane.so3n) v(xlane.so4p) v(xlane.so4n) v(xlane.so5p) v(xlane.so5n) v(vdd)
 .endc
 .end

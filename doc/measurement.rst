@@ -75,6 +75,59 @@ the scan the measurement fails, since the scan did not find the edge.
 For example, a scan of -10, 10, 30, 20, -20 mV around the centre entry 30 mV
 gives crossings at -1.5 and +1.5 steps, so the width is 3/32 UI.
 
+Trip points against the eyes
+----------------------------
+
+Each slicer decides on one eye of its own bank. Slicer k of bank A (k = 0, 1, 2) decides on
+pair k at rising ``cka``, and slicer 3 + k of bank B on pair k at rising ``ckb``. For each bank
+the eye is measured as above on that bank's samples alone, and its centre is the midpoint between
+the highest sample of the lower level and the lowest sample of the upper level.
+``threshold_offcentreK_pct`` is slicer K's trip point less that centre, in percent of the eye's
+height and positive above the centre, and ``threshold_offcentre_pct`` is the largest magnitude of
+the six (row ``lane_threshold_offcentre``). A closed eye or a missing trip point leaves the figure
+unprinted, so the row fails. With the samples of the example above, pair 0 is 160 mV high about
+-200 mV, so a trip point at -184 mV reads +10 %.
+
+The trip point is the one the logic trained, the DAC curve at the trained code, which the lane
+measures in its own run of the model bench's characterisation before its transient.
+Once the probes have converged (``dac_probes_converged``), every trained code is a probe itself,
+so this is the mean of a rising and a falling ramp's decisions on the transistors at exactly that
+code, from the DAC decks, where each slicer is driven from a source at the CTLE's output common
+mode. We take it from there because the lane's slicers see only the data, which holds no ramp to
+read a trip point from. The lane also prints each bank's eye centres (``eye_centreK_mv``).
+
+Level spacing
+-------------
+
+``level_spacing_ratio`` is the smaller of the two outer level spacings over the inner one, from
+the level means of both banks' samples. It is ctle_r8's ``spacing_ratio`` taken at the lane's
+sampling instants instead of on held levels, and no row judges it. The example above has means of
+-290, -105, 115 and 290 mV, so the ratio is 175/220 = 0.795.
+
+Slave output above the rail
+---------------------------
+
+``slave_peak_mv`` is the highest of the twelve slave outputs (the slicers' output ports, so0p to
+so5n) above the die's vdd node, at any point of the lane's 1 ps grid from 2.5 ns, where the
+compared window opens and the clock start has settled, to the end of the run (row
+``lane_slave_peak``). It reads the slicers through their ports only, so any slicer netlist with
+today's ports serves. A slave that stays below vdd reads negative.
+
+The three figures at each corner, from ``signoff sim signoff/jelvar.toml lane --corner CORNER
+--at wire=1`` on commits 0928064 (tt), 69c2be6 (ss_hot), 65340a4 (ss_cold) and 363b0fd
+(ff_cold), all with the circuits of the sign-off run of commit ec4f020:
+
+==========================  ======  ======  =======  =======
+Figure                      tt      ss_hot  ss_cold  ff_cold
+==========================  ======  ======  =======  =======
+threshold_offcentre_pct     19.8    15.5    25.4     30.3
+level_spacing_ratio         0.906   0.872   0.847    0.935
+slave_peak_mv               32.9    27.1    31.5     37.2
+==========================  ======  ======  =======  =======
+
+The worst trip point is an outer one at every corner, slicer 2 at tt and slicer 0 elsewhere,
+while the middle slicers stay within 7.5 %. Both rows miss, and stand open in signoff/pending.
+
 Energy
 ------
 
@@ -164,6 +217,15 @@ in height between two boost codes moved it by 13.7 ps.
 phase back and on to where the model's smallest eye falls below 45 mV, the
 specification's smallest eye on transistors.
 
+The lane runs its bench clock at the chosen phase plus ``phase_offset_ui``, a
+variable of the configuration's ``[vars]`` that is 0 in sign-off and reaches
+the bench on its command line. ``make phase-sweep`` sets it with ``signoff sim
+signoff/jelvar.toml lane --corner CORNER --at wire=1 -D phase_offset_ui=0.1``
+(and -0.1), and the lane prints it as ``phase_offset_ui``. Apart from the
+corner in signoff's ``SIGNOFF_`` variables, the benches read only ``PDK_ROOT``
+and ``SPICE_USERINIT_DIR`` from the environment, which locate the kit's models
+and ngspice's init file.
+
 Link eye
 --------
 
@@ -208,8 +270,7 @@ that delay modulo the UI.
 Time step and solver of the lane
 --------------------------------
 
-The lane deck runs on KLU, with a 2 ps maximum time step at tt and the slow
-corners and 1 ps at ff_cold. KLU factors and solves the lane's matrix in about
+The lane deck runs on KLU, with a 2 ps maximum time step. KLU factors and solves the lane's matrix in about
 half the sparse solver's time. The tt lane deck of the sign-off run of commit
 e35b95a, run alone with each solver, took 287 and 236 CPU seconds on the same
 shared machine. Only 17 s of that is the solver's own saving (30 s against
@@ -220,8 +281,10 @@ shared machine. Only 17 s of that is the solver's own saving (30 s against
 --corner CORNER --at wire=1`` with the deck of commit 59963f5, against the
 sign-off run of commit e35b95a).
 
-The fast corner keeps its 1 ps step for accuracy. With the present blocks the
-ff_cold lane also completes at coarser steps, but the eye moves:
+Every corner now runs the lane at a 2 ps maximum step, and ff_cold gave up its 1 ps step to save
+CPU. The DAC decks keep 1 ps at ff_cold, where they stop with a time step too small at 2 ps.
+Should the lane stop that way, the bench runs it again at the DAC decks' step, and the lane prints
+the step it used (``lane_max_step_ps``). At ff_cold the coarser step costs the eye about 1.5 mV:
 
 ===========  ==========  ==============  =============  ===========
 Step         eye_min_mv  eye_agree_pct   demux margin   lane CPU s
@@ -232,15 +295,73 @@ Step         eye_min_mv  eye_agree_pct   demux margin   lane CPU s
 ===========  ==========  ==============  =============  ===========
 
 The 1 ps row is the sign-off run of commit e35b95a. The others ran with
-``signoff sim signoff/jelvar.toml lane --corner ff_cold --at wire=1`` on commit
-59963f5 with the lane's step at ff_cold set to 1.5 ps or 2 ps in jelvar_bench,
-a change that was not kept. The model part gave the same codes and clock phase,
-so only the step differs. The CPU figures come from runs under different loads
-of the machine. A 2 ps step with ``trtol=1``, which shortens the step around
-the edges, gave 55.17 mV in 335 s. The shift goes with the square of the step,
-so by extrapolation the eye at 1 ps still reads about 0.5 mV below a converged
-one, and the eyes at 2 ps may read low by more. We have not measured that at
-the other corners.
+``signoff sim signoff/jelvar.toml lane --corner ff_cold --at wire=1`` on commit 59963f5 with the
+lane's step at ff_cold set to 1.5 ps or 2 ps. The model part gave the same codes and clock phase,
+so only the step differs. The CPU figures come from runs under different loads of the machine. A
+2 ps step with ``trtol=1``, which shortens the step around the edges, gave 55.17 mV in 335 s. The
+shift goes with the square of the step, so by extrapolation the eye at 1 ps still reads about
+0.5 mV below a converged one. The eye at 2 ps reads low, which is the safe side of the eye rows,
+and the smallest eye at ff_cold (54.25 mV) keeps 9 mV above its 45 mV. The same 2 ps run again
+on commit 363b0fd gave 54.25 mV, 7.66 % and 58.95 ps.
+
+The compared window runs from 1.5 ns to 10 ns. The die supply stays within 0.8 mV of its settled
+value from 1 ns on at tt and within 1.3 mV at ff_cold, and the lane runs of commits 7ae885e (tt)
+and 363b0fd (ff_cold), which ran to 11 ns, read over 1.5 ns to 10 ns instead of 2.5 ns to 11 ns
+gave the same smallest eye, eye width, symbol count and demultiplexer margin, and energies
+within 0.0002 pJ/bit. Only the middle eye at ff_cold moved, by 0.06 mV. Opening the window at
+1.25 ns moved the middle eye at tt by 0.08 mV.
+
+The deck prints its transient time points and iterations (``rusage``), which do not depend on
+the machine's load as its CPU seconds do.
+
+Cost of the lane and the model bench
+------------------------------------
+
+The lane runs the model bench's characterisation and training before its own transient, so the
+two benches share most of their decks. In the sign-off run of commit ec4f020 the lane took 13.0
+to 20.4 CPU minutes a corner and the model bench 7.8 to 9.5. Of the 722 CPU s of the tt lane of
+commit 7ae885e, the lane's transient took 402 s, the DAC decks 239 s (the coarse ramp 65 s, the
+fine one 35 s, the probes at codes -1, 0 and 1 58 s and one round of probes at the trained codes
+81 s), the clock deck 36 s, the chain 19 s, the noise and latch sweeps 7 s and the rest, most of
+it training on the link simulator, 19 s. At ff_cold every DAC deck costs about half as much again
+at its 1 ps step.
+
+Four cuts were made, and the first three leave every figure that a row reads as it was:
+
+* Each coarse DAC ramp covers only its probe's side and 40 mV of the other, 16 decisions instead
+  of 30, on the same 40 mV grid, because code 72 trips at least 85 mV from zero at every corner.
+* The lane's compared window opens at 1.5 ns and the run ends at 10 ns instead of 11 ns (see
+  above).
+* The model bench's check of its DAC curve ramps over +-5 mV instead of +-8 mV, 20 decisions
+  instead of 32 on the same 1 mV grid, because the curve has stayed within 1.1 mV of the check.
+* The lane runs at a 2 ps step at ff_cold too, which lowers the smallest eye there by 1.5 mV.
+
+The CPU seconds of one deck on this shared machine moved by up to 1.7 times between runs (the
+same fine DAC deck at tt took 34.7 s and 58.6 s), so the runs below show the figures unchanged
+but cannot show the saving by their CPU alone. The saving follows from the simulated time: about
+30 s of the coarse ramp and 37 s of the lane's transient at tt, about 50 s and 30 s at ff_cold,
+where the 2 ps step also takes the transient from about 550 s to about 330 s, and about 20 s of
+the model bench's check. That is about 70 s a corner of the lane at tt and the slow corners and
+about 300 s at ff_cold, and about 50 s a corner of the model bench, some 15 CPU minutes of a
+whole sign-off run.
+
+These runs were made one at a time with ``signoff sim signoff/jelvar.toml BENCH --corner CORNER
+--at wire=1`` while other simulations loaded the machine:
+
+=====  =======  =======  =====  ===========  ===========  ============================
+Bench  Corner   Commit   CPU s  lane deck s  time points  Row figures against ec4f020
+=====  =======  =======  =====  ===========  ===========  ============================
+lane   tt       7ae885e  722    402                       the same
+lane   tt       0928064  831    476          7205         the same
+lane   ss_hot   69c2be6  915    484          7225         the same
+lane   ss_cold  65340a4  890    463          7085         the same
+lane   ff_cold  363b0fd  1055   580                       eye 1.5 mV lower (2 ps step)
+model  tt       bebbbf8  449                              dac_model_error 0.503 mV
+                                                          against 0.499 mV
+=====  =======  =======  =====  ===========  ===========  ============================
+
+The ff_cold run still compared from 2.5 ns to 11 ns, and the first tt run is the one before the
+cuts. The time points are the lane deck's own count over its 10 ns.
 
 Supply ripple
 -------------
@@ -598,13 +719,26 @@ stands open in signoff/pending (``offset_source``).
 Checks of the mismatch itself
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``JELVAR_MISMATCH`` is a setting of the bench, read by it alone: ``full`` (the default), ``off``
-(every ``delvtrand`` at zero) or ``shared_pairs`` (the two halves of each differential pair
-share their draws, which are still scaled to 12.0 mV). Two elements of one subcircuit whose
-names differ only in a final p and n, with the same model or cell, are a pair, and so is every
-transistor below a pair of instances. Both checks ran once at ss_cold on commit 3d65797, with
-``JELVAR_MISMATCH=off`` and ``JELVAR_MISMATCH=shared_pairs`` set ahead of
-``signoff sim signoff/jelvar.toml offset --corner ss_cold``:
+The bench always draws every transistor on its own, and its last step checks that the draws
+reached the pairs. The raw trip points of the measured slicers must spread by at least the 12 mV
+drawn for each device, because the two devices of an input pair alone spread them by sqrt(2)
+times that. A smaller spread makes the bench exit with an error once it has printed its figures,
+so every row of the bench fails. The sign-off runs above give 29.9 to 34.4 mV, and the bench
+with the check gave 33.85 mV at ss_hot, with offset_max_mv 5.96 mV over all 30 slicers as in the
+sign-off run of commit ec4f020 (``signoff sim signoff/jelvar.toml offset --corner ss_hot`` on
+commit 83ce5ff, 1857 CPU s on a loaded machine).
+
+The two ways in which draws can miss the pairs are unit tests of the draw and the check
+(``RawSpread`` in ``model/test/mismatch_test.cpp``), so no test needs ngspice. Thirty copies of
+a small latch cell stand in for five seeds of six slicers, and each copy's raw offset is the
+difference of its input pair's draws. With a draw per device they spread by 15.4 mV (the test
+accepts 13 to 22 mV) and pass.
+With every draw at zero, and with the two halves of each pair sharing one draw (two elements of
+one subcircuit whose names differ only in a final p and n, with the same model or cell), they
+spread by 0 and the check throws.
+
+Both modes once ran through the whole bench as a setting of it, at ss_cold on commit 3d65797
+(``signoff sim signoff/jelvar.toml offset --corner ss_cold``), before the check existed:
 
 =============  ============  ============  ==============  ===========  ======
 Setting        vth_sigma_mv  raw_sigma_mv  offset_max_mv   measured     cpu_s
@@ -613,10 +747,11 @@ off            0             0.0002        2.36            30           499
 shared_pairs   12            0.069         3.54            27           509
 =============  ============  ============  ==============  ===========  ======
 
-With the mismatch off the row ``offset_sigma`` fails, as it must, and every raw trip point is
-the matched slicer's own (0.63 mV after a 0). With shared draws the raw trip points spread by
-0.07 mV, against 26.4 mV in the full run at ss_cold above, so what spreads them is the
-difference within the pairs. In the shared run three residuals fell outside the +-4 mV ranges
-of that commit and were counted as not measured; the ranges are wider now. Note that even
-without mismatch the residual reaches 2.4 mV, because the first code moves a slicer by about
-3 mV at ss_cold and calibration ends on code 0 or -1.
+With the mismatch off the row ``offset_sigma`` failed, and every raw trip point was the matched
+slicer's own (0.63 mV after a 0). With shared draws ``offset_cal``, ``offset_sigma`` and
+``offset_slicers`` all passed at a raw sigma of 0.069 mV, against 26.4 mV in the full run at
+ss_cold of that time, so what spreads the trip points is the difference within the pairs. The
+check above fails both runs. In the shared run three residuals fell outside the +-4 mV ranges of
+that commit and were counted as not measured; the ranges are wider now. Note that even without
+mismatch the residual reaches 2.4 mV, because the first code moves a slicer by about 3 mV at
+ss_cold and calibration ends on code 0 or -1.
