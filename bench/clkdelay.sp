@@ -27,14 +27,16 @@ xidac iref
 + ibsl0 ibsl1 ibsl2 ibsl3 ibsl4 ibsl5 vdd 0 rx_idac
 xclk ckp ckn rst_n cka cka_b ckb ckb_b pha0 pha1 pha2 pha3 phb0 phb1 phb2 phb3 clk2g ibclk vdd 0 rx_clkbuf
 
-* slicers at the common mode as the switch-clock load, demultiplexers as the phase load
-vcm sin 0 @VCM@
-xsl0 sin sin cka_b cka ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 rx_slicer
-xsl1 sin sin cka_b cka ioffp1 ioffn1 ibsl1 so1p so1n vdd 0 rx_slicer
-xsl2 sin sin cka_b cka ioffp2 ioffn2 ibsl2 so2p so2n vdd 0 rx_slicer
-xsl3 sin sin ckb_b ckb ioffp3 ioffn3 ibsl3 so3p so3n vdd 0 rx_slicer
-xsl4 sin sin ckb_b ckb ioffp4 ioffn4 ibsl4 so4p so4n vdd 0 rx_slicer
-xsl5 sin sin ckb_b ckb ioffp5 ioffn5 ibsl5 so5p so5n vdd 0 rx_slicer
+* Slicers as the switch-clock load, fed by rx_ctle with the pads idle, so that they
+* share its output impedance as in the lane; demultiplexers as the phase load.
+xterm padp padn tapp tapn vcm vdd 0 rx_term
+xctle tapp tapn sinp sinn boost0 boost1 boost2 ibctle vdd 0 rx_ctle
+xsl0 sinp sinn cka_b cka ioffp0 ioffn0 ibsl0 so0p so0n vdd 0 rx_slicer
+xsl1 sinp sinn cka_b cka ioffp1 ioffn1 ibsl1 so1p so1n vdd 0 rx_slicer
+xsl2 sinp sinn cka_b cka ioffp2 ioffn2 ibsl2 so2p so2n vdd 0 rx_slicer
+xsl3 sinp sinn ckb_b ckb ioffp3 ioffn3 ibsl3 so3p so3n vdd 0 rx_slicer
+xsl4 sinp sinn ckb_b ckb ioffp4 ioffn4 ibsl4 so4p so4n vdd 0 rx_slicer
+xsl5 sinp sinn ckb_b ckb ioffp5 ioffn5 ibsl5 so5p so5n vdd 0 rx_slicer
 vd d 0 0
 xdmx0 d pha0 pha1 pha2 pha3 qa00 qa01 qa02 qa03 vdd 0 rx_demux
 xdmx1 d pha0 pha1 pha2 pha3 qa10 qa11 qa12 qa13 vdd 0 rx_demux
@@ -48,6 +50,11 @@ cwcka cka 0 {1f*wire*cspread}
 cwckab cka_b 0 {1f*wire*cspread}
 cwckb ckb 0 {1f*wire*cspread}
 cwckbb ckb_b 0 {1f*wire*cspread}
+cwtapp tapp 0 {1f*wire*cspread}
+cwtapn tapn 0 {1f*wire*cspread}
+cwsinp sinp 0 {1f*wire*cspread}
+cwsinn sinn 0 {1f*wire*cspread}
+cwibctle ibctle 0 {1f*wire*cspread}
 
 * 1 Gohm from every node to ground lets the operating point of the latches and dividers
 * converge. Gear integration, because with trapezoids the reference node stalls the first

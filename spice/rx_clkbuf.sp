@@ -2,14 +2,14 @@
 
 * inverter
 .subckt rx_clkbuf_inv a y vdd vss params: nf=1 pf=1
-Np y a vdd vdd pmos_lvt l=20n nfin={pf}
+Np y a vdd vdd pmos_lvt l=20n nfin={pf} ; sized by each instance
 Nn y a vss vss nmos_lvt l=20n nfin={nf}
 .ends rx_clkbuf_inv
 
 * two-input nand
 * 4-fin series pair pulls down as fast as the nor's single 2-fin device
 .subckt rx_clkbuf_nand a b y vdd vss
-Npa y a vdd vdd pmos_lvt l=20n nfin=2
+Npa y a vdd vdd pmos_lvt l=20n nfin=2 ; one 2-fin device pulls up alone
 Npb y b vdd vdd pmos_lvt l=20n nfin=2
 Nna y a mid vss nmos_lvt l=20n nfin=4
 Nnb mid b vss vss nmos_lvt l=20n nfin=4
@@ -21,7 +21,7 @@ Cmid mid vss {0.15f*wire*cspread}
 .subckt rx_clkbuf_nor a b y vdd vss
 Npa mid a vdd vdd pmos_lvt l=20n nfin=4
 Npb y b mid vdd pmos_lvt l=20n nfin=4
-Nna y a vss vss nmos_lvt l=20n nfin=2
+Nna y a vss vss nmos_lvt l=20n nfin=2 ; one 2-fin device pulls down alone
 Nnb y b vss vss nmos_lvt l=20n nfin=2
 Cmid mid vss {0.15f*wire*cspread}
 .ends rx_clkbuf_nor
@@ -31,12 +31,12 @@ Cmid mid vss {0.15f*wire*cspread}
 * The reset acts on the master's gate and on the slave keeper, so the clock-to-q
 * path (slave switch and output inverter) is the same as in the set flop.
 .subckt rx_clkbuf_dffr d ck r rn q vdd vss
-Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
+Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2 ; local inverted clock for both pass pairs
 
 * master, open while ck is low
 Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2 ; 2-fin pass pair writes m1 within a quarter period at ss
 Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
-Xm m1 rn m2 vdd vss rx_clkbuf_nand
+Xm m1 rn m2 vdd vss rx_clkbuf_nand ; rn low forces m2 high, so q clears on the next high phase
 Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 ; keepers stay at 1 fin so a pass pair overrides them
 Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
@@ -45,7 +45,7 @@ Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
 * slave, open while ck is high
 Nstn m2 ck qb vss nmos_lvt l=20n nfin=2 ; clock-to-q path, matched in both flops
 Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
-Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
+Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2 ; drives the next flop and one phase driver
 
 * slave keeper, a clocked nand of q and rn
 Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1 ; keeper, 1 fin as in the master
@@ -55,6 +55,7 @@ Nskna qb ckb sk2 vss nmos_lvt l=20n nfin=1
 Nsknb sk2 q sk3 vss nmos_lvt l=20n nfin=1
 Nsknc sk3 rn vss vss nmos_lvt l=20n nfin=1
 
+* local wire
 Cckb ckb vss {0.15f*wire*cspread}
 Cm1 m1 vss {0.15f*wire*cspread}
 Cm2 m2 vss {0.15f*wire*cspread}
@@ -68,12 +69,12 @@ Csk3 sk3 vss {0.15f*wire*cspread}
 
 * the same flop, set while r is high (rn low)
 .subckt rx_clkbuf_dffs d ck r rn q vdd vss
-Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2
+Xck ck ckb vdd vss rx_clkbuf_inv nf=2 pf=2 ; local inverted clock for both pass pairs
 
 * master, open while ck is low
 Nmtn d ckb m1 vss nmos_lvt l=20n nfin=2 ; 2-fin pass pair writes m1 within a quarter period at ss
 Nmtp d ck m1 vdd pmos_lvt l=20n nfin=2
-Xm m1 r m2 vdd vss rx_clkbuf_nor
+Xm m1 r m2 vdd vss rx_clkbuf_nor ; r high forces m2 low, so q sets on the next high phase
 Nmkp1 mk1 m2 vdd vdd pmos_lvt l=20n nfin=1 ; keepers stay at 1 fin so a pass pair overrides them
 Nmkp2 m1 ckb mk1 vdd pmos_lvt l=20n nfin=1
 Nmkn2 m1 ck mk2 vss nmos_lvt l=20n nfin=1
@@ -82,7 +83,7 @@ Nmkn1 mk2 m2 vss vss nmos_lvt l=20n nfin=1
 * slave, open while ck is high
 Nstn m2 ck qb vss nmos_lvt l=20n nfin=2 ; clock-to-q path, matched in both flops
 Nstp m2 ckb qb vdd pmos_lvt l=20n nfin=2
-Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2
+Xq qb q vdd vss rx_clkbuf_inv nf=2 pf=2 ; drives the next flop and one phase driver
 
 * slave keeper, a clocked nor of q and r
 Nskpa sk1 q vdd vdd pmos_lvt l=20n nfin=1 ; keeper, 1 fin as in the master
@@ -92,6 +93,7 @@ Nskna qb ckb sk3 vss nmos_lvt l=20n nfin=1
 Nsknb sk3 q vss vss nmos_lvt l=20n nfin=1
 Nsknc sk3 r vss vss nmos_lvt l=20n nfin=1
 
+* local wire
 Cckb ckb vss {0.15f*wire*cspread}
 Cm1 m1 vss {0.15f*wire*cspread}
 Cm2 m2 vss {0.15f*wire*cspread}
@@ -105,7 +107,7 @@ Csk3 sk3 vss {0.15f*wire*cspread}
 
 * one bank's divide-by-four, a ring of four flops held at 0011 while r is high
 .subckt rx_clkbuf_div ck r rn ph0 ph1 ph2 ph3 tap2 vdd vss
-Xf0 q3 ck r rn q0 vdd vss rx_clkbuf_dffr
+Xf0 q3 ck r rn q0 vdd vss rx_clkbuf_dffr ; two cleared and two set flops give 0011 in reset
 Xf1 q0 ck r rn q1 vdd vss rx_clkbuf_dffr
 Xf2 q1 ck r rn q2 vdd vss rx_clkbuf_dffs
 Xf3 q2 ck r rn q3 vdd vss rx_clkbuf_dffs
@@ -134,11 +136,12 @@ Ndp3 vdd ph3 vdd vdd pmos_slvt l=20n nfin=36
 Ndq3 vdd ph3 vdd vdd pmos_lvt l=20n nfin=12
 
 * tap for the logic clock, with dummies on q0, q1 and q3
-Xt2 q2 tap2 vdd vss rx_clkbuf_inv nf=2 pf=2
-Xt0 q0 tap0 vdd vss rx_clkbuf_inv nf=2 pf=2
+Xt2 q2 tap2 vdd vss rx_clkbuf_inv nf=2 pf=2 ; drives the clk2g inverter
+Xt0 q0 tap0 vdd vss rx_clkbuf_inv nf=2 pf=2 ; same load on every ring node
 Xt1 q1 tap1 vdd vss rx_clkbuf_inv nf=2 pf=2
 Xt3 q3 tap3 vdd vss rx_clkbuf_inv nf=2 pf=2
 
+* local wire
 Cq0 q0 vss {0.15f*wire*cspread}
 Cq1 q1 vss {0.15f*wire*cspread}
 Cq2 q2 vss {0.15f*wire*cspread}
@@ -157,9 +160,9 @@ Ct3 tap3 vss {0.15f*wire*cspread}
 
 * input termination
 * 50 ohm per side to a decoupled centre tap, so the far die sets the common mode
-Rtp ckp tap {50*rspread}
+Rtp ckp tap {50*rspread} ; matches the bench clock's 50 ohm source
 Rtn ckn tap {50*rspread}
-Ctap tap vss {500f*cspread}
+Ctap tap vss {500f*cspread} ; 40 ohm at 8 GHz, the tap holds through each period
 Ctapw tap vss {0.15f*wire*cspread}
 
 * bias
@@ -172,17 +175,17 @@ Ntail tail ibias vss vss nmos_lvt l=20n nfin=16 ; 4x mirror, 200 uA at the diode
 Ninp cml_n ckp tail vss nmos_slvt l=20n nfin=12 ; slvt at 17 uA a fin keeps the tail above 0.15 V at 0.45 V common mode
 Ninn cml_p ckn tail vss nmos_slvt l=20n nfin=12
 * 1.5 kohm x 200 uA gives 0.3 V per side at every corner, since the tail tracks 1/rspread
-Rlp cml_p vdd {1500*rspread}
+Rlp cml_p vdd {1500*rspread} ; 0.3 V of swing per side
 Rln cml_n vdd {1500*rspread}
 
 * AC coupling into self-biased inverters
 * The feedback resistor holds each first inverter at its own trip point, so the
 * crossing follows the differential zero of the CML stage at every corner.
-Ccp cml_p ac_p {10f*cspread}
+Ccp cml_p ac_p {10f*cspread} ; large against the 2-fin inverter's gate
 Ccn cml_n ac_n {10f*cspread}
 Xs1p ac_p s1_n vdd vss rx_clkbuf_inv nf=2 pf=2 ; small, so the coupling divider keeps 95 % of the swing
 Xs1n ac_n s1_p vdd vss rx_clkbuf_inv nf=2 pf=2
-Rfp s1_n ac_p {50k*rspread}
+Rfp s1_n ac_p {50k*rspread} ; with Ccp, a corner near 0.3 GHz, far below the clock, and settling within a few ns
 Rfn s1_p ac_n {50k*rspread}
 * Pull the two bias points about 2 mV apart. Without a clock the symmetric chain
 * would otherwise rest at its metastable midpoint, where the dividers see a
@@ -220,16 +223,16 @@ Xscb s3_n synck_b vdd vss rx_clkbuf_inv nf=2 pf=2
 * A's clock, then one flop on bank B's clock half an 8 GHz cycle later.
 Xri1 rst_n rst_i vdd vss rx_clkbuf_inv nf=1 pf=1 ; one gate on the bench's rst_n
 Xri2 rst_i rst_s vdd vss rx_clkbuf_inv nf=2 pf=2
-Xsa1 rst_s synck_a rst_i rst_s sa1 vdd vss rx_clkbuf_dffr
+Xsa1 rst_s synck_a rst_i rst_s sa1 vdd vss rx_clkbuf_dffr ; two flops on bank A's clock against metastability
 Xsa2 sa1 synck_a rst_i rst_s sa2 vdd vss rx_clkbuf_dffr
-Xsb sa2 synck_b rst_i rst_s sb vdd vss rx_clkbuf_dffr
-Xra sa2 ra vdd vss rx_clkbuf_inv nf=2 pf=2
+Xsb sa2 synck_b rst_i rst_s sb vdd vss rx_clkbuf_dffr ; bank B half a cycle later
+Xra sa2 ra vdd vss rx_clkbuf_inv nf=2 pf=2 ; r and rn for the four flops of a ring
 Xran ra ra_n vdd vss rx_clkbuf_inv nf=2 pf=2
 Xrb sb rb vdd vss rx_clkbuf_inv nf=2 pf=2
 Xrbn rb rb_n vdd vss rx_clkbuf_inv nf=2 pf=2
 
 * dividers
-Xdiva divck_a ra ra_n pha0 pha1 pha2 pha3 ck2_i vdd vss rx_clkbuf_div
+Xdiva divck_a ra ra_n pha0 pha1 pha2 pha3 ck2_i vdd vss rx_clkbuf_div ; pha2's tap makes clk2g
 Xdivb divck_b rb rb_n phb0 phb1 phb2 phb3 tapb vdd vss rx_clkbuf_div
 
 * logic clock, taken from pha2 before its driver

@@ -34,20 +34,31 @@ Cwtapn tapn 0 {1f*wire*cspread}
 Cwoutp outp 0 {1f*wire*cspread}
 Cwoutn outn 0 {1f*wire*cspread}
 
-* six rx_slicer inputs per output, clocks held in track (the heavier input load), offsets idle
+* six rx_slicers as in the lane, three a bank, offsets idle
+* Switch clocks with rx_clkbuf's edges, each behind 10 ohm. At the operating point, and so in
+* the AC runs, bank A tracks and bank B holds, as at every instant of the lane.
 Vddslice vddslice 0 {vdd}
-Vtrack tracksrc 0 {vdd}
-Rtrack tracksrc track 1k
-Vregen regensrc 0 0
+.param ui=62.5p ckedge=14p
+Vcka ckasrc 0 pulse(0 {vdd} {ui-ckedge/2} {ckedge} {ckedge} {ui-ckedge} {2*ui})
+Vckab ckabsrc 0 pulse({vdd} 0 {ui-ckedge/2} {ckedge} {ckedge} {ui-ckedge} {2*ui})
+Vckb ckbsrc 0 pulse({vdd} 0 {ui-ckedge/2} {ckedge} {ckedge} {ui-ckedge} {2*ui})
+Vckbb ckbbsrc 0 pulse(0 {vdd} {ui-ckedge/2} {ckedge} {ckedge} {ui-ckedge} {2*ui})
+Rcka ckasrc cka 10
+Rckab ckabsrc cka_b 10
+Rckb ckbsrc ckb 10
+Rckbb ckbbsrc ckb_b 10
+Cwcka cka 0 {1f*wire*cspread}
+Cwckab cka_b 0 {1f*wire*cspread}
+Cwckb ckb 0 {1f*wire*cspread}
+Cwckbb ckb_b 0 {1f*wire*cspread}
 * the slicers' six bias references in parallel, 50 uA each as rx_idac feeds them
 Islbias vddslice slbias {300u/rspread}
-Rregen regensrc regen 1k
-xslice0 outp outn track regen ioff ioff slbias slice0p slice0n vddslice 0 rx_slicer
-xslice1 outp outn track regen ioff ioff slbias slice1p slice1n vddslice 0 rx_slicer
-xslice2 outp outn track regen ioff ioff slbias slice2p slice2n vddslice 0 rx_slicer
-xslice3 outp outn track regen ioff ioff slbias slice3p slice3n vddslice 0 rx_slicer
-xslice4 outp outn track regen ioff ioff slbias slice4p slice4n vddslice 0 rx_slicer
-xslice5 outp outn track regen ioff ioff slbias slice5p slice5n vddslice 0 rx_slicer
+xslice0 outp outn cka_b cka ioff ioff slbias slice0p slice0n vddslice 0 rx_slicer
+xslice1 outp outn cka_b cka ioff ioff slbias slice1p slice1n vddslice 0 rx_slicer
+xslice2 outp outn cka_b cka ioff ioff slbias slice2p slice2n vddslice 0 rx_slicer
+xslice3 outp outn ckb_b ckb ioff ioff slbias slice3p slice3n vddslice 0 rx_slicer
+xslice4 outp outn ckb_b ckb ioff ioff slbias slice4p slice4n vddslice 0 rx_slicer
+xslice5 outp outn ckb_b ckb ioff ioff slbias slice5p slice5n vddslice 0 rx_slicer
 
 .control
 set num_threads=1
@@ -63,11 +74,23 @@ let dcmax = -100
 * operating point at code 0
 op
 let const.supply = v(vddctle)
-let outcm = (v(outp) + v(outn)) / 2
-let ictle = -i(vddctle) * 1000
+echo "vcm_v = $&v(vcm)"
+
+* Common mode and current with the slicers clocked, line idle, code 0: means over the last
+* eight clock periods, and the common mode's excursions from its mean, which are the slicers'
+* clock kick.
+tran 1p 1.5n 0 1p
+linearize v(outp) v(outn) i(vddctle)
+let cm = (v(outp) + v(outn)) / 2
+let settled = cm[500,1500]
+let outcm = mean(settled)
+let ictle = -1000 * mean(i(vddctle)[500,1500])
+let kick_down = 1000 * (outcm - vecmin(settled))
+let kick_up = 1000 * (vecmax(settled) - outcm)
 echo "out_cm_v = $&outcm"
 echo "idd_ma = $&ictle"
-echo "vcm_v = $&v(vcm)"
+echo "cm_kick_down_mv = $&kick_down"
+echo "cm_kick_up_mv = $&kick_up"
 
 * 10 MHz stands for DC, the zero is above 500 MHz at every code
 foreach code 0 1 2 3 4 5 6 7

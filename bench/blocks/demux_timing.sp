@@ -63,6 +63,7 @@ let kick = vector(4)
 let latest = vector(8)
 let bound = vector(4)
 let need = vector(2)
+let arrival = vector(3)
 compose want values 1 0 1 0
 
 foreach wmul 1 2
@@ -73,10 +74,10 @@ foreach wmul 1 2
     alterparam wire = $&wtwice
   end
 
-  * reference run with every data edge mid-bit
+  * reference run with every data edge mid-bit, long enough for c0 to fall after the third ph0 edge
   reset
   * uic: the dynamic flip-flops leave ngspice no operating point
-  tran 1p 1.15n uic
+  tran 1p 1.2n uic
   if $wmul = 1
     let wire0[0] = v(wire_ref)[0]
   end
@@ -92,6 +93,22 @@ foreach wmul 1 2
     meas tran out when v(xhold.c$j)=$&half cross=1 td=$&edge
     let latest[$j + 4] = edge + 1.1*(out - edge)
   end
+
+  * Retiming flop r0 takes c0 on the same ph0 edge that changes c0, so c0's change must reach
+  * r0's input later than r0's hold time. Arrival at that input after the second ph0 edge,
+  * rising in both devices, and falling in the setup device after the third. A failed meas
+  * keeps its old value, so out is cleared first and a missing crossing fails the row.
+  meas tran edge when v(ph0)=$&half rise=2 td=60p
+  let out = 0
+  meas tran out when v(xsetup.r0d)=$&half cross=1 td=$&edge
+  let arrival[0] = out - edge
+  let out = 0
+  meas tran out when v(xhold.r0d)=$&half cross=1 td=$&edge
+  let arrival[1] = out - edge
+  meas tran edge when v(ph0)=$&half rise=3 td=60p
+  let out = 0
+  meas tran out when v(xsetup.r0d)=$&half cross=1 td=$&edge
+  let arrival[2] = out - edge
 
   * bisection of the data edge against the clock edges of period 1
   let bound[0] = -10e-12
@@ -147,12 +164,15 @@ foreach wmul 1 2
   if $wmul = 1
     let setup_ps = 1e12*need[0]
     let hold_ps = 1e12*need[1]
-    print setup_ps hold_ps
+    let retime_arrival_ps = 1e12*vecmin(arrival)
+    let retime_hold_ps = 1e12*(vecmin(arrival) - need[1])
+    print setup_ps hold_ps retime_arrival_ps retime_hold_ps
   else
     let setup_w2_ps = 1e12*need[0]
     let hold_w2_ps = 1e12*need[1]
+    let retime_hold_w2_ps = 1e12*(vecmin(arrival) - need[1])
     let wire_w2 = v(wire_ref)[0]
-    print setup_w2_ps hold_w2_ps wire_w2
+    print setup_w2_ps hold_w2_ps retime_hold_w2_ps wire_w2
   end
 end
 rusage totalcputime
