@@ -38,7 +38,7 @@ Xc3 d ph3 c3 vdd vss rx_demux_dff
 * r0 takes c0 on the same ph0 edge that changes c0, so c0's clock-to-output alone was its
 * hold margin, 8.3 ps at ff_cold. Four small inverters add about 15 ps there. The other
 * flops of the rank take bits that changed 125 ps or more before the edge.
-Nd1n c0b c0 vss vss nmos_lvt l=20n nfin=1 ; one fin each, about 3.8 ps a stage at ff_cold
+Nd1n c0b c0 vss vss nmos_lvt l=20n nfin=1 ; one fin each, about 3.7 ps a stage at ff_cold
 Nd1p c0b c0 vdd vdd pmos_lvt l=20n nfin=1
 Nd2n c0d c0b vss vss nmos_lvt l=20n nfin=1
 Nd2p c0d c0b vdd vdd pmos_lvt l=20n nfin=1

@@ -74,10 +74,11 @@ foreach wmul 1 2
     alterparam wire = $&wtwice
   end
 
-  * reference run with every data edge mid-bit, long enough for c0 to fall after the third ph0 edge
+  * reference run with every data edge mid-bit, long enough for r0's input to fall after the
+  * third ph0 edge with doubled wire at ss_hot
   reset
   * uic: the dynamic flip-flops leave ngspice no operating point
-  tran 1p 1.2n uic
+  tran 1p 1.3n uic
   if $wmul = 1
     let wire0[0] = v(wire_ref)[0]
   end
