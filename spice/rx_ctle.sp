@@ -34,7 +34,7 @@ Rloadn vdd outn {515*rspread}
 * degeneration
 * The resistor is fixed for every code, so the DC gain and the held outer level do not move
 * with boost.
-Rdegen sp sn {1040*rspread} ; DC gain -1 dB to -0.1 dB from the taps over the corners
+Rdegen sp sn {1040*rspread} ; DC gain -1.0 dB to 0 dB from the taps over the corners
 Cdegen sp sn {14f*cspread} ; the whole capacitance at code 0
 
 * boost capacitors, binary weighted

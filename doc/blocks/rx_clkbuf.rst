@@ -8,7 +8,7 @@ Clock path
 
 The clock pins are terminated by 50 ohm per side into a centre tap with 500 fF to vss, so the far die sets the common mode. An NMOS pair (12 slvt fins a side) with a 200 uA tail, mirrored 4:1 from ibias, and 1.5 kohm loads gives 0.3 V per side. The tail follows 1/rspread and the loads follow rspread, so that swing holds at every corner.
 
-Each CML output is AC coupled (10 fF) into an inverter with 50 kohm from its output back to its input. The feedback holds the input at the inverter's own trip point, so the first CMOS stage switches where the CML output crosses its mean, whatever the process or temperature does to the inverter. This is what keeps the duty cycle within half a picosecond without any trimming loop. Two more stages follow, each with a weak cross-coupled inverter pair between the two phases, and four drivers put the clocks on the slicer switches.
+Each CML output is AC coupled (10 fF) into an inverter with 50 kohm from its output back to its input. The feedback holds the input at the inverter's own trip point, so the first CMOS stage switches where the CML output crosses its mean, whatever the process or temperature does to the inverter. This is what keeps the duty cycle within half a picosecond without any trimming loop. The 50 kohm and the 10 fF put the coupling's corner near 0.3 GHz, far below the clock, and its 0.5 ns time constant lets the first stage settle at its trip point within a few ns of power-up. Two more stages follow, each with a weak cross-coupled inverter pair between the two phases, and four drivers put the clocks on the slicer switches.
 
 The two phases carry different loads. ckr reaches 44 switch fins in each slicer and ckt 84, so cka and ckb have 30n/36p drivers and cka_b and ckb_b 44n/52p. The drivers were sized for the earlier 42 and 72 fins and still meet the edge and duty rows with the present slicers (table below). The third stage is p-heavy (14n/28p); its ratio sets the duty cycle, and we chose it so that the error stays below 0.6 ps across the four corners with the real slicers as load.
 

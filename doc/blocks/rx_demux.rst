@@ -28,10 +28,13 @@ leakage is small even at 105 C. From the kit's off current (about 20 nA a fin
 at ss and 105 C) we expect a floating x to move by about 0.05 V over a 250 ps
 phase, and the function check at ss_hot passes.
 
-Note that the retiming flip-flop of q0 samples c0 on the same ph0 edge that
-changes c0, as in any shift register. It works because the clock-to-output of
-c0 is longer than the hold time of the flip-flop after it.
-The function check below covers it at every corner and with doubled wire.
+Note that the retiming flip-flop of q0 (r0) samples c0 on the same ph0 edge
+that changes c0, as in any shift register. It works only while c0's change
+reaches r0 later than r0's hold time. c0's clock-to-output alone left 8.3 ps of
+margin at ff_cold, so c0 reaches r0 through four 1-fin lvt inverters, which add
+about 15 ps there (26.0 ps from the ph0 edge to r0's input against 11.4 ps
+before). The other three retiming flip-flops take bits that changed 125 ps or
+more before the edge, and r0's setup has the rest of the 500 ps period.
 
 Ports
 -----
@@ -86,6 +89,13 @@ the last passing run, measured at the pins at vdd/2. The clock pins of the
 lane's third demultiplexer are an estimated capacitance (1.8 fF on ph0, 0.36 fF
 on the others).
 
+demux_timing also gives r0's hold margin (retime_hold_ps). In the reference
+run it takes the earliest arrival of c0's change at r0's input after a ph0
+edge, rising in both devices after the second edge and falling in the setup
+device after the third, and subtracts the worst capture flip-flop's hold time
+from the search. r0 is the same flip-flop on the same ph0 node, so its hold
+time is the capture flop's. The row asks for at least 20 ps at every corner.
+
 demux_function sends four words (1101 0010 1000 1011) with mid-bit edges and
 checks all 16 bits 250 ps after each ph0 edge. Each q drives a kit
 DFFHQNx1_ASAP7_75t_R clocked by ph2, plus its wire. Every q toggles at the
@@ -96,28 +106,30 @@ Results
 -------
 
 Schematic, ``signoff sim signoff/jelvar.toml demux_timing`` and
-``demux_function`` at each corner. Setup and hold are requirements of the worst
-capture flip-flop. "2x wire" is the second pass with the wire scale doubled.
+``demux_function`` at each corner, commit c07bdc7 (demux_timing at ss_hot and
+ss_cold on commit 3678b62, whose reference run is longer). Setup and hold are
+requirements of the worst capture flip-flop, and r0 hold is r0's margin.
+"2x wire" is the second pass with the wire scale doubled.
 
-=======  =====  ====  ==============  =============  =======  ======  ================  ======
-Corner   Setup  Hold  Setup, 2x wire  Hold, 2x wire  q delay  q skew  q delay, 2x wire  Errors
-=======  =====  ====  ==============  =============  =======  ======  ================  ======
-tt       10.7   4.4   13.1            6.1            22.0     2.8     31.8              0
-ss_hot   14.9   5.6   18.2            8.8            31.4     4.2     46.8              0
-ss_cold  13.9   5.4   17.2            8.0            29.0     3.5     42.9              0
-ff_cold  8.4    3.1   10.0            4.8            16.3     2.1     22.7              0
-=======  =====  ====  ==============  =============  =======  ======  ================  ======
+=======  =====  ====  ==============  =============  =======  ================  =======  ======  ================  ======
+Corner   Setup  Hold  Setup, 2x wire  Hold, 2x wire  r0 hold  r0 hold, 2x wire  q delay  q skew  q delay, 2x wire  Errors
+=======  =====  ====  ==============  =============  =======  ================  =======  ======  ================  ======
+tt       10.7   4.4   13.1            6.1            29.7     40.6              22.0     2.8     31.8              0
+ss_hot   14.9   5.6   18.2            8.8            41.6     58.3              31.4     4.2     46.8              0
+ss_cold  13.9   5.4   17.2            8.0            38.6     54.5              29.0     3.5     43.0              0
+ff_cold  8.4    3.1   10.0            4.8            23.0     29.5              16.4     2.1     22.8              0
+=======  =====  ====  ==============  =============  =======  ================  =======  ======  ================  ======
 
 All times are in ps. Errors counts both wire settings. q is valid from the q
 delay after a ph0 edge until the earliest q delay after the next one, which is
-500 ps less the q skew. The block draws 10 to 13 uW from its own supply at
-2 GHz (16 to 19 uW with doubled wire), well inside the 0.15 mW budget. The
+500 ps less the q skew. The block draws 11 to 14 uW from its own supply at
+2 GHz (16 to 20 uW with doubled wire), well inside the 0.15 mW budget. The
 phase drivers pay for the clock pins, about 1.6 fF on ph0 and 0.33 fF on the
 others per demultiplexer.
 
 ngspice restarts its analysis time at every reset, so cpu_s shows the last
-transient only. The whole of demux_timing takes about 90 CPU seconds a corner
-and demux_function about 60.
+transient only. The whole of demux_timing takes about 130 CPU seconds a corner
+and demux_function about 60, with the other cores busy.
 
 demux_function runs at a 2 ps maximum time step and demux_timing at 1 ps. At
 ss_hot, 2 ps left the errors at 0 and moved the q delay from 31.37 ps to
