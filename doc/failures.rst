@@ -44,6 +44,35 @@ Output common mode high with slow devices and fast passives
    output sits 25 mV above ss_cold's. Lowering it takes the same amount from the slow corners,
    whose headroom is already short. Not fixed (open).
 
+Level spacing judged on held levels
+   ctle_r8 read 0.93 to 0.94 on outer levels held for 0.55 ns, while the lane's samples at the
+   symbol rate gave 0.864 to 0.880. The 2.6 kohm cross resistor made the input pair carry 1.4
+   times the signal current for the same load drop, and the outer levels compressed at speed.
+   We moved the spacing onto a 16 GBd pattern through the channel, sampled at the eye centre,
+   with clocked slicers as the load (ctle_r8, commit c07bdc7). Without the cross resistor, with
+   980 ohm of degeneration and the boost capacitors cut to two thirds, code 7 peaked at 11.3 dB
+   and gave 0.874 with 13.5 mV of tail margin at ss_hot. With 1040 ohm and smaller capacitors it
+   gave 0.949 at code 7 on an early clock position, but 12.5 mV of tail margin. An 800-fin input
+   pair brought the tails back to 28 mV, and that CTLE went in. With the clock edges at the eye
+   centre it reads 0.874 at ss_hot and 0.841 at ss_cold at code 7 (0.840 for the CTLE before it
+   on the same bench). Cutting the largest boost capacitor to 90 fF (10.1 dB, fast-passive
+   peaking 8.28 dB) and 1150 ohm of degeneration (0.891, DC gain -1.56 dB) were not adopted.
+   Not fixed (open).
+
+Spacing followed the slicers' clock
+   With the slicers' clock edges 11 ps ahead of the sampling instant their kick landed on the
+   sample, and code 7 read 0.923 instead of 0.874. Fix: ctle_r8 places the edges at the eye
+   centre.
+
+Headroom at the 0.50 V window
+   The input devices leave saturation in the first symbol after a -1 to +3 step at code 7, straight
+   from the transmitter, where the output overshoots by about 165 mV. Lowering vcm from 0.53 to
+   0.47 of vdd gave -103 to -87 mV and took the tails to -31 mV at ss_cold. A supply-fed bias
+   share with 650 ohm gave -77 mV, and the diode in rx_term's divider -72 mV at ss_hot and -66 mV
+   at ss_cold. The CTLE of commit c07bdc7 gives -84.7 and -76.3 mV. The device needs about 115 mV
+   more drain voltage, and the output's 0.50 V ceiling leaves only 34 mV above ss_hot's 0.466 V.
+   Not fixed (open).
+
 rx_slicer
 ---------
 
@@ -143,6 +172,21 @@ Slave turned the held decision over
    ss_hot, where the same slicer turned one decision over after calibration (open). 9 times the
    reference in the slave's track branch as well held 45 mV and gave 30 of 30 at both corners,
    but it cost the DAC 10 mV of full scale in decisions at ss_cold, so it was left out.
+
+Offset injection that stops before the pair
+   The offset sink's source rides on the master's tail, and at full scale it sinks more than the
+   whole track pair carries, so held in track the master has no balance and the range in
+   decisions rests on the sink's current fading at the clock edge first. We tried three paths with
+   their gain off the tail, sized in scratch DC decks and judged in a transient of one slicer_dac
+   cell (commit 7ae885e with each change in the working copy). A sink on one output and a PMOS
+   source into the other, steered in their drains, was linear at DC (1.6 to 2.05 mV for code 1)
+   with the pin under 0.39 V, but its pass devices turned off early in the clock edge, and it gave
+   101 to 126 mV of full scale in decisions at ss_cold and ss_hot. With each half switched at its
+   supply end it gave 189 to 214 mV, and a degenerated sink on the tail 164 to 176 mV with a dead
+   zone at small codes. The tail sink stays (313 to 363 mV in decisions). At 0.665 V a neutral
+   injection holding the track pair saturated at 0.7 of its current needs a track gain near 0.33,
+   where the PMOS half has no room. Not fixed (open). The range must be judged on decisions,
+   never on a DC balance alone.
 
 rx_idac
 -------
@@ -255,6 +299,17 @@ Converter duty error with slow devices and fast passives
    and 5.9 ps at ss_cold with these passives (7.9 ps and 6.4 ps with doubled wire). Fix: a 1:2
    tail (100 uA), with the mirrors still 1:1, which gives at most 2.0 ps over the four corners
    and the four crossed cases.
+
+Retiming flop's hold
+   The retiming flop r0 took its data straight from the capture flop c0 and had 17.0 and 8.3 ps
+   of hold at ss_cold and ff_cold, with no row on it. Two lvt inverters in its data path gave
+   15.9 ps at ff_cold, two rvt inverters 17.4 ps. Fix: four 1-fin lvt inverters, 22.97 ps at
+   ff_cold and at least 29.7 ps at the other corners (demux_timing, row demux_retime_hold).
+
+Retiming hold unseen with doubled wires
+   demux_timing's reference run ended at 1.2 ns, before r0's falling input with doubled wires at
+   the slow corners, and a missed crossing kept an old value. Fix: the run goes to 1.3 ns, and a
+   missed crossing leaves the figure unprinted.
 
 Latch model
 -----------
@@ -400,6 +455,32 @@ Clock run ended inside the measured edge
    reached 90 % only 5 ps before that. With the wire loads doubled the edge ended after the run,
    so the lane bench stopped with no 90 % crossing. Fix: the run goes on to 0.85 ns, which measures
    the same edge and still ends before the next one.
+
+De Bruijn pattern biased the level means
+   A lexicographic de Bruijn sequence of the four levels put up to 1.875 levels of bias on the
+   level means at lags 3 to 10, which moved ctle_r8's spacing. Fix: the pattern is an Eulerian
+   path found by a seeded random search (seed 7), with at most 0.5 levels of bias.
+
+One corner ran twice
+   ``signoff sim ... --corner C`` also runs every row's own ``at`` case at that corner, so a lane
+   run at tt made the doubled-wire lane as well, and slicer_dac ran its crossed cases. Fix: give
+   every parameter with ``--at`` (for example ``--at wire=1``) to run one case.
+
+CPU seconds under load
+   The same fine DAC deck took 34.7 and 58.6 CPU s in two runs at tt on the loaded machine, so a
+   cut could not be shown in CPU seconds. Fix: the lane deck prints its time points and
+   iterations, and savings are stated from those.
+
+Ripple deck at a 3 ps step
+   A 3 ps maximum step in the ripple deck stopped with "time step too small" at 0.836 ns
+   (ss_cold, 4 GHz). Not adopted; the ripple deck keeps 2 ps.
+
+Clock buffer loads copied by controlled sources
+   Six slicers and six demultiplexers make about 900 of clkbuf_r5's 1150 transistors. One of each
+   a bank with F sources copying their pin currents took the deck from 649 to 355 CPU s with the
+   same figures, but a controlled source then stands in for four blocks on the clock lines, so it
+   was taken out again and only KLU kept (649 to 507 CPU s). A subcircuit's ``m=3`` in ngspice 45
+   does not scale OSDI devices (supply current 2.31 times), so it is no way to fold them either.
 
 Offset bench
 ------------
@@ -564,8 +645,15 @@ Derate in one command
 Detailed routing too slow
    The detailed router takes about 3000 of the flow's 4200 CPU s. Its first pass cost about
    1000 CPU s at 30 % and at 45 % utilisation alike (1452 and 1779 violations after it), so the
-   floorplan does not set the time. Not fixed: fewer routing layers, other pin-access settings
-   and a single thread were not tried (open, with the whole run's CPU budget).
+   floorplan does not set the time. Fewer routing layers, the pin access and the thread count
+   were tried later (next entry).
+
+Router repeating the pin access
+   The detailed router ran its own pin access after the global router's (257 CPU s). Fix:
+   ``-no_pin_access`` in DETAILED_ROUTE_ARGS, which gives exactly the same 1781 first-pass
+   violations, and one thread. Routing held to M2 to M5 was slower, and two threads against one
+   made no difference in the router. The router's first two passes, about 1750 CPU s, remain, and
+   the stock flow has no setting for their effort (open, with the CPU budget).
 
 Planted faults
 --------------
