@@ -154,13 +154,27 @@ Cwdrain7 drain7 vss {0.15f*wire*cspread}
 .ends rx_idac_dac
 
 * 50 uA bias output, cascoded like the DAC bits
+* The source runs at 2 uA a fin over a resistor, so a threshold draw on it moves the current by
+* about a third as much as on an undegenerated source in weak inversion.
 .subckt rx_idac_bias out vbp vcas vdd vss
-* 100 unit fins for 50 uA
-Nsource drain vbp vdd vdd pmos_rvt l=20n nfin=100
-* 50 fins, the cascode density of the DACs
-Ncasc out vcas drain vdd pmos_rvt l=20n nfin=50
+Rdegen vdd sourcetop {1k*rspread} ; 50 mV, what the cascode leaves at a 0.45 V output
+Nsource drain vbp sourcetop vdd pmos_slvt l=20n nfin=24 ; slvt keeps the gate line high enough for its sink
+Ncasc out vcas drain vdd pmos_rvt l=20n nfin=50 ; the cascode density of the DACs
+Cwsourcetop sourcetop vss {0.15f*wire*cspread}
 Cwdrain drain vss {0.15f*wire*cspread}
 .ends rx_idac_bias
+
+* gate line of the bias outputs, a copy of one output with its drain on its gate
+.subckt rx_idac_biasgate iref vcas vbp vdd vss
+Nsinktop vbp iref sinkmid vss nmos_lvt l=20n nfin=8 ; the reference diode's size, 50 uA
+Nsinkbottom sinkmid iref vss vss nmos_lvt l=20n nfin=8
+Rdegen vdd sourcetop {1k*rspread}
+Nsource drain vbp sourcetop vdd pmos_slvt l=20n nfin=24
+Ncasc vbp vcas drain vdd pmos_rvt l=20n nfin=50
+Cwsinkmid sinkmid vss {0.15f*wire*cspread}
+Cwsourcetop sourcetop vss {0.15f*wire*cspread}
+Cwdrain drain vss {0.15f*wire*cspread}
+.ends rx_idac_biasgate
 
 .subckt rx_idac iref
 + code0b0 code0b1 code0b2 code0b3 code0b4 code0b5 code0b6 code0b7 code0s
@@ -277,20 +291,25 @@ xdac4 code4b0 code4b1 code4b2 code4b3 code4b4 code4b5 code4b6 code4b7 code4s iof
 xdac5 code5b0 code5b1 code5b2 code5b3 code5b4 code5b5 code5b6 code5b7 code5s ioffp5 ioffn5 vbp vcas vdd vss rx_idac_dac
 
 * bias outputs
-xbiasctle ibctle vbp vcas vdd vss rx_idac_bias
-xbiasclk ibclk vbp vcas vdd vss rx_idac_bias
-xbiasc2c0 ibc2c0 vbp vcas vdd vss rx_idac_bias
-xbiasc2c1 ibc2c1 vbp vcas vdd vss rx_idac_bias
-xbiasc2c2 ibc2c2 vbp vcas vdd vss rx_idac_bias
-xbiasc2c3 ibc2c3 vbp vcas vdd vss rx_idac_bias
-xbiasc2c4 ibc2c4 vbp vcas vdd vss rx_idac_bias
-xbiasc2c5 ibc2c5 vbp vcas vdd vss rx_idac_bias
-xbiassl0 ibsl0 vbp vcas vdd vss rx_idac_bias
-xbiassl1 ibsl1 vbp vcas vdd vss rx_idac_bias
-xbiassl2 ibsl2 vbp vcas vdd vss rx_idac_bias
-xbiassl3 ibsl3 vbp vcas vdd vss rx_idac_bias
-xbiassl4 ibsl4 vbp vcas vdd vss rx_idac_bias
-xbiassl5 ibsl5 vbp vcas vdd vss rx_idac_bias
+* They have a gate line of their own, because their sources are degenerated and denser than
+* the DAC bits'.
+xbiasgate iref vcas vbpbias vdd vss rx_idac_biasgate
+Cdecapvbpbias vbpbias vdd {200f*cspread} ; as vbp
+Cwvbpbias vbpbias vss {0.15f*wire*cspread}
+xbiasctle ibctle vbpbias vcas vdd vss rx_idac_bias
+xbiasclk ibclk vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c0 ibc2c0 vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c1 ibc2c1 vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c2 ibc2c2 vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c3 ibc2c3 vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c4 ibc2c4 vbpbias vcas vdd vss rx_idac_bias
+xbiasc2c5 ibc2c5 vbpbias vcas vdd vss rx_idac_bias
+xbiassl0 ibsl0 vbpbias vcas vdd vss rx_idac_bias
+xbiassl1 ibsl1 vbpbias vcas vdd vss rx_idac_bias
+xbiassl2 ibsl2 vbpbias vcas vdd vss rx_idac_bias
+xbiassl3 ibsl3 vbpbias vcas vdd vss rx_idac_bias
+xbiassl4 ibsl4 vbpbias vcas vdd vss rx_idac_bias
+xbiassl5 ibsl5 vbpbias vcas vdd vss rx_idac_bias
 
 * wire load
 Cwvbp vbp vss {0.15f*wire*cspread}
