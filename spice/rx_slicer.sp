@@ -73,10 +73,6 @@ Nregenn outn gaten regen vss nmos_slvt l=20n nfin=64
 Nswitchr regen ckr regensource vss nmos_slvt l=20n nfin=24 ; the master's size
 Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144 ; 7.2 times the reference
 
-* The regeneration node floats up to the low output while the slave tracks. 8 fF slows that
-* rise, which the gate resistors alone left at 14 to 19 mV above vdd on rx_clkbuf's edges.
-Chandover regen vss {8f*cspread}
-
 * wire load
 Cwtailsource tailsource vss {0.15f*wire*cspread}
 Cwgatep gatep vss {0.15f*wire*cspread}
