@@ -2,6 +2,10 @@ rx_slicer characterisation: swing, regeneration, aperture, current, delay, slave
 
 .param period=125p cm=0.45
 
+* rx_clkbuf's driver inverter and rx_idac's bias output are sub-cells, not the blocks themselves
+.include ../../spice/rx_clkbuf.sp
+.include ../../spice/rx_idac.sp
+
 * clock driver, 50 ohm source into two kit inverters
 .subckt slicer_char_driver in out vdd vss
 Nn1 mid in vss vss nmos_lvt l=20n nfin=2
