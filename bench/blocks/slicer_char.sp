@@ -295,13 +295,23 @@ let currentma = -isupply*1e3
 echo "current_ma = $&currentma"
 
 * regeneration time constant from the master's delay to 100 mV at +1 and +10 mV
+* The ratio of the two starting differences is read at the ckr edge rather than taken as 10,
+* because through 370 ohm each slicer's own clock kick moves its input by a fraction of a mV.
 let vmc = v(xc.xslicer.xdut.masterp)-v(xc.xslicer.xdut.mastern)
 let vmd = v(xd.xslicer.xdut.masterp)-v(xd.xslicer.xdut.mastern)
 meas tran edge when v(xc.ckr)=$&half rise=12 > /dev/null
 meas tran tone when vmc=0.1 rise=1 from=$&edge > /dev/null
 meas tran tten when vmd=0.1 rise=1 from=$&edge > /dev/null
-let taups = (tone-tten)/ln(10)*1e12
-echo "tau_ps = $&taups"
+meas tran startc find vmc at=$&edge > /dev/null
+meas tran startd find vmd at=$&edge > /dev/null
+let startratio = startd/startc
+echo "tau_start_ratio = $&startratio"
+if startc > 0
+  if startratio > 1
+    let taups = (tone-tten)/ln(startratio)*1e12
+    echo "tau_ps = $&taups"
+  end
+end
 
 * aperture: slicer b's step timing against its master at the time slicer e reaches 100 mV
 let vmb = v(xb.xslicer.xdut.masterp)-v(xb.xslicer.xdut.mastern)
