@@ -8,7 +8,22 @@ Reference and bias
 
 iref is sunk by a stacked NMOS diode (lvt, 8 fins a device). A matching stack pulls the same current out of the PMOS reference, a 100-fin source under a 50-fin cascode whose drain is tied back to the source gate (vbp). Like the DAC's bits, the reference is cut into units: each NMOS of the stacks is four 2-fin units, the source fifty 2-fin units and its cascode five pieces. A single 12 mV draw on a 100-fin reference source moved every DAC's full scale at ss_cold from 107.8 uA to 79.8 uA or 136.2 uA (review finding X1), and the calibration cannot take up a gain error shared by the thresholds. The cascode gate (vcas) comes from one PMOS diode fin fed with an eighth of iref. That fin runs at six times the cascodes' density, which leaves each source 0.10 V to 0.13 V of drain voltage over the corners. Both vbp and vcas carry 200 fF to vdd. Every slicer's offset mirror kicks its pin at each clock edge, and the kick reaches these shared lines through the cascode gates. One slicer moves vcas by 5 mV peak to peak without the capacitor (schematic, a scratch probe of idac_r10 at tt), and six of them switch together in the lane.
 
-Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibsl5) is a copy of the reference pair, 100 source fins under 50 cascode fins, sourcing 50 uA/rspread into the block's NMOS diode. The outputs stay one transistor each, so under the per-transistor draw a block's bias can move by about a quarter. Cutting them into units would add about 700 transistors to every seed deck of the offset bench, and this stands open. The six ibsl outputs feed the slicers' own bias references, whose pins sit at 0.28 V to 0.32 V.
+Each of the fourteen bias outputs (ibctle, ibclk, ibc2c0 to ibc2c5, ibsl0 to ibsl5) sources 50 uA/rspread into its block's NMOS diode through one 24-fin slvt source over 1 kohm*rspread, under a 50-fin cascode at vcas. The six ibsl outputs feed the slicers' own bias references, whose pins sit at 0.28 V to 0.32 V. An output is one matched device and takes one draw, so its current must not follow that draw the way a weak-inversion source does. A single 100-fin source at 0.5 uA a fin lost 53 % of its current for a -36 mV draw (three sigma of the specification's 12 mV) at ss_hot, and a slicer fed from it lost its loop gain. At 2 uA a fin with 50 mV across the resistor the same draw costs about 17 % (16.5 % to 17.4 % over the four corners, scratch DC decks on this netlist). More degeneration does not fit: at 0.665 V an output at 0.45 V leaves 0.215 V, and the source and the cascode each want about 4 kT/q of it. With 1.5 kohm*rspread the draw cost 9 % but the outputs lost 8 % to 10 % at 0.45 V.
+
+The outputs have a gate line of their own (vbpbias), since their sources no longer match the DAC's units. rx_idac_biasgate makes it from a copy of one output whose cascode drain is tied to the source gate, fed by an NMOS stack from the reference diode's gate (8 + 8 lvt fins, 50 uA). slvt sources keep vbpbias at 0.32 V to 0.39 V, high enough for that stack. vbpbias carries 200 fF to vdd like vbp. Note that the gate line is one set of devices for all fourteen outputs, so a draw on its sink or its source moves every block's bias at once, as a draw on the reference does.
+
+With these outputs idac_dc gives (schematic, ``signoff sim -j 1 signoff/jelvar.toml idac_dc --corner CORNER`` on the rx_idac netlist of commit f9b25cb):
+
+=======  =================  =================  ==========================  ===========  =======
+Corner   Bias, 0.30 V (uA)  Bias, 0.45 V (uA)  Worst bias output error (%)  Supply (mA)  CPU (s)
+=======  =================  =================  ==========================  ===========  =======
+tt       50.34              49.05              2.45                         1.571        31.1
+ss_hot   43.72              41.59              4.86                         1.346        40.1
+ss_cold  42.87              41.61              4.80                         1.338        38.2
+ff_cold  59.88              58.27              1.49                         1.867        58.6
+=======  =================  =================  ==========================  ===========  =======
+
+idac_bias (5 %) holds with little room at both slow corners, where the cascode sits at its knee at 0.45 V. At ff_cold with 105 C and 0.665 V the supply is 1.854 mA (idac_supply_ff_hot, 2 mA). The Results table below predates the degenerated outputs.
 
 Offset DACs
 -----------
