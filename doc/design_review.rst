@@ -604,8 +604,9 @@ clean-clone CI run on all eight cores, by the lane at ss_cold and ff_cold run ag
 400 inner nodes saved, by scratch decks of the slicer and its DAC at ss_hot and ss_cold, and by
 the lane at crossings of the corners that no row names. A trial of the kit's stock flow on the
 logic belonged to the same review. The findings on the logic, the CPU budget and the commands of
-the README are fixed below. The analog findings wait for the redesign of the slicer's offset
-path, its slave latch and the biases, and each names what that work must run.
+the README are fixed below. The analog findings were then taken up by a redesign of the slicer's
+offset path, its slave latch and the biases, whose own review follows this table; what that work
+left open is said in each row.
 
 .. list-table::
    :header-rows: 1
@@ -620,49 +621,69 @@ path, its slave latch and the biases, and each names what that work must run.
      - high
      - At full scale the offset current overpowers the master's track pair. Held in track, the
        master cannot be balanced above code 210 at ss_hot (222 at ss_cold), and at code 255 the
-       track device sits 97 mV into triode. The 300 mV range rests on the offset current fading
-       at the clock edge before the pair's. At ff and 105 °C, at 0.665 V and at 0.735 V, the
-       model bench stops because slicer 0 never flips at code -255.
-     - Open. The offset injection is to be redesigned so that full scale is at most 0.7 of the
-       track current with the track pair saturated at its DC trip point, and the trip point is
-       linear in code.
-     - To come: slicer_dac printing V_DS - V_DSAT of the track devices at codes +-255 at every
-       corner and crossing; lane runs at ff, 105 °C at both supply limits. Until then
-       ``dac_step``, ``slicer_dac_ratio``, ``idac_inl`` and ``slicer_dac_fullscale_wire2`` stay
-       in signoff/pending.
+       track device sits 97 mV into triode. The 300 mV range rests on the offset current fading at
+       the clock edge before the pair's. At ff and 105 °C, at 0.665 V and at 0.735 V, the model
+       bench stops because slicer 0 never flips at code -255.
+     - Open. Three paths with their gain off the master's tail were sized and judged in a transient
+       of one slicer_dac cell (doc/blocks/rx_slicer.rst, Limits of the offset injection, and
+       doc/failures.rst). Each was linear at DC but kept only 101 to 214 mV of range in decisions,
+       because its current stopped before the degenerated pair's at the clock edge, so the tail
+       sink stays. At 0.665 V a saturated track pair at 0.7 of its current needs a track gain near
+       0.33, where the source half of a neutral injection has no room; a track current set by the
+       reference is the architecture change left to try.
+     - slicer_dac prints track_vds_mv at the DC balance with full scale on either pin, at 0.45 V
+       and 0.50 V of input common mode, with rows slicer_dac_track_vds at every corner and the six
+       crossed cases, and slicer_dac_ratio and slicer_dac_fullscale at the crossings; the figure is
+       not printed because there is no balance, and the rows stand in signoff/pending. The model
+       bench at ff_cold with 105 °C at 0.665 V and 0.735 V stops in its coarse DAC ramp (``signoff
+       sim`` on commit e26cffe), so the lane cannot be trained there.
    * - M2
      - high
      - The outer thresholds are trained 15 to 19 mV off the eye's centre, because the trip point
-       per code grows with the code and the threshold is set at the midpoint in codes. At
-       ss_cold slicer 0 trips at -123.3 mV, 14.9 mV from the -3 level and 53.9 mV from the -1
-       level.
-     - Open, with M1 (a trip point linear in code).
-     - To come: the lane printing each slicer's trip point against the centre of its eye, with a
-       row, and margin_1e12 taken at the trained trip points.
+       per code grows with the code and the threshold is set at the midpoint in codes. At ss_cold
+       slicer 0 trips at -123.3 mV, 14.9 mV from the -3 level and 53.9 mV from the -1 level.
+     - Open, with M1: the trip point is still not linear in code.
+     - The lane prints each slicer's trip point against its eye's centre in percent of the eye's
+       height (threshold_offcentre_pct, worst of six, row lane_threshold_offcentre, at most 10 %),
+       open in signoff/pending with its figures. margin_1e12 is now taken at the trained trip
+       points, and the centred figure is printed beside it (margin_1e12_centred_mv).
    * - M3
      - high
      - The slave's pair and sources and the slicer's bias reference were cut into units only so
-       that their draws average, while the master's pair stays whole. A whole slave pair differs
-       by 17 mV sigma, and the slave holds 35 mV at the hand-over (seed 4, slicer 0).
-     - Open. A group of parallel units that would be drawn as one matched device is to take one
-       shared draw, and the slave's hand-over must hold at least 70 mV.
-     - To come: the offset bench under that rule, and a slicer bench row of the slave's held
-       margin.
+       that their draws average, while the master's pair stays whole. A whole slave pair differs by
+       17 mV sigma, and the slave holds 35 mV at the hand-over (seed 4, slicer 0).
+     - Every matched group is one device: the slave's pair and sources, the slicer's bias
+       reference, and rx_idac's reference, its stacks and the cascodes; only the DAC's weighted
+       unit cells keep a draw each. The slave has a 16-fin lvt track pair on a 150-fin source and
+       30-fin switch, and 6 kohm gate resistors on its regeneration pair, so it holds the master's
+       decision through the hand-over.
+     - slicer_char's hand-over group (six slicers on one shared input behind 370 ohm, clocked by
+       rx_clkbuf's last stages) searches the slave pair's offset that turns a held decision over;
+       row slicer_slave_handover, at least 70 mV at every corner (86 to 192 mV over the corners and
+       crossed cases). The offset bench under the rule: see the figures of the sign-off run in
+       doc/datasheet.rst.
    * - M4
      - medium
-     - In the lane the slave output rises 31.8 mV (ss_cold) and 39.5 mV (ff_cold) above vdd
-       after every rising ckr, while slicer_slave_peak reads 9.49 mV on a slicer toggling at
-       +-10 mV with slow clock edges.
-     - Open, with M3.
-     - To come: slicer_slave_peak on held +-200 mV inputs at rx_clkbuf's edge rate, and the peak
-       printed by the lane.
+     - In the lane the slave output rises 31.8 mV (ss_cold) and 39.5 mV (ff_cold) above vdd after
+       every rising ckr, while slicer_slave_peak reads 9.49 mV on a slicer toggling at +-10 mV with
+       slow clock edges.
+     - Open. The new slave lowers the peak (15.7 to 25.6 mV in the hand-over group against 27.2 mV
+       for the old slave), but a capacitor on its regeneration node, which slows the node's rise,
+       misses slicer_offphase from 2 fF on.
+     - slicer_slave_peak and its crossed rows are read on the hand-over group's held +-200 mV
+       inputs; the lane prints slave_peak_mv with row lane_slave_peak. Both stand in
+       signoff/pending with their figures.
    * - M5
      - medium
      - ctle_level_spacing reads 0.936 at ss_cold on held levels, while the lane's samples at the
        symbol rate give 0.864 to 0.880 against 0.9.
-     - Open.
-     - To come: ctle_level_spacing on the PRBS at the symbol rate, with ctle_headroom (open in
-       signoff/pending).
+     - Open. The CTLE lost its cross resistor and has 1040 ohm of degeneration and an 800-fin input
+       pair, which raises code 7's spacing from 0.840 to 0.874 at ss_hot on the new bench but not
+       to 0.9. Its headroom is short by about 115 mV of drain voltage, which the 0.50 V ceiling of
+       the output common mode leaves no room for.
+     - ctle_r8 judges the spacing on a 16 GBd pattern through the channel, sampled at the eye
+       centre, with six clocked slicers as load; the lane prints level_spacing_ratio.
+       ctle_level_spacing and ctle_headroom stand in signoff/pending with their figures.
    * - M6
      - high
      - A clean-clone .ci/run on all eight cores used 197.4 CPU minutes against 160. The offset
@@ -678,22 +699,28 @@ path, its slave latch and the biases, and each names what that work must run.
      - medium
      - The offset bench reads a mismatch test mode from the environment, and an environment
        variable moves the lane's clock in a sign-off run without a row judging it.
-     - Open. The test modes are to leave the product as patches or unit tests of the draw, and
-       the phase offset becomes a configuration variable printed by the lane.
-     - To come.
+     - The bench always draws every transistor and exits with an error when the raw trip points
+       spread by less than the 12 mV drawn per device. The lane's phase offset is the configuration
+       variable phase_offset_ui, 0 in sign-off.
+     - Unit tests RawSpread (model/test/mismatch_test.cpp): full draws pass, no mismatch and shared
+       pair draws make the check throw. The lane prints phase_offset_ui; ``make phase-sweep`` sets
+       it with ``-D`` and fails when the printed offset differs.
    * - M8
      - medium
      - doc/wire_doubling.rst comes from commit 7278f91, before the slave's switch and the DAC's
        units, and ff_cold was never doubled.
-     - Open. One run is to regenerate every figure page, with ff_cold doubled.
-     - To come: ``make wire-doubling`` with ff_cold.
+     - Open. ``make wire-doubling`` with ff_cold has not been run on the circuits of this change.
+     - Listed as ``wire_doubling_rows`` in signoff/pending.
    * - M9
      - medium
      - At ss_hot a -12 mV draw on a slicer's bias output lowers its loop gain from 2.63 to 2.36,
        and with fast passives the loop gain crosses 2 at about -14 mV.
-     - Open. Bias mirrors whose current barely moves with one device's draw.
-     - To come: a slicer bench row of loop gain at -36 mV on its bias output at the crossed
-       corner. Listed as ``mismatch_bias`` in signoff/pending.
+     - Each rx_idac bias output is a 24-fin slvt source over 1 kohm, on a gate line of its own, so
+       a -36 mV draw moves its current by about 17 %. The slicer's own reference and hold sources
+       still draw whole and undegenerated (review finding N9), which is open.
+     - Row slicer_loop_gain_bias_draw at ss_hot with fast passives, -36 mV on the slicer's bias
+       output: 2.04 (slicer_char). The slicer's own draws are listed as ``mismatch_bias`` in
+       signoff/pending.
    * - M10
      - high
      - In a trial of the stock flow, thr_adapt's vote, tally, step, target, compare and code write
@@ -722,21 +749,29 @@ path, its slave latch and the biases, and each names what that work must run.
      - medium
      - slicer_char and clkdelay drive their slicers from ideal sources, and ctle_ac and ctle_r8
        hold their slicer loads static, so the CTLE's output never takes the slicers' clock kick.
-     - Open. The slicers are to be driven through the CTLE's output impedance, shared, with
-       clocked slicers as the CTLE's load.
-     - To come: the benches as changed, their rows met.
+     - slicer_char feeds every slicer through 370 ohm times rspread and its hand-over group through
+       one shared node; clkdelay takes its slicers' input from rx_term and rx_ctle; ctle_ac and
+       ctle_r8 load the CTLE with six clocked slicers. The slicers that give tau and the aperture
+       keep a 370 ohm source each, because on a shared node their neighbours' decisions swamp the 1
+       mV reference (tau read 1.94 ps).
+     - The benches as changed, their rows met except those already in signoff/pending.
    * - M14
      - low
      - The demultiplexer's retiming flop has 17.0 and 10.7 ps of hold at ss_cold and ff_cold with
        no row, and several device lines and the slicer's notes lag the netlists.
-     - Open.
-     - To come: demux_timing printing the retiming hold with a row of at least 20 ps.
+     - Four 1-fin inverters delay the retiming flop's data. Every device line of rx_ctle, rx_term,
+       rx_clkbuf, rx_demux and the slave gives a reason, and the block documents were read against
+       their netlists.
+     - demux_timing prints retime_hold_ps, row demux_retime_hold at least 20 ps at every corner
+       (22.97 ps at ff_cold).
    * - M15
      - medium
-     - The raw offset's sample sigma is 29.9 mV at ss_cold and 33.9 mV at ss_hot against the
-       plan's 25 mV, so tracking the -3 level with a 4-sigma offset needs about 305 mV of range.
-     - Open, with M1: the range is to be sized from the measured raw sigma.
-     - To come: a row comparing the full scale with the outer level plus four times the raw sigma.
+     - The raw offset's sample sigma is 29.9 mV at ss_cold and 33.9 mV at ss_hot against the plan's
+       25 mV, so tracking the -3 level with a 4-sigma offset needs about 305 mV of range.
+     - The range rows are raised to the outer level plus four raw sigmas. The DAC's own spread, now
+       that rx_idac's reference draws whole (review findings N3 and N7), is not in that need yet.
+     - Rows dac_full_scale_offset_ss_cold (305 mV) and dac_full_scale_offset_ss_hot (336 mV) on the
+       model bench.
    * - M16
      - low
      - ``make lane`` linked the unit tests against GoogleTest, and only .ci/run installed the
@@ -746,3 +781,118 @@ path, its slave latch and the biases, and each names what that work must run.
      - Run on a clone of commit 3b5fa90 with libgtest-dev removed from the machine:
        ``make packages-lane build/bin/jelvar_bench`` built the lane's driver without it, and
        ``make packages-test`` then installed it. The lane itself was not run from that clone.
+
+Review of the offset path and slave redesign
+--------------------------------------------
+
+Before their benches ran, the proposed offset path and slave were reviewed by a reviewer who had no
+part in them, on the proposals and the netlists in progress, with scratch DC sweeps to the
+master's balance at the nine corners and crossed cases, single-device draws, transient ramps at
+codes 128 and 255, slicer_char and clkbuf_levels decks at the crossed corners, and loop-gain decks
+with draws on the slicer's reference and sources. The lane, the model bench, the offset bench,
+kickback into the CTLE, noise and the doubled-wire cases were not run in that review. N12 came from
+the first merge of the branches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - N1
+     - high
+     - The proposed offset path (a sink on one master output and a PMOS source into the other,
+       steered in their drains) keeps about a third of its DC trip point in decisions: at ss_hot
+       and code 255 a slow ramp flips between 110.4 and 115.4 mV against a DC trip of 348.7 mV, at
+       ss_cold 100.2 to 105.2 mV. Its pass devices sit 0.2 V above the rails and turn off early in
+       the clock edge.
+     - The path was withdrawn before any bench ran, and two more paths (each half switched at its
+       supply end, a degenerated sink on the tail) kept 164 to 214 mV. The tail sink stays, with M1
+       open. The range is judged on decisions.
+     - Scratch transients of one slicer_dac cell, recorded in doc/blocks/rx_slicer.rst (Limits of
+       the offset injection); slicer_dac_fullscale and the model bench's dac_full_scale on the
+       committed path.
+   * - N2
+     - high
+     - On that path the heavy track device is out of saturation at code 255 at seven of nine cases
+       (-60 mV at ff_cold with 105 °C and 0.665 V), and worse at 0.50 V of input common mode (-119
+       mV); the PMOS half delivers 0.58 to 0.93 of the sink.
+     - Withdrawn with N1. slicer_dac's new figure is read at 0.45 V and at 0.50 V.
+     - slicer_dac_track_vds at every corner and crossed case (open, M1).
+   * - N3
+     - high
+     - One 12 mV draw on each device of that path spreads the full scale by 32 to 37 mV sigma, so
+       the range needs the outer level plus four sigmas of raw offset and DAC spread together,
+       about 375 mV at ss_cold.
+     - Withdrawn with N1. The need for the DAC's spread in the range stays open (M15).
+     - Not run on the committed path; the offset bench calibrates each slicer on its own measured
+       currents.
+   * - N4
+     - medium
+     - A slicer at code 255 draws more than slicer_char reports at code 0 (1.39 to 1.50 mV at
+       ff_cold on that path); the committed tail sink also adds about 0.2 mA at full scale in the
+       track phase.
+     - Open. No row measures a slicer's current at full-scale code.
+     - None yet.
+   * - N5
+     - high
+     - The proposed slave (24-fin lvt pair, 40-fin switch) and the offset path's pass devices load
+       the master and the clock lines, and the aperture at ff_cold with slow passives reads 15.6 ps
+       with the slave alone and 20.4 ps with both.
+     - The slave's pair is 16 lvt fins and its switch 30 fins, which leaves 14.6 ps, and the offset
+       path adds no gate to the clocks.
+     - slicer_aperture_ff_slow_passives (14.6 ps), slicer_offphase and clkbuf_levels with the slave
+       as load.
+   * - N6
+     - low
+     - The offset proposal quoted figures from a trimmed scratch run rather than from the netlist
+       it proposed.
+     - Withdrawn with N1.
+     - None needed.
+   * - N7
+     - medium
+     - rx_idac's reference source stayed as 50 units of 2 fins while the cascodes were folded,
+       although it is one matched device; folded, one draw moves every DAC's full scale by about 27
+       %.
+     - The reference source and its NMOS stacks are one device each, as the rule says. Their draw
+       is open in the range need (M15).
+     - idac_dc at every corner and crossing; the offset bench at both slow corners.
+   * - N8
+     - low
+     - Devices hidden in a sub-cell so that the model's latch sweep skips them would leave their
+       drain capacitance out of the latch tables.
+     - Withdrawn with N1. The sweep still fixes the latch's ports and skips sub-cells.
+     - None needed for the committed path.
+   * - N9
+     - medium
+     - With the slicer's bias reference one 20-fin device, a 12 mV draw on it takes the loop gain
+       at ss_hot with fast passives from 2.16 to 2.07, and one sigma on the reference and one on
+       the master's hold source to 1.92.
+     - Open. The rx_idac output is degenerated (M9), but the slicer's own reference and sources are
+       not, and their nominal loop gain leaves no room for three sigmas.
+     - Listed as ``mismatch_bias`` in signoff/pending; slicer_loop_gain_bias_draw draws the rx_idac
+       output only.
+   * - N10
+     - medium
+     - The proposed slave still rises more than 10 mV above vdd: 10.84 mV in slicer_char at ss_cold
+       with fast passives, 13.4 to 20.9 mV on held inputs.
+     - Open (M4).
+     - slicer_slave_peak and its crossed rows on the hand-over group, open in signoff/pending.
+   * - N11
+     - high
+     - With the offset path's pass devices on the clocks, rx_clkbuf's slowest edge at ss_hot reads
+       15.25 ps and its duty error 1.55 ps.
+     - Withdrawn with N1; with the new slave as load the edge is 13.27 ps.
+     - clkbuf_levels at every corner.
+   * - N12
+     - high
+     - On a merge of the branches at 13:35 UTC, with an earlier slave (24-fin pair), the offset
+       bench stopped at ss_cold in its mismatch-free search: decisions at a few mV alternated
+       between high and low. The same merge with the slave before this change passed (7.37 mV, 30
+       slicers).
+     - The slave as committed has a 16-fin pair and a 30-fin switch; at ss_cold a scratch deck gave
+       the same alternating +-3 mV decisions as the old slave within 0.1 mV.
+     - The offset bench at ss_cold and ss_hot on the committed slicer (sign-off run).
