@@ -188,6 +188,24 @@ Offset injection that stops before the pair
    where the PMOS half has no room. Not fixed (open). The range must be judged on decisions,
    never on a DC balance alone.
 
+Slave drawn whole lost its hand-over
+   With the slave's units folded into whole devices and one draw on its regeneration pair, the old
+   slave held between 70 and 100 mV with nominal bias, and its output rose 24.6 mV above vdd. Its
+   track branch was starved (the 120-fin source in triode), so it tracked only 0.22 V, and its
+   regeneration node floated up during track and kicked the high output through the on device's
+   gate charge when the switch opened. A 24-fin lvt pair with a 40-fin switch, a 180-fin source and
+   3 kohm gate resistors gave 7.6 mV on inverter clock drivers but 24.7 mV in the group clocked by
+   rx_clkbuf's stages, and it widened the aperture at ff_cold with slow passives to 15.6 ps. 2 to
+   8 fF on the regeneration node cut the peak to 13.5 mV but missed slicer_offphase (5.5 to
+   8.8 %), and the old 8-fin slvt pair with 6 kohm gates and 8 fF gave 9.35 mV but held under
+   70 mV at ss_hot. Fix: a 16-fin lvt pair, 30-fin switch, 150-fin source and 6 kohm gates, which
+   hold 86 to 192 mV. The peak (15.7 to 25.6 mV) is not fixed (open).
+
+Tau read with a fixed input ratio
+   slicer_char took the two masters' starting differences as 10 to 1, which the 370 ohm source
+   moves, and tau at ss_hot read 8.07 ps. Fix: tau from the two masters' actual differences at
+   the clock edge (7.96 ps).
+
 rx_idac
 -------
 
@@ -241,6 +259,14 @@ Bits of one transistor under mismatch
    16.5 LSB and the residual to 8.15 mV at ss_cold and 6.06 mV at ss_hot. The mismatch-free
    benches fold the units back into one instance per bit, so only the offset bench and idac_dc
    pay for them.
+
+Bias outputs in weak inversion
+   A -36 mV draw on one 100-fin bias output halved its current at ss_hot. Since every device draws
+   12 mV whatever its size, only a lower gm/I helps, and at 0.665 V with 0.45 V of compliance
+   about 0.2 V is left for the source, its degeneration and the cascode. 20 to 24 fins over 1.5 to
+   2 kohm moved 4 to 9 % for -36 mV but lost 8 to 10 % at 0.45 V, and 30 fins over 0.75 kohm moved
+   23 to 27 %. Fix: 24 slvt fins over 1 kohm on a gate line of their own (about 17 %), with
+   idac_bias at 4.86 % at ss_hot.
 
 rx_clkbuf
 ---------
