@@ -102,8 +102,8 @@ Findings of the first review
        draws that never reach the devices.
      - Per-device draws scaled to a sample sigma of exactly 12 mV, read back from the netlist.
      - Offset bench: ``vth_sigma_mv`` read back from the simulated deck, ``raw_sigma_mv``
-       beside it, and the runs with ``JELVAR_MISMATCH=off`` and ``shared_pairs`` recorded in
-       the measurement notes.
+       beside it, the bench's own check that the raw trip points spread by at least the drawn
+       12 mV, and unit tests of that check with no mismatch and with shared pair draws (M7).
 
 Cases of the second reading
 ---------------------------
