@@ -33,16 +33,22 @@ Large-signal bench too slow
 
 Top-code peaking short with slow devices and fast passives
    At ss_hot with rspread 0.85 and cspread 0.90 the largest peaking was 8.62 dB against 9 dB,
-   because gm times the degeneration resistor is about 0.85 of its ss_hot value. Larger boost
-   capacitors and more degeneration reach 9 dB but cost level spacing or headroom in ctle_r8. Not
-   fixed (open).
+   because gm times the degeneration resistor is about 0.85 of its ss_hot value. Boost capacitors
+   and switches 1.25 times larger gave 8.88 dB, and 1.5 times larger 9.05 dB, but ctle_r8's level
+   spacing at ss_hot fell from 0.930 to 0.901. 720 ohm of degeneration with 27 fF and a 3.4 kohm
+   cross resistor, with the DC gain held within 0.03 dB, gave 9.14 dB but took 4.2 mV of
+   ctle_r8's headroom at both slow corners. The CTLE of commit c07bdc7 gives 8.92 dB. Not fixed
+   (open).
 
 Output common mode high with slow devices and fast passives
    At ss_cold with rspread 0.85 and cspread 0.90 the output common mode was 0.503 V against
    0.50 V. The supply-tracking share of the bias, (vdd - V_GS)/3.4 kohm, grows by less than
    1/rspread because its diode's V_GS rises with the current, so the load drop shrinks and the
-   output sits 25 mV above ss_cold's. Lowering it takes the same amount from the slow corners,
-   whose headroom is already short. Not fixed (open).
+   output sits 25 mV above ss_cold's. A 3-fin diode with 3.8 kohm gave 0.482 V, a 4-fin diode with
+   4.2 kohm 0.470 V and an slvt diode with 4.5 kohm 0.497 V, but they took ss_hot to 0.444 V,
+   0.432 V and 0.463 V, and the slvt diode cost ctle_r8 3.4 to 3.7 mV of headroom at both slow
+   corners. Every fix lowers the common mode at the slow corners too, where the headroom is already
+   short. The CTLE of commit c07bdc7 gives 0.502 V. Not fixed (open).
 
 Level spacing judged on held levels
    ctle_r8 read 0.93 to 0.94 on outer levels held for 0.55 ns, while the lane's samples at the
@@ -69,9 +75,9 @@ Headroom at the 0.50 V window
    from the transmitter, where the output overshoots by about 165 mV. Lowering vcm from 0.53 to
    0.47 of vdd gave -103 to -87 mV and took the tails to -31 mV at ss_cold. A supply-fed bias
    share with 650 ohm gave -77 mV, and the diode in rx_term's divider -72 mV at ss_hot and -66 mV
-   at ss_cold. The CTLE of commit c07bdc7 gives -84.7 and -76.3 mV. The device needs about 115 mV
-   more drain voltage, and the output's 0.50 V ceiling leaves only 34 mV above ss_hot's 0.466 V.
-   Not fixed (open).
+   at ss_cold, with static slicer loads. The CTLE of commit c07bdc7 gives -84.7 and -76.3 mV. The
+   device needs about 115 mV more drain voltage, and the output's 0.50 V ceiling leaves only 34 mV
+   above ss_hot's 0.466 V. Not fixed (open).
 
 rx_slicer
 ---------
@@ -117,7 +123,8 @@ Slave output above vdd
 
 Offset switch in the drain
    With the offset device's switch moved into its drain, the offset current faded before the
-   track pair at the clock edge, and full scale in decisions fell to 100 mV to 140 mV. Fix: the
+   track pair at the clock edge, and full scale in decisions fell to 100 mV to 140 mV. A switch
+   under the offset device with a replica switch under the diode gave 200 mV to 250 mV. Fix: the
    change was dropped, and the range is judged from decisions only.
 
 Larger track pair widened the aperture
@@ -128,7 +135,10 @@ Full scale within reach of the whole track current
    With the new hold currents, 68-fin offset outputs put the full-scale trip point at 420 mV to
    510 mV, where the track pair's whole current barely outweighs the offset. Decisions there
    depended on the ones before, and at ss_hot a slicer at code -255 still read 1 at -600 mV, so
-   the model bench's DAC characterisation failed. Fix: 62-fin outputs.
+   the model bench's DAC characterisation failed. 56 fins gave 278 mV of full scale at ss_cold in
+   the model bench, and 46 fins 0.74 to 0.80 of the track current with full scale below 250 mV.
+   Fix: 62-fin outputs, at the cost of a 2.20 mV mean step between probe codes 144 and 255 at
+   ss_hot in the model bench. The full scale stays above 0.7 of the track current (open).
 
 Fast-corner transients stopped at a 2 ps step
    The DAC and lane transients with six slicers stopped with a time step too small at ff_cold,
@@ -141,9 +151,11 @@ Offset full scale fell with the wire loads doubled
    device's source rides on the master's tail, so its current fades at the clock edge before the
    track pair's, and slower switch-clock edges and more charge on the offset pins leave less of it
    in the decision. On copies of the bench, putting only the clock wires back at their old load
-   gave back 20 mV, and only the offset pins' wires 10 mV. The slicer's own local wires moved
-   nothing. Open: more offset fins or a larger DAC step would miss the step and ratio rows by
-   more, so the doubled-wire full scale stands in the open items.
+   gave back 20 mV (291 mV), and only the offset pins' wires 10 mV (281 mV). The slicer's own local
+   wires and the input wires moved nothing. The model bench's full scale at ss_cold fell from
+   310.3 mV to 290.5 mV as well (292.5 mV on commit 49d00d7). Open: more offset fins or a larger
+   DAC step would miss the step and ratio rows by more, so the doubled-wire full scale stands in
+   the open items.
 
 Slave output peak with slow devices and fast passives
    At ss_cold with rspread 0.85 and cspread 0.90 the slave output reached 18.5 mV above vdd, more
@@ -183,23 +195,31 @@ Offset injection that stops before the pair
    with the pin under 0.39 V, but its pass devices turned off early in the clock edge, and it gave
    101 to 126 mV of full scale in decisions at ss_cold and ss_hot. With each half switched at its
    supply end it gave 189 to 214 mV, and a degenerated sink on the tail 164 to 176 mV with a dead
-   zone at small codes. The tail sink stays (313 to 363 mV in decisions). At 0.665 V a neutral
-   injection holding the track pair saturated at 0.7 of its current needs a track gain near 0.33,
-   where the PMOS half has no room. Not fixed (open). The range must be judged on decisions,
+   zone at small codes and 0.65 V on its pin. Held in track, a sink with a PMOS source that keeps
+   the output level put reached DC margins of -61 to +3 mV at the CTLE's common mode, but it lost
+   the range in decisions as well. The tail sink stays (313 to 363 mV in decisions). At 0.665 V a
+   neutral injection holding the track pair saturated at 0.7 of its current needs a track gain near
+   0.33, where the PMOS half has no room. Not fixed (open). The range must be judged on decisions,
    never on a DC balance alone.
 
 Slave drawn whole lost its hand-over
    With the slave's units folded into whole devices and one draw on its regeneration pair, the old
-   slave held between 70 and 100 mV with nominal bias, and its output rose 24.6 mV above vdd. Its
-   track branch was starved (the 120-fin source in triode), so it tracked only 0.22 V, and its
-   regeneration node floated up during track and kicked the high output through the on device's
-   gate charge when the switch opened. A 24-fin lvt pair with a 40-fin switch, a 180-fin source and
-   3 kohm gate resistors gave 7.6 mV on inverter clock drivers but 24.7 mV in the group clocked by
-   rx_clkbuf's stages, and it widened the aperture at ff_cold with slow passives to 15.6 ps. 2 to
-   8 fF on the regeneration node cut the peak to 13.5 mV but missed slicer_offphase (5.5 to
-   8.8 %), and the old 8-fin slvt pair with 6 kohm gates and 8 fF gave 9.35 mV but held under
-   70 mV at ss_hot. Fix: a 16-fin lvt pair, 30-fin switch, 150-fin source and 6 kohm gates, which
-   hold 86 to 192 mV. The peak (15.7 to 25.6 mV) is not fixed (open).
+   slave held between 70 and 100 mV with nominal bias, and with 6 fF on its regeneration node its
+   output rose 24.6 mV above vdd at ss_cold on kit-inverter clock drivers. Its track branch was
+   starved (the 120-fin source in triode), so it tracked only 0.22 V, and its regeneration node
+   floated up during track and kicked the high output through the on device's gate charge when
+   the switch opened. A 24-fin lvt pair with a 40-fin switch and a 180-fin source, with no
+   capacitor, gave 14.7 mV at ss_cold and 15.7 mV at ff_cold on those drivers. With 3 kohm gate
+   resistors it gave 7.6 mV there but 24.7 mV in the group clocked by rx_clkbuf's stages, and it
+   widened the aperture at ff_cold with slow passives to 15.6 ps. In that group 6 kohm gave
+   19.2 mV, an slvt track switch 19.3 mV, and 6 kohm or 10 kohm with 8 fF on the regeneration
+   node 14.6 mV and 14.5 mV. Fix: a 16-fin lvt pair, 30-fin switch, 150-fin source and 6 kohm
+   gates, which hold 86 to 192 mV. On that slave 8 fF and 4 fF on the regeneration node cut the
+   peak from 19.2 mV to 13.5 mV and 14.0 mV, but they keep the regeneration pair conducting into
+   track and miss slicer_offphase at ss_hot (8.8 % and 6.7 %, and 5.5 % with 2 fF, against 5 %).
+   The old 8-fin slvt pair with 6 kohm gates and 8 fF gave 9.35 mV but turned decisions over with
+   70 mV on the slave's pair at ss_hot. The peak (15.7 to 25.6 mV, where the slave before gave
+   27.2 mV at ss_cold in the same group) is not fixed (open).
 
 Tau read with a fixed input ratio
    slicer_char took the two masters' starting differences as 10 to 1, which the 370 ohm source
@@ -222,15 +242,26 @@ Operating points too slow for a full code sweep
    Every operating point starts with gmin stepping, so 256 codes took 284 CPU s. Fix: only the
    codes either side of each major carry.
 
+INL above the offset diode's compliance
+   The slicer's 8-fin offset diode reaches 0.467 V at full scale, above the DAC's 0.45 V
+   compliance, and idac_dc gave 4.94 LSB of INL at ss_hot against 2 LSB. A 12-fin diode gave
+   1.7 LSB, but with 102-fin outputs only 281 mV of full scale at ss_cold. A 20-fin slvt diode
+   gave 0.5 LSB but lost the range with the drain-switched mirror it came with, and a stacked
+   slvt diode of two 24-fin devices kept the pin at most 0.389 V over the corners and crossings,
+   but its path lost the range in decisions (rx_slicer, Offset injection that stops before the
+   pair). Not fixed (open).
+
 Full scale compressed with slow devices and fast passives
    With rspread 0.85 the reference is 59 uA, so the full-scale current into the slicer-like
    diode is 35 % higher than at the slow corners. At ss_hot the diode sat at 0.506 V, which left
    0.16 V for the bit source and cascode at 0.665 V. The MSB cascode had 43 mV across it and full
    scale came to 132 uA of 150 uA (step error 12.5 %, INL 14.5 LSB; ss_cold 8.3 % and 6.8 LSB).
    At ff_cold, 105 °C and 0.665 V the INL was 2.40 LSB. The cause is the diode's compliance, as
-   for the INL at ss_hot. Cascodes at half density with 128-fin sign switches brought that INL to
-   1.74 LSB and every DAC figure closer, but the larger pin capacitance cut the full scale in
-   decisions at ss_cold from 310 mV to 300 mV, so they were not kept. Not fixed (open).
+   for the INL at ss_hot. At ss_hot 128-fin sign switches gave 10.9 % (12.4 LSB), cascodes at half
+   density 11.5 % (13.1 LSB) and both together 10.1 % (11.2 LSB), at ss_cold at best 6.8 % and
+   5.1 LSB, and at ff_cold with 105 °C 2.03, 2.12 and 1.74 LSB. Each added capacitance at the pin,
+   and the model bench's full scale in decisions at ss_cold fell from 310.3 mV to 302.2, 306.2
+   and 300.1 mV, so none was kept. Not fixed (open).
 
 Large trip-point steps about code 0
    Single steps about code 0 reached 4.1 mV at ss_hot and 2.8 mV at ss_cold, against 2 mV. The
@@ -238,13 +269,14 @@ Large trip-point steps about code 0
    0.7 mV. The common node loads only the selected pin as well, so the pins take different clock
    kicks and the trip point jumps with the sign. Open: a small standing current into both pins
    with a replica of the common node on the unselected pin brought the steps to 1.1 mV and
-   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot. The selected
-   switch's gate at vcas instead of vss took the common node off the pin and the steps to 0.30 mV
-   and 0.12 mV, but the clock kick then pumps both pins below conduction, the trip point hardly
-   moves over the first few codes, and the probes of the model bench did not converge at ss_hot.
-   A gate level of about 100 mV at ss_hot and 50 mV at ss_cold keeps the curve smooth. A bias
-   made as the difference of an slvt diode and an lvt follower gives it and brought the steps to
-   1.26 mV to 1.36 mV, but the pin's kick then swings the switch gates at full scale and the
+   1.5 mV, but cost 10 mV of full scale at ss_cold (300.1 mV) and 36 mV at ss_hot, where the model
+   bench stopped in its first probe round (slicer 2 at code 122 outside its 16 mV ramp). The
+   selected switch's gate at vcas instead of vss took the common node off the pin and the steps to
+   0.30 mV and 0.12 mV, but the clock kick then pumps both pins below conduction, the trip point
+   hardly moves over the first few codes, and the probes of the model bench did not converge at
+   ss_hot. A gate level of about 100 mV at ss_hot and 50 mV at ss_cold keeps the curve smooth. A
+   bias made as the difference of an slvt diode and an lvt follower gives it and brought the steps
+   to 1.26 mV to 1.36 mV, but the pin's kick then swings the switch gates at full scale and the
    model bench stopped at ss_hot, and the gate capacitors that hold them (6 fF and 20 fF) cut the
    full scale at ss_cold to 298.0 mV and 293.9 mV. Not fixed (open).
 
@@ -469,7 +501,10 @@ Model's DAC curve straight across the sign change
    run of commit 9916ed1). Codes -1 and 0 send the offset current to different pins, so the trip
    point jumps there, and the model's curve ran straight from the trained code's probe to the
    next probe at 72. Fix: each bank is probed at codes -1, 0 and 1 before training, and every
-   slicer of the bank takes those probes. The jump itself stays open with dac_step.
+   slicer of the bank takes those probes. With every wire load doubled the same jump had taken
+   dac_model_error at ss_hot from 1.52 mV to 3.51 mV, and with the fix that bench gives 0.51 mV at
+   ss_hot and 1.43 mV at ss_cold (signoff sim with --at wire=2 on commit 49d00d7). The jump itself
+   stays open with dac_step.
 
 Trip point read outside the wave
    The first check with falling ramps read the input at the run's stop time to tell the ramp's
@@ -578,6 +613,32 @@ Gates off a seed's own clock
    edges with 5 ps allowed. A seed's clock buffer and its bias draw their own offsets, so its
    delay is its own. Fix: such a run is made again once with each bank's gates moved by the mean
    shift of its edges, and the seed's later runs keep the moved gates.
+
+Offset bench over its CPU aim
+   The offset bench took 12.5 and 11.7 CPU minutes at ss_cold and ss_hot in the clean-clone
+   sign-off run of commit 3deb3af, against 4 aimed at and 6 at most. The units put 1498
+   transistors in every seed's decks against 737, and each transient ran about 1.55 times as
+   long. Four-fin units for bits 2 to 6 (41 sources a DAC instead of 72) took 627 s at ss_cold on
+   a copy of commit 8918971, but left 9.68 mV of offset_max_mv against 10 mV, so the two-fin units
+   were kept. Not fixed (open).
+
+One shared source for the six slicers
+   The lane's six slicers share the CTLE's output, about 370 ohm times rspread per side, while
+   the offset decks give each slicer a source of its own. On the offset decks of commit f12e71d
+   one source fed them all through that resistance and 1 fF. Read at the pins, the inputs jumped
+   by about 2 mV when another slicer flipped and the mismatch-free search did not close. Read at
+   their own sources, 29 of 30 slicers ended within their ranges at ss_cold with offset_max_mv
+   19.1 mV and hysteresis_max_mv 9.1 mV (5.4 mV with a source per slicer), and 23 of 30 at ss_hot
+   with 20.3 mV. We have not found why the hysteresis grows, so the decks keep a source per
+   slicer (commit ae77724). Not fixed (open).
+
+Model's residual off the transistors'
+   After calibration the model's residual missed the transistors' by up to 4.75 mV at ss_cold and
+   5.12 mV at ss_hot (clean-clone sign-off run of commit c553216), against the 1 mV of review
+   finding R3. It was 4.5 and 4.2 mV with one transistor a bit (commit 09e3e31), and 6.4 and
+   5.0 mV before the reference was cut into units (commits 8918971 and 5eb9668). In one slicer the
+   trip point moved a fifth less per uA than the mismatch-free curve says, and we have not found
+   why. Not fixed (open).
 
 Logic
 -----
