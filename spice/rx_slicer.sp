@@ -55,8 +55,8 @@ Ntrackp outn inp tail vss nmos_lvt l=20n nfin=16 ; passes 7.5 times the referenc
 Ntrackn outp inn tail vss nmos_lvt l=20n nfin=16
 * The cross capacitors cancel the track pair's Miller charge, which otherwise kicks the master
 * towards the last decision just as it starts to regenerate.
-Cneutralp outp inp {0.2f*cspread} ; sized on the +-3 mV memory cases
-Cneutraln outn inn {0.2f*cspread}
+Cneutralp outp inp {0.05f*cspread} ; 0.2 fF turned decisions at a few mV over alternately
+Cneutraln outn inn {0.05f*cspread}
 Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=30 ; keeps the source saturated at ss
 Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=150 ; 7.5 times the reference
 
