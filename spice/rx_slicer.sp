@@ -6,7 +6,18 @@
 * source 5 to 15 % low.
 .subckt rx_slicer_bias bias vss
 Rshift bias biasdrain {3k*rspread}
-Nreference biasdrain bias vss vss nmos_lvt l=20n nfin=20 ; 2.5 uA a fin, the density of every source
+* Ten 2-fin units: each transistor draws its own threshold offset, so ten units move the line by
+* about a third as much as one 20-fin device would.
+Nreferenceu0 biasdrain bias vss vss nmos_lvt l=20n nfin=2 ; 2.5 uA a fin, the density of every source
+Nreferenceu1 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu2 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu3 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu4 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu5 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu6 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu7 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu8 biasdrain bias vss vss nmos_lvt l=20n nfin=2
+Nreferenceu9 biasdrain bias vss vss nmos_lvt l=20n nfin=2
 Cbias bias vss {100f*cspread} ; holds the line against the steps on the sources' drains
 Cwbiasdrain biasdrain vss {0.15f*wire*cspread}
 .ends rx_slicer_bias
@@ -49,34 +60,69 @@ Rloadp outp vdd {1000*rspread} ; as in the master
 Rloadn outn vdd {1000*rspread}
 
 * track pair
-* The track branch carries a little more than the hold current and its lvt pair is off at the
-* master's low node, so the slave enters hold with the master's whole decision.
-Ntrackp outn inp tail vss nmos_lvt l=20n nfin=16 ; passes 7.5 times the reference with the tail above the switch
-Ntrackn outp inn tail vss nmos_lvt l=20n nfin=16
+Ntrackp outn inp tail vss nmos_slvt l=20n nfin=8 ; the master swings fully, 8 fins pass it with little load
+Ntrackn outp inn tail vss nmos_slvt l=20n nfin=8
 * The cross capacitors cancel the track pair's Miller charge, which otherwise kicks the master
-* towards the last decision just as it starts to regenerate.
-Cneutralp outp inp {0.05f*cspread} ; 0.2 fF turned decisions at a few mV over alternately
-Cneutraln outn inn {0.05f*cspread}
-Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=30 ; keeps the source saturated at ss
-Nsourcet tailsource bias vss vss nmos_lvt l=20n nfin=150 ; 7.5 times the reference
+* towards the last decision just as it starts to regenerate. Each is the overlap charge of a
+* 4-fin device, half the pair's size as two overlaps face the gate (0.09 fF at tt).
+Cneutralp outp inp {0.09f*cspread}
+Cneutraln outn inn {0.09f*cspread}
+Nswitcht tail ckt tailsource vss nmos_lvt l=20n nfin=20
+Nsourcetu0 tailsource bias vss vss nmos_lvt l=20n nfin=10 ; 12 units, 6 times the reference
+Nsourcetu1 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu2 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu3 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu4 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu5 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu6 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu7 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu8 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu9 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu10 tailsource bias vss vss nmos_lvt l=20n nfin=10
+Nsourcetu11 tailsource bias vss vss nmos_lvt l=20n nfin=10
 
 * regeneration pair
-* Each gate sees the opposite output through a resistor. When ckt falls the floating
-* regeneration node pushes the on device's gate charge out, and the resistor lets the load
-* carry it off before it lifts the high output above vdd. At the hand-over the gates keep the
-* tracked difference through the short dip of the outputs.
-Rgatep outn gatep {6k*rspread} ; about 20 ps with the gate, inside the 62.5 ps hold
-Rgaten outp gaten {6k*rspread}
-Nregenp outp gatep regen vss nmos_slvt l=20n nfin=64 ; weak inversion at balance, as in the master
-Nregenn outn gaten regen vss nmos_slvt l=20n nfin=64
-* The regeneration switch is slvt so that it conducts before the track switch opens.
+* The pair is cut into eight units a side for the same reason: a slave whose two halves differ
+* by more than it holds turns the master's decision over at the hand-over.
+Nregenpu0 outp outn regen vss nmos_slvt l=20n nfin=8 ; 8 units of 8 fins a side, 64 fins as in the master
+Nregenpu1 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu2 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu3 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu4 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu5 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu6 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregenpu7 outp outn regen vss nmos_slvt l=20n nfin=8
+Nregennu0 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu1 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu2 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu3 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu4 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu5 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu6 outn outp regen vss nmos_slvt l=20n nfin=8
+Nregennu7 outn outp regen vss nmos_slvt l=20n nfin=8
+* The regeneration switch is slvt so that it conducts before the track switch opens. With
+* an lvt switch both were nearly off where the clocks cross, and in that gap both outputs
+* drifted up to vdd and lost a third of the held difference.
 Nswitchr regen ckr regensource vss nmos_slvt l=20n nfin=24 ; the master's size
-Nsourcer regensource bias vss vss nmos_lvt l=20n nfin=144 ; 7.2 times the reference
+Nsourceru0 regensource bias vss vss nmos_lvt l=20n nfin=12 ; 12 units, 7.2 times the reference
+Nsourceru1 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru2 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru3 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru4 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru5 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru6 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru7 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru8 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru9 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru10 regensource bias vss vss nmos_lvt l=20n nfin=12
+Nsourceru11 regensource bias vss vss nmos_lvt l=20n nfin=12
+* When the regeneration switch opens, the regeneration node floats up and its step reaches the
+* high output through the on device's gate capacitance, 20 mV above vdd. 6 fF slows the step
+* and keeps the output within 10 mV of vdd.
+Chandover regen vss {6f*cspread}
 
 * wire load
 Cwtailsource tailsource vss {0.15f*wire*cspread}
-Cwgatep gatep vss {0.15f*wire*cspread}
-Cwgaten gaten vss {0.15f*wire*cspread}
 Cwregen regen vss {0.15f*wire*cspread}
 Cwregensource regensource vss {0.15f*wire*cspread}
 .ends rx_slicer_slave

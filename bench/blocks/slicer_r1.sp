@@ -59,7 +59,8 @@ Cqn qn 0 {1f*wire*cspread}
 set num_threads=1
 save all @n.xdut.xmaster.nswitcht[ids] @n.xdut.xmaster.nswitchr[ids] @n.xdut.xslave.nswitcht[ids] @n.xdut.xslave.nswitchr[ids]
 + @n.xdut.xslave.ntrackp[ids] @n.xdut.xslave.ntrackn[ids]
-+ @n.xdut.xslave.nregenp[ids] @n.xdut.xslave.nregenn[ids]
++ @n.xdut.xslave.nregenpu0[ids] @n.xdut.xslave.nregenpu1[ids] @n.xdut.xslave.nregenpu2[ids] @n.xdut.xslave.nregenpu3[ids] @n.xdut.xslave.nregenpu4[ids] @n.xdut.xslave.nregenpu5[ids] @n.xdut.xslave.nregenpu6[ids] @n.xdut.xslave.nregenpu7[ids]
++ @n.xdut.xslave.nregennu0[ids] @n.xdut.xslave.nregennu1[ids] @n.xdut.xslave.nregennu2[ids] @n.xdut.xslave.nregennu3[ids] @n.xdut.xslave.nregennu4[ids] @n.xdut.xslave.nregennu5[ids] @n.xdut.xslave.nregennu6[ids] @n.xdut.xslave.nregennu7[ids]
 tran 0.5p 1.25n
 
 meas tran vddv avg v(vdd) from=0.2n to=1.2n > /dev/null
@@ -95,7 +96,8 @@ echo "memory_errors = $&errors"
 * The slave's pairs are read at their drains as well as through the switches, so that current
 * reaching a pair's outputs by any other path in its off phase counts too.
 let strack = @n.xdut.xslave.ntrackp[ids] + @n.xdut.xslave.ntrackn[ids]
-let sregen = @n.xdut.xslave.nregenp[ids] + @n.xdut.xslave.nregenn[ids]
+* the regeneration pair is eight units a side
+let sregen = @n.xdut.xslave.nregenpu0[ids] + @n.xdut.xslave.nregenpu1[ids] + @n.xdut.xslave.nregenpu2[ids] + @n.xdut.xslave.nregenpu3[ids] + @n.xdut.xslave.nregenpu4[ids] + @n.xdut.xslave.nregenpu5[ids] + @n.xdut.xslave.nregenpu6[ids] + @n.xdut.xslave.nregenpu7[ids] + @n.xdut.xslave.nregennu0[ids] + @n.xdut.xslave.nregennu1[ids] + @n.xdut.xslave.nregennu2[ids] + @n.xdut.xslave.nregennu3[ids] + @n.xdut.xslave.nregennu4[ids] + @n.xdut.xslave.nregennu5[ids] + @n.xdut.xslave.nregennu6[ids] + @n.xdut.xslave.nregennu7[ids]
 let worst = 0
 let worstslave = 0
 let k = 3
