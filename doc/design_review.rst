@@ -652,27 +652,22 @@ left open is said in each row.
      - The slave's pair and sources and the slicer's bias reference were cut into units only so
        that their draws average, while the master's pair stays whole. A whole slave pair differs by
        17 mV sigma, and the slave holds 35 mV at the hand-over (seed 4, slicer 0).
-     - Every matched group is one device: the slave's pair and sources, the slicer's bias
-       reference, and rx_idac's reference, its stacks and the cascodes; only the DAC's weighted
-       unit cells keep a draw each. The slave has a 16-fin lvt track pair on a 150-fin source and
-       30-fin switch, and 6 kohm gate resistors on its regeneration pair, so it holds the master's
-       decision through the hand-over.
-     - slicer_char's hand-over group (six slicers on one shared input behind 370 ohm, clocked by
-       rx_clkbuf's last stages) searches the slave pair's offset that turns a held decision over;
-       row slicer_slave_handover, at least 70 mV at every corner (86 to 192 mV over the corners and
-       crossed cases). The offset bench under the rule: see the figures of the sign-off run in
-       doc/datasheet.rst.
+     - Open for the slave. rx_idac's reference, its stacks and its cascodes are now one device
+       each. A slave of whole devices (16-fin lvt track pair, 150-fin source, 30-fin switch, 6 kohm
+       gate resistors) held 86 to 192 mV at the hand-over, but it broke the offset bench's search
+       and the model's DAC ramps (N12), so the slave of units stays.
+     - The hand-over search of the whole-device slave was a slicer_char group that left with it.
+       Listed as ``slave_whole_devices`` in signoff/pending.
    * - M4
      - medium
      - In the lane the slave output rises 31.8 mV (ss_cold) and 39.5 mV (ff_cold) above vdd after
        every rising ckr, while slicer_slave_peak reads 9.49 mV on a slicer toggling at +-10 mV with
        slow clock edges.
-     - Open. The new slave lowers the peak (15.7 to 25.6 mV in the hand-over group against 27.2 mV
-       for the old slave), but a capacitor on its regeneration node, which slows the node's rise,
-       misses slicer_offphase from 2 fF on.
-     - slicer_slave_peak and its crossed rows are read on the hand-over group's held +-200 mV
-       inputs; the lane prints slave_peak_mv with row lane_slave_peak. Both stand in
-       signoff/pending with their figures.
+     - Open. The whole-device slave lowered the peak to 15.7 to 25.6 mV in a group clocked by
+       rx_clkbuf's stages, and a capacitor on its regeneration node missed slicer_offphase from 2
+       fF on; it was not adopted (M3).
+     - The lane prints slave_peak_mv with row lane_slave_peak, open in signoff/pending.
+       slicer_slave_peak is still read on the toggling slicer.
    * - M5
      - medium
      - ctle_level_spacing reads 0.936 at ss_cold on held levels, while the lane's samples at the
@@ -716,11 +711,11 @@ left open is said in each row.
      - At ss_hot a -12 mV draw on a slicer's bias output lowers its loop gain from 2.63 to 2.36,
        and with fast passives the loop gain crosses 2 at about -14 mV.
      - Each rx_idac bias output is a 24-fin slvt source over 1 kohm, on a gate line of its own, so
-       a -36 mV draw moves its current by about 17 %. The slicer's own reference and hold sources
-       still draw whole and undegenerated (review finding N9), which is open.
-     - Row slicer_loop_gain_bias_draw at ss_hot with fast passives, -36 mV on the slicer's bias
-       output: 2.04 (slicer_char). The slicer's own draws are listed as ``mismatch_bias`` in
-       signoff/pending.
+       a -36 mV draw moves its current by about 17 % instead of half. The gate line's own sink and
+       the slicer's reference and hold sources still draw undegenerated (N9).
+     - idac_dc's idac_bias and idac_supply at every corner. The loop-gain row with the draw was
+       part of the slicer bench that left with the whole-device slave, so it is listed as
+       ``mismatch_bias`` in signoff/pending.
    * - M10
      - high
      - In a trial of the stock flow, thr_adapt's vote, tally, step, target, compare and code write
@@ -749,12 +744,12 @@ left open is said in each row.
      - medium
      - slicer_char and clkdelay drive their slicers from ideal sources, and ctle_ac and ctle_r8
        hold their slicer loads static, so the CTLE's output never takes the slicers' clock kick.
-     - slicer_char feeds every slicer through 370 ohm times rspread and its hand-over group through
-       one shared node; clkdelay takes its slicers' input from rx_term and rx_ctle; ctle_ac and
-       ctle_r8 load the CTLE with six clocked slicers. The slicers that give tau and the aperture
-       keep a 370 ohm source each, because on a shared node their neighbours' decisions swamp the 1
-       mV reference (tau read 1.94 ps).
-     - The benches as changed, their rows met except those already in signoff/pending.
+     - clkdelay takes its slicers' input from rx_term and rx_ctle, and ctle_ac and ctle_r8 load the
+       CTLE with six clocked slicers. slicer_char still drives its slicers from sources of their
+       own: its version behind 370 ohm came with the whole-device slave and left with it, and on a
+       shared node the neighbours' decisions swamped the 1 mV reference of tau (1.94 ps).
+     - ctle_ac, ctle_r8 and the model bench's clock-delay deck as changed. slicer_char's source is
+       open with ``slave_whole_devices``.
    * - M14
      - low
      - The demultiplexer's retiming flop has 17.0 and 10.7 ps of hold at ss_cold and ff_cold with
@@ -842,10 +837,9 @@ the first merge of the branches.
      - The proposed slave (24-fin lvt pair, 40-fin switch) and the offset path's pass devices load
        the master and the clock lines, and the aperture at ff_cold with slow passives reads 15.6 ps
        with the slave alone and 20.4 ps with both.
-     - The slave's pair is 16 lvt fins and its switch 30 fins, which leaves 14.6 ps, and the offset
-       path adds no gate to the clocks.
-     - slicer_aperture_ff_slow_passives (14.6 ps), slicer_offphase and clkbuf_levels with the slave
-       as load.
+     - The slave's pair went to 16 lvt fins and its switch to 30 fins (14.6 ps), and the offset
+       path was withdrawn. Neither is in the design now.
+     - slicer_aperture_ff_slow_passives on the committed slicer.
    * - N6
      - low
      - The offset proposal quoted figures from a trimmed scratch run rather than from the netlist
@@ -873,14 +867,13 @@ the first merge of the branches.
        the master's hold source to 1.92.
      - Open. The rx_idac output is degenerated (M9), but the slicer's own reference and sources are
        not, and their nominal loop gain leaves no room for three sigmas.
-     - Listed as ``mismatch_bias`` in signoff/pending; slicer_loop_gain_bias_draw draws the rx_idac
-       output only.
+     - Listed as ``mismatch_bias`` in signoff/pending.
    * - N10
      - medium
      - The proposed slave still rises more than 10 mV above vdd: 10.84 mV in slicer_char at ss_cold
        with fast passives, 13.4 to 20.9 mV on held inputs.
-     - Open (M4).
-     - slicer_slave_peak and its crossed rows on the hand-over group, open in signoff/pending.
+     - Open (M4); that slave was not adopted.
+     - lane_slave_peak, open in signoff/pending.
    * - N11
      - high
      - With the offset path's pass devices on the clocks, rx_clkbuf's slowest edge at ss_hot reads
@@ -889,10 +882,11 @@ the first merge of the branches.
      - clkbuf_levels at every corner.
    * - N12
      - high
-     - On a merge of the branches at 13:35 UTC, with an earlier slave (24-fin pair), the offset
-       bench stopped at ss_cold in its mismatch-free search: decisions at a few mV alternated
-       between high and low. The same merge with the slave before this change passed (7.37 mV, 30
-       slicers).
-     - The slave as committed has a 16-fin pair and a 30-fin switch; at ss_cold a scratch deck gave
-       the same alternating +-3 mV decisions as the old slave within 0.1 mV.
-     - The offset bench at ss_cold and ss_hot on the committed slicer (sign-off run).
+     - On merges of the branches, the offset bench stopped at ss_cold and ss_hot in its mismatch-
+       free search with the whole-device slave: decisions at a few mV alternated between high and
+       low (slicer 4 at +2.4 to +4.7 mV read -, +, -, + in turn). The same merge with the slave of
+       units passed at ss_cold (7.37 mV, 30 slicers).
+     - The slave's neutralisation at 0.2 fF pushed each decision's successor the other way. 0.05 fF
+       closed the search but failed the offset bench's latch sweep at ss_hot and the model's full-
+       scale ramp at ss_cold, so the slave of units stays (M3).
+     - The offset and model benches in the sign-off run, on the slave of units.

@@ -214,17 +214,22 @@ Slave drawn whole lost its hand-over
    widened the aperture at ff_cold with slow passives to 15.6 ps. In that group 6 kohm gave
    19.2 mV, an slvt track switch 19.3 mV, and 6 kohm or 10 kohm with 8 fF on the regeneration
    node 14.6 mV and 14.5 mV. Fix: a 16-fin lvt pair, 30-fin switch, 150-fin source and 6 kohm
-   gates, which hold 86 to 192 mV. On that slave 8 fF and 4 fF on the regeneration node cut the
-   peak from 19.2 mV to 13.5 mV and 14.0 mV, but they keep the regeneration pair conducting into
-   track and miss slicer_offphase at ss_hot (8.8 % and 6.7 %, and 5.5 % with 2 fF, against 5 %).
-   The old 8-fin slvt pair with 6 kohm gates and 8 fF gave 9.35 mV but turned decisions over with
-   70 mV on the slave's pair at ss_hot. The peak (15.7 to 25.6 mV, where the slave before gave
-   27.2 mV at ss_cold in the same group) is not fixed (open).
+   gates, which held 86 to 192 mV in slicer_char's hand-over group. On that slave 8 fF and 4 fF
+   on the regeneration node cut the peak from 19.2 mV to 13.5 mV and 14.0 mV, but they keep the
+   regeneration pair conducting into track and miss slicer_offphase at ss_hot (8.8 % and 6.7 %,
+   and 5.5 % with 2 fF, against 5 %). The old 8-fin slvt pair with 6 kohm gates and 8 fF gave
+   9.35 mV but turned decisions over with 70 mV on the slave's pair at ss_hot. The peak (15.7 to
+   25.6 mV, where the slave before gave 27.2 mV at ss_cold in the same group) was not fixed.
 
-Tau read with a fixed input ratio
-   slicer_char took the two masters' starting differences as 10 to 1, which the 370 ohm source
-   moves, and tau at ss_hot read 8.07 ps. Fix: tau from the two masters' actual differences at
-   the clock edge (7.96 ps).
+Whole-device slave against the decision searches
+   With 0.2 fF of neutralisation on the 16-fin lvt pair, each decision near the trip point pushed
+   the next one the other way by a few mV, so in the offset bench's mismatch-free ramps at ss_cold
+   and ss_hot the decisions alternated over 2 to 3 mV and the search stopped. slicer_r1's memory
+   cases, a +3 mV sample after -200 mV, cannot see a memory of that sign. 0.05 fF closed the
+   search at ss_cold and passed slicer_r1, but the offset bench's latch sweep at ss_hot and the
+   model bench's full-scale ramp at ss_cold (slicer 5 at code 255) then failed, and 0.4 fF and the
+   gate resistors shorted failed like 0.2 fF (signoff sim on commits d9b4003 and fa2b9ff). Not
+   fixed: the slave of units stays, and the rule of one draw per matched group is open.
 
 rx_idac
 -------
