@@ -111,7 +111,7 @@ $(BUILD)/phase_sweep/%.result: all FORCE
 # a row of it was not measured or the bench printed no cpu_s. scripts/wire_doubling.py then
 # writes doc/wire_doubling.rst from the runs' own output, failed runs included, before the
 # target fails.
-WIRE_CORNERS ?= tt ss_hot ss_cold
+WIRE_CORNERS ?= tt ss_hot ss_cold ff_cold
 WIRE_BENCHES ?=
 WIRE_DIR     ?= $(BUILD)/wire_doubling
 ifneq ($(filter wire-doubling,$(MAKECMDGOALS)),)
