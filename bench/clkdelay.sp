@@ -64,11 +64,13 @@ cwibctle ibctle 0 {1f*wire*cspread}
 
 * The last cka edge, near 0.79 ns, is the one measured: its delay is within 0.2 ps of its settled
 * value (tt). The run goes on to 0.85 ns so that this edge reaches 90 % at every corner, also with
-* the wire loads doubled, where it ends after 0.8 ns at ss_cold.
+* the wire loads doubled, where it ends after 0.8 ns at ss_cold. With rx_ctle driving the
+* slicers, ff_cold stops with a time step too small at a 2 ps maximum step, so the bench
+* gives the same maximum step as to the slicers' other decks.
 .control
 @OSDI@
 set num_threads=1
-tran 1p 0.85n 0 2p
+tran 1p 0.85n 0 @TMAX@
 linearize
 wrdata @OUT@/clock.txt v(ckp)-v(ckn) v(cka) v(cka_b) v(ckb) v(ckb_b)
 .endc

@@ -188,6 +188,7 @@ ClockTiming characterise_clock(const Corner& corner, double common_mode)
     auto fields = common_fields(corner);
     fields["CODES"] = code_sources(0, {});
     fields["VCM"] = number(common_mode);
+    fields["TMAX"] = max_step(corner);
     const std::string deck = path(corner, "clkdelay.sp");
     write_file(deck, fill_template(read_file(corner.root + "/bench/clkdelay.sp"), fields));
     run_ngspice(deck, path(corner, "clkdelay.log"), {path(corner, "clock.txt")});
