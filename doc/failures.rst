@@ -548,6 +548,14 @@ Clock buffer loads copied by controlled sources
    was taken out again and only KLU kept (649 to 507 CPU s). A subcircuit's ``m=3`` in ngspice 45
    does not scale OSDI devices (supply current 2.31 times), so it is no way to fold them either.
 
+Clock-delay deck at ff_cold behind the CTLE
+   Once the model bench's clock-delay deck fed its slicers from rx_term and rx_ctle, it stopped
+   at ff_cold with a time step too small at 0.611 ns, at the 2 ps maximum step it had always used,
+   so the model bench and the lane gave no figure there (clean-clone .ci/run of commit 34825d8).
+   The same deck had completed at ff_cold with the whole-device slave. Fix: the deck takes the
+   slicers' own maximum step, 1 ps at the fast corner (``signoff sim`` of the lane at ff_cold on
+   commit b28affd).
+
 Offset bench
 ------------
 
