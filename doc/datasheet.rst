@@ -658,9 +658,36 @@ not built and the CPU budget:
 - the offset bench's CPU time and its load of flops in place of the demultiplexers;
 - bit 7 of each DAC under mismatch, which no seed reaches;
 - rx_idac's bias outputs cut into units, and any bench of the thresholds under mismatch;
-- the two environment switches that still reach sign-off benches (JELVAR_MISMATCH and
-  JELVAR_PHASE_OFFSET_UI), which are unset in CI;
 - the CPU budget of CI.
+
+Changes since that run
+~~~~~~~~~~~~~~~~~~~~~~
+
+The tables of this datasheet are still those of the run of commit ec4f020. The design has moved
+since, and its own figures are in the block notes (doc/blocks) and in signoff/pending until the
+next sign-off run moves the tables:
+
+- rx_ctle has no cross resistor, 1040 ohm of degeneration and an 800-fin input pair. ctle_r8 now
+  judges the level spacing on a 16 GBd pattern through the channel with six clocked slicers as
+  load, where code 7 gives 0.874 at ss_hot and 0.841 at ss_cold against 0.9, and the headroom is
+  -84.7 and -76.3 mV against 30 mV (both open).
+- rx_demux delays its retiming flop's data by four inverters, and demux_timing's retiming hold is
+  at least 22.97 ps (ff_cold) against 20 ps.
+- rx_idac's reference, its stacks and its cascodes are one device each, and its bias outputs are
+  degenerated on a gate line of their own, so a -36 mV draw moves an output by about 17 %.
+- The lane prints each slicer's trip point against its eye's centre and the slave's peak above
+  vdd, each with a row (both open), and margin_1e12 is taken at the trained trip points. No
+  environment variable changes a sign-off figure: the lane's phase offset is the configuration
+  variable phase_offset_ui, 0 in sign-off.
+- slicer_dac prints the track pair's margin at its DC trip point at full scale, with rows at every
+  corner and crossed case. It is not printed anywhere, because the master held in track has no
+  balance at full scale (open, with the three attempts on the offset path in the rx_slicer notes).
+
+In the clean-clone ``.ci/run`` of commit 34825d8 the offset bench measured all 30 slicers at both
+slow corners with 7.37 mV (ss_cold) and 7.12 mV (ss_hot) after calibration, and the lane ran
+without symbol errors at tt, ss_hot and ss_cold (smallest eye 76.2, 75.5 and 69.8 mV), but the
+model bench and the lane stopped at ff_cold in the clock-delay deck, which the next commit mends
+(design failure notes, Channel and benches).
 
 The whole run took 376.8 CPU minutes and 69 minutes of wall time on all eight cores, against the
 160 CPU minutes that let CI land within two hours on a two-core machine (``.ci/run`` of commit
