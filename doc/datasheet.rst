@@ -657,7 +657,9 @@ not built and the CPU budget:
   ss_hot and 4.75 mV at ss_cold against the 1 mV aimed at;
 - the offset bench's CPU time and its load of flops in place of the demultiplexers;
 - bit 7 of each DAC under mismatch, which no seed reaches;
-- rx_idac's bias outputs cut into units, and any bench of the thresholds under mismatch;
+- the bias outputs' shared gate line and the slicers' own bias devices under mismatch, and any
+  bench of the thresholds under mismatch;
+- the slave and the slicer's bias reference as whole devices under the one-draw rule;
 - the CPU budget of CI.
 
 Changes since that run
