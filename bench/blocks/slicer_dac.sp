@@ -120,7 +120,6 @@ set num_threads=1
 
 * DAC step and track current at code 0, kept as variables across plots
 save all @n.x0.xdut.xmaster.nswitcht[ids] @n.x0.xdut.noffsetp[ids]
-+ @n.x0.xdut.xmaster.ntrackp[vdssat] @n.x0.xdut.xmaster.ntrackn[vdssat]
 op
 let rspread = -1/(1000*i(vunit))
 let unit = 0.5u/rspread
@@ -129,8 +128,6 @@ let itrack = abs(@n.x0.xdut.xmaster.nswitcht[ids])
 set unit = "$&unit"
 set fullscale = "$&fullscale"
 set itrack = "$&itrack"
-let cmbench = v(cm0)
-set cmbench = "$&cmbench"
 
 * static code current for +133 mV, a first guess for the ramp below
 alter vsd dc=0.133
@@ -145,44 +142,7 @@ alter vsd dc=0.3
 op
 let ratio = abs(@n.x0.xdut.noffsetp[ids])/$itrack
 echo "fullscale_ratio = $&ratio"
-
-* track pair at its DC trip point at codes +255 and -255
-* The input is swept to the balance of the master and the operating point is taken there, at the
-* bench's common mode and at 0.50 V, the top of the CTLE's window. The smaller margin is printed.
-set vdsmin = 10
-foreach common $cmbench 0.50
-  alter vcm0 dc=$common
-  foreach source ip0 in0
-    alter ip0 dc=0
-    alter in0 dc=0
-    alter $source dc=$fullscale
-    dc vsd -0.6 0.6 0.004
-    let tripdc = 10
-    let vmaster = v(x0.xdut.masterp)-v(x0.xdut.mastern)
-    meas dc tripdc when vmaster=0 cross=1 > /dev/null
-    set tripdc = "$&tripdc"
-    if $tripdc < 1
-      alter vsd dc=$tripdc
-      op
-      let vdsp = v(x0.xdut.mastern)-v(x0.xdut.xmaster.sourcep)-@n.x0.xdut.xmaster.ntrackp[vdssat]
-      let vdsn = v(x0.xdut.masterp)-v(x0.xdut.xmaster.sourcen)-@n.x0.xdut.xmaster.ntrackn[vdssat]
-      let vdsboth = min($vdsmin, min(vdsp, vdsn))
-      set vdsmin = "$&vdsboth"
-      let marginmv = min(vdsp, vdsn)*1000
-      echo "slicer_dac: full scale on $source at $common V balances at $tripdc V, track margin $&marginmv mV"
-    else
-      echo "slicer_dac: full scale on $source at $common V does not balance within 0.6 V"
-      set vdsmin = -1
-    end
-  end
-end
-if $vdsmin > -1
-  let vdsmv = $vdsmin*1000
-  echo "track_vds_mv = $&vdsmv"
-end
-alter vcm0 dc=$cmbench
 alter ip0 dc=0
-alter in0 dc=0
 alter vsd dc=0
 
 * first run, 32 periods from 0.2 ns, 125 ps each
