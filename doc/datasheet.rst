@@ -681,15 +681,17 @@ next sign-off run moves the tables:
   vdd, each with a row (both open), and margin_1e12 is taken at the trained trip points. No
   environment variable changes a sign-off figure: the lane's phase offset is the configuration
   variable phase_offset_ui, 0 in sign-off.
-- slicer_dac prints the track pair's margin at its DC trip point at full scale, with rows at every
-  corner and crossed case. It is not printed anywhere, because the master held in track has no
-  balance at full scale (open, with the three attempts on the offset path in the rx_slicer notes).
+- The track pair's margin at its DC trip point at full scale is not printed, because the master
+  held in track has no balance at full scale (open, with the three attempts on the offset path in
+  the rx_slicer notes). slicer_dac's full scale and ratio now also have rows at six crossed cases.
 
 In the clean-clone ``.ci/run`` of commit 34825d8 the offset bench measured all 30 slicers at both
 slow corners with 7.37 mV (ss_cold) and 7.12 mV (ss_hot) after calibration, and the lane ran
 without symbol errors at tt, ss_hot and ss_cold (smallest eye 76.2, 75.5 and 69.8 mV), but the
-model bench and the lane stopped at ff_cold in the clock-delay deck, which the next commit mends
-(design failure notes, Channel and benches).
+model bench and the lane stopped at ff_cold in the clock-delay deck, and slicer_dac's figures went
+unjudged behind a DC balance search that found nothing. Both are mended since (design failure
+notes, Channel and benches), and the lane at ff_cold then ran without symbol errors with a
+smallest eye of 52.3 mV (``signoff sim`` on commit b28affd).
 
 The whole run took 376.8 CPU minutes and 69 minutes of wall time on all eight cores, against the
 160 CPU minutes that let CI land within two hours on a two-core machine (``.ci/run`` of commit

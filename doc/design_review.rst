@@ -631,12 +631,13 @@ left open is said in each row.
        sink stays. At 0.665 V a saturated track pair at 0.7 of its current needs a track gain near
        0.33, where the source half of a neutral injection has no room; a track current set by the
        reference is the architecture change left to try.
-     - slicer_dac prints track_vds_mv at the DC balance with full scale on either pin, at 0.45 V
-       and 0.50 V of input common mode, with rows slicer_dac_track_vds at every corner and the six
-       crossed cases, and slicer_dac_ratio and slicer_dac_fullscale at the crossings; the figure is
-       not printed because there is no balance, and the rows stand in signoff/pending. The model
-       bench at ff_cold with 105 °C at 0.665 V and 0.735 V stops in its coarse DAC ramp (``signoff
-       sim`` on commit e26cffe), so the lane cannot be trained there.
+     - slicer_dac_ratio and slicer_dac_fullscale at every corner and the six crossed cases, open in
+       signoff/pending. The track pair's margin at its DC trip point is not printed, because at
+       full scale the master held in track has no balance, and a DC search whose measure finds
+       nothing left slicer_dac's other figures unjudged (clean-clone run of commit 34825d8); it
+       stands open as ``slicer_dac_track_vds``. The model bench at ff_cold with 105 °C at 0.665 V
+       and 0.735 V stops in its coarse DAC ramp (``signoff sim`` on commit e26cffe), so the lane
+       cannot be trained there.
    * - M2
      - high
      - The outer thresholds are trained 15 to 19 mV off the eye's centre, because the trip point
@@ -815,8 +816,8 @@ the first merge of the branches.
      - On that path the heavy track device is out of saturation at code 255 at seven of nine cases
        (-60 mV at ff_cold with 105 °C and 0.665 V), and worse at 0.50 V of input common mode (-119
        mV); the PMOS half delivers 0.58 to 0.93 of the sink.
-     - Withdrawn with N1. slicer_dac's new figure is read at 0.45 V and at 0.50 V.
-     - slicer_dac_track_vds at every corner and crossed case (open, M1).
+     - Withdrawn with N1. The track pair's margin at full scale stands open (M1).
+     - ``slicer_dac_track_vds`` in signoff/pending (M1).
    * - N3
      - high
      - One 12 mV draw on each device of that path spreads the full scale by 32 to 37 mV sigma, so

@@ -556,6 +556,13 @@ Clock-delay deck at ff_cold behind the CTLE
    slicers' own maximum step, 1 ps at the fast corner (``signoff sim`` of the lane at ff_cold on
    commit b28affd).
 
+DC balance search that found nothing
+   slicer_dac searched for the master's DC balance at full scale to read the track pair's margin.
+   At full scale there is no balance, so its measure found nothing, and the sign-off run then left
+   every other figure of the bench unjudged at every corner, because a failed measure can leave a
+   stale value behind (clean-clone .ci/run of commit 34825d8). Fix: the search was taken out, and
+   the margin stands open until an offset path balances.
+
 Offset bench
 ------------
 

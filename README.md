@@ -53,7 +53,7 @@ The rows that miss stand open in signoff/pending with their best figures and att
 
 The run took 376.8 CPU minutes and 69 minutes of wall time on all eight cores against the budget of 160, which is missed and open in signoff/pending. The logic's flow took 52.0 CPU minutes, the offset bench 28.4 and 25.9 a corner, the lane 11.0 to 20.4 (ff_cold the most, with its 1 ps time step), the ripple bench 17.7 and 17.6 and the model bench 7.8 to 9.5. Of the planted faults, the model bench's four corners under the CTLE fault took 25.1 and the flow under the layout fault 14.5.
 
-Since that run the CTLE, the demultiplexer's retiming, rx_idac's reference and bias outputs, the lane's and the offset bench's prints and the benches of the CTLE and the clock delay have changed. The datasheet's section Changes since that run gives what moved and the figures of the runs since, and signoff/pending the rows that they leave open, among them the slicer's offset path (no DC balance at full scale, so the track pair's margin is not printed), the thresholds' distance from their eye centres and the slave's peak in the lane. The next sign-off run moves the tables above.
+Since that run the CTLE, the demultiplexer's retiming, rx_idac's reference and bias outputs, the lane's and the offset bench's prints and the benches of the CTLE and the clock delay have changed. The datasheet's section Changes since that run gives what moved and the figures of the runs since, and signoff/pending the rows that they leave open, among them the slicer's offset path (no DC balance at full scale), the thresholds' distance from their eye centres and the slave's peak in the lane. The next sign-off run moves the tables above.
 
 `make phase-sweep` ran the transistor lane with the bench clock 0.1 UI either side of the model's phase on commit 834f019, and at ss_cold again on commit e35b95a, with no symbol errors in 128 symbols at any corner. It was not run on commit ec4f020.
 
